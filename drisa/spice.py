@@ -1,0 +1,117 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = {p: KIT / "models" / "ngspice" / f"7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
+
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {OSDI}
+"""
+
+# asap7 runs can abort with exit code 0, so the log is read as well
+FATAL = re.compile(r"^(error|fatal)|\berror:|aborted|timestep too small|singular matrix|"
+                   r"simulation interrupted|no such vector|cannot compute", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Corner:
+    """corner of one bench run, from signoff's environment or given by hand"""
+
+    def __init__(self, name="tt", process=None, vdd=0.7, temp=25.0,
+                 rscale=1.0, cscale=1.0, wscale=1.0, header=None, netlist=None, workdir=None):
+        self.name = name
+        self.process = process or name
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.rscale = float(rscale)
+        self.cscale = float(cscale)
+        self.wscale = float(wscale)
+        self.header = header
+        self.netlist = netlist
+        self.workdir = Path(workdir or f"build/{name}")
+
+    @classmethod
+    def from_env(cls, default_workdir="build/bench"):
+        env = os.environ
+        if "SIGNOFF_CORNER" not in env:
+            return cls(workdir=default_workdir)
+        return cls(name=env["SIGNOFF_CORNER"], process=env.get("SIGNOFF_PROCESS"),
+                   vdd=env["SIGNOFF_VDD"], temp=env["SIGNOFF_TEMP"],
+                   rscale=env.get("SIGNOFF_RSCALE", 1), cscale=env.get("SIGNOFF_CSCALE", 1),
+                   wscale=env.get("SIGNOFF_WSCALE", 1), header=env.get("SIGNOFF_HEADER"),
+                   netlist=env.get("SIGNOFF_NETLIST"), workdir=env["SIGNOFF_DIR"])
+
+    def preamble(self, cells):
+        """model, corner and cell lines that open every deck of a bench"""
+        if self.header:
+            lines = [f".include {self.header}"]
+        else:
+            lines = [f".include {MODELS[self.process]}", f".temp {self.temp:g}",
+                     f".param vdd={self.vdd:g}", f".param rscale={self.rscale:g}",
+                     f".param cscale={self.cscale:g}", f".param wscale={self.wscale:g}"]
+        if self.netlist:
+            lines.append(f".include {self.netlist}")
+        else:
+            lines += [f".include {Path(c).resolve()}" for c in cells]
+        return "\n".join(lines) + "\n"
+
+
+def run(deck, workdir, name, timeout=None):
+    """run one deck in batch mode on one thread, return the log text"""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = FATAL.search(text)
+    if proc.returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit code {proc.returncode}"
+        raise SpiceError(f"{path}: ngspice failed ({why}); see {log}")
+    return text
+
+
+def read_wrdata(path, names):
+    """columns of a wrdata file as arrays: time and one array per name"""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path}: no waveform written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise SpiceError(f"{path}: garbled waveform ({err})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SpiceError(f"{path}: expected {2 * len(names)} columns and some rows, "
+                         f"found {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: waveform holds non-finite values")
+    out = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        out[name] = data[:, 2 * k + 1]
+    return out
+
+
+def measures(text, names):
+    """values of .meas results in a log; a missing or failed one raises"""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not found:
+            raise SpiceError(f"measure {name} failed or is missing")
+        values[name] = float(found[-1])
+    return values
