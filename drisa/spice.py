@@ -7,6 +7,7 @@ import numpy as np
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
+CELLS = KIT / "netlist" / "asap7sc7p5t_28_L.sp"
 MODELS = {p: KIT / "models" / "ngspice" / f"7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
 
 SPICEINIT = f"""set num_threads=1
@@ -17,8 +18,11 @@ osdi {OSDI}
 """
 
 # asap7 runs can abort with exit code 0, so the log is read as well
+# a print of a missing vector only warns (checkvalid), so that counts as fatal too
 FATAL = re.compile(r"^(error|fatal)|\berror:|aborted|timestep too small|singular matrix|"
-                   r"simulation interrupted|no such vector|cannot compute", re.I | re.M)
+                   r"simulation interrupted|no such vector|cannot compute|"
+                   r"is not available or has zero length", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpiceError(RuntimeError):
@@ -52,8 +56,11 @@ class Corner:
                    wscale=env.get("SIGNOFF_WSCALE", 1), header=env.get("SIGNOFF_HEADER"),
                    netlist=env.get("SIGNOFF_NETLIST"), workdir=env["SIGNOFF_DIR"])
 
-    def preamble(self, cells):
-        """model, corner and cell lines that open every deck of a bench"""
+    def preamble(self, cells, kit=False):
+        """model, corner and cell lines that open every deck of a bench
+
+        Under signoff the cells come from its netlist; by hand they are the given
+        files, and kit=True adds the kit's standard cells."""
         if self.header:
             lines = [f".include {self.header}"]
         else:
@@ -64,6 +71,8 @@ class Corner:
             lines.append(f".include {self.netlist}")
         else:
             lines += [f".include {Path(c).resolve()}" for c in cells]
+            if kit:
+                lines.append(f".include {CELLS}")
         return "\n".join(lines) + "\n"
 
 
@@ -110,7 +119,8 @@ def measures(text, names):
     """values of .meas results in a log; a missing or failed one raises"""
     values = {}
     for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        # ngspice prints measure names in lower case
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})(?![\w.])", text, re.M | re.I)
         if not found:
             raise SpiceError(f"measure {name} failed or is missing")
         values[name] = float(found[-1])
