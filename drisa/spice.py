@@ -56,11 +56,11 @@ class Corner:
                    wscale=env.get("SIGNOFF_WSCALE", 1), header=env.get("SIGNOFF_HEADER"),
                    netlist=env.get("SIGNOFF_NETLIST"), workdir=env["SIGNOFF_DIR"])
 
-    def preamble(self, cells, kit=False):
+    def preamble(self, cells, kit=()):
         """model, corner and cell lines that open every deck of a bench
 
         Under signoff the cells come from its netlist; by hand they are the given
-        files, and kit=True adds the kit's standard cells."""
+        files and the kit cells named in kit, converted as signoff converts them."""
         if self.header:
             lines = [f".include {self.header}"]
         else:
@@ -72,8 +72,32 @@ class Corner:
         else:
             lines += [f".include {Path(c).resolve()}" for c in cells]
             if kit:
-                lines.append(f".include {CELLS}")
+                self.workdir.mkdir(parents=True, exist_ok=True)
+                path = self.workdir / "kit_cells.sp"
+                path.write_text(kit_cells(kit))
+                lines.append(f".include {path.resolve()}")
         return "\n".join(lines) + "\n"
+
+
+def kit_cells(names):
+    """kit cells by name with their parasitic subcircuits, devices renamed for the osdi models"""
+    text = CELLS.read_text()
+    cells = {m.group(1): m.group(0) for m in
+             re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)}
+    if isinstance(names, str):
+        names = [names]
+    wanted, out = list(names), {}
+    while wanted:
+        name = wanted.pop()
+        if name in out:
+            continue
+        if name not in cells:
+            raise SpiceError(f"kit cell {name} is not in {CELLS}")
+        out[name] = cells[name]
+        wanted += [n for n in re.findall(r"\b(PM_\S+)", cells[name]) if n in cells]
+    body = "\n".join(out.values())
+    body = re.sub(r"^M(\S+)", r"N\1", body, flags=re.M)
+    return re.sub(r"\s[wW]=\S+", "", body) + "\n"
 
 
 def run(deck, workdir, name, timeout=None):

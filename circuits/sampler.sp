@@ -1,0 +1,63 @@
+.subckt sampler_inv vdd vss a y params: n=2 p=2
+Nn y a vss vss nmos_lvt l=20n nfin={n}
+Np y a vdd vdd pmos_lvt l=20n nfin={p}
+.ends sampler_inv
+
+.subckt sampler vdd vss ref p3 n3 vbn clks sp sn
+
+* edge sharpening; trk is high while ref is low
+* 2 and 3 fins give about 7 ps a stage; 4 and 6 fins drive the 30 fins of
+* switch gates, and clks into the pulser and pfd, in about 10 ps
+Xi1 vdd vss ref r1 sampler_inv n=2 p=2
+Xi2 vdd vss r1 r2 sampler_inv n=2 p=3
+Xi3 vdd vss r2 trk sampler_inv n=4 p=6
+Xi4 vdd vss trk trkb sampler_inv n=2 p=3
+Xi5 vdd vss r2 r3 sampler_inv n=2 p=3
+Xi6 vdd vss r3 clks sampler_inv n=4 p=6
+
+* follower gate bias, ratiometric, 0.7 uA
+Rbt vdd vb {300k*rscale}
+Rbb vb vss {700k*rscale}
+Cb vb vss {20f*cscale}
+
+* ac coupling; the divider sets the ring-to-gate gain near 0.55 and the
+* gates' bias corner near 100 MHz
+Ccp p3 gp {4f*cscale}
+Cgp gp vss {3f*cscale}
+Rgp vb gp {200k*rscale}
+Ccn n3 gn {4f*cscale}
+Cgn gn vss {3f*cscale}
+Rgn vb gn {200k*rscale}
+
+* followers, 80 uA each from 16 fins on vbn; 16-fin followers keep the hold
+* common mode near 0.16 V and their output below 700 Ohm
+Nfp vdd gp fp vss nmos_lvt l=20n nfin=16
+Nfn vdd gn fn vss nmos_lvt l=20n nfin=16
+Nbp fp vbn vss vss nmos_lvt l=20n nfin=16
+Nbn fn vbn vss vss nmos_lvt l=20n nfin=16
+
+* track and hold; 12-fin switches and 2 fF give about 25 GHz with the loads
+Nsp fp trk sp vss nmos_lvt l=20n nfin=12
+Nsn fn trk sn vss nmos_lvt l=20n nfin=12
+Chp sp vss {2f*cscale}
+Chn sn vss {2f*cscale}
+
+* half-size dummies take back the switches' charge; each dummy's drain
+* reaches its source through 1 Ohm, since a dummy shorted on itself gives
+* a singular matrix in the operating point
+Ndp sp trkb spd vss nmos_lvt l=20n nfin=6
+Ndn sn trkb snd vss nmos_lvt l=20n nfin=6
+Rdp spd sp {1*rscale}
+Rdn snd sn {1*rscale}
+
+Cw1 r1 vss {0.15f*wscale}
+Cw2 r2 vss {0.15f*wscale}
+Cw3 r3 vss {0.15f*wscale}
+Cw4 trk vss {0.15f*wscale}
+Cw5 trkb vss {0.15f*wscale}
+Cw6 vb vss {0.15f*wscale}
+Cw7 gp vss {0.15f*wscale}
+Cw8 gn vss {0.15f*wscale}
+Cw9 fp vss {0.15f*wscale}
+Cw10 fn vss {0.15f*wscale}
+.ends sampler
