@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import measure
-from drisa.spice import CELLS, Corner, SpiceError, run
+from drisa.spice import Corner, SpiceError, kit_cells, run
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuits" / "drisa.sp"
@@ -68,30 +68,6 @@ def top_netlist(behavioural):
         text = re.sub(r"^(\.subckt\s+)drisa\b", r"\1drisa_b", text, flags=re.M)
         text = re.sub(r"^(\.ends\s+)drisa\b", r"\1drisa_b", text, flags=re.M)
     return text
-
-
-def kit_subset(names):
-    """kit cells by name with their parasitic subcircuits, devices renamed for the osdi models"""
-    text = CELLS.read_text()
-    cells = {m.group(1): m.group(0) for m in
-             re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)}
-    wanted, out = list(names), {}
-    while wanted:
-        name = wanted.pop()
-        if name in out:
-            continue
-        if name not in cells:
-            raise BenchError(f"kit cell {name} not in {CELLS}")
-        out[name] = cells[name]
-        wanted += [n for n in re.findall(r"\b(PM_\S+)", cells[name]) if n in cells]
-    body = "\n".join(out.values())
-    body = re.sub(r"^M(\S+)", r"N\1", body, flags=re.M)
-    body = re.sub(r"\s[wW]=\S+", "", body)
-    # the 10 uOhm straps of the extracted cells stall Newton; at 1 mOhm a buffer's delay
-    # moves by less than 1 fs and the iterations fall tenfold
-    return re.sub(r"^([rR]\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)",
-                  lambda m: m.group(1) + (m.group(2) if float(m.group(2)) >= 1e-3 else "1e-3"),
-                  body, flags=re.M) + "\n"
 
 
 def read_raw(path):
@@ -161,7 +137,7 @@ class Loop:
             preamble += "".join(f".include {p.resolve()}\n" for p in cells
                                 if p.parent == BEHAVIOURAL)
         if kit:
-            (self.workdir / "kit_cells.sp").write_text(kit_subset(kit))
+            (self.workdir / "kit_cells.sp").write_text(kit_cells(kit))
             preamble += f".include {(self.workdir / 'kit_cells.sp').resolve()}\n"
         self.preamble = preamble + f".include {top.resolve()}\n"
         self.vdd = corner.vdd

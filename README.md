@@ -34,7 +34,7 @@ The loop bench runs at N = 24 (6 GHz) on the whole top level with every block in
 
 A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the reference edges moves by less than 1 ps between the first five and the last five of those cycles, and its spread over them stays under a quarter of a ring period. Spur and deterministic jitter come from the output's rising edges in that noiseless window. They are deterministic, and the run gives no random jitter.
 
-The transistor top level holds 1,284 devices of the project's own and 32 kit buffers. A 6 ns run of it at tt took 89 s of CPU at 50 time steps a ring cycle, about 3.8 Newton iterations a step at 12 ms each, so the planned 130 ns closed loop is estimated at 33 minutes a corner against the plan's 25.
+The transistor top level with its spine load holds 1,118 transistors of the project's own, 204 more in 29 kit cells, and about 1,400 capacitors. A 6 ns run of it at tt took 89 s of CPU at 50 time steps a ring cycle, about 3.8 Newton iterations a step at 12 ms each, so the planned 130 ns closed loop is estimated at 33 minutes a corner against the plan's 25.
 
 The tuning-curve plot doc/plots/tuning_tt.png is written by drisa/ringbench.py at tt.
 
