@@ -73,6 +73,8 @@ Cspq spq 0 {1f*wscale}
 Csnq snq 0 {1f*wscale}
 
 .option method=trap noopiter chgtol=1e-16
+* the operating point fails at ff without a start for vbn
+.nodeset v(vbn)=0.33
 
 .control
 tran 1p 85n 0 2p
@@ -148,17 +150,18 @@ echo "hold_droop_mv = $&hold_droop_mv"
 echo "droop_mv = $&droop_mv"
 echo "power_uw = $&power_uw"
 
-* tracking bandwidth, reference low
+* tracking bandwidth with the reference low, 3 dB under the passband's peak
+* (the gates' coupling corner sits near 400 MHz)
 ac dec 40 100meg 200g
 let h = mag(v(spt) - v(snt))
-meas ac h1 find h at=1e9
+let hpk = vecmax(h)
 meas ac h6 find h at=6e9
-let h3 = h1/sqrt(2)
-meas ac fbw when h=$&h3 fall=1
+let h3 = hpk/sqrt(2)
+meas ac fbw when h=$&h3 fall=last
 let track_bw_ghz = fbw/1e9
-let err6_pct = 100*(1 - h6/h1)
+let err6_pct = 100*(1 - h6/hpk)
 echo "track_bw_ghz = $&track_bw_ghz"
-echo "gain_lf = $&h1"
+echo "gain_peak = $&hpk"
 echo "err6_pct = $&err6_pct"
 .endc
 .end

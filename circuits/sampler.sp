@@ -15,19 +15,19 @@ Xi4 vdd vss trk trkb sampler_inv n=2 p=3
 Xi5 vdd vss r2 r3 sampler_inv n=2 p=3
 Xi6 vdd vss r3 clks sampler_inv n=4 p=6
 
-* follower gate bias, ratiometric, 0.7 uA
-Rbt vdd vb {300k*rscale}
-Rbb vb vss {700k*rscale}
-Cb vb vss {20f*cscale}
+* follower gate bias, ratiometric, 3.5 uA; kept fast so that the gates are
+* biased within 2 ns of a start from zero
+Rbt vdd vb {60k*rscale}
+Rbb vb vss {140k*rscale}
 
 * ac coupling; the divider sets the ring-to-gate gain near 0.55 and the
-* gates' bias corner near 100 MHz
+* gates' bias corner near 400 MHz
 Ccp p3 gp {4f*cscale}
 Cgp gp vss {3f*cscale}
-Rgp vb gp {200k*rscale}
+Rgp vb gp {50k*rscale}
 Ccn n3 gn {4f*cscale}
 Cgn gn vss {3f*cscale}
-Rgn vb gn {200k*rscale}
+Rgn vb gn {50k*rscale}
 
 * followers, 80 uA each from 16 fins on vbn; 16-fin followers keep the hold
 * common mode near 0.16 V and their output below 700 Ohm

@@ -33,7 +33,7 @@ TRIM_TARGET = 125e-12 * 3e9
 KVCO_GUESS = 3e9
 BAND_RATIO_GUESS = 1.09
 VMID = 0.35 / 0.7
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 50
 RELEASE = 4e-9
 REF_EDGE = 20e-12
 LOCK_PROBE = 10e-12
@@ -107,6 +107,7 @@ class Loop:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.edge = "fall"
+        self.state = {}
 
         real = [b for b in BLOCKS if b not in self.behavioural]
         missing = [b for b in real if not (ROOT / "circuits" / f"{b}.sp").exists()]
@@ -190,18 +191,27 @@ class Loop:
                   "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
                   "Cspine out 0 {3f*wscale}",
                   f".ic v(x1.vctrl)={vctrl:.6g} v(x1.vc1)={vctrl:.6g}"]
-        if "ring" not in self.behavioural:
-            lines.append(f".ic v(x1.p1)={vdd:g} v(x1.n1)=0 v(x1.p2)=0 v(x1.n2)={vdd:g} "
-                         f"v(x1.p3)={vdd:g} v(x1.n3)=0")
-        if "replica" not in self.behavioural:
+        if self.state:
+            nodes = [f"v({name})={value:.9g}" for name, value in self.state.items()
+                     if name not in ("x1.vctrl", "x1.vc1")]
+            lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        elif self.behavioural != set(BLOCKS):
+            if "ring" not in self.behavioural:
+                lines.append(f".ic v(x1.p1)={vdd:g} v(x1.n1)=0 v(x1.p2)=0 v(x1.n2)={vdd:g} "
+                             f"v(x1.p3)={vdd:g} v(x1.n3)=0")
             bias = self.bias()
             filtered = "" if "fllpump" in self.behavioural else f" v(x1.xfllpump.vbnz)={bias:.6g}"
             lines.append(f".ic v(x1.vbn)={bias:.6g}{filtered}")
-        vectors = ["v(x1.p3)", "v(x1.n3)", "v(x1.clks)", "v(x1.vctrl)"] + list(save)
+        if save == "all":
+            vectors, start = ["all"], stop - 2 * period / steps
+        else:
+            vectors = ["v(x1.p3)", "v(x1.n3)", "v(x1.clks)", "v(x1.vctrl)"] + list(save)
+            start = 0
         lines += [".save " + " ".join(vectors),
-                  # the transistor top level has no operating point that ngspice finds
-                  f".tran {period / steps:.6g} {stop:.6g} 0 {period / steps:.6g}"
-                  + ("" if "ring" in self.behavioural else " uic"),
+                  # the transistor top level has no operating point that ngspice finds, and
+                  # single transistor blocks stop it with a singular matrix on the way
+                  f".tran {period / steps:.6g} {stop:.6g} {start:.6g} {period / steps:.6g}"
+                  + ("" if self.behavioural == set(BLOCKS) else " uic"),
                   ".control", "run", f"write {title}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -210,7 +220,9 @@ class Loop:
         if getattr(self, "_bias", None) is None:
             deck = "\n".join(["drisa loop bias", self.preamble, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
                                "Vctrl vctrl 0 {0.35*vdd/0.7}",
-                               "Xbias vdd 0 vctrl en vbp vbn replica", ".option klu",
+                               "Xbias vdd 0 vctrl en vbp vbn "
+                               + ("replica_b" if "replica" in self.behavioural else "replica"),
+                               ".option klu",
                                ".tran 5p 3n 0 5p uic", ".control", "run",
                                "print v(vbn)[length(v(vbn))-1]", ".endc", ".end"]) + "\n"
             text = run(deck, self.workdir, "probe_bias")
@@ -219,6 +231,19 @@ class Loop:
                 raise BenchError("replica bias probe gave no vbn")
             self._bias = float(found[-1])
         return self._bias
+
+    def warm_start(self, band, stop=8 * T_REF):
+        """every node after the biases have settled with the reference held low, so that
+        decks started without an operating point (uic) begin warm; the ring keeps running
+        from this state in every later deck"""
+        w = self.simulate("probe_settle", band=band, trim=0, vctrl=VMID * self.vdd, stop=stop,
+                          save="all")
+        driven = set(PORTS.split()) - {"out", "slip"} - {f"q{k}" for k in range(12)}
+        self.state = {}
+        for name, values in w.items():
+            node = name[2:-1] if name.startswith("v(") else name
+            if node != "time" and "#" not in node and "(" not in node and node not in driven:
+                self.state[node] = float(values[-1])
 
     def simulate(self, title, **kw):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -480,6 +505,8 @@ def main(argv=None):
         corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
     try:
         loop = Loop(corner, args.n, args.blocks)
+        if args.blocks != set(BLOCKS):
+            loop.warm_start(8)
         band, bands = loop.find_band()
         vctrl, kvco, points = loop.find_vctrl(band, bands[band])
         clks_delay, widths = loop.pulser(band, vctrl)

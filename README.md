@@ -15,18 +15,22 @@ ref ─► sampler ─sp,sn─► gmpump ────────┐ vctrl      
 
 ## Results
 
-Each figure names the bench and corner that made it. Every figure here comes from the schematic (transistors, no layout). The specification's limits are in signoff/drisa.limits.toml, and signoff/pending lists every row that is not met or not built.
+Each figure names the bench and corner that made it. Every figure here comes from the schematic (transistors, no layout) unless its row says otherwise. At ff one ring point (band 0 at 0.20 V) stopped on a time-step failure and was rerun at a finer step, so signoff voids that corner's ring run, and its figures are given for information. The specification's limits are in signoff/drisa.limits.toml, and signoff/pending lists every row that is not met or not built.
 
 | figure | value | limit | run | source |
 | --- | --- | --- | --- | --- |
-| ring, band 0 at 0.20 V / band 15 at 0.50 V | 2.85 / 10.22 GHz (tt), 2.36 / 8.19 GHz (ss), 3.32 / 12.31 GHz (ff) | at most 4.0 / at least 6.0 GHz | ring and replica alone without next-stage loads, by-hand sweep; the ring bench with its loads runs in `make test` | schematic |
-| ring band step at 0.35 V | 7.3 to 8.7% (tt), 7.2 to 8.6% (ss), 7.6 to 8.9% (ff) | 6 to 12% (plan) | same sweep, with ss and ff run before the last footer change | schematic |
+| ring, band 0 at 0.20 V | 2.82 GHz (tt), 2.33 GHz (ss), 3.29 GHz (ff, voided run) | at most 4.0 GHz | ring bench with its loads, signoff run in CI on commit 43c6f93 | schematic |
+| ring, band 15 at 0.50 V | 9.90 GHz (tt), 7.89 GHz (ss), 11.99 GHz (ff, voided run) | at least 6.0 GHz | same run | schematic |
+| least band overlap | 58% (tt), 45% (ss), 70% (ff, voided run) | at least 20% | same run | schematic |
+| band step at 0.35 V | 7.1 to 8.6% (tt), 6.9 to 8.5% (ss), 7.3 to 8.8% (ff) | 6 to 12% (plan) | same run | schematic |
+| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW (tt) | 2.0 mW (plan) | same run | schematic |
+| local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 (tt) | 0.6 to 1.6 (plan) | same run | schematic |
 | dead zone less PFD reset, up / down | 279 / 280 ps (tt), 338 / 339 ps (ss), 242 / 242 ps (ff) | 200 to 400 ps (project row) | deadzone bench, signoff sim at tt, ss and ff | schematic |
 | longest trimmed pulse | 497 ps (tt), 565 ps (ss), 415 ps (ff) | at least 330 ps (project row) | pulser bench, signoff run at tt, ss and ff | schematic |
 | PFD reset pulse | 26 to 27 ps (tt), 31 to 33 ps (ss), 22 ps (ff) | 20 to 40 ps | deadzone bench at each corner | schematic |
 | div2 highest input frequency | 20 GHz (tt), 14 GHz (ss), 30 GHz or more (ff) | top band at each corner | div2 bench at each corner | schematic |
 | divider ratio, N = 16 to 24 | exact at every N | exact | divider bench at each corner | schematic |
-| closed loop at N = 24 | not locked yet | locked at every corner | loop bench at tt, ss and ff | schematic |
+| closed loop at N = 24 | not locked yet; by hand the bench stops at its lock-point probe at every corner, and in CI it ran out of its 30 minutes in the pulser probe, which runs several times slower with signoff's kit cells | locked at every corner | loop bench at tt, ss and ff | schematic |
 | closed loop at N = 24 and 16, behavioural blocks | locked at both, spur -99 and -103 dBc, deterministic jitter 0.01 ps, 107 and 69 CPU minutes at 200 steps a ring cycle | none (proves the deck and the measurements) | loop bench with --behavioural at tt, by hand | behavioural blocks with kit buffers |
 | closed loop CPU time | about 15 s of CPU a nanosecond of closed loop, so about 33 minutes for the 130 ns run (estimate) | 25 minutes a corner (plan) | 6 ns of the transistor top level at tt, timed by hand | schematic |
 
