@@ -25,9 +25,9 @@ Each figure names the bench and corner that made it. Every figure here comes fro
 | band step at 0.35 V | 7.1 to 8.6% (tt), 6.9 to 8.5% (ss), 7.3 to 8.8% (ff) | 6 to 12% (plan) | same run | schematic |
 | ring and replica power, band nearest 6 GHz at vmid | 2.16 mW (tt) | 2.0 mW (plan) | same run | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 (tt) | 0.6 to 1.6 (plan) | same run | schematic |
-| dead zone less PFD reset, up / down | 279 / 280 ps (tt), 338 / 339 ps (ss), 242 / 242 ps (ff) | 200 to 400 ps (project row) | deadzone bench, signoff sim at tt, ss and ff | schematic |
-| longest trimmed pulse | 497 ps (tt), 565 ps (ss), 415 ps (ff) | at least 330 ps (project row) | pulser bench, signoff run at tt, ss and ff | schematic |
-| PFD reset pulse | 26 to 27 ps (tt), 31 to 33 ps (ss), 22 ps (ff) | 20 to 40 ps | deadzone bench at each corner | schematic |
+| dead zone less PFD reset, up / down | 279 / 280 ps (tt), 338 / 339 ps (ss), 242 / 242 ps (ff) | 200 to 400 ps (project row) | deadzone bench, signoff run in CI on commit 43c6f93 | schematic |
+| trimmed pulse, code 0 / code 31 | 44 / 473 ps (tt), 46 / 538 ps (ss), 43 / 395 ps (ff) | at least 330 ps at code 31 (project row) | pulser bench, signoff run in CI on commit 43c6f93 | schematic |
+| PFD reset pulse | 26 to 27 ps (tt), 31 to 33 ps (ss), 22 ps (ff) | 20 to 40 ps (plan) | same deadzone run | schematic |
 | div2 highest input frequency | 20 GHz (tt), 14 GHz (ss), 30 GHz or more (ff) | top band at each corner | div2 bench at each corner | schematic |
 | divider ratio, N = 16 to 24 | exact at every N | exact | divider bench at each corner | schematic |
 | closed loop at N = 24 | not locked yet; by hand the bench stops at its lock-point probe at every corner, and in CI it ran out of its 30 minutes in the pulser probe, which runs several times slower with signoff's kit cells | locked at every corner | loop bench at tt, ss and ff | schematic |
