@@ -30,11 +30,11 @@ Each figure names the bench and corner that made it. Every figure here comes fro
 | PFD reset pulse | 26 to 27 ps (tt), 31 to 33 ps (ss), 22 ps (ff) | 20 to 40 ps (plan) | same deadzone run | schematic |
 | div2 highest input frequency | 20 GHz (tt), 14 GHz (ss), 30 GHz or more (ff) | top band at each corner | div2 bench at each corner | schematic |
 | divider ratio, N = 16 to 24 | exact at every N | exact | divider bench at each corner | schematic |
-| closed loop at N = 24 | not locked yet; by hand the bench stops at its lock-point probe at every corner, and in CI it ran out of its 30 minutes in the pulser probe, which runs several times slower with signoff's kit cells | locked at every corner | loop bench at tt, ss and ff | schematic |
+| closed loop at N = 24 | not locked yet; in CI the bench ran out of its 30 minutes in its probes at every corner | locked at every corner | loop bench at tt, ss and ff | schematic |
 | closed loop at N = 24 and 16, behavioural blocks | locked at both, spur -99 and -103 dBc, deterministic jitter 0.01 ps, 107 and 69 CPU minutes at 200 steps a ring cycle | none (proves the deck and the measurements) | loop bench with --behavioural at tt, by hand | behavioural blocks with kit buffers |
 | closed loop CPU time | about 15 s of CPU a nanosecond of closed loop, so about 33 minutes for the 130 ns run (estimate) | 25 minutes a corner (plan) | 6 ns of the transistor top level at tt, timed by hand | schematic |
 
-The loop bench runs at N = 24 (6 GHz) on the whole top level with every block in transistors, codes held through kit buffers and no logic acting. It finds its own preset from short probes of the same deck (band, control voltage for 6 GHz, pulser trim, the divider's first edge and the sampling lock point), then places the reference 20 ps off the lock point and runs the closed loop until settled. It refuses a value of N outside 16 to 24. Today it stops at the lock-point probe at every corner, because the pump's charge shows the sign of negative feedback at neither crossing of p3 - n3 (see the pending list and doc/failures/loop-lock-crossing.md). The same bench with behavioural blocks (`make behavioural`) locks at tt, and doc/plots/lock_tt.png, written by drisa/loopbench.py, shows that behavioural run.
+The loop bench runs at N = 24 (6 GHz) on the whole top level with every block in transistors, codes held through kit buffers and no logic acting. It finds its own preset from short probes of the same deck (band, control voltage for 6 GHz, pulser trim, the divider's first edge and the sampling lock point), then places the reference 20 ps off the lock point and runs the closed loop until settled. It refuses a value of N outside 16 to 24. It has not locked yet. In CI it runs out of its 30 minutes in the probes, which run several times slower with signoff's kit cells than by hand. By hand, with an earlier sampler whose gate bias started from zero, the lock-point probe found the pump's charge with the sign of positive feedback at both crossings of p3 - n3 (see doc/failures/loop-lock-crossing.md and sampler-bias-start.md). The bench now starts every probe from a warm state, saved after the biases settle with the reference held low. The same bench with behavioural blocks (`make behavioural`) locks at tt, and doc/plots/lock_tt.png, written by drisa/loopbench.py, shows that behavioural run.
 
 A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the reference edges moves by less than 1 ps between the first five and the last five of those cycles, and its spread over them stays under a quarter of a ring period. Spur and deterministic jitter come from the output's rising edges in that noiseless window. They are deterministic, and the run gives no random jitter.
 
