@@ -1,3 +1,3 @@
-# Transistor loop locks on the rising crossing of p3 - n3
+# Transistor loop found no lock point
 
-The behavioural blocks were written so that the sampling loop locks where p3 - n3 falls. With the transistor sampler and gmpump the lock probe at tt gave pump steps of -0.19 mV with the ring 11 ps late and +0.08 mV with it 7 ps early, which is positive feedback at that crossing. The sign of the sampled difference through the transistor sampler and gmpump is the opposite of the behavioural one. Either crossing is a valid lock point, since the loop settles on whichever gives negative feedback. The loop bench now probes the falling crossing first and moves to the rising one when the pump's steps show the wrong sign, and reports the crossing it used.
+The behavioural blocks were written so that the sampling loop locks where p3 - n3 falls. With the transistor sampler and gmpump, the lock probe at tt gave pump steps of -0.19 mV with the ring 11 ps late and +0.08 mV with it 7 ps early, which is positive feedback at that crossing. The bench was changed to try the rising crossing as well, since the loop settles on whichever crossing gives negative feedback, and it found the wrong sign there too, at tt, ss and ff. A probe that saved sp and sn showed why: the held difference was only 9 to 40 mV, because the sampler's follower gates, AC-coupled and biased through 200 kOhm, had not settled from the cold start 4 to 9 ns earlier, so the followers sat near cut-off. The steps the probe saw were then set by ring ripple on vctrl rather than by the pump. The sampler's gate bias has since been made faster (sampler-bias-start.md), and the bench now starts its probes from a state saved after the biases settle. The lock probe has not been rerun on transistors since these two changes.
