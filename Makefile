@@ -1,30 +1,50 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CORNER ?= tt
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# shortest first
+BLOCKS := fllpump outbuf gmpump div2 slipdet preset deadzone pulser sampler pfd divider counter
+VENV := .venv/installed
 
-.PHONY: all ring loop deadzone behavioural test unit signoff
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all ring loop deadzone blocks loop-full plots test unit signoff
 
 all: ring loop
 
-ring:
+# the venv is made over in place, so a run already using it is not broken
+$(VENV): pyproject.toml
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir -q -e .
+	touch $@
+
+ring: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml ring --corner $(CORNER)
 
-loop:
+loop: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml loop --corner $(CORNER)
 
 deadzone:
 	$(SIGNOFF) sim signoff/drisa.toml deadzone --corner $(CORNER)
 
-behavioural:
-	$(PYTHON) -m drisa.loopbench --behavioural --corner $(CORNER)
+blocks:
+	$(SIGNOFF) sim signoff/drisa.toml $(BLOCKS) --corner $(CORNER) -j $(JOBS)
+
+loop-full: $(VENV)
+	$(PYTHON) -m drisa.loopbench --full --corner tt
+
+# the committed plots are written here only
+plots: $(VENV)
+	$(PYTHON) -m drisa.ringbench --corner tt --plot doc/plots/tuning_tt.png
+	$(PYTHON) -m drisa.loopbench --corner tt --plot doc/plots/lock_tt.png
 
 test: unit signoff
 
-unit:
+unit: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # the pending list is printed first, so every open item shows in the log
-signoff:
+signoff: $(VENV)
 	@echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

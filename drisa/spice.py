@@ -100,8 +100,13 @@ def kit_cells(names):
     return re.sub(r"\s[wW]=\S+", "", body) + "\n"
 
 
-def run(deck, workdir, name, timeout=None):
+def run(deck, workdir, name):
     """run one deck in batch mode on one thread, return the log text"""
+    return run_timed(deck, workdir, name)[0]
+
+
+def run_timed(deck, workdir, name):
+    """run one deck as run does, return the log text and the run's own CPU seconds"""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -109,14 +114,17 @@ def run(deck, workdir, name, timeout=None):
     path.write_text(deck)
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT)
+        # wait4 reaps the child itself, so its usage is its own even with runs in parallel
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = FATAL.search(text)
     if proc.returncode != 0 or bad:
         why = bad.group(0) if bad else f"exit code {proc.returncode}"
         raise SpiceError(f"{path}: ngspice failed ({why}); see {log}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, names):

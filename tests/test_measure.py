@@ -9,6 +9,12 @@ T_REF = 1 / F_REF
 N = 24
 T = T_REF / N
 PS = 1e-12
+UW = 1e-6
+
+
+def ps(seconds):
+    """in picoseconds, where pytest.approx's absolute 1e-12 is negligible"""
+    return np.asarray(seconds) / PS
 
 
 def pm_clock(peak, periods=40, offset=0.0, theta=0.3, start=123e-9):
@@ -25,26 +31,38 @@ def pm_spur(peak):
 @pytest.mark.parametrize("peak", [2 * PS, 0.5 * PS])
 def test_spur_and_dj_of_known_modulation(peak):
     edges = pm_clock(peak)
-    assert spur_dbc(edges, F_REF) == pytest.approx(pm_spur(peak), abs=0.5)
-    assert dj_pp(edges) == pytest.approx(2 * peak, rel=0.05)
+    assert spur_dbc(edges, F_REF) == pytest.approx(pm_spur(peak), abs=0.1)
+    assert ps(dj_pp(edges)) == pytest.approx(ps(2 * peak), rel=0.05)
 
 
 def test_spur_tells_a_factor_two_apart():
     step = spur_dbc(pm_clock(2 * PS), F_REF) - spur_dbc(pm_clock(1 * PS), F_REF)
-    assert step == pytest.approx(20 * np.log10(2), abs=0.5)
+    assert step == pytest.approx(20 * np.log10(2), abs=0.1)
     assert dj_pp(pm_clock(2 * PS)) / dj_pp(pm_clock(1 * PS)) == pytest.approx(2, rel=0.05)
 
 
 def test_frequency_offset_is_not_jitter():
     still, moved = pm_clock(2 * PS), pm_clock(2 * PS, offset=1e-3)
     assert spur_dbc(moved, F_REF) == pytest.approx(spur_dbc(still, F_REF), abs=0.05)
-    assert dj_pp(moved) == pytest.approx(dj_pp(still), rel=0.01)
-    assert dj_pp(pm_clock(0.0, offset=1e-3)) < 1e-3 * PS
-    assert np.mean(tie(moved)) == pytest.approx(0, abs=1e-6 * PS)
+    assert ps(dj_pp(moved)) == pytest.approx(ps(dj_pp(still)), rel=0.01)
+    assert ps(dj_pp(moved)) == pytest.approx(4.0, rel=0.05)
+    assert ps(dj_pp(pm_clock(0.0, offset=1e-3))) < 1e-3
+    assert ps(np.mean(tie(moved))) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [3 * PS, -3 * PS])
+def test_dj_of_one_late_or_early_edge(step):
+    # the middle edge moves the line's mean by step / 49 and not its slope
+    edges = 123e-9 + np.arange(49) * T
+    edges[24] += step
+    assert ps(dj_pp(edges)) == pytest.approx(3.0, rel=1e-6)
+    expected = np.full(49, -step / 49)
+    expected[24] += step
+    np.testing.assert_allclose(ps(tie(edges)), ps(expected), rtol=0, atol=1e-6)
 
 
 def test_spur_needs_four_reference_periods():
-    assert np.isfinite(spur_dbc(pm_clock(2 * PS, periods=4), F_REF))
+    assert spur_dbc(pm_clock(2 * PS, periods=4), F_REF) == pytest.approx(pm_spur(2 * PS), abs=0.1)
     with pytest.raises(MeasureError):
         spur_dbc(pm_clock(2 * PS, periods=3), F_REF)
 
@@ -57,19 +75,24 @@ def test_crossings_of_a_sampled_sine():
     shift = np.arcsin(level) / (2 * np.pi * f)
     rise = np.arange(5) / f + shift
     fall = (np.arange(0, 5) + 0.5) / f - shift
-    np.testing.assert_allclose(crossings(t, v, level, "rise"), rise, atol=0.5 * PS)
-    np.testing.assert_allclose(crossings(t, v, level, "fall"), fall, atol=0.5 * PS)
-    np.testing.assert_allclose(crossings(t, v, level), rise, atol=0.5 * PS)
+    np.testing.assert_allclose(ps(crossings(t, v, level, "rise")), ps(rise), rtol=0, atol=0.5)
+    np.testing.assert_allclose(ps(crossings(t, v, level, "fall")), ps(fall), rtol=0, atol=0.5)
+    np.testing.assert_allclose(ps(crossings(t, v, level)), ps(rise), rtol=0, atol=0.5)
 
 
 def test_ring_phase_sign_and_wrap():
     ref = np.arange(5) * T_REF
     ring = np.arange(5 * N) * T
-    assert ring_phase(ring + 10 * PS, ref, T) == pytest.approx(np.full(5, 10 * PS))
-    assert ring_phase(ring - 10 * PS, ref, T) == pytest.approx(np.full(5, -10 * PS))
-    assert ring_phase([70 * PS], [0.0], 100 * PS)[0] == pytest.approx(-30 * PS)
-    assert ring_phase([50 * PS], [0.0], 100 * PS)[0] == pytest.approx(50 * PS)
-    assert ring_phase([-50 * PS], [0.0], 100 * PS)[0] == pytest.approx(50 * PS)
+    assert ps(ring_phase(ring + 10 * PS, ref, T)) == pytest.approx(np.full(5, 10.0))
+    assert ps(ring_phase(ring - 10 * PS, ref, T)) == pytest.approx(np.full(5, -10.0))
+    assert ps(ring_phase([70 * PS], [0.0], 100 * PS)[0]) == pytest.approx(-30.0)
+    assert ps(ring_phase([50 * PS], [0.0], 100 * PS)[0]) == pytest.approx(50.0)
+    assert ps(ring_phase([-50 * PS], [0.0], 100 * PS)[0]) == pytest.approx(50.0)
+
+
+def test_ring_phase_takes_the_nearer_edge_in_either_order():
+    assert ps(ring_phase([-30 * PS, 70 * PS], [0.0], 1e-9)[0]) == pytest.approx(-30.0)
+    assert ps(ring_phase([-70 * PS, 30 * PS], [0.0], 1e-9)[0]) == pytest.approx(30.0)
 
 
 def test_cycles_per_reference_is_half_open():
@@ -90,8 +113,8 @@ def test_locked_clean_clock():
     flag, details = locked(ring_in_lock(), REF, N)
     assert flag
     assert np.all(details["counts"] == N)
-    assert details["drift"] < 1e-3 * PS and details["spread"] < 1e-3 * PS
-    assert details["period"] == pytest.approx(T)
+    assert ps(details["drift"]) < 1e-3 and ps(details["spread"]) < 1e-3
+    assert ps(details["period"]) == pytest.approx(ps(T))
 
 
 def test_locked_near_half_period_does_not_wrap():
@@ -100,7 +123,7 @@ def test_locked_near_half_period_does_not_wrap():
     assert np.ptp(ring_phase(ring, REF, T)) > 0.9 * T
     flag, details = locked(ring, REF, N)
     assert flag
-    assert details["spread"] == pytest.approx(0.3 * PS)
+    assert ps(details["spread"]) == pytest.approx(0.3)
 
 
 def test_slip_is_not_lock():
@@ -112,11 +135,13 @@ def test_slip_is_not_lock():
     assert sorted(set(details["counts"])) == [N - 1, N]
 
 
-def test_drift_is_not_lock():
-    flag, details = locked(ring_in_lock(drift=2 * PS), REF, N)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_is_not_lock(sign):
+    # 2 ps over 20 cycles moves 1.6 ps between the means of the first and last five
+    flag, details = locked(ring_in_lock(drift=sign * 2 * PS), REF, N)
     assert not flag
-    assert details["drift"] == pytest.approx(1.6 * PS, rel=0.05)
-    assert locked(ring_in_lock(drift=0.5 * PS), REF, N)[0]
+    assert ps(details["drift"]) == pytest.approx(1.6)
+    assert locked(ring_in_lock(drift=sign * 0.5 * PS), REF, N)[0]
 
 
 def test_phase_spread_is_not_lock():
@@ -124,8 +149,8 @@ def test_phase_spread_is_not_lock():
     ring += 0.15 * T * (-1) ** np.floor(ring / T_REF)
     flag, details = locked(ring, REF, N)
     assert not flag
-    assert details["drift"] < 0.1 * PS
-    assert details["spread"] == pytest.approx(0.3 * T)
+    assert ps(details["drift"]) < 0.1
+    assert ps(details["spread"]) == pytest.approx(ps(0.3 * T))
 
 
 def test_locked_needs_enough_edges():
@@ -152,9 +177,9 @@ def supply_current():
 
 def test_mean_power_of_known_current():
     t, i = supply_current()
-    assert mean_power(t, i, 0.7, 0.05e-9, 5.05e-9) == pytest.approx(0.7 * 200e-6, rel=1e-9)
-    assert mean_power(t, -i, 0.7, 0.05e-9, 5.05e-9) == pytest.approx(0.7 * 200e-6, rel=1e-9)
-    assert mean_power(t, i, 0.7, 0.45e-9, 1.15e-9) == pytest.approx(0.7 * 100e-6, rel=1e-9)
+    assert mean_power(t, i, 0.7, 0.05e-9, 5.05e-9) / UW == pytest.approx(140.0, rel=1e-9)
+    assert mean_power(t, -i, 0.7, 0.05e-9, 5.05e-9) / UW == pytest.approx(140.0, rel=1e-9)
+    assert mean_power(t, i, 0.7, 0.45e-9, 1.15e-9) / UW == pytest.approx(70.0, rel=1e-9)
 
 
 def test_mean_power_window_outside_data():
@@ -179,6 +204,7 @@ V4 = np.array([0.0, 1.0, 0.0, 1.0])
     lambda: tie([0.0, 1.0]),
     lambda: dj_pp([0.0, 1.0, np.nan]),
     lambda: spur_dbc(pm_clock(2 * PS), 0.0),
+    lambda: spur_dbc(pm_clock(2 * PS), 4e9),
     lambda: ring_phase([], [0.0], T),
     lambda: cycles_per_reference([0.0, 1.0], [0.0]),
     lambda: mean_power(T4, [0.0, 1.0, np.nan, 1.0], 0.7, 0.5, 2.5),

@@ -1,11 +1,15 @@
+import re
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from drisa.spice import SpiceError, measures, read_wrdata, run
+from drisa.spice import (FATAL, MODELS, Corner, SpiceError, kit_cells, measures, read_wrdata,
+                         run, run_timed)
 
 CASES = Path(__file__).parent / "cases"
+PS = 1e-12
 
 DIVIDER = """two resistors
 v1 a 0 dc 0 pwl(0 0 1n 1)
@@ -25,7 +29,7 @@ wrdata divider.wrdata v(a) v(b)
 def test_read_wrdata_columns():
     wave = read_wrdata(CASES / "divider.wrdata", ["a", "b"])
     assert list(wave) == ["time", "a", "b"]
-    assert wave["time"].size == 8 and wave["time"][1] == pytest.approx(1e-13)
+    assert wave["time"].size == 8 and wave["time"][1] / PS == pytest.approx(0.1)
     np.testing.assert_allclose(wave["a"], wave["time"] * 1e9)
     np.testing.assert_allclose(wave["b"], 0.75 * wave["a"])
 
@@ -64,7 +68,8 @@ def test_measures_reads_last_value():
     assert measures(LOG, ["TDelay"]) == {"TDelay": 1.25e-10}
 
 
-@pytest.mark.parametrize("name", ["bad", "v", "missing"])
+# targ is a word inside the tdelay line, not a measure of its own
+@pytest.mark.parametrize("name", ["bad", "v", "missing", "targ"])
 def test_measures_missing_or_failed(name):
     with pytest.raises(SpiceError):
         measures(LOG, [name])
@@ -73,9 +78,9 @@ def test_measures_missing_or_failed(name):
 def test_run_two_resistors(tmp_path):
     log = run(DIVIDER, tmp_path, "divider")
     values = measures(log, ["vb", "ia"])
-    assert values["vb"] == pytest.approx(0.75)
+    assert values["vb"] == pytest.approx(0.75, rel=1e-6)
     # a supply delivering power has a negative current in ngspice
-    assert values["ia"] == pytest.approx(-0.25e-3)
+    assert values["ia"] * 1e3 == pytest.approx(-0.25, rel=1e-6)
     wave = read_wrdata(tmp_path / "divider.wrdata", ["a", "b"])
     np.testing.assert_allclose(wave["b"], 0.75 * wave["a"], atol=1e-12)
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
@@ -85,7 +90,103 @@ def test_run_two_resistors(tmp_path):
     "garbled\nr1 a b\nv1 a 0 dc zz\n.tran 1n 10n\n.end\n",
     DIVIDER.replace("at=1n\n.meas tran ia", "at=5n\n.meas tran ia"),
     DIVIDER.replace("wrdata divider.wrdata v(a) v(b)", "print v(zz)"),
+    DIVIDER.replace("wrdata divider.wrdata v(a) v(b)", "quit 3"),
 ])
 def test_run_fails_on_error(tmp_path, deck):
     with pytest.raises(SpiceError):
         run(deck, tmp_path, "bad")
+
+
+def test_run_timed_gives_the_log_and_its_own_cpu_seconds(tmp_path):
+    start = time.perf_counter()
+    log, cpu = run_timed(DIVIDER, tmp_path, "divider")
+    wall = time.perf_counter() - start
+    assert measures(log, ["vb"]) == {"vb": 0.75}
+    # one thread of one run, so no more than its wall time
+    assert 0 < cpu <= wall
+    with pytest.raises(SpiceError):
+        run_timed(DIVIDER.replace("wrdata divider.wrdata v(a) v(b)", "quit 3"), tmp_path, "bad")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xdut a b nokit_cell",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node v(p3)",
+    "Warning: singular matrix:  check nodes n1 and n1",
+    "Error: no such vector zz",
+    "Warning: v(zz) is not available or has zero length",
+    "ERROR: (internal)  This operation cannot compute",
+    "simulation aborted",
+])
+def test_fatal_lines(line):
+    assert FATAL.search(f"Circuit: two resistors\n{line}\nTotal elapsed time: 0.1 seconds\n")
+
+
+def test_clean_log_is_not_fatal(tmp_path):
+    log = run(DIVIDER, tmp_path, "divider")
+    assert "vb" in log and not FATAL.search(log)
+
+
+def test_kit_cells_renamed_with_their_parasitics():
+    text = kit_cells("INVx1_ASAP7_75t_L")
+    assert sorted(re.findall(r"^\.subckt\s+(\S+)", text, re.M)) == \
+        ["INVx1_ASAP7_75t_L", "PM_INVx1_ASAP7_75t_L%A", "PM_INVx1_ASAP7_75t_L%Y"]
+    devices = re.findall(r"^[MN]\S*", text, re.M)
+    assert devices == ["N0", "N1"]
+    assert "N0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=3" in text
+    assert not re.search(r"\s[wW]=", text)
+    assert kit_cells(["INVx1_ASAP7_75t_L"]) == text
+
+
+def test_kit_cells_unknown_cell_fails():
+    with pytest.raises(SpiceError):
+        kit_cells(["INVx1_ASAP7_75t_L", "NOCELL_ASAP7_75t_L"])
+
+
+def test_preamble_by_hand(tmp_path):
+    corner = Corner("ss", vdd=0.665, temp=125, rscale=1.2, cscale=0.9, wscale=2, workdir=tmp_path)
+    text = corner.preamble(["circuits/ring.sp"], kit=["INVx1_ASAP7_75t_L"])
+    assert text.splitlines() == [
+        f".include {MODELS['ss']}", ".temp 125", ".param vdd=0.665", ".param rscale=1.2",
+        ".param cscale=0.9", ".param wscale=2", f".include {Path('circuits/ring.sp').resolve()}",
+        f".include {(tmp_path / 'kit_cells.sp').resolve()}"]
+    assert (tmp_path / "kit_cells.sp").read_text() == kit_cells("INVx1_ASAP7_75t_L")
+
+
+def test_preamble_under_signoff(tmp_path):
+    corner = Corner("ff", header="/run/header.sp", netlist="/run/netlist.sp", workdir=tmp_path)
+    text = corner.preamble(["circuits/ring.sp"], kit=["INVx1_ASAP7_75t_L"])
+    assert text == ".include /run/header.sp\n.include /run/netlist.sp\n"
+    assert not (tmp_path / "kit_cells.sp").exists()
+
+
+SIGNOFF_ENV = {"SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
+               "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "0.8",
+               "SIGNOFF_WSCALE": "2", "SIGNOFF_HEADER": "/run/header.sp",
+               "SIGNOFF_NETLIST": "/run/netlist.sp", "SIGNOFF_DIR": "/run/slow"}
+
+
+def test_corner_from_signoff_environment(monkeypatch):
+    for key, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(key, value)
+    corner = Corner.from_env()
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("slow", "ss", 0.665, 125.0)
+    assert (corner.rscale, corner.cscale, corner.wscale) == (1.2, 0.8, 2.0)
+    assert (corner.header, corner.netlist) == ("/run/header.sp", "/run/netlist.sp")
+    assert corner.workdir == Path("/run/slow")
+
+
+def test_corner_by_hand_outside_signoff(monkeypatch):
+    for key in SIGNOFF_ENV:
+        monkeypatch.delenv(key, raising=False)
+    corner = Corner.from_env("build/here")
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("tt", "tt", 0.7, 25.0)
+    assert corner.header is None and corner.workdir == Path("build/here")
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR"])
+def test_corner_with_a_missing_variable_fails(monkeypatch, key):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(key)
+    with pytest.raises(KeyError):
+        Corner.from_env()
