@@ -1,8 +1,9 @@
 import argparse
 import csv
 import queue
-import re
+import resource
 import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,11 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from drisa import measure
-from drisa.spice import Corner, SpiceError, read_wrdata, run
+from drisa.lean import LeanDeck
+from drisa.spice import Corner, SpiceError, read_raw, run
 
 ROOT = Path(__file__).resolve().parents[1]
-CIRCUITS = ROOT / "circuits"
-PLOT = ROOT / "doc" / "plots" / "tuning_tt.png"
 
 CORNERS = {
     "tt": dict(vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
@@ -23,28 +23,27 @@ CORNERS = {
     "ff": dict(vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
 }
 
-BLOCKS = ("ring", "replica", "sampler", "div2", "counter", "outbuf", "preset", "filter")
-KIT = ("BUFx4_ASAP7_75t_L", "BUFx12f_ASAP7_75t_L")
-STAND_INS = ("counter", "outbuf")
-
 BANDS = 16
 VLO, VMID, VHI = 0.20, 0.35, 0.50
 SWEEP = (VLO, VMID, VHI)
 KVCO_VOLTS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 CHORD = (0.25, 0.45)
-PRESETS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}
+PRESETS = ("lo", "mid", "hi")
 # ratiometric taps of the preset ladder, the filter's starting charge only
 PRESET_TAPS = {"lo": 5 / 14, "mid": 7 / 14, "hi": 9 / 14}
 TARGET_GHZ = 6.0
 
+# at ff the lean deck stopped on a time step too small only at 27 steps a ring period
+# or fewer, and a stopped run is an error, so keep this well above that
 STEPS_PER_CYCLE = 50
 PERIODS = 6
 SPARE_PERIODS = 1.0
 # From the cold start vbp settles with the replica's time constant, which is longest at
 # ss and low vctrl, so a probe of the top band at vlo, run long, sets the start-up time
 # of a corner. The band decoder can take longer still on the lowest bands, which the
-# drift test catches; such a point is run again with a longer start-up. The preset's
-# vctrl gates are weaker than the sweep's 1 kOhm source and get PRESET_EXTRA more.
+# drift test catches; such a point is run again with a longer start-up, and the other
+# points of its band start with that. The preset's vctrl gates are weaker than the
+# sweep's 1 kOhm source and get PRESET_EXTRA more.
 SETTLE_MIN = 1.5e-9
 SETTLE_PROBE = 6e-9
 SETTLE_MARGIN = 1.2
@@ -52,11 +51,7 @@ SETTLE_EXTEND = 2.5
 PRESET_EXTRA = 1e-9
 SETTLED = 2e-4
 DRIFT = 3e-4
-SOURCE_OHMS = 1e3
-CODE_OHMS = 1e3
-SPINE_LOAD = 20e-15
 POINTS_PER_JOB = 5
-STALL_STEPS = (0.95, 0.9)
 
 # the ends of the bank are found first inside wide windows around these, the other bands
 # on a geometric line between the ends, and every other point around its band's vmid
@@ -210,7 +205,6 @@ class Point:
         self.settle = settle
         self.probe = probe
         self.guide = guide
-        self.step_scale = 1.0
         self.name = f"b{band:02d}_{kind}" + (f"_{round(volt * 1000):03d}" if kind == "vctrl" else "")
 
     def key(self):
@@ -225,137 +219,33 @@ class Point:
                      self.settle * SETTLE_EXTEND, self.probe, self.guide)
 
     def times(self):
-        step = self.step_scale * 1e-9 / (self.fast_ghz * STEPS_PER_CYCLE)
+        step = 1e-9 / (self.fast_ghz * STEPS_PER_CYCLE)
         stop = self.settle + (PERIODS + SPARE_PERIODS) * 1e-9 / self.slow_ghz
         return step, stop
 
 
 class Deck:
-    """one ring with its real neighbours; each kind holds its own vctrl drive"""
+    """one point on the lean deck: vctrl through its source, or the filter left at a
+    preset's tap for the preset to hold"""
 
-    def __init__(self, corner, stand_ins):
+    def __init__(self, corner):
         self.corner = corner
-        self.stand_ins = stand_ins
-        # by hand, the blocks are copied once, so that every point of a run sees the
-        # same files while they are being edited
-        cells = corner.workdir / "cells"
-        files = []
-        if not corner.netlist:
-            shutil.rmtree(cells, ignore_errors=True)
-            cells.mkdir(parents=True)
-            for block in BLOCKS:
-                if block not in stand_ins:
-                    files.append(cells / f"{block}.sp")
-                    shutil.copyfile(CIRCUITS / f"{block}.sp", files[-1])
-        self.preamble = corner.preamble(files, kit=KIT)
+        self.lean = LeanDeck(corner, corner.workdir)
 
     def text(self, point):
         vdd = self.corner.vdd
-        s1, s0 = PRESETS.get(point.kind, (0, 0))
-        bits = " ".join(f"b{k}={(point.band >> k) & 1}" for k in range(4))
-        vset = point.volt if point.kind == "vctrl" else PRESET_TAPS[point.kind] * vdd
-        lines = [f"ring bench, {point.name}", self.preamble,
-                 f".param {bits} s1={s1} s0={s0} vset={vset:.6g}", self.loads(),
-                 "Vcore vcore 0 {vdd}", "Vsup vdd 0 {vdd}", "Vbuf vddl 0 {vdd}", ""]
-
-        lines.append("* codes and enables, about a kit buffer's output resistance")
-        for net, level in (("b0", "{vdd*b0}"), ("b1", "{vdd*b1}"), ("b2", "{vdd*b2}"),
-                           ("b3", "{vdd*b3}"), ("s0", "{vdd*s0}"), ("s1", "{vdd*s1}"),
-                           ("en", "{vdd}"), ("oe", "{vdd}"), ("lo", "0")):
-            lines.append(f"V{net} {net}_src 0 {level}")
-            lines.append(f"R{net} {net}_src {net} {CODE_OHMS:g}")
-        lines.append("")
-
-        lines.append("* reference held low through its kit buffer, so the sampler tracks")
-        lines.append("Vref ref_src 0 0")
-        lines.append("Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L")
-        lines.append("")
-
+        step, stop = point.times()
         if point.kind == "vctrl":
-            lines.append("* control voltage onto the filter's vctrl node")
-            lines.append("Vctl vctl_src 0 {vset}")
-            lines.append(f"Rctl vctl_src vctrl {SOURCE_OHMS:g}")
-            lines.append("")
-
-        # no dummies on n1 and n2, as the gates added to p1 and p2 are under 1% of a node
-        lines += [
-            "Xring vcore 0 vctrl vbp b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 ring",
-            "Xreplica vcore 0 vctrl en vbp vbn replica",
-            "Xfilter vctrl vc1 0 filter",
-            "Xpreset vdd 0 s0 s1 vctrl vc1 preset",
-            "Xsampler vdd 0 ref p3 n3 vbn clks sp sn sampler",
-            "Xdiv2 vdd 0 p1 half half_b div2",
-        ]
-        if "counter" in self.stand_ins:
-            lines.append("Xcounter vdd 0 p1 standin_counter")
+            drive = dict(vctrl=point.volt)
+            start = point.volt
         else:
-            lines.append("Xcounter vdd 0 p1 lo lo lo lo " + " ".join(f"q{k}" for k in range(12))
-                         + " counter")
-        if "outbuf" in self.stand_ins:
-            lines.append("Xoutbuf vdd 0 p2 out standin_outbuf")
-        else:
-            lines.append("Xoutbuf vdd 0 p2 oe out outbuf")
-        # the spine buffer's output left open is a node of a few aF behind a 12x driver,
-        # and its edges stopped trap at ff and -40 C; the spine it drives is put there
-        lines += ["Xspine 0 vdd out spine BUFx12f_ASAP7_75t_L",
-                  "Cspine out 0 {3f*wscale}", f"Cspine_load spine 0 {SPINE_LOAD:g}", ""]
-
+            drive = dict(preset=point.kind)
+            start = PRESET_TAPS[point.kind] * vdd
         # the run starts from these with uic and no operating point, because the
         # operating point of the ring with its kick is found only by homotopy, if at all
-        lines.append("* kick, and the filter charged to its point")
-        lines.append(f".ic v(p1)=0 v(n1)={vdd:g} v(p2)={vdd:g} v(n2)=0 v(p3)=0 v(n3)={vdd:g} "
-                     "v(vctrl)={vset} v(vc1)={vset}")
-        # the sparse solver can stall on the 10 uOhm straps inside the kit cells, taking
-        # twenty iterations a step for the rest of a run; klu does not
-        lines.append(".option method=trap klu")
-        step, stop = point.times()
-        lines += [".control", f"tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
-                  f"wrdata {point.name}.txt v(p1) v(n1) v(vctrl) i(vcore)", ".endc", ".end", ""]
-        return "\n".join(lines)
-
-    def loads(self):
-        nets = ["b0", "b1", "b2", "b3", "s0", "s1", "en", "oe", "lo", "ref", "vctrl", "vc1",
-                "vbp", "vbn", "p1", "n1", "p2", "n2", "p3", "n3", "clks", "sp", "sn",
-                "half", "half_b"]
-        if "counter" not in self.stand_ins:
-            nets += [f"q{k}" for k in range(12)]
-        lines = ["* wire loads between blocks"]
-        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in nets]
-        lines.append("")
-        for block in self.stand_ins:
-            lines.append(STAND_IN_TEXT[block])
-        return "\n".join(lines)
-
-
-STAND_IN_TEXT = {
-    "counter": """* stand-in for the counter, the input of a 2-fin gate
-.subckt standin_counter vdd vss in
-Nn x in vss vss nmos_lvt l=20n nfin=2
-Np x in vdd vdd pmos_lvt l=20n nfin=2
-Cw x vss {0.15f*wscale}
-.ends standin_counter
-""",
-    "outbuf": """* stand-in for outbuf, a 2-fin inverter into a 6-fin one that drives the spine
-.subckt standin_outbuf vdd vss in out
-Nn1 x in vss vss nmos_lvt l=20n nfin=2
-Np1 x in vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out x vss vss nmos_lvt l=20n nfin=6
-Np2 out x vdd vdd pmos_lvt l=20n nfin=6
-Cw x vss {0.15f*wscale}
-.ends standin_outbuf
-""",
-}
-
-
-def missing_blocks(corner):
-    """blocks of the stand-in list that have no subcircuit yet"""
-    def defines(path, block):
-        text = path.read_text(errors="replace") if path.exists() else ""
-        return re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I) is not None
-
-    if corner.netlist:
-        return tuple(b for b in STAND_INS if not defines(Path(corner.netlist), b))
-    return tuple(b for b in STAND_INS if not defines(CIRCUITS / f"{b}.sp", b))
+        kick = dict(p1=0, n1=vdd, p2=vdd, n2=0, p3=0, n3=vdd, vctrl=start, vc1=start)
+        return self.lean.text(point.name, band=point.band, stop=stop, step=step, ic=kick,
+                              save=("p1", "n1", "vctrl", "i(vcore)"), **drive)
 
 
 # running
@@ -364,12 +254,54 @@ class WindowError(BenchError):
     pass
 
 
+VECTORS = (("time", "time"), ("p1", "v(p1)"), ("n1", "v(n1)"), ("vctrl", "v(vctrl)"),
+           ("icore", "i(vcore)"))
+
+
+def point_figures(raw, point, vdd):
+    """frequency, ring and replica power and mean vctrl of one point from its rawfile's
+    vectors, over the last PERIODS ring periods"""
+    try:
+        wave = {name: raw[vector] for name, vector in VECTORS}
+    except KeyError as err:
+        raise BenchError(f"{point.name}: vector {err} is not in the rawfile") from None
+    step, stop = point.times()
+    if wave["time"][-1] < stop - step:
+        raise BenchError(f"{point.name}: transient stopped at {wave['time'][-1] * 1e9:.3f} ns "
+                         f"of {stop * 1e9:.3f} ns")
+    where = f"band {point.band} {point.kind} {point.volt:.2f} V"
+    try:
+        edges = measure.crossings(wave["time"], wave["p1"] - wave["n1"], 0.0, "rise")
+    except measure.MeasureError as err:
+        raise BenchError(f"{where}: {err}") from None
+    late = edges[edges >= point.settle]
+    if late.size < PERIODS + 1:
+        raise WindowError(f"{where}: {late.size} rising crossings after start-up, "
+                          f"need {PERIODS + 1}")
+    rough = (late.size - 1) / (late[-1] - late[0])
+    if rough < 1e9 * point.slow_ghz or rough > 1e9 * point.fast_ghz * 1.05:
+        raise WindowError(f"{where}: {rough / 1e9:.3f} GHz lies outside the window sized "
+                          f"for it ({point.slow_ghz:.2f} to {point.fast_ghz:.2f} GHz)")
+    try:
+        freq, t0, t1 = ring_frequency(wave["time"], wave["p1"], wave["n1"], point.settle,
+                                      swing=0.5 * vdd, drift=None if point.guide else DRIFT)
+        power = measure.mean_power(wave["time"], wave["icore"], vdd, t0, t1)
+        settled = settling_time(wave["time"], wave["p1"], wave["n1"]) if point.probe else None
+    except Unsettled as err:
+        raise Unsettled(f"{where}: {err}") from None
+    except measure.MeasureError as err:
+        raise BenchError(f"{where}: {err}") from None
+    inside = (wave["time"] >= t0) & (wave["time"] <= t1)
+    vctrl = float(np.mean(wave["vctrl"][inside]))
+    return dict(ghz=freq / 1e9, mw=power * 1e3, vctrl=vctrl, settle=point.settle,
+                settled=settled)
+
+
 class Bench:
     def __init__(self, corner, workers):
         self.corner = corner
         self.workers = workers
-        self.stand_ins = missing_blocks(corner)
-        self.deck = Deck(corner, self.stand_ins)
+        self.deck = Deck(corner)
         self.folders = queue.Queue()
         for k in range(workers):
             folder = corner.workdir / f"worker{k}"
@@ -379,7 +311,6 @@ class Bench:
         self.guides = {}
         self.results = {}
         self.retried = []
-        self.stalled = []
 
     def job(self, points):
         folder = self.folders.get()
@@ -397,49 +328,11 @@ class Bench:
             self.folders.put(folder)
 
     def simulate(self, point, folder):
-        # at ff and -40 C a run now and then stops on a singular matrix and a time step
-        # too small, at a place that moves with the step; a slightly finer step gets past it
-        for scale in (1.0,) + STALL_STEPS:
-            point.step_scale = scale
-            (folder / f"{point.name}.txt").unlink(missing_ok=True)
-            try:
-                run(self.deck.text(point), folder, point.name)
-                return
-            except SpiceError as err:
-                if scale == STALL_STEPS[-1]:
-                    raise
-                self.stalled.append(f"{point.name} at step x{scale:g} ({err})")
+        (folder / f"{point.name}.raw").unlink(missing_ok=True)
+        run(self.deck.text(point), folder, point.name)
 
     def measure(self, point, folder):
-        wave = read_wrdata(folder / f"{point.name}.txt", ["p1", "n1", "vctrl", "icore"])
-        step, stop = point.times()
-        if wave["time"][-1] < stop - step:
-            raise BenchError(f"{point.name}: transient stopped at {wave['time'][-1] * 1e9:.3f} ns "
-                             f"of {stop * 1e9:.3f} ns")
-        where = f"band {point.band} {point.kind} {point.volt:.2f} V"
-        edges = measure.crossings(wave["time"], wave["p1"] - wave["n1"], 0.0, "rise")
-        late = edges[edges >= point.settle]
-        if late.size < PERIODS + 1:
-            raise WindowError(f"{where}: {late.size} rising crossings after start-up, "
-                              f"need {PERIODS + 1}")
-        rough = (late.size - 1) / (late[-1] - late[0])
-        if rough < 1e9 * point.slow_ghz or rough > 1e9 * point.fast_ghz * 1.05:
-            raise WindowError(f"{where}: {rough / 1e9:.3f} GHz lies outside the window sized "
-                              f"for it ({point.slow_ghz:.2f} to {point.fast_ghz:.2f} GHz)")
-        try:
-            freq, t0, t1 = ring_frequency(wave["time"], wave["p1"], wave["n1"], point.settle,
-                                          swing=0.5 * self.corner.vdd,
-                                          drift=None if point.guide else DRIFT)
-            power = measure.mean_power(wave["time"], wave["icore"], self.corner.vdd, t0, t1)
-            settled = settling_time(wave["time"], wave["p1"], wave["n1"]) if point.probe else None
-        except Unsettled as err:
-            raise Unsettled(f"{where}: {err}") from None
-        except measure.MeasureError as err:
-            raise BenchError(f"{where}: {err}") from None
-        inside = (wave["time"] >= t0) & (wave["time"] <= t1)
-        vctrl = float(np.mean(wave["vctrl"][inside]))
-        return dict(ghz=freq / 1e9, mw=power * 1e3, vctrl=vctrl, settle=point.settle,
-                    settled=settled)
+        return point_figures(read_raw(folder / f"{point.name}.raw"), point, self.corner.vdd)
 
     def sweep(self, jobs, retry=True):
         again = []
@@ -486,16 +379,18 @@ class Bench:
         self.sweep(split(bank, self.workers))
 
         # the band nearest the target is known from vmid alone, so its extra points
-        # run beside the ends of every band
+        # run beside the ends of every band; a band that needed the longer start-up at
+        # vmid gets it at once
         mid = {b: self.ghz(b, "vctrl", VMID) for b in range(BANDS)}
+        start = {b: self.results[(b, "vctrl", VMID)]["settle"] for b in range(BANDS)}
         band = nearest_band([mid[b] for b in range(BANDS)])
         vdd = self.corner.vdd
         wanted = [(b, v) for b in range(BANDS) for v in (VLO, VHI)]
         wanted += [(band, v) for v in KVCO_VOLTS if v not in SWEEP]
-        ends = [Point(b, "vctrl", v, mid[b] * (1 + SLOPE * (v - VMID)), NEAR, self.settle)
+        ends = [Point(b, "vctrl", v, mid[b] * (1 + SLOPE * (v - VMID)), NEAR, start[b])
                 for b, v in wanted if (b, "vctrl", round(v, 3)) not in self.results]
         presets = [Point(band, kind, VMID, mid[band] * (1 + SLOPE * (PRESET_TAPS[kind] * vdd - VMID)),
-                         NEAR, self.settle + PRESET_EXTRA) for kind in PRESETS]
+                         NEAR, start[band] + PRESET_EXTRA) for kind in PRESETS]
         self.sweep([presets] + split(ends, self.workers))
 
         table = tuning_table({(b, round(v, 3)): self.ghz(b, "vctrl", v)
@@ -521,19 +416,36 @@ def write_csv(path, results):
                              f"{value['settle'] * 1e9:.2f}"])
 
 
-def plot(path, table):
+def run_label():
+    """the commit that a plot shows, or that the tree held changes not yet committed"""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return "uncommitted working tree" if changes else f"commit {commit}"
+
+
+def plot_title(corner):
+    loads = "" if corner.wscale == 1 else f", wire loads x{corner.wscale:g}"
+    return f"ring tuning, 16 bands\nring bench, {corner.name}, schematic{loads}, {run_label()}"
+
+
+def plot(path, table, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(5, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.8), dpi=100)
     for band in range(table.shape[0]):
         ax.plot(SWEEP, table[band], marker=".", lw=1)
     for line in (4.0, 6.0):
         ax.axhline(line, color="k", lw=0.8, ls="--")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency (GHz)")
-    ax.set_title("ring tuning, 16 bands, tt")
+    ax.set_title(plot_title(corner), fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -541,10 +453,19 @@ def plot(path, table):
     plt.close(fig)
 
 
+def cpu_seconds():
+    """CPU time of this process and of the finished ngspice runs it started"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drisa.ringbench")
     parser.add_argument("--corner", choices=sorted(CORNERS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--plot", type=Path, metavar="PATH",
+                        help="write the tuning curves of this run to PATH")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
@@ -554,7 +475,7 @@ def main(argv=None):
         corner = Corner(args.corner, workdir=f"build/ringbench/{args.corner}", **CORNERS[args.corner])
     corner.workdir.mkdir(parents=True, exist_ok=True)
 
-    start = time.monotonic()
+    start, cpu = time.monotonic(), cpu_seconds()
     try:
         bench = Bench(corner, args.workers)
         table, band = bench.go()
@@ -569,11 +490,10 @@ def main(argv=None):
         return 1
 
     write_csv(corner.workdir / "tuning.csv", bench.results)
-    if corner.name == "tt" and corner.wscale == 1:
-        plot(PLOT, table)
+    if args.plot:
+        plot(args.plot, table, corner)
 
-    print(f"# ring bench at {corner.name}, band {band} nearest {TARGET_GHZ:g} GHz, "
-          f"stand-ins: {', '.join(bench.stand_ins) or 'none'}")
+    print(f"# ring bench at {corner.name} on the lean deck, band {band} nearest {TARGET_GHZ:g} GHz")
     print(f"f_low_ghz = {table[0, 0]:.4f}")
     print(f"f_high_ghz = {table[-1, 2]:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -591,9 +511,8 @@ def main(argv=None):
           f"band {PROBE_BAND} at {VLO:.2f} V")
     for retried in bench.retried:
         print(f"# rerun in a wide window or with a longer start-up: {retried}")
-    for stall in bench.stalled:
-        print(f"# rerun with a finer step: {stall}")
-    print(f"# run time {time.monotonic() - start:.0f} s on {args.workers} workers")
+    print(f"# run time {time.monotonic() - start:.0f} s on {args.workers} workers, "
+          f"{cpu_seconds() - cpu:.0f} CPU s")
     return 0
 
 

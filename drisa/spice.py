@@ -157,3 +157,28 @@ def measures(text, names):
             raise SpiceError(f"measure {name} failed or is missing")
         values[name] = float(found[-1])
     return values
+
+
+def read_raw(path):
+    """binary ngspice rawfile as a dict of arrays by lower-case vector name"""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path}: no waveform written")
+    data = path.read_bytes()
+    head, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        raise SpiceError(f"{path}: not a binary rawfile")
+    text = head.decode(errors="replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    except AttributeError:
+        raise SpiceError(f"{path}: garbled rawfile header") from None
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("\nVariables:")[-1], re.M)
+    if len(names) != count or len(body) < 8 * count * points or points < 2:
+        raise SpiceError(f"{path}: rawfile holds {len(body)} bytes for {count} vectors "
+                         f"of {points} points")
+    values = np.frombuffer(body[: 8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: waveform holds non-finite values")
+    return {name.lower(): values[:, k] for k, name in enumerate(names)}

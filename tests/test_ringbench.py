@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from drisa.measure import MeasureError
-from drisa.ringbench import (PERIODS, BenchError, Unsettled, band_overlaps_pct,
-                             band_steps_pct, least_overlap, local_kvco, nearest_band,
-                             ring_frequency, settling_time, tuning_table)
+from drisa.ringbench import (NEAR, PERIODS, BenchError, Point, Unsettled, WindowError,
+                             band_overlaps_pct, band_steps_pct, least_overlap, local_kvco,
+                             nearest_band, plot_title, point_figures, ring_frequency,
+                             settling_time, split, tuning_table)
+from drisa.spice import Corner
 
 VOLTS = (0.20, 0.35, 0.50)
 
@@ -207,3 +209,93 @@ def test_unsettled_window_is_refused():
         ring_frequency(t, p, n, settle=1e-9, swing=0.35)
     t, p, n = settling_ring(tau=1e-9)
     assert ring_frequency(t, p, n, settle=6e-9, swing=0.35)[0] == pytest.approx(5e9, rel=1e-4)
+
+
+def rawfile(f=5e9, stop=6e-9, amplitude=0.35, current=-2e-3, vctrl=0.3, points=30000):
+    """vectors as drisa.loopbench.read_raw gives them, ring at f and a steady supply current"""
+    t = np.linspace(0, stop, points)
+    phase = 2 * np.pi * f * t + 0.4
+    return {"time": t, "v(p1)": 0.35 + amplitude * np.sin(phase),
+            "v(n1)": 0.35 - amplitude * np.sin(phase), "v(vctrl)": np.full(points, vctrl),
+            "i(vcore)": np.full(points, current)}
+
+
+def window_point(guess_ghz=5.0, settle=2e-9):
+    return Point(4, "vctrl", 0.30, guess_ghz, NEAR, settle)
+
+
+def test_point_figures_of_a_known_ring():
+    point = window_point()
+    raw = rawfile(stop=point.times()[1])
+    figures = point_figures(raw, point, vdd=0.7)
+    assert figures["ghz"] == pytest.approx(5.0, rel=1e-5)
+    # 0.7 V x 2 mA
+    assert figures["mw"] == pytest.approx(1.4, rel=1e-9)
+    assert figures["vctrl"] == pytest.approx(0.3, rel=1e-12)
+    assert figures["settle"] * 1e12 == pytest.approx(2000, rel=1e-12, abs=0)
+
+
+def test_point_figures_power_follows_vdd_and_current():
+    point = window_point()
+    raw = rawfile(stop=point.times()[1], current=-3e-3)
+    assert point_figures(raw, point, vdd=0.665)["mw"] == pytest.approx(0.665 * 3, rel=1e-9)
+
+
+def test_point_figures_refuse_a_ring_at_twice_its_window():
+    point = window_point(guess_ghz=5.0)
+    with pytest.raises(WindowError, match="outside the window"):
+        point_figures(rawfile(f=10e9, stop=point.times()[1]), point, vdd=0.7)
+    with pytest.raises(WindowError):
+        point_figures(rawfile(f=2.5e9, stop=point.times()[1]), point, vdd=0.7)
+
+
+def test_point_figures_refuse_a_stopped_run():
+    point = window_point()
+    with pytest.raises(BenchError, match="stopped"):
+        point_figures(rawfile(stop=0.8 * point.times()[1]), point, vdd=0.7)
+
+
+@pytest.mark.parametrize("vector", ["v(p1)", "v(n1)", "i(vcore)", "time"])
+def test_point_figures_need_every_vector(vector):
+    point = window_point()
+    raw = rawfile(stop=point.times()[1])
+    del raw[vector]
+    with pytest.raises(BenchError, match="not in the rawfile"):
+        point_figures(raw, point, vdd=0.7)
+
+
+def test_point_figures_garbled_wave_fails():
+    point = window_point()
+    raw = rawfile(stop=point.times()[1])
+    raw["v(p1)"][500] = np.nan
+    with pytest.raises(BenchError):
+        point_figures(raw, point, vdd=0.7)
+
+
+def test_point_figures_small_swing_fails():
+    point = window_point()
+    with pytest.raises(BenchError, match="swing"):
+        point_figures(rawfile(stop=point.times()[1], amplitude=0.08), point, vdd=0.7)
+
+
+def test_point_step_is_fifty_steps_of_the_fast_edge_of_its_window():
+    point = Point(0, "vctrl", 0.2, 4.0, NEAR, 2e-9)
+    step, stop = point.times()
+    assert step * 1e12 == pytest.approx(1e3 / (4.2 * 50), rel=1e-12)
+    # start-up, then PERIODS and a spare period at the slow edge of the window
+    assert stop * 1e12 == pytest.approx(2000 + 7e3 / 3.8, rel=1e-12)
+
+
+def test_split_deals_every_point_once():
+    points = list(range(23))
+    jobs = split(points, 3)
+    assert len(jobs) % 3 == 0
+    assert sorted(p for job in jobs for p in job) == points
+    assert max(len(job) for job in jobs) <= 5
+
+
+def test_plot_title_names_the_run():
+    title = plot_title(Corner("tt"))
+    assert "ring bench, tt, schematic" in title
+    assert "wire loads" not in title
+    assert "wire loads x2" in plot_title(Corner("ss", wscale=2))
