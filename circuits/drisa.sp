@@ -2,35 +2,35 @@
 + fll_en dz_en sspd_en osc cnt_gate cnt_sel cnt_clr slip_clr oe bias_en out slip
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
 
-* reference and codes through kit buffers on vddl
+* reference through a kit buffer, codes through the design's own, all on vddl
 Xbuf_ref vss vddl ref ref_in BUFx4_ASAP7_75t_L
-Xbuf_rstn vss vddl rstn rstn_in BUFx2_ASAP7_75t_L
-Xbuf_ndiv0 vss vddl ndiv0 ndiv0_in BUFx2_ASAP7_75t_L
-Xbuf_ndiv1 vss vddl ndiv1 ndiv1_in BUFx2_ASAP7_75t_L
-Xbuf_ndiv2 vss vddl ndiv2 ndiv2_in BUFx2_ASAP7_75t_L
-Xbuf_ndiv3 vss vddl ndiv3 ndiv3_in BUFx2_ASAP7_75t_L
-Xbuf_ndiv4 vss vddl ndiv4 ndiv4_in BUFx2_ASAP7_75t_L
-Xbuf_b0 vss vddl b0 b0_in BUFx2_ASAP7_75t_L
-Xbuf_b1 vss vddl b1 b1_in BUFx2_ASAP7_75t_L
-Xbuf_b2 vss vddl b2 b2_in BUFx2_ASAP7_75t_L
-Xbuf_b3 vss vddl b3 b3_in BUFx2_ASAP7_75t_L
-Xbuf_t0 vss vddl t0 t0_in BUFx2_ASAP7_75t_L
-Xbuf_t1 vss vddl t1 t1_in BUFx2_ASAP7_75t_L
-Xbuf_t2 vss vddl t2 t2_in BUFx2_ASAP7_75t_L
-Xbuf_t3 vss vddl t3 t3_in BUFx2_ASAP7_75t_L
-Xbuf_t4 vss vddl t4 t4_in BUFx2_ASAP7_75t_L
-Xbuf_s0 vss vddl s0 s0_in BUFx2_ASAP7_75t_L
-Xbuf_s1 vss vddl s1 s1_in BUFx2_ASAP7_75t_L
-Xbuf_fll_en vss vddl fll_en fll_en_in BUFx2_ASAP7_75t_L
-Xbuf_dz_en vss vddl dz_en dz_en_in BUFx2_ASAP7_75t_L
-Xbuf_sspd_en vss vddl sspd_en sspd_en_in BUFx2_ASAP7_75t_L
-Xbuf_osc vss vddl osc osc_in BUFx2_ASAP7_75t_L
-Xbuf_cnt_gate vss vddl cnt_gate cnt_gate_in BUFx2_ASAP7_75t_L
-Xbuf_cnt_sel vss vddl cnt_sel cnt_sel_in BUFx2_ASAP7_75t_L
-Xbuf_cnt_clr vss vddl cnt_clr cnt_clr_in BUFx2_ASAP7_75t_L
-Xbuf_slip_clr vss vddl slip_clr slip_clr_in BUFx2_ASAP7_75t_L
-Xbuf_oe vss vddl oe oe_in BUFx2_ASAP7_75t_L
-Xbuf_bias_en vss vddl bias_en bias_en_in BUFx2_ASAP7_75t_L
+Xbuf_rstn vddl vss rstn rstn_in codebuf
+Xbuf_ndiv0 vddl vss ndiv0 ndiv0_in codebuf
+Xbuf_ndiv1 vddl vss ndiv1 ndiv1_in codebuf
+Xbuf_ndiv2 vddl vss ndiv2 ndiv2_in codebuf
+Xbuf_ndiv3 vddl vss ndiv3 ndiv3_in codebuf
+Xbuf_ndiv4 vddl vss ndiv4 ndiv4_in codebuf
+Xbuf_b0 vddl vss b0 b0_in codebuf
+Xbuf_b1 vddl vss b1 b1_in codebuf
+Xbuf_b2 vddl vss b2 b2_in codebuf
+Xbuf_b3 vddl vss b3 b3_in codebuf
+Xbuf_t0 vddl vss t0 t0_in codebuf
+Xbuf_t1 vddl vss t1 t1_in codebuf
+Xbuf_t2 vddl vss t2 t2_in codebuf
+Xbuf_t3 vddl vss t3 t3_in codebuf
+Xbuf_t4 vddl vss t4 t4_in codebuf
+Xbuf_s0 vddl vss s0 s0_in codebuf
+Xbuf_s1 vddl vss s1 s1_in codebuf
+Xbuf_fll_en vddl vss fll_en fll_en_in codebuf
+Xbuf_dz_en vddl vss dz_en dz_en_in codebuf
+Xbuf_sspd_en vddl vss sspd_en sspd_en_in codebuf
+Xbuf_osc vddl vss osc osc_in codebuf
+Xbuf_cnt_gate vddl vss cnt_gate cnt_gate_in codebuf
+Xbuf_cnt_sel vddl vss cnt_sel cnt_sel_in codebuf
+Xbuf_cnt_clr vddl vss cnt_clr cnt_clr_in codebuf
+Xbuf_slip_clr vddl vss slip_clr slip_clr_in codebuf
+Xbuf_oe vddl vss oe oe_in codebuf
+Xbuf_bias_en vddl vss bias_en bias_en_in codebuf
 
 * sampling loop
 Xring vdd vss vctrl vbp b0_in b1_in b2_in b3_in p1 n1 p2 n2 p3 n3 ring
