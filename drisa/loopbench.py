@@ -1,22 +1,25 @@
 import argparse
 import os
 import re
-import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from drisa import measure
-from drisa.spice import Corner, SpiceError, kit_cells, run
+from drisa import measure, model
+from drisa.lean import LeanDeck, first_stage, subckt
+from drisa.spice import Corner, SpiceError, read_raw, run_timed
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "circuits" / "drisa.sp"
+CIRCUITS = ROOT / "circuits"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-PLOT = ROOT / "doc" / "plots" / "lock_tt.png"
+TOP = CIRCUITS / "drisa.sp"
 
 BLOCKS = ("ring", "replica", "sampler", "pulser", "gmpump", "filter", "div2", "divider",
-          "pfd", "deadzone", "slipdet", "fllpump", "counter", "preset", "outbuf")
+          "pfd", "deadzone", "slipdet", "fllpump", "counter", "preset", "outbuf", "codebuf")
+KIT = ("BUFx4_ASAP7_75t_L", "BUFx12f_ASAP7_75t_L")
 
 CORNERS = {
     "tt": dict(vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
@@ -26,266 +29,271 @@ CORNERS = {
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-PHASE_STEP = 20e-12
 WINDOW = 20
-SETTLE = 100
-TRIM_TARGET = 125e-12 * 3e9
+STEPS = 50
+REF_EDGE = 20e-12
+VMID = 0.5
 KVCO_GUESS = 3e9
 BAND_RATIO_GUESS = 1.09
-VMID = 0.35 / 0.7
-STEPS_PER_CYCLE = 50
-RELEASE = 4e-9
-REF_EDGE = 20e-12
-LOCK_PROBE = 10e-12
 
-# held through the kit buffers for the whole run
+# the trim sets pulse width times local Kvco to the plan's 125 ps at 3 GHz/V
+TRIM_TARGET = 125e-12 * 3e9
+TRIM_CODES = (4, 12)
+
+# lean probes
+PROBE_STOP = 3.5e-9
+# the lock wave runs longer, as its end is the warm state of every later run
+WARM_STOP = 6e-9
+PROBE_SETTLE = 1.5e-9
+HARMONICS = 5
+HELD_PHASES = 12
+HELD_PERIOD = 1e-9
+HELD_READ = 150e-12
+PUMP_PERIOD = 2e-9
+PUMP_SWING = 0.04
+PUMP_SEQUENCE = (0.0, 0.0, -1.0, 0.0, 1.0, -1.0, 1.0)
+PUMP_WARM = 2
+# blocks whose state the probes and the settling run start from
+WARM = ("xreplica.", "xsampler.", "xpulser.", "xgmpump.", "xslipdet.")
+
+# settling run: the biases settle with the reference held low before the first
+# edge; the least step the plan allows keeps the run short, and the model sets its length
+RELEASE = 0.2e-9
+BIAS_SETTLE = 2.0e-9
+STEP = 10e-12
+# ten cycles on transistors alone, the first sampling edge at either side of the lock
+# point, after a pre-roll that finds the ring's phase
+OFFSET = 3e-12
+TEN = 10
+TAIL = 6
+PREROLL = 4e-9
+
+# held through the code buffers for every run, as in lock
 LOCK_CODES = dict(fll_en=1, dz_en=1, sspd_en=1, oe=1, osc=0, cnt_gate=0, cnt_sel=0,
                   cnt_clr=0, slip_clr=0, s0=0, s1=0, bias_en=1)
-
 PORTS = ("vdd vddl 0 ref rstn ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 "
          "fll_en dz_en sspd_en osc cnt_gate cnt_sel cnt_clr slip_clr oe bias_en out slip "
          "q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11")
+TRACE = ("v(x1.p3)", "v(x1.n3)", "v(x1.clks)", "v(x1.vctrl)", "v(x1.vc1)", "v(x1.upz)",
+         "v(x1.dnz)", "v(slip)", "v(out)", "v(x1.div)", "i(vdd)")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-class WrongCrossing(BenchError):
-    pass
+# arithmetic of the probes
+
+def cycle_phase(t, edges):
+    """ring cycles since edges[0] at times t, linear between successive edges"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise BenchError("need two or more rising edge times in order")
+    k = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, edges.size - 2)
+    return k + (t - edges[k]) / (edges[k + 1] - edges[k])
 
 
-def top_netlist(behavioural):
-    """circuits/drisa.sp with the named blocks swapped for their behavioural views"""
-    lines = []
-    for line in TOP.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in behavioural:
-            line = line.rstrip()[: -len(words[-1])] + words[-1] + "_b"
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if set(behavioural) == set(BLOCKS):
-        text = re.sub(r"^(\.subckt\s+)drisa\b", r"\1drisa_b", text, flags=re.M)
-        text = re.sub(r"^(\.ends\s+)drisa\b", r"\1drisa_b", text, flags=re.M)
-    return text
+def harmonics(t, v, edges, count=HARMONICS):
+    """Fourier coefficients [a0, a1, b1, ... ] of v over whole cycles between edges,
+    with phase zero at each edge; the fit's rms residual is returned with them"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(inside) < 4 * count + 2:
+        raise BenchError(f"{np.count_nonzero(inside)} samples over the fitted cycles, too few "
+                         f"for {count} harmonics")
+    return periodic_fit(cycle_phase(t[inside], edges), v[inside], count)
 
 
-def read_raw(path):
-    """binary ngspice rawfile as a dict of arrays by vector name"""
-    path = Path(path)
-    if not path.exists():
-        raise SpiceError(f"{path}: no waveform written")
-    data = path.read_bytes()
-    head, sep, body = data.partition(b"Binary:\n")
-    if not sep:
-        raise SpiceError(f"{path}: not a binary rawfile")
-    text = head.decode(errors="replace")
-    try:
-        count = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
-        points = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
-    except AttributeError:
-        raise SpiceError(f"{path}: garbled rawfile header") from None
-    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("\nVariables:")[-1], re.M)
-    if len(names) != count or len(body) < 8 * count * points or points < 2:
-        raise SpiceError(f"{path}: rawfile holds {len(body)} bytes for {count} vectors "
-                         f"of {points} points")
-    values = np.frombuffer(body[: 8 * count * points], dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise SpiceError(f"{path}: waveform holds non-finite values")
-    return {name.lower(): values[:, k] for k, name in enumerate(names)}
+def periodic_fit(phase, value, count):
+    """Fourier coefficients of values at phases in cycles, and the rms residual"""
+    phase, value = np.asarray(phase, dtype=float), np.asarray(value, dtype=float)
+    if phase.size < 2 * count + 2:
+        raise BenchError(f"{phase.size} points are too few for {count} harmonics")
+    x = 2 * np.pi * phase
+    basis = [np.ones_like(x)]
+    for h in range(1, count + 1):
+        basis += [np.cos(h * x), np.sin(h * x)]
+    basis = np.column_stack(basis)
+    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return coefficients, float(np.sqrt(np.mean((basis @ coefficients - value) ** 2)))
 
 
-class Loop:
-    """decks of the top level at one corner, every one identical but for its stimulus"""
+def passive(text, corner):
+    """value of a netlist's resistor or capacitor, as {10k*rscale} or 2f, at a corner"""
+    found = re.fullmatch(r"\{?([\d.]+(?:e[-+]?\d+)?)(meg|[afpnumkgt]?)(?:\*(rscale|cscale))?\}?",
+                         text.strip().lower())
+    if not found:
+        raise BenchError(f"cannot read the value {text!r}")
+    unit = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[found.group(2)]
+    scale = getattr(corner, found.group(3)) if found.group(3) else 1.0
+    return float(found.group(1)) * unit * scale
 
-    def __init__(self, corner, n, behavioural):
+
+def waveform(coefficients, phase):
+    """a fitted waveform at phases in cycles"""
+    phase = 2 * np.pi * np.asarray(phase, dtype=float)
+    value = np.full_like(phase, coefficients[0])
+    for h in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * h - 1] * np.cos(h * phase) + coefficients[2 * h] * np.sin(h * phase)
+    return value
+
+
+def expression(coefficients, phase):
+    """a fitted waveform as an ngspice expression of a phase expression in cycles"""
+    terms = [f"{coefficients[0]:.8g}"]
+    for h in range(1, (len(coefficients) - 1) // 2 + 1):
+        terms.append(f"{coefficients[2 * h - 1]:+.8g}*cos({2 * h}*pi*({phase}))")
+        terms.append(f"{coefficients[2 * h]:+.8g}*sin({2 * h}*pi*({phase}))")
+    return "".join(terms)
+
+
+def quadratic_lock(volts, freqs, target):
+    """polynomial of frequency in vctrl through the probes, the vctrl for target with
+    a positive gain, and that gain"""
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if volts.size != freqs.size or volts.size < 2 or np.unique(volts).size != volts.size:
+        raise BenchError(f"need distinct probe voltages, got {volts}")
+    fit = np.polyfit(volts, freqs, 2 if volts.size > 2 else 1)
+    shifted = fit.copy()
+    shifted[-1] -= target
+    roots = np.roots(shifted)
+    roots = roots[np.abs(roots.imag) < 1e-9].real
+    roots = roots[np.polyval(np.polyder(fit), roots) > 0]
+    if roots.size == 0:
+        raise BenchError(f"no control voltage gives {target / 1e9:g} GHz with a positive gain")
+    vctrl = float(roots[np.argmin(np.abs(roots - np.mean(volts)))])
+    return fit, vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+def trim_code(kvco, widths, target=TRIM_TARGET):
+    """code whose width, on the line through two measured codes, sets width x Kvco
+    nearest the target; with the width it gives and the width wanted"""
+    if kvco <= 0:
+        raise BenchError(f"Kvco {kvco:g} Hz/V is not positive")
+    (c0, w0), (c1, w1) = sorted(widths.items())
+    if c1 == c0 or w1 <= w0 or w0 <= 0:
+        raise BenchError(f"pulse widths {widths} do not rise with code")
+    want = target / kvco
+    slope = (w1 - w0) / (c1 - c0)
+    code = int(np.clip(round(c0 + (want - w0) / slope), 0, 31))
+    return code, w0 + (code - c0) * slope, want
+
+
+def charge_fit(deltas, charges):
+    """charge per held volt and at zero, by least squares"""
+    deltas, charges = np.asarray(deltas, dtype=float), np.asarray(charges, dtype=float)
+    if deltas.size != charges.size or np.unique(deltas).size < 2:
+        raise BenchError("need charges at two or more held differences")
+    slope, offset = np.polyfit(deltas, charges, 1)
+    return float(slope), float(offset)
+
+
+def phases(ring_falls, clks):
+    """each clks edge less the ring's nearest falling crossing (positive: ring first)"""
+    return -measure.ring_phase(ring_falls, clks, np.median(np.diff(ring_falls)))
+
+
+def filter_charge(t, vctrl, vc1, times, period, c1, c2):
+    """charge on the filter at given times, vctrl averaged over one ring period before
+    each so the ring's ripple drops out"""
+    out = []
+    for time in times:
+        inside = (t > time - period) & (t <= time)
+        if np.count_nonzero(inside) < 4:
+            raise BenchError(f"too few samples before {time * 1e9:.3f} ns")
+        mean_v = np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        out.append(c2 * mean_v + c1 * np.interp(time, t, vc1))
+    return np.array(out)
+
+
+def correction(plus, minus):
+    """right sign of correction from ten cycles placed either side of the lock phase:
+    the gap between the two trajectories shrinks, which a drift common to both cannot do"""
+    plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
+    gap = plus - minus
+    if gap[0] <= 0:
+        raise BenchError(f"the two runs start {gap[0] * 1e12:.3f} ps apart, not in order")
+    shrinks = gap[-1] < 0.8 * gap[0] and np.polyfit(np.arange(gap.size), gap, 1)[0] < 0
+    return bool(shrinks), gap
+
+
+# decks
+
+class Bench:
+    def __init__(self, corner, n, workers=3):
         self.corner = corner
         self.n = n
         self.f_target = n * F_REF
-        self.behavioural = set(behavioural)
+        self.period = 1 / self.f_target
+        self.vdd = corner.vdd
         self.workdir = Path(corner.workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
-        self.edge = "fall"
-        self.state = {}
+        self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(workers)
 
-        real = [b for b in BLOCKS if b not in self.behavioural]
-        missing = [b for b in real if not (ROOT / "circuits" / f"{b}.sp").exists()]
-        if missing and not corner.netlist:
-            raise BenchError(f"no transistor view of {', '.join(missing)} in circuits/; "
-                             "run with --behavioural for those blocks")
-        if self.behavioural == set(BLOCKS):
-            top = BEHAVIOURAL / "drisa_b.sp"
-            if top.read_text() != top_netlist(BLOCKS):
-                raise BenchError(f"{top} is stale; rewrite it with --write-top")
-        elif self.behavioural:
-            top = self.workdir / "drisa_mixed.sp"
-            top.write_text(top_netlist(self.behavioural))
-        else:
-            top = TOP
-        self.top_name = "drisa_b" if self.behavioural == set(BLOCKS) else "drisa"
-
-        cells = [ROOT / "circuits" / f"{b}.sp" for b in real]
-        cells += [BEHAVIOURAL / f"{b}_b.sp" for b in BLOCKS if b in self.behavioural]
-        texts = TOP.read_text() + "".join(p.read_text() for p in cells if p.exists())
+        # the lean deck writes its kit cells where the corner says, so it comes first
+        # and the loop decks' wider set of kit cells is written over it
+        self.lean = LeanDeck(corner, self.workdir / "lean")
         if corner.netlist:
-            texts += Path(corner.netlist).read_text()
-        kit = sorted(set(re.findall(r"\b(\w+_ASAP7_75t_[LRS]+)\b", texts + " BUFx12f_ASAP7_75t_L")))
-        preamble = corner.preamble([] if corner.netlist else cells)
-        if corner.netlist:
-            # signoff's netlist holds every kit cell that the bench lists
-            kit = []
-            preamble += "".join(f".include {p.resolve()}\n" for p in cells
-                                if p.parent == BEHAVIOURAL)
-        if kit:
-            (self.workdir / "kit_cells.sp").write_text(kit_cells(kit))
-            preamble += f".include {(self.workdir / 'kit_cells.sp').resolve()}\n"
-        self.preamble = preamble + f".include {top.resolve()}\n"
-        self.vdd = corner.vdd
-
-    # stimulus
-
-    def deck(self, title, *, band, trim, vctrl, stop, ref=None, release=None,
-             trim_after=None, save=(), steps=50):
-        vdd = self.vdd
-        period = 1 / self.f_target
-        codes = dict(LOCK_CODES)
-        for k in range(5):
-            codes[f"ndiv{k}"] = (self.n >> k) & 1
-        for k in range(4):
-            codes[f"b{k}"] = (band >> k) & 1
-        lines = [f"drisa loop {title}", ".option method=trap klu", self.preamble,
-                 f".param ring_fnom={self.f_target:.6g}",
-                 "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
-        for name, value in codes.items():
-            lines.append(f"V{name} {name} 0 {'{vdd}' if value else 0}")
-        for k in range(5):
-            bit = (trim >> k) & 1
-            if trim_after is None:
-                lines.append(f"Vt{k} t{k} 0 {'{vdd}' if bit else 0}")
-            else:
-                t, later = trim_after
-                after = (later >> k) & 1
-                lines.append(f"Vt{k} t{k} 0 PWL(0 {bit * vdd:g} {t:.6g} {bit * vdd:g} "
-                             f"{t + REF_EDGE:.6g} {after * vdd:g})")
-        if release is None:
-            lines.append("Vrstn rstn 0 0")
+            self.cells = Path(corner.netlist).read_text()
+            self.preamble = corner.preamble([])
         else:
-            lines.append(f"Vrstn rstn 0 PWL(0 0 {release - REF_EDGE / 2:.6g} 0 "
-                         f"{release + REF_EDGE / 2:.6g} {vdd:g})")
-        if ref is None:
-            lines.append("Bref ref 0 V = 0")
-        elif isinstance(ref, (list, tuple)):
-            points = ["0 0"]
-            for edge in ref:
-                points += [f"{edge - REF_EDGE / 2:.9g} 0", f"{edge + REF_EDGE / 2:.9g} {vdd:g}",
-                           f"{edge + T_REF / 2 - REF_EDGE / 2:.9g} {vdd:g}",
-                           f"{edge + T_REF / 2 + REF_EDGE / 2:.9g} 0"]
-            lines.append(f"Vref ref 0 PWL({' '.join(points)})")
-        else:
-            # smooth edges set no breakpoints, so the time step stays even from cycle to cycle
-            sharp = 1.1 / (2 * np.pi * (REF_EDGE / 2) / T_REF)
-            lines.append(f"Bref ref 0 V = (time < {ref - T_REF / 4:.9g}) ? 0 : "
-                         f"{{vdd}}*0.5*(1 + tanh({sharp:.6g}*sin(2*pi*(time - {ref:.9g})/{T_REF:g})))")
-        lines += [f"X1 {PORTS} {self.top_name}",
-                  "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
-                  "Cspine out 0 {3f*wscale}",
-                  f".ic v(x1.vctrl)={vctrl:.6g} v(x1.vc1)={vctrl:.6g}"]
-        if self.state:
-            nodes = [f"v({name})={value:.9g}" for name, value in self.state.items()
-                     if name not in ("x1.vctrl", "x1.vc1")]
-            lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
-        elif self.behavioural != set(BLOCKS):
-            if "ring" not in self.behavioural:
-                lines.append(f".ic v(x1.p1)={vdd:g} v(x1.n1)=0 v(x1.p2)=0 v(x1.n2)={vdd:g} "
-                             f"v(x1.p3)={vdd:g} v(x1.n3)=0")
-            bias = self.bias()
-            filtered = "" if "fllpump" in self.behavioural else f" v(x1.xfllpump.vbnz)={bias:.6g}"
-            lines.append(f".ic v(x1.vbn)={bias:.6g}{filtered}")
-        if save == "all":
-            vectors, start = ["all"], stop - 2 * period / steps
-        else:
-            vectors = ["v(x1.p3)", "v(x1.n3)", "v(x1.clks)", "v(x1.vctrl)"] + list(save)
-            start = 0
-        lines += [".save " + " ".join(vectors),
-                  # the transistor top level has no operating point that ngspice finds, and
-                  # single transistor blocks stop it with a singular matrix on the way
-                  f".tran {period / steps:.6g} {stop:.6g} {start:.6g} {period / steps:.6g}"
-                  + ("" if self.behavioural == set(BLOCKS) else " uic"),
-                  ".control", "run", f"write {title}.raw", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+            files = [CIRCUITS / f"{b}.sp" for b in BLOCKS]
+            self.cells = "".join(p.read_text() for p in files)
+            self.preamble = corner.preamble(files, kit=KIT)
+        ports, _ = subckt(self.cells, "ring")
+        self.ring_ports = ports
+        values = {name: self.value(name) for name in ("Rz", "C1", "C2")}
+        self.r, self.c1, self.c2 = values["Rz"], values["C1"], values["C2"]
 
-    def bias(self):
-        """vbn from the replica alone, so a cold start need not charge the bias filters"""
-        if getattr(self, "_bias", None) is None:
-            deck = "\n".join(["drisa loop bias", self.preamble, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-                               "Vctrl vctrl 0 {0.35*vdd/0.7}",
-                               "Xbias vdd 0 vctrl en vbp vbn "
-                               + ("replica_b" if "replica" in self.behavioural else "replica"),
-                               ".option klu",
-                               ".tran 5p 3n 0 5p uic", ".control", "run",
-                               "print v(vbn)[length(v(vbn))-1]", ".endc", ".end"]) + "\n"
-            text = run(deck, self.workdir, "probe_bias")
-            found = re.findall(r"^v\(vbn\)\[[^]]*\]\s*=\s*([-+0-9.eE]+)", text, re.M)
-            if not found:
-                raise BenchError("replica bias probe gave no vbn")
-            self._bias = float(found[-1])
-        return self._bias
+    def value(self, device):
+        """a passive of the filter at this corner's scale"""
+        _, body = subckt(self.cells, "filter")
+        for line in body:
+            words = line.split()
+            if len(words) >= 4 and words[0] == device:
+                return passive(words[3], self.corner)
+        raise BenchError(f"the filter has no {device}")
 
-    def warm_start(self, band, stop=8 * T_REF):
-        """every node after the biases have settled with the reference held low, so that
-        decks started without an operating point (uic) begin warm; the ring keeps running
-        from this state in every later deck"""
-        w = self.simulate("probe_settle", band=band, trim=0, vctrl=VMID * self.vdd, stop=stop,
-                          save="all")
-        driven = set(PORTS.split()) - {"out", "slip"} - {f"q{k}" for k in range(12)}
-        self.state = {}
-        for name, values in w.items():
-            node = name[2:-1] if name.startswith("v(") else name
-            if node != "time" and "#" not in node and "(" not in node and node not in driven:
-                self.state[node] = float(values[-1])
+    def simulate(self, title, text, workdir=None):
+        workdir = Path(workdir or self.workdir)
+        _, cpu = run_timed(text, workdir, title)
+        with self.lock:
+            self.cpu[title] = cpu
+        return read_raw(workdir / f"{title}.raw")
 
-    def simulate(self, title, **kw):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run(self.deck(title, **kw), self.workdir, title)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[title] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        return read_raw(self.workdir / f"{title}.raw")
+    # lean probes
 
-    # measures on waveforms
+    def free_run(self, band, vctrl, title, save_all=False, extra=(), stop=PROBE_STOP):
+        kick = {"p1": 0, "n1": self.vdd, "p2": self.vdd, "n2": 0, "p3": 0, "n3": self.vdd,
+                "vctrl": vctrl, "vc1": vctrl}
+        save = () if save_all else ("v(p3)", "v(n3)", "v(p1)", "v(n1)", "v(p2)", "v(n2)", "v(vbn)")
+        start = stop - 4.5 * self.period if save_all else 0.0
+        text = self.lean.text(title, band=band, vctrl=vctrl, stop=stop,
+                              step=self.period / STEPS, ic=kick, save=save, start=start,
+                              extra=extra)
+        w = self.simulate(title, text, self.lean_dir)
+        falls = measure.crossings(w["time"], w["v(p3)"] - w["v(n3)"], 0.0, "fall")
+        late = falls[falls > (start if save_all else PROBE_SETTLE)]
+        if late.size < 4:
+            raise BenchError(f"{title}: {late.size} ring cycles after start-up")
+        period = np.polyfit(np.arange(late.size), late, 1)[0]
+        if not save_all and abs(np.mean(np.diff(late[: late.size // 2])) / period - 1) > 2e-3:
+            raise BenchError(f"{title}: ring period still moving")
+        return 1 / period, w, late
 
-    def ring_edges(self, w):
-        return measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, self.edge)
-
-    def rising(self, w, name):
-        return measure.crossings(w["time"], w[name], self.vdd / 2, "rise")
-
-    def frequency(self, w, start):
-        edges = self.ring_edges(w)
-        edges = edges[edges > start]
-        if edges.size < 8:
-            raise BenchError(f"ring gave {edges.size} edges after {start * 1e9:g} ns")
-        k = np.arange(edges.size)
-        period = np.polyfit(k, edges, 1)[0]
-        half = edges.size // 2
-        early = np.polyfit(k[:half], edges[:half], 1)[0]
-        if abs(early / period - 1) > 2e-3:
-            raise BenchError(f"ring period still moving ({early * 1e12:.3f} ps against "
-                             f"{period * 1e12:.3f} ps)")
-        return 1 / period
-
-    # preset search
-
-    def free_run(self, band, vctrl, tag):
-        w = self.simulate(f"probe_{tag}", band=band, trim=0, vctrl=vctrl, stop=4e-9)
-        return self.frequency(w, 1.5e-9)
+    @property
+    def lean_dir(self):
+        return self.workdir / "lean"
 
     def find_band(self):
         vmid = VMID * self.vdd
         known = {}
         band = 8
         for _ in range(8):
-            known[band] = self.free_run(band, vmid, f"band{band}")
+            known[band] = self.free_run(band, vmid, f"band{band:02d}")[0]
             below = [b for b in known if known[b] <= self.f_target]
             above = [b for b in known if known[b] >= self.f_target]
             if below and above and min(above) - max(below) <= 1:
@@ -293,163 +301,610 @@ class Loop:
             if (band == 0 and known[band] > self.f_target) or (band == 15 and known[band] < self.f_target):
                 break
             bands = sorted(known)
-            if len(bands) > 1:
-                ratio = np.exp(np.polyfit(bands, np.log([known[b] for b in bands]), 1)[0])
-            else:
-                ratio = BAND_RATIO_GUESS
+            ratio = (np.exp(np.polyfit(bands, np.log([known[b] for b in bands]), 1)[0])
+                     if len(bands) > 1 else BAND_RATIO_GUESS)
             jump = np.log(self.f_target / known[band]) / np.log(max(ratio, 1.01))
             step = int(np.sign(jump)) * max(1, int(round(abs(jump))))
-            nxt = int(np.clip(band + step, 0, 15))
-            while nxt in known and 0 < nxt < 15:
-                nxt += int(np.sign(jump))
-            if nxt in known:
+            band = int(np.clip(band + step, 0, 15))
+            while band in known and 0 < band < 15:
+                band += int(np.sign(jump))
+            if band in known:
                 break
-            band = nxt
         best = min(known, key=lambda b: abs(known[b] - self.f_target))
         return best, known
 
     def find_vctrl(self, band, f_mid):
         vmid = VMID * self.vdd
         guess = vmid + (self.f_target - f_mid) / KVCO_GUESS
+        volts = [float(np.clip(v, 0.15, 0.55)) for v in (guess - 0.03, guess + 0.03)]
+        futures = [self.pool.submit(self.free_run, band, v, f"vctrl{k}") for k, v in enumerate(volts)]
         points = {vmid: f_mid}
-        for tag, v in (("lo", guess - 0.025), ("hi", guess + 0.025)):
-            v = float(np.clip(v, 0.15, 0.55))
-            if v not in points:
-                points[v] = self.free_run(band, v, f"vctrl_{tag}")
-        volts = np.array(sorted(points))
-        freqs = np.array([points[v] for v in volts])
-        fit = np.polyfit(volts, freqs, 2 if volts.size > 2 else 1)
-        roots = np.roots(fit - np.r_[np.zeros(fit.size - 1), self.f_target])
-        roots = roots[np.isreal(roots)].real
-        if roots.size == 0:
-            raise BenchError(f"no control voltage gives {self.f_target / 1e9:g} GHz in band {band}")
-        vctrl = float(roots[np.argmin(abs(roots - guess))])
-        kvco = float(np.polyval(np.polyder(fit), vctrl))
-        if not 0.1 < vctrl < 0.6 or kvco <= 0:
-            raise BenchError(f"band {band} locks at {vctrl:.3f} V with Kvco {kvco / 1e9:.2f} GHz/V")
-        return vctrl, kvco, points
+        points.update({v: f.result()[0] for v, f in zip(volts, futures)})
+        fit, vctrl, kvco = quadratic_lock(list(points), list(points.values()), self.f_target)
+        if not 0.15 < vctrl < 0.55:
+            raise BenchError(f"band {band} reaches {self.f_target / 1e9:g} GHz at {vctrl:.3f} V")
+        return fit, vctrl, kvco, points
 
-    def pulser(self, band, vctrl, codes=(4, 16)):
-        first, second = 1e-9, 1e-9 + T_REF
-        w = self.simulate("probe_pulser", band=band, trim=codes[0], vctrl=vctrl,
-                          stop=second + 0.8e-9, ref=first, trim_after=(3e-9, codes[1]),
-                          save=["v(ref)", "v(x1.pulse)"])
-        ref = self.rising(w, "v(ref)")
-        clks = self.rising(w, "v(x1.clks)")
-        rise = self.rising(w, "v(x1.pulse)")
-        fall = measure.crossings(w["time"], w["v(x1.pulse)"], self.vdd / 2, "fall")
-        if ref.size != 2 or clks.size != 2 or rise.size != 2 or fall.size != 2:
-            raise BenchError(f"pulser probe saw {ref.size} reference, {clks.size} clks and "
-                             f"{rise.size} pulse edges, expected 2 each")
-        delay = clks - ref
-        width = fall - rise
-        if np.any(delay <= 0) or np.any(width <= 0) or abs(delay[1] - delay[0]) > 3e-12:
-            raise BenchError(f"clks delays {delay * 1e12} ps, pulse widths {width * 1e12} ps")
-        return float(delay.mean()), dict(zip(codes, width))
+    def loads(self):
+        """the blocks behind the sampler, whole: sp and sn carry the pump's and slip
+        detector's inputs, clks the pulser's and the pfd's, with pulse and codes low"""
+        lines = [first_stage(self.cells, "pfd", "clks"), "Vlo lo 0 0",
+                 "Xgmpump vdd 0 sp sn lo vbn vctrl gmpump",
+                 "Xslipdet vdd 0 sp sn lo lo lo vbn lo slip slipdet",
+                 "Xpulser vdd 0 clks vbn en lo lo lo lo lo lo pulse posc pulser",
+                 "Xpfd vdd 0 clks pfd_first"]
+        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("pulse", "posc", "slip", "lo")]
+        if not self.corner.netlist:
+            lines += [f".include {CIRCUITS / block}.sp" for block in ("gmpump", "slipdet", "pulser")]
+        return lines
 
-    def trim_code(self, kvco, widths):
-        (c0, w0), (c1, w1) = sorted(widths.items())
-        target = TRIM_TARGET / kvco
-        code = int(np.clip(round(c0 + (target - w0) * (c1 - c0) / (w1 - w0)), 0, 31))
-        return code, target, w0 + (code - c0) * (w1 - w0) / (c1 - c0)
+    def lock_wave(self, band, vctrl):
+        """the lean ring at the lock voltage: its waveforms as harmonics of the falling
+        crossing of p3 - n3, and every node over its last cycles"""
+        f, w, falls = self.free_run(band, vctrl, "lockwave", save_all=True, extra=self.loads(),
+                                    stop=WARM_STOP)
+        fits, worst = {}, 0.0
+        for node in ("p1", "n1", "p2", "n2", "p3", "n3"):
+            fits[node], residual = harmonics(w["time"], w[f"v({node})"], falls[-4:])
+            worst = max(worst, residual / np.ptp(w[f"v({node})"]))
+        if worst > 0.03:
+            raise BenchError(f"ring waveform fits leave {100 * worst:.1f}% of the swing")
+        warm = {name: value for name, value in snapshot(w, w["time"][-1]).items()
+                if name.startswith(WARM) or name in ("vbn", "vbp")}
+        # the sampler tracks here, a pedestal of about a millivolt from its held level
+        common = float(np.mean(w["v(sp)"] + w["v(sn)"]) / 2)
+        return dict(f=f, wave=w, falls=falls, fits=fits, residual=worst,
+                    vbn=float(w["v(vbn)"][-1]), warm=warm, common=common)
 
-    def timing(self, band, trim, vctrl, release):
-        stop = release + 2 * (2 * self.n + 4) / self.f_target + 0.5e-9
-        w = self.simulate("probe_timing", band=band, trim=trim, vctrl=vctrl, stop=stop,
-                          release=release, save=["v(x1.div)"])
-        div = self.rising(w, "v(x1.div)")
-        div = div[div > release]
-        if div.size == 0:
-            raise BenchError("divider gave no edge after its reset was released")
-        edges = self.ring_edges(w)
-        return div[0], edges[(edges > 1.5e-9) & (edges < div[0])]
-
-    def place(self, band, trim, vctrl, clks_delay):
-        """ring edges of the free-running ring up to the divider's first edge, with an rstn
-        release that leaves the divider's first edge well after the release"""
-        period = 1 / self.f_target
-        release = RELEASE
-        for _ in range(3):
-            first_div, edges = self.timing(band, trim, vctrl, release)
-            if first_div - release > clks_delay + 150e-12 and edges.size >= 8:
-                break
-            release -= period
-        else:
-            raise BenchError("divider's first edge follows its reset release too closely")
-        k = np.arange(edges.size)
-        slope, offset = np.polyfit(k, edges, 1)
-
-        def ring_edge(t):
-            return offset + slope * round((t - offset) / slope)
-        return ring_edge, release, first_div, 1 / slope
-
-    def lock_point(self, band, trim, vctrl, release, ring_edge, first_div, clks_delay):
-        """ring phase at which the pump's charge vanishes, from two sampling edges 10 ps
-        either side of the ring's falling crossing"""
-        first = ring_edge(first_div - PHASE_STEP) - LOCK_PROBE - clks_delay
-        second = ring_edge(first + clks_delay + T_REF) + LOCK_PROBE - clks_delay
-        w = self.simulate("probe_lock", band=band, trim=trim, vctrl=vctrl, stop=second + 1e-9,
-                          ref=[first, second], release=release, save=["v(x1.pulse)"])
+    def held_table(self, band, vctrl, lock):
+        """sampler's held difference against ring phase, from one clks edge at each of
+        HELD_PHASES phases over a ring period, started warm from the lock wave"""
+        state = snapshot(lock["wave"], lock["wave"]["time"][-1])
+        falls = lock["falls"]
+        period = 1 / lock["f"]
+        first = falls[-1] - lock["wave"]["time"][-1]
+        # sampling edges land a known share of a period after a crossing; the clks
+        # delay is taken from the run itself, so the reference edges need only spread
+        ref = []
+        for k in range(HELD_PHASES):
+            t = 1.2e-9 + k * HELD_PERIOD
+            crossing = first + period * np.ceil((t - first) / period)
+            ref.append(crossing + period * (k / HELD_PHASES - 0.5))
+        stop = ref[-1] + HELD_PERIOD
+        text = self.lean.text("held", band=band, vctrl=vctrl, stop=stop, step=self.period / STEPS,
+                              ic=state, ref=ref, ref_period=HELD_PERIOD, extra=self.loads(),
+                              save=("v(p3)", "v(n3)", "v(clks)", "v(sp)", "v(sn)", "v(ref_src)"))
+        w = self.simulate("held", text, self.lean_dir)
         t = w["time"]
-        clks = self.rising(w, "v(x1.clks)")
-        rise = self.rising(w, "v(x1.pulse)")
-        fall = measure.crossings(t, w["v(x1.pulse)"], self.vdd / 2, "fall")
-        if clks.size != 2 or rise.size != 2 or fall.size != 2:
-            raise BenchError(f"lock probe saw {clks.size} clks and {rise.size} pulse edges, expected 2")
-        phase = measure.ring_phase(self.ring_edges(w), clks, 1 / self.f_target)
-        charge = (np.interp(fall + 30e-12, t, w["v(x1.vctrl)"])
-                  - np.interp(rise - 10e-12, t, w["v(x1.vctrl)"]))
-        if (charge[1] - charge[0]) / (phase[1] - phase[0]) <= 0:
-            raise WrongCrossing(f"pump steps {charge * 1e3} mV at ring phases {phase * 1e12} ps: "
-                                f"no negative feedback at the {self.edge} crossing of p3 - n3")
-        return float(phase[0] - charge[0] * (phase[1] - phase[0]) / (charge[1] - charge[0])), phase, charge
+        clks = measure.crossings(t, w["v(clks)"], self.vdd / 2, "rise")
+        ref_rise = measure.crossings(t, w["v(ref_src)"], self.vdd / 2, "rise")
+        if clks.size != HELD_PHASES or ref_rise.size != HELD_PHASES:
+            raise BenchError(f"held probe saw {clks.size} clks and {ref_rise.size} reference "
+                             f"edges, expected {HELD_PHASES}")
+        falls = measure.crossings(t, w["v(p3)"] - w["v(n3)"], 0.0, "fall")
+        phase = phases(falls, clks)
+        difference = np.interp(clks + HELD_READ, t, w["v(sp)"] - w["v(sn)"])
+        common = float(np.mean(np.interp(clks + HELD_READ, t, (w["v(sp)"] + w["v(sn)"]) / 2)))
+        # a periodic fit through the points gives a smooth table over one period
+        fits, residual = periodic_fit(phase / period, difference, 3)
+        # a little over the ring period at lock, which the model's table must span
+        grid = np.linspace(-0.501, 0.501, 361) * max(period, self.period)
+        table = waveform(fits, grid / period)
+        return dict(phase=phase, held=difference, grid=grid, table=table, common=common,
+                    clks_delay=float(np.mean(clks - ref_rise)), residual=residual)
+
+    def pump(self, code, vctrl, common, warm):
+        """pulse width, delay and the pump's charge per held volt at one trim code"""
+        vdd = self.vdd
+        ref = [1e-9 + k * PUMP_PERIOD for k in range(len(PUMP_SEQUENCE))]
+        levels = [common + s * PUMP_SWING / 2 for s in PUMP_SEQUENCE]
+        # held difference steps while the pulse is off, half a period before each edge
+        sp, sn = [(0.0, levels[0])], [(0.0, 2 * common - levels[0])]
+        for edge, level in zip(ref[1:], levels[1:]):
+            at = edge - PUMP_PERIOD / 2
+            sp += [(at, sp[-1][1]), (at + REF_EDGE, level)]
+            sn += [(at, sn[-1][1]), (at + REF_EDGE, 2 * common - level)]
+        sp = " ".join(f"{t:.6g} {v:.6g}" for t, v in sp)
+        sn = " ".join(f"{t:.6g} {v:.6g}" for t, v in sn)
+        codes = {f"t{k}": (code >> k) & 1 for k in range(5)}
+        stages = [first_stage(self.cells, "pfd", "clks")]
+        lines = [f"pump probe, code {code}", self.preamble, ".option method=trap klu", *stages,
+                 "Vsup vdd 0 {vdd}", "Vbuf vddl 0 {vdd}", f"Vvc vctrl 0 {vctrl:.6g}",
+                 "Ven en 0 {vdd}", "Vlo lo 0 0", f"Vring ring 0 {vdd / 2:g}",
+                 *[f"V{k} {k} 0 {vdd * bit:g}" for k, bit in codes.items()],
+                 f"Vsp spsrc 0 PWL({sp})", f"Vsn snsrc 0 PWL({sn})",
+                 "Rsp spsrc sp 1k", "Rsn snsrc sn 1k",
+                 reference_source(ref, vdd, PUMP_PERIOD),
+                 "Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L",
+                 "Xreplica vdd 0 vctrl en vbp vbn replica",
+                 "Xsampler vdd 0 ref ring ring vbn clks hsp hsn sampler",
+                 "Xpulser vdd 0 clks vbn en lo t0 t1 t2 t3 t4 pulse posc pulser",
+                 "Xgmpump vdd 0 sp sn pulse vbn vctrl gmpump",
+                 "Xpfd vdd 0 clks pfd_first",
+                 "Xslipdet vdd 0 sp sn pulse lo lo vbn lo slip slipdet"]
+        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in
+                  ("ref", "clks", "pulse", "posc", "sp", "sn", "vbn", "vbp", "hsp", "hsn", "slip")]
+        stop = ref[-1] + PUMP_PERIOD
+        nodes = [f"v({name})={value:.9g}" for name, value in warm.items()]
+        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines += [".save v(ref_src) v(clks) v(pulse) i(vvc)", ".control",
+                  f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
+                  f"write pump{code}.raw", ".endc", ".end"]
+        w = self.simulate(f"pump{code}", "\n".join(lines) + "\n", self.workdir / f"pump{code}")
+        t = w["time"]
+        # the reference before its kit buffer, as the loop decks place it
+        ref_rise = measure.crossings(t, w["v(ref_src)"], vdd / 2, "rise")
+        clks = measure.crossings(t, w["v(clks)"], vdd / 2, "rise")
+        rise = measure.crossings(t, w["v(pulse)"], vdd / 2, "rise")
+        fall = measure.crossings(t, w["v(pulse)"], vdd / 2, "fall")
+        count = len(PUMP_SEQUENCE)
+        if not (ref_rise.size == clks.size == rise.size == fall.size == count):
+            raise BenchError(f"pump probe at code {code} saw {ref_rise.size} reference, "
+                             f"{clks.size} clks and {rise.size}/{fall.size} pulse edges, "
+                             f"expected {count}")
+        width = (fall - rise)[PUMP_WARM:]
+        if np.any(width <= 0) or np.ptp(width) > 0.015 * np.mean(width):
+            raise BenchError(f"pulse widths at code {code} are {width * 1e12} ps")
+        charges = []
+        for edge in clks:
+            inside = (t >= edge - PUMP_PERIOD / 4) & (t <= edge + 0.7 * PUMP_PERIOD)
+            charges.append(np.trapezoid(w["i(vvc)"][inside], t[inside]))
+        deltas = np.array(PUMP_SEQUENCE) * PUMP_SWING
+        slope, offset = charge_fit(deltas[PUMP_WARM:], np.array(charges)[PUMP_WARM:])
+        return dict(width=float(np.mean(width)), delay=float(np.mean((rise - clks)[PUMP_WARM:])),
+                    clks_delay=float(np.mean((clks - ref_rise)[PUMP_WARM:])), q_per_v=slope,
+                    q_offset=offset,
+                    charges=np.array(charges))
 
     # closed loop
 
-    def closed_loop(self, band, trim, vctrl, ref, release, steps=STEPS_PER_CYCLE, settle=SETTLE):
-        stop = ref + (settle + WINDOW) * T_REF + T_REF / 2
-        return self.simulate("loop", band=band, trim=trim, vctrl=vctrl, stop=stop, ref=ref,
-                             release=release, steps=steps,
-                             save=["v(out)", "i(vdd)", "v(x1.upz)", "v(x1.dnz)", "v(slip)"])
+    def ring_fit(self, lock, fit):
+        """behavioural ring fitted to the lean ring: frequency against vctrl in the
+        band, and its six outputs as harmonics of its phase"""
+        path = self.workdir / "ring_fit.sp"
+        ports = " ".join(self.ring_ports)
+        phase = "v(ph,vss) + fnom*time"
+        c = [f"{x:.10g}" for x in fit]
+        poly = "+".join(f"({x})*pwr(v(vctrl,vss),{len(c) - 1 - k})" for k, x in enumerate(c))
+        lines = [
+            f"* written by drisa.loopbench at {self.corner.name}: the lean ring's band at the lock",
+            "* voltage, its frequency against vctrl and its outputs as harmonics; code pins are unused",
+            f".subckt ring_fit {ports} params: fnom={self.f_target:.10g}",
+            f"Bfreq freq vss V = 1e-9*({poly})",
+            "Bphase vss ph I = 1e-9*(1e9*v(freq,vss) - fnom)",
+            "Cph ph vss 1n",
+            "Rph ph vss 1e12",
+        ]
+        for node, coefficients in lock["fits"].items():
+            lines.append(f"B{node} {node}i vss V = {expression(coefficients, phase)}")
+            lines.append(f"R{node} {node}i {node} 100")
+        lines += ["Bsupply vdd vss I = 0", ".ends ring_fit"]
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def settle_top(self):
+        path = self.workdir / "drisa_settle.sp"
+        text = TOP.read_text()
+        text = re.sub(r"^(Xring .*) ring$", r"\1 ring_fit", text, flags=re.M)
+        text = re.sub(r"^(Xcounter .*) counter$", r"\1 counter_b", text, flags=re.M)
+        text = re.sub(r"^(\.subckt\s+)drisa\b", r"\1drisa_settle", text, flags=re.M)
+        text = re.sub(r"^(\.ends\s+)drisa\b", r"\1drisa_settle", text, flags=re.M)
+        if "ring_fit" not in text or "counter_b" not in text:
+            raise BenchError("could not swap the ring and counter in the top level")
+        path.write_text(text)
+        return path
+
+    def top_deck(self, title, *, kind, band, trim, stop, ref, release, ic, save, steps=STEPS,
+                 held=None):
+        vdd = self.vdd
+        codes = dict(LOCK_CODES, **(held or {}))
+        codes.update({f"ndiv{k}": (self.n >> k) & 1 for k in range(5)})
+        codes.update({f"b{k}": (band >> k) & 1 for k in range(4)})
+        codes.update({f"t{k}": (trim >> k) & 1 for k in range(5)})
+        lines = [f"drisa loop {title}", ".option method=trap klu", self.preamble]
+        if kind == "settle":
+            lines += [f".include {self.workdir / 'ring_fit.sp'}",
+                      f".include {BEHAVIOURAL / 'counter_b.sp'}",
+                      f".include {self.workdir / 'drisa_settle.sp'}"]
+            top = "drisa_settle"
+        else:
+            lines.append(f".include {TOP}")
+            top = "drisa"
+        lines += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+        lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+        if release is None:
+            lines.append(f"Vrstn rstn 0 {vdd:g}")
+        elif release == "held":
+            lines.append("Vrstn rstn 0 0")
+        else:
+            lines.append(f"Vrstn rstn 0 PWL(0 0 {release - REF_EDGE / 2:.6g} 0 "
+                         f"{release + REF_EDGE / 2:.6g} {vdd:g})")
+        lines += [smooth_reference(ref, vdd),
+                  f"X1 {PORTS} {top}",
+                  "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
+                  "Cspine out 0 {3f*wscale}"]
+        nodes = [f"v({name})={value:.9g}" for name, value in ic.items()]
+        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        step = self.period / steps
+        # no operating point: the ring's is found only by homotopy, if at all
+        lines += [".save " + " ".join(save), ".control",
+                  f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+                  f"write {title}.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def own_nodes(self, band, kind, ic):
+        """names of a deck's own nodes, from a two-step run that saves all"""
+        text = self.top_deck("names", kind=kind, band=band, trim=0,
+                             stop=2 * self.period / STEPS, ref=None, release=None, ic=ic,
+                             save=["all"])
+        w = self.simulate("names", text)
+        own = [name for name in w if re.fullmatch(r"v\(x1\.[\w.]+\)", name)
+               and ".xring." not in name and ".xcounter." not in name]
+        return sorted(set(own) | set(TRACE))
+
+    def first_divide(self, band, kind, ic, stop=RELEASE + 2.5 * T_REF):
+        """the divider's rising edges after the reset's release, with no reference: on
+        the fitted ring, divide-by-2, divider and the pfd's first stage for the
+        settling run, on the whole top level for the full run"""
+        if kind == "full":
+            # with no reference the pfd would hold dn, so the helper's pump is off here
+            text = self.top_deck("divide", kind=kind, band=band, trim=0, stop=stop, ref=None,
+                                 release=RELEASE, ic=ic, save=["v(x1.div)", "v(x1.p3)", "v(x1.n3)"],
+                                 held={"fll_en": 0})
+        else:
+            vdd = self.vdd
+            codes = {f"ndiv{k}": (self.n >> k) & 1 for k in range(5)}
+            lines = ["divider timing on the fitted ring", ".option method=trap klu", self.preamble,
+                     f".include {self.workdir / 'ring_fit.sp'}", "Vlo lo 0 0",
+                     "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", f"Vctrl x1.vctrl 0 {ic['x1.vctrl']:.9g}",
+                     f"Vrstn rstn 0 PWL(0 0 {RELEASE - REF_EDGE / 2:.6g} 0 "
+                     f"{RELEASE + REF_EDGE / 2:.6g} {vdd:g})"]
+            lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+            lines += [f"Xbuf_{name} vddl 0 {name} {name}_in codebuf" for name in ["rstn", *codes]]
+            lines += ["Xring vdd 0 x1.vctrl vbp 0 0 0 0 x1.p1 x1.n1 x1.p2 x1.n2 x1.p3 x1.n3 ring_fit",
+                      "Xdiv2 vdd 0 x1.p1 half half_b div2",
+                      "Xdivider vdd 0 half rstn_in " + " ".join(f"{name}_in" for name in codes)
+                      + " x1.div divider",
+                      "Xpfd vdd 0 lo x1.div rstn_in up dn pfd"]
+            lines += [f"Cw_{k} {net} 0 {{1f*wscale}}" for k, net in enumerate(
+                ["x1.p1", "x1.n1", "x1.p2", "x1.n2", "x1.p3", "x1.n3", "half", "half_b", "x1.div",
+                 "up", "dn",
+                 "rstn_in", *(f"{name}_in" for name in codes)])]
+            lines += [f".ic v(xring.ph)={ic['x1.xring.ph']:.9g}", ".save v(x1.div) v(x1.p3) v(x1.n3)",
+                      ".control",
+                      f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
+                      "write divide.raw", ".endc", ".end"]
+            text = "\n".join(lines) + "\n"
+        w = self.simulate("divide", text)
+        rise = measure.crossings(w["time"], w["v(x1.div)"], self.vdd / 2, "rise")
+        rise = rise[rise > RELEASE]
+        if rise.size == 0:
+            raise BenchError("the divider gave no edge after its reset was released")
+        return rise, measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
 
 
-def figures(loop, w, ref_first):
+def snapshot(w, time):
+    """node voltages of a run at a time, by the names .ic takes"""
+    state = {}
+    for name, values in w.items():
+        found = re.fullmatch(r"v\(([\w.]+)\)", name)
+        if found:
+            state[found.group(1)] = float(np.interp(time, w["time"], values))
+    return state
+
+
+def reference_source(edges, vdd, period):
+    points = ["0 0"]
+    for t in edges:
+        points += [f"{t - REF_EDGE / 2:.12g} 0", f"{t + REF_EDGE / 2:.12g} {vdd:g}",
+                   f"{t + period / 2 - REF_EDGE / 2:.12g} {vdd:g}",
+                   f"{t + period / 2 + REF_EDGE / 2:.12g} 0"]
+    return f"Vref ref_src 0 PWL({' '.join(points)})"
+
+
+def smooth_reference(first, vdd):
+    """the reference from its first rising edge on, with 20 ps edges and no corners,
+    so it sets no breakpoints and the time step stays even from cycle to cycle"""
+    if first is None:
+        return "Vref ref 0 0"
+    sharp = 1.1 / (2 * np.pi * (REF_EDGE / 2) / T_REF)
+    return (f"Bref ref 0 V = (time < {first - T_REF / 4:.12g}) ? 0 : "
+            f"{vdd:g}*0.5*(1 + tanh({sharp:.6g}*sin(2*pi*(time - {first:.12g})/{T_REF:g})))")
+
+
+def loop_figures(bench, w, first_clks):
+    """ring crossings, clks edges after the first and their phases in a run"""
     t = w["time"]
-    ring = loop.ring_edges(w)
-    clks = loop.rising(w, "v(x1.clks)")
-    clks = clks[clks > ref_first]
-    out = loop.rising(w, "v(out)")
-    if clks.size < WINDOW + 2:
-        raise BenchError(f"{clks.size} sampling edges in the run, need {WINDOW + 2}")
-    period = 1 / loop.f_target
-    phase = measure.ring_phase(ring, clks, period)
-    start, end = clks[-(WINDOW + 1)], clks[-1]
-    flag, details = measure.locked(ring, clks, loop.n, window=WINDOW)
-    edges = out[(out >= start) & (out <= end)]
-    spur = measure.spur_dbc(edges, F_REF)
-    dj = measure.dj_pp(edges)
-    power = measure.mean_power(t, w["i(vdd)"], loop.vdd, start, end)
-    helper = {name: measure.crossings(t, w[name], loop.vdd / 2, "rise").size
-              for name in ("v(x1.upz)", "v(x1.dnz)")}
-    vctrl = np.interp(clks, t, w["v(x1.vctrl)"])
-    return dict(locked=int(flag), spur_dbc=spur, dj_pp_ps=dj * 1e12, power_mw=power * 1e3,
-                window=(start, end), clks=clks, phase=phase, vctrl=vctrl, details=details,
-                helper=helper, slip=float(w["v(slip)"][-1]) > loop.vdd / 2)
+    falls = measure.crossings(t, w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
+    clks = measure.crossings(t, w["v(x1.clks)"], bench.vdd / 2, "rise")
+    clks = clks[clks > first_clks - T_REF / 4]
+    if clks.size < 2 or falls.size < 2:
+        raise BenchError(f"run gave {clks.size} clks edges and {falls.size} ring crossings")
+    return falls, clks, phases(falls, clks)
 
 
-def plot(path, w, result, title):
+def helper_pulses(bench, w, after):
+    t = w["time"]
+    return {name: int(np.count_nonzero(measure.crossings(t, w[f"v(x1.{name})"], bench.vdd / 2, "rise") > after))
+            for name in ("upz", "dnz")}
+
+
+def ring_state(lock, share, prefix="x1."):
+    """the lean ring's nodes at a share of a cycle after one of its falling crossings
+    inside the saved window, named as in the top level"""
+    w, falls = lock["wave"], lock["falls"]
+    period = np.mean(np.diff(falls))
+    share = share - np.floor(share)
+    for edge in falls[::-1]:
+        time = edge + share * period
+        if w["time"][0] < time < w["time"][-1]:
+            break
+    else:
+        raise BenchError("no saved cycle of the lean ring holds the wanted phase")
+    ring = ("p1", "n1", "p2", "n2", "p3", "n3")
+    state = snapshot(w, time)
+    return {prefix + name: value for name, value in state.items()
+            if name in ring or name.startswith("xring.")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m drisa.loopbench",
+                                     description="closed loop of the DRISA top level")
+    parser.add_argument("--n", type=int, default=24, help="division ratio, 16 to 24")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="corner when run by hand")
+    parser.add_argument("--workdir", help="run folder when run by hand")
+    parser.add_argument("--plot", metavar="PATH", help="write the lock-transient plot here")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole closed loop in transistors, in place of the two runs")
+    args = parser.parse_args(argv)
+    if not 16 <= args.n <= 24:
+        parser.exit(2, f"loopbench: N = {args.n} is outside 16 to 24\n")
+
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = Corner.from_env()
+    else:
+        tag = "_full" if args.full else ""
+        workdir = args.workdir or ROOT / "build" / "loop" / f"{args.corner}_n{args.n}{tag}"
+        corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
+    try:
+        result = run_loop(Bench(corner, args.n), args.full)
+    except (SpiceError, BenchError, measure.MeasureError, model.ModelError) as err:
+        print(f"loopbench: {err}", file=sys.stderr)
+        return 1
+    report(result, args.full)
+    if args.plot:
+        what = ("whole transistor closed loop" if args.full else
+                "settling run (ring and counter behavioural, fitted at the corner)")
+        plot(Path(args.plot), result, f"loop bench, {what}, N = {args.n}, {corner.name}, schematic")
+    return 0
+
+
+def run_loop(b, full=False):
+    out = probes(b)
+    if full:
+        out["settle"] = settle(b, out, "full")
+        return out
+    out["settle"] = settle(b, out, "settle")
+    out.update(ten_cycles(b, out))
+    out["locked"] = bool(out["settle"]["locked"] and out["counted"] and out["right"])
+    return out
+
+
+def probes(b):
+    """band, lock voltage, ring waveform, held table, pulse and pump at the corner, the
+    trim, and the model's step and length of the settling run"""
+    band, known = b.find_band()
+    fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
+    lock = b.lock_wave(band, v_lock)
+    held = b.pool.submit(b.held_table, band, v_lock, lock)
+    pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
+                                            TRIM_CODES)))
+    held = held.result()
+    trim, width, width_wanted = trim_code(kvco, {c: p["width"] for c, p in pumps.items()})
+    (c0, p0), (c1, p1) = sorted(pumps.items())
+    share = (trim - c0) / (c1 - c0)
+    q_per_v = p0["q_per_v"] + share * (p1["q_per_v"] - p0["q_per_v"])
+    q_offset = p0["q_offset"] + share * (p1["q_offset"] - p0["q_offset"])
+    clks_delay = float(np.mean([p["clks_delay"] for p in pumps.values()]))
+    params = model.Params(f_ref=F_REF, n=b.n, ring_poly=fit, held_phase_s=held["grid"],
+                          held_v=held["table"], q_per_v=q_per_v, q_offset=q_offset,
+                          pulse_delay=float(np.mean([p["delay"] for p in pumps.values()])),
+                          pulse_width=width, r=b.r, c1=b.c1, c2=b.c2)
+    cycles = model.settle_cycles(params, STEP)
+    return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
+                points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
+                width_wanted=width_wanted, clks_delay=clks_delay, params=params,
+                linear=model.linear(params), step=STEP, cycles=cycles)
+
+
+def settle(b, r, kind):
+    """closed loop from the preset voltages with the first sampling edge a placed step
+    from the model's lock phase: the ring and counter behavioural (settle), or every
+    block in transistors (full)"""
+    band, trim, lock, v_lock = r["band"], r["trim"], r["lock"], r["v_lock"]
+    start = {f"x1.{name}": value for name, value in lock["warm"].items()}
+    start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
+    if kind == "settle":
+        b.ring_fit(lock, r["fit"])
+        b.settle_top()
+        start["x1.xring.ph"] = 0.0
+        frequency, settle_time = b.f_target, BIAS_SETTLE
+    else:
+        # the lean ring's state at one of its falling crossings; it starts with the kick
+        # that the ten-cycle runs describe, so the first edge waits as long as their pre-roll
+        start.update(ring_state(lock, 0.0))
+        frequency, settle_time = lock["f"], PREROLL
+
+    # the divider is clocked by the divide-by-2, so a release later by whole periods of it
+    # moves every divider edge by as much; the first edge then meets the first clks edge
+    names = b.pool.submit(b.own_nodes, band, kind, start) if kind == "settle" else None
+    rises, falls = b.first_divide(band, kind, start)
+    names = names.result() if names else list(TRACE)
+    if rises.size < 2 or abs(rises[1] - rises[0] - 2 * b.n / frequency) > 0.01 / frequency:
+        raise BenchError(f"divider edges at {rises * 1e9} ns are not {2 * b.n} ring cycles apart")
+    half = 2 / frequency
+    later = max(int(np.ceil((settle_time + r["clks_delay"] + 1 / frequency - rises[0]) / half)), 0)
+    release = RELEASE + later * half
+    first_div = rises[0] + later * half
+    crossing = falls[np.argmin(np.abs(falls - first_div))]
+    first_clks = crossing + r["linear"].phase + r["step"]
+    first_ref = first_clks - r["clks_delay"]
+    end = first_clks + r["cycles"] * T_REF + 0.8 * T_REF
+    text = b.top_deck(kind, kind=kind, band=band, trim=trim, stop=end, ref=first_ref,
+                      release=release, ic=start, save=names)
+    w = b.simulate(kind, text)
+    falls, clks, theta = loop_figures(b, w, first_clks)
+    flag, details = measure.locked(falls, clks, b.n, window=WINDOW)
+    final = float(np.mean(theta[-5:]))
+    measured_step = float(theta[0] - final)
+    t = w["time"]
+    v0 = float(np.interp(clks[0], t, w["v(x1.vctrl)"]))
+    vc1_0 = float(np.interp(clks[0], t, w["v(x1.vc1)"]))
+    lock_phase = r["linear"].phase
+    predicted = model.simulate(r["params"], v0, vc1_0, lock_phase + measured_step, clks.size - 1)
+    error = model.step_error_pct(predicted.phase - lock_phase, theta - final, measured_step)
+    result = dict(wave=w, falls=falls, clks=clks, theta=theta, locked=flag, details=details,
+                  final=final, step=measured_step, helper=helper_pulses(b, w, clks[0]),
+                  predicted=predicted, error=error, first_div=first_div, first_clks=first_clks,
+                  first_ref=first_ref, end=end, slip=float(w["v(slip)"][-1]) > b.vdd / 2)
+    if kind == "full":
+        t0, t1 = clks[-(WINDOW + 1)], clks[-1]
+        edges = measure.crossings(t, w["v(out)"], b.vdd / 2, "rise")
+        edges = edges[(edges >= t0) & (edges <= t1)]
+        result.update(spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
+                      power=measure.mean_power(t, w["i(vdd)"], b.vdd, t0, t1))
+    return result
+
+
+def ten_cycles(b, r):
+    """ten reference cycles of the whole transistor top level from the settling run's
+    end, with the first sampling edge placed either side of the settled phase"""
+    s = r["settle"]
+    w, end, falls = s["wave"], s["end"], s["falls"]
+    start = {name[2:-1]: float(values[-1]) for name, values in w.items()
+             if re.fullmatch(r"v\(x1\.[\w.]+\)", name)
+             and not re.match(r"v\(x1\.(xring\.|xcounter\.|[pn][123]\))", name)}
+    start.update(ring_state(r["lock"], (end - falls[falls < end][-1]) * b.f_target))
+
+    # The transistors' internal nodes take no .ic and start from zero. That kick holds
+    # the ring back by hundreds of picoseconds, moves vctrl by about 2 mV, and can cost
+    # the divide-by-2 a count. So the ring's phase is read after a pre-roll from the same
+    # start, the reference waits in the track phase until then, and the divider and pfd
+    # stay in reset, which leaves the helper silent as it is in lock.
+    text = b.top_deck("preroll", kind="full", band=r["band"], trim=r["trim"], stop=PREROLL,
+                      ref=None, release="held", ic=start, save=list(TRACE))
+    w0 = b.simulate("preroll", text)
+    ring = measure.crossings(w0["time"], w0["v(x1.p3)"] - w0["v(x1.n3)"], 0.0, "fall")
+    ring = ring[ring > PREROLL - 1.5e-9]
+    if ring.size < 3:
+        raise BenchError(f"the ring gave {ring.size} crossings in the second half of its pre-roll")
+    period = np.polyfit(np.arange(ring.size), ring, 1)[0]
+    if abs(period * b.f_target - 1) > 1e-3:
+        raise BenchError(f"the ring runs at {1e-9 / period:.4f} GHz after its start from the "
+                         "settling run")
+
+    def run(sign):
+        title = f"ten{'+' if sign > 0 else '-'}"
+        wanted = s["final"] + sign * OFFSET
+        count = np.ceil((PREROLL + r["clks_delay"] + 0.2e-9 - ring[-1] - wanted) / period)
+        first = ring[-1] + count * period + wanted
+        text = b.top_deck(title, kind="full", band=r["band"], trim=r["trim"],
+                          stop=first + TEN * T_REF + 0.3e-9, ref=first - r["clks_delay"],
+                          release="held", ic=start, save=list(TRACE))
+        return b.simulate(title, text), first
+
+    runs = {}
+    for sign, (w10, first) in zip((1, -1), b.pool.map(run, (1, -1))):
+        falls10, clks10, theta10 = loop_figures(b, w10, first)
+        t10 = w10["time"]
+        t0, t1 = clks10[-(TAIL + 1)], clks10[-1]
+        edges = measure.crossings(t10, w10["v(out)"], b.vdd / 2, "rise")
+        edges = edges[(edges >= t0) & (edges <= t1)]
+        runs[sign] = dict(wave=w10, falls=falls10, clks=clks10, theta=theta10,
+                          counts=measure.cycles_per_reference(falls10, clks10),
+                          spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
+                          power=measure.mean_power(t10, w10["i(vdd)"], b.vdd, t0, t1),
+                          charge=filter_charge(t10, w10["v(x1.vctrl)"], w10["v(x1.vc1)"], clks10,
+                                               b.period, b.c1, b.c2),
+                          helper=helper_pulses(b, w10, clks10[0]))
+    right, gap = correction(runs[1]["theta"], runs[-1]["theta"])
+    counted = all(np.all(run["counts"] == b.n) for run in runs.values())
+    return dict(runs=runs, right=right, gap=gap, counted=counted)
+
+
+def report(r, full=False):
+    b = r["bench"]
+    s = r["settle"]
+    print(f"# loop bench at {b.corner.name}, N {b.n}; every figure from the schematic")
+    print("# band probes at vmid (GHz): " + ", ".join(f"{k}: {v / 1e9:.4f}" for k, v in sorted(r["known"].items())))
+    print(f"# band {r['band']}, lock voltage {r['v_lock']:.4f} V, local Kvco {r['kvco'] / 1e9:.3f} GHz/V, "
+          f"ring waveform fit within {100 * r['lock']['residual']:.2f}% of its swing")
+    for code, p in sorted(r["pumps"].items()):
+        print(f"# pump at code {code}: pulse {p['width'] * 1e12:.1f} ps, {p['delay'] * 1e12:.1f} ps after clks, "
+              f"{p['q_per_v'] * 1e15:.3f} fC/V, {p['q_offset'] * 1e18:.1f} aC at zero")
+    print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps, "
+          f"clks {r['clks_delay'] * 1e12:.1f} ps after the reference")
+    lin = r["linear"]
+    print(f"# model: Kpd {lin.kpd:.3f} V/rad, crossover {lin.crossover / 1e6:.2f} MHz, "
+          f"bandwidth {lin.bandwidth / 1e6:.2f} MHz, margin {lin.phase_margin:.1f} deg, "
+          f"lock phase {lin.phase * 1e12:.2f} ps")
+    run = "full run" if full else "settling run"
+    print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {r['cycles']} reference cycles "
+          f"from the model, first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
+          f"{s['first_clks'] * 1e9:.4f} ns")
+    d = s["details"]
+    print(f"# {run}: measured step {s['step'] * 1e12:.2f} ps, lock phase {s['final'] * 1e12:.2f} ps, "
+          f"drift {d['drift'] * 1e12:.3f} ps, spread {d['spread'] * 1e12:.3f} ps, helper pulses "
+          f"up {s['helper']['upz']} down {s['helper']['dnz']}, slip flag {'set' if s['slip'] else 'clear'}, "
+          f"{'locked' if s['locked'] else 'not locked'}")
+    if full:
+        print(f"locked = {int(s['locked'])}")
+        print(f"spur_dbc = {s['spur']:.2f}")
+        print(f"dj_pp_ps = {s['dj'] * 1e12:.3f}")
+        print(f"power_mw = {s['power'] * 1e3:.3f}")
+        print(f"step_error_pct = {s['error']:.2f}")
+        print(f"cpu_minutes = {b.cpu['full'] / 60:.2f}")
+        return
+    for sign, ten in sorted(r["runs"].items(), reverse=True):
+        tag = "+" if sign > 0 else "-"
+        print(f"# ten cycles {tag}{OFFSET * 1e12:g} ps: ring cycles a reference cycle {ten['counts'].tolist()}, "
+              f"phase {ten['theta'][0] * 1e12:.2f} to {ten['theta'][-1] * 1e12:.2f} ps, "
+              f"filter charge {(ten['charge'][-1] - ten['charge'][0]) * 1e15:+.4f} fC, helper pulses "
+              f"up {ten['helper']['upz']} down {ten['helper']['dnz']}")
+    print("# gap between the two ten-cycle runs (ps): " + " ".join(f"{g * 1e12:.2f}" for g in r["gap"]))
+    print(f"# correction {'of the right sign' if r['right'] else 'missing or of the wrong sign'}, "
+          f"counts {'exact' if r['counted'] else 'wrong'}")
+    print(f"locked = {int(r['locked'])}")
+    for sign in (1, -1):
+        print(f"spur_dbc = {r['runs'][sign]['spur']:.2f}")
+    for sign in (1, -1):
+        print(f"dj_pp_ps = {r['runs'][sign]['dj'] * 1e12:.3f}")
+    print(f"power_mw = {np.mean([ten['power'] for ten in r['runs'].values()]) * 1e3:.3f}")
+    print(f"step_error_pct = {s['error']:.2f}")
+    for title in ("settle", "ten+", "ten-"):
+        print(f"# cpu_minutes of the {title} run")
+        print(f"cpu_minutes = {b.cpu[title] / 60:.2f}")
+    probes = sum(v for k, v in b.cpu.items() if k not in ("settle", "ten+", "ten-"))
+    print(f"# probes took {probes / 60:.2f} CPU minutes")
+
+
+def plot(path, r, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    s = r["settle"]
+    w = s["wave"]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 3.6), sharex=True)
     top.plot(w["time"] * 1e9, w["v(x1.vctrl)"] * 1e3, lw=0.6)
     top.set_ylabel("vctrl (mV)")
-    final = np.mean(result["phase"][-WINDOW:])
-    bottom.plot(result["clks"] * 1e9, (result["phase"] - final) * 1e12, ".-", ms=2, lw=0.6)
+    bottom.plot(s["clks"] * 1e9, (s["theta"] - s["final"]) * 1e12, ".-", ms=2, lw=0.6, label="schematic")
+    bottom.plot(s["clks"] * 1e9, (s["predicted"].phase - r["linear"].phase) * 1e12, lw=0.6, label="model")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title(title, fontsize=8)
+    bottom.legend(fontsize=7)
+    top.set_title(title, fontsize=7)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
@@ -457,113 +912,6 @@ def plot(path, w, result, title):
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=110)
     plt.close(fig)
-
-
-def parse(argv):
-    parser = argparse.ArgumentParser(prog="python -m drisa.loopbench",
-                                     description="closed loop of the DRISA top level")
-    parser.add_argument("--n", type=int, default=24, help="division ratio, 16 to 24")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
-                        help="corner when run by hand")
-    parser.add_argument("--behavioural", nargs="?", const="all", default=None,
-                        metavar="BLOCKS", help="behavioural views, for all blocks or a "
-                        "comma-separated list")
-    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE,
-                        help="time steps a ring cycle in the closed loop")
-    parser.add_argument("--settle", type=int, default=SETTLE,
-                        help="reference cycles before the measured window")
-    parser.add_argument("--workdir", help="run folder when run by hand")
-    parser.add_argument("--write-top", action="store_true",
-                        help="write benches/behavioural/drisa_b.sp from circuits/drisa.sp and stop")
-    args = parser.parse_args(argv)
-    if args.write_top:
-        (BEHAVIOURAL / "drisa_b.sp").write_text(top_netlist(BLOCKS))
-        parser.exit(0)
-    if not 16 <= args.n <= 24:
-        parser.exit(2, f"loopbench: N = {args.n} is outside 16 to 24\n")
-    if args.behavioural in (None, "none"):
-        args.blocks = set()
-    elif args.behavioural == "all":
-        args.blocks = set(BLOCKS)
-    else:
-        args.blocks = {b.strip() for b in args.behavioural.split(",") if b.strip()}
-        unknown = args.blocks - set(BLOCKS)
-        if unknown:
-            parser.exit(2, f"loopbench: unknown blocks {', '.join(sorted(unknown))}\n")
-    return args
-
-
-def main(argv=None):
-    args = parse(argv)
-    kind = ("behavioural" if args.blocks == set(BLOCKS) else
-            "mixed" if args.blocks else "transistor")
-    if "SIGNOFF_CORNER" in os.environ:
-        corner = Corner.from_env()
-    else:
-        tag = {"behavioural": "_b", "mixed": "_mix", "transistor": ""}[kind]
-        workdir = args.workdir or ROOT / "build" / "loop" / f"{args.corner}_n{args.n}{tag}"
-        corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
-    try:
-        loop = Loop(corner, args.n, args.blocks)
-        if args.blocks != set(BLOCKS):
-            loop.warm_start(8)
-        band, bands = loop.find_band()
-        vctrl, kvco, points = loop.find_vctrl(band, bands[band])
-        clks_delay, widths = loop.pulser(band, vctrl)
-        trim, width_target, width = loop.trim_code(kvco, widths)
-        # the loop locks on whichever crossing of p3 - n3 gives negative feedback
-        for edge in ("fall", "rise"):
-            loop.edge = edge
-            ring_edge, release, first_div, f_free = loop.place(band, trim, vctrl, clks_delay)
-            try:
-                lock, phases, steps = loop.lock_point(band, trim, vctrl, release, ring_edge,
-                                                      first_div, clks_delay)
-                break
-            except WrongCrossing as err:
-                if edge == "rise":
-                    raise
-                print(f"lock probe: {err}; trying the other crossing")
-        # the ring leads the sampling edge by the phase step
-        sample = ring_edge(first_div - PHASE_STEP) - lock + PHASE_STEP
-        ref = sample - clks_delay
-        print(f"deck: {kind} at {corner.name}, N {args.n}, behavioural blocks: "
-              f"{', '.join(sorted(args.blocks)) or 'none'}")
-        print("band probes (GHz at vmid): " + ", ".join(f"{b}: {bands[b] / 1e9:.4f}" for b in sorted(bands)))
-        print(f"preset: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-              f"free run {f_free / 1e9:.5f} GHz")
-        print(f"trim: code {trim}, width {width * 1e12:.1f} ps against {width_target * 1e12:.1f} ps, "
-              f"clks delay {clks_delay * 1e12:.1f} ps")
-        print(f"lock point: ring phase {lock * 1e12:.2f} ps, from pump steps "
-              f"{steps[0] * 1e3:.3f} and {steps[1] * 1e3:.3f} mV at {phases[0] * 1e12:.2f} "
-              f"and {phases[1] * 1e12:.2f} ps")
-        print(f"start: rstn released at {release * 1e9:.4f} ns, first divider edge "
-              f"{first_div * 1e9:.4f} ns, first sampling edge {sample * 1e9:.4f} ns, "
-              f"first reference edge {ref * 1e9:.4f} ns")
-        w = loop.closed_loop(band, trim, vctrl, ref, release, args.steps, args.settle)
-        result = figures(loop, w, ref - T_REF / 4)
-    except (SpiceError, BenchError, measure.MeasureError) as err:
-        print(f"loopbench: {err}", file=sys.stderr)
-        return 1
-
-    table = loop.workdir / "step_response.csv"
-    np.savetxt(table, np.column_stack([result["clks"] * 1e9, result["phase"] * 1e12,
-                                       result["vctrl"]]),
-               fmt="%.6f", delimiter=",", header="time_ns,ring_phase_ps,vctrl_v", comments="")
-    details = result["details"]
-    print(f"window: {result['window'][0] * 1e9:.2f} to {result['window'][1] * 1e9:.2f} ns, "
-          f"phase drift {details['drift'] * 1e12:.3f} ps, spread {details['spread'] * 1e12:.3f} ps, "
-          f"helper pulses up {result['helper']['v(x1.upz)']} dn {result['helper']['v(x1.dnz)']}, "
-          f"slip flag {'set' if result['slip'] else 'clear'}")
-    print(f"step response: {table}")
-    print(f"probe cpu: {sum(v for k, v in loop.cpu.items() if k != 'loop') / 60:.2f} min")
-    if corner.name == "tt":
-        plot(PLOT, w, result, f"{kind} loop, N = {args.n}, tt")
-    print(f"locked = {result['locked']}")
-    print(f"spur_dbc = {result['spur_dbc']:.2f}")
-    print(f"dj_pp_ps = {result['dj_pp_ps']:.3f}")
-    print(f"power_mw = {result['power_mw']:.3f}")
-    print(f"cpu_minutes = {loop.cpu['loop'] / 60:.2f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,207 @@
+import math
+
+import numpy as np
+import pytest
+
+from drisa import loopbench as lb
+from drisa.loopbench import BenchError
+from drisa.spice import SpiceError
+
+PS = 1e-12
+T = 1 / 6e9
+
+
+def sampled(t, coefficients):
+    return lb.waveform(coefficients, t / T)
+
+
+def test_harmonics_recover_a_known_waveform():
+    known = np.array([0.35, 0.30, -0.05, 0.0, 0.02, 0.01, 0.0, 0.0, 0.0, 0.0, 0.0])
+    t = np.linspace(0, 5 * T, 1501)
+    edges = np.arange(6) * T
+    fits, residual = lb.harmonics(t, sampled(t, known), edges)
+    np.testing.assert_allclose(fits, known, atol=1e-6)
+    assert residual < 1e-6
+
+
+def test_harmonics_follow_a_moving_period():
+    # edges 1% apart in period, phase zero at each edge
+    edges = np.cumsum(np.r_[0, T, 1.01 * T, 0.99 * T])
+    t = np.linspace(edges[0], edges[-1], 3000)
+    phase = lb.cycle_phase(t, edges)
+    v = 0.3 * np.sin(2 * np.pi * phase)
+    fits, _ = lb.harmonics(t, v, edges, 3)
+    assert fits[2] == pytest.approx(0.3, abs=1e-4)
+    assert abs(fits[1]) < 1e-4
+
+
+def test_harmonics_refuse_too_few_samples():
+    with pytest.raises(BenchError):
+        lb.harmonics(np.linspace(0, T, 10), np.zeros(10), np.array([0, T]))
+
+
+def test_cycle_phase_needs_ordered_edges():
+    with pytest.raises(BenchError):
+        lb.cycle_phase(np.array([0.5]), np.array([2.0, 1.0]))
+
+
+def test_expression_matches_waveform():
+    coefficients = np.array([0.1, 0.2, -0.3, 0.05, 0.04])
+    text = lb.expression(coefficients, "x")
+    for x in (0.0, 0.13, 0.5, 0.77):
+        value = eval(text.replace("pi", "math.pi").replace("cos(", "math.cos(")
+                     .replace("sin(", "math.sin(").replace("(x)", f"({x})"))
+        assert value == pytest.approx(float(lb.waveform(coefficients, x)), abs=1e-9)
+
+
+def test_quadratic_lock_on_a_known_curve():
+    volts = [0.30, 0.35, 0.40]
+    freqs = [5.8e9 + 3e9 * (v - 0.30) + 2e9 * (v - 0.30) ** 2 for v in volts]
+    fit, vctrl, kvco = lb.quadratic_lock(volts, freqs, 6.0e9)
+    expected = 0.30 + (-3 + math.sqrt(9 + 4 * 2 * 0.2)) / (2 * 2)
+    assert vctrl == pytest.approx(expected, abs=1e-9)
+    assert kvco == pytest.approx(3e9 + 4e9 * (expected - 0.30), rel=1e-6)
+
+
+def test_quadratic_lock_refuses_a_falling_curve():
+    with pytest.raises(BenchError):
+        lb.quadratic_lock([0.3, 0.4], [6.2e9, 5.8e9], 6.0e9)
+    with pytest.raises(BenchError):
+        lb.quadratic_lock([0.3, 0.3], [5.8e9, 6.2e9], 6.0e9)
+
+
+def test_trim_code_from_two_codes():
+    widths = {4: 100 * PS, 12: 212 * PS}
+    code, width, want = lb.trim_code(3e9, widths)
+    assert want / PS == pytest.approx(125, abs=1e-9)
+    # 14 ps a code, so 125 ps lies 1.79 codes above code 4
+    assert code == 6
+    assert width / PS == pytest.approx(128, abs=1e-9)
+    # the order the two codes come in does not matter
+    assert lb.trim_code(3e9, dict(reversed(list(widths.items())))) == (code, width, want)
+    # doubling Kvco halves the wanted width
+    assert lb.trim_code(6e9, widths)[2] / PS == pytest.approx(62.5, abs=1e-9)
+
+
+def test_trim_code_refuses_bad_widths():
+    with pytest.raises(BenchError):
+        lb.trim_code(3e9, {4: 200 * PS, 12: 100 * PS})
+    with pytest.raises(BenchError):
+        lb.trim_code(-3e9, {4: 100 * PS, 12: 200 * PS})
+
+
+def test_charge_fit_slope_and_sign():
+    deltas = np.array([-0.04, 0.0, 0.04, -0.04])
+    charges = 3.9e-15 * deltas + 38e-18
+    slope, offset = lb.charge_fit(deltas, charges)
+    assert slope == pytest.approx(3.9e-15, rel=1e-9)
+    assert offset == pytest.approx(38e-18, rel=1e-9)
+    assert lb.charge_fit(deltas, -charges)[0] < 0
+    with pytest.raises(BenchError):
+        lb.charge_fit([0.0, 0.0], [1e-15, 2e-15])
+
+
+def test_phases_sign_follows_the_ring():
+    falls = np.arange(100) * T
+    clks = np.array([10 * T + 5 * PS, 30 * T - 7 * PS])
+    theta = lb.phases(falls, clks)
+    # positive when the ring crossed first
+    np.testing.assert_allclose(theta / PS, [5, -7], atol=1e-6)
+
+
+def test_filter_charge_drops_the_ripple():
+    t = np.linspace(0, 8e-9, 80001)
+    vctrl = 0.35 + 0.5e-3 * np.sin(2 * np.pi * t / T) + 1e-3 * (t > 4e-9)
+    vc1 = np.full_like(t, 0.35)
+    charge = lb.filter_charge(t, vctrl, vc1, [3e-9, 7e-9], T, 12e-12, 0.4e-12)
+    assert (charge[1] - charge[0]) / 1e-15 == pytest.approx(0.4, abs=0.01)
+    with pytest.raises(BenchError):
+        lb.filter_charge(t[:3], vctrl[:3], vc1[:3], [1e-9], T, 12e-12, 0.4e-12)
+
+
+def test_correction_sign():
+    k = np.arange(11)
+    plus = 1 * PS + 3 * PS * np.exp(-k / 4)
+    minus = 1 * PS - 3 * PS * np.exp(-k / 4)
+    right, gap = lb.correction(plus, minus)
+    assert right
+    np.testing.assert_allclose(gap / PS, 6 * np.exp(-k / 4), atol=1e-9)
+    # a common drift on top changes nothing
+    assert lb.correction(plus - 0.5 * PS * k, minus - 0.5 * PS * k)[0]
+    # phases that run away from each other
+    assert not lb.correction(1 * PS + 3 * PS * np.exp(k / 8), 1 * PS - 3 * PS * np.exp(k / 8))[0]
+    # a common drift alone is no correction
+    assert not lb.correction(4 * PS - 0.5 * PS * k, -2 * PS - 0.5 * PS * k)[0]
+    with pytest.raises(BenchError):
+        lb.correction(minus, plus)
+
+
+def test_read_raw_rejects_garbled_files(tmp_path):
+    missing = tmp_path / "none.raw"
+    with pytest.raises(SpiceError):
+        lb.read_raw(missing)
+    text = tmp_path / "text.raw"
+    text.write_bytes(b"Title: x\nValues:\n0 0\n")
+    with pytest.raises(SpiceError):
+        lb.read_raw(text)
+    short = tmp_path / "short.raw"
+    short.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+                      b"\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + np.zeros(4).tobytes())
+    with pytest.raises(SpiceError):
+        lb.read_raw(short)
+
+
+def test_read_raw_reads_a_known_file(tmp_path):
+    path = tmp_path / "ok.raw"
+    values = np.array([[0.0, 0.1], [1e-12, 0.2], [2e-12, 0.3]])
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+                     b"\t0\ttime\ttime\n\t1\tV(a)\tvoltage\nBinary:\n" + values.astype("<f8").tobytes())
+    w = lb.read_raw(path)
+    np.testing.assert_allclose(w["v(a)"], [0.1, 0.2, 0.3])
+    np.testing.assert_allclose(w["time"] / PS, [0, 1, 2])
+
+
+def test_snapshot_interpolates_named_nodes():
+    w = {"time": np.array([0.0, 1e-9]), "v(x1.a)": np.array([0.0, 1.0]),
+         "i(vdd)": np.array([1.0, 1.0]), "v(xspine.x%1)": np.array([0.0, 0.0])}
+    state = lb.snapshot(w, 0.25e-9)
+    assert state == {"x1.a": pytest.approx(0.25, abs=1e-12)}
+
+
+def test_smooth_reference_rises_at_the_edge():
+    text = lb.smooth_reference(10e-9, 0.7)
+    sharp = float(text.split("tanh(")[1].split("*")[0])
+    for time, level in ((10e-9, 0.35), (11e-9, 0.7), (12e-9 + 1e-9, 0.0)):
+        value = 0.7 * 0.5 * (1 + math.tanh(sharp * math.sin(2 * math.pi * (time - 10e-9) / 4e-9)))
+        assert value == pytest.approx(level, abs=1e-3)
+    assert lb.smooth_reference(None, 0.7) == "Vref ref 0 0"
+
+
+@pytest.mark.parametrize("n", ["15", "25"])
+def test_n_outside_range_is_refused(n, capsys):
+    with pytest.raises(SystemExit) as stop:
+        lb.main(["--n", n])
+    assert stop.value.code == 2
+    assert "outside 16 to 24" in capsys.readouterr().err
+
+
+def test_passive_values_at_a_corner():
+    from drisa.spice import Corner
+    corner = Corner("ss", rscale=1.2, cscale=0.8)
+    assert lb.passive("{10k*rscale}", corner) == pytest.approx(12e3, rel=1e-12)
+    assert lb.passive("{12p*cscale}", corner) / 1e-12 == pytest.approx(9.6, rel=1e-12)
+    assert lb.passive("0.4p", corner) / 1e-12 == pytest.approx(0.4, rel=1e-12)
+    assert lb.passive("{1meg*rscale}", corner) == pytest.approx(1.2e6, rel=1e-12)
+    for garbled in ("{10k*wscale}", "ten", "{10x*rscale}", ""):
+        with pytest.raises(BenchError):
+            lb.passive(garbled, corner)
+
+
+def test_periodic_fit_of_a_known_table():
+    phase = np.arange(12) / 12
+    value = 0.1 + 0.3 * np.sin(2 * np.pi * phase) - 0.05 * np.cos(4 * np.pi * phase)
+    fits, residual = lb.periodic_fit(phase, value, 3)
+    np.testing.assert_allclose(fits, [0.1, 0, 0.3, -0.05, 0, 0, 0], atol=1e-12)
+    assert residual < 1e-12
+    with pytest.raises(BenchError):
+        lb.periodic_fit(phase[:7], value[:7], 3)
