@@ -31,6 +31,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 WINDOW = 20
 STEPS = 50
+# the settling run reads phase and lock, not jitter, and takes fewer steps to fit its budget
+SETTLE_STEPS = 40
 REF_EDGE = 20e-12
 VMID = 0.5
 KVCO_GUESS = 3e9
@@ -51,22 +53,25 @@ HELD_PERIOD = 1e-9
 HELD_READ = 150e-12
 PUMP_PERIOD = 2e-9
 PUMP_SWING = 0.04
-PUMP_SEQUENCE = (0.0, 0.0, -1.0, 0.0, 1.0, -1.0, 1.0)
-PUMP_WARM = 2
+PUMP_SEQUENCE = (0.0, 0.0, 0.0, -1.0, 0.0, 1.0, -1.0, 1.0)
+PUMP_WARM = 3
 # blocks whose state the probes and the settling run start from
 WARM = ("xreplica.", "xsampler.", "xpulser.", "xgmpump.", "xslipdet.")
 
 # settling run: the biases settle with the reference held low before the first
 # edge; the least step the plan allows keeps the run short, and the model sets its length
 RELEASE = 0.2e-9
-BIAS_SETTLE = 2.0e-9
+BIAS_SETTLE = 1.0e-9
 STEP = 10e-12
+# at tt the model's step response ran about 10% of the step ahead of the settling run's,
+# and 20% to spare on its drift left the run 0.07 ps over the lock test
+SPARE = 1.0
 # ten cycles on transistors alone, the first sampling edge at either side of the lock
 # point, after a pre-roll that finds the ring's phase
 OFFSET = 3e-12
 TEN = 10
 TAIL = 6
-PREROLL = 4e-9
+PREROLL = 3e-9
 
 # held through the code buffers for every run, as in lock
 LOCK_CODES = dict(fll_en=1, dz_en=1, sspd_en=1, oe=1, osc=0, cnt_gate=0, cnt_sel=0,
@@ -221,7 +226,7 @@ def correction(plus, minus):
 # decks
 
 class Bench:
-    def __init__(self, corner, n, workers=3):
+    def __init__(self, corner, n, workers=4):
         self.corner = corner
         self.n = n
         self.f_target = n * F_REF
@@ -356,42 +361,43 @@ class Bench:
         return dict(f=f, wave=w, falls=falls, fits=fits, residual=worst,
                     vbn=float(w["v(vbn)"][-1]), warm=warm, common=common)
 
-    def held_table(self, band, vctrl, lock):
+    def held_table(self, lock, halves):
         """sampler's held difference against ring phase, from one clks edge at each of
-        HELD_PHASES phases over a ring period, started warm from the lock wave"""
-        state = snapshot(lock["wave"], lock["wave"]["time"][-1])
-        falls = lock["falls"]
+        HELD_PHASES phases over a ring period in two runs, each started warm from the
+        lock wave"""
+        phase, difference = (np.concatenate(x) for x in zip(*halves))
         period = 1 / lock["f"]
-        first = falls[-1] - lock["wave"]["time"][-1]
-        # sampling edges land a known share of a period after a crossing; the clks
-        # delay is taken from the run itself, so the reference edges need only spread
-        ref = []
-        for k in range(HELD_PHASES):
-            t = 1.2e-9 + k * HELD_PERIOD
-            crossing = first + period * np.ceil((t - first) / period)
-            ref.append(crossing + period * (k / HELD_PHASES - 0.5))
-        stop = ref[-1] + HELD_PERIOD
-        text = self.lean.text("held", band=band, vctrl=vctrl, stop=stop, step=self.period / STEPS,
-                              ic=state, ref=ref, ref_period=HELD_PERIOD, extra=self.loads(),
-                              save=("v(p3)", "v(n3)", "v(clks)", "v(sp)", "v(sn)", "v(ref_src)"))
-        w = self.simulate("held", text, self.lean_dir)
-        t = w["time"]
-        clks = measure.crossings(t, w["v(clks)"], self.vdd / 2, "rise")
-        ref_rise = measure.crossings(t, w["v(ref_src)"], self.vdd / 2, "rise")
-        if clks.size != HELD_PHASES or ref_rise.size != HELD_PHASES:
-            raise BenchError(f"held probe saw {clks.size} clks and {ref_rise.size} reference "
-                             f"edges, expected {HELD_PHASES}")
-        falls = measure.crossings(t, w["v(p3)"] - w["v(n3)"], 0.0, "fall")
-        phase = phases(falls, clks)
-        difference = np.interp(clks + HELD_READ, t, w["v(sp)"] - w["v(sn)"])
-        common = float(np.mean(np.interp(clks + HELD_READ, t, (w["v(sp)"] + w["v(sn)"]) / 2)))
         # a periodic fit through the points gives a smooth table over one period
         fits, residual = periodic_fit(phase / period, difference, 3)
         # a little over the ring period at lock, which the model's table must span
         grid = np.linspace(-0.501, 0.501, 361) * max(period, self.period)
-        table = waveform(fits, grid / period)
-        return dict(phase=phase, held=difference, grid=grid, table=table, common=common,
-                    clks_delay=float(np.mean(clks - ref_rise)), residual=residual)
+        return dict(phase=phase, held=difference, grid=grid, table=waveform(fits, grid / period),
+                    residual=residual)
+
+    def held_run(self, band, vctrl, lock, part):
+        state = snapshot(lock["wave"], lock["wave"]["time"][-1])
+        period = 1 / lock["f"]
+        first = lock["falls"][-1] - lock["wave"]["time"][-1]
+        # sampling edges land a known share of a period after a crossing, the two runs'
+        # shares interleaved; the phases are read from the run itself, since the start
+        # from a saved state holds the ring back, so the edges need only spread
+        count = HELD_PHASES // 2
+        ref = []
+        for k in range(count):
+            t = 1.2e-9 + k * HELD_PERIOD
+            crossing = first + period * np.ceil((t - first) / period)
+            ref.append(crossing + period * ((2 * k + part) / HELD_PHASES - 0.5))
+        title = f"held{part}"
+        text = self.lean.text(title, band=band, vctrl=vctrl, stop=ref[-1] + HELD_PERIOD,
+                              step=self.period / STEPS, ic=state, ref=ref, ref_period=HELD_PERIOD,
+                              extra=self.loads(), save=("v(p3)", "v(n3)", "v(clks)", "v(sp)", "v(sn)"))
+        w = self.simulate(title, text, self.lean_dir / title)
+        t = w["time"]
+        clks = measure.crossings(t, w["v(clks)"], self.vdd / 2, "rise")
+        if clks.size != count:
+            raise BenchError(f"held probe saw {clks.size} clks edges, expected {count}")
+        falls = measure.crossings(t, w["v(p3)"] - w["v(n3)"], 0.0, "fall")
+        return phases(falls, clks), np.interp(clks + HELD_READ, t, w["v(sp)"] - w["v(sn)"])
 
     def pump(self, code, vctrl, common, warm):
         """pulse width, delay and the pump's charge per held volt at one trim code"""
@@ -697,10 +703,10 @@ def probes(b):
     band, known = b.find_band()
     fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
     lock = b.lock_wave(band, v_lock)
-    held = b.pool.submit(b.held_table, band, v_lock, lock)
+    halves = [b.pool.submit(b.held_run, band, v_lock, lock, part) for part in (0, 1)]
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
-    held = held.result()
+    held = b.held_table(lock, [half.result() for half in halves])
     trim, width, width_wanted = trim_code(kvco, {c: p["width"] for c, p in pumps.items()})
     (c0, p0), (c1, p1) = sorted(pumps.items())
     share = (trim - c0) / (c1 - c0)
@@ -711,7 +717,7 @@ def probes(b):
                           held_v=held["table"], q_per_v=q_per_v, q_offset=q_offset,
                           pulse_delay=float(np.mean([p["delay"] for p in pumps.values()])),
                           pulse_width=width, r=b.r, c1=b.c1, c2=b.c2)
-    cycles = model.settle_cycles(params, STEP)
+    cycles = model.settle_cycles(params, STEP, spare=SPARE)
     return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
                 width_wanted=width_wanted, clks_delay=clks_delay, params=params,
@@ -750,9 +756,11 @@ def settle(b, r, kind):
     crossing = falls[np.argmin(np.abs(falls - first_div))]
     first_clks = crossing + r["linear"].phase + r["step"]
     first_ref = first_clks - r["clks_delay"]
-    end = first_clks + r["cycles"] * T_REF + 0.8 * T_REF
+    # the run ends just after the last hold, with the sampler tracking again
+    end = first_clks + r["cycles"] * T_REF + 0.55 * T_REF
     text = b.top_deck(kind, kind=kind, band=band, trim=trim, stop=end, ref=first_ref,
-                      release=release, ic=start, save=names)
+                      release=release, ic=start, save=names,
+                      steps=SETTLE_STEPS if kind == "settle" else STEPS)
     w = b.simulate(kind, text)
     falls, clks, theta = loop_figures(b, w, first_clks)
     flag, details = measure.locked(falls, clks, b.n, window=WINDOW)
@@ -796,7 +804,7 @@ def ten_cycles(b, r):
                       ref=None, release="held", ic=start, save=list(TRACE))
     w0 = b.simulate("preroll", text)
     ring = measure.crossings(w0["time"], w0["v(x1.p3)"] - w0["v(x1.n3)"], 0.0, "fall")
-    ring = ring[ring > PREROLL - 1.5e-9]
+    ring = ring[ring > PREROLL - 1.2e-9]
     if ring.size < 3:
         raise BenchError(f"the ring gave {ring.size} crossings in the second half of its pre-roll")
     period = np.polyfit(np.arange(ring.size), ring, 1)[0]
