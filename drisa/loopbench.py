@@ -63,9 +63,10 @@ WARM = ("xreplica.", "xsampler.", "xpulser.", "xgmpump.", "xslipdet.")
 RELEASE = 0.2e-9
 BIAS_SETTLE = 1.0e-9
 STEP = 10e-12
-# at tt the model's step response ran about 10% of the step ahead of the settling run's,
-# and 20% to spare on its drift left the run 0.07 ps over the lock test
+# at tt the settling run needed about three cycles more than the model with 20% to spare
+# on its drift, so the model's bound is halved and four cycles are added
 SPARE = 1.0
+MARGIN = 4
 # ten cycles on transistors alone, the first sampling edge at either side of the lock
 # point, after a pre-roll that finds the ring's phase
 OFFSET = 3e-12
@@ -330,14 +331,21 @@ class Bench:
             raise BenchError(f"band {band} reaches {self.f_target / 1e9:g} GHz at {vctrl:.3f} V")
         return fit, vctrl, kvco, points
 
-    def loads(self):
+    def loads(self, trim=None, vctrl=None):
         """the blocks behind the sampler, whole: sp and sn carry the pump's and slip
-        detector's inputs, clks the pulser's and the pfd's, with pulse and codes low"""
+        detector's inputs, clks the pulser's and the pfd's. With no trim, pulse and codes
+        are low; with one, the pulser runs at that code and the pump's output is held at
+        vctrl by its own source, vpo, whose current is the pump's charge"""
         lines = [first_stage(self.cells, "pfd", "clks"), "Vlo lo 0 0",
-                 "Xgmpump vdd 0 sp sn lo vbn vctrl gmpump",
                  "Xslipdet vdd 0 sp sn lo lo lo vbn lo slip slipdet",
-                 "Xpulser vdd 0 clks vbn en lo lo lo lo lo lo pulse posc pulser",
                  "Xpfd vdd 0 clks pfd_first"]
+        if trim is None:
+            lines += ["Xgmpump vdd 0 sp sn lo vbn vctrl gmpump",
+                      "Xpulser vdd 0 clks vbn en lo lo lo lo lo lo pulse posc pulser"]
+        else:
+            lines += [f"Vt{k} t{k} 0 {self.vdd * ((trim >> k) & 1):g}" for k in range(5)]
+            lines += [f"Vpo pumpout 0 {vctrl:.9g}", "Xgmpump vdd 0 sp sn pulse vbn pumpout gmpump",
+                      "Xpulser vdd 0 clks vbn en lo t0 t1 t2 t3 t4 pulse posc pulser"]
         lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("pulse", "posc", "slip", "lo")]
         if not self.corner.netlist:
             lines += [f".include {CIRCUITS / block}.sp" for block in ("gmpump", "slipdet", "pulser")]
@@ -362,19 +370,21 @@ class Bench:
                     vbn=float(w["v(vbn)"][-1]), warm=warm, common=common)
 
     def held_table(self, lock, halves):
-        """sampler's held difference against ring phase, from one clks edge at each of
-        HELD_PHASES phases over a ring period in two runs, each started warm from the
-        lock wave"""
-        phase, difference = (np.concatenate(x) for x in zip(*halves))
+        """the sampler's held difference and the pump's charge against ring phase, from
+        one clks edge at each of HELD_PHASES phases over a ring period in two runs"""
+        phase, difference, charge = (np.concatenate(x) for x in zip(*halves))
         period = 1 / lock["f"]
-        # a periodic fit through the points gives a smooth table over one period
-        fits, residual = periodic_fit(phase / period, difference, 3)
-        # a little over the ring period at lock, which the model's table must span
+        # periodic fits through the points give smooth tables over one period, a little
+        # over the ring period at lock, which the model's table must span
+        held_fit, residual = periodic_fit(phase / period, difference, 3)
+        charge_fit, charge_residual = periodic_fit(phase / period, charge, 3)
         grid = np.linspace(-0.501, 0.501, 361) * max(period, self.period)
-        return dict(phase=phase, held=difference, grid=grid, table=waveform(fits, grid / period),
-                    residual=residual)
+        return dict(phase=phase, held=difference, charge=charge, grid=grid,
+                    table=waveform(held_fit, grid / period),
+                    charges=waveform(charge_fit, grid / period), residual=residual,
+                    charge_residual=charge_residual)
 
-    def held_run(self, band, vctrl, lock, part):
+    def held_run(self, band, vctrl, lock, part, trim):
         state = snapshot(lock["wave"], lock["wave"]["time"][-1])
         period = 1 / lock["f"]
         first = lock["falls"][-1] - lock["wave"]["time"][-1]
@@ -390,14 +400,20 @@ class Bench:
         title = f"held{part}"
         text = self.lean.text(title, band=band, vctrl=vctrl, stop=ref[-1] + HELD_PERIOD,
                               step=self.period / STEPS, ic=state, ref=ref, ref_period=HELD_PERIOD,
-                              extra=self.loads(), save=("v(p3)", "v(n3)", "v(clks)", "v(sp)", "v(sn)"))
+                              extra=self.loads(trim, vctrl),
+                              save=("v(p3)", "v(n3)", "v(clks)", "v(sp)", "v(sn)", "i(vpo)"))
         w = self.simulate(title, text, self.lean_dir / title)
         t = w["time"]
         clks = measure.crossings(t, w["v(clks)"], self.vdd / 2, "rise")
         if clks.size != count:
             raise BenchError(f"held probe saw {clks.size} clks edges, expected {count}")
         falls = measure.crossings(t, w["v(p3)"] - w["v(n3)"], 0.0, "fall")
-        return phases(falls, clks), np.interp(clks + HELD_READ, t, w["v(sp)"] - w["v(sn)"])
+        charge = []
+        for edge in clks:
+            inside = (t >= edge - 0.1 * HELD_PERIOD) & (t <= edge + 0.8 * HELD_PERIOD)
+            charge.append(np.trapezoid(w["i(vpo)"][inside], t[inside]))
+        return (phases(falls, clks), np.interp(clks + HELD_READ, t, w["v(sp)"] - w["v(sn)"]),
+                np.array(charge))
 
     def pump(self, code, vctrl, common, warm):
         """pulse width, delay and the pump's charge per held volt at one trim code"""
@@ -703,21 +719,22 @@ def probes(b):
     band, known = b.find_band()
     fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
     lock = b.lock_wave(band, v_lock)
-    halves = [b.pool.submit(b.held_run, band, v_lock, lock, part) for part in (0, 1)]
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
-    held = b.held_table(lock, [half.result() for half in halves])
     trim, width, width_wanted = trim_code(kvco, {c: p["width"] for c, p in pumps.items()})
     (c0, p0), (c1, p1) = sorted(pumps.items())
     share = (trim - c0) / (c1 - c0)
     q_per_v = p0["q_per_v"] + share * (p1["q_per_v"] - p0["q_per_v"])
-    q_offset = p0["q_offset"] + share * (p1["q_offset"] - p0["q_offset"])
     clks_delay = float(np.mean([p["clks_delay"] for p in pumps.values()]))
+    held = b.held_table(lock, b.pool.map(lambda part: b.held_run(band, v_lock, lock, part, trim),
+                                         (0, 1)))
+    # the model takes the charge that the sampler and pump deliver together at each phase,
+    # as a held difference at the pump's gain from its own probe
     params = model.Params(f_ref=F_REF, n=b.n, ring_poly=fit, held_phase_s=held["grid"],
-                          held_v=held["table"], q_per_v=q_per_v, q_offset=q_offset,
+                          held_v=held["charges"] / q_per_v, q_per_v=q_per_v, q_offset=0.0,
                           pulse_delay=float(np.mean([p["delay"] for p in pumps.values()])),
                           pulse_width=width, r=b.r, c1=b.c1, c2=b.c2)
-    cycles = model.settle_cycles(params, STEP, spare=SPARE)
+    cycles = model.settle_cycles(params, STEP, spare=SPARE) + MARGIN
     return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
                 width_wanted=width_wanted, clks_delay=clks_delay, params=params,
@@ -853,8 +870,15 @@ def report(r, full=False):
               f"{p['q_per_v'] * 1e15:.3f} fC/V, {p['q_offset'] * 1e18:.1f} aC at zero")
     print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps, "
           f"clks {r['clks_delay'] * 1e12:.1f} ps after the reference")
+    held = r["held"]
+    slope = np.gradient(held["table"], held["grid"])
+    gain = np.gradient(held["charges"], held["grid"])
+    at = np.argmin(np.abs(held["grid"] - r["linear"].phase))
+    print(f"# at the lock phase the held difference falls {-slope[at] * 1e-9:.2f} mV/ps and the "
+          f"charge a cycle {-gain[at] * 1e6:.2f} aC/ps, against {-slope[at] * r['params'].q_per_v * 1e6:.2f} "
+          f"aC/ps from the pump probe's gain")
     lin = r["linear"]
-    print(f"# model: Kpd {lin.kpd:.3f} V/rad, crossover {lin.crossover / 1e6:.2f} MHz, "
+    print(f"# model: Kpd {lin.kpd:.3f} V/rad at the pump probe's gain, crossover {lin.crossover / 1e6:.2f} MHz, "
           f"bandwidth {lin.bandwidth / 1e6:.2f} MHz, margin {lin.phase_margin:.1f} deg, "
           f"lock phase {lin.phase * 1e12:.2f} ps")
     run = "full run" if full else "settling run"
