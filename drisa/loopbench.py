@@ -883,7 +883,7 @@ def report(r, full=False):
           f"lock phase {lin.phase * 1e12:.2f} ps")
     run = "full run" if full else "settling run"
     print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {r['cycles']} reference cycles "
-          f"from the model, first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
+          f"from the model and its margin, first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
           f"{s['first_clks'] * 1e9:.4f} ns")
     d = s["details"]
     print(f"# {run}: measured step {s['step'] * 1e12:.2f} ps, lock phase {s['final'] * 1e12:.2f} ps, "
