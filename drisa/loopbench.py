@@ -697,8 +697,8 @@ def main(argv=None):
     report(result, args.full)
     if args.plot:
         what = ("whole transistor closed loop" if args.full else
-                "settling run (ring and counter behavioural, fitted at the corner)")
-        plot(Path(args.plot), result, f"loop bench, {what}, N = {args.n}, {corner.name}, schematic")
+                "settling run, ring and counter behavioural and fitted at the corner")
+        plot(Path(args.plot), result, f"loop bench, N = {args.n}, {corner.name}, schematic\n{what}")
     return 0
 
 
@@ -764,7 +764,9 @@ def settle(b, r, kind):
     names = b.pool.submit(b.own_nodes, band, kind, start) if kind == "settle" else None
     rises, falls = b.first_divide(band, kind, start)
     names = names.result() if names else list(TRACE)
-    if rises.size < 2 or abs(rises[1] - rises[0] - 2 * b.n / frequency) > 0.01 / frequency:
+    # a tenth of a ring period allows for the transistor ring's start and still tells a
+    # wrong count
+    if rises.size < 2 or abs(rises[1] - rises[0] - 2 * b.n / frequency) > 0.1 / frequency:
         raise BenchError(f"divider edges at {rises * 1e9} ns are not {2 * b.n} ring cycles apart")
     half = 2 / frequency
     later = max(int(np.ceil((settle_time + r["clks_delay"] + 1 / frequency - rises[0]) / half)), 0)
