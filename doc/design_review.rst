@@ -82,3 +82,53 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - NDIV, BAND and TRIM writes are held in shadow registers until start, which closes the output before applying them and runs the full calibration unless manual is set.
      - logic bench case (pending)
+
+Review of the first loop as built
+---------------------------------
+
+The transistor blocks, the top level and the loop bench were reviewed after the first landing, before the closed loop had locked. The review read the netlists and benches, ran the sampling chain at tt, ss and ff, profiled the top level's CPU time, and tried the project from a fresh clone. It found the circuits sound where the loop's sign and gain are set, and the faults in the loop bench, its CPU plan and the project's frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - On the whole top level a nanosecond costs 18 to 22 CPU s at tt, so a 240 ns closed loop takes 60 to 80 CPU minutes, and the bench's probes alone ran out of the 30 minutes in CI.
+     - high
+     - Every corner uses two runs. The settling run has a behavioural ring fitted at the corner and a behavioural counter, with every other block in transistors, the dividers too. Ten reference cycles of the whole transistor top level follow from its end state, after a pre-roll that finds the transistor ring's phase. Probes run on a lean deck. Codes pass through the design's own code buffers.
+     - loop bench at tt, ss and ff in CI, printing cpu_minutes for each run
+   * - L2
+     - The lock-point probe read the pump's step as two vctrl samples inside the ring's 0.5 mV of ripple, and found the wrong sign at both crossings.
+     - high
+     - No lock-point probe. The first sampling edge is placed at the model's lock phase plus a step, counted from the ring's own falling crossing, and the lock point and the step are read from the run's phase trajectory. The charge against phase is measured with the pump behind the sampler and an ideal source on its output, and the filter's charge in a run is read from vc1 and vctrl averaged over a ring period.
+     - settling run at every corner, compared with the model (step_error_pct)
+   * - L3
+     - A 20 ps step leaves a slow tail, so a 130 ns run calls a sound loop unlocked and a 480 ns run wastes an hour a corner.
+     - medium
+     - The model, with parameters from the same bench's probes, gives the number of cycles after a 10 ps step for which its drift meets the lock test with the bound halved, and four cycles are added, since with 20% to spare the run at tt fell 0.07 ps short.
+     - loop bench prints the model's step and cycles; tests of the model's settle_cycles
+   * - L4
+     - A fresh clone could not run make, and the benches rewrote committed plots as a side effect.
+     - medium
+     - make and make test build the venv they need. Plots are written only by make plots, each naming its run.
+     - make and make test on a fresh clone with an empty HOME
+   * - L5
+     - pytest.approx in seconds passed almost any time, and nothing tested the loop bench.
+     - medium
+     - Times are compared in picoseconds or with abs = 0, and the loop bench's arithmetic has tests with known answers and garbled inputs.
+     - unit tests, checked against planted bugs
+   * - L6
+     - At ff one ring point stopped and was rerun at a finer step, which voided the ff ring run, and a corner took 24 to 29 minutes.
+     - medium
+     - The ring is loaded by the real first stages of the blocks it drives, and a stopped run is an error.
+     - ring bench at ff in CI
+   * - L7
+     - The README cited block figures that no run in CI or make produced.
+     - low
+     - Every block bench is a signoff bench, and every README figure names its bench, corner and commit.
+     - signoff run in CI
