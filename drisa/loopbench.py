@@ -227,7 +227,7 @@ def correction(plus, minus):
 # decks
 
 class Bench:
-    def __init__(self, corner, n, workers=4):
+    def __init__(self, corner, n, workers=2):
         self.corner = corner
         self.n = n
         self.f_target = n * F_REF
