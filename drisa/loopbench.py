@@ -67,6 +67,8 @@ STEP = 10e-12
 # on its drift, so the model's bound is halved and four cycles are added
 SPARE = 1.0
 MARGIN = 4
+# a longer run would pass 30 CPU minutes at 40 steps a ring cycle
+MOST_CYCLES = 36
 # ten cycles on transistors alone, the first sampling edge at either side of the lock
 # point, after a pre-roll that finds the ring's phase
 OFFSET = 3e-12
@@ -734,8 +736,9 @@ def probes(b):
                           held_v=held["charges"] / q_per_v, q_per_v=q_per_v, q_offset=0.0,
                           pulse_delay=float(np.mean([p["delay"] for p in pumps.values()])),
                           pulse_width=width, r=b.r, c1=b.c1, c2=b.c2)
-    cycles = model.settle_cycles(params, STEP, spare=SPARE) + MARGIN
-    return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
+    wanted = model.settle_cycles(params, STEP, spare=SPARE) + MARGIN
+    cycles = min(wanted, MOST_CYCLES)
+    return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco, wanted=wanted,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
                 width_wanted=width_wanted, clks_delay=clks_delay, params=params,
                 linear=model.linear(params), step=STEP, cycles=cycles)
@@ -885,7 +888,7 @@ def report(r, full=False):
           f"lock phase {lin.phase * 1e12:.2f} ps")
     run = "full run" if full else "settling run"
     print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {r['cycles']} reference cycles "
-          f"from the model and its margin, first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
+          f"({r['wanted']} from the model and its margin, at most {MOST_CYCLES}), first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
           f"{s['first_clks'] * 1e9:.4f} ns")
     d = s["details"]
     print(f"# {run}: measured step {s['step'] * 1e12:.2f} ps, lock phase {s['final'] * 1e12:.2f} ps, "
