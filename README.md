@@ -15,53 +15,117 @@ ref ─► sampler ─sp,sn─► gmpump ────────┐ vctrl      
 
 ## Results
 
-Each figure names the bench and corner that made it. Every figure here comes from the schematic (transistors, no layout) unless its row says otherwise. At ff one ring point (band 0 at 0.20 V) stopped on a time-step failure and was rerun at a finer step, so signoff voids that corner's ring run, and its figures are given for information. The specification's limits are in signoff/drisa.limits.toml, and signoff/pending lists every row that is not met or not built.
+Each figure names the run that made it, and every figure comes from the schematic (transistors, no layout) unless its row says model. The specification's limits are in signoff/drisa.limits.toml, and signoff/pending lists every row that is not met and every part not built yet.
 
-| figure | value | limit | run | source |
-| --- | --- | --- | --- | --- |
-| ring, band 0 at 0.20 V | 2.82 GHz (tt), 2.33 GHz (ss), 3.29 GHz (ff, voided run) | at most 4.0 GHz | ring bench with its loads, signoff run in CI on commit 43c6f93 | schematic |
-| ring, band 15 at 0.50 V | 9.90 GHz (tt), 7.89 GHz (ss), 11.99 GHz (ff, voided run) | at least 6.0 GHz | same run | schematic |
-| least band overlap | 58% (tt), 45% (ss), 70% (ff, voided run) | at least 20% | same run | schematic |
-| band step at 0.35 V | 7.1 to 8.6% (tt), 6.9 to 8.5% (ss), 7.3 to 8.8% (ff) | 6 to 12% (plan) | same run | schematic |
-| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW (tt) | 2.0 mW (plan) | same run | schematic |
-| local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 (tt) | 0.6 to 1.6 (plan) | same run | schematic |
-| dead zone less PFD reset, up / down | 279 / 280 ps (tt), 338 / 339 ps (ss), 242 / 242 ps (ff) | 200 to 400 ps (project row) | deadzone bench, signoff run in CI on commit 43c6f93 | schematic |
-| trimmed pulse, code 0 / code 31 | 44 / 473 ps (tt), 46 / 538 ps (ss), 43 / 395 ps (ff) | at least 330 ps at code 31 (project row) | pulser bench, signoff run in CI on commit 43c6f93 | schematic |
-| PFD reset pulse | 26 to 27 ps (tt), 31 to 33 ps (ss), 22 ps (ff) | 20 to 40 ps (plan) | same deadzone run | schematic |
-| div2 highest input frequency | 20 GHz (tt), 14 GHz (ss), 30 GHz or more (ff) | top band at each corner | div2 bench at each corner | schematic |
-| divider ratio, N = 16 to 24 | exact at every N | exact | divider bench at each corner | schematic |
-| closed loop at N = 24 | not locked yet; in CI the bench ran out of its 30 minutes in its probes at every corner | locked at every corner | loop bench at tt, ss and ff | schematic |
-| closed loop at N = 24 and 16, behavioural blocks | locked at both, spur -99 and -103 dBc, deterministic jitter 0.01 ps, 107 and 69 CPU minutes at 200 steps a ring cycle | none (proves the deck and the measurements) | loop bench with --behavioural at tt, by hand | behavioural blocks with kit buffers |
-| closed loop CPU time | about 15 s of CPU a nanosecond of closed loop, so about 33 minutes for the 130 ns run (estimate) | 25 minutes a corner (plan) | 6 ns of the transistor top level at tt, timed by hand | schematic |
+| acceptance row | limit | tt | ss | ff | run | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.294 GHz | ring bench, signoff sim at each corner, commit f862cb8 | schematic |
+| highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.991 GHz | same | schematic |
+| least overlap of adjacent bands | at least 20% of a step | 58.1% | 44.8% | 70.0% | same | schematic |
+| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles) | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -71.9 / -88.9 dBc | -64.5 / -68.0 dBc | -56.7 / -55.8 dBc | loop bench, ten transistor cycles, either side of the lock phase | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.38 / 0.15 ps | 0.48 / 0.71 ps | 1.00 / 0.70 ps | same | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.51 mW | same | schematic |
+| model against transistors on a phase step | at most 20% of the step | 8.4% | 8.8% | 2.4% | loop bench, settling run against drisa/model.py | schematic and model |
+| closed-loop bandwidth after trim | 8 to 15 MHz | not measured yet | | | the model bench is not built | model |
+| phase margin after trim | at least 55 deg | not measured yet | | | the model bench is not built | model |
+| cold-start lock time | at most 4 us | not measured yet | | | the logic and model bench are not built | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | not measured yet | | | the ISF and .noise estimate is not built | model estimate |
+| mismatch rows (overlap, spur, jitter) | as above, four seeds | not measured yet | | | the mismatch bench is not built | schematic |
 
-The loop bench runs at N = 24 (6 GHz) on the whole top level with every block in transistors, codes held through kit buffers and no logic acting. It finds its own preset from short probes of the same deck (band, control voltage for 6 GHz, pulser trim, the divider's first edge and the sampling lock point), then places the reference 20 ps off the lock point and runs the closed loop until settled. It refuses a value of N outside 16 to 24. It has not locked yet. In CI it runs out of its 30 minutes in the probes, which run several times slower with signoff's kit cells than by hand. By hand, with an earlier sampler whose gate bias started from zero, the lock-point probe found the pump's charge with the sign of positive feedback at both crossings of p3 - n3 (see doc/failures/loop-lock-crossing.md and sampler-bias-start.md). The bench now starts every probe from a warm state, saved after the biases settle with the reference held low. The same bench with behavioural blocks (`make behavioural`) locks at tt, and doc/plots/lock_tt.png, written by drisa/loopbench.py, shows that behavioural run.
+The loop figures come from the loop bench run by hand at each corner (`python -m drisa.loopbench --corner X`), on the code of commit 00382c2 at tt and of commit 9b0681b at ss and ff. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase. The settling runs of those hand runs took 35 (tt), 37 (ss) and 51 (ff) reference cycles. The bench now stops at 36, and the ss and ff runs, cut at 36 cycles, still meet the lock test (drift 0.16 ps at ss and 0.66 ps at ff, against 1 ps), so the runs in CI are shorter than these. The loop bench's model gives a closed-loop bandwidth of 11.9 MHz (tt), 10.9 MHz (ss) and 15.6 MHz (ff) with margins of 64.2, 64.1 and 62.4 deg at N = 24, which is information only until the model bench judges the bandwidth at all nine N.
 
-A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the reference edges moves by less than 1 ps between the first five and the last five of those cycles, and its spread over them stays under a quarter of a ring period. Spur and deterministic jitter come from the output's rising edges in that noiseless window. They are deterministic, and the run gives no random jitter.
+| other figure | tt | ss | ff | run | source |
+| --- | --- | --- | --- | --- | --- |
+| band step at 0.35 V | 7.09 to 8.60% | 6.87 to 8.45% | 7.31 to 8.79% | ring bench, signoff sim at each corner, commit f862cb8 | schematic |
+| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.40 mW | 3.34 mW | same | schematic |
+| local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
+| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, signoff run in CI on commit 43c6f93 | schematic |
+| trimmed pulse at codes 0, 8, 16, 24, 31 | 44, 154, 270, 381, 473 ps | | | pulser bench, signoff sim at tt on the circuits of commit e741568 | schematic |
+| sampler gain and tracking bandwidth | 0.325 V/rad, 26 GHz | | | sampler bench, same | schematic |
+| gmpump transconductance at 0.20, 0.35, 0.50 V | 27.0, 26.0, 24.9 uS | | | gmpump bench, same | schematic |
+| helper pump up and down at 0.35 V | 48.4 and 48.4 uA | | | fllpump bench, same | schematic |
+| slip threshold | 124 mV | | | slipdet bench, same | schematic |
+| divider ratios, N = 16 to 24 | exact | | | divider bench, same | schematic |
+| divide-by-2 and counter, highest input | 20 GHz, 16 GHz or more | | | div2 and counter benches, same | schematic |
+| output buffer edges and power at 6 GHz | 18 / 13 ps, 24 uW | | | outbuf bench, same | schematic |
+| preset levels | 0.250, 0.350, 0.450 V | | | preset bench, same | schematic |
 
-The transistor top level with its spine load holds 1,118 transistors of the project's own, 204 more in 29 kit cells, and about 1,400 capacitors. A 6 ns run of it at tt took 89 s of CPU at 50 time steps a ring cycle, about 3.8 Newton iterations a step at 12 ms each, so the planned 130 ns closed loop is estimated at 33 minutes a corner against the plan's 25.
 
-The tuning-curve plot doc/plots/tuning_tt.png is written by drisa/ringbench.py at tt.
+## Closed loop
+
+The loop bench runs at N = 24 (6 GHz) at each corner, from one command under signoff. The whole transistor top level costs 14 CPU s a nanosecond at tt, so a closed loop long enough to settle would take about an hour a corner. The bench therefore uses the two runs that the specification allows in its place, and each prints its own cpu_minutes.
+
+1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times local Kvco to 375 ps GHz/V. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
+2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
+3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes) and a behavioural counter. Every other block is in transistors, the dividers too. It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
+4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start, so a 3 ns pre-roll from the same state finds the transistor ring's phase, and the reference then places the first sampling edge 3 ps either side of the settled phase in two runs. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
+
+locked is 1 when the settling run is locked and both ten-cycle runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two ten-cycle trajectories, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of each ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
+
+| loop bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| band, lock voltage, local Kvco | 9, 0.359 V, 3.69 GHz/V | 12, 0.323 V, 3.15 GHz/V | 7, 0.335 V, 4.64 GHz/V |
+| trim code and pulse | 4, 95 ps | 6, 126 ps | 4, 84 ps |
+| measured step and settled phase | 12.3 ps, 9.6 ps | 11.3 ps, 15.7 ps | 11.0 ps, 6.9 ps |
+| drift and spread over the last 20 cycles | 0.19 ps, 0.42 ps | 0.05 ps, 0.35 ps | 0.33 ps, 0.42 ps |
+| gap of the ten-cycle runs, first to last cycle | 6.0 to 0.4 ps | 6.0 to 1.1 ps | 5.8 to -1.4 ps |
+| helper pulses in any run | 0 | 0 | 0 |
+| CPU minutes: probes, settling run, ten cycles (each) | 5.5, 20.7, 10.7 and 10.3 | 5.1, 20.6, 9.2 and 9.2 | 5.2, 29.7, 10.0 and 9.8 |
+
+In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker a corner takes 16 to 20 CPU minutes.
+
+## Top level
+
+The top level circuits/drisa.sp is the subcircuit drisa. The reference enters through a kit BUFx4_ASAP7_75t_L on vddl, and every code through codebuf, two inverters of the kit BUFx2's sizes. The output drives the clock spine, whose input is a kit BUFx12f_ASAP7_75t_L with 3 fF of wire.
+
+| port | direction | function |
+| --- | --- | --- |
+| vdd | supply | analog blocks, 0.7 V |
+| vddl | supply | reference and code buffers |
+| vss | supply | ground |
+| ref | in | 250 MHz reference |
+| rstn | in | divider and PFD reset, low active |
+| ndiv0 to ndiv4 | in | division ratio N, 16 to 24 |
+| b0 to b3 | in | ring band, higher code for a higher frequency |
+| t0 to t4 | in | pulser trim, wider pulse for a higher code |
+| s0, s1 | in | preset: 01 vlo, 10 vmid, 11 vhi, 00 released |
+| fll_en | in | helper pump enable |
+| dz_en | in | dead zone enable; with dz_en low every PFD pulse passes |
+| sspd_en | in | pulser enable, so the sampling pump acts |
+| osc | in | pulser's delay cell as an oscillator for the counter |
+| cnt_gate, cnt_sel, cnt_clr | in | counter gate, source (ring or pulser oscillator) and clear |
+| slip_clr | in | clears the slip flag |
+| oe | in | output enable, retimed on the ring clock |
+| bias_en | in | replica and bias enable |
+| out | out | clock to the spine |
+| slip | out | sticky slip flag |
+| q0 to q11 | out | counter value, read while cnt_gate is low |
 
 ## Use
 
-`make` runs the ring bench and the closed loop at the typical corner and prints their figures. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/.
+`make` runs the ring bench and the loop bench at the typical corner and prints their figures. `make test` builds the Python environment, runs the unit tests, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Each target builds the venv it needs, so both work on a fresh clone.
 
 | target | what it runs |
 | --- | --- |
 | make | ring and loop benches at tt (CORNER=ss or ff for another corner) |
 | make test | unit tests, then signoff on every configuration |
+| make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
-| make behavioural | closed loop with behavioural blocks |
+| make loop-full | the whole transistor closed loop at tt, outside CI |
+| make plots | the committed plots, each from its own run |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
+
+The plots in doc/plots are written only by `make plots`. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, and lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start.
 
 ## Files
 
 | folder | contents |
 | --- | --- |
 | circuits | one subcircuit a block, and the top level drisa.sp |
-| benches | block benches, and behavioural blocks for the closed loop |
-| drisa | bench scripts and measurements (Python) |
+| benches | block benches, and behavioural views of the blocks |
+| drisa | bench scripts, measurements and the loop model (Python) |
 | signoff | configuration, the locked limits and the pending list |
 | doc | design review, control logic rules, failure notes and plots |
-| tests | unit tests of the measurements and bench arithmetic |
+| tests | unit tests of the measurements, model and bench arithmetic |
