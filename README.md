@@ -75,6 +75,8 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 
 In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker a corner takes 16 to 20 CPU minutes.
 
+`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
+
 ## Top level
 
 The top level circuits/drisa.sp is the subcircuit drisa. The reference enters through a kit BUFx4_ASAP7_75t_L on vddl, and every code through codebuf, two inverters of the kit BUFx2's sizes. The output drives the clock spine, whose input is a kit BUFx12f_ASAP7_75t_L with 3 fF of wire.
