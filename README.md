@@ -19,28 +19,28 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.294 GHz | ring bench, signoff sim at each corner, commit f862cb8 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.294 GHz | ring bench, signoff run in CI on commit aaf743b | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.991 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 58.1% | 44.8% | 70.0% | same | schematic |
-| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles) | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -71.9 / -88.9 dBc | -64.5 / -68.0 dBc | -56.7 / -55.8 dBc | loop bench, ten transistor cycles, either side of the lock phase | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.38 / 0.15 ps | 0.48 / 0.71 ps | 1.00 / 0.70 ps | same | schematic |
+| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), signoff run in CI on commit aaf743b | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -71.9 / -88.9 dBc | -64.7 / -68.0 dBc | -56.8 / -55.6 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.38 / 0.15 ps | 0.47 / 0.70 ps | 1.03 / 0.73 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.51 mW | same | schematic |
-| model against transistors on a phase step | at most 20% of the step | 8.4% | 8.8% | 2.4% | loop bench, settling run against drisa/model.py | schematic and model |
+| model against transistors on a phase step | at most 20% of the step | 8.4% | 9.0% | 5.4% | loop bench, settling run against drisa/model.py, same run | schematic and model |
 | closed-loop bandwidth after trim | 8 to 15 MHz | not measured yet | | | the model bench is not built | model |
 | phase margin after trim | at least 55 deg | not measured yet | | | the model bench is not built | model |
 | cold-start lock time | at most 4 us | not measured yet | | | the logic and model bench are not built | model |
 | integrated random jitter, 1 to 100 MHz | at most 5 ps rms | not measured yet | | | the ISF and .noise estimate is not built | model estimate |
 | mismatch rows (overlap, spur, jitter) | as above, four seeds | not measured yet | | | the mismatch bench is not built | schematic |
 
-The loop figures come from the loop bench run by hand at each corner (`python -m drisa.loopbench --corner X`), on the code of commit 00382c2 at tt and of commit 9b0681b at ss and ff. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase. The settling runs of those hand runs took 35 (tt), 37 (ss) and 51 (ff) reference cycles. The bench now stops at 36, and the ss and ff runs, cut at 36 cycles, still meet the lock test (drift 0.16 ps at ss and 0.66 ps at ff, against 1 ps), so the runs in CI are shorter than these. The loop bench's model gives a closed-loop bandwidth of 11.9 MHz (tt), 10.9 MHz (ss) and 15.6 MHz (ff) with margins of 64.2, 64.1 and 62.4 deg at N = 24, which is information only until the model bench judges the bandwidth at all nine N.
+The CI run on commit aaf743b ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 39.0 minutes of wall time on 8 cores, over the 35 minutes planned, and 202.5 CPU minutes in all. The loop bench's settling runs there took 35 (tt), 36 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 51 by the bench's limit, and met the lock test with a drift of 0.19, 0.16 and 0.66 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase. The loop bench's table under Closed loop gives the hand runs made before that commit, with the CI run's CPU minutes, on the code of commit 00382c2 at tt and of commit 9b0681b at ss and ff, which ran the settling run for 35, 37 and 51 cycles and gave the same verdicts. The loop bench's model gives a closed-loop bandwidth of 11.9 MHz (tt), 10.9 MHz (ss) and 15.6 MHz (ff) with margins of 64.2, 64.1 and 62.4 deg at N = 24, which is information only until the model bench judges the bandwidth at all nine N.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
-| band step at 0.35 V | 7.09 to 8.60% | 6.87 to 8.45% | 7.31 to 8.79% | ring bench, signoff sim at each corner, commit f862cb8 | schematic |
+| band step at 0.35 V | 7.09 to 8.60% | 6.87 to 8.45% | 7.31 to 8.79% | ring bench, signoff run in CI on commit aaf743b | schematic |
 | ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.40 mW | 3.34 mW | same | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
-| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, signoff run in CI on commit 43c6f93 | schematic |
+| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, signoff run in CI on commit aaf743b | schematic |
 | trimmed pulse at codes 0, 8, 16, 24, 31 | 44, 154, 270, 381, 473 ps | | | pulser bench, signoff sim at tt on the circuits of commit e741568 | schematic |
 | sampler gain and tracking bandwidth | 0.325 V/rad, 26 GHz | | | sampler bench, same | schematic |
 | gmpump transconductance at 0.20, 0.35, 0.50 V | 27.0, 26.0, 24.9 uS | | | gmpump bench, same | schematic |
@@ -72,8 +72,9 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 | gap of the ten-cycle runs, first to last cycle | 6.0 to 0.4 ps | 6.0 to 1.1 ps | 5.8 to -1.4 ps |
 | helper pulses in any run | 0 | 0 | 0 |
 | CPU minutes: probes, settling run, ten cycles (each) | 5.5, 20.7, 10.7 and 10.3 | 5.1, 20.6, 9.2 and 9.2 | 5.2, 29.7, 10.0 and 9.8 |
+| CPU minutes in CI: probes, settling run, ten cycles (each) | 5.4, 18.7, 11.4 and 11.6 | 5.3, 18.3, 11.0 and 11.1 | 5.7, 21.1, 11.8 and 12.0 |
 
-In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker a corner takes 16 to 20 CPU minutes.
+In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker took 14 to 16 minutes a corner there.
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
 
