@@ -74,7 +74,7 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 | CPU minutes: probes, settling run, ten cycles (each) | 5.5, 20.7, 10.7 and 10.3 | 5.1, 20.6, 9.2 and 9.2 | 5.2, 29.7, 10.0 and 9.8 |
 | CPU minutes in CI: probes, settling run, ten cycles (each) | 5.4, 18.7, 11.4 and 11.6 | 5.3, 18.3, 11.0 and 11.1 | 5.7, 21.1, 11.8 and 12.0 |
 
-In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker took 14 to 16 minutes a corner there.
+The loop bench takes about 47 CPU minutes a corner in all, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 761 of those transistors with the ring and counter behavioural. In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker took 14 to 16 minutes a corner there.
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
 
