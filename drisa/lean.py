@@ -116,9 +116,7 @@ class LeanDeck:
                     "vbn", "p1", "n1", "p2", "n2", "p3", "n3", "clks", "sp", "sn"):
             lines.append(f"Cw_{net} {net} 0 {{1f*wscale}}")
         lines += list(extra)
-        if ic:
-            nodes = [f"v({name})={value:.9g}" for name, value in ic.items()]
-            lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines += ic_lines(ic or {})
         vectors = " ".join(save) if save else "all"
         # no operating point: the ring's is found only by homotopy, if at all
         lines += [f".save {vectors}", ".control",
@@ -136,3 +134,9 @@ def reference(edges, vdd, edge=20e-12, period=4e-9):
                    f"{t + period / 2 - edge / 2:.12g} {vdd:g}",
                    f"{t + period / 2 + edge / 2:.12g} 0"]
     return f"Vref ref_src 0 PWL({' '.join(points)})"
+
+
+def ic_lines(state):
+    """.ic lines for node voltages by name, eight a line"""
+    nodes = [f"v({name})={value:.9g}" for name, value in state.items()]
+    return [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import measure, model
-from drisa.lean import LeanDeck, first_stage, subckt
+from drisa.lean import LeanDeck, first_stage, ic_lines, reference, subckt
 from drisa.spice import Corner, SpiceError, read_raw, run_timed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -438,7 +438,7 @@ class Bench:
                  *[f"V{k} {k} 0 {vdd * bit:g}" for k, bit in codes.items()],
                  f"Vsp spsrc 0 PWL({sp})", f"Vsn snsrc 0 PWL({sn})",
                  "Rsp spsrc sp 1k", "Rsn snsrc sn 1k",
-                 reference_source(ref, vdd, PUMP_PERIOD),
+                 reference(ref, vdd, REF_EDGE, PUMP_PERIOD),
                  "Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L",
                  "Xreplica vdd 0 vctrl en vbp vbn replica",
                  "Xsampler vdd 0 ref ring ring vbn clks hsp hsn sampler",
@@ -449,8 +449,7 @@ class Bench:
         lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in
                   ("ref", "clks", "pulse", "posc", "sp", "sn", "vbn", "vbp", "hsp", "hsn", "slip")]
         stop = ref[-1] + PUMP_PERIOD
-        nodes = [f"v({name})={value:.9g}" for name, value in warm.items()]
-        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines += ic_lines(warm)
         lines += [".save v(ref_src) v(clks) v(pulse) i(vvc)", ".control",
                   f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
                   f"write pump{code}.raw", ".endc", ".end"]
@@ -547,8 +546,7 @@ class Bench:
                   f"X1 {PORTS} {top}",
                   "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
                   "Cspine out 0 {3f*wscale}"]
-        nodes = [f"v({name})={value:.9g}" for name, value in ic.items()]
-        lines += [".ic " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+        lines += ic_lines(ic)
         step = self.period / steps
         # no operating point: the ring's is found only by homotopy, if at all
         lines += [".save " + " ".join(save), ".control",
@@ -615,15 +613,6 @@ def snapshot(w, time):
         if found:
             state[found.group(1)] = float(np.interp(time, w["time"], values))
     return state
-
-
-def reference_source(edges, vdd, period):
-    points = ["0 0"]
-    for t in edges:
-        points += [f"{t - REF_EDGE / 2:.12g} 0", f"{t + REF_EDGE / 2:.12g} {vdd:g}",
-                   f"{t + period / 2 - REF_EDGE / 2:.12g} {vdd:g}",
-                   f"{t + period / 2 + REF_EDGE / 2:.12g} 0"]
-    return f"Vref ref_src 0 PWL({' '.join(points)})"
 
 
 def smooth_reference(first, vdd):
