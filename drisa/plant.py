@@ -1,0 +1,445 @@
+import heapq
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+from scipy.optimize import brentq
+
+from drisa import model
+
+BANDS = 16
+CODES = 32
+CORNERS = ("tt", "ss", "ff")
+FIELDS = ("generated_by", "corner", "vdd", "f_ref", "band_poly", "preset_v", "held_fraction",
+          "held_v", "pump_gm", "pump_offset_a", "pulse_delay_s", "pulse_width_s", "osc_hz", "r",
+          "c1", "c2", "fll_current_a", "dead_zone_s", "slip_threshold_v")
+OUTPUTS = ("n", "band", "trim", "preset", "fll_en", "dz_en", "sspd_en", "osc", "cnt_gate",
+           "cnt_sel", "cnt_clr", "slip_clr", "oe", "bias_en", "div_rstn")
+COUNTER_BITS = 12
+# the divider's first edge comes two divide-by-2 cycles after its reset is released
+DIVIDER_START = 4
+LOCK_WINDOW = 16
+LOCK_DRIFT = 1e-12
+EDGE_TOLERANCE = 1e-17
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _number(data, name, positive=False, least=None):
+    value = data[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlantError(f"{name}: not a finite number ({value!r})")
+    value = float(value)
+    if positive and value <= 0:
+        raise PlantError(f"{name}: must be positive, got {value:g}")
+    if least is not None and value < least:
+        raise PlantError(f"{name}: must be at least {least:g}, got {value:g}")
+    return value
+
+
+def _table(data, name, shape, positive=False):
+    value = data[name]
+    flat = np.asarray(value, dtype=object).ravel() if isinstance(value, list) else None
+    if flat is None or any(isinstance(x, bool) or not isinstance(x, (int, float)) for x in flat):
+        raise PlantError(f"{name}: not a list of numbers")
+    table = np.asarray(value, dtype=float)
+    if shape is not None and table.shape != shape:
+        raise PlantError(f"{name}: shape {table.shape}, expected {shape}")
+    if not np.all(np.isfinite(table)):
+        raise PlantError(f"{name}: holds non-finite values")
+    if positive and np.any(table <= 0):
+        raise PlantError(f"{name}: values must be positive")
+    table.flags.writeable = False
+    return table
+
+
+@dataclass(frozen=True, eq=False)
+class Params:
+    generated_by: str
+    corner: str
+    vdd: float
+    f_ref: float
+    band_poly: np.ndarray
+    preset_v: np.ndarray
+    held_fraction: np.ndarray
+    held_v: np.ndarray
+    pump_gm: float
+    pump_offset_a: float
+    pulse_delay_s: float
+    pulse_width_s: np.ndarray
+    osc_hz: np.ndarray
+    r: float
+    c1: float
+    c2: float
+    fll_current_a: float
+    dead_zone_s: float
+    slip_threshold_v: float
+
+
+def parse(data):
+    """plant parameters from a dictionary, every field checked"""
+    if not isinstance(data, dict):
+        raise PlantError("plant parameters must be a JSON object")
+    missing = [f for f in FIELDS if f not in data]
+    extra = sorted(set(data) - set(FIELDS))
+    if missing:
+        raise PlantError(f"missing field: {', '.join(missing)}")
+    if extra:
+        raise PlantError(f"unknown field: {', '.join(extra)}")
+
+    if not isinstance(data["generated_by"], str) or not data["generated_by"].strip():
+        raise PlantError("generated_by: must name the command that wrote the file")
+    if data["corner"] not in CORNERS:
+        raise PlantError(f"corner: must be one of {', '.join(CORNERS)}, got {data['corner']!r}")
+
+    values = dict(generated_by=data["generated_by"], corner=data["corner"])
+    for name in ("vdd", "f_ref", "pump_gm", "r", "c1", "c2", "fll_current_a", "dead_zone_s",
+                 "slip_threshold_v"):
+        values[name] = _number(data, name, positive=True)
+    values["pump_offset_a"] = _number(data, "pump_offset_a")
+    values["pulse_delay_s"] = _number(data, "pulse_delay_s", least=0)
+
+    values["band_poly"] = _table(data, "band_poly", (BANDS, 3))
+    values["preset_v"] = _table(data, "preset_v", (3,), positive=True)
+    values["pulse_width_s"] = _table(data, "pulse_width_s", (CODES,), positive=True)
+    values["osc_hz"] = _table(data, "osc_hz", (CODES,), positive=True)
+    fraction = _table(data, "held_fraction", None)
+    held = _table(data, "held_v", None)
+    if fraction.ndim != 1 or fraction.size < 4:
+        raise PlantError("held_fraction: need a list of at least 4 values")
+    if held.shape != fraction.shape:
+        raise PlantError(f"held_v has {held.size} values, held_fraction {fraction.size}")
+    if np.any(np.diff(fraction) <= 0):
+        raise PlantError("held_fraction: fractions do not increase")
+    if fraction[-1] - fraction[0] < 1 - 1e-9:
+        raise PlantError("held_fraction: spans less than one ring period")
+    values["held_fraction"], values["held_v"] = fraction, held
+
+    if np.any(np.diff(values["preset_v"]) <= 0):
+        raise PlantError("preset_v: levels must rise from vlo to vhi")
+    middle = [np.polyval(p, values["preset_v"][1]) for p in values["band_poly"]]
+    if np.any(np.diff(middle) <= 0) or middle[0] <= 0:
+        raise PlantError("band_poly: the ring frequency at vmid must rise with the band code")
+    if values["pulse_delay_s"] + values["pulse_width_s"].max() >= 1 / values["f_ref"]:
+        raise PlantError("pulse_delay_s + pulse_width_s must end inside the reference period")
+    return Params(**values)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlantError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise PlantError(f"{path}: not JSON ({error})") from None
+    try:
+        return parse(data)
+    except PlantError as error:
+        raise PlantError(f"{path}: {error}") from None
+
+
+def replace(params, **changes):
+    """params with some fields changed, checked again as a file would be"""
+    data = {name: getattr(params, name) for name in FIELDS}
+    data.update(changes)
+    return parse({name: value.tolist() if isinstance(value, np.ndarray) else value
+                  for name, value in data.items()})
+
+
+def model_params(params, n, band, trim):
+    """drisa.model parameters of the sampling loop at one band and trim"""
+    period = 1 / (n * params.f_ref)
+    width = float(params.pulse_width_s[trim])
+    return model.Params(f_ref=params.f_ref, n=n, ring_poly=params.band_poly[band],
+                        held_phase_s=params.held_fraction * period, held_v=params.held_v,
+                        q_per_v=params.pump_gm * width, q_offset=params.pump_offset_a * width,
+                        pulse_delay=params.pulse_delay_s, pulse_width=width, r=params.r,
+                        c1=params.c1, c2=params.c2)
+
+
+class Plant:
+    """the analog loop seen by drisa_ctrl, stepped once a clks cycle
+
+    step() takes the logic's outputs as they stand after one rising clks edge,
+    runs the loop to the next edge and returns cnt and slip for that edge. The
+    ring's phase is counted in cycles with whole numbers at the falling
+    crossings of p3 - n3. offset places the divider's edge, at the sampling
+    lock point, that many ring periods after the reference's."""
+
+    def __init__(self, params, n, offset=0.0):
+        if not isinstance(params, Params):
+            raise PlantError("params must come from drisa.plant.load or parse")
+        if isinstance(n, bool) or int(n) != n or not 16 <= n <= 24:
+            raise PlantError(f"n must be a whole number from 16 to 24, got {n!r}")
+        if not math.isfinite(offset):
+            raise PlantError(f"offset must be finite, got {offset!r}")
+        self.params = params
+        self.n = int(n)
+        self.offset = float(offset)
+        self.filter = SimpleNamespace(r=params.r, c1=params.c1, c2=params.c2)
+        self.reference_period = 1 / params.f_ref
+        lock = model.lock_phase(model_params(params, self.n, 0, 0))
+        self.lock_fraction = lock * self.n * params.f_ref
+
+        self.time = 0.0
+        self.vctrl = 0.0
+        self.vc1 = 0.0
+        self.phase = 0.0
+        self.osc_phase = 0.0
+        self.osc_running = False
+        self.count = 0
+        self.slip = False
+        self.band = 0
+        self.outputs = {name: 0 for name in OUTPUTS}
+
+        self.divider_running = False
+        self.next_divide = 0.0
+        self.reference_high = False
+        self.pfd = 0
+        self.pulse_id = 0
+        self.pulse_delayed = False
+        self.helper = 0
+        self.helper_id = None
+        self.pump = 0.0
+        self.events = []
+        self.sequence = 0
+        self.helper_passed = 0
+
+        self.phases = []
+
+    # ring and filter
+
+    def frequency(self, vctrl=None):
+        v = self.vctrl if vctrl is None else vctrl
+        c2, c1, c0 = self.params.band_poly[self.band]
+        return np.maximum((c2 * v + c1) * v + c0, 0.0)
+
+    def _held_level(self):
+        code = self.outputs["preset"]
+        return float(self.params.preset_v[code - 1]) if code else None
+
+    def _segment(self, s, current):
+        """ring cycles, vctrl and vc1 after s seconds at a constant pump current"""
+        level = self._held_level()
+        if level is not None:
+            return float(self.frequency(level)) * s, level, level
+        times = np.append(s / 2 * (model.NODES + 1), s)
+        vctrl, vc1 = model.filter_state(self.filter, self.vctrl, self.vc1, current, times)
+        turns = s / 2 * float(np.dot(model.WEIGHTS, self.frequency(vctrl[:-1])))
+        return turns, float(vctrl[-1]), float(vc1[-1])
+
+    def _current(self):
+        helper = self.helper * self.params.fll_current_a if self.outputs["fll_en"] else 0.0
+        return self.pump + helper
+
+    def _move(self, s, current, segment=None):
+        turns, vctrl, vc1 = self._segment(s, current) if segment is None else segment
+        self.vctrl, self.vc1 = vctrl, vc1
+        self._count(s, turns)
+        self.phase += turns
+        self.time += s
+
+    def _count(self, s, turns):
+        if self.outputs["cnt_clr"]:
+            self.count = 0
+            return
+        if self.osc_running:
+            before = self.osc_phase
+            self.osc_phase += float(self.params.osc_hz[self.outputs["trim"]]) * s
+            if self.outputs["cnt_gate"] and self.outputs["cnt_sel"]:
+                self.count += math.floor(self.osc_phase) - math.floor(before)
+        if self.outputs["cnt_gate"] and not self.outputs["cnt_sel"]:
+            self.count += math.floor(self.phase + turns) - math.floor(self.phase)
+
+    # events inside a cycle
+
+    def _schedule(self, time, kind, data=None):
+        self.sequence += 1
+        heapq.heappush(self.events, (time, self.sequence, kind, data))
+
+    def _pfd_edge(self, reference):
+        """tri-state PFD: +1 up (reference first), -1 down (divider first)"""
+        sign = 1 if reference else -1
+        if self.pfd == -sign:
+            self._pulse_end()
+        elif self.pfd == 0:
+            self.pfd = sign
+            self.pulse_id += 1
+            self.pulse_delayed = bool(self.outputs["dz_en"])
+            if self.pulse_delayed:
+                self._schedule(self.time + self.params.dead_zone_s, "dead_zone", self.pulse_id)
+            else:
+                self._helper_on(self.pulse_id, sign)
+
+    def _pulse_end(self):
+        if self.pulse_delayed:
+            # the dead zone passes a delayed copy, so a pulse that has passed ends late
+            self._schedule(self.time + self.params.dead_zone_s, "helper_off", self.pulse_id)
+        elif self.helper_id == self.pulse_id:
+            self.helper = 0
+        self.pfd = 0
+
+    def _helper_on(self, pulse, sign):
+        self.helper = sign
+        self.helper_id = pulse
+
+    def _event(self, kind, data):
+        if kind == "pump_on":
+            self.pump = data
+        elif kind == "pump_off":
+            self.pump = 0.0
+        elif kind == "strobe":
+            if data and not self.outputs["slip_clr"]:
+                self.slip = True
+        elif kind == "dead_zone":
+            if self.pfd != 0 and self.pulse_id == data:
+                self._helper_on(data, self.pfd)
+                self.helper_passed += 1
+                if not self.outputs["slip_clr"]:
+                    self.slip = True
+        elif kind == "helper_off":
+            if self.helper_id == data:
+                self.helper = 0
+        else:
+            raise PlantError(f"unknown event {kind}")
+
+    def _crossing(self, needed, most, current):
+        """time in (0, most] at which the ring has turned by needed cycles"""
+        x = min(needed / max(float(self.frequency()), 1.0), most)
+        for _ in range(8):
+            turns, vctrl, _ = self._segment(x, current)
+            step = (turns - needed) / max(float(self.frequency(vctrl)), 1.0)
+            x = min(max(x - step, 0.0), most)
+            if abs(step) < EDGE_TOLERANCE:
+                return x
+        return brentq(lambda t: self._segment(t, current)[0] - needed, 0.0, most,
+                      xtol=EDGE_TOLERANCE)
+
+    def _run_to(self, end):
+        for _ in range(10_000):
+            if self.time >= end:
+                return
+            upcoming = self.events[0][0] if self.events else math.inf
+            stop = min(upcoming, end)
+            current = self._current()
+            if stop > self.time:
+                s = stop - self.time
+                segment = self._segment(s, current)
+                if self.divider_running and self.phase + segment[0] >= self.next_divide:
+                    at = self._crossing(self.next_divide - self.phase, s, current)
+                    self._move(at, current)
+                    self.phase = max(self.phase, self.next_divide)
+                    self.next_divide += 2 * max(self.outputs["n"], 1)
+                    self._pfd_edge(reference=False)
+                    continue
+                self._move(s, current, segment)
+            self.time = stop
+            while self.events and self.events[0][0] <= self.time:
+                _, _, kind, data = heapq.heappop(self.events)
+                self._event(kind, data)
+        raise PlantError(f"no progress at {self.time * 1e9:.3f} ns")
+
+    # one clks cycle
+
+    def step(self, outputs):
+        """run one clks cycle with the logic's outputs; returns (cnt, slip)"""
+        missing = [name for name in OUTPUTS if name not in outputs]
+        if missing:
+            raise PlantError(f"missing logic outputs: {', '.join(missing)}")
+        values = {}
+        for name in OUTPUTS:
+            value = outputs[name]
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+                raise PlantError(f"logic output {name} is not a known value: {value!r}")
+            values[name] = int(value)
+        if values["band"] >= BANDS or values["trim"] >= CODES or values["preset"] > 3:
+            raise PlantError(f"logic outputs out of range: {values}")
+
+        previous = self.outputs
+        self.outputs = values
+        self.band = values["band"]
+        edge = self.time
+        self.phases.append(self.phase)
+
+        if values["slip_clr"]:
+            self.slip = False
+        level = self._held_level()
+        if level is not None:
+            self.vctrl = self.vc1 = level
+        if values["osc"] and not previous["osc"]:
+            self.osc_phase = 0.0
+        self.osc_running = bool(values["osc"])
+
+        if not values["div_rstn"]:
+            self.divider_running = False
+            self.reference_high = False
+            self.pfd = 0
+            self.helper = 0
+            self.helper_id = None
+            self.events = [e for e in self.events if e[2] not in ("dead_zone", "helper_off")]
+            heapq.heapify(self.events)
+        elif not self.divider_running:
+            self.divider_running = True
+            start = math.floor(self.phase) + DIVIDER_START
+            self.next_divide = start + (self.lock_fraction + self.offset) % 1.0
+        else:
+            self.reference_high = not self.reference_high
+            if self.reference_high:
+                self._pfd_edge(reference=True)
+
+        if values["sspd_en"]:
+            fraction = self.phase - round(self.phase)
+            held = float(model.held(self._held_table(), fraction / (self.n * self.params.f_ref)))
+            current = self.params.pump_gm * held + self.params.pump_offset_a
+            start = edge + self.params.pulse_delay_s
+            stop = start + float(self.params.pulse_width_s[values["trim"]])
+            self._schedule(start, "pump_on", current)
+            self._schedule(stop, "pump_off")
+            self._schedule(stop, "strobe", abs(held) > self.params.slip_threshold_v)
+
+        self._run_to(edge + self.reference_period)
+        return self.count % (1 << COUNTER_BITS), self.slip
+
+    def _held_table(self):
+        period = 1 / (self.n * self.params.f_ref)
+        return SimpleNamespace(held_phase_s=self.params.held_fraction * period,
+                               held_v=self.params.held_v, ring_period=period)
+
+    # for the bench
+
+    def kick(self, charge):
+        """charge (C) put straight onto vctrl, as a glitch into the filter's C2"""
+        self.vctrl += charge / self.params.c2
+
+    def ring_frequency(self):
+        return float(self.frequency())
+
+    def phase_error_ps(self):
+        """last clks edge less the ring's nearest falling crossing, less the lock phase"""
+        if not self.phases:
+            raise PlantError("no clks edge yet")
+        fraction = self.phases[-1] - round(self.phases[-1])
+        drift = (fraction - self.lock_fraction + 0.5) % 1.0 - 0.5
+        return drift / (self.n * self.params.f_ref) * 1e12
+
+    def true_lock(self, window=LOCK_WINDOW, drift=LOCK_DRIFT):
+        """exactly n ring cycles in each of the last window reference cycles, and a
+        sampling phase that moves by less than drift over them, as (flag, details)"""
+        if len(self.phases) < window + 1:
+            return False, {"reason": f"{len(self.phases)} clks edges, need {window + 1}"}
+        phases = np.array(self.phases[-(window + 1):])
+        # edges counted half a period from the lock point, where no edge sits near a clks edge
+        counts = np.diff(np.floor(phases - self.lock_fraction + 0.5)).astype(int)
+        period = 1 / (self.n * self.params.f_ref)
+        fraction = np.unwrap((phases - np.round(phases)) * 2 * np.pi) / (2 * np.pi) * period
+        moved = abs(float(np.mean(fraction[-5:]) - np.mean(fraction[:5])))
+        flag = bool(np.all(counts == self.n) and moved < drift)
+        return flag, {"counts": counts.tolist(), "drift_ps": moved * 1e12}

@@ -1,0 +1,593 @@
+module drisa_ctrl (
+    input  logic        clks,
+    input  logic        rst_n,
+
+    input  logic [2:0]  addr,
+    input  logic [7:0]  wdata,
+    input  logic        we,
+    input  logic        re,
+    output logic [7:0]  rdata,
+
+    input  logic [11:0] cnt,
+    input  logic        slip,
+
+    output logic [4:0]  n,
+    output logic [3:0]  band,
+    output logic [4:0]  trim,
+    output logic [1:0]  preset,
+    output logic        fll_en,
+    output logic        dz_en,
+    output logic        sspd_en,
+    output logic        osc,
+    output logic        cnt_gate,
+    output logic        cnt_sel,
+    output logic        cnt_clr,
+    output logic        slip_clr,
+    output logic        oe,
+    output logic        bias_en,
+    output logic        div_rstn
+);
+
+    // register map
+    localparam logic [2:0] ADDR_CTRL   = 3'd0;
+    localparam logic [2:0] ADDR_NDIV   = 3'd1;
+    localparam logic [2:0] ADDR_BAND   = 3'd2;
+    localparam logic [2:0] ADDR_TRIM   = 3'd3;
+    localparam logic [2:0] ADDR_STATUS = 3'd4;
+    localparam logic [2:0] ADDR_GAIN   = 3'd5;
+
+    localparam logic [4:0] N_LEAST = 5'd16;
+    localparam logic [4:0] N_MOST  = 5'd24;
+    localparam logic [4:0] N_RESET = 5'd24;
+
+    // preset codes, s1 s0
+    localparam logic [1:0] PRESET_OFF = 2'd0;
+    localparam logic [1:0] PRESET_LOW = 2'd1;
+    localparam logic [1:0] PRESET_MID = 2'd2;
+    localparam logic [1:0] PRESET_HIGH = 2'd3;
+
+    // step lengths in clks cycles, each count read in the first cycle after its window
+    localparam int SETTLE_CYCLES = 32;
+    localparam int BAND_SETTLE = 8;
+    localparam int BAND_WINDOW = 16;
+    localparam int GAIN_SETTLE = 16;
+    localparam int GAIN_WINDOW = 48;
+    localparam int DELAY_SETTLE = 8;
+    localparam int DELAY_WINDOW = 32;
+    localparam int TRIM_CYCLES = 4;
+    localparam int HELPER_CYCLES = 256;
+    localparam int SAMPLE_CYCLES = 96;
+    localparam int CLEAN_CYCLES = 64;
+    // the synchroniser shows a stale flag for two edges after a clear
+    localparam int SLIP_BLANK = 3;
+
+    // trim: pulse width times local kvco, in ps GHz/V
+    localparam int TRIM_TARGET = 375;
+    localparam int PRESET_STEP_MV = 100;
+    localparam int DELAY_CODE_LOW = 8;
+    localparam int DELAY_CODE_HIGH = 24;
+    // the width is taken as slope x (code + WIDTH_ORIGIN), the slope from the oscillator
+    localparam int WIDTH_ORIGIN = 3;
+
+    // expected count ranges, outside which trim_fail is set
+    localparam int OSC_LEAST = 64;
+    localparam int OSC_MOST = 1023;
+    localparam int OSC_SPREAD_LEAST = 8;
+    localparam int GAIN_SPAN_LEAST = 16;
+    localparam int GAIN_MOST = 2047;
+
+    function automatic int common_divisor(input int x, input int y);
+        int a, b, t;
+        a = x;
+        b = y;
+        for (int i = 0; i < 64; i++) begin
+            if (b != 0) begin
+                t = a % b;
+                a = b;
+                b = t;
+            end
+        end
+        return a;
+    endfunction
+
+    // the trim code c is the largest with (2c + 2 WIDTH_ORIGIN - 1) x (a - b) x S x bottom
+    // <= a x b x top, with a and b the oscillator counts and S twice the count slope
+    localparam int SCALE_TOP = 4 * (DELAY_CODE_HIGH - DELAY_CODE_LOW) * GAIN_WINDOW * TRIM_TARGET
+                               * PRESET_STEP_MV;
+    localparam int SCALE_BOTTOM = DELAY_WINDOW * 1000000;
+    localparam int SCALE_COMMON = common_divisor(SCALE_TOP, SCALE_BOTTOM);
+    localparam int TRIM_RIGHT = SCALE_TOP / SCALE_COMMON;
+    localparam int TRIM_LEFT = SCALE_BOTTOM / SCALE_COMMON;
+
+    typedef enum logic [3:0] {
+        IDLE, SETTLE, BAND_SEARCH, GAIN, DELAY, TRIM, HELPER, SAMPLE, RUN
+    } step_t;
+
+    // reset: asserted at once, released on clks
+    logic reset_meta, reset_n;
+    always_ff @(posedge clks or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n <= reset_meta;
+        end
+    end
+
+    // slip synchroniser
+    logic slip_meta, slip_seen;
+    always_ff @(posedge clks or negedge reset_n) begin
+        if (!reset_n) begin
+            slip_meta <= 1'b0;
+            slip_seen <= 1'b0;
+        end else begin
+            slip_meta <= slip;
+            slip_seen <= slip_meta;
+        end
+    end
+
+    step_t step, step_next;
+    logic [8:0] timer, timer_next;
+    logic [2:0] measure, measure_next;
+
+    logic [4:0] ndiv_shadow;
+    logic [3:0] band_shadow;
+    logic [4:0] trim_shadow;
+    logic relock_mode, manual_mode;
+    logic applying, powered, locked, lost, band_fail, trim_fail, bad_n, retried;
+    logic [7:0] gain_count;
+    logic [1:0] slip_blank;
+    logic [6:0] clean;
+
+    logic [11:0] count_known;
+    logic [3:0] band_known;
+    logic [11:0] count_low, count_middle, count_high;
+    logic [11:0] osc_low, osc_high;
+    logic gain_bad;
+
+    logic signed [13:0] multiplier_a, multiplier_b;
+    logic signed [27:0] product, square;
+    logic signed [31:0] discriminant;
+    logic [23:0] root_input;
+    logic [13:0] root_rest;
+    logic [11:0] root;
+    logic [31:0] trim_left_sum, trim_right_sum;
+    logic [32:0] search_rest;
+    logic [36:0] search_step;
+    logic [4:0] trim_code;
+    logic trim_below, helper_retry;
+
+    // bus decode
+    logic start, write_status;
+    assign start = we && addr == ADDR_CTRL && wdata[0];
+    assign write_status = we && addr == ADDR_STATUS;
+
+    // sequence timing
+    logic last_cycle;
+    always_comb begin
+        case (step)
+            SETTLE:      last_cycle = timer == 9'(SETTLE_CYCLES - 1);
+            BAND_SEARCH: last_cycle = timer == 9'(BAND_SETTLE + BAND_WINDOW - 1) && measure == 3'd4;
+            GAIN:        last_cycle = timer == 9'(GAIN_SETTLE + GAIN_WINDOW - 1) && measure == 3'd2;
+            DELAY:       last_cycle = timer == 9'(DELAY_SETTLE + DELAY_WINDOW - 1) && measure == 3'd1;
+            TRIM:        last_cycle = timer == 9'(TRIM_CYCLES - 1);
+            HELPER:      last_cycle = timer == 9'(HELPER_CYCLES - 1);
+            SAMPLE:      last_cycle = timer == 9'(SAMPLE_CYCLES - 1);
+            default:     last_cycle = 1'b0;
+        endcase
+    end
+
+    logic measure_end;
+    always_comb begin
+        case (step)
+            BAND_SEARCH: measure_end = timer == 9'(BAND_SETTLE + BAND_WINDOW - 1);
+            GAIN:        measure_end = timer == 9'(GAIN_SETTLE + GAIN_WINDOW - 1);
+            DELAY:       measure_end = timer == 9'(DELAY_SETTLE + DELAY_WINDOW - 1);
+            default:     measure_end = 1'b0;
+        endcase
+    end
+
+    // band search arithmetic
+    logic [11:0] band_target;
+    logic [11:0] band_distance_known, band_distance_other, band_distance;
+    logic band_keep_other;
+    assign band_target = {3'b0, n, 4'b0};
+    always_comb begin
+        band_distance_known = count_known > band_target ? count_known - band_target
+                                                        : band_target - count_known;
+        band_distance_other = cnt > band_target ? cnt - band_target : band_target - cnt;
+        band_keep_other = band_distance_other < band_distance_known;
+        band_distance = band_keep_other ? band_distance_other : band_distance_known;
+    end
+
+    // square root, two radicand bits a cycle
+    logic [15:0] root_remainder, root_trial;
+    assign root_remainder = {root_rest, root_input[23:22]};
+    assign root_trial = {2'b0, root, 2'b01};
+
+    // shared multiplier
+    always_comb begin
+        multiplier_a = '0;
+        multiplier_b = '0;
+        if (step == DELAY && measure == 3'd0 && timer == 9'd1) begin
+            multiplier_a = $signed({2'b0, count_high}) - $signed({2'b0, count_low});
+            multiplier_b = multiplier_a;
+        end else if (step == DELAY && measure == 3'd0 && timer == 9'd2) begin
+            multiplier_a = $signed({2'b0, count_high}) - $signed({1'b0, count_middle, 1'b0})
+                           + $signed({2'b0, count_low});
+            multiplier_b = $signed({4'b0, n, 5'b0}) + $signed({5'b0, n, 4'b0})
+                           - $signed({2'b0, count_middle});
+        end else if (step == TRIM && timer == 9'd1) begin
+            multiplier_a = $signed({2'b0, osc_low}) - $signed({2'b0, osc_high});
+            multiplier_b = $signed({2'b0, root});
+        end else if (step == TRIM && timer == 9'd2) begin
+            multiplier_a = $signed({2'b0, osc_low});
+            multiplier_b = $signed({2'b0, osc_high});
+        end
+    end
+    assign product = multiplier_a * multiplier_b;
+
+    // trim search, one code bit a cycle from the top; it ends in the helper's first cycles,
+    // since the trim matters only once the sampling pump is on
+    localparam int SEARCH_END = 5;
+    logic searching, search_end;
+    logic [32:0] search_start;
+    logic [32:0] search_difference;
+    logic search_fits;
+    assign searching = step == HELPER && timer < 9'(SEARCH_END) && !manual_mode && !helper_retry;
+    assign search_end = step == HELPER && timer == 9'(SEARCH_END) && !manual_mode && !helper_retry;
+    assign search_start = {1'b0, trim_right_sum} - {1'b0, trim_left_sum} * (2 * WIDTH_ORIGIN - 1);
+    assign search_fits = search_step[36:32] == '0 && !search_rest[32]
+                         && search_rest >= {1'b0, search_step[31:0]};
+    assign search_difference = search_rest - {1'b0, search_step[31:0]};
+
+    logic osc_bad;
+    assign osc_bad = osc_low < 12'(OSC_LEAST) || osc_low > 12'(OSC_MOST)
+                     || osc_high < 12'(OSC_LEAST) || osc_high > 12'(OSC_MOST)
+                     || osc_low < osc_high + 12'(OSC_SPREAD_LEAST);
+
+    // next step
+    always_comb begin
+        step_next = step;
+        timer_next = timer + 9'd1;
+        measure_next = measure;
+        if (measure_end) begin
+            timer_next = '0;
+            measure_next = measure + 3'd1;
+        end
+        if (last_cycle) begin
+            timer_next = '0;
+            measure_next = '0;
+            case (step)
+                SETTLE:      if (manual_mode) step_next = HELPER; else step_next = BAND_SEARCH;
+                BAND_SEARCH: step_next = GAIN;
+                GAIN:        step_next = DELAY;
+                DELAY:       step_next = TRIM;
+                TRIM:        step_next = HELPER;
+                HELPER:      step_next = SAMPLE;
+                SAMPLE:      step_next = RUN;
+                default:     step_next = step;
+            endcase
+        end
+        if (step == IDLE || step == RUN) timer_next = timer;
+
+        // failures end the sequence
+        if (step == GAIN && measure == 3'd0 && timer == 9'd0
+            && band_distance > {7'b0, n}) begin
+            step_next = IDLE;
+        end
+        if (search_end && (gain_bad || osc_bad || trim_below || search_fits)) begin
+            step_next = IDLE;
+        end
+        if (step == SAMPLE && last_cycle && clean < 7'(CLEAN_CYCLES)) begin
+            if (retried && !manual_mode) step_next = SETTLE; else step_next = HELPER;
+        end
+        if (step == RUN && locked && relock_mode && slip_seen && slip_blank == 0) begin
+            step_next = HELPER;
+            timer_next = '0;
+        end
+        if (start) begin
+            step_next = SETTLE;
+            timer_next = '0;
+            measure_next = '0;
+        end
+    end
+
+    // outputs, registered from the next step so that no decode glitch reaches the blocks
+    logic [1:0] preset_next;
+    logic cnt_gate_next, cnt_clr_next, osc_next, cnt_sel_next;
+    always_comb begin
+        preset_next = PRESET_OFF;
+        cnt_gate_next = 1'b0;
+        cnt_clr_next = 1'b0;
+        osc_next = 1'b0;
+        cnt_sel_next = 1'b0;
+        case (step_next)
+            IDLE: preset_next = powered ? PRESET_MID : PRESET_OFF;
+            SETTLE: begin
+                preset_next = PRESET_MID;
+                cnt_clr_next = 1'b1;
+            end
+            BAND_SEARCH: begin
+                preset_next = PRESET_MID;
+                cnt_clr_next = timer_next != 0 && timer_next < 9'(BAND_SETTLE);
+                cnt_gate_next = timer_next >= 9'(BAND_SETTLE);
+            end
+            GAIN: begin
+                preset_next = measure_next == 3'd0 ? PRESET_LOW
+                            : measure_next == 3'd1 ? PRESET_MID : PRESET_HIGH;
+                cnt_clr_next = timer_next != 0 && timer_next < 9'(GAIN_SETTLE);
+                cnt_gate_next = timer_next >= 9'(GAIN_SETTLE);
+            end
+            DELAY: begin
+                preset_next = PRESET_MID;
+                osc_next = 1'b1;
+                cnt_sel_next = 1'b1;
+                cnt_clr_next = timer_next != 0 && timer_next < 9'(DELAY_SETTLE);
+                cnt_gate_next = timer_next >= 9'(DELAY_SETTLE);
+            end
+            TRIM: preset_next = PRESET_MID;
+            default: preset_next = PRESET_OFF;
+        endcase
+    end
+
+    always_ff @(posedge clks or negedge reset_n) begin
+        if (!reset_n) begin
+            step <= IDLE;
+            timer <= '0;
+            measure <= '0;
+            ndiv_shadow <= N_RESET;
+            band_shadow <= 4'd8;
+            trim_shadow <= 5'd16;
+            relock_mode <= 1'b0;
+            manual_mode <= 1'b0;
+            n <= N_RESET;
+            band <= 4'd8;
+            trim <= 5'd16;
+            applying <= 1'b0;
+            powered <= 1'b0;
+            locked <= 1'b0;
+            lost <= 1'b0;
+            band_fail <= 1'b0;
+            trim_fail <= 1'b0;
+            bad_n <= 1'b0;
+            retried <= 1'b0;
+            gain_count <= '0;
+            slip_blank <= '0;
+            clean <= '0;
+            count_known <= '0;
+            band_known <= '0;
+            count_low <= '0;
+            count_middle <= '0;
+            count_high <= '0;
+            osc_low <= '0;
+            osc_high <= '0;
+            gain_bad <= 1'b0;
+            square <= '0;
+            discriminant <= '0;
+            root_input <= '0;
+            root_rest <= '0;
+            root <= '0;
+            trim_left_sum <= '0;
+            trim_right_sum <= '0;
+            search_rest <= '0;
+            search_step <= '0;
+            trim_code <= '0;
+            trim_below <= 1'b0;
+            helper_retry <= 1'b0;
+            rdata <= '0;
+            preset <= PRESET_OFF;
+            fll_en <= 1'b0;
+            dz_en <= 1'b0;
+            sspd_en <= 1'b0;
+            osc <= 1'b0;
+            cnt_gate <= 1'b0;
+            cnt_sel <= 1'b0;
+            cnt_clr <= 1'b0;
+            slip_clr <= 1'b0;
+            oe <= 1'b0;
+            bias_en <= 1'b0;
+            div_rstn <= 1'b0;
+        end else begin
+            step <= step_next;
+            timer <= timer_next;
+            measure <= measure_next;
+
+            // register writes
+            if (we) begin
+                case (addr)
+                    ADDR_CTRL: begin
+                        relock_mode <= wdata[1];
+                        manual_mode <= wdata[2];
+                    end
+                    ADDR_NDIV: begin
+                        if (wdata >= {3'b0, N_LEAST} && wdata <= {3'b0, N_MOST}) begin
+                            ndiv_shadow <= wdata[4:0];
+                            bad_n <= 1'b0;
+                        end else begin
+                            bad_n <= 1'b1;
+                        end
+                    end
+                    ADDR_BAND: band_shadow <= wdata[3:0];
+                    ADDR_TRIM: trim_shadow <= wdata[4:0];
+                    default: ;
+                endcase
+            end
+            if (write_status && wdata[2]) lost <= 1'b0;
+            if (write_status && wdata[5]) bad_n <= 1'b0;
+
+            // register reads
+            if (re) begin
+                case (addr)
+                    ADDR_CTRL:   rdata <= {5'b0, manual_mode, relock_mode, 1'b0};
+                    ADDR_NDIV:   rdata <= {3'b0, ndiv_shadow};
+                    ADDR_BAND:   rdata <= {4'b0, band};
+                    ADDR_TRIM:   rdata <= {3'b0, trim};
+                    ADDR_STATUS: rdata <= {2'b0, bad_n, trim_fail, band_fail, lost, locked,
+                                           step != IDLE && step != RUN};
+                    ADDR_GAIN:   rdata <= gain_count;
+                    default:     rdata <= '0;
+                endcase
+            end
+
+            // start: the output closes in the first settle cycle, the shadows apply after it
+            if (start) begin
+                locked <= 1'b0;
+                powered <= 1'b1;
+                applying <= 1'b1;
+                retried <= 1'b0;
+                band_fail <= 1'b0;
+                trim_fail <= 1'b0;
+            end
+            if (step == SETTLE && timer == 9'd0) begin
+                applying <= 1'b0;
+                if (applying) n <= ndiv_shadow;
+                if (!manual_mode) begin
+                    band <= 4'd8;
+                end else if (applying) begin
+                    band <= band_shadow;
+                    trim <= trim_shadow;
+                end
+            end
+
+            // band search: binary on bits 3 to 0, then the neighbour of the last trial
+            if (step == BAND_SEARCH && timer == 9'd0 && measure != 3'd0) begin
+                if (measure != 3'd4) begin
+                    if (cnt > band_target) band[2'(3'd4 - measure)] <= 1'b0;
+                    band[2'(3'd3 - measure)] <= 1'b1;
+                end else if (cnt > band_target) begin
+                    band_known <= band;
+                    count_known <= cnt;
+                    band <= band - 4'd1;
+                end else begin
+                    band_known <= band;
+                    count_known <= cnt;
+                    band <= band == 4'd15 ? band : band + 4'd1;
+                end
+            end
+            if (step == GAIN && measure == 3'd0 && timer == 9'd0) begin
+                band <= band_keep_other ? band : band_known;
+                if (band_distance > {7'b0, n}) band_fail <= 1'b1;
+            end
+
+            // gain counts at vlo, vmid and vhi
+            if (step == GAIN && timer == 9'd0 && measure == 3'd1) count_low <= cnt;
+            if (step == GAIN && timer == 9'd0 && measure == 3'd2) count_middle <= cnt;
+            if (step == DELAY && timer == 9'd0 && measure == 3'd0) count_high <= cnt;
+
+            // slope of the quadratic at the target count, S^2 = span^2 + 8 curve (target - mid)
+            if (step == DELAY && measure == 3'd0) begin
+                if (timer == 9'd1) begin
+                    square <= product;
+                    gain_count <= count_high - count_low > 12'd255 ? 8'd255
+                                                                   : 8'(count_high - count_low);
+                    gain_bad <= !(count_low < count_middle && count_middle < count_high)
+                                || count_high > 12'(GAIN_MOST)
+                                || count_high - count_low < 12'(GAIN_SPAN_LEAST);
+                end
+                if (timer == 9'd2) discriminant <= 32'(square) + 32'(product) * 8;
+                if (timer == 9'd3) begin
+                    if (discriminant <= 0 || discriminant >= 32'sh100_0000) gain_bad <= 1'b1;
+                    root_input <= discriminant[23:0];
+                    root_rest <= '0;
+                    root <= '0;
+                end
+                if (timer >= 9'd4 && timer < 9'd16) begin
+                    root_input <= root_input << 2;
+                    if (root_remainder >= root_trial) begin
+                        root_rest <= 14'(root_remainder - root_trial);
+                        root <= {root[10:0], 1'b1};
+                    end else begin
+                        root_rest <= 14'(root_remainder);
+                        root <= {root[10:0], 1'b0};
+                    end
+                end
+            end
+
+            // pulser oscillator at two codes
+            if (step_next == DELAY && step != DELAY) trim <= 5'(DELAY_CODE_LOW);
+            if (step == DELAY && measure == 3'd1 && timer == 9'd0) begin
+                osc_low <= cnt;
+                trim <= 5'(DELAY_CODE_HIGH);
+            end
+            if (step == TRIM && timer == 9'd0) osc_high <= cnt;
+            if (step == TRIM && timer == 9'd1) trim_left_sum <= 32'(product) * TRIM_LEFT;
+            if (step == TRIM && timer == 9'd2) trim_right_sum <= 32'(product) * TRIM_RIGHT;
+            if (step == TRIM && timer == 9'd3) begin
+                search_rest <= search_start;
+                trim_below <= search_start[32];
+                search_step <= {trim_left_sum, 5'b0};
+                trim_code <= '0;
+            end
+            if (searching) begin
+                if (search_fits) begin
+                    search_rest <= search_difference;
+                    trim_code[3'd4 - timer[2:0]] <= 1'b1;
+                end
+                if (timer < 9'(SEARCH_END - 1)) search_step <= search_step >> 1;
+            end
+            if (step_next == HELPER && step != HELPER) helper_retry <= step != TRIM;
+            // past code 31 when the rest still holds the step to code 32
+            if (search_end) begin
+                if (gain_bad || osc_bad || trim_below || search_fits) trim_fail <= 1'b1;
+                else trim <= trim_code;
+            end
+
+            // sampling loop and lock
+            if (step_next == SAMPLE && step != SAMPLE) begin
+                clean <= '0;
+            end else if (step == SAMPLE || step == RUN) begin
+                if (slip_blank != 0) begin
+                    slip_blank <= slip_blank - 2'd1;
+                end else if (slip_seen) begin
+                    clean <= '0;
+                end else if (clean != 7'(CLEAN_CYCLES)) begin
+                    clean <= clean + 7'd1;
+                end
+            end
+            if (step == SAMPLE && last_cycle) begin
+                if (clean >= 7'(CLEAN_CYCLES)) begin
+                    locked <= 1'b1;
+                    retried <= 1'b0;
+                end else begin
+                    retried <= ~retried;
+                end
+            end
+            if (step == RUN && locked && slip_seen && slip_blank == 0) begin
+                locked <= 1'b0;
+                lost <= 1'b1;
+                if (relock_mode) retried <= 1'b1;
+            end
+            if (start) locked <= 1'b0;
+
+            // outputs
+            slip_clr <= (step_next == SAMPLE && step != SAMPLE)
+                        || ((step == SAMPLE || step == RUN) && slip_blank == 0 && slip_seen);
+            if ((step_next == SAMPLE && step != SAMPLE)
+                || ((step == SAMPLE || step == RUN) && slip_blank == 0 && slip_seen)) begin
+                slip_blank <= 2'(SLIP_BLANK);
+            end
+            if (step == SETTLE && timer == 9'd0) begin
+                bias_en <= 1'b1;
+            end
+            if (start) begin
+                oe <= 1'b0;
+            end else if (!(step_next == SETTLE && timer_next == 9'd0)) begin
+                preset <= preset_next;
+                cnt_gate <= cnt_gate_next;
+                cnt_clr <= cnt_clr_next;
+                osc <= osc_next;
+                cnt_sel <= cnt_sel_next;
+                fll_en <= step_next == HELPER || step_next == SAMPLE || step_next == RUN;
+                dz_en <= step_next == SAMPLE || step_next == RUN;
+                sspd_en <= step_next == SAMPLE || step_next == RUN;
+                div_rstn <= (step_next == HELPER && timer_next != 0) || step_next == SAMPLE
+                            || step_next == RUN;
+                oe <= step_next == RUN && (step == SAMPLE ? clean >= 7'(CLEAN_CYCLES)
+                                                          : locked && !(slip_seen && slip_blank == 0));
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,353 @@
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.types import LogicArray
+
+from drisa import model, plant
+from drisa.logicbench import ideal_trim
+
+CTRL, NDIV, BAND, TRIM, STATUS, GAIN = range(6)
+START, RELOCK, MANUAL = 1, 2, 4
+BUSY, LOCKED, LOST, BAND_FAIL, TRIM_FAIL, BAD_N = (1 << k for k in range(6))
+CLOCK_NS = 4
+COLD_CYCLES = 1000
+AFTER_LOCK = 100
+OFF_FREQUENCY = 0.01
+# a kick reaches oe after the next strobe, the flag's edge, two synchroniser flops and oe's
+# own flop; cycles inside that latency are reported apart
+KICK_LATENCY = 4
+UNKNOWN_COUNT = LogicArray("X" * plant.COUNTER_BITS)
+
+
+class CaseFailure(Exception):
+    pass
+
+
+def case_params(spec):
+    """the plant's parameters for a case: the file, its bank scaled, its pulser's
+    code-dependent part scaled"""
+    params = plant.load(spec["plant"])
+    changes = {}
+    if spec.get("scale", 1.0) != 1.0:
+        changes["band_poly"] = params.band_poly * spec["scale"]
+    if spec.get("pulser_scale", 1.0) != 1.0:
+        k = spec["pulser_scale"]
+        width = params.pulse_width_s
+        period = 1 / params.osc_hz
+        changes["pulse_width_s"] = width[0] + k * (width - width[0])
+        changes["osc_hz"] = 1 / (period[0] + k * (period - period[0]))
+    return plant.replace(params, **changes) if changes else params
+
+
+class Harness:
+    def __init__(self, dut, loop):
+        self.dut = dut
+        self.plant = loop
+        self.cycles = 0
+        self.bus = None
+        self.read_value = None
+        self.oe_cycles = 0
+        self.oe_off_frequency = 0
+        self.oe_before_lock = 0
+        self.first_lock = None
+        self.helper_at_lock = None
+        self.lost_seen = None
+        self.kicked = None
+        self.oe_in_latency = 0
+        self.n_values = set()
+
+    def outputs(self):
+        values = {}
+        for name in plant.OUTPUTS:
+            signal = getattr(self.dut, name).value
+            if not signal.is_resolvable:
+                raise CaseFailure(f"output {name} is {signal} at cycle {self.cycles}")
+            values[name] = int(signal)
+        return values
+
+    def status(self):
+        return int(self.dut.locked.value), int(self.dut.lost.value)
+
+    async def cycle(self, count=1):
+        for _ in range(count):
+            await FallingEdge(self.dut.clks)
+            if self.bus is not None and self.bus[0] == "read":
+                self.read_value = int(self.dut.rdata.value)
+            out = self.outputs()
+            self.n_values.add(out["n"])
+            locked, lost = self.status()
+            if locked and self.first_lock is None:
+                self.first_lock = self.cycles
+                self.helper_at_lock = self.plant.helper_passed
+            if lost and self.lost_seen is None:
+                self.lost_seen = self.cycles
+            if out["oe"]:
+                self.oe_cycles += 1
+                if not locked:
+                    self.oe_before_lock += 1
+            before = self.plant.phase
+            count_value, slip = self.plant.step(out)
+            # mean ring frequency over the cycle against n f_ref
+            if out["oe"] and abs((self.plant.phase - before) / self.plant.n - 1) > OFF_FREQUENCY:
+                if self.kicked is not None and self.cycles - self.kicked < KICK_LATENCY:
+                    self.oe_in_latency += 1
+                else:
+                    self.oe_off_frequency += 1
+            self.dut.cnt.value = UNKNOWN_COUNT if out["cnt_gate"] else count_value
+            self.dut.slip.value = int(slip)
+            self.drive_bus()
+            self.cycles += 1
+
+    def drive_bus(self):
+        kind = None
+        if self.bus is not None and self.bus[0] == "pending":
+            _, kind, address, data = self.bus
+            self.bus = (kind, address, data)
+        else:
+            self.bus = None
+        self.dut.we.value = int(kind == "write")
+        self.dut.re.value = int(kind == "read")
+        self.dut.addr.value = self.bus[1] if self.bus else 0
+        self.dut.wdata.value = self.bus[2] if self.bus and kind == "write" else 0
+
+    async def write(self, address, data):
+        self.bus = ("pending", "write", address, data)
+        await self.cycle()
+        await self.cycle()
+
+    async def read(self, address):
+        self.bus = ("pending", "read", address, 0)
+        await self.cycle()
+        await self.cycle()
+        return self.read_value
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.we.value = 0
+        dut.re.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.cnt.value = 0
+        dut.slip.value = 0
+        Clock(dut.clks, CLOCK_NS, unit="ns").start()
+        await Timer(3 * CLOCK_NS, unit="ns")
+        dut.rst_n.value = 1
+        await self.cycle(4)
+
+    async def run_until_lock(self, most):
+        start = self.cycles
+        while self.cycles - start < most:
+            await self.cycle()
+            if self.status()[0]:
+                return self.cycles - start
+        return None
+
+
+def true_lock(loop):
+    flag, details = loop.true_lock()
+    return flag, details
+
+
+async def cold(h, n, relock=False, most=COLD_CYCLES):
+    await h.write(NDIV, n)
+    await h.write(CTRL, START | (RELOCK if relock else 0))
+    return await h.run_until_lock(most)
+
+
+def lock_checks(h, lock, reasons, cycles=COLD_CYCLES):
+    if lock is None:
+        reasons.append(f"not locked within {cycles * CLOCK_NS / 1000:g} us")
+        return
+    flag, details = true_lock(h.plant)
+    if not flag:
+        reasons.append(f"no true lock in the plant: counts {details.get('counts')}, "
+                       f"drift {details.get('drift_ps', float('nan')):.3f} ps")
+    if not int(h.dut.oe.value):
+        reasons.append("oe low after lock")
+
+
+def common_checks(h, reasons):
+    if h.oe_off_frequency:
+        reasons.append(f"oe high for {h.oe_off_frequency} cycles with the ring over 1% off")
+    if h.oe_before_lock:
+        reasons.append(f"oe high for {h.oe_before_lock} cycles while not locked")
+
+
+async def case_cold(h, spec, reasons, figures):
+    most = spec.get("most", COLD_CYCLES)
+    lock = await cold(h, spec["n"], most=most)
+    if lock is not None:
+        await h.cycle(AFTER_LOCK)
+    lock_checks(h, lock, reasons, most)
+    status = await h.read(STATUS)
+    figures.update(lock_time_us=lock * CLOCK_NS / 1000 if lock is not None else None,
+                   band=int(h.dut.band.value), trim=int(h.dut.trim.value), status=status,
+                   true_lock=true_lock(h.plant)[0], vctrl=h.plant.vctrl,
+                   phase_error_ps=h.plant.phase_error_ps(),
+                   helper_pulses=h.plant.helper_passed,
+                   counts={name: int(getattr(h.dut, name).value) for name in
+                           ("count_low", "count_middle", "count_high", "osc_low", "osc_high",
+                            "root")})
+    if lock is not None and h.plant.helper_passed != h.helper_at_lock:
+        reasons.append(f"{h.plant.helper_passed - h.helper_at_lock} helper pulses after lock")
+    if spec.get("expect_band") is not None and figures["band"] != spec["expect_band"]:
+        reasons.append(f"kept band {figures['band']}, expected {spec['expect_band']}")
+    if spec.get("vctrl_range"):
+        low, high = spec["vctrl_range"]
+        if not low <= h.plant.vctrl <= high:
+            reasons.append(f"vctrl {h.plant.vctrl:.4f} V outside {low} to {high} V")
+    if spec.get("check_trim"):
+        ideal, kvco = ideal_trim(h.plant.params, spec["n"], figures["band"])
+        figures.update(ideal_trim=ideal, kvco_ghz_per_v=kvco / 1e9)
+        if abs(figures["trim"] - ideal) > 1:
+            reasons.append(f"trim {figures['trim']}, ideal {ideal}")
+
+
+async def case_fail(h, spec, reasons, figures):
+    lock = await cold(h, spec["n"])
+    if lock is None:
+        await h.cycle(AFTER_LOCK)
+    status = await h.read(STATUS)
+    figures.update(status=status, band=int(h.dut.band.value), trim=int(h.dut.trim.value))
+    want = BAND_FAIL if spec["kind"] == "band_fail" else TRIM_FAIL
+    other = TRIM_FAIL if want == BAND_FAIL else BAND_FAIL
+    if not status & want:
+        reasons.append(f"status {status:#04x} lacks the expected failure flag")
+    if status & other:
+        reasons.append(f"status {status:#04x} holds the other failure flag")
+    if status & BUSY:
+        reasons.append("still busy")
+    if h.first_lock is not None:
+        reasons.append(f"locked at cycle {h.first_lock}")
+    if h.oe_cycles:
+        reasons.append(f"oe high for {h.oe_cycles} cycles")
+
+
+async def case_bad_n(h, spec, reasons, figures):
+    lock = await cold(h, spec["n"])
+    lock_checks(h, lock, reasons)
+    if lock is None:
+        return
+    h.n_values = set()
+    for value in (25, 15, 0, 255):
+        await h.write(NDIV, value)
+        status = await h.read(STATUS)
+        kept = await h.read(NDIV)
+        if not status & BAD_N:
+            reasons.append(f"NDIV {value} not refused (status {status:#04x})")
+        if kept != spec["n"]:
+            reasons.append(f"NDIV reads {kept} after writing {value}")
+    await h.cycle(AFTER_LOCK)
+    if h.n_values != {spec["n"]}:
+        reasons.append(f"divider saw n {sorted(h.n_values)}")
+    lock_checks(h, 0, reasons)
+    await h.write(NDIV, spec["n"])
+    status = await h.read(STATUS)
+    if status & BAD_N:
+        reasons.append("bad_n stayed set after a good NDIV write")
+    figures.update(n=int(h.dut.n.value))
+
+
+async def case_relock(h, spec, reasons, figures):
+    relock = spec["kind"] == "relock"
+    lock = await cold(h, spec["n"], relock=relock)
+    lock_checks(h, lock, reasons)
+    if lock is None:
+        return
+    await h.cycle(AFTER_LOCK)
+    kicked = h.kicked = h.cycles
+    oe_before = h.oe_cycles
+    h.plant.kick(spec["kick_c"])
+    await h.cycle(spec["cycles"])
+    status = await h.read(STATUS)
+    figures.update(status=status, lost_after_cycles=(h.lost_seen - kicked) if h.lost_seen else None,
+                   oe_off_inside_latency=h.oe_in_latency, oe_cycles_after_kick=h.oe_cycles - oe_before)
+    if h.lost_seen is None or h.lost_seen < kicked:
+        reasons.append("lost never set after the kick")
+    if not status & LOST:
+        reasons.append("lost not sticky")
+    if relock:
+        if not status & LOCKED:
+            reasons.append("not locked again")
+        lock_checks(h, 0, reasons)
+    else:
+        if status & (LOCKED | BUSY):
+            reasons.append(f"status {status:#04x} after a loss without relock")
+        if h.oe_cycles - oe_before > KICK_LATENCY:
+            reasons.append(f"oe high for {h.oe_cycles - oe_before} cycles after the kick")
+
+
+async def case_ndiv_locked(h, spec, reasons, figures):
+    lock = await cold(h, spec["n"])
+    lock_checks(h, lock, reasons)
+    if lock is None:
+        return
+    h.n_values = set()
+    await h.write(NDIV, spec["new_n"])
+    await h.cycle(spec["cycles"])
+    if h.n_values != {spec["n"]}:
+        reasons.append(f"divider saw n {sorted(h.n_values)} before start")
+    reasons_before = len(reasons)
+    lock_checks(h, 0, reasons)
+    if len(reasons) > reasons_before:
+        reasons[-1] = "before start: " + reasons[-1]
+    await h.write(CTRL, START)
+    h.plant.n = spec["new_n"]
+    lock = await h.run_until_lock(COLD_CYCLES)
+    if lock is not None:
+        await h.cycle(AFTER_LOCK)
+    lock_checks(h, lock, reasons)
+    figures.update(n=int(h.dut.n.value), relock_time_us=lock * CLOCK_NS / 1000 if lock else None)
+    if int(h.dut.n.value) != spec["new_n"]:
+        reasons.append(f"n is {int(h.dut.n.value)} after start")
+
+
+async def case_manual(h, spec, reasons, figures):
+    await h.write(NDIV, spec["n"])
+    await h.write(BAND, spec["band"])
+    await h.write(TRIM, spec["trim"])
+    await h.write(CTRL, START | MANUAL)
+    lock = await h.run_until_lock(COLD_CYCLES)
+    if lock is not None:
+        await h.cycle(AFTER_LOCK)
+    lock_checks(h, lock, reasons)
+    band, trim = await h.read(BAND), await h.read(TRIM)
+    figures.update(lock_time_us=lock * CLOCK_NS / 1000 if lock is not None else None,
+                   band=band, trim=trim)
+    if (band, trim) != (spec["band"], spec["trim"]):
+        reasons.append(f"band and trim read {band} and {trim}, written {spec['band']} and {spec['trim']}")
+
+
+KINDS = {"manual": case_manual, "cold": case_cold, "band_fail": case_fail, "trim_fail": case_fail,
+         "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked}
+
+
+@cocotb.test()
+async def run_case(dut):
+    """one case of the logic bench, read from and reported to JSON files"""
+    spec = json.loads(Path(os.environ["DRISA_CASE"]).read_text())
+    result_path = Path(os.environ["DRISA_RESULT"])
+    reasons, figures = [], {}
+    h = None
+    try:
+        params = case_params(spec)
+        loop = plant.Plant(params, spec["n"], spec.get("offset", 0.0))
+        h = Harness(dut, loop)
+        await h.reset()
+        await KINDS[spec["kind"]](h, spec, reasons, figures)
+        common_checks(h, reasons)
+    except (CaseFailure, plant.PlantError, model.ModelError) as error:
+        reasons.append(f"error: {error}")
+    except Exception as error:
+        reasons.append(f"error: {type(error).__name__}: {error}")
+        traceback.print_exc()
+    figures.update(cycles=h.cycles if h else 0, first_lock=h.first_lock if h else None)
+    result = {"name": spec["name"], "passed": not reasons, "reasons": reasons,
+              "figures": figures}
+    result_path.write_text(json.dumps(result, indent=1, default=float) + "\n")

@@ -1,0 +1,127 @@
+import json
+
+import numpy as np
+import pytest
+
+from drisa import logicbench, model, plant
+
+PLANT = logicbench.PLANT_TT
+FIFTH_STEP = "band <= band_keep_other ? band : band_known;"
+OE_RESET = "            oe <= 1'b0;\n            bias_en <= 1'b0;"
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return plant.load(PLANT)
+
+
+def planted(tmp_path, old, new):
+    source = logicbench.RTL.read_text()
+    assert source.count(old) == 1
+    path = tmp_path / "drisa_ctrl.sv"
+    path.write_text(source.replace(old, new))
+    return path
+
+
+def middle(params, scale):
+    return np.array([np.polyval(p, params.preset_v[1]) for p in params.band_poly]) * scale
+
+
+@pytest.mark.parametrize("fraction, kept", [(0.3, 0), (0.7, 1)])
+@pytest.mark.parametrize("band, n", [(0, 16), (14, 24)])
+def test_band_step_case(tt, band, n, fraction, kept):
+    spec = logicbench.band_step_case(tt, "x", n, band, fraction)
+    f = middle(tt, spec["scale"])
+    target = n * tt.f_ref
+    assert (target / f[band] - 1) / (f[band + 1] / f[band] - 1) == pytest.approx(fraction, rel=1e-9, abs=0)
+    assert spec["expect_band"] == band + kept
+    nearer = band if abs(f[band] - target) < abs(f[band + 1] - target) else band + 1
+    assert nearer == band + kept
+
+
+@pytest.mark.parametrize("n, frequency", [(22, 5.50e9), (24, 6.17e9)])
+def test_ring_case(tt, n, frequency):
+    spec = logicbench.ring_case(tt, "x", n, frequency)
+    f = middle(tt, spec["scale"])
+    assert np.min(np.abs(f - frequency)) / frequency < 1e-12
+    assert spec["check_trim"]
+
+
+def test_case_table(tt):
+    table = logicbench.cases(PLANT)
+    names = [c["name"] for c in table]
+    assert len(names) == len(set(names)) == 17
+    band_fail = next(c for c in table if c["kind"] == "band_fail")
+    assert np.polyval(tt.band_poly[-1], 0.5) * band_fail["scale"] == pytest.approx(0.8 * 6e9, rel=1e-9, abs=0)
+
+
+def test_cases_refuse_garbled_plant(tmp_path):
+    data = json.loads(PLANT.read_text())
+    del data["osc_hz"]
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(plant.PlantError, match="osc_hz"):
+        logicbench.cases(path)
+    with pytest.raises(plant.PlantError, match="osc_hz"):
+        logicbench.cold_start(path, 20, workdir=tmp_path / "cold")
+
+
+def test_reset_test_clean(tmp_path):
+    assert logicbench.reset_test(tmp_path) == 0
+
+
+def test_reset_test_catches_unreset_output(tmp_path):
+    rtl = planted(tmp_path, OE_RESET, "            bias_en <= 1'b0;")
+    assert logicbench.reset_test(tmp_path / "run", rtl) > 0
+
+
+def test_reset_test_needs_its_tools(tmp_path, monkeypatch):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.reset_test(tmp_path, tmp_path / "missing.sv")
+    monkeypatch.setattr(logicbench, "IVERILOG", "iverilog-nokit")
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.reset_test(tmp_path)
+
+
+def test_cold_start(tt, tmp_path):
+    result = logicbench.cold_start(PLANT, 20, workdir=tmp_path)
+    assert result["locked"] is True
+    assert result["lock_time_us"] == pytest.approx(780 * 4e-3, rel=1e-9, abs=0)
+    assert not result["band_fail"] and not result["trim_fail"]
+    f = middle(tt, 1.0)
+    assert result["band"] == int(np.argmin(np.abs(f - 5e9)))
+    loop = plant.model_params(tt, 20, result["band"], 0)
+    kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
+    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.375)))
+    assert abs(result["trim"] - ideal) <= 1
+
+
+def test_simulation_without_result_raises(tmp_path, monkeypatch):
+    runner = logicbench.build(tmp_path)
+    monkeypatch.setattr(logicbench, "MODULE", "nokit_bench")
+    spec = dict(name="cold_n20", kind="cold", n=20, plant=str(PLANT))
+    with pytest.raises(logicbench.LogicBenchError, match="cold_n20"):
+        logicbench.simulate(spec, runner, tmp_path / "case")
+
+
+def test_planted_band_search_is_a_listed_miss(tmp_path, capsys):
+    rtl = planted(tmp_path, FIFTH_STEP, "band <= count_known > band_target ? band : band_known;")
+    code = logicbench.main(["--case", "band_high_0.7", "--workdir", str(tmp_path / "run"),
+                            "--rtl", str(rtl)])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert "case band_high_0.7 = miss: kept band 14, expected 15" in lines
+    assert "failures = 1" in lines and "cases_passed = 0" in lines
+    assert "unknown_outputs = 0" in lines
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    code = logicbench.main(["--case", "bad_n", "--workdir", str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert lines[:4] == ["case bad_n = pass", "failures = 0", "cases_passed = 1",
+                         "unknown_outputs = 0"]
+
+
+def test_main_refuses_unknown_case(tmp_path):
+    assert logicbench.main(["--case", "nokit", "--workdir", str(tmp_path)]) == 2

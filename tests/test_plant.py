@@ -1,0 +1,220 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drisa import plant
+
+CASES = Path(__file__).parent / "cases"
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return plant.load(CASES / "plant_tt.json")
+
+
+def flat(params, frequency):
+    """every band at one frequency, 1 Hz/V of tuning so the ring's rate never moves"""
+    poly = np.array([[0.0, 1.0, frequency + band] for band in range(plant.BANDS)])
+    return plant.replace(params, band_poly=poly)
+
+
+def outputs(**values):
+    out = dict.fromkeys(plant.OUTPUTS, 0)
+    out.update(n=24, band=0, trim=8, bias_en=1)
+    out.update(values)
+    return out
+
+
+def filter_charge(loop):
+    return loop.params.c2 * loop.vctrl + loop.params.c1 * loop.vc1
+
+
+@pytest.mark.parametrize("corner", plant.CORNERS)
+def test_case_files_load(corner):
+    params = plant.load(CASES / f"plant_{corner}.json")
+    assert params.corner == corner
+    assert "drisa.plantcases" in params.generated_by
+
+
+def test_ring_count_in_window(tt):
+    loop = plant.Plant(tt, 24)
+    f = np.polyval(tt.band_poly[9], tt.preset_v[1])
+    loop.step(outputs(band=9, preset=2, cnt_clr=1))
+    for _ in range(16):
+        count, _ = loop.step(outputs(band=9, preset=2, cnt_gate=1))
+    count, _ = loop.step(outputs(band=9, preset=2))
+    assert abs(count - f * 16 * T_REF) <= 1
+    assert 370 < count < 390
+
+
+def test_oscillator_count_and_clear(tt):
+    loop = plant.Plant(tt, 24)
+    loop.step(outputs(osc=1, cnt_sel=1, cnt_clr=1, trim=24))
+    for _ in range(32):
+        loop.step(outputs(osc=1, cnt_sel=1, cnt_gate=1, trim=24))
+    count, _ = loop.step(outputs(osc=1, cnt_sel=1, trim=24))
+    assert abs(count - tt.osc_hz[24] * 32 * T_REF) <= 1
+    count, _ = loop.step(outputs(osc=1, cnt_sel=1, cnt_clr=1))
+    assert count == 0
+    # the gate open with osc low counts nothing
+    for _ in range(8):
+        count, _ = loop.step(outputs(osc=0, cnt_sel=1, cnt_gate=1))
+    assert count == 0
+
+
+def test_counter_wraps_at_twelve_bits(tt):
+    loop = plant.Plant(flat(tt, 6.0e9), 24)
+    for _ in range(200):
+        count, _ = loop.step(outputs(cnt_gate=1))
+    assert count == (6.0e9 * 200 * T_REF) % 4096
+
+
+def test_preset_holds_vctrl_and_vc1(tt):
+    loop = plant.Plant(tt, 24)
+    for preset, level in zip((1, 2, 3), tt.preset_v):
+        for _ in range(3):
+            loop.step(outputs(preset=preset, sspd_en=1, fll_en=1, div_rstn=1, trim=31))
+        assert loop.vctrl == level and loop.vc1 == level
+    loop.step(outputs(preset=0))
+    loop.step(outputs(preset=0))
+    assert loop.vctrl == pytest.approx(tt.preset_v[2], abs=0, rel=1e-12)
+
+
+def test_helper_pulse_charge(tt):
+    # 4.5 ring cycles after the release the divider's first edge comes 0.75 ns in, and
+    # ref/2 rises on the next clks edge at 4 ns: one down pulse of 3.25 ns
+    loop = plant.Plant(flat(tt, 6.0e9), 24, offset=0.5)
+    start = filter_charge(loop)
+    loop.step(outputs(fll_en=1, div_rstn=1))
+    loop.step(outputs(fll_en=1, div_rstn=1))
+    charge = filter_charge(loop) - start
+    assert charge == pytest.approx(-tt.fll_current_a * 3.25e-9, rel=1e-6, abs=0)
+
+
+def test_helper_needs_fll_en(tt):
+    loop = plant.Plant(flat(tt, 6.0e9), 24, offset=0.5)
+    start = filter_charge(loop)
+    loop.step(outputs(div_rstn=1))
+    loop.step(outputs(div_rstn=1))
+    assert filter_charge(loop) == start
+
+
+@pytest.mark.parametrize("width, passes", [(0.1e-9, False), (1.0e-9, True)])
+def test_dead_zone(tt, width, passes):
+    # the first divider edge 4.5 ring cycles after the release, width before ref/2
+    frequency = 4.5 / (T_REF - width)
+    loop = plant.Plant(flat(tt, frequency), 24, offset=0.5)
+    start = filter_charge(loop)
+    loop.step(outputs(fll_en=1, dz_en=1, div_rstn=1))
+    loop.step(outputs(fll_en=1, dz_en=1, div_rstn=1))
+    _, slip = loop.step(outputs(fll_en=1, dz_en=1, div_rstn=1))
+    charge = filter_charge(loop) - start
+    expected = -tt.fll_current_a * width if passes else 0.0
+    assert charge == pytest.approx(expected, rel=1e-6, abs=0)
+    assert slip is passes
+
+
+def test_sampling_pump_charge_and_slip(tt):
+    # 24.125 ring cycles a reference period put the second clks edge 1/8 period past a crossing
+    loop = plant.Plant(flat(tt, 24.125 * F_REF), 24)
+    loop.step(outputs(trim=8))
+    start = filter_charge(loop)
+    _, slip = loop.step(outputs(trim=8, sspd_en=1))
+    held = -0.325 * np.sin(2 * np.pi * 0.125)
+    expected = tt.pump_gm * held * tt.pulse_width_s[8]
+    assert filter_charge(loop) - start == pytest.approx(expected, rel=1e-3, abs=0)
+    assert expected < 0
+    assert slip is True
+    _, slip = loop.step(outputs(trim=8, slip_clr=1))
+    assert slip is False
+
+
+def test_true_lock(tt):
+    exact = plant.Plant(flat(tt, 24 * F_REF), 24)
+    fast = plant.Plant(flat(tt, 24 * F_REF * (1 + 1e-4)), 24)
+    for loop in (exact, fast):
+        for _ in range(20):
+            loop.step(outputs())
+    assert exact.true_lock()[0] is True
+    flag, details = fast.true_lock()
+    assert flag is False
+    assert details["drift_ps"] == pytest.approx(12 * T_REF * 1e-4 * 1e12, rel=1e-3, abs=0)
+
+
+def test_true_lock_needs_edges(tt):
+    loop = plant.Plant(tt, 24)
+    assert loop.true_lock()[0] is False
+
+
+def test_kick_moves_vctrl(tt):
+    loop = plant.Plant(tt, 24)
+    loop.kick(20e-15)
+    assert loop.vctrl == pytest.approx(20e-15 / tt.c2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value", [None, -1, 1.5, True])
+def test_unknown_output_refused(tt, value):
+    loop = plant.Plant(tt, 24)
+    with pytest.raises(plant.PlantError, match="cnt_gate"):
+        loop.step(outputs(cnt_gate=value))
+
+
+def test_missing_output_refused(tt):
+    out = outputs()
+    del out["div_rstn"]
+    with pytest.raises(plant.PlantError, match="div_rstn"):
+        plant.Plant(tt, 24).step(out)
+
+
+@pytest.mark.parametrize("n", [15, 25, 20.5])
+def test_bad_n_refused(tt, n):
+    with pytest.raises(plant.PlantError, match="n must"):
+        plant.Plant(tt, n)
+
+
+def garbled(tmp_path, change):
+    data = json.loads((CASES / "plant_tt.json").read_text())
+    change(data)
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, field", [
+    (lambda d: d.pop("pump_gm"), "pump_gm"),
+    (lambda d: d.update(extra=1), "extra"),
+    (lambda d: d.update(band_poly=d["band_poly"][:15]), "band_poly"),
+    (lambda d: d.update(osc_hz=d["osc_hz"] + [1e9]), "osc_hz"),
+    (lambda d: d.update(r="10k"), "r"),
+    (lambda d: d.update(c2=-1e-12), "c2"),
+    (lambda d: d.update(corner="nokit"), "corner"),
+    (lambda d: d.update(generated_by=""), "generated_by"),
+    (lambda d: d.update(held_fraction=d["held_fraction"][::-1]), "held_fraction"),
+    (lambda d: d.update(held_v=d["held_v"][:-1]), "held_v"),
+    (lambda d: d.update(dead_zone_s=float("nan")), "dead_zone_s"),
+    (lambda d: d.update(pulse_width_s=[5e-9] * 32), "pulse"),
+    (lambda d: d.update(band_poly=d["band_poly"][::-1]), "band_poly"),
+])
+def test_garbled_file_refused(tmp_path, change, field):
+    with pytest.raises(plant.PlantError, match=field):
+        plant.load(garbled(tmp_path, change))
+
+
+def test_replace_checks_again(tt):
+    faster = plant.replace(tt, f_ref=300e6)
+    assert faster.f_ref == 300e6 and faster.r == tt.r
+    with pytest.raises(plant.PlantError, match="osc_hz"):
+        plant.replace(tt, osc_hz=tt.osc_hz[:31])
+
+
+def test_missing_and_broken_files_refused(tmp_path):
+    with pytest.raises(plant.PlantError, match="cannot read"):
+        plant.load(tmp_path / "none.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"corner": "tt",')
+    with pytest.raises(plant.PlantError, match="not JSON"):
+        plant.load(broken)

@@ -1,24 +1,195 @@
 # Control logic
 
-The control logic (drisa_ctrl) is not built yet. This page holds the rules that it must follow, so that the RTL, its bench and the model start from them. The sequence, registers and ports are those of the architecture's logic section, with the changes below from the design review.
+drisa_ctrl (rtl/drisa_ctrl.sv) brings DRISA from power-up to lock. It presets the loop filter, finds the ring's band by counting ring edges, measures the ring's gain at three preset voltages and the pulser's delay as an oscillator, trims the pulse width, lets the helper acquire alone, then enables the sampling loop and opens the output once 64 reference cycles have passed without a slip. After lock it watches the slip flag, closes the output on the first slip and, if asked, relocks. It runs on clks, the sharpened 250 MHz reference. Reset is asserted asynchronously and released through two flip-flops on clks. Every output to the analog blocks comes straight from a flip-flop, so no decode glitch reaches them.
 
-## Sequence
+## Ports
 
-| step | cycles | change from the plan |
-| --- | --- | --- |
-| settle | 32 | none |
-| band search | 120 | none |
-| gain | 192 | none |
-| delay | 80 | none |
-| trim | 4 | trim_fail is also set when the code that meets the trim target lies outside 0 to 31 (S2) |
-| helper | 256 | lengthened from 128 cycles (S1); with the case's 7.6 Mrad/s pole, the 74 ps left after 512 ns falls to about 1.5 ps after 1024 ns |
-| sampling loop | 96 | none |
-| total | 780 | 3.12 us against the specification's 4 us |
+| port | direction | width | function |
+| --- | --- | --- | --- |
+| clks | in | 1 | clock, 250 MHz |
+| rst_n | in | 1 | reset, low active |
+| addr | in | 3 | register address |
+| wdata | in | 8 | write data |
+| we | in | 1 | write strobe, sampled on clks |
+| re | in | 1 | read strobe, rdata follows on the next clks edge |
+| rdata | out | 8 | read data, held between reads |
+| cnt | in | 12 | counter value, read only while cnt_gate is low |
+| slip | in | 1 | sticky slip flag, through a two-flop synchroniser |
+| n | out | 5 | division ratio to the divider (ndiv0 to ndiv4) |
+| band | out | 4 | ring band (b0 to b3) |
+| trim | out | 5 | pulser trim (t0 to t4) |
+| preset | out | 2 | s1 s0: 01 vlo, 10 vmid, 11 vhi, 00 released |
+| fll_en, dz_en, sspd_en | out | 1 each | helper pump, dead zone, sampling pump |
+| osc, cnt_gate, cnt_sel, cnt_clr | out | 1 each | pulser oscillator and counter control |
+| slip_clr | out | 1 | clears the slip flag |
+| oe | out | 1 | output enable to the spine buffer |
+| bias_en | out | 1 | replica and bias enable, high from the first start |
+| div_rstn | out | 1 | divider and PFD reset (rstn of the top level), low active |
 
 ## Registers
 
-NDIV, BAND and TRIM are written into shadow registers. The live values change only when start is written. Start first clears oe, then applies the shadow values and runs the whole calibration unless manual is set (S3). A write while locked therefore never disturbs the running clock, and relock with the stored band and trim applies only to a loss of lock at an unchanged N.
+| address | register | bits | access | reset |
+| --- | --- | --- | --- | --- |
+| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, relock and manual are stored | 0 |
+| 1 | NDIV | 4:0 N | read and write, a write outside 16 to 24 is refused | 24 |
+| 2 | BAND | 3:0 band | writes go to a shadow, reads give the band in use | 8 |
+| 3 | TRIM | 4:0 trim | writes go to a shadow, reads give the trim in use | 16 |
+| 4 | STATUS | see below | read, write 1 to clear lost and bad_n | 0 |
+| 5 | GAIN | 7:0 | read only, count at vhi less count at vlo, held at 255 | 0 |
 
-## Model bench
+| STATUS bit | name | set by | cleared by |
+| --- | --- | --- | --- |
+| 0 | busy | a running sequence or relock | lock, a failure |
+| 1 | locked | 64 slip-free cycles at the end of the sampling step | a slip, start |
+| 2 | lost | the first slip after lock | writing 1 |
+| 3 | band_fail | the kept band's count more than N off 16N | start |
+| 4 | trim_fail | a count outside its range, or a trim code outside 0 to 31 | start |
+| 5 | bad_n | an NDIV write outside 16 to 24 | writing 1, or a good NDIV write |
 
-The model bench runs cold starts at all nine values of N and reports, at each, the bandwidth that lies worst against either of its limits (S2). It sweeps the sampling lock point's offset from the PFD's zero over one ring period at N = 16 and N = 24 (S1).
+NDIV, BAND and TRIM are written into shadow registers, and a refused NDIV write keeps the old value. The value in use changes only when start is written. Start closes oe at once and holds every other output for one cycle, then applies the shadow N (and in manual mode the shadow band and trim) and runs the sequence. A write while locked therefore never disturbs the running clock. NDIV reads back the shadow, so software can check a write before it starts.
+
+## Sequence
+
+| step | cycles | outputs | work |
+| --- | --- | --- | --- |
+| settle | 32 | preset vmid, band 8, bias on, counter cleared | oe closed in the first cycle, shadows applied after it |
+| band search | 120 | preset vmid, 5 windows of 8 settling and 16 counting cycles | binary search on band bits 3 to 0, then the neighbour of the last trial |
+| gain | 192 | preset vlo, vmid, vhi, 16 settling and 48 counting cycles each | ring edges at the three levels |
+| delay | 80 | osc and cnt_sel high, trim 8 then 24, 8 settling and 32 counting cycles each | pulser oscillator periods, and the gain slope's square root |
+| trim | 4 | preset vmid | products for the trim search |
+| helper | 256 | preset released, fll_en, divider released after the first cycle | the trim search ends in the first 6 cycles |
+| sampling loop | 96 | fll_en, dz_en, sspd_en | locked if the last 64 cycles saw no slip |
+| total | 780 | | 3.12 us from the start write to locked |
+
+Each count is read in the first cycle after its window, while the gate is low, and the counter is cleared in the settling cycles that follow. A band or trim failure ends the sequence with the preset at vmid and every loop control off. In manual mode the sequence skips the band search, gain, delay and trim steps and locks 384 cycles after start.
+
+If the sampling step ends without 64 slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure reruns the whole calibration, except in manual mode.
+
+## Band search
+
+The search target is 16N ring edges in a 16-cycle window. A trial band whose count exceeds the target clears its bit. After bit 0 the fifth window counts the neighbour of the last trial (the band below if it was refused, the band above if it was kept), and the band whose count lies nearer 16N is kept. band_fail is set when that count misses 16N by more than N, a sixteenth of the target, which is about the fine range on either side of vmid.
+
+## Gain, delay and trim
+
+The gain step counts C_lo, C_mid and C_hi ring edges at vlo, vmid and vhi in 48-cycle windows. The quadratic through them has, at the target count C_t = 48N, the slope s counts per preset step, with
+
+S^2 = (2s)^2 = (C_hi - C_lo)^2 + 8 (C_hi - 2 C_mid + C_lo) (C_t - C_mid).
+
+A shared 14 by 14 bit multiplier forms the two products, and S is found two radicand bits a cycle during the delay step. The local Kvco is s / (48 T_ref dv) with dv the preset step, taken as 100 mV.
+
+The delay step counts a and b cycles of the pulser's oscillator in 32-cycle windows at trim codes 8 and 24. The pulse width is taken as w(c) = w_step (c + 3), where w_step is the oscillator period's slope per code, 2 T_ref (a - b) / (a b). At tt the pulser bench gives a width of 44 ps at code 0, and both the width and the oscillator period move by about 14 ps a code, which puts the width's zero at code -3.
+
+The trim target is 375 ps GHz/V (TRIM_TARGET, in ps GHz/V, the only constant to change). The code is the largest c with
+
+(2c + 5) (a - b) S x 5 <= a b x 18,
+
+which rounds w(c) Kvco to the target. The factors 18 and 5 are reduced at elaboration from the target, the windows, the two codes and the preset step. The search subtracts one shifted multiple a cycle, from code bit 4 down, so it needs no divider.
+
+| check | trim_fail when |
+| --- | --- |
+| gain counts | not C_lo < C_mid < C_hi, C_hi above 2047, or C_hi - C_lo below 16 |
+| slope | S^2 not positive, or 2^24 or more |
+| oscillator counts | a or b outside 64 to 1023, or a - b below 8 |
+| code | the search needs a code below 0 or above 31 |
+
+## Lock and loss of lock
+
+The sampling step opens with a slip_clr pulse. The synchroniser shows the old flag for two more edges, so every slip_clr is followed by three cycles in which slip is ignored. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. At the end of the step the loop is locked if 64 clean cycles have been counted, and oe opens in the next cycle.
+
+A slip while locked clears locked and oe and sets lost. With relock set, the divider is reset for one cycle and the helper and sampling steps run again with the stored band and trim, and the whole calibration runs only if that fails. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
+
+## Plant
+
+drisa/plant.py is the analog loop as the logic sees it, stepped once a clks cycle. Plant(params, n, offset) takes the logic's outputs after a rising edge, runs to the next edge and returns cnt and slip. It uses the model's exact filter update (model.filter_state) between events and its held table (model.held). The ring's phase is the integral of the band's quadratic in vctrl, with whole cycles at the falling crossings of p3 - n3. The model's edge-by-edge loop is not used, since it stops at every ring edge and holds one band.
+
+| part | plant |
+| --- | --- |
+| counter | ring cycles while cnt_gate is high and cnt_sel low, oscillator cycles at osc_hz[trim] while cnt_sel and osc are high, 12 bits, held at zero while cnt_clr is high |
+| oscillator | restarts from zero phase when osc rises |
+| preset | holds vctrl and vc1 at the level while preset is not 00 |
+| divider | first edge 4 ring cycles after div_rstn rises, moved by the lock fraction and offset, then one edge every 2N ring cycles at the N on n |
+| PFD | tri-state, with ref/2 rising on the first clks edge after the release |
+| dead zone | a PFD pulse longer than dead_zone_s passes whole, delayed by dead_zone_s, while dz_en is high, and every pulse passes at once while it is low |
+| helper pump | fll_current_a into vctrl while fll_en and a passed pulse are high |
+| sampling pump | with sspd_en, pump_gm x held + pump_offset_a for pulse_width_s[trim], starting pulse_delay_s after the clks edge, held read at the ring's phase at the edge |
+| slip | sticky, set when the held value's magnitude exceeds slip_threshold_v at the pulse's end (the detector has a comparator for each sign), or when a pulse passes the dead zone with dz_en high, and cleared by slip_clr, which wins over a set |
+| start | vctrl and vc1 at 0 V, phase 0 |
+
+offset places the divider's edge, at the sampling lock point, that many ring periods after the reference's, so the helper's zero and the sampling lock point are offset by that much. The plant's true-lock test asks for exactly N ring edges in each of the last 16 reference cycles, counted half a ring period from the lock point, and less than 1 ps between the mean sampling phase of the first and last five of them.
+
+The plant reads one JSON file a corner, with SI units, through drisa.plant.load, which refuses a missing, extra or garbled field by name.
+
+| field | meaning |
+| --- | --- |
+| generated_by | the command that wrote the file |
+| corner | tt, ss or ff |
+| vdd, f_ref | supply (V) and reference (Hz) |
+| band_poly | 16 lists [c2, c1, c0] of ring frequency (Hz) against vctrl (V), fitted over 0.20 to 0.50 V, rising with band code |
+| preset_v | vlo, vmid and vhi (V) |
+| held_fraction, held_v | held difference sp - sn (V) against the clks edge less the ring's nearest falling crossing, as a fraction of the ring period, spanning at least one period |
+| pump_gm, pump_offset_a | current into vctrl during the pulse is pump_gm x held + pump_offset_a |
+| pulse_delay_s | clks rising edge to the pulse's start |
+| pulse_width_s | 32 widths, trim codes 0 to 31 |
+| osc_hz | 32 frequencies of the pulser's oscillator as the counter sees it |
+| r, c1, c2 | filter at the corner's scale |
+| fll_current_a | helper pump current, up and down alike |
+| dead_zone_s | dead zone less the PFD reset pulse |
+| slip_threshold_v | held difference above which the slip detector flags |
+
+The first versions of tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python -m drisa.plantcases` from the ring bench's tuning tables (build/ringbench/CORNER/tuning.csv) and the block figures in the Results section of the project's overview. They take the bands' quadratics through the ring bench's points, the filter at each corner's scale, and the dead zone and slip threshold of each corner. The sampler, pump, pulser and helper pump are measured at tt only, so ss and ff carry the tt figures for them. The held difference is a sinusoid whose slope at the falling crossing is the sampler's 0.325 V/rad. The pulse delay (50 ps) and the pump offset (0) are not measured yet and are assumed. The model bench replaces these files with its own probes.
+
+## Bench
+
+`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around the plant of tests/cases/plant_tt.json, each in its own folder under build/logic, and then runs the reset test. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case, then `failures`, `cases_passed` and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build or simulation cannot run or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
+
+| case | N | plant | passes when |
+| --- | --- | --- | --- |
+| cold_n16, cold_n20, cold_n24 | 16, 20, 24 | typical | locked within 4 us, true lock 100 cycles later, oe high, no helper pulse after lock |
+| band_low_0.3, band_low_0.7 | 16 | bank scaled so that 4 GHz lies 0.3 or 0.7 of a step above band 0 at vmid | as cold start, band 0 or 1 kept, vctrl within 0.20 to 0.50 V |
+| band_high_0.3, band_high_0.7 | 24 | bank scaled so that 6 GHz lies 0.3 or 0.7 of a step above band 14 | as cold start, band 14 or 15 kept, vctrl within 0.20 to 0.50 V |
+| trim_5.50, trim_6.00, trim_6.17 | 22, 24, 24 | bank scaled so that the kept band runs at 5.50, 6.00 or 6.17 GHz at vmid | as cold start, trim within one code of the code whose width times the local Kvco at lock is nearest the target |
+| band_fail | 24 | bank scaled so that band 15 at 0.5 V runs at 4.8 GHz | band_fail set, trim_fail clear, never locked, oe never high, not busy |
+| trim_fail | 24 | the code-dependent part of the pulse width and oscillator period scaled by 0.15 | trim_fail set, band_fail clear, never locked, oe never high, not busy |
+| bad_n | 20 | typical | after lock, NDIV writes of 25, 15, 0 and 255 each set bad_n and read back 20, n stays 20, lock holds, a good write clears bad_n |
+| relock | 24 | typical, relock set | a 20 fC kick into vctrl 100 cycles after lock sets lost, the loop relocks, lost stays set |
+| lost | 24 | typical, relock clear | the same kick sets lost, clears locked, and oe stays low after the four-cycle latency |
+| ndiv_locked | 24, then 20 | typical | NDIV written to 20 while locked leaves n at 24 and the lock held for 200 cycles, and start then locks at N = 20 |
+| manual | 24 | typical | band and trim written by hand, start with manual set, locks and reads back the written band and trim |
+
+The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with every input unknown for 16 cycles, drives the inputs from a seeded random sequence for 16 more, releases rst_n off the clock edge and keeps the inputs random for 400 cycles. It checks all 40 output bits every cycle, prints `unknown_outputs`, and exits non-zero if any bit is X or Z.
+
+### Results
+
+Run of `python -m drisa.logicbench` on the uncommitted working tree, RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 60 to 65 CPU seconds in all, about 3.5 CPU seconds a case, and the same command under `signoff sim signoff/drisa.toml logic` gave the same figures.
+
+| case | result | lock time | band | trim | other |
+| --- | --- | --- | --- | --- | --- |
+| cold_n16 | pass | 3.12 us | 4 | 12 | vctrl 0.291 V |
+| cold_n20 | pass | 3.12 us | 7 | 9 | vctrl 0.279 V |
+| cold_n24 | pass | 3.12 us | 9 | 6 | vctrl 0.367 V |
+| band_low_0.3 | pass | 3.12 us | 0 | 13 | vctrl 0.401 V |
+| band_low_0.7 | pass | 3.12 us | 1 | 12 | vctrl 0.303 V |
+| band_high_0.3 | pass | 3.12 us | 14 | 8 | vctrl 0.408 V |
+| band_high_0.7 | pass | 3.12 us | 15 | 8 | vctrl 0.296 V |
+| trim_5.50 | pass | 3.12 us | 8 | 8 | ideal 8, Kvco 2.36 GHz/V |
+| trim_6.00 | pass | 3.12 us | 9 | 6 | ideal 6, Kvco 2.83 GHz/V |
+| trim_6.17 | pass | 3.12 us | 9 | 6 | ideal 6, Kvco 2.88 GHz/V |
+| band_fail | pass | | 15 | | STATUS 0x08 |
+| trim_fail | pass | | 9 | | STATUS 0x10 |
+| bad_n | pass | 3.12 us | | | n stayed 20 |
+| relock | pass | 3.12 us | | | lost 4 cycles after the kick, relocked |
+| lost | pass | 3.12 us | | | lost 4 cycles after the kick, oe high for those 4 cycles only |
+| ndiv_locked | pass | 3.12 us, then 3.12 us | | | n 24 until start, then 20 |
+| manual | pass | 1.536 us | 9 | 7 | |
+
+failures = 0, cases_passed = 17 and unknown_outputs = 0. The same cases against plant_ss.json and plant_ff.json (`--plant`, same tree, by hand) also gave 17 passes each, which is information only, since the ss and ff files carry tt's sampler, pump and pulser.
+
+Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the same tree. They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gives code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gives 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests.
+
+## Cold start for the model bench
+
+`drisa.logicbench.cold_start(plant_path, n, offset=0.0, workdir=None)` runs one cold start of the RTL against the plant in plant_path at ratio n, with the sampling lock point offset from the PFD's zero by offset ring periods. It returns locked, lock_time_us, band, trim, trim_fail, band_fail and cycles, and raises on a failed build or simulation. It stops at lock plus 100 cycles or after 2000 cycles, and takes 3 to 4 s of wall time and about 4 CPU seconds. Cold starts at N = 16 and 24 with offsets of 0, 0.25 and ±0.45 of a ring period all locked at 3.12 us on the typical plant.
+
+## Synthesis check
+
+A synthesis by yosys (read_slang, abc) onto the kit's SS Liberty, unplaced and timed by OpenSTA without buffering, gave 486 um² of cells and a worst setup path of about 2.2 ns against the 4 ns clock. Verilator's lint (-Wall) reports nothing. This is a check made while designing (same tree, by hand), not the stock flow's result.
