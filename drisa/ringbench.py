@@ -1,6 +1,7 @@
 import argparse
 import csv
 import queue
+import re
 import resource
 import shutil
 import subprocess
@@ -36,28 +37,45 @@ TARGET_GHZ = 6.0
 # at ff the lean deck stopped on a time step too small only at 27 steps a ring period
 # or fewer, and a stopped run is an error, so keep this well above that
 STEPS_PER_CYCLE = 50
-PERIODS = 6
+PERIODS = 4
 SPARE_PERIODS = 1.0
-# From the cold start vbp settles with the replica's time constant, which is longest at
-# ss and low vctrl, so a probe of the top band at vlo, run long, sets the start-up time
-# of a corner. The band decoder can take longer still on the lowest bands, which the
-# drift test catches; such a point is run again with a longer start-up, and the other
-# points of its band start with that. The preset's vctrl gates are weaker than the
-# sweep's 1 kOhm source and get PRESET_EXTRA more.
-SETTLE_MIN = 1.5e-9
-SETTLE_PROBE = 6e-9
-SETTLE_MARGIN = 1.2
+# Only the seed starts cold, from the kick with uic, and runs until it has settled. Every
+# other point starts from the seed's last state with its own band decoder, bank switches,
+# filter and replica, through an operating point that holds every node at that state.
+# The ring's first cycle from a state of another band or vctrl kicks vbp and vctrl, which
+# settle only with the replica's time constant and that of the filter's source, so a
+# conductance holds each at its level for the first period and is then ramped off before
+# the window opens. A point whose window still drifts is run again with SETTLE_EXTEND
+# times the start-up.
+SEED_BAND = 15
+SEED_SETTLE = 4e-9
+STARTUP_PERIODS = 1
+HOLD_PERIODS = 1
+HOLD_SIEMENS = 0.01
+HOLD_RAMP = 20e-12
+HOLD = ("vbp", "vctrl")
+# At ff and -40 C the switched-out bank nodes barely leak, and a point started from its
+# operating point took three times the Newton iterations of a cold start and read
+# 200 ppm off. 1 GOhm from every node to ground mends both and moves tt by 7 ppm.
+SHUNT = ".option rshunt=1e9"
 SETTLE_EXTEND = 2.5
-PRESET_EXTRA = 1e-9
 SETTLED = 2e-4
 DRIFT = 3e-4
 POINTS_PER_JOB = 5
+# a decoder node that ends further than this from its forced level was forced wrong
+HELD = 0.1
+# replica staircase, a level held long enough to settle at ss
+REPLICA_FIRST = 6e-9
+REPLICA_HOLD = 3e-9
+REPLICA_RAMP = 20e-12
+REPLICA_STEP = 5e-12
+REPLICA_QUIET = 0.5e-9
+REPLICA_MOVED = 1e-4
 
 # the ends of the bank are found first inside wide windows around these, the other bands
 # on a geometric line between the ends, and every other point around its band's vmid
 # frequency moved along SLOPE; a point outside its window is run again in a wide one
 GUESS_LOW_GHZ, GUESS_HIGH_GHZ = 3.0, 9.6
-PROBE_BAND = 12
 WIDE = (1.4, 0.6)
 NEAR = (1.05, 0.95)
 SLOPE = 0.45
@@ -190,11 +208,142 @@ def settling_time(t, p, n, periods=PERIODS, within=SETTLED):
 
 # decks
 
+def band_levels(band):
+    """logic levels of the ring's band decoder nodes for a band code, as in the ring's
+    decoder: segment selects from b3 b2, m3 in below segment 3, and each segment's two
+    units in while their bit is low"""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise BenchError(f"no band {band!r}")
+    bit = [(int(band) >> k) & 1 for k in range(4)]
+    low3, low2 = 1 - bit[3], 1 - bit[2]
+    seg = [low3 * low2, low3 * bit[2], bit[3] * low2, bit[3] * bit[2]]
+    levels = {f"b{k}n": 1 - bit[k] for k in range(4)}
+    levels.update({f"seg{k}": seg[k] for k in range(4)})
+    levels["on_m3"] = 1 - bit[3] * bit[2]
+    for k in range(4):
+        levels[f"on_l{k}0"] = (1 - bit[0]) * seg[k]
+        levels[f"on_l{k}1"] = (1 - bit[1]) * seg[k]
+    return levels
+
+
+BANK_NODE = re.compile(r"^xring\.c(m[123]|l[0-3][01])[pn][123]$")
+SWITCHES = {"m1": "seg0", "m2": "b3n", "m3": "on_m3"}
+
+
+def bank_switch(node):
+    """decoder node gating the switch of a bank capacitor's inner node, or None"""
+    found = BANK_NODE.match(node)
+    if not found:
+        return None
+    unit = found.group(1)
+    return SWITCHES.get(unit, f"on_{unit}")
+
+
+# nodes a source holds, codes the decks set, and the filter, which each point sets
+DRIVEN = {"vdd", "vcore", "vddl", "b0", "b1", "b2", "b3", "s0", "s1", "en", "oe", "vctrl", "vc1"}
+REPLICA = re.compile(r"^(vbp|vbn|xreplica\..*)$")
+
+
+def node_state(raw):
+    """last value of every node of a rawfile by node name, devices' inner nodes left out"""
+    state = {}
+    for name, values in raw.items():
+        found = re.fullmatch(r"v\((.+)\)", name)
+        if found and "#" not in found.group(1):
+            state[found.group(1)] = float(values[-1])
+    if not state:
+        raise BenchError("the rawfile holds no node voltages")
+    return state
+
+
+def start_state(seed, replica, band, vctrl, vdd, preset=False):
+    """every node of the lean deck at the start of a point, from the seed's last state:
+    the band's decoder levels, its switched-in capacitors' inner nodes at vss, the filter
+    at vctrl and the replica settled at vctrl; a preset's decoder and ladder are left
+    to the operating point"""
+    state = {}
+    for name, value in seed.items():
+        if name in DRIVEN or name.endswith("_src") or REPLICA.match(name):
+            continue
+        if preset and name.startswith("xpreset."):
+            continue
+        state[name] = value
+    if not any(REPLICA.match(name) for name in replica):
+        raise BenchError("the replica state holds no replica node")
+    state.update(replica)
+    levels = band_levels(band)
+    for name in seed:
+        switch = bank_switch(name)
+        if switch is None:
+            continue
+        if switch not in levels:
+            raise BenchError(f"no decoder level for {switch}")
+        if levels[switch]:
+            state[name] = 0.0
+    missing = [f"xring.{name}" for name in levels if f"xring.{name}" not in seed]
+    if missing:
+        raise BenchError(f"the seed has no node {', '.join(missing)}")
+    state.update({f"xring.{name}": level * vdd for name, level in levels.items()})
+    state.update(vctrl=vctrl, vc1=vctrl)
+    return state
+
+
+def check_held(raw, band, vdd, within=HELD):
+    """every decoder node must end within a fraction of vdd of its level"""
+    for name, level in band_levels(band).items():
+        vector = f"v(xring.{name})"
+        if vector not in raw:
+            raise BenchError(f"band {band}: vector {vector} is not in the rawfile")
+        moved = abs(float(raw[vector][-1]) - level * vdd)
+        if moved > within * vdd:
+            raise BenchError(f"band {band}: decoder node {name} ends {moved * 1e3:.0f} mV from "
+                             f"the level it started at, so its start was wrong")
+
+
+def staircase(levels, first=REPLICA_FIRST, hold=REPLICA_HOLD, ramp=REPLICA_RAMP):
+    """PWL points of a vctrl staircase through levels, and the end time of each level"""
+    levels = [float(v) for v in levels]
+    if not levels or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise BenchError(f"staircase levels must rise: {levels}")
+    points, ends, t = [(0.0, levels[0])], [first], first
+    for before, level in zip(levels, levels[1:]):
+        points += [(t, before), (t + ramp, level)]
+        t += hold
+        ends.append(t)
+    return points, ends
+
+
+def replica_states(raw, levels, ends, quiet=REPLICA_QUIET, moved=REPLICA_MOVED):
+    """replica nodes at the end of each level of the staircase, by level; each must have
+    moved less than moved (V) over the last quiet seconds of its level"""
+    t = raw.get("time")
+    if t is None:
+        raise BenchError("the replica rawfile has no time")
+    if t[-1] < ends[-1] * (1 - 1e-9):
+        raise BenchError(f"the replica run stopped at {t[-1] * 1e9:.3f} ns "
+                         f"of {ends[-1] * 1e9:.3f} ns")
+    names = [n for n in raw if re.fullmatch(r"v\((.+)\)", n) and REPLICA.match(n[2:-1])
+             and "#" not in n]
+    if "v(vbp)" not in names:
+        raise BenchError("the replica rawfile has no vbp")
+    states = {}
+    for level, end in zip(levels, ends):
+        state = {}
+        for name in names:
+            now = float(np.interp(end, t, raw[name]))
+            if abs(now - float(np.interp(end - quiet, t, raw[name]))) > moved:
+                raise BenchError(f"replica node {name} still moves at vctrl {level:.3f} V")
+            state[name[2:-1]] = now
+        states[round(level, 6)] = state
+    return states
+
+
 class Point:
     """one transient: band, drive (vctrl or a preset), the frequency window it is sized
-    for and the start-up time before its measurement"""
+    for and the start-up time before its measurement; a cold point starts from the kick"""
 
-    def __init__(self, band, kind, volt, guess_ghz, window, settle, probe=False, guide=False):
+    def __init__(self, band, kind, volt, guess_ghz, window, settle=None, probe=False,
+                 guide=False, cold=False):
         self.band = band
         self.kind = kind
         self.volt = volt
@@ -202,26 +351,50 @@ class Point:
         self.window = window
         self.fast_ghz = guess_ghz * window[0]
         self.slow_ghz = guess_ghz * window[1]
+        if settle is None:
+            settle = STARTUP_PERIODS * 1e-9 / self.slow_ghz
         self.settle = settle
+        self.release = HOLD_PERIODS * 1e-9 / self.slow_ghz
         self.probe = probe
         self.guide = guide
-        self.name = f"b{band:02d}_{kind}" + (f"_{round(volt * 1000):03d}" if kind == "vctrl" else "")
+        self.cold = cold
+        self.name = (("seed_" if cold else "") + f"b{band:02d}_{kind}"
+                     + (f"_{round(volt * 1000):03d}" if kind == "vctrl" else ""))
 
     def key(self):
         return self.band, self.kind, round(self.volt, 3)
 
     def widened(self):
-        return Point(self.band, self.kind, self.volt, self.guess_ghz, WIDE, self.settle,
-                     self.probe, self.guide)
+        # a warm point's start-up follows its window, the seed's is fixed
+        return Point(self.band, self.kind, self.volt, self.guess_ghz, WIDE,
+                     self.settle if self.cold else None, self.probe, self.guide, self.cold)
 
     def extended(self):
         return Point(self.band, self.kind, self.volt, self.guess_ghz, self.window,
-                     self.settle * SETTLE_EXTEND, self.probe, self.guide)
+                     self.settle * SETTLE_EXTEND, self.probe, self.guide, self.cold)
 
     def times(self):
         step = 1e-9 / (self.fast_ghz * STEPS_PER_CYCLE)
         stop = self.settle + (PERIODS + SPARE_PERIODS) * 1e-9 / self.slow_ghz
         return step, stop
+
+
+def hold_line(node, level, release, siemens=HOLD_SIEMENS, ramp=HOLD_RAMP):
+    """a conductance from node to level, ramped off over ramp ending at release"""
+    if not (re.fullmatch(r"\w+", node) and 0 < level < 1 and release > ramp > 0 and siemens > 0):
+        raise BenchError(f"no hold of {node!r} at {level} V until {release} s")
+    return (f"Bhold_{node} {node} 0 I=(v({node})-{level:.9g})*{siemens:g}"
+            f"*max(0,min(1,({release:.6g}-time)/{ramp:.6g}))")
+
+
+def without_uic(text):
+    """a lean deck that starts from the operating point its .ic lines hold"""
+    lines = text.splitlines(keepends=True)
+    runs = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(runs) != 1 or not lines[runs[0]].rstrip().endswith(" uic"):
+        raise BenchError("the lean deck has no single tran line ending in uic")
+    lines[runs[0]] = lines[runs[0]].rstrip()[:-4] + "\n"
+    return "".join(lines)
 
 
 class Deck:
@@ -231,21 +404,48 @@ class Deck:
     def __init__(self, corner):
         self.corner = corner
         self.lean = LeanDeck(corner, corner.workdir)
+        self.seed = None
+        self.replica = None
+
+    def drive(self, point):
+        if point.kind == "vctrl":
+            return dict(vctrl=point.volt), point.volt
+        return dict(preset=point.kind), PRESET_TAPS[point.kind] * self.corner.vdd
 
     def text(self, point):
         vdd = self.corner.vdd
         step, stop = point.times()
-        if point.kind == "vctrl":
-            drive = dict(vctrl=point.volt)
-            start = point.volt
-        else:
-            drive = dict(preset=point.kind)
-            start = PRESET_TAPS[point.kind] * vdd
-        # the run starts from these with uic and no operating point, because the
-        # operating point of the ring with its kick is found only by homotopy, if at all
-        kick = dict(p1=0, n1=vdd, p2=vdd, n2=0, p3=0, n3=vdd, vctrl=start, vc1=start)
-        return self.lean.text(point.name, band=point.band, stop=stop, step=step, ic=kick,
-                              save=("p1", "n1", "vctrl", "i(vcore)"), **drive)
+        drive, start = self.drive(point)
+        if point.cold:
+            # the seed starts from these with uic and no operating point, because the
+            # operating point of the ring with its kick is found only by homotopy, if at all
+            kick = dict(p1=0, n1=vdd, p2=vdd, n2=0, p3=0, n3=vdd, vctrl=start, vc1=start)
+            return self.lean.text(point.name, band=point.band, stop=stop, step=step, ic=kick,
+                                  save=(), extra=[SHUNT], **drive)
+        if self.seed is None or self.replica is None:
+            raise BenchError(f"{point.name}: no seed state to start from")
+        level = round(start, 6)
+        if level not in self.replica:
+            raise BenchError(f"{point.name}: no replica state at vctrl {start:.4f} V")
+        state = start_state(self.seed, self.replica[level], point.band, start, vdd,
+                            preset=point.kind != "vctrl")
+        held = tuple(f"xring.{name}" for name in band_levels(point.band))
+        hold = [hold_line(node, state[node], point.release) for node in HOLD]
+        return without_uic(self.lean.text(point.name, band=point.band, stop=stop, step=step,
+                                          ic=state, save=SAVED + held, extra=hold + [SHUNT],
+                                          **drive))
+
+    def replica_text(self, name, levels):
+        points, ends = staircase(levels)
+        pwl = " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+        lines = [f"replica staircase, {name}", self.lean.preamble, ".option method=trap klu",
+                 "Vcore vcore 0 {vdd}", "Ven en 0 {vdd}", f"Vctl vctrl 0 PWL({pwl})",
+                 "Xreplica vcore 0 vctrl en vbp vbn replica",
+                 "Cw_vbp vbp 0 {1f*wscale}", "Cw_vbn vbn 0 {1f*wscale}", SHUNT,
+                 ".save all", ".control",
+                 f"tran {REPLICA_STEP:.6g} {ends[-1]:.6g} 0 {REPLICA_STEP:.6g} uic",
+                 f"write {name}.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n", ends
 
 
 # running
@@ -254,6 +454,7 @@ class WindowError(BenchError):
     pass
 
 
+SAVED = ("p1", "n1", "vctrl", "i(vcore)")
 VECTORS = (("time", "time"), ("p1", "v(p1)"), ("n1", "v(n1)"), ("vctrl", "v(vctrl)"),
            ("icore", "i(vcore)"))
 
@@ -307,10 +508,11 @@ class Bench:
             folder = corner.workdir / f"worker{k}"
             shutil.rmtree(folder, ignore_errors=True)
             self.folders.put(folder)
-        self.settle = SETTLE_MIN
+        self.seed = None
         self.guides = {}
         self.results = {}
         self.retried = []
+        self.extended = set()
 
     def job(self, points):
         folder = self.folders.get()
@@ -332,24 +534,49 @@ class Bench:
         run(self.deck.text(point), folder, point.name)
 
     def measure(self, point, folder):
-        return point_figures(read_raw(folder / f"{point.name}.raw"), point, self.corner.vdd)
+        raw = read_raw(folder / f"{point.name}.raw")
+        if point.cold:
+            figures = point_figures(raw, point, self.corner.vdd)
+            # the seed's last state starts every other point
+            self.deck.seed = node_state(raw)
+            return figures
+        check_held(raw, point.band, self.corner.vdd)
+        return point_figures(raw, point, self.corner.vdd)
 
-    def sweep(self, jobs, retry=True):
+    def replica_job(self, levels):
+        folder = self.folders.get()
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            text, ends = self.deck.replica_text("replica", levels)
+            (folder / "replica.raw").unlink(missing_ok=True)
+            run(text, folder, "replica")
+            return replica_states(read_raw(folder / "replica.raw"), levels, ends)
+        finally:
+            self.folders.put(folder)
+
+    def sweep(self, jobs, retry=True, levels=None):
         again = []
         with ThreadPoolExecutor(self.workers) as pool:
+            replica = pool.submit(self.replica_job, levels) if levels else None
             futures = [pool.submit(self.job, points) for points in jobs]
             for future in futures:
                 for point, value in future.result():
                     if isinstance(value, Exception):
                         if not retry:
                             raise value
-                        again.append(point.widened() if isinstance(value, WindowError)
-                                     else point.extended())
+                        if isinstance(value, WindowError):
+                            again.append(point.widened())
+                        else:
+                            again.append(point.extended())
+                            if not point.cold:
+                                self.extended.add(point.band)
                         self.retried.append(f"{point.name} ({value})")
                     elif point.guide:
                         self.guides[point.key()] = value
                     else:
                         self.results[point.key()] = value
+            if replica:
+                self.deck.replica = replica.result()
         if again:
             # one more run in a wide window or with a longer start-up, then it is an error
             self.sweep(split(again, self.workers), retry=False)
@@ -362,19 +589,27 @@ class Bench:
         return (GUESS_LOW_GHZ * (GUESS_HIGH_GHZ / GUESS_LOW_GHZ) ** (b / (BANDS - 1))
                 * (1 + SLOPE * (volt - VMID)))
 
-    def go(self):
-        probe = Point(PROBE_BAND, "vctrl", VLO, self.guess(PROBE_BAND, VLO), WIDE,
-                      SETTLE_PROBE, probe=True)
-        # the two ends only guide the sizing of the bank's points, which include them
-        ends = [Point(b, "vctrl", VMID, self.guess(b, VMID), WIDE, SETTLE_MIN, guide=True)
-                for b in (0, BANDS - 1)]
-        self.sweep([[probe], ends])
-        settled = self.results[probe.key()]["settled"]
-        self.settle = min(max(SETTLE_MARGIN * settled, SETTLE_MIN), SETTLE_PROBE)
+    def point(self, band, kind, volt, guess):
+        point = Point(band, kind, volt, guess, NEAR)
+        return point.extended() if band in self.extended else point
 
-        low = self.guides[(0, "vctrl", VMID)]["ghz"]
-        high = self.guides[(BANDS - 1, "vctrl", VMID)]["ghz"]
-        bank = [Point(b, "vctrl", VMID, low * (high / low) ** (b / (BANDS - 1)), NEAR, self.settle)
+    def go(self):
+        vdd = self.corner.vdd
+        taps = [PRESET_TAPS[kind] * vdd for kind in PRESETS]
+        levels = sorted({round(v, 6) for v in KVCO_VOLTS + tuple(taps)})
+        # the seed guides the top of the bank and starts every other point; the replica
+        # staircase beside it gives the replica's state at every vctrl the points use
+        seed = Point(SEED_BAND, "vctrl", VMID, self.guess(SEED_BAND, VMID), WIDE, SEED_SETTLE,
+                     probe=True, guide=True, cold=True)
+        self.sweep([[seed]], levels=levels)
+        self.seed = self.guides[seed.key()]
+        # both ends only guide the sizing of the bank's points, which include them
+        bottom = Point(0, "vctrl", VMID, self.guess(0, VMID), WIDE, guide=True)
+        self.sweep([[bottom]])
+
+        low = self.guides[bottom.key()]["ghz"]
+        high = self.seed["ghz"]
+        bank = [self.point(b, "vctrl", VMID, low * (high / low) ** (b / (BANDS - 1)))
                 for b in range(BANDS)]
         self.sweep(split(bank, self.workers))
 
@@ -382,15 +617,13 @@ class Bench:
         # run beside the ends of every band; a band that needed the longer start-up at
         # vmid gets it at once
         mid = {b: self.ghz(b, "vctrl", VMID) for b in range(BANDS)}
-        start = {b: self.results[(b, "vctrl", VMID)]["settle"] for b in range(BANDS)}
         band = nearest_band([mid[b] for b in range(BANDS)])
-        vdd = self.corner.vdd
         wanted = [(b, v) for b in range(BANDS) for v in (VLO, VHI)]
         wanted += [(band, v) for v in KVCO_VOLTS if v not in SWEEP]
-        ends = [Point(b, "vctrl", v, mid[b] * (1 + SLOPE * (v - VMID)), NEAR, start[b])
+        ends = [self.point(b, "vctrl", v, mid[b] * (1 + SLOPE * (v - VMID)))
                 for b, v in wanted if (b, "vctrl", round(v, 3)) not in self.results]
-        presets = [Point(band, kind, VMID, mid[band] * (1 + SLOPE * (PRESET_TAPS[kind] * vdd - VMID)),
-                         NEAR, start[band] + PRESET_EXTRA) for kind in PRESETS]
+        presets = [self.point(band, kind, VMID, mid[band] * (1 + SLOPE * (tap - VMID)))
+                   for kind, tap in zip(PRESETS, taps)]
         self.sweep([presets] + split(ends, self.workers))
 
         table = tuning_table({(b, round(v, 3)): self.ghz(b, "vctrl", v)
@@ -507,8 +740,10 @@ def main(argv=None):
         print(f"kvco_ghz_per_v = {slope:.4f}")
     print(f"kvco_ratio_min = {ratios.min():.4f}")
     print(f"kvco_ratio_max = {ratios.max():.4f}")
-    print(f"# start-up before each measurement {bench.settle * 1e9:.2f} ns, from a probe of "
-          f"band {PROBE_BAND} at {VLO:.2f} V")
+    print(f"# points start from band {SEED_BAND} at {VMID:.2f} V {SEED_SETTLE * 1e9:.1f} ns "
+          f"from cold, settled within {100 * SETTLED:.2f}% after "
+          f"{bench.seed['settled'] * 1e9:.2f} ns, with vbp and vctrl held for {HOLD_PERIODS} "
+          f"and the window after {STARTUP_PERIODS} ring period")
     for retried in bench.retried:
         print(f"# rerun in a wide window or with a longer start-up: {retried}")
     print(f"# run time {time.monotonic() - start:.0f} s on {args.workers} workers, "
