@@ -9,9 +9,9 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop deadzone blocks loop-full plots test unit signoff
+.PHONY: all ring loop model logic deadzone blocks loop-full plots test unit signoff
 
-all: ring loop
+all: ring loop model logic
 
 # the venv is made over in place, so a run already using it is not broken
 $(VENV): pyproject.toml
@@ -24,6 +24,12 @@ ring: $(VENV)
 
 loop: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml loop --corner $(CORNER)
+
+model: $(VENV)
+	$(SIGNOFF) sim signoff/drisa.toml model --corner $(CORNER)
+
+logic: $(VENV)
+	$(SIGNOFF) sim signoff/drisa.toml logic
 
 deadzone:
 	$(SIGNOFF) sim signoff/drisa.toml deadzone --corner $(CORNER)
@@ -38,6 +44,7 @@ loop-full: $(VENV)
 plots: $(VENV)
 	$(PYTHON) -m drisa.ringbench --corner tt --plot doc/plots/tuning_tt.png
 	$(PYTHON) -m drisa.loopbench --corner tt --plot doc/plots/lock_tt.png
+	$(PYTHON) -m drisa.noise --corner tt --plot doc/plots/phase_noise_tt.png
 
 test: unit signoff
 

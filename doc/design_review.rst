@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, each with a failing case. A second review of the plan added S1 to S3. The table gives each fault's severity, the fix that the design carries, and the test or run that covers it. A run marked pending comes with the model, the logic or the mismatch bench, none of which is built yet, and stands in signoff/pending until it does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, each with a failing case. A second review of the plan added S1 to S3. The table gives each fault's severity, the fix that the design carries, and the test or run that covers it. A run marked pending comes with the mismatch bench or a later part, and stands in signoff/pending until it does.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the crossover at 11 MHz the closed-loop -3 dB bandwidth is near 18 MHz at tt, above the 15 MHz limit before any spread.
      - high
      - Crossover 7 MHz with C1 12 pF, C2 0.4 pF and a 3% pulse duty. The bandwidth row bounds the closed-loop -3 dB frequency, which stays inside 8 to 15 MHz for loop gain from 0.77 to 1.27 times target.
-     - model bench at the -3 dB point, and at loop gain x0.77 and x1.27 at every corner (pending)
+     - model bench prints bw_mhz at the -3 dB point after the logic's trim at each N, and the same at loop gain x0.77 and x1.27 at every N and corner
    * - R2
      - A binary search keeps the highest band below target, which can leave the target a whole step above that band's vmid while only 7.5% of tuning lies above vmid. At N = 24 and ss the loop would need about 0.59 V.
      - high
      - A fifth search step counts the neighbouring band and keeps the band whose count is nearer 16N.
-     - logic bench cases with the target 0.3 and 0.7 of a step above a band at both ends of the bank (pending)
+     - logic bench cases with the target 0.3 and 0.7 of a step above a band at both ends of the bank
    * - R3
      - Counting ring/2 edges through the pulses is coherent with the reference near N x 250 MHz, so the count and the trim are arbitrary.
      - high
      - During calibration the pulser's delay cell runs as an oscillator (osc, posc) that the counter counts at two codes.
-     - pulser bench prints the oscillator period at two codes; logic and model cold starts at 5.50, 6.00 and 6.17 GHz (pending)
+     - logic bench cases with the ring at 5.50, 6.00 and 6.17 GHz; the model bench's pulser probe gives the oscillator period at three codes
    * - R4
      - Kvco from 32-cycle windows of ring/2 differs by 26 to 38 counts, so one count moves Kvco by 5 to 8% at N = 16.
      - high
      - The counter counts ring edges in a 12-bit ripple counter over 48-cycle windows.
-     - counter bench counts at the top band at every corner; model cold start at N = 16 against the ring bench's Kvco within 5% (pending)
+     - counter bench counts at the top band at every corner; the model bench prints the logic's Kvco against the measured curve's local slope at every N
    * - R5
      - A trim on the chord from vlo to vhi misses the local slope, which can be 0.5 to 1.5 times the chord, giving 5.4 to 16.6 MHz.
      - high
      - Counts at vlo, vmid and vhi, and the slope of the quadratic at the target count. The ring keeps its local slope within 0.6 to 1.6 times the chord.
-     - ring bench prints the local Kvco from 0.20 to 0.50 V and its ratio to the chord; model cold starts at ss near 0.25 and 0.48 V (pending)
+     - ring bench prints the local Kvco from 0.20 to 0.50 V and its ratio to the chord; model bench bandwidth at every N and corner after the logic's trim
    * - R6
      - With helper and sampling loop both on, the two pumps balance 12 to 27 ps outside the dead zone, the helper fires every cycle and slip never clears.
      - high
      - The helper acquires alone with the dead zone off, then the dead zone and the sampling pump are enabled. A pulse longer than the dead zone passes whole.
-     - deadzone bench shows a long pulse passing whole; model cold starts with the divider's reset phase stepped over a ring period (pending)
+     - deadzone bench shows a long pulse passing whole; model bench cold starts at N = 16 and 24 with the lock-point offset stepped over a ring period in eight steps
    * - R7
      - The PFD reset pulse lengthens every up pulse, so a 170 ps dead zone hides only 130 ps of phase error at N = 16.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Without an output enable the spine sees up to 7.3 GHz during band search and runt cycles during acquisition and relock.
      - medium
      - outbuf has a glitch-free enable retimed on the ring clock, opened by locked and closed by the first slip.
-     - outbuf bench prints the shortest high time around enable changes; logic and model relock cases (pending)
+     - outbuf bench prints the shortest high time around enable changes; logic bench relock and lost cases
    * - R9
      - A one-cycle slip moves the PFD error by one ring period, still inside the dead zone, so lost is never set.
      - medium
      - slipdet flags a held sampler difference above half its peak, which every slip passes.
-     - slipdet bench threshold; model run and ten-cycle transistor run with a 20 fC kick (pending)
+     - slipdet bench threshold; logic bench relock case after a 20 fC kick into vctrl (the ten-cycle transistor run with a kick is pending)
    * - R10
      - A mismatch seed moves the ring by about 0.9% sigma, so ten cycles started in lock slip, and settling ten seeds costs hours.
      - high
@@ -70,18 +70,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - At ss and N = 16 the helper's 512 ns step can end with about 74 ps of phase error left. If the sampling lock point lies 180 ps from the PFD's zero, the sampling loop holds the phase outside a 170 ps dead zone and the two pumps trade pulses, so lock is never declared.
      - high
-     - The dead zone's minimum is raised to 200 ps. The helper step is lengthened to 256 cycles, which brings the cold start to 780 cycles (3.1 us), and the model sweeps the lock-point offset over one ring period.
-     - deadzone rows at every corner (built); helper step in the logic and the offset sweep in the model (pending)
+     - The dead zone's minimum is raised to 200 ps. The helper step is lengthened to 256 cycles, and the model sweeps the lock-point offset over one ring period. That sweep showed the sampling loop's pull-in from half a ring period setting slip for about 40 cycles, so the sampling step now ends at 64 clean cycles and fails only after 288, which puts the cold start at 752 to 972 cycles (3.0 to 3.9 us).
+     - deadzone rows at every corner; the logic's 256-cycle helper step; the model bench's offset sweep
    * - S2
      - At N = 17 a local Kvco of 1.3 GHz/V needs a 294 ps pulse for the trim target while the pulser stopped at 250 ps, leaving loop gain at 0.72 of target with a low Kpd. The model ran only N = 16, 20 and 24.
      - high
      - The pulser spans 50 ps to at least 330 ps at every corner. trim_fail is set when the required code lies outside the range, and the model runs all nine N and reports the bandwidth worst against either limit.
-     - pulser row on the longest pulse at every corner (built); trim_fail and nine-N model runs (pending)
+     - pulser row on the longest pulse at every corner; logic bench trim_fail case; model bench bandwidth at all nine N
    * - S3
      - Writing NDIV while locked would change the divider at once, drive vctrl through the helper and then relock on a stale band and trim, reporting lock outside the bandwidth window.
      - medium
      - NDIV, BAND and TRIM writes are held in shadow registers until start, which closes the output before applying them and runs the full calibration unless manual is set.
-     - logic bench case (pending)
+     - logic bench case with an NDIV write while locked
 
 Review of the first loop as built
 ---------------------------------

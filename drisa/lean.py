@@ -80,6 +80,7 @@ class LeanDeck:
         stages = workdir / "first_stages.sp"
         stages.write_text("".join(first_stage(text, b, p) for b, p in FIRST_STAGES.items()))
         self.preamble = preamble + f".include {stages.resolve()}\n"
+        self.options = ".option method=trap klu"
 
     def text(self, title, *, band, stop, step, vctrl=None, preset=None, ref=None, ic=None,
              save=(), start=0.0, write=None, extra=(), ref_period=4e-9):
@@ -92,7 +93,7 @@ class LeanDeck:
         vdd = self.corner.vdd
         s1, s0 = PRESETS[preset]
         # the ring and replica have their own supply, so that i(vcore) is their current
-        lines = [f"lean ring deck, {title}", self.preamble, ".option method=trap klu",
+        lines = [f"lean ring deck, {title}", self.preamble, self.options,
                  "Vsup vdd 0 {vdd}", "Vcore vcore 0 {vdd}", "Vbuf vddl 0 {vdd}"]
         levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
         levels.update(s0=s0, s1=s1, en=1, oe=1)

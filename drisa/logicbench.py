@@ -25,8 +25,8 @@ VVP = "vvp"
 # a cold start that has not locked by then has failed, whatever the logic still tries
 COLD_START_CYCLES = 2000
 SIMULATION_TIMEOUT = 600
-# pulse width times local Kvco that the trim aims at, 1/V (375 ps GHz/V)
-TRIM_TARGET = 0.375
+# pulse width times local Kvco that the trim aims at, 1/V (340 ps GHz/V)
+TRIM_TARGET = 0.340
 
 
 class LogicBenchError(RuntimeError):
@@ -151,7 +151,7 @@ def cases(plant_path):
     return table
 
 
-def cold_start(plant_path, n, offset=0.0, workdir=None):
+def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     """one cold start of drisa_ctrl against the plant in plant_path at division ratio n
 
     offset places the sampling lock point that many ring periods from the PFD's
@@ -159,12 +159,12 @@ def cold_start(plant_path, n, offset=0.0, workdir=None):
     later), lock_time_us (from the start write, None when not locked),
     band, trim, trim_fail, band_fail and cycles (clks cycles run). Raises
     LogicBenchError when the build or the simulation fails. The run stops at
-    lock or after 2000 cycles (8 us)."""
+    lock plus 100 cycles or after 2000 cycles (8 us). rtl is the logic's source."""
     plant.load(plant_path)
     if workdir is None:
         workdir = BUILD / f"cold_start_n{n}_{offset:+.3f}"
     workdir = Path(workdir).resolve()
-    runner = build(workdir)
+    runner = build(workdir, rtl)
     spec = dict(name=f"cold_start_n{n}", kind="cold", n=int(n), offset=float(offset),
                 plant=str(Path(plant_path).resolve()), most=COLD_START_CYCLES)
     result = simulate(spec, runner, workdir / "run")

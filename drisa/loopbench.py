@@ -34,12 +34,18 @@ STEPS = 50
 # the settling run reads phase and lock, not jitter, and takes fewer steps to fit its budget
 SETTLE_STEPS = 40
 REF_EDGE = 20e-12
+# 10 aF on every node: at ff the kit buffers' parasitic nodes, a few aF each, stopped
+# runs with a time step too small under trap and gear alike
+OPTIONS = ".option method=trap klu cshunt=1e-17"
 VMID = 0.5
+# the preset's vlo and vhi as shares of vdd, 0.25 and 0.45 V at 0.7 V
+PRESET_ENDS = (5 / 14, 9 / 14)
 KVCO_GUESS = 3e9
 BAND_RATIO_GUESS = 1.09
 
-# the trim sets pulse width times local Kvco to the plan's 125 ps at 3 GHz/V
-TRIM_TARGET = 125e-12 * 3e9
+# pulse width times the logic's Kvco, as in the logic; 340 ps GHz/V centres the model's
+# bandwidth best over the corners and the nine N
+TRIM_TARGET = 340e-12 * 1e9
 TRIM_CODES = (4, 12)
 
 # lean probes
@@ -244,6 +250,7 @@ class Bench:
         # the lean deck writes its kit cells where the corner says, so it comes first
         # and the loop decks' wider set of kit cells is written over it
         self.lean = LeanDeck(corner, self.workdir / "lean")
+        self.lean.options = OPTIONS
         if corner.netlist:
             self.cells = Path(corner.netlist).read_text()
             self.preamble = corner.preamble([])
@@ -432,7 +439,7 @@ class Bench:
         sn = " ".join(f"{t:.6g} {v:.6g}" for t, v in sn)
         codes = {f"t{k}": (code >> k) & 1 for k in range(5)}
         stages = [first_stage(self.cells, "pfd", "clks")]
-        lines = [f"pump probe, code {code}", self.preamble, ".option method=trap klu", *stages,
+        lines = [f"pump probe, code {code}", self.preamble, OPTIONS, *stages,
                  "Vsup vdd 0 {vdd}", "Vbuf vddl 0 {vdd}", f"Vvc vctrl 0 {vctrl:.6g}",
                  "Ven en 0 {vdd}", "Vlo lo 0 0", f"Vring ring 0 {vdd / 2:g}",
                  *[f"V{k} {k} 0 {vdd * bit:g}" for k, bit in codes.items()],
@@ -524,7 +531,7 @@ class Bench:
         codes.update({f"ndiv{k}": (self.n >> k) & 1 for k in range(5)})
         codes.update({f"b{k}": (band >> k) & 1 for k in range(4)})
         codes.update({f"t{k}": (trim >> k) & 1 for k in range(5)})
-        lines = [f"drisa loop {title}", ".option method=trap klu", self.preamble]
+        lines = [f"drisa loop {title}", OPTIONS, self.preamble]
         if kind == "settle":
             lines += [f".include {self.workdir / 'ring_fit.sp'}",
                       f".include {BEHAVIOURAL / 'counter_b.sp'}",
@@ -576,7 +583,7 @@ class Bench:
         else:
             vdd = self.vdd
             codes = {f"ndiv{k}": (self.n >> k) & 1 for k in range(5)}
-            lines = ["divider timing on the fitted ring", ".option method=trap klu", self.preamble,
+            lines = ["divider timing on the fitted ring", OPTIONS, self.preamble,
                      f".include {self.workdir / 'ring_fit.sp'}", "Vlo lo 0 0",
                      "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", f"Vctrl x1.vctrl 0 {ic['x1.vctrl']:.9g}",
                      f"Vrstn rstn 0 PWL(0 0 {RELEASE - REF_EDGE / 2:.6g} 0 "
@@ -708,11 +715,17 @@ def probes(b):
     """band, lock voltage, ring waveform, held table, pulse and pump at the corner, the
     trim, and the model's step and length of the settling run"""
     band, known = b.find_band()
+    # the logic's gain step: counts at the preset's vlo and vhi beside the band search's vmid
+    ends = [b.pool.submit(b.free_run, band, share * b.vdd, f"preset{k}")
+            for k, share in enumerate(PRESET_ENDS)]
     fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
+    volts = [PRESET_ENDS[0] * b.vdd, VMID * b.vdd, PRESET_ENDS[1] * b.vdd]
+    counted = [ends[0].result()[0], known[band], ends[1].result()[0]]
+    kvco_logic = quadratic_lock(volts, counted, b.f_target)[2]
     lock = b.lock_wave(band, v_lock)
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
-    trim, width, width_wanted = trim_code(kvco, {c: p["width"] for c, p in pumps.items()})
+    trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()})
     (c0, p0), (c1, p1) = sorted(pumps.items())
     share = (trim - c0) / (c1 - c0)
     q_per_v = p0["q_per_v"] + share * (p1["q_per_v"] - p0["q_per_v"])
@@ -727,7 +740,8 @@ def probes(b):
                           pulse_width=width, r=b.r, c1=b.c1, c2=b.c2)
     wanted = model.settle_cycles(params, STEP, spare=SPARE) + MARGIN
     cycles = min(wanted, MOST_CYCLES)
-    return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco, wanted=wanted,
+    return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
+                kvco_logic=kvco_logic, counted=counted, wanted=wanted,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
                 width_wanted=width_wanted, clks_delay=clks_delay, params=params,
                 linear=model.linear(params), step=STEP, cycles=cycles)
@@ -862,7 +876,10 @@ def report(r, full=False):
     for code, p in sorted(r["pumps"].items()):
         print(f"# pump at code {code}: pulse {p['width'] * 1e12:.1f} ps, {p['delay'] * 1e12:.1f} ps after clks, "
               f"{p['q_per_v'] * 1e15:.3f} fC/V, {p['q_offset'] * 1e18:.1f} aC at zero")
-    print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps, "
+    print(f"# the logic's gain step: " + ", ".join(f"{f / 1e9:.4f}" for f in r["counted"])
+          + f" GHz at the preset's three levels, Kvco {r['kvco_logic'] / 1e9:.3f} GHz/V at the target")
+    print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps "
+          f"for {TRIM_TARGET * 1e3:.0f} ps GHz/V on the logic's Kvco, "
           f"clks {r['clks_delay'] * 1e12:.1f} ps after the reference")
     held = r["held"]
     slope = np.gradient(held["table"], held["grid"])

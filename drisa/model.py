@@ -378,38 +378,67 @@ def _first_below(function, level, top):
     return brentq(lambda f: function(f) - level, grid[k[0] - 1], grid[k[0]], xtol=1e-3)
 
 
-def linear(p, sampled=False):
-    """linearised loop at its lock point
+def loop_gain(p, f, sampled=False):
+    """loop gain L at the lock point at frequencies f (Hz), complex
 
-    By default the figures come from the continuous-time approximation: the
-    pump's mean current Kpd q_per_v / T_ref per radian into
+    By default it is the continuous-time approximation: the pump's mean current
+    Kpd q_per_v / T_ref per radian into
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))),
     times 2 pi Kvco / s and the sampling delay exp(-s T_ref / 2). With sampled
-    set they come from the exact discrete loop, L(z) on z = exp(j w T_ref), up
-    to half the reference frequency. The bandwidth is the -3 dB frequency of
-    output phase over reference phase, L / (1 + L)."""
-    vctrl, phase, gain, kvco = _small_signal(p)
+    set it is the exact discrete loop, L(z) on z = exp(j w T_ref), which holds up
+    to half the reference frequency."""
+    f = np.asarray(f, dtype=float)
+    if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ModelError("loop gain: frequencies must be positive and finite")
+    one = _loop_gain(p, sampled)
+    values = np.array([one(x) for x in f.ravel()]).reshape(f.shape)
+    return values[()] if values.ndim == 0 else values
+
+
+def _loop_gain(p, sampled):
+    """loop gain at one frequency, as a function, with the lock point found once"""
+    _, _, gain, kvco = _small_signal(p)
     f0 = p.n * p.f_ref
     period = p.reference_period
 
     if sampled:
         transition, kick, _ = _period_map(p)
 
-        def loop_gain(f):
+        def one(f):
             z = np.exp(2j * np.pi * f * period)
             return -gain * np.linalg.solve(z * np.eye(3) - transition, kick)[2]
     else:
         series = p.c1 * p.c2 / (p.c1 + p.c2)
 
-        def loop_gain(f):
+        def one(f):
             s = 2j * np.pi * f
             impedance = (1 + s * p.r * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r * series))
             return -gain / period * impedance * kvco / (f0 * s) * np.exp(-s * period / 2)
+    return one
 
+
+def output_transfers(p, f, sampled=False):
+    """closed-loop transfers to the output phase at frequencies f: reference L / (1 + L),
+    which low-passes the reference-side sources, and ring 1 / (1 + L), which high-passes
+    the ring's own noise"""
+    gain = loop_gain(p, f, sampled)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+def linear(p, sampled=False):
+    """linearised loop at its lock point
+
+    The figures come from loop_gain, continuous by default and the exact discrete
+    loop with sampled set, up to half the reference frequency. The bandwidth is the
+    -3 dB frequency of output phase over reference phase, L / (1 + L)."""
+    vctrl, phase, gain, kvco = _small_signal(p)
+    f0 = p.n * p.f_ref
+
+    gain_at = _loop_gain(p, sampled)
     top = p.f_ref / 2
-    crossover = _first_below(lambda f: abs(loop_gain(f)), 1.0, top)
-    margin = np.mod(np.degrees(np.angle(loop_gain(crossover))) + 360, 360) - 180
-    bandwidth = _first_below(lambda f: abs(loop_gain(f) / (1 + loop_gain(f))), 2 ** -0.5, top)
+    crossover = _first_below(lambda f: abs(gain_at(f)), 1.0, top)
+    margin = np.mod(np.degrees(np.angle(gain_at(crossover))) + 360, 360) - 180
+    bandwidth = _first_below(lambda f: abs(gain_at(f) / (1 + gain_at(f))), 2 ** -0.5, top)
     slope = gain / p.q_per_v
     return Figures(crossover, bandwidth, float(margin), -slope / (2 * np.pi * f0), kvco,
                    vctrl, phase, sampled)

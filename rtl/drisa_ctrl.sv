@@ -56,13 +56,14 @@ module drisa_ctrl (
     localparam int DELAY_WINDOW = 32;
     localparam int TRIM_CYCLES = 4;
     localparam int HELPER_CYCLES = 256;
-    localparam int SAMPLE_CYCLES = 96;
+    // the sampling step ends after CLEAN_CYCLES slip-free cycles, or fails at SAMPLE_MOST
+    localparam int SAMPLE_MOST = 288;
     localparam int CLEAN_CYCLES = 64;
     // the synchroniser shows a stale flag for two edges after a clear
     localparam int SLIP_BLANK = 3;
 
     // trim: pulse width times local kvco, in ps GHz/V
-    localparam int TRIM_TARGET = 375;
+    localparam int TRIM_TARGET = 340;
     localparam int PRESET_STEP_MV = 100;
     localparam int DELAY_CODE_LOW = 8;
     localparam int DELAY_CODE_HIGH = 24;
@@ -173,7 +174,7 @@ module drisa_ctrl (
             DELAY:       last_cycle = timer == 9'(DELAY_SETTLE + DELAY_WINDOW - 1) && measure == 3'd1;
             TRIM:        last_cycle = timer == 9'(TRIM_CYCLES - 1);
             HELPER:      last_cycle = timer == 9'(HELPER_CYCLES - 1);
-            SAMPLE:      last_cycle = timer == 9'(SAMPLE_CYCLES - 1);
+            SAMPLE:      last_cycle = clean >= 7'(CLEAN_CYCLES) || timer == 9'(SAMPLE_MOST - 1);
             default:     last_cycle = 1'b0;
         endcase
     end

@@ -8,6 +8,9 @@ from drisa import logicbench, model, plant
 PLANT = logicbench.PLANT_TT
 FIFTH_STEP = "band <= band_keep_other ? band : band_known;"
 OE_RESET = "            oe <= 1'b0;\n            bias_en <= 1'b0;"
+SAMPLE_END = "last_cycle = clean >= 7'(CLEAN_CYCLES) || timer == 9'(SAMPLE_MOST - 1);"
+# the sampling step as it was, a fixed 96 cycles
+SAMPLE_FIXED = "last_cycle = timer == 9'(96 - 1);"
 
 
 @pytest.fixture(scope="module")
@@ -86,14 +89,27 @@ def test_reset_test_needs_its_tools(tmp_path, monkeypatch):
 def test_cold_start(tt, tmp_path):
     result = logicbench.cold_start(PLANT, 20, workdir=tmp_path)
     assert result["locked"] is True
-    assert result["lock_time_us"] == pytest.approx(780 * 4e-3, rel=1e-9, abs=0)
+    assert result["lock_time_us"] == pytest.approx(752 * 4e-3, rel=1e-9, abs=0)
     assert not result["band_fail"] and not result["trim_fail"]
     f = middle(tt, 1.0)
     assert result["band"] == int(np.argmin(np.abs(f - 5e9)))
     loop = plant.model_params(tt, 20, result["band"], 0)
     kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
-    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.375)))
+    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.340)))
     assert abs(result["trim"] - ideal) <= 1
+
+
+def test_cold_start_from_half_a_period(tmp_path):
+    result = logicbench.cold_start(PLANT, 16, offset=0.5, workdir=tmp_path)
+    assert result["locked"] is True
+    assert 752 * 4e-3 < result["lock_time_us"] <= 972 * 4e-3
+
+
+def test_fixed_sampling_step_misses_half_a_period(tmp_path):
+    rtl = planted(tmp_path, SAMPLE_END, SAMPLE_FIXED)
+    result = logicbench.cold_start(PLANT, 16, offset=0.5, workdir=tmp_path / "run", rtl=rtl)
+    assert result["locked"] is False and result["lock_time_us"] is None
+    assert result["cycles"] > logicbench.COLD_START_CYCLES
 
 
 def test_simulation_without_result_raises(tmp_path, monkeypatch):

@@ -72,15 +72,18 @@ def test_quadratic_lock_refuses_a_falling_curve():
 
 def test_trim_code_from_two_codes():
     widths = {4: 100 * PS, 12: 212 * PS}
-    code, width, want = lb.trim_code(3e9, widths)
+    target = 375e-12 * 1e9
+    code, width, want = lb.trim_code(3e9, widths, target)
     assert want / PS == pytest.approx(125, abs=1e-9)
     # 14 ps a code, so 125 ps lies 1.79 codes above code 4
     assert code == 6
     assert width / PS == pytest.approx(128, abs=1e-9)
     # the order the two codes come in does not matter
-    assert lb.trim_code(3e9, dict(reversed(list(widths.items())))) == (code, width, want)
+    assert lb.trim_code(3e9, dict(reversed(list(widths.items()))), target) == (code, width, want)
     # doubling Kvco halves the wanted width
-    assert lb.trim_code(6e9, widths)[2] / PS == pytest.approx(62.5, abs=1e-9)
+    assert lb.trim_code(6e9, widths, target)[2] / PS == pytest.approx(62.5, abs=1e-9)
+    # the bench's own target, 340 ps GHz/V, wants 113.3 ps at 3 GHz/V
+    assert lb.trim_code(3e9, widths)[2] / PS == pytest.approx(340 / 3, abs=1e-9)
 
 
 def test_trim_code_refuses_bad_widths():

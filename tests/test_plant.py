@@ -33,11 +33,33 @@ def filter_charge(loop):
     return loop.params.c2 * loop.vctrl + loop.params.c1 * loop.vc1
 
 
+GENERATORS = ("python -m drisa.plantcases", "python -m drisa.modelbench")
+
+
+def from_generator(params):
+    return params.generated_by.startswith(GENERATORS)
+
+
 @pytest.mark.parametrize("corner", plant.CORNERS)
 def test_case_files_load(corner):
     params = plant.load(CASES / f"plant_{corner}.json")
     assert params.corner == corner
-    assert "drisa.plantcases" in params.generated_by
+    assert from_generator(params)
+
+
+@pytest.mark.parametrize("generated_by, known", [
+    ("python -m drisa.plantcases (from build/ringbench/tt/tuning.csv)", True),
+    ("python -m drisa.modelbench --corner tt --write-plant tests/cases/plant_tt.json", True),
+    ("python -m nokit", False),
+])
+def test_generator_named(tmp_path, generated_by, known):
+    params = plant.load(garbled(tmp_path, lambda d: d.update(generated_by=generated_by)))
+    assert from_generator(params) is known
+
+
+def test_missing_generator_refused(tmp_path):
+    with pytest.raises(plant.PlantError, match="generated_by"):
+        plant.load(garbled(tmp_path, lambda d: d.pop("generated_by")))
 
 
 def test_ring_count_in_window(tt):

@@ -1,0 +1,957 @@
+import argparse
+import dataclasses
+import importlib
+import json
+import os
+import re
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from drisa import loopbench as lb
+from drisa import measure, model, plant
+from drisa.lean import first_stage, ic_lines, reference, subckt
+from drisa.spice import Corner, SpiceError, kit_cells, read_raw, run_timed
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+TOP = ROOT / "circuits" / "drisa.sp"
+
+F_REF = lb.F_REF
+RANGE_N = tuple(range(16, 25))
+PROBE_N = 24
+COLD_N = (16, 20, 24)
+SWEEP_N = (16, 24)
+OFFSETS = 8
+GAIN_LOW, GAIN_HIGH = 0.77, 1.27
+BANDS = plant.BANDS
+CODES = plant.CODES
+PRESET_TAPS = (5 / 14, 7 / 14, 9 / 14)
+
+# band table: every band at VMID, the bands nearest 16 and 24 times the reference at
+# every level, and the others' shape between those, which moves the shape of the band
+# of N = 20 by 0.013% at tt
+LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+VMID = 0.35
+STEPS = 50
+START = 2e-9
+# the band decoder settles slowest on the lowest bands, which start longer at once
+SLOW_START_BANDS = 3
+LEVEL_SETTLE = 0.8e-9
+WINDOW_CYCLES = 5
+# 0.1% is 6 MHz at 6 GHz, 2 mV of lock voltage, and the equal steps between levels move
+# every level alike, which the slope does not see
+DRIFT = 1e-3
+LONGER = 2.5
+STIFF_OHMS = 10
+# bounds of every corner's band frequencies, for sizing the runs only
+SLOW_GUESS, SLOW_RATIO = 2.2e9, 1.075
+FAST_GUESS, FAST_RATIO = 4.0e9, 1.08
+
+# pulser alone: pulse widths on the third pulse and oscillator at a few codes, read linearly
+# in between; the
+# width bends most below code 8, where the trim sits at tt and ff, so the codes are close there
+WIDTH_CODES = (0, 4, 8, 12, 16, 31)
+OSC_CODES = (0, 16, 31)
+PULSER_FIRST = 0.5e-9
+PULSER_PERIOD = 1.5e-9
+PULSER_EDGES = 3
+# steps of 2 ps stall at ff once the oscillators start
+PULSER_STEP = 1e-12
+OSC_SETTLE = 0.8e-9
+OSC_EDGES = 4
+
+# block benches whose figures the plant takes, run as committed
+BLOCK_DECKS = ("fllpump", "deadzone", "slipdet")
+KIT = ("BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "BUFx12f_ASAP7_75t_L")
+
+# area: fins at the kit inverter's density, INVx1 being three 0.054 um sites of the
+# 0.270 um row for 3 + 3 fins; capacitors at the density of a gate of that area
+SITE_UM = (0.054, 0.270)
+INVERTER_SITES = 3
+INVERTER_FINS = 6
+MOS_CAP_FINS = 100
+MOS_CAP_HZ = 1e9
+
+TRIM_TARGET = lb.TRIM_TARGET
+# trim targets tried, in ps GHz/V
+CENTRE_TARGETS = np.arange(200, 601, 5)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# arithmetic
+
+def guess(band, volt=VMID):
+    """slowest and fastest frequency a band can have at any corner, for run sizing"""
+    slow = SLOW_GUESS * SLOW_RATIO ** band * (0.9 if volt < VMID else 1.0)
+    fast = FAST_GUESS * FAST_RATIO ** band * (1.0 if volt < VMID else 1.1)
+    return slow, fast
+
+
+def level_frequencies(falls, ends, window, drift=DRIFT):
+    """frequency over the last window of each level, and the fractional change of the
+    mean period between the window's halves"""
+    falls = np.asarray(falls, dtype=float)
+    out = []
+    for end in ends:
+        inside = falls[(falls > end - window) & (falls <= end)]
+        if inside.size < WINDOW_CYCLES + 1:
+            raise BenchError(f"{inside.size} ring crossings in the {window * 1e9:.2f} ns "
+                             f"before {end * 1e9:.3f} ns, need {WINDOW_CYCLES + 1}")
+        periods = np.diff(inside)
+        half = periods.size // 2
+        moved = float(np.mean(periods[-half:]) / np.mean(periods[:half]) - 1)
+        out.append((float((inside.size - 1) / (inside[-1] - inside[0])), moved))
+    return out
+
+
+def shape_table(mid, anchors, levels=LEVELS, vmid=VMID):
+    """frequencies of every band at every level: an anchor band as measured, another
+    band's vmid frequency times the shape f(v) / f(vmid) of the anchors either side,
+    interpolated linearly in the band code and held beyond the end anchors"""
+    mid = np.asarray(mid, dtype=float)
+    if mid.ndim != 1 or mid.size < 2 or not np.all(np.isfinite(mid)) or np.any(mid <= 0):
+        raise BenchError("vmid frequencies must be positive and finite, one a band")
+    if np.any(np.diff(mid) <= 0):
+        raise BenchError("vmid frequencies do not rise with the band code")
+    if not anchors:
+        raise BenchError("need one or more anchor bands")
+    k = levels.index(vmid)
+    bands = sorted(anchors)
+    shapes = []
+    for band in bands:
+        row = np.asarray(anchors[band], dtype=float)
+        if row.shape != (len(levels),) or not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise BenchError(f"anchor band {band} needs {len(levels)} positive frequencies")
+        shapes.append(row / row[k])
+    shapes = np.array(shapes)
+    table = np.empty((mid.size, len(levels)))
+    for band in range(mid.size):
+        if band in anchors:
+            table[band] = anchors[band]
+            continue
+        shape = [np.interp(band, bands, shapes[:, j]) for j in range(len(levels))]
+        table[band] = mid[band] * np.array(shape)
+    return table
+
+
+def band_polynomials(table, levels=LEVELS, through=None):
+    """quadratic of frequency in vctrl for each band: through the measured curve at the
+    three voltages given, so the logic's counts at the preset's levels see the ring itself,
+    or the least-squares fit over every level"""
+    rows = np.asarray(table, dtype=float)
+    if through is None:
+        return np.array([np.polyfit(levels, row, 2) for row in rows])
+    through = np.asarray(through, dtype=float)
+    if through.size != 3:
+        raise BenchError(f"a quadratic goes through three voltages, got {through.size}")
+    return np.array([np.polyfit(through, ring_curve(row, levels)(through), 2) for row in rows])
+
+
+def ring_curve(row, levels=LEVELS):
+    return CubicSpline(levels, np.asarray(row, dtype=float))
+
+
+def lock_voltage(curve, target, levels=LEVELS):
+    """vctrl inside the table's span where a band's curve meets target with a positive slope"""
+    roots = [float(v) for v in np.atleast_1d(curve.solve(target, extrapolate=False))
+             if levels[0] <= v <= levels[-1] and curve(v, 1) > 0]
+    if not roots:
+        return None
+    if len(roots) > 1:
+        raise BenchError(f"the band reaches {target / 1e9:g} GHz at several vctrl: {roots}")
+    return roots[0]
+
+
+def local_poly(curve, v):
+    """quadratic with the curve's value, slope and curvature at v"""
+    value, slope, bend = float(curve(v)), float(curve(v, 1)), float(curve(v, 2)) / 2
+    return np.array([bend, slope - 2 * bend * v, value - slope * v + bend * v * v])
+
+
+def code_table(codes, values, count=CODES):
+    """a value at every code, linear between the measured codes"""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.size < 2 or codes.size != values.size or np.any(np.diff(codes) <= 0):
+        raise BenchError("need two or more codes in order with one value each")
+    if codes[0] != 0 or codes[-1] != count - 1:
+        raise BenchError(f"the measured codes must include 0 and {count - 1}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"values must be positive and finite: {values}")
+    return np.interp(np.arange(count), codes, values)
+
+
+def pump_figures(pumps):
+    """transconductance and offset current of the pump, from each probe's charge per held
+    volt and charge at zero over its own pulse width"""
+    gm = [p["q_per_v"] / p["width"] for p in pumps.values()]
+    offset = [p["q_offset"] / p["width"] for p in pumps.values()]
+    if not pumps or min(p["width"] for p in pumps.values()) <= 0:
+        raise BenchError("pump probes need positive pulse widths")
+    return float(np.mean(gm)), float(np.mean(offset)), float(np.ptp(gm) / np.mean(gm))
+
+
+def block_figure(figures, name, scale):
+    if name not in figures:
+        raise BenchError(f"block bench figure {name} is missing")
+    return figures[name] * scale
+
+
+def logic_choice(curves, preset_v, n, widths, target=TRIM_TARGET):
+    """band and trim that the logic's rules give on the measured ring: the band whose vmid
+    frequency is nearest n f_ref, and the code that sets width times the slope of the
+    quadratic through vlo, vmid and vhi, at n f_ref, to the target"""
+    f = n * F_REF
+    mids = [float(c(preset_v[1])) for c in curves]
+    band = int(np.argmin(np.abs(np.array(mids) - f)))
+    volts = list(preset_v)
+    _, _, kvco = lb.quadratic_lock(volts, [float(curves[band](v)) for v in volts], f)
+    trim, _, _ = lb.trim_code(kvco, {c: widths[c] for c in lb.TRIM_CODES}, target)
+    return band, trim, kvco
+
+
+def loop_params(plant_params, curves, n, band, trim):
+    """model parameters at one N: the plant's, with the ring as the measured curve's local
+    quadratic at the lock voltage, so the loop sees the ring's own slope there"""
+    v = lock_voltage(curves[band], n * F_REF)
+    if v is None:
+        return None, None
+    base = plant.model_params(plant_params, n, band, trim)
+    return dataclasses.replace(base, ring_poly=local_poly(curves[band], v)), v
+
+
+def scaled(params, gain):
+    return dataclasses.replace(params, q_per_v=gain * params.q_per_v,
+                               q_offset=gain * params.q_offset)
+
+
+def margin(bandwidths, low=8e6, high=15e6):
+    """least ratio by which bandwidths clear the limits, below 1 when one misses"""
+    x = np.asarray(bandwidths, dtype=float)
+    if x.size == 0 or not np.all(np.isfinite(x)) or np.any(x <= 0):
+        raise BenchError("bandwidths must be positive and finite")
+    return float(min(np.min(x) / low, high / np.max(x)))
+
+
+# area
+
+def _value(text, params):
+    """a device parameter: a number with an optional unit, or {name} or {number*name}"""
+    text = text.strip().strip("{}'")
+    units = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}
+    product = 1.0
+    for factor in text.lower().split("*"):
+        if factor in params:
+            product *= params[factor]
+            continue
+        found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[afpnumkg]?)", factor)
+        if not found:
+            raise BenchError(f"cannot read the value {text!r}")
+        product *= float(found.group(1)) * units.get(found.group(2), 1.0)
+    return product
+
+
+def _subckts(text):
+    """subcircuits of a netlist as {name: (ports, defaults, body lines)}"""
+    out = {}
+    text = re.sub(r"\n\+", " ", text)
+    for found in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text, re.S | re.M | re.I):
+        head = found.group(2).split()
+        ports = [w for w in head if "=" not in w and w.lower() != "params:"]
+        defaults = {w.split("=")[0].lower(): w.split("=")[1] for w in head if "=" in w}
+        out[found.group(1)] = (ports, defaults, found.group(3).splitlines())
+    return out
+
+
+def device_count(cells, top, params=None, scales=None):
+    """fins and explicit capacitance (F) under subcircuit top, wire loads left out"""
+    scales = scales or {"rscale": 1.0, "cscale": 1.0, "wscale": 1.0}
+    if top not in cells:
+        raise BenchError(f"no subcircuit {top} in the netlist")
+    _, defaults, body = cells[top]
+    values = dict(scales)
+    for name, text in defaults.items():
+        values[name] = _value(text, scales)
+    values.update(params or {})
+    fins, capacitance = 0.0, 0.0
+    for line in body:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind in "nm" and len(words) >= 6:
+            sizes = {w.split("=")[0].lower(): w.split("=", 1)[1] for w in words[6:] if "=" in w}
+            if "nfin" not in sizes:
+                raise BenchError(f"{top}: device {words[0]} has no nfin")
+            multiple = _value(sizes.get("m", "1"), values)
+            fins += _value(sizes["nfin"], values) * multiple
+        elif kind == "c" and len(words) >= 4:
+            # wire loads and the kit cells' extracted parasitics are not capacitors to build
+            if "wscale" in words[3].lower() or top.endswith("_ASAP7_75t_L") or top.startswith("PM_"):
+                continue
+            capacitance += _value(words[3], values)
+        elif kind == "x" and top.endswith("_ASAP7_75t_L"):
+            # a kit cell's subcircuits are its extracted parasitics, with no devices
+            continue
+        elif kind == "x":
+            assigned = {w.split("=")[0].lower(): _value(w.split("=", 1)[1], values)
+                        for w in words[1:] if "=" in w}
+            plain = [w for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            f, c = device_count(cells, plain[-1], assigned, scales)
+            fins += f
+            capacitance += c
+    return fins, capacitance
+
+
+def area_um2(fins, capacitance, cap_per_fin):
+    """silicon of the devices and of the capacitors built as gates of the same density"""
+    if fins <= 0 or capacitance < 0 or cap_per_fin <= 0:
+        raise BenchError("area needs positive fins and gate capacitance a fin")
+    per_fin = SITE_UM[0] * INVERTER_SITES * SITE_UM[1] / INVERTER_FINS
+    return fins * per_fin + capacitance / cap_per_fin * per_fin, per_fin
+
+
+# plant file
+
+def plant_data(command, corner, table, held, pumps, pulser, blocks, filter_rc, trim):
+    """the plant parameter set of one corner as a dictionary, checked by drisa.plant"""
+    gm, offset, _ = pump_figures(pumps)
+    widths = pulser["widths"]
+    fraction = held["grid"] / held["period"]
+    # the held difference as the pump sees it: the charge a cycle at the held runs' trim
+    effective = (held["charges"] / widths[trim] - offset) / gm
+    data = {
+        "generated_by": command,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "f_ref": F_REF,
+        "band_poly": band_polynomials(table, through=[tap * corner.vdd for tap in PRESET_TAPS]).tolist(),
+        "preset_v": [tap * corner.vdd for tap in PRESET_TAPS],
+        "held_fraction": fraction.tolist(),
+        "held_v": effective.tolist(),
+        "pump_gm": gm,
+        "pump_offset_a": offset,
+        "pulse_delay_s": float(np.mean([p["delay"] for p in pumps.values()])),
+        "pulse_width_s": widths.tolist(),
+        "osc_hz": pulser["osc"].tolist(),
+        "r": filter_rc[0],
+        "c1": filter_rc[1],
+        "c2": filter_rc[2],
+        "fll_current_a": 0.5 * (block_figure(blocks["fllpump"], "up_ua_035", 1e-6)
+                                + block_figure(blocks["fllpump"], "dn_ua_035", 1e-6)),
+        "dead_zone_s": min(block_figure(blocks["deadzone"], "dz_up_ps", 1e-12),
+                           block_figure(blocks["deadzone"], "dz_dn_ps", 1e-12)),
+        "slip_threshold_v": block_figure(blocks["slipdet"], "threshold_mv", 1e-3),
+    }
+    plant.parse(data)
+    return data
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+# runs
+
+class ModelBench:
+    def __init__(self, corner, workers=2):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.workdir = Path(corner.workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.loop = lb.Bench(corner, PROBE_N, workers=1)
+        self.lean = self.loop.lean
+        self.cells = self.loop.cells
+        self.pool = ThreadPoolExecutor(workers)
+        self.cpu = {}
+        self.lock = threading.Lock()
+        self.retried = []
+
+    def simulate(self, title, text, folder):
+        _, cpu = run_timed(text, folder, title)
+        with self.lock:
+            self.cpu[title] = cpu
+        return read_raw(Path(folder) / f"{title}.raw")
+
+    # band table
+
+    def levels_run(self, band, levels, slow, fast, title, start=START, settle=LEVEL_SETTLE):
+        """one lean run of a band with vctrl held at each level in turn through a stiff
+        source on both filter nodes, so vc1 follows and no current flows in R"""
+        window = (WINDOW_CYCLES + 1) / slow
+        ends, points, t = [], [(0.0, levels[0])], 0.0
+        for k, level in enumerate(levels):
+            if k:
+                points += [(t, levels[k - 1]), (t + lb.REF_EDGE, level)]
+            t += (start if k == 0 else settle) + window
+            ends.append(t)
+        pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+        extra = [f"Vlevel level 0 PWL({pwl})",
+                 f"Rlevel level vctrl {STIFF_OHMS}", f"Rlevel1 level vc1 {STIFF_OHMS}"]
+        kick = {"p1": 0, "n1": self.vdd, "p2": self.vdd, "n2": 0, "p3": 0, "n3": self.vdd,
+                "vctrl": levels[0], "vc1": levels[0]}
+        text = self.lean.text(title, band=band, stop=ends[-1], step=1 / (STEPS * fast), ic=kick,
+                              save=("v(p3)", "v(n3)"), extra=extra)
+        w = self.simulate(title, text, self.workdir / "bands" / title)
+        falls = measure.crossings(w["time"], w["v(p3)"] - w["v(n3)"], 0.0, "fall")
+        return level_frequencies(falls, ends, window)
+
+    def band_levels(self, band, levels, slow, fast, title, start=START):
+        """frequencies at the levels, run again once with longer settling if one moves"""
+        found = self.levels_run(band, levels, slow, fast, title, start)
+        if max(abs(m) for _, m in found) > DRIFT:
+            self.retried.append(f"{title} ({max(abs(m) for _, m in found) * 100:.3f}% drift)")
+            found = self.levels_run(band, levels, slow, fast, title + "_longer",
+                                    start * LONGER, LEVEL_SETTLE * LONGER)
+            worst = max(abs(m) for _, m in found)
+            if worst > DRIFT:
+                raise BenchError(f"band {band}: the ring period still moves by "
+                                 f"{worst * 100:.3f}% after the longer settling")
+        return np.array([f for f, _ in found])
+
+    # pulser alone
+
+    def pulser_run(self, vctrl, warm):
+        """pulse width and delay at WIDTH_CODES and the oscillator at OSC_CODES, one pulser
+        a code on static codes, the clks path and bias as in the loop, each block started
+        from the lean ring's warm state, as the bias takes many nanoseconds from zero. Each
+        pulser has a replica of its own, since the kickback of several pulsers on one vbn
+        widened the pulses by 13% at ss"""
+        vdd = self.vdd
+        ref = [PULSER_FIRST + k * PULSER_PERIOD for k in range(PULSER_EDGES)]
+        stop = ref[-1] + 0.6 * PULSER_PERIOD
+        lines = ["pulser alone", self.loop.preamble, ".option method=trap klu",
+                 first_stage(self.cells, "counter", "posc"), gmpump_first(self.cells),
+                 "Vsup vdd 0 {vdd}", "Vbuf vddl 0 {vdd}", f"Vvc vctrl 0 {vctrl:.6g}",
+                 f"Vhi hi 0 {vdd:g}", "Vlo lo 0 0", f"Vring ring 0 {vdd / 2:g}",
+                 f"Vcm cm 0 {vdd / 4:g}", reference(ref, vdd, lb.REF_EDGE, PULSER_PERIOD),
+                 "Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L",
+                 "Xreplica vdd 0 vctrl hi vbp vbn replica",
+                 "Xsampler vdd 0 ref ring ring vbn clks hsp hsn sampler"]
+        bits = lambda code: " ".join("hi" if (code >> k) & 1 else "lo" for k in range(5))
+        for tag in [f"w{c}" for c in WIDTH_CODES] + [f"o{c}" for c in OSC_CODES]:
+            lines += [f"Xr{tag} vdd 0 vctrl hi vbp{tag} vbn{tag} replica",
+                      f"Cwb{tag} vbn{tag} 0 {{1f*wscale}}", f"Cwp{tag} vbp{tag} 0 {{1f*wscale}}"]
+        for code in WIDTH_CODES:
+            lines += [f"Xw{code} vdd 0 clks vbnw{code} hi lo {bits(code)} pulse{code} wposc{code} pulser",
+                      f"Xg{code} vdd 0 pulse{code} gmpump_first",
+                      f"Cwp{code} pulse{code} 0 {{1f*wscale}}", f"Cwq{code} wposc{code} 0 {{1f*wscale}}"]
+        for code in OSC_CODES:
+            lines += [f"Xo{code} vdd 0 clks vbno{code} hi hi {bits(code)} opulse{code} posc{code} pulser",
+                      f"Xc{code} vdd 0 posc{code} counter_first",
+                      f"Cwo{code} posc{code} 0 {{1f*wscale}}", f"Cwr{code} opulse{code} 0 {{1f*wscale}}"]
+        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ref", "clks", "vbn", "vbp", "hsp", "hsn")]
+        lines += ic_lines(warm_state(warm))
+        save = ["v(ref_src)", "v(clks)"] + [f"v(pulse{c})" for c in WIDTH_CODES] + \
+               [f"v(posc{c})" for c in OSC_CODES]
+        lines += [".save " + " ".join(save), ".control",
+                  f"tran {PULSER_STEP:.6g} {stop:.6g} 0 {PULSER_STEP:.6g} uic",
+                  "write pulser.raw", ".endc", ".end"]
+        w = self.simulate("pulser", "\n".join(lines) + "\n", self.workdir / "pulser")
+        return pulser_figures(w, vdd, ref)
+
+    # block benches
+
+    def block_deck(self, name):
+        title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+        if self.corner.netlist:
+            preamble = self.corner.preamble([])
+        else:
+            files = [ROOT / "circuits" / f"{b}.sp" for b in lb.BLOCKS]
+            preamble = self.corner.preamble(files, kit=KIT)
+        folder = self.workdir / "blocks" / name
+        text, cpu = run_timed(f"{title}\n{preamble}{body}", folder, name)
+        with self.lock:
+            self.cpu[name] = cpu
+        found = {}
+        for line in text.splitlines():
+            hit = re.match(r"^(\w+) = ([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
+            if hit:
+                found[hit.group(1)] = float(hit.group(2))
+        if not found:
+            raise BenchError(f"the {name} bench printed no figure; see {folder}")
+        return found
+
+    # area
+
+    def area(self):
+        """devices and capacitors of the top level, and the gate capacitance a fin of a
+        MOS capacitor from the corner's models"""
+        cells = _subckts(self.cells + TOP.read_text())
+        used = {line.split()[-1] for _, _, body in cells.values() for line in body
+                if line.split() and line[0] in "Xx" and line.split()[-1].endswith("_ASAP7_75t_L")}
+        missing = sorted(used - set(cells))
+        if missing:
+            cells.update(_subckts(kit_cells(missing)))
+        # drawn sizes, so the passives at their nominal values
+        fins, capacitance = device_count(cells, "drisa")
+        lines = ["gate capacitance of a fin", self.loop.preamble, f"Vg g 0 DC {self.vdd:g} AC 1",
+                 f"Nc 0 g 0 0 nmos_lvt l=20n nfin={MOS_CAP_FINS}", ".control",
+                 f"ac lin 1 {MOS_CAP_HZ:g} {MOS_CAP_HZ:g}", "print imag(i(vg))", ".endc", ".end"]
+        log, cpu = run_timed("\n".join(lines) + "\n", self.workdir / "area", "gate")
+        with self.lock:
+            self.cpu["gate"] = cpu
+        found = re.findall(r"^imag\(i\(vg\)\)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", log, re.M | re.I)
+        if not found:
+            raise BenchError("the gate capacitance run printed no current")
+        per_fin = abs(float(found[-1])) / (2 * np.pi * MOS_CAP_HZ * MOS_CAP_FINS)
+        area, fin_area = area_um2(fins, capacitance, per_fin)
+        return dict(area=area, fins=fins, capacitance=capacitance, cap_per_fin=per_fin,
+                    fin_area=fin_area)
+
+
+def gmpump_first(cells):
+    """the gmpump's pulse inverter alone, the load that the pulse drives"""
+    _, body = subckt(cells, "gmpump")
+    stage = [line for line in body if line.split()[:1] and line.split()[0].lower() == "xp1"]
+    if len(stage) != 1 or stage[0].split()[3] != "pulse":
+        raise BenchError("the gmpump has no inverter Xp1 on its pulse input")
+    words = stage[0].split("$")[0].split()
+    return "\n".join([".subckt gmpump_first vdd vss pulse",
+                      " ".join(["Xp1", "vdd", "vss", "pulse", words[4]] + words[5:]),
+                      f"Cw_{words[4]} {words[4]} vss {{0.15f*wscale}}", ".ends gmpump_first"]) + "\n"
+
+
+def warm_state(warm):
+    """the lock wave's end state of the bias, sampler, pulser and pump, given to every
+    pulser and pump of the pulser run"""
+    state = {}
+    tags = [f"w{c}" for c in WIDTH_CODES] + [f"o{c}" for c in OSC_CODES]
+    for name, value in warm.items():
+        if name.startswith("xpulser."):
+            state.update({f"x{tag}.{name[len('xpulser.'):]}": value for tag in tags})
+        elif name.startswith("xreplica."):
+            state[name] = value
+            state.update({f"xr{tag}.{name[len('xreplica.'):]}": value for tag in tags})
+        elif name in ("vbn", "vbp"):
+            state[name] = value
+            state.update({f"{name}{tag}": value for tag in tags})
+        elif name.startswith("xsampler."):
+            state[name] = value
+    return state
+
+
+def calibrated(pulser, pumps, spread=0.15):
+    """the pulser's width table scaled to the pump probes' widths at their codes
+
+    The pump probes run one pulser on its own bias for eight pulses, as in the loop. The
+    pulser run's widths still narrow from pulse to pulse after its three, by about 4% a
+    pulse at ss, alike at every code, so one scale by least squares carries them over."""
+    table = np.asarray(pulser["widths"], dtype=float)
+    ours = np.array([table[c] for c in sorted(pumps)])
+    theirs = np.array([pumps[c]["width"] for c in sorted(pumps)])
+    if not np.all(np.isfinite(theirs)) or np.any(theirs <= 0):
+        raise BenchError(f"pump probe widths {theirs} are not positive")
+    scale = float(np.dot(ours, theirs) / np.dot(ours, ours))
+    if abs(scale - 1) > spread:
+        raise BenchError(f"the pulser run's widths are {1 / scale:.3f} times the pump probes'")
+    return dict(pulser, widths=table * scale, scale=scale,
+                residual=float(np.max(np.abs(ours * scale / theirs - 1))))
+
+
+def pulser_figures(w, vdd, ref):
+    t = w["time"]
+    clks = measure.crossings(t, w["v(clks)"], vdd / 2, "rise")
+    if clks.size != len(ref):
+        raise BenchError(f"the pulser run saw {clks.size} clks edges, expected {len(ref)}")
+    widths, delays = [], []
+    for code in WIDTH_CODES:
+        rise = measure.crossings(t, w[f"v(pulse{code})"], vdd / 2, "rise")
+        fall = measure.crossings(t, w[f"v(pulse{code})"], vdd / 2, "fall")
+        if rise.size != clks.size or fall.size != clks.size or np.any(fall <= rise):
+            raise BenchError(f"code {code} gave {rise.size} pulses for {clks.size} clks edges")
+        widths.append(float((fall - rise)[-1]))
+        delays.append(float((rise - clks)[-1]))
+    periods = []
+    for code in OSC_CODES:
+        rise = measure.crossings(t, w[f"v(posc{code})"], vdd / 2, "rise")
+        rise = rise[rise > OSC_SETTLE]
+        if rise.size < OSC_EDGES:
+            raise BenchError(f"the oscillator at code {code} gave {rise.size} edges after "
+                             f"{OSC_SETTLE * 1e9:g} ns")
+        periods.append(float(np.polyfit(np.arange(rise.size), rise, 1)[0]))
+    return dict(measured=dict(zip(WIDTH_CODES, widths)), delays=dict(zip(WIDTH_CODES, delays)),
+                periods=dict(zip(OSC_CODES, periods)),
+                widths=code_table(WIDTH_CODES, widths),
+                osc=1 / code_table(OSC_CODES, periods))
+
+
+def band_table(b):
+    """vmid frequency of every band, and every level at the bands nearest 16, 20 and 24
+    times the reference; two runs at a time"""
+    jobs = {band: b.pool.submit(b.band_levels, band, (VMID,), *guess(band), f"mid{band:02d}",
+                                START * (LONGER if band < SLOW_START_BANDS else 1))
+            for band in range(BANDS)}
+    mid = np.array([jobs[band].result()[0] for band in range(BANDS)])
+    anchors = sorted({int(np.argmin(np.abs(mid - n * F_REF))) for n in SWEEP_N})
+    # downward from the top level, where the ring starts fastest
+    down = tuple(reversed(LEVELS))
+    jobs = {band: b.pool.submit(b.band_levels, band, down, 0.85 * mid[band], 1.15 * mid[band],
+                                f"levels{band:02d}") for band in anchors}
+    measured = {band: jobs[band].result()[::-1] for band in anchors}
+    table = shape_table(mid, measured)
+    return mid, measured, table
+
+
+def probes(b, command):
+    """every probe of the corner, and the plant parameter set"""
+    area = b.area()
+    blocks = {name: b.pool.submit(b.block_deck, name) for name in BLOCK_DECKS}
+    mid, measured, table = band_table(b)
+    curves = [ring_curve(row) for row in table]
+
+    # the band is the logic's at N = 24, which needs no trim
+    preset_v = [tap * b.vdd for tap in PRESET_TAPS]
+    mids = [float(c(preset_v[1])) for c in curves]
+    band = int(np.argmin(np.abs(np.array(mids) - PROBE_N * F_REF)))
+    v_lock = lock_voltage(curves[band], PROBE_N * F_REF)
+    if v_lock is None:
+        raise BenchError(f"band {band} does not reach {PROBE_N * F_REF / 1e9:g} GHz "
+                         f"inside {LEVELS[0]} to {LEVELS[-1]} V")
+    loop = b.loop
+    lock = loop.lock_wave(band, v_lock)
+    pulser = b.pool.submit(b.pulser_run, v_lock, lock["warm"])
+    pumps = dict(zip(lb.TRIM_CODES, b.pool.map(
+        lambda c: loop.pump(c, v_lock, lock["common"], lock["warm"]), lb.TRIM_CODES)))
+    pulser = calibrated(pulser.result(), pumps)
+    checked, trim, kvco = logic_choice(curves, preset_v, PROBE_N, pulser["widths"])
+    if checked != band:
+        raise BenchError(f"the logic's band at N = {PROBE_N} moved from {band} to {checked}")
+    halves = list(b.pool.map(lambda part: loop.held_run(band, v_lock, lock, part, trim), (0, 1)))
+    held = loop.held_table(lock, halves)
+    held["period"] = 1 / lock["f"]
+    blocks = {name: job.result() for name, job in blocks.items()}
+    data = plant_data(command, b.corner, table, held, pumps, pulser, blocks,
+                      (loop.r, loop.c1, loop.c2), trim)
+    return dict(mid=mid, measured=measured, table=table, curves=curves, pulser=pulser,
+                blocks=blocks, band=band, trim=trim, kvco=kvco, v_lock=v_lock, lock=lock,
+                pumps=pumps, held=held, data=data, params=plant.parse(data), area=area)
+
+
+# loop figures
+
+def optional(name):
+    """a module of the project that may not be there yet, or None"""
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as err:
+        if err.name != name:
+            raise
+        return None
+
+
+def loop_figures(r, plant_path, workdir, target=TRIM_TARGET, cold_start=None):
+    """band, trim, figures at loop gain x1, x0.77 and x1.27 at every N, from the logic's
+    cold start where it runs and from its rules on the measured ring otherwise"""
+    params, curves = r["params"], r["curves"]
+    rows = {}
+    for n in RANGE_N:
+        row = dict(n=n)
+        # the logic's rules on the measured ring, where the cold start sees the plant's
+        # quadratics instead
+        band, trim, row["kvco_logic"] = logic_choice(curves, params.preset_v, n,
+                                                     params.pulse_width_s, target)
+        row.update(band_ring=band, trim_ring=trim)
+        if cold_start:
+            start = cold_start(plant_path, n, offset=0.0, workdir=Path(workdir) / f"cold{n}")
+            row["start"] = start
+            band, trim = int(start["band"]), int(start["trim"])
+        row.update(band=band, trim=trim)
+        p, v = loop_params(params, curves, n, band, trim)
+        row["v_lock"] = v
+        if p is not None:
+            row["params"] = p
+            row["kvco"] = float(curves[band](v, 1))
+            row["linear"] = {gain: model.linear(scaled(p, gain), sampled=True)
+                             for gain in (1.0, GAIN_LOW, GAIN_HIGH)}
+            try:
+                row["plant_linear"] = model.linear(plant.model_params(params, n, band, trim))
+            except model.ModelError:
+                row["plant_linear"] = None
+        rows[n] = row
+    return rows
+
+
+def lock_sweep(plant_path, workdir, cold_start):
+    """cold starts with the divider's lock-point offset stepped over one ring period"""
+    out = {}
+    for n in SWEEP_N:
+        for k in range(OFFSETS):
+            out[(n, k)] = cold_start(plant_path, n, offset=k / OFFSETS,
+                                     workdir=Path(workdir) / f"sweep{n}_{k}")
+    return out
+
+
+def centre(inputs, targets=CENTRE_TARGETS, plant_view=False):
+    """trim target that leaves the bandwidth furthest inside its limits at every corner and
+    N, with the worst bandwidths and margin there; inputs are saved model inputs. The logic's
+    rules see the measured ring, or with plant_view the plant's quadratics, as the cold
+    starts do; the loop runs on the measured ring either way"""
+    cache, best = {}, None
+    loaded = []
+    for data in inputs:
+        params = plant.parse(data["plant"])
+        curves = [ring_curve(row, tuple(data["levels"])) for row in data["curves"]]
+        view = [np.poly1d(poly) for poly in params.band_poly] if plant_view else curves
+        loaded.append((params, curves, view))
+    for target in targets:
+        widths_ok, bandwidths, where = True, [], []
+        for index, (params, curves, view) in enumerate(loaded):
+            for n in RANGE_N:
+                band, trim, _ = logic_choice(view, params.preset_v, n, params.pulse_width_s,
+                                             target * 1e-3)
+                key = (index, n, band, trim)
+                if key not in cache:
+                    p, _ = loop_params(params, curves, n, band, trim)
+                    cache[key] = (model.linear(p, sampled=True) if p is not None else None)
+                figures = cache[key]
+                if figures is None:
+                    widths_ok = False
+                    continue
+                bandwidths.append(figures.bandwidth)
+                where.append((params.corner, n, trim, figures.bandwidth, figures.phase_margin))
+        if not widths_ok or not bandwidths:
+            continue
+        score = margin(bandwidths)
+        if best is None or score > best[0]:
+            best = (score, target, where)
+    if best is None:
+        raise BenchError("no trim target gives a lock voltage at every corner and N")
+    return best
+
+
+# report
+
+def report(b, r, rows, cold, sweep, command):
+    c = b.corner
+    p = r["params"]
+    print(f"# model bench at {c.name}: plant probes on the schematic (lean deck, pulser alone, "
+          f"block benches), loop figures from drisa/model.py")
+    print(f"# command: {command}")
+    print("# ring at vmid (GHz) by band: " + " ".join(f"{f / 1e9:.4f}" for f in r["mid"]))
+    for band, row in sorted(r["measured"].items()):
+        print(f"# band {band} at {', '.join(f'{v:.2f}' for v in LEVELS)} V (GHz): "
+              + " ".join(f"{f / 1e9:.4f}" for f in row))
+    worst_fit = max(np.max(np.abs(np.polyval(poly, LEVELS) / row - 1))
+                    for poly, row in zip(p.band_poly, r["table"]))
+    print(f"# other bands take the anchors' shape f(v)/f(vmid), interpolated in the band code; "
+          f"the plant's quadratics miss the table by up to {worst_fit * 100:.2f}%")
+    widths = r["pulser"]["measured"]
+    print("# pulser alone, width at code (ps): " + ", ".join(f"{k}: {v * 1e12:.1f}" for k, v in widths.items())
+          + "; oscillator period at code (ps): "
+          + ", ".join(f"{k}: {v * 1e12:.1f}" for k, v in r["pulser"]["periods"].items())
+          + f"; codes in between read linearly, widths scaled by {r['pulser']['scale']:.3f} to the "
+          f"pump probes, which they then meet within {r['pulser']['residual'] * 100:.1f}%")
+    gm, offset, spread = pump_figures(r["pumps"])
+    for code, pump in sorted(r["pumps"].items()):
+        print(f"# pump probe at code {code}: pulse {pump['width'] * 1e12:.1f} ps "
+              f"(pulser alone {r['pulser']['widths'][code] * 1e12:.1f} ps), {pump['q_per_v'] * 1e15:.3f} fC/V, "
+              f"{pump['q_offset'] * 1e18:.1f} aC at zero")
+    print(f"# pump_gm {gm * 1e6:.2f} uS (codes differ by {spread * 100:.1f}%), offset "
+          f"{offset * 1e6:.3f} uA, pulse {p.pulse_delay_s * 1e12:.1f} ps after clks")
+    held = r["held"]
+    direct = held["table"]
+    print(f"# held table at N = {PROBE_N}, band {r['band']}, {r['v_lock']:.4f} V, trim {r['trim']}: "
+          f"the pump's view of it differs from sp - sn read {lb.HELD_READ * 1e12:.0f} ps after clks "
+          f"by {np.sqrt(np.mean((np.array(p.held_v) - direct) ** 2)) * 1e3:.2f} mV rms")
+    print(f"# helper pump {p.fll_current_a * 1e6:.2f} uA, dead zone {p.dead_zone_s * 1e12:.1f} ps, "
+          f"slip threshold {p.slip_threshold_v * 1e3:.1f} mV, filter {p.r / 1e3:.2f} kOhm "
+          f"{p.c1 * 1e12:.2f} pF {p.c2 * 1e12:.3f} pF")
+
+    how = ("the logic's cold start (drisa.logicbench)" if cold else
+           "the logic's rules applied to the measured ring (drisa.logicbench is not there yet)")
+    print(f"# band and trim at each N from {how}; target {TRIM_TARGET * 1e3:.0f} ps GHz/V")
+    print("# bw_mhz and pm_deg: exact discrete loop (model.linear, sampled) with the ring's "
+          "local slope at the lock voltage")
+    failed = 0
+    for n, row in rows.items():
+        if row["v_lock"] is None:
+            failed += 1
+            print(f"# FAIL N = {n}: band {row['band']} does not reach {n * F_REF / 1e9:g} GHz "
+                  f"inside {LEVELS[0]} to {LEVELS[-1]} V")
+            continue
+        lin, plain = row["linear"][1.0], row["plant_linear"]
+        quadratic = (f"{plain.bandwidth / 1e6:.2f} MHz, {plain.phase_margin:.1f} deg" if plain
+                     else "no lock point")
+        print(f"# N = {n}: band {row['band']}, lock at {row['v_lock']:.4f} V, Kvco {row['kvco'] / 1e9:.3f} GHz/V, "
+              f"trim {row['trim']} ({p.pulse_width_s[row['trim']] * 1e12:.1f} ps), crossover "
+              f"{lin.crossover / 1e6:.2f} MHz, Kpd {lin.kpd:.3f} V/rad; the logic's rules on the "
+              f"measured ring give band {row['band_ring']} trim {row['trim_ring']}; on the plant's "
+              f"quadratic, continuous form, {quadratic}")
+    for n, row in rows.items():
+        print(f"bw_mhz = {row['linear'][1.0].bandwidth / 1e6:.3f}" if row["v_lock"] is not None
+              else "bw_mhz = 0")
+    for n, row in rows.items():
+        print(f"pm_deg = {row['linear'][1.0].phase_margin:.2f}" if row["v_lock"] is not None
+              else "pm_deg = 0")
+    print(f"# loop gain x{GAIN_LOW} and x{GAIN_HIGH} at each N, information only: no "
+          "specification row judges these names")
+    for name, gain, field in (("bw_gain_low_mhz", GAIN_LOW, "bandwidth"),
+                              ("bw_gain_high_mhz", GAIN_HIGH, "bandwidth"),
+                              ("pm_gain_low_deg", GAIN_LOW, "phase_margin"),
+                              ("pm_gain_high_deg", GAIN_HIGH, "phase_margin")):
+        for n, row in rows.items():
+            if row["v_lock"] is not None:
+                value = getattr(row["linear"][gain], field)
+                print(f"{name} = {value / 1e6 if field == 'bandwidth' else value:.3f}")
+
+    if cold:
+        for n in COLD_N:
+            start = rows[n]["start"]
+            print(f"# cold start at N = {n}: {start}")
+            failed += print_lock(start)
+        worst = None
+        for (n, k), start in sorted(sweep.items()):
+            print(f"# cold start at N = {n}, offset {k}/{OFFSETS} of a ring period: {start}")
+            if not start["locked"]:
+                failed += print_lock(start)
+            elif worst is None or start["lock_time_us"] > worst["lock_time_us"]:
+                worst = start
+        if worst is not None:
+            print("# worst lock time of the offset sweep")
+            print(f"lock_time_us = {worst['lock_time_us']:.4f}")
+    else:
+        print("# lock_time_us is not printed: drisa.logicbench's cold start is not there yet, "
+              "so no cold start and no offset sweep ran")
+
+    a = r["area"]
+    print(f"# area basis: {a['fins']:.0f} fins at {a['fin_area']:.5f} um2 a fin (kit INVx1, "
+          f"3 x 0.054 um sites of the 0.270 um row for 6 fins), and {a['capacitance'] * 1e12:.2f} pF "
+          f"of explicit capacitors, wire loads left out, as MOS capacitors at "
+          f"{a['cap_per_fin'] * 1e15:.4f} fF a fin ({a['cap_per_fin'] / a['fin_area'] * 1e15:.2f} fF/um2) "
+          f"from an ac run of the corner's model at vdd; resistors and routing are left out")
+    print(f"analog_area_um2 = {a['area']:.1f}")
+
+    if rows[PROBE_N]["v_lock"] is not None:
+        settle = model.settle_cycles(rows[PROBE_N]["params"], lb.STEP)
+        print(f"# reference cycles after a {lb.STEP * 1e12:g} ps step at N = {PROBE_N} until the "
+              "lock test holds with 20% spare on its drift (no row; the loop bench sizes its run "
+              "itself)")
+        print(f"settle_cycles = {settle}")
+
+    runs = dict(b.cpu, **b.loop.cpu)
+    groups = {"band table": ("mid", "levels"), "block benches": BLOCK_DECKS,
+              "pulser": ("pulser",), "lock wave, pump and held probes": ("lockwave", "pump", "held"),
+              "gate capacitance": ("gate",)}
+    spent = {name: sum(v for k, v in runs.items() if k.startswith(prefixes))
+             for name, prefixes in groups.items()}
+    print("# CPU minutes of the probes: "
+          + ", ".join(f"{name} {value / 60:.2f}" for name, value in spent.items()))
+    for retried in b.retried:
+        print(f"# run again with longer settling: {retried}")
+    return failed
+
+
+def print_lock(start):
+    if start["locked"]:
+        print(f"lock_time_us = {start['lock_time_us']:.4f}")
+        return 0
+    print("# FAIL: this cold start did not lock; the figure below is the run's end, over the limit")
+    print(f"lock_time_us = {max(float(start.get('lock_time_us') or 0.0), 99.0):.4f}")
+    return 1
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def inputs_data(r):
+    return {"plant": r["data"], "levels": list(LEVELS), "curves": r["table"].tolist()}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python -m drisa.modelbench",
+                                     description="plant probes and loop figures of the model")
+    parser.add_argument("--corner", default="tt", choices=sorted(lb.CORNERS),
+                        help="corner when run by hand")
+    parser.add_argument("--workdir", help="run folder when run by hand")
+    parser.add_argument("--write-plant", metavar="PATH", help="write the plant parameters here too")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--centre", nargs="+", metavar="INPUTS",
+                        help="find the trim target from saved model inputs of several corners")
+    parser.add_argument("--plant-view", action="store_true",
+                        help="with --centre, the logic sees the plant's quadratics")
+    args = parser.parse_args(argv)
+
+    if args.centre:
+        try:
+            inputs = [json.loads(Path(path).read_text()) for path in args.centre]
+            score, target, where = centre(inputs, plant_view=args.plant_view)
+        except (OSError, json.JSONDecodeError, KeyError, plant.PlantError, BenchError,
+                model.ModelError) as err:
+            print(f"modelbench: {err}", file=sys.stderr)
+            return 1
+        view = "the plant's quadratics" if args.plant_view else "the measured ring"
+        print(f"# the logic's rules on {view}: trim target {target:.0f} ps GHz/V clears the "
+              f"bandwidth limits by x{score:.3f}")
+        for corner, n, trim, bw, pm in where:
+            print(f"# {corner} N = {n}: trim {trim}, {bw / 1e6:.2f} MHz, {pm:.1f} deg")
+        print(f"trim_target_ps_ghz_per_v = {target:.0f}")
+        return 0
+
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = Corner.from_env()
+        command = f"signoff sim signoff/drisa.toml model --corner {corner.name}"
+    else:
+        workdir = args.workdir or ROOT / "build" / "model" / args.corner
+        corner = Corner(args.corner, workdir=workdir, **lb.CORNERS[args.corner])
+        command = "python -m drisa.modelbench " + " ".join(argv)
+    logic, jitter = optional("drisa.logicbench"), optional("drisa.noise")
+    failures = (SpiceError, BenchError, lb.BenchError, measure.MeasureError, model.ModelError,
+                plant.PlantError)
+    failures += tuple(getattr(m, e) for m, e in ((logic, "LogicBenchError"), (jitter, "NoiseError"))
+                      if m is not None and hasattr(m, e))
+    try:
+        if args.workers < 1:
+            raise BenchError(f"--workers must be 1 or more, got {args.workers}")
+        b = ModelBench(corner, workers=args.workers)
+        r = probes(b, command)
+        plant_path = Path(corner.workdir) / f"plant_{corner.name}.json"
+        write_json(plant_path, r["data"])
+        write_json(Path(corner.workdir) / f"model_inputs_{corner.name}.json", inputs_data(r))
+        if args.write_plant:
+            write_json(args.write_plant, r["data"])
+        rows = loop_figures(r, plant_path, corner.workdir,
+                            cold_start=logic.cold_start if logic else None)
+        sweep = lock_sweep(plant_path, corner.workdir, logic.cold_start) if logic else {}
+        report(b, r, rows, logic, sweep, command)
+        # last, so that a failed estimate leaves the other figures in the log
+        if not jitter:
+            print("# rj_rms_ps is not printed: drisa.noise is not there")
+        elif rows[PROBE_N]["v_lock"] is None:
+            print(f"# rj_rms_ps is not printed: no lock voltage at N = {PROBE_N}")
+        else:
+            noise = jitter.estimate(b.loop, rows[PROBE_N]["params"],
+                                    workdir=Path(corner.workdir) / "noise",
+                                    band=rows[PROBE_N]["band"])
+            print("# random jitter: an estimate from the ring's ISF and .noise, with BSIM-CMG's "
+                  "default flicker (the kit's cards set none)")
+            print(f"rj_rms_ps = {noise['rj_rms_ps']:.3f}")
+            print(f"# CPU minutes of the noise estimate {noise.get('cpu_seconds', 0.0) / 60:.2f}")
+    except failures as err:
+        print(f"# stopped: {err}")
+        print(f"modelbench: {err}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"# CPU minutes in all {cpu_seconds() / 60:.2f}, with the logic's cold starts and "
+              "the model")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,412 @@
+import json
+
+import numpy as np
+import pytest
+
+from drisa import modelbench as mb
+from drisa import plant
+from drisa.modelbench import BenchError
+
+PS = 1e-12
+LEVELS = np.array(mb.LEVELS)
+
+
+def curve(v, f_mid=6e9, kvco=3e9, bend=-2e9):
+    return f_mid + kvco * (v - 0.35) + bend * (v - 0.35) ** 2
+
+
+# levels of the band table
+
+
+def test_level_frequencies_read_each_window():
+    # 5 GHz up to 2 ns, then 6 GHz
+    falls = np.concatenate([np.arange(1, 11) * 200 * PS, 2e-9 + np.arange(1, 13) / 6e9])
+    found = mb.level_frequencies(falls, [2e-9, 4e-9], 1.5e-9)
+    assert found[0][0] / 1e9 == pytest.approx(5.0, abs=1e-9)
+    assert found[1][0] / 1e9 == pytest.approx(6.0, abs=1e-9)
+    assert abs(found[0][1]) < 1e-12
+
+
+def test_level_frequencies_see_a_moving_period():
+    periods = 200 * PS * (1 + 0.002 * np.arange(12))
+    falls = np.cumsum(periods)
+    (_, moved), = mb.level_frequencies(falls, [falls[-1]], falls[-1])
+    assert moved > 0.005
+    falls = np.cumsum(periods[::-1])
+    (_, moved), = mb.level_frequencies(falls, [falls[-1]], falls[-1])
+    assert moved < -0.005
+
+
+def test_level_frequencies_need_enough_crossings():
+    with pytest.raises(BenchError, match="ring crossings"):
+        mb.level_frequencies(np.arange(1, 5) * 200 * PS, [1e-9], 1e-9)
+
+
+# shapes and fits
+
+
+def test_shape_table_scales_the_anchors_shape():
+    mid = 5e9 * 1.08 ** np.arange(16)
+    low = curve(LEVELS, mid[2]) * (1 + 0.01 * (LEVELS - 0.35))
+    high = curve(LEVELS, mid[10]) * mid[10] / curve(0.35, mid[10])
+    high = high * (1 + 0.03 * (LEVELS - 0.35))
+    table = mb.shape_table(mid, {2: low, 10: high})
+    np.testing.assert_allclose(table[2], low, rtol=0)
+    np.testing.assert_allclose(table[10], high, rtol=0)
+    # band 6 is half-way, band 0 and 15 take the end anchors' shapes
+    expected = mid[6] * (low / low[3] + high / high[3]) / 2
+    np.testing.assert_allclose(table[6], expected, rtol=1e-12)
+    np.testing.assert_allclose(table[0], mid[0] * low / low[3], rtol=1e-12)
+    np.testing.assert_allclose(table[15], mid[15] * high / high[3], rtol=1e-12)
+
+
+@pytest.mark.parametrize("mid, anchors, message", [
+    (np.linspace(6e9, 5e9, 16), {3: curve(LEVELS)}, "do not rise"),
+    (np.linspace(5e9, 6e9, 16), {}, "anchor"),
+    (np.linspace(5e9, 6e9, 16), {3: curve(LEVELS)[:5]}, "anchor band 3"),
+    (np.linspace(5e9, 6e9, 16), {3: np.full(7, np.nan)}, "anchor band 3"),
+    (np.r_[np.nan, np.linspace(5e9, 6e9, 15)], {3: curve(LEVELS)}, "positive and finite"),
+])
+def test_shape_table_refuses_garbled_input(mid, anchors, message):
+    with pytest.raises(BenchError, match=message):
+        mb.shape_table(mid, anchors)
+
+
+def test_band_polynomials_recover_a_quadratic():
+    table = np.array([curve(LEVELS, f) for f in (4e9, 5e9)])
+    polys = mb.band_polynomials(table)
+    assert polys[1][0] / 1e9 == pytest.approx(-2.0, abs=1e-6)
+    assert np.polyval(polys[1], 0.35) / 1e9 == pytest.approx(5.0, abs=1e-9)
+    assert np.polyval(np.polyder(polys[0]), 0.35) / 1e9 == pytest.approx(3.0, abs=1e-6)
+
+
+def test_lock_voltage_and_local_slope_of_a_cubic():
+    # a cubic is rebuilt exactly by the spline; lock at 0.40 V, slope 3 + 2*(-2)*0.05 + 3*20*0.0025
+    cubic = lambda v: curve(v) + 20e9 * (v - 0.35) ** 3
+    spline = mb.ring_curve(cubic(LEVELS))
+    target = cubic(0.40)
+    v = mb.lock_voltage(spline, target)
+    assert v == pytest.approx(0.40, abs=1e-9)
+    poly = mb.local_poly(spline, v)
+    assert np.polyval(poly, v) / 1e9 == pytest.approx(target / 1e9, abs=1e-9)
+    assert np.polyval(np.polyder(poly), v) / 1e9 == pytest.approx(3.0 - 0.2 + 0.15, abs=1e-6)
+
+
+def test_lock_voltage_outside_the_table_is_none():
+    spline = mb.ring_curve(curve(LEVELS))
+    assert mb.lock_voltage(spline, curve(0.55)) is None
+    assert mb.lock_voltage(spline, curve(0.15)) is None
+
+
+# pulser table
+
+
+def test_code_table_is_linear_between_codes():
+    table = mb.code_table([0, 16, 31], [40e-12, 280e-12, 430e-12])
+    assert table.size == 32
+    assert table[8] / PS == pytest.approx(160.0, abs=1e-9)
+    assert table[31] / PS == pytest.approx(430.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([0, 16], [40e-12, 280e-12]),
+    ([4, 16, 31], [40e-12, 280e-12, 430e-12]),
+    ([0, 31, 16], [40e-12, 430e-12, 280e-12]),
+    ([0, 31], [40e-12, np.nan]),
+    ([0, 31], [40e-12]),
+])
+def test_code_table_refuses_garbled_input(codes, values):
+    with pytest.raises(BenchError):
+        mb.code_table(codes, values)
+
+
+def pulser_wave(widths, periods, delay=35 * PS, vdd=0.7, step=1 * PS):
+    t = np.arange(0, 4.4e-9, step)
+    ref = [mb.PULSER_FIRST + k * mb.PULSER_PERIOD for k in range(mb.PULSER_EDGES)]
+    clks = np.zeros_like(t)
+    for edge in ref:
+        clks[(t >= edge) & (t < edge + 0.5 * mb.PULSER_PERIOD)] = vdd
+    w = {"time": t, "v(clks)": clks}
+    for code, width in zip(mb.WIDTH_CODES, widths):
+        pulse = np.zeros_like(t)
+        for edge in ref:
+            pulse[(t >= edge + delay) & (t < edge + delay + width)] = vdd
+        w[f"v(pulse{code})"] = pulse
+    for code, period in zip(mb.OSC_CODES, periods):
+        w[f"v(posc{code})"] = vdd * (np.mod(t, period) < period / 2)
+    return w, ref
+
+
+def known_widths():
+    # 13 ps a code below 4 and 14 ps above
+    return [(44 + 13 * c if c <= 4 else 96 + 14 * (c - 4)) * PS for c in mb.WIDTH_CODES]
+
+
+def test_pulser_figures_on_known_pulses():
+    periods = [312 * PS, 547 * PS, 755 * PS]
+    w, ref = pulser_wave(known_widths(), periods)
+    r = mb.pulser_figures(w, 0.7, ref)
+    assert r["measured"][16] / PS == pytest.approx(264.0, abs=1.0)
+    assert r["delays"][8] / PS == pytest.approx(35.0, abs=1.0)
+    assert r["periods"][31] / PS == pytest.approx(755.0, abs=0.5)
+    assert r["widths"][2] / PS == pytest.approx(70.0, abs=1.0)
+    assert r["widths"][6] / PS == pytest.approx(124.0, abs=1.0)
+    assert 1 / r["osc"][8] / PS == pytest.approx((312 + 547) / 2, abs=1.0)
+
+
+def test_pulser_figures_refuse_a_missing_pulse():
+    w, ref = pulser_wave(known_widths(), [312 * PS, 547 * PS, 755 * PS])
+    w["v(pulse12)"] = np.zeros_like(w["time"])
+    with pytest.raises(Exception, match="code 12|signal|crossing"):
+        mb.pulser_figures(w, 0.7, ref)
+
+
+def test_warm_state_reaches_every_pulser():
+    state = mb.warm_state({"xpulser.vbl": 0.3, "xreplica.hr": 0.6, "vbn": 0.3, "p3": 0.1,
+                           "xgmpump.o": 0.2})
+    assert state["xw16.vbl"] == state["xo31.vbl"] == 0.3
+    assert state["xreplica.hr"] == state["xrw4.hr"] == state["xro16.hr"] == 0.6
+    assert state["vbn"] == state["vbnw12"] == state["vbno0"] == 0.3
+    assert "p3" not in state and not any(name.startswith("xg") for name in state)
+
+
+def test_gmpump_first_needs_its_inverter():
+    text = ".subckt gmpump vdd vss sp sn pulse vbn vctrl\nXp1 vdd vss pulse pn gmpump_inv n=1 p=1\n.ends\n"
+    assert "Xp1 vdd vss pulse pn gmpump_inv n=1 p=1" in mb.gmpump_first(text)
+    with pytest.raises(BenchError):
+        mb.gmpump_first(text.replace("Xp1", "Xq1"))
+
+
+# pump and logic rules
+
+
+def test_pump_figures_in_both_orders():
+    pumps = {4: dict(q_per_v=2.5e-15, q_offset=1e-18, width=100 * PS),
+             12: dict(q_per_v=5.5e-15, q_offset=2e-18, width=200 * PS)}
+    gm, offset, spread = mb.pump_figures(pumps)
+    assert gm * 1e6 == pytest.approx(26.25, abs=1e-9)
+    assert offset * 1e6 == pytest.approx(0.01, abs=1e-12)
+    assert spread == pytest.approx(2.5 / 26.25, abs=1e-12)
+    assert mb.pump_figures(dict(reversed(pumps.items())))[0] == gm
+
+
+def test_logic_choice_picks_the_nearest_band_and_trim():
+    preset = [0.25, 0.35, 0.45]
+    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** np.arange(16)]
+    widths = 44 * PS + 13.9 * PS * np.arange(32)
+    target = 375e-12 * 1e9
+    band, trim, kvco = mb.logic_choice(curves, preset, 24, widths, target)
+    # band 2 runs at 5.83 GHz at vmid, band 3 at 6.30 GHz; the curve is the quadratic itself
+    assert band == 2
+    rise = mb.lock_voltage(curves[2], 6e9) - 0.35
+    assert rise == pytest.approx((3 - np.sqrt(9 - 8 * 0.168)) / 4, abs=1e-6)
+    assert kvco / 1e9 == pytest.approx(3.0 - 4 * rise, abs=1e-6)
+    # 135.5 ps and 271 ps on a line of 44 ps plus 13.9 ps a code
+    assert trim == 7
+    assert mb.logic_choice(curves, preset, 24, widths, 2 * target)[1] == 16
+    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 0
+    # the logic's own target, 340 ps GHz/V, is a code lower
+    assert mb.logic_choice(curves, preset, 24, widths)[1] == 6
+
+
+def test_margin_in_both_orders():
+    assert mb.margin([10e6, 12e6]) == pytest.approx(1.25, abs=1e-12)
+    assert mb.margin([12e6, 10e6]) == pytest.approx(1.25, abs=1e-12)
+    assert mb.margin([7e6, 14e6]) == pytest.approx(7 / 8, abs=1e-12)
+    assert mb.margin([16e6, 9e6]) == pytest.approx(15 / 16, abs=1e-12)
+    with pytest.raises(BenchError):
+        mb.margin([])
+
+
+# area
+
+NETLIST = """.subckt inv vdd vss a y params: n=2 p=3
+Nn y a vss vss nmos_lvt l=20n nfin={n}
+Np y a vdd vdd pmos_lvt l=20n nfin={p}
+Cw y vss {0.15f*wscale}
+.ends inv
+.subckt top vdd vss a y
+X1 vdd vss a b inv
+X2 vdd vss b y inv n=4
+Chold b vss {2f*cscale}
+Cbig y vss 1p
+.ends top
+"""
+
+
+def test_device_count_follows_parameters_and_skips_wire_loads():
+    cells = mb._subckts(NETLIST)
+    fins, capacitance = mb.device_count(cells, "top", scales={"rscale": 1, "cscale": 1.2, "wscale": 1})
+    assert fins == 2 + 3 + 4 + 3
+    assert capacitance * 1e15 == pytest.approx(2.4 + 1000, abs=1e-9)
+
+
+def test_device_count_refuses_garbled_netlists():
+    cells = mb._subckts(NETLIST.replace("nfin={n}", "nfin={oops}"))
+    with pytest.raises(BenchError, match="cannot read"):
+        mb.device_count(cells, "top")
+    with pytest.raises(BenchError, match="no subcircuit"):
+        mb.device_count(mb._subckts(NETLIST), "missing")
+    cells = mb._subckts(NETLIST.replace(" nfin={p}", ""))
+    with pytest.raises(BenchError, match="no nfin"):
+        mb.device_count(cells, "top")
+
+
+def test_area_of_fins_and_capacitors():
+    per_fin = 0.054 * 3 * 0.270 / 6
+    area, fin_area = mb.area_um2(1000, 1e-12, 0.05e-15)
+    assert fin_area == pytest.approx(per_fin, abs=0)
+    assert area == pytest.approx(1000 * per_fin + 20000 * per_fin, rel=1e-12)
+    with pytest.raises(BenchError):
+        mb.area_um2(1000, 1e-12, 0.0)
+
+
+# plant file
+
+
+class Corner:
+    name = "tt"
+    vdd = 0.7
+
+
+def plant_inputs():
+    mid = 3e9 * 1.08 ** np.arange(16)
+    table = np.array([curve(LEVELS, f) for f in mid])
+    grid = np.linspace(-0.501, 0.501, 361) / 6e9
+    held = dict(grid=grid, period=1 / 6e9, table=-0.3 * np.sin(2 * np.pi * grid * 6e9),
+                charges=(26e-6 * -0.3 * np.sin(2 * np.pi * grid * 6e9) + 0.1e-6) * 100 * PS)
+    pumps = {4: dict(q_per_v=2.6e-15, q_offset=1e-17, width=100 * PS, delay=35 * PS),
+             12: dict(q_per_v=5.2e-15, q_offset=2e-17, width=200 * PS, delay=37 * PS)}
+    widths = np.linspace(50, 500, 32) * PS
+    widths[7] = 100 * PS
+    pulser = dict(widths=widths, osc=np.linspace(3e9, 1.3e9, 32))
+    blocks = {"fllpump": {"up_ua_035": 48.0, "dn_ua_035": 50.0},
+              "deadzone": {"dz_up_ps": 279.0, "dz_dn_ps": 280.0},
+              "slipdet": {"threshold_mv": 124.0}}
+    return ["python -m drisa.modelbench --corner tt", Corner(), table, held, pumps, pulser,
+            blocks, (10e3, 12e-12, 0.4e-12), 7]
+
+
+def test_plant_data_writes_a_file_that_plant_loads(tmp_path):
+    data = mb.plant_data(*plant_inputs())
+    path = tmp_path / "plant_tt.json"
+    mb.write_json(path, data)
+    p = plant.load(path)
+    assert p.pump_gm * 1e6 == pytest.approx(26.0, abs=1e-9)
+    assert p.pump_offset_a * 1e6 == pytest.approx(0.1, abs=1e-9)
+    # the pump's view of the held table gives back the sine the charges came from
+    np.testing.assert_allclose(p.held_v, -0.3 * np.sin(2 * np.pi * p.held_fraction), atol=1e-9)
+    assert p.held_fraction[-1] - p.held_fraction[0] == pytest.approx(1.002, abs=1e-9)
+    assert p.fll_current_a * 1e6 == pytest.approx(49.0, abs=1e-9)
+    assert p.dead_zone_s / PS == pytest.approx(279.0, abs=1e-9)
+    assert p.slip_threshold_v == pytest.approx(0.124, abs=1e-12)
+    assert p.pulse_delay_s / PS == pytest.approx(36.0, abs=1e-9)
+    np.testing.assert_allclose(p.preset_v, [0.25, 0.35, 0.45], atol=1e-12)
+    assert np.polyval(p.band_poly[0], 0.35) / 1e9 == pytest.approx(3.0, abs=1e-6)
+    assert json.loads(path.read_text())["generated_by"] == "python -m drisa.modelbench --corner tt"
+
+
+def test_plant_data_refuses_a_missing_block_figure():
+    inputs = plant_inputs()
+    del inputs[6]["deadzone"]["dz_dn_ps"]
+    with pytest.raises(BenchError, match="dz_dn_ps"):
+        mb.plant_data(*inputs)
+
+
+def test_plant_data_refuses_bands_out_of_order():
+    inputs = plant_inputs()
+    inputs[2] = inputs[2][::-1]
+    with pytest.raises(plant.PlantError, match="band_poly"):
+        mb.plant_data(*inputs)
+
+
+# cold start figures
+
+
+def test_a_start_that_does_not_lock_prints_a_failing_figure(capsys):
+    assert mb.print_lock({"locked": False, "lock_time_us": None}) == 1
+    out = capsys.readouterr().out
+    value = float(out.strip().splitlines()[-1].split("=")[1])
+    assert out.strip().splitlines()[-1].startswith("lock_time_us = ") and value > 4
+    assert mb.print_lock({"locked": True, "lock_time_us": 2.5}) == 0
+    assert capsys.readouterr().out.strip() == "lock_time_us = 2.5000"
+
+
+# trim target
+
+
+def test_centre_takes_the_target_with_the_widest_margin(monkeypatch):
+    monkeypatch.setattr(mb, "RANGE_N", (24,))
+    inputs = plant_inputs()
+    inputs[5]["widths"] = np.linspace(50, 500, 32) * PS
+    data = mb.plant_data(*inputs)
+    saved = {"plant": data, "levels": list(mb.LEVELS), "curves": inputs[2].tolist()}
+    targets = (250, 375, 500)
+    score, target, where = mb.centre([saved], targets)
+    params = plant.parse(data)
+    curves = [mb.ring_curve(row) for row in inputs[2]]
+    bandwidths = []
+    for t in targets:
+        band, trim, _ = mb.logic_choice(curves, params.preset_v, 24, params.pulse_width_s, t * 1e-3)
+        p, _ = mb.loop_params(params, curves, 24, band, trim)
+        bandwidths.append(mb.model.linear(p, sampled=True).bandwidth)
+    assert bandwidths[0] < bandwidths[1] < bandwidths[2]
+    scores = [mb.margin([bw]) for bw in bandwidths]
+    assert target == targets[int(np.argmax(scores))]
+    assert score == pytest.approx(max(scores), abs=1e-12)
+    assert where[0][:2] == ("tt", 24) and where[0][3] == pytest.approx(bandwidths[targets.index(target)], abs=0)
+    # the ring here is a quadratic, which the plant's fit holds exactly
+    assert mb.centre([saved], targets, plant_view=True)[1] == target
+
+
+def test_optional_module_that_is_not_there():
+    assert mb.optional("drisa.no_such_module") is None
+    assert mb.optional("drisa.plant") is plant
+
+
+def test_device_count_takes_a_kit_cells_devices_and_not_its_parasitics():
+    kit = """.subckt INVx9_ASAP7_75t_L VSS VDD A Y
+NM0 Y N_A VSS VSS nmos_lvt L=2e-08 nfin=3
+NM1 Y N_A VDD VDD pmos_lvt L=2e-08 nfin=3
+x_PM_INVx9_ASAP7_75t_L%A N_A A PM_INVx9_ASAP7_75t_L%A
+c1 Y VSS 0.1f
+.ends
+.subckt wrap vdd vss a y
+Xk vss vdd a y INVx9_ASAP7_75t_L
+.ends
+"""
+    fins, capacitance = mb.device_count(mb._subckts(kit), "wrap")
+    assert fins == 6 and capacitance == 0
+
+
+def test_pulser_widths_scale_to_the_pump_probes():
+    pulser = dict(widths=np.linspace(50, 500, 32) * PS, osc=np.ones(32))
+    widths = pulser["widths"]
+    pumps = {4: dict(width=0.9 * widths[4]), 12: dict(width=0.9 * widths[12])}
+    out = mb.calibrated(pulser, pumps)
+    assert out["scale"] == pytest.approx(0.9, abs=1e-12)
+    assert out["widths"][20] / PS == pytest.approx(0.9 * widths[20] / PS, abs=1e-9)
+    assert out["residual"] < 1e-12
+    pumps = {4: dict(width=0.95 * widths[4]), 12: dict(width=0.9 * widths[12])}
+    assert mb.calibrated(pulser, pumps)["residual"] > 0.02
+    with pytest.raises(BenchError, match="times the pump probes"):
+        mb.calibrated(pulser, {4: dict(width=0.5 * widths[4]), 12: dict(width=0.5 * widths[12])})
+    with pytest.raises(BenchError, match="not positive"):
+        mb.calibrated(pulser, {4: dict(width=0.0), 12: dict(width=widths[12])})
+
+
+def test_band_polynomials_pass_through_the_preset_levels():
+    levels = mb.LEVELS
+    # an s-shaped curve that no quadratic fits everywhere
+    row = [5e9 + 3e9 * np.tanh((v - 0.35) / 0.1) * 0.1 for v in levels]
+    through = [0.25, 0.35, 0.45]
+    poly = mb.band_polynomials([row], levels, through=through)[0]
+    curve = mb.ring_curve(row, levels)
+    assert np.polyval(poly, through) == pytest.approx(curve(through), rel=1e-12, abs=0)
+    fitted = mb.band_polynomials([row], levels)[0]
+    assert abs(np.polyval(fitted, 0.25) - curve(0.25)) > 1e6
+
+
+def test_band_polynomials_refuse_two_voltages():
+    with pytest.raises(mb.BenchError):
+        mb.band_polynomials([[1e9] * len(mb.LEVELS)], mb.LEVELS, through=[0.25, 0.45])

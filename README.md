@@ -78,6 +78,12 @@ The loop bench takes about 47 CPU minutes a corner in all, no run of it over 30.
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
 
+## Model and logic
+
+The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
+
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco is 340 ps GHz/V, lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. doc/logic.md gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which drisa/plantcases.py made from the ring bench's tables and the tt block figures.
+
 ## Top level
 
 The top level circuits/drisa.sp is the subcircuit drisa. The reference enters through a kit BUFx4_ASAP7_75t_L on vddl, and every code through codebuf, two inverters of the kit BUFx2's sizes. The output drives the clock spine, whose input is a kit BUFx12f_ASAP7_75t_L with 3 fF of wire.
@@ -107,11 +113,13 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 
 ## Use
 
-`make` runs the ring bench and the loop bench at the typical corner and prints their figures. `make test` builds the Python environment, runs the unit tests, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Each target builds the venv it needs, so both work on a fresh clone.
+`make` runs the ring, loop, model and logic benches at the typical corner and prints their figures. `make test` builds the Python environment, runs the unit tests, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Each target builds the venv it needs, so both work on a fresh clone.
 
 | target | what it runs |
 | --- | --- |
-| make | ring and loop benches at tt (CORNER=ss or ff for another corner) |
+| make | ring, loop, model and logic benches at tt (CORNER=ss or ff for another corner) |
+| make model | model bench at CORNER |
+| make logic | logic bench and reset test |
 | make test | unit tests, then signoff on every configuration |
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
@@ -120,7 +128,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
 
-The plots in doc/plots are written only by `make plots`. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, and lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start.
+The plots in doc/plots are written only by `make plots`. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
 
 ## Files
 
@@ -128,7 +136,8 @@ The plots in doc/plots are written only by `make plots`. tuning_tt.png is writte
 | --- | --- |
 | circuits | one subcircuit a block, and the top level drisa.sp |
 | benches | block benches, and behavioural views of the blocks |
-| drisa | bench scripts, measurements and the loop model (Python) |
+| drisa | bench scripts, measurements, the loop model, the plant and the noise estimate (Python) |
+| rtl | the control logic drisa_ctrl (SystemVerilog) |
 | signoff | configuration, the locked limits and the pending list |
 | doc | design review, control logic rules, failure notes and plots |
-| tests | unit tests of the measurements, model and bench arithmetic |
+| tests | unit tests of the measurements, model and bench arithmetic, the logic's cocotb cases and reset test, and the plant files |

@@ -58,12 +58,12 @@ NDIV, BAND and TRIM are written into shadow registers, and a refused NDIV write 
 | delay | 80 | osc and cnt_sel high, trim 8 then 24, 8 settling and 32 counting cycles each | pulser oscillator periods, and the gain slope's square root |
 | trim | 4 | preset vmid | products for the trim search |
 | helper | 256 | preset released, fll_en, divider released after the first cycle | the trim search ends in the first 6 cycles |
-| sampling loop | 96 | fll_en, dz_en, sspd_en | locked if the last 64 cycles saw no slip |
-| total | 780 | | 3.12 us from the start write to locked |
+| sampling loop | 68 to 288 | fll_en, dz_en, sspd_en | locked as soon as 64 consecutive cycles have seen no slip, failed after 288 |
+| total | 752 to 972 | | 3.008 to 3.888 us from the start write to locked |
 
-Each count is read in the first cycle after its window, while the gate is low, and the counter is cleared in the settling cycles that follow. A band or trim failure ends the sequence with the preset at vmid and every loop control off. In manual mode the sequence skips the band search, gain, delay and trim steps and locks 384 cycles after start.
+Each count is read in the first cycle after its window, while the gate is low, and the counter is cleared in the settling cycles that follow. A band or trim failure ends the sequence with the preset at vmid and every loop control off. In manual mode the sequence skips the band search, gain, delay and trim steps and locks 356 cycles after start when no slip is seen.
 
-If the sampling step ends without 64 slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure reruns the whole calibration, except in manual mode.
+If 288 sampling cycles pass without 64 consecutive slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure reruns the whole calibration, except in manual mode.
 
 ## Band search
 
@@ -79,11 +79,11 @@ A shared 14 by 14 bit multiplier forms the two products, and S is found two radi
 
 The delay step counts a and b cycles of the pulser's oscillator in 32-cycle windows at trim codes 8 and 24. The pulse width is taken as w(c) = w_step (c + 3), where w_step is the oscillator period's slope per code, 2 T_ref (a - b) / (a b). At tt the pulser bench gives a width of 44 ps at code 0, and both the width and the oscillator period move by about 14 ps a code, which puts the width's zero at code -3.
 
-The trim target is 375 ps GHz/V (TRIM_TARGET, in ps GHz/V, the only constant to change). The code is the largest c with
+The trim target is 340 ps GHz/V (TRIM_TARGET, in ps GHz/V, the only constant to change), the value at which the model bench found the loop bandwidth best centred across tt, ss and ff. The code is the largest c with
 
-(2c + 5) (a - b) S x 5 <= a b x 18,
+(2c + 5) (a - b) S x 125 <= a b x 408,
 
-which rounds w(c) Kvco to the target. The factors 18 and 5 are reduced at elaboration from the target, the windows, the two codes and the preset step. The search subtracts one shifted multiple a cycle, from code bit 4 down, so it needs no divider.
+which rounds w(c) Kvco to the target. The factors 408 and 125 are reduced at elaboration from the target, the windows, the two codes and the preset step. The search subtracts one shifted multiple a cycle, from code bit 4 down, so it needs no divider.
 
 | check | trim_fail when |
 | --- | --- |
@@ -94,7 +94,7 @@ which rounds w(c) Kvco to the target. The factors 18 and 5 are reduced at elabor
 
 ## Lock and loss of lock
 
-The sampling step opens with a slip_clr pulse. The synchroniser shows the old flag for two more edges, so every slip_clr is followed by three cycles in which slip is ignored. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. At the end of the step the loop is locked if 64 clean cycles have been counted, and oe opens in the next cycle.
+The sampling step opens with a slip_clr pulse. The synchroniser shows the old flag for two more edges, so every slip_clr is followed by three cycles in which slip is ignored. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. The step ends in the cycle in which the count reaches 64, the loop is then locked, and oe opens in the next cycle. A step without a lock ends after 288 cycles. The step has no fixed length because a start far from the sampling lock point pulls in through the held waveform's peak and is flagged as slipping on the way, and a fixed 96-cycle step left such a start too few clean cycles.
 
 A slip while locked clears locked and oe and sets lost. With relock set, the divider is reset for one cycle and the helper and sampling steps run again with the stored band and trim, and the whole calibration runs only if that fails. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
@@ -160,36 +160,49 @@ The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with 
 
 ### Results
 
-Run of `python -m drisa.logicbench` on the uncommitted working tree, RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 60 to 65 CPU seconds in all, about 3.5 CPU seconds a case, and the same command under `signoff sim signoff/drisa.toml logic` gave the same figures.
+Run of `python -m drisa.logicbench --workdir build/logicfix/bench_tt` on the uncommitted working tree (sampling step of 68 to 288 cycles, trim target 340 ps GHz/V), RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 69 to 75 CPU seconds in all, about 4 CPU seconds a case, and `signoff sim signoff/drisa.toml logic --corner tt` on the same tree gave the same figures.
 
 | case | result | lock time | band | trim | other |
 | --- | --- | --- | --- | --- | --- |
-| cold_n16 | pass | 3.12 us | 4 | 12 | vctrl 0.291 V |
-| cold_n20 | pass | 3.12 us | 7 | 9 | vctrl 0.279 V |
-| cold_n24 | pass | 3.12 us | 9 | 6 | vctrl 0.367 V |
-| band_low_0.3 | pass | 3.12 us | 0 | 13 | vctrl 0.401 V |
-| band_low_0.7 | pass | 3.12 us | 1 | 12 | vctrl 0.303 V |
-| band_high_0.3 | pass | 3.12 us | 14 | 8 | vctrl 0.408 V |
-| band_high_0.7 | pass | 3.12 us | 15 | 8 | vctrl 0.296 V |
-| trim_5.50 | pass | 3.12 us | 8 | 8 | ideal 8, Kvco 2.36 GHz/V |
-| trim_6.00 | pass | 3.12 us | 9 | 6 | ideal 6, Kvco 2.83 GHz/V |
-| trim_6.17 | pass | 3.12 us | 9 | 6 | ideal 6, Kvco 2.88 GHz/V |
+| cold_n16 | pass | 3.008 us | 4 | 11 | vctrl 0.291 V |
+| cold_n20 | pass | 3.008 us | 7 | 8 | vctrl 0.279 V |
+| cold_n24 | pass | 3.008 us | 9 | 6 | vctrl 0.367 V |
+| band_low_0.3 | pass | 3.008 us | 0 | 12 | vctrl 0.401 V |
+| band_low_0.7 | pass | 3.008 us | 1 | 10 | vctrl 0.303 V |
+| band_high_0.3 | pass | 3.008 us | 14 | 7 | vctrl 0.408 V |
+| band_high_0.7 | pass | 3.008 us | 15 | 7 | vctrl 0.295 V |
+| trim_5.50 | pass | 3.008 us | 8 | 7 | ideal 7, Kvco 2.36 GHz/V |
+| trim_6.00 | pass | 3.008 us | 9 | 6 | ideal 6, Kvco 2.83 GHz/V |
+| trim_6.17 | pass | 3.008 us | 9 | 6 | ideal 5, Kvco 2.88 GHz/V |
 | band_fail | pass | | 15 | | STATUS 0x08 |
 | trim_fail | pass | | 9 | | STATUS 0x10 |
-| bad_n | pass | 3.12 us | | | n stayed 20 |
-| relock | pass | 3.12 us | | | lost 4 cycles after the kick, relocked |
-| lost | pass | 3.12 us | | | lost 4 cycles after the kick, oe high for those 4 cycles only |
-| ndiv_locked | pass | 3.12 us, then 3.12 us | | | n 24 until start, then 20 |
-| manual | pass | 1.536 us | 9 | 7 | |
+| bad_n | pass | 3.008 us | | | n stayed 20 |
+| relock | pass | 3.008 us | | | lost 4 cycles after the kick, relocked |
+| lost | pass | 3.008 us | | | lost 4 cycles after the kick, oe high for those 4 cycles only |
+| ndiv_locked | pass | 3.008 us, then 3.008 us | | | n 24 until start, then 20 |
+| manual | pass | 1.424 us | 9 | 6 | |
 
-failures = 0, cases_passed = 17 and unknown_outputs = 0. The same cases against plant_ss.json and plant_ff.json (`--plant`, same tree, by hand) also gave 17 passes each, which is information only, since the ss and ff files carry tt's sampler, pump and pulser.
+failures = 0, cases_passed = 17 and unknown_outputs = 0. The same cases against the plants that the model bench wrote (`--plant build/model/tt3/plant_tt.json`, `ss4/plant_ss.json` and `ff4/plant_ff.json`, same tree, by hand) also gave 17 passes each. They were not run against tests/cases/plant_ss.json and plant_ff.json on this tree.
 
-Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the same tree. They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gives code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gives 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests.
+Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the tree before the sampling step and the target changed (fixed 96-cycle sampling step, target 375 ps GHz/V). They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gave code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gave 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests, and they run on the current tree.
 
 ## Cold start for the model bench
 
-`drisa.logicbench.cold_start(plant_path, n, offset=0.0, workdir=None)` runs one cold start of the RTL against the plant in plant_path at ratio n, with the sampling lock point offset from the PFD's zero by offset ring periods. It returns locked, lock_time_us, band, trim, trim_fail, band_fail and cycles, and raises on a failed build or simulation. It stops at lock plus 100 cycles or after 2000 cycles, and takes 3 to 4 s of wall time and about 4 CPU seconds. Cold starts at N = 16 and 24 with offsets of 0, 0.25 and ±0.45 of a ring period all locked at 3.12 us on the typical plant.
+`drisa.logicbench.cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL)` runs one cold start of the RTL in rtl against the plant in plant_path at ratio n, with the sampling lock point offset from the PFD's zero by offset ring periods. It returns locked, lock_time_us, band, trim, trim_fail, band_fail and cycles, and raises on a failed build or simulation. It stops at lock plus 100 cycles or after 2000 cycles, and takes about 3 s of wall time and 3.7 CPU seconds.
+
+The offset sweep below ran cold_start on the uncommitted working tree against the plants that the model bench wrote from its schematic probes (build/model/tt3/plant_tt.json, build/model/ss4/plant_ss.json and build/model/ff4/plant_ff.json), at offsets of k/8 of a ring period. It took about 180 CPU seconds for the 48 starts. The table gives the lock time in us. Every start locked, the plant was truly locked 100 cycles later, and no start set band_fail or trim_fail. The last column gives the offsets that did not lock within 2000 cycles when the same tree was run with the sampling step fixed at 96 cycles, as it was before.
+
+| corner | N | band | trim | 0/8 | 1/8 | 2/8 | 3/8 | 4/8 | 5/8 | 6/8 | 7/8 | missed with the fixed step |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 16 | 4 | 9 | 3.008 | 3.040 | 3.056 | 3.072 | 3.216 | 3.072 | 3.040 | 3.024 | 4/8 |
+| tt | 24 | 9 | 6 | 3.008 | 3.024 | 3.056 | 3.072 | 3.196 | 3.056 | 3.040 | 3.024 | 4/8 |
+| ss | 16 | 6 | 12 | 3.008 | 3.024 | 3.056 | 3.088 | 3.152 | 3.072 | 3.040 | 3.024 | 4/8 |
+| ss | 24 | 12 | 6 | 3.008 | 3.024 | 3.056 | 3.088 | 3.148 | 3.072 | 3.040 | 3.024 | 4/8 |
+| ff | 16 | 2 | 11 | 3.008 | 3.040 | 3.056 | 3.120 | 3.212 | 3.152 | 3.104 | 3.024 | 4/8, 5/8 |
+| ff | 24 | 7 | 6 | 3.008 | 3.040 | 3.056 | 3.120 | 3.212 | 3.152 | 3.104 | 3.024 | 4/8, 5/8 |
+
+The starts at 4/8 are the slowest, 3.148 to 3.216 us, since they begin next to the sampling loop's unstable point and pull in through the held waveform's peak. They use at most 120 of the sampling step's 288 cycles.
 
 ## Synthesis check
 
-A synthesis by yosys (read_slang, abc) onto the kit's SS Liberty, unplaced and timed by OpenSTA without buffering, gave 486 um² of cells and a worst setup path of about 2.2 ns against the 4 ns clock. Verilator's lint (-Wall) reports nothing. This is a check made while designing (same tree, by hand), not the stock flow's result.
+A synthesis by yosys (read_slang, abc) onto the kit's SS Liberty, unplaced and timed by OpenSTA without buffering, gave 545 um² of cells and a worst setup path of about 2.4 ns against the 4 ns clock, on the uncommitted working tree with the trim target at 340 ps GHz/V. The tree before the two changes gave 486 um² and 2.2 ns, and the current tree with the target set back to 375 ps GHz/V gives 492 um², so most of the growth comes from the trim search's constant factors 408 and 125 in place of 18 and 5. Verilator's lint (-Wall) reports nothing. This is a check made while designing (same tree, by hand), not the stock flow's result.
