@@ -720,8 +720,8 @@ def probes(b):
             for k, share in enumerate(PRESET_ENDS)]
     fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
     volts = [PRESET_ENDS[0] * b.vdd, VMID * b.vdd, PRESET_ENDS[1] * b.vdd]
-    counted = [ends[0].result()[0], known[band], ends[1].result()[0]]
-    kvco_logic = quadratic_lock(volts, counted, b.f_target)[2]
+    preset_f = [ends[0].result()[0], known[band], ends[1].result()[0]]
+    kvco_logic = quadratic_lock(volts, preset_f, b.f_target)[2]
     lock = b.lock_wave(band, v_lock)
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
@@ -741,7 +741,7 @@ def probes(b):
     wanted = model.settle_cycles(params, STEP, spare=SPARE) + MARGIN
     cycles = min(wanted, MOST_CYCLES)
     return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
-                kvco_logic=kvco_logic, counted=counted, wanted=wanted,
+                kvco_logic=kvco_logic, preset_f=preset_f, wanted=wanted,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
                 width_wanted=width_wanted, clks_delay=clks_delay, params=params,
                 linear=model.linear(params), step=STEP, cycles=cycles)
@@ -876,7 +876,7 @@ def report(r, full=False):
     for code, p in sorted(r["pumps"].items()):
         print(f"# pump at code {code}: pulse {p['width'] * 1e12:.1f} ps, {p['delay'] * 1e12:.1f} ps after clks, "
               f"{p['q_per_v'] * 1e15:.3f} fC/V, {p['q_offset'] * 1e18:.1f} aC at zero")
-    print(f"# the logic's gain step: " + ", ".join(f"{f / 1e9:.4f}" for f in r["counted"])
+    print(f"# the logic's gain step: " + ", ".join(f"{f / 1e9:.4f}" for f in r["preset_f"])
           + f" GHz at the preset's three levels, Kvco {r['kvco_logic'] / 1e9:.3f} GHz/V at the target")
     print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps "
           f"for {TRIM_TARGET * 1e3:.0f} ps GHz/V on the logic's Kvco, "

@@ -208,3 +208,39 @@ def test_periodic_fit_of_a_known_table():
     assert residual < 1e-12
     with pytest.raises(BenchError):
         lb.periodic_fit(phase[:7], value[:7], 3)
+
+
+def fake_result():
+    from types import SimpleNamespace
+    grid = np.linspace(0, 166e-12, 13)
+    held = dict(grid=grid, table=0.3 * np.sin(2 * np.pi * grid / 166e-12),
+                charges=1e-15 * np.sin(2 * np.pi * grid / 166e-12))
+    bench = SimpleNamespace(corner=SimpleNamespace(name="tt"), n=24,
+                            cpu={"band08": 30.0, "settle": 1200.0, "ten+": 660.0, "ten-": 600.0})
+    lin = SimpleNamespace(kpd=0.34, crossover=7e6, bandwidth=11e6, phase_margin=64.0, phase=10e-12)
+    details = dict(drift=0.2e-12, spread=0.4e-12)
+    settle = dict(first_div=1.2e-9, first_clks=1.19e-9, details=details, step=12e-12,
+                  final=9.5e-12, helper=dict(upz=0, dnz=0), slip=False, locked=True, error=8.4)
+    ten = dict(counts=np.full(10, 24), theta=np.array([13e-12, 12e-12]),
+               charge=np.array([0.0, -1e-15]), helper=dict(upz=0, dnz=0), spur=-70.0,
+               dj=0.4e-12, power=2.4e-3)
+    return dict(bench=bench, settle=settle, known={8: 5.56e9, 9: 5.96e9}, band=9, v_lock=0.36,
+                kvco=3.7e9, lock=dict(residual=0.004),
+                pumps={4: dict(width=95e-12, delay=36e-12, q_per_v=2.5e-15, q_offset=27e-18)},
+                preset_f=[5.63e9, 5.96e9, 6.26e9], kvco_logic=3.1e9, trim=5, width=110e-12,
+                width_wanted=109e-12, clks_delay=41e-12, held=held, linear=lin,
+                params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
+                runs={1: dict(ten, spur=-71.0), -1: dict(ten, spur=-89.0, dj=0.2e-12)},
+                gap=np.array([6e-12, 0.4e-12]), right=True, counted=True, locked=True)
+
+
+def test_report_prints_every_figure(capsys):
+    lb.report(fake_result())
+    out = capsys.readouterr().out
+    figures = [line for line in out.splitlines() if not line.startswith("#")]
+    assert figures == ["locked = 1", "spur_dbc = -71.00", "spur_dbc = -89.00",
+                       "dj_pp_ps = 0.400", "dj_pp_ps = 0.200", "power_mw = 2.400",
+                       "step_error_pct = 8.40", "cpu_minutes = 20.00", "cpu_minutes = 11.00",
+                       "cpu_minutes = 10.00"]
+    assert "5.6300, 5.9600, 6.2600 GHz at the preset's three levels" in out
+    assert "# probes took 0.50 CPU minutes" in out
