@@ -19,28 +19,36 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.294 GHz | ring bench, signoff run in CI on commit aaf743b | schematic |
-| highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.991 GHz | same | schematic |
-| least overlap of adjacent bands | at least 20% of a step | 58.1% | 44.8% | 70.0% | same | schematic |
-| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), signoff run in CI on commit aaf743b | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -71.9 / -88.9 dBc | -64.7 / -68.0 dBc | -56.8 / -55.6 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.38 / 0.15 ps | 0.47 / 0.70 ps | 1.03 / 0.73 ps | same | schematic |
-| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.51 mW | same | schematic |
-| model against transistors on a phase step | at most 20% of the step | 8.4% | 9.0% | 5.4% | loop bench, settling run against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim | 8 to 15 MHz | not measured yet | | | the model bench is not built | model |
-| phase margin after trim | at least 55 deg | not measured yet | | | the model bench is not built | model |
-| cold-start lock time | at most 4 us | not measured yet | | | the logic and model bench are not built | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | not measured yet | | | the ISF and .noise estimate is not built | model estimate |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit 930d86e | schematic |
+| highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.992 GHz | same | schematic |
+| least overlap of adjacent bands | at least 20% of a step | 57.9% | 44.5% | 69.9% | same | schematic |
+| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), same CI run | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -71.5 / -84.2 dBc | -64.5 / -68.1 dBc | -58.8 / -54.9 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.47 / 0.16 ps | 0.50 / 0.72 ps | 1.28 / 0.65 ps | same | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.52 mW | same | schematic |
+| model against transistors on a phase step | at most 20% of the step | 7.3% | 11.3% | 5.5% | loop bench, settling run against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 9.5 to 13.8 MHz | 6.8 to 10.0 MHz (3 of 9 low) | 13.9 to 17.1 MHz (6 of 9 high) | model bench, same CI run | model |
+| phase margin after trim, nine N | at least 55 deg | 67.9 to 68.7 deg | 68.1 to 69.1 deg | 67.5 to 67.6 deg | same | model |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.22 us | 3.01 to 3.14 us | 3.01 to 3.21 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.08 ps | 1.44 ps | 0.95 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 17 | | | logic bench, same run | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
 | mismatch rows (overlap, spur, jitter) | as above, four seeds | not measured yet | | | the mismatch bench is not built | schematic |
+| logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit aaf743b ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 39.0 minutes of wall time on 8 cores, over the 35 minutes planned, and 202.5 CPU minutes in all. The loop bench's settling runs there took 35 (tt), 36 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 51 by the bench's limit, and met the lock test with a drift of 0.19, 0.16 and 0.66 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase. The loop bench's table under Closed loop gives the hand runs made before that commit, with the CI run's CPU minutes, on the code of commit 00382c2 at tt and of commit 9b0681b at ss and ff, which ran the settling run for 35, 37 and 51 cycles and gave the same verdicts. The loop bench's model gives a closed-loop bandwidth of 11.9 MHz (tt), 10.9 MHz (ss) and 15.6 MHz (ff) with margins of 64.2, 64.1 and 62.4 deg at N = 24, which is information only until the model bench judges the bandwidth at all nine N.
+The CI run on commit 930d86e ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 43.4 minutes of wall time on 8 cores, over the 35 minutes planned, and about 263 CPU minutes, over the 240 planned: the loop bench 50.2, 49.0 and 53.0 CPU minutes at tt, ss and ff, the model bench 23.7, 23.6 and 30.2, the ring bench 6.0, 5.8 and 6.1, the logic bench 1.0, and about 15 for the deadzone and pulser decks and the unit tests, taken from their run times. Eight benches ran side by side on eight cores, so each run's CPU time came out about a quarter above the same run alone (the ring bench took 3.9 to 4.7 CPU minutes a corner by hand). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, at about 40 minutes a corner in that run. The settling runs took 33 (tt), 35 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 51 by the bench's limit, and met the lock test with a drift of 0.25, 0.32 and 0.68 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
+
+The bandwidth row is not met. The trim holds pulse width times Kvco, but the sampler's gain and the pump's gm rise from ss to ff (0.31 to 0.37 V/rad at N = 24 in this run), the logic's three-point Kvco misreads the ring's S-shaped tuning curve, and one trim code moves the loop gain by about 11%. Over the three corners and nine N the bandwidth spans about 2.5 to 1 against the specification's 1.9 to 1, and no single trim target clears both limits. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 10.4 and 12.2 to 18.1 MHz at tt, 5.3 to 7.6 and 8.8 to 13.1 MHz at ss, and 10.7 to 12.9 and 18.0 to 22.5 MHz at ff.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
-| band step at 0.35 V | 7.09 to 8.60% | 6.87 to 8.45% | 7.31 to 8.79% | ring bench, signoff run in CI on commit aaf743b | schematic |
-| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.40 mW | 3.34 mW | same | schematic |
+| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit 930d86e | schematic |
+| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.41 mW | 3.34 mW | same | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
-| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, signoff run in CI on commit aaf743b | schematic |
+| band, trim and pulse at N = 24 in the loop bench | 9, 5, 110 ps | 12, 6, 128 ps | 7, 4, 85 ps | loop bench, same CI run | schematic |
+| analog area estimate | 1889 um2 | 2214 um2 | 1575 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
+| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, same CI run | schematic |
+| longest trimmed pulse | 473 ps | 538 ps | 395 ps | pulser bench, same CI run | schematic |
 | trimmed pulse at codes 0, 8, 16, 24, 31 | 44, 154, 270, 381, 473 ps | | | pulser bench, signoff sim at tt on the circuits of commit e741568 | schematic |
 | sampler gain and tracking bandwidth | 0.325 V/rad, 26 GHz | | | sampler bench, same | schematic |
 | gmpump transconductance at 0.20, 0.35, 0.50 V | 27.0, 26.0, 24.9 uS | | | gmpump bench, same | schematic |
@@ -51,30 +59,28 @@ The CI run on commit aaf743b ran .ci/run on a clean clone with an empty HOME and
 | output buffer edges and power at 6 GHz | 18 / 13 ps, 24 uW | | | outbuf bench, same | schematic |
 | preset levels | 0.250, 0.350, 0.450 V | | | preset bench, same | schematic |
 
-
 ## Closed loop
 
 The loop bench runs at N = 24 (6 GHz) at each corner, from one command under signoff. The whole transistor top level costs 14 CPU s a nanosecond at tt, so a closed loop long enough to settle would take about an hour a corner. The bench therefore uses the two runs that the specification allows in its place, and each prints its own cpu_minutes.
 
-1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times local Kvco to 375 ps GHz/V. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
+1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset's vlo and vhi, as the logic's gain step does. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times the Kvco of the quadratic through the preset's three levels, the logic's rule, to 340 ps GHz/V. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
 2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
-3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes) and a behavioural counter. Every other block is in transistors, the dividers too. It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
+3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes) and a behavioural counter. Every other block is in transistors, the dividers too. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (doc/failures/loop-ff-timestep.md). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
 4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start, so a 3 ns pre-roll from the same state finds the transistor ring's phase, and the reference then places the first sampling edge 3 ps either side of the settled phase in two runs. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
 
 locked is 1 when the settling run is locked and both ten-cycle runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two ten-cycle trajectories, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of each ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
 
 | loop bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, lock voltage, local Kvco | 9, 0.359 V, 3.69 GHz/V | 12, 0.323 V, 3.15 GHz/V | 7, 0.335 V, 4.64 GHz/V |
-| trim code and pulse | 4, 95 ps | 6, 126 ps | 4, 84 ps |
-| measured step and settled phase | 12.3 ps, 9.6 ps | 11.3 ps, 15.7 ps | 11.0 ps, 6.9 ps |
-| drift and spread over the last 20 cycles | 0.19 ps, 0.42 ps | 0.05 ps, 0.35 ps | 0.33 ps, 0.42 ps |
-| gap of the ten-cycle runs, first to last cycle | 6.0 to 0.4 ps | 6.0 to 1.1 ps | 5.8 to -1.4 ps |
+| band, lock voltage, local Kvco | 9, 0.361 V, 3.67 GHz/V | 12, 0.325 V, 3.14 GHz/V | 7, 0.335 V, 4.65 GHz/V |
+| the logic's Kvco, trim code and pulse | 3.08 GHz/V, 5, 110 ps | 2.75 GHz/V, 6, 128 ps | 3.98 GHz/V, 4, 85 ps |
+| measured step and settled phase | 12.7 ps, 9.5 ps | 12.1 ps, 15.4 ps | 11.6 ps, 6.5 ps |
+| drift and spread over the last 20 cycles | 0.25 ps, 0.45 ps | 0.32 ps, 0.71 ps | 0.68 ps, 0.78 ps |
+| gap of the ten-cycle runs, first to last cycle | 6.0 to -0.5 ps | 6.0 to 1.0 ps | 6.2 to -0.03 ps |
 | helper pulses in any run | 0 | 0 | 0 |
-| CPU minutes: probes, settling run, ten cycles (each) | 5.5, 20.7, 10.7 and 10.3 | 5.1, 20.6, 9.2 and 9.2 | 5.2, 29.7, 10.0 and 9.8 |
-| CPU minutes in CI: probes, settling run, ten cycles (each) | 5.4, 18.7, 11.4 and 11.6 | 5.3, 18.3, 11.0 and 11.1 | 5.7, 21.1, 11.8 and 12.0 |
+| CPU minutes in CI: probes, settling run, ten cycles (each) | 6.7, 22.3, 10.7 and 10.6 | 6.4, 21.9, 10.4 and 10.4 | 6.7, 25.1, 10.5 and 10.7 |
 
-The loop bench takes about 47 CPU minutes a corner in all, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 761 of those transistors with the ring and counter behavioural. In CI the loop bench runs at the three corners side by side with the ring bench, whose single worker took 14 to 16 minutes a corner there.
+All figures in this table come from the CI run on commit 930d86e. The loop bench took 49 to 53 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 761 of those transistors with the ring and counter behavioural. Two ways to shorten the settling run were tried and left out: XSPICE's event-driven divider and 32 steps a ring cycle each stopped the run at ff (doc/failures/loop-divider-newton.md).
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
 
