@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - With the crossover at 11 MHz the closed-loop -3 dB bandwidth is near 18 MHz at tt, above the 15 MHz limit before any spread.
      - high
-     - Crossover 7 MHz with C1 12 pF, C2 0.4 pF and a 3% pulse duty. The bandwidth row bounds the closed-loop -3 dB frequency, which stays inside 8 to 15 MHz for loop gain from 0.77 to 1.27 times target.
+     - Crossover 7 MHz with C1 12 pF, C2 0.4 pF and a 3% pulse duty. The bandwidth row bounds the closed-loop -3 dB frequency, which stays inside 8 to 15 MHz for loop gain from 0.77 to 1.27 times target. The sampler's gain and the pump's gm follow the devices' speed, so the trim target rises a tenth for each band the kept band lies above the band N keeps at tt and falls a tenth for each below.
      - model bench prints bw_mhz at the -3 dB point after the logic's trim at each N, and the same at loop gain x0.77 and x1.27 at every N and corner
    * - R2
      - A binary search keeps the highest band below target, which can leave the target a whole step above that band's vmid while only 7.5% of tuning lies above vmid. At N = 24 and ss the loop would need about 0.59 V.

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import model, plant
+from drisa.loopbench import trim_target
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "drisa_ctrl.sv"
@@ -25,8 +26,6 @@ VVP = "vvp"
 # a cold start that has not locked by then has failed, whatever the logic still tries
 COLD_START_CYCLES = 2000
 SIMULATION_TIMEOUT = 600
-# pulse width times local Kvco that the trim aims at, 1/V (340 ps GHz/V)
-TRIM_TARGET = 0.340
 
 
 class LogicBenchError(RuntimeError):
@@ -97,7 +96,8 @@ def band_step_case(params, name, n, band, fraction):
     step = middle[band + 1] / middle[band] - 1
     scale = n * params.f_ref / (middle[band] * (1 + fraction * step))
     return dict(name=name, kind="cold", n=n, scale=scale,
-                expect_band=band if fraction < 0.5 else band + 1, vctrl_range=[0.20, 0.50])
+                expect_band=band if fraction < 0.5 else band + 1, vctrl_range=[0.20, 0.50],
+                check_trim=True)
 
 
 def ring_case(params, name, n, frequency):
@@ -108,11 +108,12 @@ def ring_case(params, name, n, frequency):
 
 
 def ideal_trim(params, n, band):
-    """code whose width times the band's local Kvco at lock lies nearest the target,
-    with that Kvco (Hz/V)"""
+    """code whose width times the band's local Kvco at lock lies nearest the target
+    for the band kept at n, with that Kvco (Hz/V)"""
+    target = trim_target(n, band)
     loop = plant.model_params(params, n, band, 0)
     kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
-    return int(np.argmin(np.abs(params.pulse_width_s * kvco - TRIM_TARGET))), kvco
+    return int(np.argmin(np.abs(params.pulse_width_s * kvco - target))), kvco
 
 
 def manual_case(params, name, n):

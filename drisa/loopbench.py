@@ -37,15 +37,24 @@ REF_EDGE = 20e-12
 # 10 aF on every node: at ff the kit buffers' parasitic nodes, a few aF each, stopped
 # runs with a time step too small under trap and gear alike
 OPTIONS = ".option method=trap klu cshunt=1e-17"
+# the fitted divider's output resistance
+DIVIDER_OHMS = 1000
+# a twentieth of the dead zone, which is all the helper's edge is held to
+DIVIDER_SLIP = 5e-12
 VMID = 0.5
 # the preset's vlo and vhi as shares of vdd, 0.25 and 0.45 V at 0.7 V
 PRESET_ENDS = (5 / 14, 9 / 14)
 KVCO_GUESS = 3e9
 BAND_RATIO_GUESS = 1.09
 
-# pulse width times the logic's Kvco, as in the logic; 340 ps GHz/V centres the model's
-# bandwidth best over the corners and the nine N
-TRIM_TARGET = 340e-12 * 1e9
+# Pulse width times the logic's Kvco, as in the logic. The sampler's gain and the pump's
+# gm fall on a slow ring and rise on a fast one, so the target rises a tenth for each band
+# that the kept band lies above the band N takes at tt, and falls a tenth for each below.
+TRIM_STEP = 33e-12 * 1e9
+TRIM_UNITS = 10
+BAND_TYPICAL = dict(zip(range(16, 25), (4, 4, 5, 6, 7, 7, 8, 8, 9)))
+BAND_OFFSET = (-4, 5)
+TRIM_TARGET = TRIM_STEP * TRIM_UNITS
 TRIM_CODES = (4, 12)
 
 # lean probes
@@ -180,6 +189,14 @@ def quadratic_lock(volts, freqs, target):
     return fit, vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
 
+def trim_target(n, band):
+    """the logic's width times Kvco for a band kept at N, 1/V"""
+    if n not in BAND_TYPICAL or not 0 <= band <= 15:
+        raise BenchError(f"no trim target for N = {n}, band {band}")
+    offset = int(np.clip(band - BAND_TYPICAL[n], *BAND_OFFSET))
+    return TRIM_STEP * (TRIM_UNITS + offset)
+
+
 def trim_code(kvco, widths, target=TRIM_TARGET):
     """code whose width, on the line through two measured codes, sets width x Kvco
     nearest the target; with the width it gives and the width wanted"""
@@ -206,6 +223,14 @@ def charge_fit(deltas, charges):
 def phases(ring_falls, clks):
     """each clks edge less the ring's nearest falling crossing (positive: ring first)"""
     return -measure.ring_phase(ring_falls, clks, np.median(np.diff(ring_falls)))
+
+
+def ring_cycles(times, phase, at, f_nominal):
+    """the fitted ring's count of cycles at a time inside its run, from its phase node"""
+    times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
+    if times.size < 2 or times.size != phase.size or not times[0] <= at <= times[-1]:
+        raise BenchError(f"the fitted ring's phase does not cover {at * 1e9:.4f} ns")
+    return float(f_nominal * at + np.interp(at, times, phase))
 
 
 def filter_charge(t, vctrl, vc1, times, period, c1, c2):
@@ -241,7 +266,7 @@ class Bench:
         self.f_target = n * F_REF
         self.period = 1 / self.f_target
         self.vdd = corner.vdd
-        self.workdir = Path(corner.workdir)
+        self.workdir = Path(corner.workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
         self.lock = threading.Lock()
@@ -492,13 +517,14 @@ class Bench:
         """behavioural ring fitted to the lean ring: frequency against vctrl in the
         band, and its six outputs as harmonics of its phase"""
         path = self.workdir / "ring_fit.sp"
-        ports = " ".join(self.ring_ports)
+        ports = " ".join(self.ring_ports + ["ph"])
         phase = "v(ph,vss) + fnom*time"
         c = [f"{x:.10g}" for x in fit]
         poly = "+".join(f"({x})*pwr(v(vctrl,vss),{len(c) - 1 - k})" for k, x in enumerate(c))
         lines = [
             f"* written by drisa.loopbench at {self.corner.name}: the lean ring's band at the lock",
-            "* voltage, its frequency against vctrl and its outputs as harmonics; code pins are unused",
+            "* voltage, its frequency against vctrl and its outputs as harmonics; code pins are unused,",
+            "* and ph is its count of cycles less fnom times time",
             f".subckt ring_fit {ports} params: fnom={self.f_target:.10g}",
             f"Bfreq freq vss V = 1e-9*({poly})",
             "Bphase vss ph I = 1e-9*(1e9*v(freq,vss) - fnom)",
@@ -515,12 +541,17 @@ class Bench:
     def settle_top(self):
         path = self.workdir / "drisa_settle.sp"
         text = TOP.read_text()
-        text = re.sub(r"^(Xring .*) ring$", r"\1 ring_fit", text, flags=re.M)
+        text = re.sub(r"^(Xring .*) ring$", r"\1 ph ring_fit", text, flags=re.M)
         text = re.sub(r"^(Xcounter .*) counter$", r"\1 counter_b", text, flags=re.M)
+        text = re.sub(r"^Xdiv2 (\S+) (\S+) (\S+) half half_b div2\n", "", text, flags=re.M)
+        text = re.sub(r"^Xdivider (\S+) (\S+) half (\S+) .* (\S+) divider$",
+                      r"Xdividers \2 ph \4 dividers_fit", text, flags=re.M)
+        text = re.sub(r"^Cw_half(_b)? .*\n", "", text, flags=re.M)
         text = re.sub(r"^(\.subckt\s+)drisa\b", r"\1drisa_settle", text, flags=re.M)
         text = re.sub(r"^(\.ends\s+)drisa\b", r"\1drisa_settle", text, flags=re.M)
-        if "ring_fit" not in text or "counter_b" not in text:
-            raise BenchError("could not swap the ring and counter in the top level")
+        if ("ring_fit" not in text or "counter_b" not in text or "dividers_fit" not in text
+                or re.search(r"\bhalf\b", text)):
+            raise BenchError("could not swap the ring, dividers and counter in the top level")
         path.write_text(text)
         return path
 
@@ -534,6 +565,7 @@ class Bench:
         lines = [f"drisa loop {title}", OPTIONS, self.preamble]
         if kind == "settle":
             lines += [f".include {self.workdir / 'ring_fit.sp'}",
+                      f".include {self.workdir / 'dividers_fit.sp'}",
                       f".include {BEHAVIOURAL / 'counter_b.sp'}",
                       f".include {self.workdir / 'drisa_settle.sp'}"]
             top = "drisa_settle"
@@ -560,6 +592,24 @@ class Bench:
                   f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
                   f"write {title}.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def dividers(self, first):
+        """the divide-by-2 and divider as one function of the fitted ring's cycle count,
+        rising at first cycles and every 2N cycles after, with edges as the reference's;
+        it runs from the start, as the pfd holds the helper silent until rstn rises"""
+        cycles = 2 * self.n
+        # tanh(x) moves from 10% to 90% of its swing over x = -1.1 to 1.1
+        sharp = 2.2 * cycles / (2 * np.pi * self.f_target * REF_EDGE)
+        lines = [f"* written by drisa.loopbench at {self.corner.name}: the divide-by-2 and divider",
+                 f"* as a divide-by-{cycles} of the fitted ring's cycles, its first edge on the transistors'",
+                 ".subckt dividers_fit vss ph div",
+                 f"Bdiv drive vss V = {self.vdd:.6g}*0.5*(1 + tanh({sharp:.6g}*sin(2*pi*"
+                 f"({self.f_target:.10g}*time + v(ph,vss) - {first:.10g})/{cycles})))",
+                 f"Rout drive div {DIVIDER_OHMS:g}",
+                 ".ends dividers_fit"]
+        path = self.workdir / "dividers_fit.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
 
     def own_nodes(self, band, kind, ic):
         """names of a deck's own nodes, from a two-step run that saves all"""
@@ -590,7 +640,7 @@ class Bench:
                      f"{RELEASE + REF_EDGE / 2:.6g} {vdd:g})"]
             lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
             lines += [f"Xbuf_{name} vddl 0 {name} {name}_in codebuf" for name in ["rstn", *codes]]
-            lines += ["Xring vdd 0 x1.vctrl vbp 0 0 0 0 x1.p1 x1.n1 x1.p2 x1.n2 x1.p3 x1.n3 ring_fit",
+            lines += ["Xring vdd 0 x1.vctrl vbp 0 0 0 0 x1.p1 x1.n1 x1.p2 x1.n2 x1.p3 x1.n3 x1.ph ring_fit",
                       "Xdiv2 vdd 0 x1.p1 half half_b div2",
                       "Xdivider vdd 0 half rstn_in " + " ".join(f"{name}_in" for name in codes)
                       + " x1.div divider",
@@ -599,7 +649,7 @@ class Bench:
                 ["x1.p1", "x1.n1", "x1.p2", "x1.n2", "x1.p3", "x1.n3", "half", "half_b", "x1.div",
                  "up", "dn",
                  "rstn_in", *(f"{name}_in" for name in codes)])]
-            lines += [f".ic v(xring.ph)={ic['x1.xring.ph']:.9g}", ".save v(x1.div) v(x1.p3) v(x1.n3)",
+            lines += [f".ic v(x1.ph)={ic['x1.ph']:.9g}", ".save v(x1.div) v(x1.p3) v(x1.n3) v(x1.ph)",
                       ".control",
                       f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
                       "write divide.raw", ".endc", ".end"]
@@ -609,7 +659,10 @@ class Bench:
         rise = rise[rise > RELEASE]
         if rise.size == 0:
             raise BenchError("the divider gave no edge after its reset was released")
-        return rise, measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
+        falls = measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
+        if kind == "full":
+            return rise, falls, None
+        return rise, falls, (w["time"], w["v(x1.ph)"])
 
 
 def snapshot(w, time):
@@ -725,7 +778,9 @@ def probes(b):
     lock = b.lock_wave(band, v_lock)
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
-    trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()})
+    target = trim_target(b.n, band)
+    trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()},
+                                          target)
     (c0, p0), (c1, p1) = sorted(pumps.items())
     share = (trim - c0) / (c1 - c0)
     q_per_v = p0["q_per_v"] + share * (p1["q_per_v"] - p0["q_per_v"])
@@ -743,7 +798,7 @@ def probes(b):
     return dict(bench=b, band=band, known=known, fit=fit, v_lock=v_lock, kvco=kvco,
                 kvco_logic=kvco_logic, preset_f=preset_f, wanted=wanted,
                 points=points, lock=lock, held=held, pumps=pumps, trim=trim, width=width,
-                width_wanted=width_wanted, clks_delay=clks_delay, params=params,
+                width_wanted=width_wanted, target=target, clks_delay=clks_delay, params=params,
                 linear=model.linear(params), step=STEP, cycles=cycles)
 
 
@@ -757,7 +812,7 @@ def settle(b, r, kind):
     if kind == "settle":
         b.ring_fit(lock, r["fit"])
         b.settle_top()
-        start["x1.xring.ph"] = 0.0
+        start["x1.ph"] = 0.0
         frequency, settle_time = b.f_target, BIAS_SETTLE
     else:
         # the lean ring's state at one of its falling crossings; it starts with the kick
@@ -767,8 +822,10 @@ def settle(b, r, kind):
 
     # the divider is clocked by the divide-by-2, so a release later by whole periods of it
     # moves every divider edge by as much; the first edge then meets the first clks edge
+    if kind == "settle":
+        b.dividers(0.0)
     names = b.pool.submit(b.own_nodes, band, kind, start) if kind == "settle" else None
-    rises, falls = b.first_divide(band, kind, start)
+    rises, falls, calibration = b.first_divide(band, kind, start)
     names = names.result() if names else list(TRACE)
     # a tenth of a ring period allows for the transistor ring's start and still tells a
     # wrong count
@@ -779,6 +836,8 @@ def settle(b, r, kind):
     release = RELEASE + later * half
     first_div = rises[0] + later * half
     crossing = falls[np.argmin(np.abs(falls - first_div))]
+    if kind == "settle":
+        b.dividers(ring_cycles(*calibration, first_div, b.f_target))
     first_clks = crossing + r["linear"].phase + r["step"]
     first_ref = first_clks - r["clks_delay"]
     # the run ends just after the last hold, with the sampler tracking again
@@ -787,6 +846,13 @@ def settle(b, r, kind):
                       release=release, ic=start, save=names,
                       steps=SETTLE_STEPS if kind == "settle" else STEPS)
     w = b.simulate(kind, text)
+    if kind == "settle":
+        edges = measure.crossings(w["time"], w["v(x1.div)"], b.vdd / 2, "rise")
+        edges = edges[edges > release]
+        if edges.size == 0 or abs(edges[0] - first_div) > DIVIDER_SLIP:
+            raise BenchError(f"the fitted divider's first edge after release is not within "
+                             f"{DIVIDER_SLIP * 1e12:.0f} ps of the transistors' at "
+                             f"{first_div * 1e9:.4f} ns")
     falls, clks, theta = loop_figures(b, w, first_clks)
     flag, details = measure.locked(falls, clks, b.n, window=WINDOW)
     final = float(np.mean(theta[-5:]))
@@ -817,7 +883,7 @@ def ten_cycles(b, r):
     w, end, falls = s["wave"], s["end"], s["falls"]
     start = {name[2:-1]: float(values[-1]) for name, values in w.items()
              if re.fullmatch(r"v\(x1\.[\w.]+\)", name)
-             and not re.match(r"v\(x1\.(xring\.|xcounter\.|[pn][123]\))", name)}
+             and not re.match(r"v\(x1\.(xring\.|xcounter\.|[pn][123]\)|ph\))", name)}
     start.update(ring_state(r["lock"], (end - falls[falls < end][-1]) * b.f_target))
 
     # The transistors' internal nodes take no .ic and start from zero. That kick holds
@@ -879,7 +945,7 @@ def report(r, full=False):
     print(f"# the logic's gain step: " + ", ".join(f"{f / 1e9:.4f}" for f in r["preset_f"])
           + f" GHz at the preset's three levels, Kvco {r['kvco_logic'] / 1e9:.3f} GHz/V at the target")
     print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps "
-          f"for {TRIM_TARGET * 1e3:.0f} ps GHz/V on the logic's Kvco, "
+          f"for {r['target'] * 1e3:.0f} ps GHz/V on the logic's Kvco, "
           f"clks {r['clks_delay'] * 1e12:.1f} ps after the reference")
     held = r["held"]
     slope = np.gradient(held["table"], held["grid"])

@@ -15,6 +15,7 @@ from scipy.interpolate import CubicSpline
 
 from drisa import loopbench as lb
 from drisa import measure, model, plant
+from drisa import ringbench as rb
 from drisa.lean import first_stage, ic_lines, reference, subckt
 from drisa.spice import Corner, SpiceError, kit_cells, read_raw, run_timed
 
@@ -39,10 +40,14 @@ PRESET_TAPS = (5 / 14, 7 / 14, 9 / 14)
 LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 VMID = 0.35
 STEPS = 50
+# Only the seed starts cold, from the kick, START before its window. Every other point
+# starts from the seed's last state with its own band decoder, switched-in capacitors and
+# the replica at its level from the staircase, through an operating point, with vbp held
+# for HOLD_PERIODS and its window WARM_PERIODS ring periods in, as the ring bench does.
+SEED_BAND = 15
 START = 2e-9
-# the band decoder settles slowest on the lowest bands, which start longer at once
-SLOW_START_BANDS = 3
-LEVEL_SETTLE = 0.8e-9
+WARM_PERIODS = 2
+HOLD_PERIODS = 1
 WINDOW_CYCLES = 5
 # 0.1% is 6 MHz at 6 GHz, 2 mV of lock voltage, and the equal steps between levels move
 # every level alike, which the slope does not see
@@ -206,16 +211,20 @@ def block_figure(figures, name, scale):
     return figures[name] * scale
 
 
-def logic_choice(curves, preset_v, n, widths, target=TRIM_TARGET):
+def logic_choice(curves, preset_v, n, widths, target=None):
     """band and trim that the logic's rules give on the measured ring: the band whose vmid
     frequency is nearest n f_ref, and the code that sets width times the slope of the
-    quadratic through vlo, vmid and vhi, at n f_ref, to the target"""
+    quadratic through vlo, vmid and vhi, at n f_ref, to the target, which is the logic's
+    for that band and N unless given at a typical band"""
     f = n * F_REF
     mids = [float(c(preset_v[1])) for c in curves]
     band = int(np.argmin(np.abs(np.array(mids) - f)))
     volts = list(preset_v)
     _, _, kvco = lb.quadratic_lock(volts, [float(curves[band](v)) for v in volts], f)
-    trim, _, _ = lb.trim_code(kvco, {c: widths[c] for c in lb.TRIM_CODES}, target)
+    wanted = lb.trim_target(n, band)
+    if target is not None:
+        wanted *= target / TRIM_TARGET
+    trim, _, _ = lb.trim_code(kvco, {c: widths[c] for c in lb.TRIM_CODES}, wanted)
     return band, trim, kvco
 
 
@@ -387,39 +396,69 @@ class ModelBench:
 
     # band table
 
-    def levels_run(self, band, levels, slow, fast, title, start=START, settle=LEVEL_SETTLE):
-        """one lean run of a band with vctrl held at each level in turn through a stiff
-        source on both filter nodes, so vc1 follows and no current flows in R"""
+    def point_run(self, band, level, slow, fast, title, start, warm=None):
+        """one lean run of a band with vctrl held at level through a stiff source on both
+        filter nodes, so vc1 follows and no current flows in R: from the kick with every
+        node saved, or from warm, the seed's state and the replica's at the level; the
+        frequency over a window of WINDOW_CYCLES + 1 slowest periods after start, the
+        window's drift, and the rawfile"""
         window = (WINDOW_CYCLES + 1) / slow
-        ends, points, t = [], [(0.0, levels[0])], 0.0
-        for k, level in enumerate(levels):
-            if k:
-                points += [(t, levels[k - 1]), (t + lb.REF_EDGE, level)]
-            t += (start if k == 0 else settle) + window
-            ends.append(t)
-        pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
-        extra = [f"Vlevel level 0 PWL({pwl})",
-                 f"Rlevel level vctrl {STIFF_OHMS}", f"Rlevel1 level vc1 {STIFF_OHMS}"]
-        kick = {"p1": 0, "n1": self.vdd, "p2": self.vdd, "n2": 0, "p3": 0, "n3": self.vdd,
-                "vctrl": levels[0], "vc1": levels[0]}
-        text = self.lean.text(title, band=band, stop=ends[-1], step=1 / (STEPS * fast), ic=kick,
-                              save=("v(p3)", "v(n3)"), extra=extra)
+        stop = start + window
+        step = 1 / (STEPS * fast)
+        # the source node ends in _src, so that a warm start leaves it to its source; the
+        # ring bench's rshunt beside cshunt, without which its warm starts read 200 ppm off
+        extra = [f"Vlevel level_src 0 {level:.6g}", f"Rlevel level_src vctrl {STIFF_OHMS}",
+                 f"Rlevel1 level_src vc1 {STIFF_OHMS}", rb.SHUNT]
+        if warm is None:
+            kick = {"p1": 0, "n1": self.vdd, "p2": self.vdd, "n2": 0, "p3": 0, "n3": self.vdd,
+                    "vctrl": level, "vc1": level}
+            text = self.lean.text(title, band=band, stop=stop, step=step, ic=kick, save=(),
+                                  extra=extra)
+        else:
+            seed, replica = warm
+            try:
+                state = rb.start_state(seed, replica, band, level, self.vdd)
+                hold = [rb.hold_line(node, state[node], HOLD_PERIODS / slow) for node in rb.HOLD]
+            except rb.BenchError as err:
+                raise BenchError(f"{title}: {err}") from None
+            held = tuple(f"xring.{name}" for name in rb.band_levels(band))
+            text = rb.without_uic(self.lean.text(title, band=band, stop=stop, step=step, ic=state,
+                                                 save=("v(p3)", "v(n3)") + held,
+                                                 extra=extra + hold))
         w = self.simulate(title, text, self.workdir / "bands" / title)
+        if warm is not None:
+            try:
+                rb.check_held(w, band, self.vdd)
+            except rb.BenchError as err:
+                raise BenchError(f"{title}: {err}") from None
         falls = measure.crossings(w["time"], w["v(p3)"] - w["v(n3)"], 0.0, "fall")
-        return level_frequencies(falls, ends, window)
+        (f, moved), = level_frequencies(falls, [stop], window)
+        return f, moved, w
 
-    def band_levels(self, band, levels, slow, fast, title, start=START):
-        """frequencies at the levels, run again once with longer settling if one moves"""
-        found = self.levels_run(band, levels, slow, fast, title, start)
-        if max(abs(m) for _, m in found) > DRIFT:
-            self.retried.append(f"{title} ({max(abs(m) for _, m in found) * 100:.3f}% drift)")
-            found = self.levels_run(band, levels, slow, fast, title + "_longer",
-                                    start * LONGER, LEVEL_SETTLE * LONGER)
-            worst = max(abs(m) for _, m in found)
-            if worst > DRIFT:
-                raise BenchError(f"band {band}: the ring period still moves by "
-                                 f"{worst * 100:.3f}% after the longer settling")
-        return np.array([f for f, _ in found])
+    def band_point(self, band, level, slow, fast, title, warm=None):
+        """frequency of a band at a level, run again once with LONGER start if the
+        window drifts; a run that still drifts is an error"""
+        start = START if warm is None else WARM_PERIODS / slow
+        f, moved, w = self.point_run(band, level, slow, fast, title, start, warm)
+        if abs(moved) > DRIFT:
+            with self.lock:
+                self.retried.append(f"{title} ({moved * 100:.3f}% drift)")
+            f, moved, w = self.point_run(band, level, slow, fast, title + "_longer",
+                                         start * LONGER, warm)
+            if abs(moved) > DRIFT:
+                raise BenchError(f"band {band} at {level:.2f} V: the ring period still moves "
+                                 f"by {moved * 100:.3f}% after the longer start")
+        return f, w
+
+    def replica_levels(self, levels, title):
+        """replica nodes settled at each level, from the ring bench's staircase on the
+        corner's preamble"""
+        text, ends = rb.Deck(self.corner).replica_text(title, levels)
+        w = self.simulate(title, text, self.workdir / "bands" / title)
+        try:
+            return rb.replica_states(w, levels, ends)
+        except rb.BenchError as err:
+            raise BenchError(f"{title}: {err}") from None
 
     # pulser alone
 
@@ -589,18 +628,33 @@ def pulser_figures(w, vdd, ref):
 
 
 def band_table(b):
-    """vmid frequency of every band, and every level at the bands nearest 16, 20 and 24
-    times the reference; two runs at a time"""
-    jobs = {band: b.pool.submit(b.band_levels, band, (VMID,), *guess(band), f"mid{band:02d}",
-                                START * (LONGER if band < SLOW_START_BANDS else 1))
-            for band in range(BANDS)}
-    mid = np.array([jobs[band].result()[0] for band in range(BANDS)])
+    """vmid frequency of every band, and every level at the bands nearest 16 and 24 times
+    the reference; the seed cold beside the replica staircase, then the warm points, two
+    runs at a time"""
+    seed = b.pool.submit(b.band_point, SEED_BAND, VMID, *guess(SEED_BAND), f"mid{SEED_BAND:02d}")
+    replica = b.pool.submit(b.replica_levels, LEVELS, "levels_replica")
+    f_seed, raw = seed.result()
+    replica = replica.result()
+    try:
+        state = rb.node_state(raw)
+    except rb.BenchError as err:
+        raise BenchError(f"the seed: {err}") from None
+    del raw
+    warm = {level: (state, replica[round(level, 6)]) for level in LEVELS}
+    jobs = {band: b.pool.submit(b.band_point, band, VMID, *guess(band), f"mid{band:02d}",
+                                warm[VMID])
+            for band in range(BANDS) if band != SEED_BAND}
+    found = {band: job.result()[0] for band, job in jobs.items()}
+    found[SEED_BAND] = f_seed
+    mid = np.array([found[band] for band in range(BANDS)])
     anchors = sorted({int(np.argmin(np.abs(mid - n * F_REF))) for n in SWEEP_N})
-    # downward from the top level, where the ring starts fastest
-    down = tuple(reversed(LEVELS))
-    jobs = {band: b.pool.submit(b.band_levels, band, down, 0.85 * mid[band], 1.15 * mid[band],
-                                f"levels{band:02d}") for band in anchors}
-    measured = {band: jobs[band].result()[::-1] for band in anchors}
+    jobs = {(band, level): b.pool.submit(b.band_point, band, level, 0.85 * mid[band],
+                                         1.15 * mid[band],
+                                         f"levels{band:02d}_{round(level * 1000):03d}",
+                                         warm[level])
+            for band in anchors for level in LEVELS}
+    measured = {band: np.array([jobs[(band, level)].result()[0] for level in LEVELS])
+                for band in anchors}
     table = shape_table(mid, measured)
     return mid, measured, table
 
@@ -652,7 +706,7 @@ def optional(name):
         return None
 
 
-def loop_figures(r, plant_path, workdir, target=TRIM_TARGET, cold_start=None):
+def loop_figures(r, plant_path, workdir, target=None, cold_start=None):
     """band, trim, figures at loop gain x1, x0.77 and x1.27 at every N, from the logic's
     cold start where it runs and from its rules on the measured ring otherwise"""
     params, curves = r["params"], r["curves"]
@@ -772,7 +826,8 @@ def report(b, r, rows, cold, sweep, command):
 
     how = ("the logic's cold start (drisa.logicbench)" if cold else
            "the logic's rules applied to the measured ring (drisa.logicbench is not there yet)")
-    print(f"# band and trim at each N from {how}; target {TRIM_TARGET * 1e3:.0f} ps GHz/V")
+    print(f"# band and trim at each N from {how}; target {TRIM_TARGET * 1e3:.0f} ps GHz/V at the "
+          f"band N keeps at tt, {lb.TRIM_STEP * 1e3:.0f} more a band above it and less a band below")
     print("# bw_mhz and pm_deg: exact discrete loop (model.linear, sampled) with the ring's "
           "local slope at the lock voltage")
     failed = 0
@@ -897,7 +952,8 @@ def main(argv=None):
             print(f"modelbench: {err}", file=sys.stderr)
             return 1
         view = "the plant's quadratics" if args.plant_view else "the measured ring"
-        print(f"# the logic's rules on {view}: trim target {target:.0f} ps GHz/V clears the "
+        print(f"# the logic's rules on {view}: trim target {target:.0f} ps GHz/V at a typical "
+              f"band clears the "
               f"bandwidth limits by x{score:.3f}")
         for corner, n, trim, bw, pm in where:
             print(f"# {corner} N = {n}: trim {trim}, {bw / 1e6:.2f} MHz, {pm:.1f} deg")

@@ -62,8 +62,13 @@ module drisa_ctrl (
     // the synchroniser shows a stale flag for two edges after a clear
     localparam int SLIP_BLANK = 3;
 
-    // trim: pulse width times local kvco, in ps GHz/V
-    localparam int TRIM_TARGET = 340;
+    // trim: pulse width times local kvco, TRIM_STEP ps GHz/V a unit, TRIM_UNITS at the typical band
+    localparam int TRIM_STEP = 33;
+    localparam int TRIM_UNITS = 10;
+    localparam int BAND_OFFSET_LEAST = -4;
+    localparam int BAND_OFFSET_MOST = 5;
+    localparam int UNITS_LEAST = TRIM_UNITS + BAND_OFFSET_LEAST;
+    localparam int UNITS_MOST = TRIM_UNITS + BAND_OFFSET_MOST;
     localparam int PRESET_STEP_MV = 100;
     localparam int DELAY_CODE_LOW = 8;
     localparam int DELAY_CODE_HIGH = 24;
@@ -92,8 +97,8 @@ module drisa_ctrl (
     endfunction
 
     // the trim code c is the largest with (2c + 2 WIDTH_ORIGIN - 1) x (a - b) x S x bottom
-    // <= a x b x top, with a and b the oscillator counts and S twice the count slope
-    localparam int SCALE_TOP = 4 * (DELAY_CODE_HIGH - DELAY_CODE_LOW) * GAIN_WINDOW * TRIM_TARGET
+    // <= a x b x top x units, with a and b the oscillator counts and S twice the count slope
+    localparam int SCALE_TOP = 4 * (DELAY_CODE_HIGH - DELAY_CODE_LOW) * GAIN_WINDOW * TRIM_STEP
                                * PRESET_STEP_MV;
     localparam int SCALE_BOTTOM = DELAY_WINDOW * 1000000;
     localparam int SCALE_COMMON = common_divisor(SCALE_TOP, SCALE_BOTTOM);
@@ -153,7 +158,9 @@ module drisa_ctrl (
     logic [23:0] root_input;
     logic [13:0] root_rest;
     logic [11:0] root;
-    logic [31:0] trim_left_sum, trim_right_sum;
+    logic [31:0] trim_left_sum, trim_right_sum, trim_right_units;
+    logic [3:0] band_typical, trim_units;
+    logic [4:0] band_units;
     logic [32:0] search_rest;
     logic [36:0] search_step;
     logic [4:0] trim_code;
@@ -207,6 +214,34 @@ module drisa_ctrl (
     assign root_remainder = {root_rest, root_input[23:22]};
     assign root_trial = {2'b0, root, 2'b01};
 
+    // trim units, from the kept band against the band n keeps at tt
+    always_comb begin
+        case (n)
+            5'd16:   band_typical = 4'd4;
+            5'd17:   band_typical = 4'd4;
+            5'd18:   band_typical = 4'd5;
+            5'd19:   band_typical = 4'd6;
+            5'd20:   band_typical = 4'd7;
+            5'd21:   band_typical = 4'd7;
+            5'd22:   band_typical = 4'd8;
+            5'd23:   band_typical = 4'd8;
+            5'd24:   band_typical = 4'd9;
+            default: band_typical = 4'd9;
+        endcase
+        band_units = {1'b0, band} + 5'(TRIM_UNITS) - {1'b0, band_typical};
+        if (band_units < 5'(UNITS_LEAST)) trim_units = 4'(UNITS_LEAST);
+        else if (band_units > 5'(UNITS_MOST)) trim_units = 4'(UNITS_MOST);
+        else trim_units = band_units[3:0];
+    end
+
+    // right sum times units, shift and add
+    always_comb begin
+        trim_right_units = '0;
+        for (int k = 0; k < 4; k++) begin
+            if (trim_units[k]) trim_right_units = trim_right_units + (trim_right_sum << k);
+        end
+    end
+
     // shared multiplier
     always_comb begin
         multiplier_a = '0;
@@ -220,11 +255,11 @@ module drisa_ctrl (
             multiplier_b = $signed({4'b0, n, 5'b0}) + $signed({5'b0, n, 4'b0})
                            - $signed({2'b0, count_middle});
         end else if (step == TRIM && timer == 9'd1) begin
-            multiplier_a = $signed({2'b0, osc_low}) - $signed({2'b0, osc_high});
-            multiplier_b = $signed({2'b0, root});
-        end else if (step == TRIM && timer == 9'd2) begin
             multiplier_a = $signed({2'b0, osc_low});
             multiplier_b = $signed({2'b0, osc_high});
+        end else if (step == TRIM && timer == 9'd2) begin
+            multiplier_a = $signed({2'b0, osc_low}) - $signed({2'b0, osc_high});
+            multiplier_b = $signed({2'b0, root});
         end
     end
     assign product = multiplier_a * multiplier_b;
@@ -513,8 +548,11 @@ module drisa_ctrl (
                 trim <= 5'(DELAY_CODE_HIGH);
             end
             if (step == TRIM && timer == 9'd0) osc_high <= cnt;
-            if (step == TRIM && timer == 9'd1) trim_left_sum <= 32'(product) * TRIM_LEFT;
-            if (step == TRIM && timer == 9'd2) trim_right_sum <= 32'(product) * TRIM_RIGHT;
+            if (step == TRIM && timer == 9'd1) trim_right_sum <= 32'(product) * TRIM_RIGHT;
+            if (step == TRIM && timer == 9'd2) begin
+                trim_left_sum <= 32'(product) * TRIM_LEFT;
+                trim_right_sum <= trim_right_units;
+            end
             if (step == TRIM && timer == 9'd3) begin
                 search_rest <= search_start;
                 trim_below <= search_start[32];

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from drisa import logicbench, model, plant
+from drisa import logicbench, loopbench, model, plant
 
 PLANT = logicbench.PLANT_TT
 FIFTH_STEP = "band <= band_keep_other ? band : band_known;"
@@ -11,6 +11,7 @@ OE_RESET = "            oe <= 1'b0;\n            bias_en <= 1'b0;"
 SAMPLE_END = "last_cycle = clean >= 7'(CLEAN_CYCLES) || timer == 9'(SAMPLE_MOST - 1);"
 # the sampling step as it was, a fixed 96 cycles
 SAMPLE_FIXED = "last_cycle = timer == 9'(96 - 1);"
+UNITS_CLAMP = "else trim_units = band_units[3:0];"
 
 
 @pytest.fixture(scope="module")
@@ -38,6 +39,7 @@ def test_band_step_case(tt, band, n, fraction, kept):
     target = n * tt.f_ref
     assert (target / f[band] - 1) / (f[band + 1] / f[band] - 1) == pytest.approx(fraction, rel=1e-9, abs=0)
     assert spec["expect_band"] == band + kept
+    assert spec["check_trim"]
     nearer = band if abs(f[band] - target) < abs(f[band + 1] - target) else band + 1
     assert nearer == band + kept
 
@@ -48,6 +50,29 @@ def test_ring_case(tt, n, frequency):
     f = middle(tt, spec["scale"])
     assert np.min(np.abs(f - frequency)) / frequency < 1e-12
     assert spec["check_trim"]
+
+
+@pytest.mark.parametrize("n, band, target", [(24, 9, 0.330), (24, 7, 0.264), (24, 12, 0.429),
+                                              (24, 0, 0.198), (16, 9, 0.495), (16, 15, 0.495),
+                                              (20, 7, 0.330), (18, 3, 0.264)])
+def test_trim_target_follows_the_kept_band(n, band, target):
+    assert loopbench.trim_target(n, band) == pytest.approx(target, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("n, band", [(25, 9), (15, 4), (24, 16), (24, -1)])
+def test_trim_target_refuses_unknown_n_and_band(n, band):
+    with pytest.raises(loopbench.BenchError):
+        loopbench.trim_target(n, band)
+
+
+def test_ideal_trim_uses_the_band_rule(tt):
+    # a lower band at the same n asks for a smaller width
+    low, kvco_low = logicbench.ideal_trim(tt, 24, 7)
+    high, kvco_high = logicbench.ideal_trim(tt, 24, 12)
+    assert low == int(np.argmin(np.abs(tt.pulse_width_s * kvco_low - 0.264)))
+    assert high == int(np.argmin(np.abs(tt.pulse_width_s * kvco_high - 0.429)))
+    with pytest.raises(loopbench.BenchError):
+        logicbench.ideal_trim(tt, 25, 9)
 
 
 def test_case_table(tt):
@@ -95,7 +120,7 @@ def test_cold_start(tt, tmp_path):
     assert result["band"] == int(np.argmin(np.abs(f - 5e9)))
     loop = plant.model_params(tt, 20, result["band"], 0)
     kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
-    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.340)))
+    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.033 * (10 + result["band"] - 7))))
     assert abs(result["trim"] - ideal) <= 1
 
 
@@ -129,6 +154,18 @@ def test_planted_band_search_is_a_listed_miss(tmp_path, capsys):
     assert "case band_high_0.7 = miss: kept band 14, expected 15" in lines
     assert "failures = 1" in lines and "cases_passed = 0" in lines
     assert "unknown_outputs = 0" in lines
+
+
+def test_planted_fixed_target_is_a_listed_miss(tmp_path, capsys):
+    # units held at 10 whatever the band, the one target of before
+    rtl = planted(tmp_path, UNITS_CLAMP, "else trim_units = band_units[3:0];\n        trim_units = 4'd10;")
+    code = logicbench.main(["--case", "band_high_0.7", "--case", "band_low_0.3",
+                            "--workdir", str(tmp_path / "run"), "--rtl", str(rtl)])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    misses = [line for line in lines if line.startswith("case ") and "= miss: trim " in line]
+    assert len(misses) == 2
+    assert "failures = 2" in lines and "cases_passed = 0" in lines
 
 
 def test_main_prints_figures(tmp_path, capsys):

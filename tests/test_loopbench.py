@@ -82,8 +82,30 @@ def test_trim_code_from_two_codes():
     assert lb.trim_code(3e9, dict(reversed(list(widths.items()))), target) == (code, width, want)
     # doubling Kvco halves the wanted width
     assert lb.trim_code(6e9, widths, target)[2] / PS == pytest.approx(62.5, abs=1e-9)
-    # the bench's own target, 340 ps GHz/V, wants 113.3 ps at 3 GHz/V
-    assert lb.trim_code(3e9, widths)[2] / PS == pytest.approx(340 / 3, abs=1e-9)
+    # the logic's target at a typical band, 330 ps GHz/V, wants 110 ps at 3 GHz/V
+    assert lb.trim_code(3e9, widths)[2] / PS == pytest.approx(110, abs=1e-9)
+
+
+def test_trim_target_follows_the_band():
+    # N = 24 keeps band 9 at tt
+    assert lb.trim_target(24, 9) * 1e3 == pytest.approx(330, abs=1e-9)
+    # two bands lower is a fast ring, three higher a slow one
+    assert lb.trim_target(24, 7) * 1e3 == pytest.approx(264, abs=1e-9)
+    assert lb.trim_target(24, 12) * 1e3 == pytest.approx(429, abs=1e-9)
+    # the same band at a lower N lies above that N's typical band
+    assert lb.trim_target(16, 9) * 1e3 == pytest.approx(495, abs=1e-9)
+    # clamped at both ends
+    assert lb.trim_target(24, 0) * 1e3 == pytest.approx(198, abs=1e-9)
+    assert lb.trim_target(16, 15) * 1e3 == pytest.approx(495, abs=1e-9)
+
+
+def test_trim_target_refuses_unknown_n_and_band():
+    with pytest.raises(BenchError):
+        lb.trim_target(25, 9)
+    with pytest.raises(BenchError):
+        lb.trim_target(24, 16)
+    with pytest.raises(BenchError):
+        lb.trim_target(24, -1)
 
 
 def test_trim_code_refuses_bad_widths():
@@ -228,7 +250,7 @@ def fake_result():
                 kvco=3.7e9, lock=dict(residual=0.004),
                 pumps={4: dict(width=95e-12, delay=36e-12, q_per_v=2.5e-15, q_offset=27e-18)},
                 preset_f=[5.63e9, 5.96e9, 6.26e9], kvco_logic=3.1e9, trim=5, width=110e-12,
-                width_wanted=109e-12, clks_delay=41e-12, held=held, linear=lin,
+                width_wanted=109e-12, target=0.330, clks_delay=41e-12, held=held, linear=lin,
                 params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
                 runs={1: dict(ten, spur=-71.0), -1: dict(ten, spur=-89.0, dj=0.2e-12)},
                 gap=np.array([6e-12, 0.4e-12]), right=True, counted=True, locked=True)
@@ -244,3 +266,23 @@ def test_report_prints_every_figure(capsys):
                        "cpu_minutes = 10.00"]
     assert "5.6300, 5.9600, 6.2600 GHz at the preset's three levels" in out
     assert "# probes took 0.50 CPU minutes" in out
+
+
+def test_ring_cycles_from_the_phase_node():
+    times = np.array([0.0, 1e-9, 2e-9])
+    # 6 GHz nominal, the fitted ring 0.5 cycle ahead by 1 ns and 0.25 behind that by 2 ns
+    phase = np.array([0.0, 0.5, 0.25])
+    assert lb.ring_cycles(times, phase, 1e-9, 6e9) == pytest.approx(6.5, abs=1e-12)
+    assert lb.ring_cycles(times, phase, 1.5e-9, 6e9) == pytest.approx(9.375, abs=1e-12)
+    # the nominal frequency counts, not only the phase
+    assert lb.ring_cycles(times, phase, 1e-9, 5e9) == pytest.approx(5.5, abs=1e-12)
+
+
+def test_ring_cycles_refuses_times_outside_the_run():
+    times = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError):
+        lb.ring_cycles(times, np.zeros(3), 2.5e-9, 6e9)
+    with pytest.raises(BenchError):
+        lb.ring_cycles(times, np.zeros(2), 1e-9, 6e9)
+    with pytest.raises(BenchError):
+        lb.ring_cycles([], [], 0.0, 6e9)

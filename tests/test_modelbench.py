@@ -42,6 +42,77 @@ def test_level_frequencies_need_enough_crossings():
         mb.level_frequencies(np.arange(1, 5) * 200 * PS, [1e-9], 1e-9)
 
 
+class Points(mb.ModelBench):
+    """a model bench whose runs give set frequencies and drifts, in call order"""
+
+    def __init__(self, drifts):
+        self.drifts = list(drifts)
+        self.calls = []
+        self.retried = []
+        self.lock = __import__("threading").Lock()
+
+    def point_run(self, band, level, slow, fast, title, start, warm=None):
+        self.calls.append((title, start))
+        return 5e9 + len(self.calls), self.drifts.pop(0), {}
+
+
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_band_point_runs_a_drifting_point_again_longer(drift):
+    b = Points([drift, 1e-4])
+    f, _ = b.band_point(3, 0.35, 4e9, 5e9, "mid03", warm=({}, {}))
+    assert f == 5e9 + 2
+    assert b.calls == [("mid03", pytest.approx(mb.WARM_PERIODS / 4e9, abs=0)),
+                       ("mid03_longer", pytest.approx(mb.WARM_PERIODS / 4e9 * mb.LONGER, abs=0))]
+    assert b.retried == [f"mid03 ({drift * 100:.3f}% drift)"]
+
+
+def test_band_point_starts_the_seed_cold_and_keeps_a_settled_figure():
+    b = Points([5e-4])
+    f, _ = b.band_point(15, 0.35, 4e9, 5e9, "mid15")
+    assert (f, b.calls, b.retried) == (5e9 + 1, [("mid15", mb.START)], [])
+
+
+def test_band_point_that_still_drifts_is_an_error():
+    with pytest.raises(BenchError, match="still moves by -0.150%"):
+        Points([2e-3, -1.5e-3]).band_point(3, 0.35, 4e9, 5e9, "mid03", warm=({}, {}))
+
+
+class Table:
+    """a band table's runs: band b at level v gives 4 GHz x 1.08^b x (1 + (v - 0.35) / 2)"""
+
+    def __init__(self, raw):
+        self.pool = __import__("concurrent.futures").futures.ThreadPoolExecutor(1)
+        self.raw = raw
+        self.warm = {}
+
+    def replica_levels(self, levels, title):
+        return {round(v, 6): {"vbp": v / 2} for v in levels}
+
+    def band_point(self, band, level, slow, fast, title, warm=None):
+        self.warm[title] = warm
+        f = 4e9 * 1.08 ** band * (1 + (level - 0.35) / 2)
+        assert slow < f < fast
+        return f, self.raw
+
+
+def test_band_table_starts_every_point_but_the_seed_warm():
+    b = Table({"time": np.arange(2.0), "v(p1)": np.array([0.0, 0.3]), "v(xring.b0n)": np.ones(2)})
+    mid, measured, table = mb.band_table(b)
+    np.testing.assert_allclose(mid, 4e9 * 1.08 ** np.arange(16), rtol=1e-12)
+    # 16 and 24 times 250 MHz are nearest bands 0 and 5
+    assert sorted(measured) == [0, 5]
+    np.testing.assert_allclose(measured[5], 4e9 * 1.08 ** 5 * (1 + (LEVELS - 0.35) / 2), rtol=1e-12)
+    np.testing.assert_allclose(table[10], mid[10] * (1 + (LEVELS - 0.35) / 2), rtol=1e-12)
+    assert b.warm["mid15"] is None
+    assert b.warm["mid03"] == ({"p1": 0.3, "xring.b0n": 1.0}, {"vbp": 0.175})
+    assert b.warm["levels05_200"][1] == {"vbp": 0.1}
+
+
+def test_band_table_needs_the_seeds_node_voltages():
+    with pytest.raises(BenchError, match="the seed: the rawfile holds no node voltages"):
+        mb.band_table(Table({"time": np.arange(2.0)}))
+
+
 # shapes and fits
 
 
@@ -192,21 +263,24 @@ def test_pump_figures_in_both_orders():
 
 def test_logic_choice_picks_the_nearest_band_and_trim():
     preset = [0.25, 0.35, 0.45]
-    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** np.arange(16)]
+    # band 9, the band N = 24 keeps at tt, runs at 5.83 GHz at vmid and band 10 at 6.30 GHz
+    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 7)]
     widths = 44 * PS + 13.9 * PS * np.arange(32)
     target = 375e-12 * 1e9
     band, trim, kvco = mb.logic_choice(curves, preset, 24, widths, target)
-    # band 2 runs at 5.83 GHz at vmid, band 3 at 6.30 GHz; the curve is the quadratic itself
-    assert band == 2
-    rise = mb.lock_voltage(curves[2], 6e9) - 0.35
+    assert band == 9
+    rise = mb.lock_voltage(curves[9], 6e9) - 0.35
     assert rise == pytest.approx((3 - np.sqrt(9 - 8 * 0.168)) / 4, abs=1e-6)
     assert kvco / 1e9 == pytest.approx(3.0 - 4 * rise, abs=1e-6)
     # 135.5 ps and 271 ps on a line of 44 ps plus 13.9 ps a code
     assert trim == 7
     assert mb.logic_choice(curves, preset, 24, widths, 2 * target)[1] == 16
-    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 0
-    # the logic's own target, 340 ps GHz/V, is a code lower
-    assert mb.logic_choice(curves, preset, 24, widths)[1] == 6
+    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 4
+    # the logic's own target at the typical band, 330 ps GHz/V, wants 119.3 ps
+    assert mb.logic_choice(curves, preset, 24, widths)[1] == 5
+    # on a ring two bands faster the target falls to 264 ps GHz/V, 95.4 ps
+    faster = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 5)]
+    assert mb.logic_choice(faster, preset, 24, widths)[:2] == (7, 4)
 
 
 def test_margin_in_both_orders():

@@ -79,11 +79,19 @@ A shared 14 by 14 bit multiplier forms the two products, and S is found two radi
 
 The delay step counts a and b cycles of the pulser's oscillator in 32-cycle windows at trim codes 8 and 24. The pulse width is taken as w(c) = w_step (c + 3), where w_step is the oscillator period's slope per code, 2 T_ref (a - b) / (a b). At tt the pulser bench gives a width of 44 ps at code 0, and both the width and the oscillator period move by about 14 ps a code, which puts the width's zero at code -3.
 
-The trim target is 340 ps GHz/V (TRIM_TARGET, in ps GHz/V, the only constant to change), the value at which the model bench found the loop bandwidth best centred across tt, ss and ff. The code is the largest c with
+The trim target is 33 ps GHz/V times u units, with u = 10 + (band - typical(N)) and the band offset held to -4 to +5. u therefore runs from 6 to 15 and the target from 198 to 495 ps GHz/V, with 330 ps GHz/V when the kept band is the one that N keeps at tt.
 
-(2c + 5) (a - b) S x 125 <= a b x 408,
+| N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical(N), the band kept at tt | 4 | 4 | 5 | 6 | 7 | 7 | 8 | 8 | 9 |
 
-which rounds w(c) Kvco to the target. The factors 408 and 125 are reduced at elaboration from the target, the windows, the two codes and the preset step. The search subtracts one shifted multiple a cycle, from code bit 4 down, so it needs no divider.
+A single target of 340 ps GHz/V left the loop bandwidth outside the specification's 8 to 15 MHz at ss and ff, because the sampler's gain and the pump's gm fall on a slow ring and rise on a fast one. The kept band senses the ring's speed. At a given N a slow ring keeps a higher band than at tt and a fast ring a lower one, so the target, and with it the pulse width, rises where the rest of the loop gain falls. The step of 33 ps GHz/V, the ten units and the clamp come from a search by hand, outside CI, over the target and its step on the model bench's saved inputs of the CI run on a clean clone of 930d86e at tt, ss and ff. That search put all 27 bandwidths (nine N at three corners) between 8.9 and 13.7 MHz. The rule's Python form is trim_target in drisa.loopbench, which the logic bench's ideal trim also uses.
+
+The code is the largest c with
+
+(2c + 5) (a - b) S x 625 <= a b x 198 u,
+
+which rounds w(c) Kvco to the target. The factors 198 and 625 are reduced at elaboration from the 33 ps GHz/V step, the windows, the two codes and the preset step. u comes from a nine-entry table on N and the band register after the band search. The trim step's second cycle forms a b x 198, and its third multiplies that by u with four shifted adds while the shared multiplier forms (a - b) S. The search subtracts one shifted multiple a cycle, from code bit 4 down, so it needs no divider.
 
 | check | trim_fail when |
 | --- | --- |
@@ -145,9 +153,9 @@ The first versions of tests/cases/plant_tt.json, plant_ss.json and plant_ff.json
 | case | N | plant | passes when |
 | --- | --- | --- | --- |
 | cold_n16, cold_n20, cold_n24 | 16, 20, 24 | typical | locked within 4 us, true lock 100 cycles later, oe high, no helper pulse after lock |
-| band_low_0.3, band_low_0.7 | 16 | bank scaled so that 4 GHz lies 0.3 or 0.7 of a step above band 0 at vmid | as cold start, band 0 or 1 kept, vctrl within 0.20 to 0.50 V |
-| band_high_0.3, band_high_0.7 | 24 | bank scaled so that 6 GHz lies 0.3 or 0.7 of a step above band 14 | as cold start, band 14 or 15 kept, vctrl within 0.20 to 0.50 V |
-| trim_5.50, trim_6.00, trim_6.17 | 22, 24, 24 | bank scaled so that the kept band runs at 5.50, 6.00 or 6.17 GHz at vmid | as cold start, trim within one code of the code whose width times the local Kvco at lock is nearest the target |
+| band_low_0.3, band_low_0.7 | 16 | bank scaled so that 4 GHz lies 0.3 or 0.7 of a step above band 0 at vmid | as cold start, band 0 or 1 kept, vctrl within 0.20 to 0.50 V, trim as in the trim cases |
+| band_high_0.3, band_high_0.7 | 24 | bank scaled so that 6 GHz lies 0.3 or 0.7 of a step above band 14 | as cold start, band 14 or 15 kept, vctrl within 0.20 to 0.50 V, trim as in the trim cases |
+| trim_5.50, trim_6.00, trim_6.17 | 22, 24, 24 | bank scaled so that the kept band runs at 5.50, 6.00 or 6.17 GHz at vmid | as cold start, trim within one code of the code whose width times the local Kvco at lock is nearest the target for the kept band |
 | band_fail | 24 | bank scaled so that band 15 at 0.5 V runs at 4.8 GHz | band_fail set, trim_fail clear, never locked, oe never high, not busy |
 | trim_fail | 24 | the code-dependent part of the pulse width and oscillator period scaled by 0.15 | trim_fail set, band_fail clear, never locked, oe never high, not busy |
 | bad_n | 20 | typical | after lock, NDIV writes of 25, 15, 0 and 255 each set bad_n and read back 20, n stays 20, lock holds, a good write clears bad_n |
@@ -160,37 +168,37 @@ The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with 
 
 ### Results
 
-Run of `python -m drisa.logicbench --workdir build/logicfix/bench_tt` on the uncommitted working tree (sampling step of 68 to 288 cycles, trim target 340 ps GHz/V), RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 69 to 75 CPU seconds in all, about 4 CPU seconds a case, and `signoff sim signoff/drisa.toml logic --corner tt` on the same tree gave the same figures.
+Run of `python -m drisa.logicbench --workdir build/trimrule/final` on the uncommitted working tree (trim target following the kept band), RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 67 CPU seconds in all, and `signoff sim signoff/drisa.toml logic` on the same tree gave the same three figures in 53 CPU seconds.
 
 | case | result | lock time | band | trim | other |
 | --- | --- | --- | --- | --- | --- |
-| cold_n16 | pass | 3.008 us | 4 | 11 | vctrl 0.291 V |
-| cold_n20 | pass | 3.008 us | 7 | 8 | vctrl 0.279 V |
-| cold_n24 | pass | 3.008 us | 9 | 6 | vctrl 0.367 V |
-| band_low_0.3 | pass | 3.008 us | 0 | 12 | vctrl 0.401 V |
-| band_low_0.7 | pass | 3.008 us | 1 | 10 | vctrl 0.303 V |
-| band_high_0.3 | pass | 3.008 us | 14 | 7 | vctrl 0.408 V |
-| band_high_0.7 | pass | 3.008 us | 15 | 7 | vctrl 0.295 V |
+| cold_n16 | pass | 3.008 us | 4 | 10 | vctrl 0.291 V |
+| cold_n20 | pass | 3.008 us | 7 | 7 | vctrl 0.279 V |
+| cold_n24 | pass | 3.008 us | 9 | 5 | vctrl 0.367 V |
+| band_low_0.3 | pass | 3.008 us | 0 | 5 | ideal 5, Kvco 1.69 GHz/V, vctrl 0.401 V |
+| band_low_0.7 | pass | 3.008 us | 1 | 6 | ideal 6, Kvco 1.79 GHz/V, vctrl 0.303 V |
+| band_high_0.3 | pass | 3.008 us | 14 | 12 | ideal 12, Kvco 2.38 GHz/V, vctrl 0.408 V |
+| band_high_0.7 | pass | 3.008 us | 15 | 11 | ideal 11, Kvco 2.49 GHz/V, vctrl 0.295 V |
 | trim_5.50 | pass | 3.008 us | 8 | 7 | ideal 7, Kvco 2.36 GHz/V |
-| trim_6.00 | pass | 3.008 us | 9 | 6 | ideal 6, Kvco 2.83 GHz/V |
-| trim_6.17 | pass | 3.008 us | 9 | 6 | ideal 5, Kvco 2.88 GHz/V |
+| trim_6.00 | pass | 3.008 us | 9 | 5 | ideal 5, Kvco 2.83 GHz/V |
+| trim_6.17 | pass | 3.008 us | 9 | 5 | ideal 5, Kvco 2.88 GHz/V |
 | band_fail | pass | | 15 | | STATUS 0x08 |
 | trim_fail | pass | | 9 | | STATUS 0x10 |
 | bad_n | pass | 3.008 us | | | n stayed 20 |
 | relock | pass | 3.008 us | | | lost 4 cycles after the kick, relocked |
 | lost | pass | 3.008 us | | | lost 4 cycles after the kick, oe high for those 4 cycles only |
 | ndiv_locked | pass | 3.008 us, then 3.008 us | | | n 24 until start, then 20 |
-| manual | pass | 1.424 us | 9 | 6 | |
+| manual | pass | 1.424 us | 9 | 5 | |
 
-failures = 0, cases_passed = 17 and unknown_outputs = 0. The same cases against the plants that the model bench wrote (`--plant build/model/tt3/plant_tt.json`, `ss4/plant_ss.json` and `ff4/plant_ff.json`, same tree, by hand) also gave 17 passes each. They were not run against tests/cases/plant_ss.json and plant_ff.json on this tree.
+failures = 0, cases_passed = 17 and unknown_outputs = 0. The trim cases keep the typical band, so only the four band cases reach the table's offsets, from -4 (band_low_0.3) to +6, held to +5 (band_high_0.7). With the target of 340 ps GHz/V these four cases gave trims of 12, 10, 7 and 7. The cases were not run on this tree against the plants that the model bench writes, nor against tests/cases/plant_ss.json and plant_ff.json.
 
-Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the tree before the sampling step and the target changed (fixed 96-cycle sampling step, target 375 ps GHz/V). They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gave code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gave 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests, and they run on the current tree.
+Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the tree before the sampling step and the target changed (fixed 96-cycle sampling step, target 375 ps GHz/V). They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gave code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gave 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests, and they run on the current tree. It also plants u held at 10, the single target of before, which band_low_0.3 and band_high_0.7 report as trim misses.
 
 ## Cold start for the model bench
 
 `drisa.logicbench.cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL)` runs one cold start of the RTL in rtl against the plant in plant_path at ratio n, with the sampling lock point offset from the PFD's zero by offset ring periods. It returns locked, lock_time_us, band, trim, trim_fail, band_fail and cycles, and raises on a failed build or simulation. It stops at lock plus 100 cycles or after 2000 cycles, and takes about 3 s of wall time and 3.7 CPU seconds.
 
-The offset sweep below ran cold_start on the uncommitted working tree against the plants that the model bench wrote from its schematic probes (build/model/tt3/plant_tt.json, build/model/ss4/plant_ss.json and build/model/ff4/plant_ff.json), at offsets of k/8 of a ring period. It took about 180 CPU seconds for the 48 starts. The table gives the lock time in us. Every start locked, the plant was truly locked 100 cycles later, and no start set band_fail or trim_fail. The last column gives the offsets that did not lock within 2000 cycles when the same tree was run with the sampling step fixed at 96 cycles, as it was before.
+The offset sweep below ran cold_start on the working tree of the 340 ps GHz/V target, before the target followed the kept band, against the plants that the model bench wrote from its schematic probes (build/model/tt3/plant_tt.json, build/model/ss4/plant_ss.json and build/model/ff4/plant_ff.json), at offsets of k/8 of a ring period. It took about 180 CPU seconds for the 48 starts. The table gives the lock time in us. Every start locked, the plant was truly locked 100 cycles later, and no start set band_fail or trim_fail. The last column gives the offsets that did not lock within 2000 cycles when the same tree was run with the sampling step fixed at 96 cycles, as it was before.
 
 | corner | N | band | trim | 0/8 | 1/8 | 2/8 | 3/8 | 4/8 | 5/8 | 6/8 | 7/8 | missed with the fixed step |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
