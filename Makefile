@@ -46,7 +46,13 @@ plots: $(VENV)
 	$(PYTHON) -m drisa.loopbench --corner tt --plot doc/plots/lock_tt.png
 	$(PYTHON) -m drisa.noise --corner tt --plot doc/plots/phase_noise_tt.png
 
-test: unit signoff
+# the unit tests run beside signoff, which holds the longest path, and their log follows it
+test: $(VENV)
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; tests=$$?; echo "unit tests:"; cat build/unit.log; \
+	[ $$status -eq 0 ] && [ $$tests -eq 0 ]
 
 unit: $(VENV)
 	$(PYTHON) -m pytest -q tests

@@ -119,14 +119,14 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 
 ## Use
 
-`make` runs the ring, loop, model and logic benches at the typical corner and prints their figures. `make test` builds the Python environment, runs the unit tests, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Each target builds the venv it needs, so both work on a fresh clone.
+`make` runs the ring, loop, model and logic benches at the typical corner and prints their figures. `make test` builds the Python environment, prints signoff/pending and runs `signoff run` on every configuration in signoff/, with the unit tests running beside it and their log printed after it. Each target builds the venv it needs, so both work on a fresh clone.
 
 | target | what it runs |
 | --- | --- |
 | make | ring, loop, model and logic benches at tt (CORNER=ss or ff for another corner) |
 | make model | model bench at CORNER |
 | make logic | logic bench and reset test |
-| make test | unit tests, then signoff on every configuration |
+| make test | unit tests beside signoff on every configuration |
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
 | make loop-full | the whole transistor closed loop at tt, outside CI |
