@@ -19,33 +19,33 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit 930d86e | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit 321b2d5 | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.992 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 57.9% | 44.5% | 69.9% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), same CI run | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -71.5 / -84.2 dBc | -64.5 / -68.1 dBc | -58.8 / -54.9 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.47 / 0.16 ps | 0.50 / 0.72 ps | 1.28 / 0.65 ps | same | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -71.5 / -83.9 dBc | -63.5 / -65.4 dBc | -58.3 / -58.4 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.47 / 0.16 ps | 0.42 / 0.79 ps | 1.00 / 0.81 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.52 mW | same | schematic |
-| model against transistors on a phase step | at most 20% of the step | 7.3% | 11.3% | 5.5% | loop bench, settling run against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 9.5 to 13.8 MHz | 6.8 to 10.0 MHz (3 of 9 low) | 13.9 to 17.1 MHz (6 of 9 high) | model bench, same CI run | model |
-| phase margin after trim, nine N | at least 55 deg | 67.9 to 68.7 deg | 68.1 to 69.1 deg | 67.5 to 67.6 deg | same | model |
-| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.22 us | 3.01 to 3.14 us | 3.01 to 3.21 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.08 ps | 1.44 ps | 0.95 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| model against transistors on a phase step | at most 20% of the step | 7.3% | 9.6% | 8.8% | loop bench, settling run against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 9.45 to 13.05 MHz | 8.14 to 12.05 MHz | 9.21 to 13.38 MHz | model bench, same CI run | model |
+| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.7 deg | 66.9 to 68.9 deg | 65.4 to 67.5 deg | same | model |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.22 us | 3.01 to 3.14 us | 3.01 to 3.24 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.08 ps | 1.30 ps | 1.00 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 17 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
 | mismatch rows (overlap, spur, jitter) | as above, four seeds | not measured yet | | | the mismatch bench is not built | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 930d86e ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 43.4 minutes of wall time on 8 cores, over the 35 minutes planned, and about 263 CPU minutes, over the 240 planned: the loop bench 50.2, 49.0 and 53.0 CPU minutes at tt, ss and ff, the model bench 23.7, 23.6 and 30.2, the ring bench 6.0, 5.8 and 6.1, the logic bench 1.0, and about 15 for the deadzone and pulser decks and the unit tests, taken from their run times. Eight benches ran side by side on eight cores, so each run's CPU time came out about a quarter above the same run alone (the ring bench took 3.9 to 4.7 CPU minutes a corner by hand). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, at about 40 minutes a corner in that run. The settling runs took 33 (tt), 35 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 51 by the bench's limit, and met the lock test with a drift of 0.25, 0.32 and 0.68 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
+The CI run on commit 321b2d5 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 34.8 minutes of wall time on 8 cores, against the 35 planned, and about 223 CPU minutes, against the 240 planned: the loop bench 44.2, 42.1 and 45.9 CPU minutes at tt, ss and ff, the model bench 19.6, 19.7 and 19.0, the ring bench 5.8, 5.6 and 5.7, the logic bench 0.9, and about 14 for the deadzone and pulser decks and the unit tests, taken from their run times. These are the figures the benches printed in that run's log. Up to eight benches ran side by side, and each run's CPU time came out a quarter to two fifths above the same run alone (the ff settling run took 11.8 CPU minutes by hand on the same code against 16.8 in CI). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, 34 minutes at ff. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
 
-The bandwidth row is not met. The trim holds pulse width times Kvco, but the sampler's gain and the pump's gm rise from ss to ff (0.31 to 0.37 V/rad at N = 24 in this run), the logic's three-point Kvco misreads the ring's S-shaped tuning curve, and one trim code moves the loop gain by about 11%. Over the three corners and nine N the bandwidth spans about 2.5 to 1 against the specification's 1.9 to 1, and no single trim target clears both limits. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 10.4 and 12.2 to 18.1 MHz at tt, 5.3 to 7.6 and 8.8 to 13.1 MHz at ss, and 10.7 to 12.9 and 18.0 to 22.5 MHz at ff.
+The bandwidth row is met with the trim target that follows the kept band (doc/failures/loop-bandwidth-spread.md). Its least margin is at ss, N = 20 (8.14 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high, so the trim comes out a code short. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 9.9 and 12.2 to 17.1 MHz at tt, 6.2 to 9.0 and 10.6 to 15.7 MHz at ss, and 7.3 to 10.3 and 11.5 to 17.3 MHz at ff.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
-| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit 930d86e | schematic |
+| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit 321b2d5 | schematic |
 | ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.41 mW | 3.34 mW | same | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
-| band, trim and pulse at N = 24 in the loop bench | 9, 5, 110 ps | 12, 6, 128 ps | 7, 4, 85 ps | loop bench, same CI run | schematic |
+| band, trim and pulse at N = 24 in the loop bench | 9, 5, 110 ps | 12, 8, 159 ps | 7, 2, 63 ps | loop bench, same CI run | schematic |
 | analog area estimate | 1889 um2 | 2214 um2 | 1575 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
 | dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, same CI run | schematic |
 | longest trimmed pulse | 473 ps | 538 ps | 395 ps | pulser bench, same CI run | schematic |
@@ -73,14 +73,14 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 | loop bench | tt | ss | ff |
 | --- | --- | --- | --- |
 | band, lock voltage, local Kvco | 9, 0.361 V, 3.67 GHz/V | 12, 0.325 V, 3.14 GHz/V | 7, 0.335 V, 4.65 GHz/V |
-| the logic's Kvco, trim code and pulse | 3.08 GHz/V, 5, 110 ps | 2.75 GHz/V, 6, 128 ps | 3.98 GHz/V, 4, 85 ps |
-| measured step and settled phase | 12.7 ps, 9.5 ps | 12.1 ps, 15.4 ps | 11.6 ps, 6.5 ps |
-| drift and spread over the last 20 cycles | 0.25 ps, 0.45 ps | 0.32 ps, 0.71 ps | 0.68 ps, 0.78 ps |
-| gap of the ten-cycle runs, first to last cycle | 6.0 to -0.5 ps | 6.0 to 1.0 ps | 6.2 to -0.03 ps |
+| the logic's Kvco, target, trim code and pulse | 3.08 GHz/V, 330 ps GHz/V, 5, 110 ps | 2.75 GHz/V, 429 ps GHz/V, 8, 159 ps | 3.98 GHz/V, 264 ps GHz/V, 2, 63 ps |
+| measured step and settled phase | 12.7 ps, 9.5 ps | 12.0 ps, 15.4 ps | 11.8 ps, 6.5 ps |
+| drift and spread over the last 20 cycles | 0.25 ps, 0.45 ps | 0.11 ps, 0.57 ps | 0.51 ps, 0.69 ps |
+| gap of the ten-cycle runs, first to last cycle | 6.0 to -0.5 ps | 6.0 to 0.5 ps | 6.2 to 0.1 ps |
 | helper pulses in any run | 0 | 0 | 0 |
-| CPU minutes in CI: probes, settling run, ten cycles (each) | 6.7, 22.3, 10.7 and 10.6 | 6.4, 21.9, 10.4 and 10.4 | 6.7, 25.1, 10.5 and 10.7 |
+| CPU minutes in CI: probes, settling run, ten cycles (each) | 6.4, 14.8, 11.5 and 11.5 | 6.2, 14.3, 10.9 and 10.8 | 6.5, 16.8, 11.3 and 11.3 |
 
-All figures in this table come from the CI run on commit 930d86e. The loop bench took 49 to 53 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 761 of those transistors with the ring and counter behavioural. Two ways to shorten the settling run were tried and left out: XSPICE's event-driven divider and 32 steps a ring cycle each stopped the run at ff (doc/failures/loop-divider-newton.md).
+All figures in this table come from the CI run on commit 321b2d5. The loop bench took 42 to 46 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 here. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (doc/failures/loop-divider-newton.md).
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
 
