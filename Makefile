@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic deadzone blocks loop-full plots test unit signoff
+.PHONY: all ring loop model logic deadzone blocks loop-full mismatch wireload crossings plots test unit signoff
 
 all: ring loop model logic
 
@@ -39,6 +39,17 @@ blocks:
 
 loop-full: $(VENV)
 	$(PYTHON) -m drisa.loopbench --full --corner tt
+
+# ten seeds at tt, by hand; the bench is not in CI yet, as four seeds overrun its budget
+mismatch: $(VENV)
+	$(PYTHON) -m drisa.mismatchbench --seeds 10 --workdir build/mismatch/tt
+
+# wscale 2 against the last signoff run in this tree (make test), which must be of this commit
+wireload: $(VENV)
+	$(PYTHON) -m drisa.wireload --reference build/signoff/drisa/spec --reference-commit $$(git rev-parse --short HEAD) -j 3
+
+crossings: $(VENV)
+	$(PYTHON) -m drisa.crossings
 
 # the committed plots are written here only
 plots: $(VENV)

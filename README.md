@@ -90,6 +90,14 @@ The model bench (drisa/modelbench.py) runs once a corner under signoff. Its prob
 
 The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. doc/logic.md gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which drisa/plantcases.py made from the ring bench's tables and the tt block figures.
 
+## Margins
+
+Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md against the last signoff run in the tree. Its one run so far, by hand on the working tree of b15aafc, was stopped before the model bench at ff, so the report is not written yet. In that run the ring rows held at every corner (least overlap 60.9, 47.7 and 73.6% at tt, ss and ff), the loop locked at tt and ss with spur at most -67.8 dBc and deterministic jitter at most 0.72 ps, and the loop bench stopped at ff on its own check of the ten-cycle start, with the transistor ring 0.13% fast after the pre-roll against the check's 0.1%. The bandwidth at tt rose to 10.2 to 15.5 MHz, over the specification's 15 MHz at three of nine N, because the ring slowed by the heavier loads keeps a higher band and the trim target follows the band. These are listed in signoff/pending.
+
+`make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow and writes doc/crossings.md. In its one run the ring and gmpump benches stopped at ss with passives x0.8, the pulser and sampler benches at ss, 0.665 V and -40 C, and the preset bench at ff with passives x1.2, on simulator convergence or time-outs. None is mended yet, and signoff/pending lists them.
+
+`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (doc/failures/mismatch-first-cycle.md). Four seeds took 69 CPU minutes, which the CI budget cannot hold beside the loop bench, so the bench is not in CI yet. Seeds 1 and 2 gave 56.4 and 60.9% overlap, -64.7 and -70.0 dBc and 0.16 and 0.13 ps, by hand at tt on the working tree of b15aafc, and seeds 3 and 4 were stopped unfinished.
+
 ## Top level
 
 The top level circuits/drisa.sp is the subcircuit drisa. The reference enters through a kit BUFx4_ASAP7_75t_L on vddl, and every code through codebuf, two inverters of the kit BUFx2's sizes. The output drives the clock spine, whose input is a kit BUFx12f_ASAP7_75t_L with 3 fF of wire.
@@ -130,6 +138,9 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
 | make loop-full | the whole transistor closed loop at tt, outside CI |
+| make mismatch | mismatch bench, ten seeds at tt |
+| make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
+| make crossings | block benches at the crossings, doc/crossings.md |
 | make plots | the committed plots, each from its own run |
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
