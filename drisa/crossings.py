@@ -620,7 +620,8 @@ def cell(outcome, name):
 
 def finding(bench, crossing, outcome):
     if outcome.verdict == "stopped":
-        return f"The {bench} bench stopped at {crossing.title}: {outcome.fault}."
+        fault = outcome.fault.replace(f"{ROOT}/", "").rstrip(".")
+        return f"The {bench} bench stopped at {crossing.title}: {fault}."
     if outcome.verdict == "missed":
         return f"The {bench} bench missed at {crossing.title}: " + "; ".join(outcome.misses) + "."
     if outcome.verdict == "not judged":
@@ -629,12 +630,14 @@ def finding(bench, crossing, outcome):
 
 
 def run_label(timing):
-    """the commit of the runs, or of each run where they differ"""
-    labels = [timing[crossing.name]["label"] for crossing in CROSSINGS]
-    if len(set(labels)) == 1:
-        return f"its runs on {labels[0]}"
-    return "its runs on " + ", ".join(f"{label} ({crossing.title})"
-                                       for crossing, label in zip(CROSSINGS, labels))
+    """the commit of the runs, with the runs of each where they differ"""
+    groups = {}
+    for crossing in CROSSINGS:
+        groups.setdefault(timing[crossing.name]["label"], []).append(crossing.title)
+    if len(groups) == 1:
+        return f"its runs on {next(iter(groups))}"
+    return "its runs on " + " and ".join(f"{label} ({'; '.join(titles)})"
+                                         for label, titles in groups.items())
 
 
 def document(results, timing):
@@ -645,8 +648,7 @@ def document(results, timing):
         "Every block bench and the ring bench ran once under `signoff sim` at the four "
         "crossings that the specification's ranges allow, and at the plain ss and ff corners "
         "in the same way, so that each crossing stands beside its own corner. All figures "
-        "are from the schematic (transistors, no layout), one run each with the corner's "
-        "fixed seed. A crossing changes only what its name says, and keeps the rest of its "
+        "are from the schematic (transistors, no layout), one run each. A crossing changes only what its name says, and keeps the rest of its "
         "corner.", "",
         "A supply and temperature crossing runs as `signoff sim signoff/drisa.toml` with "
         "every bench, `--corner` and one `--at` for each changed condition, "
@@ -683,7 +685,7 @@ def document(results, timing):
     found = [sentence for sentence in found if sentence]
     lines.append("")
     if found:
-        lines += found
+        lines += [f"- {sentence}" for sentence in found]
     else:
         lines.append("Every block works at every crossing.")
     lines.append("")

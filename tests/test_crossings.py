@@ -466,8 +466,9 @@ def test_runs_on_other_commits_are_named_each():
     timing = {c.name: {"label": "commit aaaaaaa"} for c in CROSSINGS}
     assert run_label(timing) == "its runs on commit aaaaaaa"
     timing["ff_passives_high"]["label"] = "commit bbbbbbb"
-    assert run_label(timing).endswith("commit aaaaaaa (ff, 0.665 V, 125 C), "
-                                      "commit bbbbbbb (ff, passives x1.2)")
+    assert run_label(timing) == (
+        "its runs on commit aaaaaaa (ss; ss, 0.665 V, -40 C; ss, passives x0.8; ff; "
+        "ff, 0.665 V, 125 C) and commit bbbbbbb (ff, passives x1.2)")
 
 
 def test_passive_crossing_reads_its_own_corner(tmp_path):
@@ -485,3 +486,15 @@ def test_passive_scales_that_did_not_take_stop_the_bench(tmp_path):
     assert outcomes["preset"].fault == ("the run's conditions did not take: rscale is 0.8, not 1.2; "
                                         "cscale is 0.8, not 1.2")
     assert outcomes["ring"].verdict == "works"
+
+
+def test_findings_name_paths_from_the_project():
+    from drisa.crossings import ROOT, finding
+    outcome = Outcome("gmpump", fault=f"ngspice: timestep too small; see {ROOT}/build/x/run.log")
+    assert finding("gmpump", PASSIVES, outcome) == (
+        "The gmpump bench stopped at ff, passives x1.2: ngspice: timestep too small; "
+        "see build/x/run.log.")
+    missed = Outcome("divider", misses=["the ratio is 19 for 20"])
+    assert finding("divider", SLOW_COLD, missed) == (
+        "The divider bench missed at ss, 0.665 V, -40 C: the ratio is 19 for 20.")
+    assert finding("divider", SLOW_COLD, Outcome("divider")) == ""
