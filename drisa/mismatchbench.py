@@ -155,7 +155,8 @@ class Design:
                 code = split_comment(line)[0].split()
                 if is_instance(code):
                     used.add(self.child(code).lower())
-        roots = [top.lower()] + [name for name in self.subckts if name not in used and name != top.lower()]
+        roots = [top.lower()] + [name for name in self.subckts
+                                 if name not in used and name != top.lower()]
         self.copies = {}
         self.devices = []
         for name in roots:
@@ -177,9 +178,10 @@ class Design:
             found = False
             for line in self.subckts[name][1]:
                 code = split_comment(line)[0].split()
-                if is_device(code) or (is_instance(code) and
-                                       self.holds_devices(self.child(code).lower(), path + (name,))):
+                if is_device(code):
                     found = True
+                elif is_instance(code):
+                    found |= self.holds_devices(self.child(code).lower(), path + (name,))
             self.holds[name] = found
         return self.holds[name]
 
@@ -190,7 +192,8 @@ class Design:
         own = words[1]
         if own.lower() in self.copies:
             count = 2
-            while f"{own}_{count}".lower() in self.copies or f"{own}_{count}".lower() in self.subckts:
+            taken = self.copies.keys() | self.subckts.keys()
+            while f"{own}_{count}".lower() in taken:
                 count += 1
             own = f"{own}_{count}"
         self.copies[own.lower()] = None
@@ -365,7 +368,8 @@ def ring_overlap(corner):
     bank = [bench.point(b, "vctrl", rb.VMID, low * (high / low) ** (b / (rb.BANDS - 1)))
             for b in range(rb.BANDS)]
     bench.sweep([bank])
-    ends = [bench.point(b, "vctrl", v, bench.ghz(b, "vctrl", rb.VMID) * (1 + rb.SLOPE * (v - rb.VMID)))
+    mid = {b: bench.ghz(b, "vctrl", rb.VMID) for b in range(rb.BANDS)}
+    ends = [bench.point(b, "vctrl", v, mid[b] * (1 + rb.SLOPE * (v - rb.VMID)))
             for b in range(rb.BANDS) for v in (rb.VLO, rb.VHI)]
     bench.sweep([ends])
     table = rb.tuning_table({(b, round(v, 3)): bench.ghz(b, "vctrl", v)
@@ -390,7 +394,7 @@ def ten_cycles(b, point):
     ring = measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
     ring = ring[ring > PREROLL - 1.2e-9]
     if ring.size < 3:
-        raise MismatchError(f"the ring gave {ring.size} crossings in the second half of its pre-roll")
+        raise MismatchError(f"the ring gave {ring.size} crossings at the end of its pre-roll")
     period = np.polyfit(np.arange(ring.size), ring, 1)[0]
     count = np.ceil((PREROLL + point["clks_delay"] + 0.2e-9 - ring[-1] - phase) / period)
     first = ring[-1] + count * period + phase
@@ -453,7 +457,8 @@ def run_seed(seed, base, folder):
                   spur_dbc=ten["spur"], dj_pp_ps=ten["dj"] * 1e12, retried=retried,
                   ring_minutes=ring_cpu / 60, probe_minutes=probe_cpu / 60,
                   preroll_minutes=b.cpu["preroll"] / 60, ten_minutes=b.cpu["ten"] / 60,
-                  cpu_minutes=(cpu_seconds() - cpu) / 60)
+                  cpu_minutes=(cpu_seconds() - cpu) / 60,
+                  run_minutes={title: value / 60 for title, value in b.cpu.items()})
     (folder / RESULT).write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -478,8 +483,9 @@ def report(results):
     failures = []
     for r in results:
         seed = f"# seed {r['seed']}:"
-        print(f"{seed} sigma {SIGMA_TWO_FINS * 1e3:g} mV x sqrt(2 / nfin) on {r['devices']} devices, unit draws {r['unit_rms']:.3f} rms, "
-              f"largest offset {r['largest_mv']:.1f} mV; least overlap above band {r['overlap_band']}")
+        print(f"{seed} sigma {SIGMA_TWO_FINS * 1e3:g} mV x sqrt(2 / nfin) on {r['devices']} "
+              f"devices, unit draws {r['unit_rms']:.3f} rms, largest offset "
+              f"{r['largest_mv']:.1f} mV; least overlap above band {r['overlap_band']}")
         print(f"{seed} band {r['band']} at {r['band_ghz']:.4f} GHz at vmid, lock voltage "
               f"{r['v_lock']:.4f} V, vbn {r['vbn'] * 1e3:.1f} mV, trim {r['trim']} for a pulse of "
               f"{r['width_ps']:.1f} ps against {r['wanted_ps']:.1f} ps wanted, lock phase "
@@ -491,7 +497,7 @@ def report(results):
               f"{r['probe_minutes']:.2f}, pre-roll {r['preroll_minutes']:.2f}, ten cycles "
               f"{r['ten_minutes']:.2f}")
         for retried in r["retried"]:
-            print(f"# seed {r['seed']}: ring point rerun in a wide window or with a longer start-up: {retried}")
+            print(f"{seed} ring point rerun in a wide window or with a longer start-up: {retried}")
         try:
             check_first_cycle(r["seed"], r["first_cycle_hz"])
         except MismatchError as err:

@@ -173,12 +173,13 @@ def missing(lines):
 
 
 def stopped(spec, bench, corner):
-    """last line of a bench run's log, which is its error where it failed"""
+    """last line of a bench run's log that is no comment, which is its error where it failed"""
     logs = sorted(Path(spec).glob(f"{bench}/{corner}*/command.log"))
     if len(logs) != 1:
         return "its log was not found"
-    text = [line.strip() for line in logs[0].read_text(errors="replace").splitlines() if line.strip()]
-    return f"its log ends with '{text[-1]}'" if text else "its log is empty"
+    text = [line.strip() for line in logs[0].read_text(errors="replace").splitlines()
+            if line.strip() and not line.startswith("#")]
+    return f"its log ends with '{text[-1]}'" if text else "its log is empty or holds only comments"
 
 
 def revision(tree=ROOT):

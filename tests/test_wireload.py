@@ -182,7 +182,7 @@ def test_row_missing_at_one_scale_is_a_gap_not_a_zero(tmp_path):
 def test_stopped_quotes_the_last_line_of_the_log(tmp_path):
     folder = tmp_path / "loop" / "ff_wscale_2.0"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("# probes\nloopbench: the ring runs at 6.0077 GHz\n\n")
+    (folder / "command.log").write_text("# probes\nloopbench: the ring runs at 6.0077 GHz\n\n# CPU minutes 3\n")
     assert wl.stopped(tmp_path, "loop", "ff") == "its log ends with 'loopbench: the ring runs at 6.0077 GHz'"
     assert wl.stopped(tmp_path, "loop", "tt") == "its log was not found"
 
