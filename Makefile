@@ -40,7 +40,7 @@ blocks:
 loop-full: $(VENV)
 	$(PYTHON) -m drisa.loopbench --full --corner tt
 
-# ten seeds at tt, by hand; the bench is not in CI yet, as four seeds overrun its budget
+# ten whole seeds at tt; CI runs four for their overlap alone, as their ten cycles overrun its budget
 mismatch: $(VENV)
 	$(PYTHON) -m drisa.mismatchbench --seeds 10 --workdir build/mismatch/tt
 

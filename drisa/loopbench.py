@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drisa import measure, model
+from drisa import measure, model, ringbench
 from drisa.lean import LeanDeck, first_stage, ic_lines, reference, subckt
 from drisa.spice import Corner, SpiceError, read_raw, run_timed
 
@@ -85,11 +85,18 @@ MARGIN = 4
 # a longer run would pass 30 CPU minutes at 40 steps a ring cycle
 MOST_CYCLES = 36
 # ten cycles on transistors alone, the first sampling edge at either side of the lock
-# point, after a pre-roll that finds the ring's phase
+# point, after a pre-roll that finds the ring's phase; the run below the lock point only
+# shows the gap closing, which five cycles do to half (0.36 to 0.52 in CI at 321b2d5)
 OFFSET = 3e-12
 TEN = 10
+COMPANION = 5
 TAIL = 6
 PREROLL = 3e-9
+# vctrl held at its settled level while the internal nodes start, and read after
+HOLD_RELEASE = 2e-9
+READ_AFTER = 0.1e-9
+# transistor runs whose CPU time is printed
+TIMED = ("settle", "ten+", "companion-")
 
 # held through the code buffers for every run, as in lock
 LOCK_CODES = dict(fll_en=1, dz_en=1, sspd_en=1, oe=1, osc=0, cnt_gate=0, cnt_sel=0,
@@ -247,14 +254,27 @@ def filter_charge(t, vctrl, vc1, times, period, c1, c2):
 
 
 def correction(plus, minus):
-    """right sign of correction from ten cycles placed either side of the lock phase:
-    the gap between the two trajectories shrinks, which a drift common to both cannot do"""
+    """right sign of correction from runs placed either side of the lock phase, over the
+    cycles both ran: the gap between the two trajectories shrinks, which a drift common
+    to both cannot do"""
     plus, minus = np.asarray(plus, dtype=float), np.asarray(minus, dtype=float)
-    gap = plus - minus
+    both = min(plus.size, minus.size)
+    if both < 3:
+        raise BenchError(f"the two runs share {both} sampling edges, too few to tell a correction")
+    gap = plus[:both] - minus[:both]
     if gap[0] <= 0:
         raise BenchError(f"the two runs start {gap[0] * 1e12:.3f} ps apart, not in order")
     shrinks = gap[-1] < 0.8 * gap[0] and np.polyfit(np.arange(gap.size), gap, 1)[0] < 0
     return bool(shrinks), gap
+
+
+def hold_line(node, level, release, siemens=ringbench.HOLD_SIEMENS, ramp=ringbench.HOLD_RAMP):
+    """a conductance from a node of the top level to level, ramped off over ramp ending
+    at release"""
+    if not (re.fullmatch(r"[\w.]+", node) and 0 < level < 1 and release > ramp > 0):
+        raise BenchError(f"no hold of {node!r} at {level} V until {release} s")
+    return (f"Bhold {node} 0 I=(v({node})-{level:.9g})*{siemens:g}"
+            f"*max(0,min(1,({release:.6g}-time)/{ramp:.6g}))")
 
 
 # decks
@@ -556,7 +576,7 @@ class Bench:
         return path
 
     def top_deck(self, title, *, kind, band, trim, stop, ref, release, ic, save, steps=STEPS,
-                 held=None):
+                 held=None, hold=None):
         vdd = self.vdd
         codes = dict(LOCK_CODES, **(held or {}))
         codes.update({f"ndiv{k}": (self.n >> k) & 1 for k in range(5)})
@@ -586,6 +606,8 @@ class Bench:
                   "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
                   "Cspine out 0 {3f*wscale}"]
         lines += ic_lines(ic)
+        if hold:
+            lines.append(hold)
         step = self.period / steps
         # no operating point: the ring's is found only by homotopy, if at all
         lines += [".save " + " ".join(save), ".control",
@@ -878,7 +900,7 @@ def settle(b, r, kind):
 
 def ten_cycles(b, r):
     """ten reference cycles of the whole transistor top level from the settling run's
-    end, with the first sampling edge placed either side of the settled phase"""
+    end with the first sampling edge above the settled phase, and a shorter run below it"""
     s = r["settle"]
     w, end, falls = s["wave"], s["end"], s["falls"]
     start = {name[2:-1]: float(values[-1]) for name, values in w.items()
@@ -887,46 +909,51 @@ def ten_cycles(b, r):
     start.update(ring_state(r["lock"], (end - falls[falls < end][-1]) * b.f_target))
 
     # The transistors' internal nodes take no .ic and start from zero. That kick holds
-    # the ring back by hundreds of picoseconds, moves vctrl by about 2 mV, and can cost
-    # the divide-by-2 a count. So the ring's phase is read after a pre-roll from the same
+    # the ring back by hundreds of picoseconds and charges vctrl through the footers, which
+    # set the ring 0.13% fast at ff with doubled wire loads. So vctrl is held at its settled
+    # level while they start, the ring's phase is read after a pre-roll from the same
     # start, the reference waits in the track phase until then, and the divider and pfd
     # stay in reset, which leaves the helper silent as it is in lock.
+    hold = hold_line("x1.vctrl", start["x1.vctrl"], HOLD_RELEASE)
     text = b.top_deck("preroll", kind="full", band=r["band"], trim=r["trim"], stop=PREROLL,
-                      ref=None, release="held", ic=start, save=list(TRACE))
+                      ref=None, release="held", ic=start, save=list(TRACE), hold=hold)
     w0 = b.simulate("preroll", text)
     ring = measure.crossings(w0["time"], w0["v(x1.p3)"] - w0["v(x1.n3)"], 0.0, "fall")
-    ring = ring[ring > PREROLL - 1.2e-9]
+    ring = ring[ring > HOLD_RELEASE + READ_AFTER]
     if ring.size < 3:
-        raise BenchError(f"the ring gave {ring.size} crossings in the second half of its pre-roll")
+        raise BenchError(f"the ring gave {ring.size} crossings after its hold in the pre-roll")
     period = np.polyfit(np.arange(ring.size), ring, 1)[0]
     if abs(period * b.f_target - 1) > 1e-3:
         raise BenchError(f"the ring runs at {1e-9 / period:.4f} GHz after its start from the "
                          "settling run")
 
     def run(sign):
-        title = f"ten{'+' if sign > 0 else '-'}"
+        title, cycles = ("ten+", TEN) if sign > 0 else ("companion-", COMPANION)
         wanted = s["final"] + sign * OFFSET
         count = np.ceil((PREROLL + r["clks_delay"] + 0.2e-9 - ring[-1] - wanted) / period)
         first = ring[-1] + count * period + wanted
         text = b.top_deck(title, kind="full", band=r["band"], trim=r["trim"],
-                          stop=first + TEN * T_REF + 0.3e-9, ref=first - r["clks_delay"],
-                          release="held", ic=start, save=list(TRACE))
-        return b.simulate(title, text), first
+                          stop=first + cycles * T_REF + 0.3e-9, ref=first - r["clks_delay"],
+                          release="held", ic=start, save=list(TRACE), hold=hold)
+        return b.simulate(title, text), first, cycles
 
     runs = {}
-    for sign, (w10, first) in zip((1, -1), b.pool.map(run, (1, -1))):
+    for sign, (w10, first, cycles) in zip((1, -1), b.pool.map(run, (1, -1))):
         falls10, clks10, theta10 = loop_figures(b, w10, first)
+        if clks10.size != cycles + 1:
+            raise BenchError(f"the run of {cycles} cycles gave {clks10.size} clks edges")
         t10 = w10["time"]
-        t0, t1 = clks10[-(TAIL + 1)], clks10[-1]
-        edges = measure.crossings(t10, w10["v(out)"], b.vdd / 2, "rise")
-        edges = edges[(edges >= t0) & (edges <= t1)]
         runs[sign] = dict(wave=w10, falls=falls10, clks=clks10, theta=theta10,
-                          counts=measure.cycles_per_reference(falls10, clks10),
-                          spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
-                          power=measure.mean_power(t10, w10["i(vdd)"], b.vdd, t0, t1),
+                          counts=measure.cycles_between(falls10, clks10),
                           charge=filter_charge(t10, w10["v(x1.vctrl)"], w10["v(x1.vc1)"], clks10,
                                                b.period, b.c1, b.c2),
                           helper=helper_pulses(b, w10, clks10[0]))
+    ten = runs[1]
+    t10, t0, t1 = ten["wave"]["time"], ten["clks"][-(TAIL + 1)], ten["clks"][-1]
+    edges = measure.crossings(t10, ten["wave"]["v(out)"], b.vdd / 2, "rise")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    ten.update(spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
+               power=measure.mean_power(t10, ten["wave"]["i(vdd)"], b.vdd, t0, t1))
     right, gap = correction(runs[1]["theta"], runs[-1]["theta"])
     counted = all(np.all(run["counts"] == b.n) for run in runs.values())
     return dict(runs=runs, right=right, gap=gap, counted=counted)
@@ -976,25 +1003,25 @@ def report(r, full=False):
         print(f"cpu_minutes = {b.cpu['full'] / 60:.2f}")
         return
     for sign, ten in sorted(r["runs"].items(), reverse=True):
-        tag = "+" if sign > 0 else "-"
-        print(f"# ten cycles {tag}{OFFSET * 1e12:g} ps: ring cycles a reference cycle {ten['counts'].tolist()}, "
+        tag = f"{'+' if sign > 0 else '-'}{OFFSET * 1e12:g} ps"
+        print(f"# {ten['counts'].size} cycles {tag}: ring cycles a reference cycle {ten['counts'].tolist()}, "
               f"phase {ten['theta'][0] * 1e12:.2f} to {ten['theta'][-1] * 1e12:.2f} ps, "
               f"filter charge {(ten['charge'][-1] - ten['charge'][0]) * 1e15:+.4f} fC, helper pulses "
               f"up {ten['helper']['upz']} down {ten['helper']['dnz']}")
-    print("# gap between the two ten-cycle runs (ps): " + " ".join(f"{g * 1e12:.2f}" for g in r["gap"]))
+    print("# gap between the two runs (ps): " + " ".join(f"{g * 1e12:.2f}" for g in r["gap"]))
     print(f"# correction {'of the right sign' if r['right'] else 'missing or of the wrong sign'}, "
           f"counts {'exact' if r['counted'] else 'wrong'}")
+    ten = r["runs"][1]
     print(f"locked = {int(r['locked'])}")
-    for sign in (1, -1):
-        print(f"spur_dbc = {r['runs'][sign]['spur']:.2f}")
-    for sign in (1, -1):
-        print(f"dj_pp_ps = {r['runs'][sign]['dj'] * 1e12:.3f}")
-    print(f"power_mw = {np.mean([ten['power'] for ten in r['runs'].values()]) * 1e3:.3f}")
+    print(f"# spur, jitter and power over the last {TAIL} cycles of the ten +{OFFSET * 1e12:g} ps")
+    print(f"spur_dbc = {ten['spur']:.2f}")
+    print(f"dj_pp_ps = {ten['dj'] * 1e12:.3f}")
+    print(f"power_mw = {ten['power'] * 1e3:.3f}")
     print(f"step_error_pct = {s['error']:.2f}")
-    for title in ("settle", "ten+", "ten-"):
+    for title in TIMED:
         print(f"# cpu_minutes of the {title} run")
         print(f"cpu_minutes = {b.cpu[title] / 60:.2f}")
-    probes = sum(v for k, v in b.cpu.items() if k not in ("settle", "ten+", "ten-"))
+    probes = sum(v for k, v in b.cpu.items() if k not in TIMED)
     print(f"# probes took {probes / 60:.2f} CPU minutes")
 
 

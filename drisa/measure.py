@@ -66,6 +66,19 @@ def cycles_per_reference(ring_edges, ref_edges):
     return np.diff(np.searchsorted(ring, ref, side="left"))
 
 
+def cycles_between(ring_edges, ref_edges):
+    """ring cycles from each reference edge to the next, counted between the ring edges
+    nearest to them, so a lock phase that passes a ring edge keeps its count and only a
+    slip of half a ring period or more changes it"""
+    ring = _times(ring_edges, "ring edges", 2)
+    ref = _times(ref_edges, "reference edges", 2)
+    if not (ring[0] < ref[0] and ref[-1] < ring[-1]):
+        raise MeasureError("the ring edges do not enclose the reference edges")
+    k = np.searchsorted(ring, ref)
+    nearest = np.where(ring[k] - ref < ref - ring[k - 1], k, k - 1)
+    return np.diff(nearest)
+
+
 def _line(edges):
     t = _times(edges, "edges", 3)
     k = np.arange(t.size) - (t.size - 1) / 2

@@ -14,19 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from drisa import loopbench, measure, model, ringbench
-from drisa.loopbench import (F_REF, PREROLL, T_REF, TAIL, TEN, TRACE, cycle_phase, loop_figures,
-                             ring_state)
+from drisa.loopbench import (F_REF, HOLD_RELEASE, PREROLL, T_REF, TAIL, TEN, TRACE, cycle_phase,
+                             loop_figures, ring_state)
 from drisa.spice import Corner, SpiceError, kit_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 N = 24
 TOP = "drisa"
 SIGMA_TWO_FINS = 12e-3
-# The ring's start from the models' internal nodes at zero pushes about 2 mV into vctrl
-# over its first nanosecond, which would leave the first cycles several MHz fast. So vctrl
-# is held at the lock voltage through a conductance until the push is over, and released
-# well before the pre-roll ends.
-HOLD_RELEASE = 2e-9
 FIRST_CYCLE_HZ = 1e6
 RESULT = "result.json"
 FIGURES = ("overlap_pct", "spur_dbc", "dj_pp_ps")
@@ -299,12 +294,11 @@ def check_first_cycle(seed, hz, target=N * F_REF, bound=FIRST_CYCLE_HZ):
                             "ten cycles did not start in lock")
 
 
-NUMBERS = FIGURES + ("seed", "devices", "unit_rms", "largest_mv", "overlap_band", "band",
-                     "band_ghz", "v_lock", "trim", "width_ps", "wanted_ps", "vbn",
-                     "lock_phase_ps", "preroll_ghz", "first_phase_ps",
-                     "first_cycle_hz", "ring_minutes", "probe_minutes", "preroll_minutes",
-                     "ten_minutes", "cpu_minutes")
-LISTS = ("counts", "retried")
+RING_NUMBERS = ("seed", "devices", "unit_rms", "largest_mv", "overlap_pct", "overlap_band",
+                "ring_minutes", "cpu_minutes")
+LOOP_NUMBERS = ("spur_dbc", "dj_pp_ps", "band", "band_ghz", "v_lock", "trim", "width_ps",
+                "wanted_ps", "vbn", "lock_phase_ps", "preroll_ghz", "first_phase_ps",
+                "first_cycle_hz", "probe_minutes", "preroll_minutes", "ten_minutes")
 
 
 def read_result(path):
@@ -318,14 +312,19 @@ def read_result(path):
         raise MismatchError(f"{path}: garbled result ({err})") from None
     if not isinstance(result, dict):
         raise MismatchError(f"{path}: garbled result")
-    missing = [name for name in NUMBERS + LISTS if name not in result]
+    ring_only = result.get("ring_only", False)
+    if not isinstance(ring_only, bool):
+        raise MismatchError(f"{path}: ring_only is not true or false: {ring_only!r}")
+    numbers = RING_NUMBERS + (() if ring_only else LOOP_NUMBERS)
+    lists = ("retried",) + (() if ring_only else ("counts",))
+    missing = [name for name in numbers + lists if name not in result]
     if missing:
         raise MismatchError(f"{path}: result lacks {', '.join(missing)}")
-    for name in NUMBERS:
+    for name in numbers:
         value = result[name]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value):
             raise MismatchError(f"{path}: {name} is not a number: {value!r}")
-    for name in LISTS:
+    for name in lists:
         if not isinstance(result[name], list):
             raise MismatchError(f"{path}: {name} is not a list: {result[name]!r}")
     return result
@@ -333,26 +332,15 @@ def read_result(path):
 
 # runs
 
-def hold_line(node, level, release, siemens=ringbench.HOLD_SIEMENS, ramp=ringbench.HOLD_RAMP):
-    """a conductance from node to level, ramped off over ramp ending at release"""
-    if not (re.fullmatch(r"[\w.]+", node) and 0 < level < 1 and release > ramp > 0):
-        raise MismatchError(f"no hold of {node!r} at {level} V until {release} s")
-    return (f"Bhold {node} 0 I=(v({node})-{level:.9g})*{siemens:g}"
-            f"*max(0,min(1,({release:.6g}-time)/{ramp:.6g}))")
-
-
 class Loop(loopbench.Bench):
     """the loop bench's decks on a seed's netlist, which holds the top level too"""
 
-    def top_deck(self, title, hold=None, **options):
+    def top_deck(self, title, **options):
         text = super().top_deck(title, **options)
         include = f".include {loopbench.TOP}\n"
-        if text.count(include) != 1 or text.count("\n.save ") != 1:
+        if text.count(include) != 1:
             raise MismatchError(f"the {title} deck does not include the top level once")
-        text = text.replace(include, "")
-        if hold:
-            text = text.replace("\n.save ", f"\n{hold}\n.save ")
-        return text
+        return text.replace(include, "")
 
 
 def ring_overlap(corner):
@@ -385,10 +373,11 @@ def ten_cycles(b, point):
     start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
     start.update(ring_state(lock, 0.0))
     # the first sampling edge lands at the seed's lock phase after a falling crossing of
-    # p3 - n3, as the model finds it from the seed's held and pump probes
+    # p3 - n3, as the model finds it from the seed's held and pump probes; vctrl is held
+    # at the lock voltage while the internal nodes start from zero, as in the loop bench
     phase = point["linear"].phase
     decks = dict(kind="full", band=point["band"], trim=point["trim"], release="held", ic=start,
-                 save=list(TRACE), hold=hold_line("x1.vctrl", v_lock, HOLD_RELEASE))
+                 save=list(TRACE), hold=loopbench.hold_line("x1.vctrl", v_lock, HOLD_RELEASE))
 
     w = b.simulate("preroll", b.top_deck("preroll", stop=PREROLL, ref=None, **decks))
     ring = measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
@@ -409,7 +398,7 @@ def ten_cycles(b, point):
     edges = edges[(edges >= clks[-(TAIL + 1)]) & (edges <= clks[-1])]
     return dict(preroll_hz=1 / period, first_phase=float(theta[0]),
                 first_cycle_hz=cycle_frequency(falls, clks[0], clks[1]),
-                counts=measure.cycles_per_reference(falls, clks).tolist(),
+                counts=measure.cycles_between(falls, clks).tolist(),
                 spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges))
 
 
@@ -425,9 +414,10 @@ def corner_at(base, netlist, workdir):
                   netlist=netlist, workdir=workdir)
 
 
-def run_seed(seed, base, folder):
+def run_seed(seed, base, folder, ring_only=False):
     """one seed in its own run folder: its netlist, the ring's overlap, the lock point and
-    ten cycles, written to the folder's result file"""
+    ten cycles, written to the folder's result file; the same draw with ring_only stops
+    after the overlap"""
     cpu = cpu_seconds()
     folder = Path(folder).resolve()
     shutil.rmtree(folder, ignore_errors=True)
@@ -440,13 +430,20 @@ def run_seed(seed, base, folder):
     table, retried = ring_overlap(corner_at(base, netlist, folder / "ring"))
     overlap, pair = ringbench.least_overlap(table)
     ring_cpu = cpu_seconds() - cpu
+    result = dict(seed=seed, ring_only=ring_only, devices=len(offsets),
+                  unit_rms=float(np.sqrt(np.mean(units ** 2))),
+                  largest_mv=1e3 * max(abs(v) for v in offsets.values()),
+                  overlap_pct=overlap, overlap_band=pair, retried=retried,
+                  ring_minutes=ring_cpu / 60)
+    if ring_only:
+        result["cpu_minutes"] = (cpu_seconds() - cpu) / 60
+        (folder / RESULT).write_text(json.dumps(result, indent=1) + "\n")
+        return result
     b = Loop(corner_at(base, netlist, folder / "loop"), N, workers=1)
     point = loopbench.probes(b)
     ten = ten_cycles(b, point)
     probe_cpu = sum(value for title, value in b.cpu.items() if title not in ("preroll", "ten"))
-    result = dict(seed=seed, devices=len(offsets), unit_rms=float(np.sqrt(np.mean(units ** 2))),
-                  largest_mv=1e3 * max(abs(v) for v in offsets.values()),
-                  overlap_pct=overlap, overlap_band=pair, band=point["band"],
+    result.update(band=point["band"],
                   band_ghz=point["known"][point["band"]] / 1e9, v_lock=point["v_lock"],
                   trim=point["trim"], width_ps=point["width"] * 1e12,
                   wanted_ps=point["width_wanted"] * 1e12,
@@ -454,8 +451,7 @@ def run_seed(seed, base, folder):
                   vbn=point["lock"]["vbn"],
                   preroll_ghz=ten["preroll_hz"] / 1e9, first_phase_ps=ten["first_phase"] * 1e12,
                   first_cycle_hz=ten["first_cycle_hz"], counts=ten["counts"],
-                  spur_dbc=ten["spur"], dj_pp_ps=ten["dj"] * 1e12, retried=retried,
-                  ring_minutes=ring_cpu / 60, probe_minutes=probe_cpu / 60,
+                  spur_dbc=ten["spur"], dj_pp_ps=ten["dj"] * 1e12, probe_minutes=probe_cpu / 60,
                   preroll_minutes=b.cpu["preroll"] / 60, ten_minutes=b.cpu["ten"] / 60,
                   cpu_minutes=(cpu_seconds() - cpu) / 60,
                   run_minutes={title: value / 60 for title, value in b.cpu.items()})
@@ -463,15 +459,21 @@ def run_seed(seed, base, folder):
     return result
 
 
-def seed_process(seed, workdir):
-    """a seed in a python process of its own, so that its CPU time is its own"""
+def seed_process(seed, workdir, ring_only=False, resume=False):
+    """a seed in a python process of its own, so that its CPU time is its own; with resume
+    a seed whose whole result is already in the run folder is read and not run again"""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    done = workdir / f"seed{seed}" / RESULT
+    if resume and done.exists():
+        result = read_result(done)
+        if result.get("ring_only", False) == ring_only:
+            return result
     log = workdir / f"seed{seed}.log"
     with open(log, "w") as out:
         status = subprocess.run([sys.executable, "-m", "drisa.mismatchbench", "--seed", str(seed),
-                                 "--workdir", str(workdir)], cwd=ROOT, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+                                 "--workdir", str(workdir)] + ["--ring-only"] * ring_only,
+                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT).returncode
     if status != 0:
         lines = log.read_text(errors="replace").strip().splitlines()
         raise MismatchError(f"seed {seed} failed: {lines[-1] if lines else f'exit code {status}'}"
@@ -486,6 +488,13 @@ def report(results):
         print(f"{seed} sigma {SIGMA_TWO_FINS * 1e3:g} mV x sqrt(2 / nfin) on {r['devices']} "
               f"devices, unit draws {r['unit_rms']:.3f} rms, largest offset "
               f"{r['largest_mv']:.1f} mV; least overlap above band {r['overlap_band']}")
+        for retried in r["retried"]:
+            print(f"{seed} ring point rerun in a wide window or with a longer start-up: {retried}")
+        if r.get("ring_only", False):
+            print(f"{seed} {r['cpu_minutes']:.2f} CPU minutes, ring only; its spur and jitter "
+                  "were not run here")
+            print(f"overlap_pct = {r['overlap_pct']:.2f}")
+            continue
         print(f"{seed} band {r['band']} at {r['band_ghz']:.4f} GHz at vmid, lock voltage "
               f"{r['v_lock']:.4f} V, vbn {r['vbn'] * 1e3:.1f} mV, trim {r['trim']} for a pulse of "
               f"{r['width_ps']:.1f} ps against {r['wanted_ps']:.1f} ps wanted, lock phase "
@@ -496,8 +505,6 @@ def report(results):
         print(f"{seed} {r['cpu_minutes']:.2f} CPU minutes: ring {r['ring_minutes']:.2f}, probes "
               f"{r['probe_minutes']:.2f}, pre-roll {r['preroll_minutes']:.2f}, ten cycles "
               f"{r['ten_minutes']:.2f}")
-        for retried in r["retried"]:
-            print(f"{seed} ring point rerun in a wide window or with a longer start-up: {retried}")
         try:
             check_first_cycle(r["seed"], r["first_cycle_hz"])
         except MismatchError as err:
@@ -514,12 +521,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drisa.mismatchbench",
                                      description="threshold mismatch at tt over fixed seeds")
     parser.add_argument("--seeds", type=int, default=4, help="seeds 1 to this")
-    parser.add_argument("--workers", type=int, default=2, help="seeds run at once, 1 or 2")
+    parser.add_argument("--workers", type=int, default=2, help="seeds run at once, 1 to 4")
     parser.add_argument("--workdir", help="run folder when run by hand")
+    parser.add_argument("--ring-only", action="store_true",
+                        help="each seed's overlap alone, without its lock point and ten cycles")
+    parser.add_argument("--resume", action="store_true",
+                        help="read the seeds whose result the run folder already holds")
     parser.add_argument("--seed", type=int, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    if args.seeds < 1 or args.workers not in (1, 2):
-        parser.error("need one seed or more and 1 or 2 workers")
+    if args.seeds < 1 or not 1 <= args.workers <= 4:
+        parser.error("need one seed or more and 1 to 4 workers")
 
     base = Corner.from_env(default_workdir=args.workdir or ROOT / "build" / "mismatch" / "tt")
     workdir = Path(args.workdir or base.workdir).resolve()
@@ -531,7 +542,7 @@ def main(argv=None):
 
     if args.seed is not None:
         try:
-            run_seed(args.seed, base, workdir / f"seed{args.seed}")
+            run_seed(args.seed, base, workdir / f"seed{args.seed}", args.ring_only)
         except (SpiceError, MismatchError, loopbench.BenchError, ringbench.BenchError,
                 measure.MeasureError, model.ModelError) as err:
             print(f"mismatchbench: seed {args.seed}: {err}", file=sys.stderr)
@@ -542,7 +553,8 @@ def main(argv=None):
     seeds = list(range(1, args.seeds + 1))
     errors = []
     with ThreadPoolExecutor(args.workers) as pool:
-        futures = [pool.submit(seed_process, seed, workdir) for seed in seeds]
+        futures = [pool.submit(seed_process, seed, workdir, args.ring_only, args.resume)
+                   for seed in seeds]
         results = []
         for future in futures:
             try:
@@ -553,6 +565,10 @@ def main(argv=None):
           f"subcircuit copy and device name, sigma = {SIGMA_TWO_FINS * 1e3:g} mV x sqrt(2 / nfin)")
     print(f"# seeds {seeds[0]} to {seeds[-1]} at tt, N = {N}, {args.workers} at a time; every "
           "figure from the schematic")
+    if args.ring_only:
+        print("# the ring's overlap alone: the lock point and ten cycles of the whole top level "
+              "take about 14 CPU minutes a seed, which the CI budget cannot hold, so spur_dbc "
+              "and dj_pp_ps come from make mismatch")
     errors += report(results)
     print(f"# bench {time.monotonic() - start:.0f} s, {(cpu_seconds() - cpu) / 60:.2f} CPU minutes")
     for error in errors:

@@ -21,6 +21,20 @@ DOC = ROOT / "doc" / "wireload.md"
 OUT = ROOT / "build" / "wireload" / "w2"
 
 
+# why a row that misses at wscale 2 is not mended, by row
+WHY_NOT = {
+    "bandwidth": (
+        "The bandwidth is not mended for wscale 2. The logic sets the trim target from the band that "
+        "each N keeps, against a table of the band it keeps at tt (Control logic, Gain, delay and trim), "
+        "so that the target "
+        "follows the devices' speed, which the sampler's gain and the pump's gm follow too. The heavier "
+        "wire loads slow the ring alone, so each N keeps a higher band, and the target rises without a "
+        "rise in the gain it stands for. Taking the table from the wscale 2 ring would lower the wscale 1 "
+        "figures by as much, and their least margin is already on the low side, at ss. The table is a "
+        "constant of the RTL, to be taken again from the extracted layout once the ring is drawn."),
+}
+
+
 class WireloadError(RuntimeError):
     pass
 
@@ -290,6 +304,9 @@ def document(lines, single, double, netlists, reasons=None):
         cells.append(figure(round(line.change, 6), apart(limit.unit), "+") if both else "")
         text.append(f"| {limit.name} | {limit.bench} | {line.corner} | {limit.text} | " + " | ".join(cells) + " |")
     text += ["", misses(lines, SCALE), "", misses(lines, 1)]
+    for name in sorted({line.limit.name for line in lines if line.double is not None
+                        and line.limit.margin(line.double)[0] < 0}):
+        text += ["", WHY_NOT.get(name, f"No reason is recorded yet why {name} is not mended for wscale 2.")]
     for scale, gaps in sorted(missing(lines).items(), reverse=True):
         runs = {}
         for line in gaps:

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -161,6 +162,36 @@ def test_correction_sign():
         lb.correction(minus, plus)
 
 
+def test_correction_over_the_shorter_run():
+    k = np.arange(11)
+    plus = 1 * PS + 3 * PS * np.exp(-k / 4)
+    minus = 1 * PS - 3 * PS * np.exp(-k / 4)
+    right, gap = lb.correction(plus, minus[:6])
+    assert right and gap.size == 6
+    assert gap[-1] / PS == pytest.approx(6 * math.exp(-5 / 4), abs=1e-9)
+    right, gap = lb.correction(plus[:6], minus)
+    assert right and gap.size == 6
+    # a gap that closes over ten cycles but not over the first five is no correction there
+    slow = 3 * PS * (1 - 0.01 * k)
+    assert not lb.correction(1 * PS + slow, (1 * PS - slow)[:6])[0]
+    with pytest.raises(BenchError):
+        lb.correction(plus, minus[:2])
+    with pytest.raises(BenchError):
+        lb.correction([], minus)
+
+
+def test_hold_releases_at_its_time():
+    line = lb.hold_line("x1.vctrl", 0.35, 2e-9)
+    assert line.startswith("Bhold x1.vctrl 0 I=(v(x1.vctrl)-0.35)*0.01*")
+    gain = re.search(r"max\(0,min\(1,\((\S+)-time\)/(\S+)\)\)$", line)
+    release, ramp = float(gain.group(1)), float(gain.group(2))
+    assert release / 1e-12 == pytest.approx(2000, abs=1e-9)
+    assert ramp / 1e-12 == pytest.approx(20, abs=1e-9)
+    for node, level, at in (("x1 vctrl", 0.35, 2e-9), ("x1.vctrl", 1.2, 2e-9), ("x1.vctrl", 0.35, 1e-12)):
+        with pytest.raises(BenchError):
+            lb.hold_line(node, level, at)
+
+
 def test_read_raw_rejects_garbled_files(tmp_path):
     missing = tmp_path / "none.raw"
     with pytest.raises(SpiceError):
@@ -238,7 +269,7 @@ def fake_result():
     held = dict(grid=grid, table=0.3 * np.sin(2 * np.pi * grid / 166e-12),
                 charges=1e-15 * np.sin(2 * np.pi * grid / 166e-12))
     bench = SimpleNamespace(corner=SimpleNamespace(name="tt"), n=24,
-                            cpu={"band08": 30.0, "settle": 1200.0, "ten+": 660.0, "ten-": 600.0})
+                            cpu={"band08": 30.0, "settle": 1200.0, "ten+": 660.0, "companion-": 300.0})
     lin = SimpleNamespace(kpd=0.34, crossover=7e6, bandwidth=11e6, phase_margin=64.0, phase=10e-12)
     details = dict(drift=0.2e-12, spread=0.4e-12)
     settle = dict(first_div=1.2e-9, first_clks=1.19e-9, details=details, step=12e-12,
@@ -252,7 +283,8 @@ def fake_result():
                 preset_f=[5.63e9, 5.96e9, 6.26e9], kvco_logic=3.1e9, trim=5, width=110e-12,
                 width_wanted=109e-12, target=0.330, clks_delay=41e-12, held=held, linear=lin,
                 params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
-                runs={1: dict(ten, spur=-71.0), -1: dict(ten, spur=-89.0, dj=0.2e-12)},
+                runs={1: dict(ten, spur=-71.0), -1: dict(counts=np.full(5, 24), theta=np.array([7e-12, 9e-12]),
+                                                        charge=np.array([0.0, 1e-15]), helper=dict(upz=0, dnz=0))},
                 gap=np.array([6e-12, 0.4e-12]), right=True, counted=True, locked=True)
 
 
@@ -260,10 +292,10 @@ def test_report_prints_every_figure(capsys):
     lb.report(fake_result())
     out = capsys.readouterr().out
     figures = [line for line in out.splitlines() if not line.startswith("#")]
-    assert figures == ["locked = 1", "spur_dbc = -71.00", "spur_dbc = -89.00",
-                       "dj_pp_ps = 0.400", "dj_pp_ps = 0.200", "power_mw = 2.400",
+    assert figures == ["locked = 1", "spur_dbc = -71.00", "dj_pp_ps = 0.400", "power_mw = 2.400",
                        "step_error_pct = 8.40", "cpu_minutes = 20.00", "cpu_minutes = 11.00",
-                       "cpu_minutes = 10.00"]
+                       "cpu_minutes = 5.00"]
+    assert "# 10 cycles +3 ps" in out and "# 5 cycles -3 ps" in out
     assert "5.6300, 5.9600, 6.2600 GHz at the preset's three levels" in out
     assert "# probes took 0.50 CPU minutes" in out
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from drisa.measure import (MeasureError, crossings, cycles_per_reference, dj_pp, locked,
+from drisa.measure import (MeasureError, crossings, cycles_between, cycles_per_reference, dj_pp, locked,
                            mean_power, ring_phase, spur_dbc, tie, worst)
 
 F_REF = 250e6
@@ -93,6 +93,32 @@ def test_ring_phase_sign_and_wrap():
 def test_ring_phase_takes_the_nearer_edge_in_either_order():
     assert ps(ring_phase([-30 * PS, 70 * PS], [0.0], 1e-9)[0]) == pytest.approx(-30.0)
     assert ps(ring_phase([-70 * PS, 30 * PS], [0.0], 1e-9)[0]) == pytest.approx(30.0)
+
+
+def test_cycles_between_keeps_its_count_as_the_phase_passes_an_edge():
+    ref = np.arange(6) * 24 * T
+    # the ring runs 0.1% slow, so its edges pass from before each reference edge to after
+    ring = (np.arange(-3, 24 * 5 + 4) - 0.05) * T * 1.001
+    assert list(cycles_per_reference(ring, ref)).count(23) == 1
+    assert list(cycles_between(ring, ref)) == [24] * 5
+    # a slip of one ring cycle shows, early or late
+    for index, extra in ((1, 1), (3, -1)):
+        slipped = ring.copy()
+        slipped[ring > ref[index] + 3 * T] += extra * T
+        slipped = np.sort(np.unique(slipped))
+        counts = cycles_between(slipped, ref)
+        assert counts[index] == 24 - extra and np.count_nonzero(counts != 24) == 1
+
+
+def test_cycles_between_needs_edges_around_the_references():
+    ref = np.arange(3) * 24 * T
+    ring = np.arange(0, 50) * T + 0.1 * T
+    with pytest.raises(MeasureError):
+        cycles_between(ring, ref)
+    with pytest.raises(MeasureError):
+        cycles_between(ring[:1] - T, ref)
+    with pytest.raises(MeasureError):
+        cycles_between(np.arange(-2, 60) * T, ref[:1])
 
 
 def test_cycles_per_reference_is_half_open():

@@ -199,6 +199,57 @@ def test_report_judges_each_seed(capsys):
     assert len(failures) == 1 and "seed 2" in failures[0] and "-1.500 MHz" in failures[0]
 
 
+def ring_result(**changes):
+    out = dict(seed=1, ring_only=True, devices=1268, unit_rms=1.0, largest_mv=50.0,
+               overlap_pct=31.5, overlap_band=3, ring_minutes=3.2, cpu_minutes=3.3, retried=[])
+    out.update(changes)
+    return out
+
+
+def test_read_ring_only_result(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(ring_result()))
+    assert mb.read_result(path)["overlap_pct"] == 31.5
+    # a whole seed's result must hold its loop figures
+    path.write_text(json.dumps(ring_result(ring_only=False)))
+    with pytest.raises(MismatchError, match="spur_dbc"):
+        mb.read_result(path)
+    for changed in (ring_result(ring_only="yes"), ring_result(overlap_pct=None)):
+        path.write_text(json.dumps(changed))
+        with pytest.raises(MismatchError):
+            mb.read_result(path)
+
+
+def test_report_of_ring_only_seeds_prints_overlap_alone(capsys):
+    failures = mb.report([ring_result(seed=1, overlap_pct=18.0), ring_result(seed=2, overlap_pct=44.0)])
+    out = capsys.readouterr().out
+    assert re.findall(r"^overlap_pct = (\S+)$", out, re.M) == ["18.00", "44.00"]
+    assert not re.findall(r"^(spur_dbc|dj_pp_ps) = ", out, re.M)
+    assert failures == []
+
+
+def test_resume_reads_a_kept_seed_and_runs_a_missing_one(tmp_path, monkeypatch):
+    (tmp_path / "seed1").mkdir()
+    (tmp_path / "seed1" / mb.RESULT).write_text(json.dumps(result(seed=1)))
+    calls = []
+
+    def fake_run(command, **options):
+        calls.append(command)
+        folder = tmp_path / f"seed{command[command.index('--seed') + 1]}"
+        folder.mkdir(exist_ok=True)
+        (folder / mb.RESULT).write_text(json.dumps(ring_result(seed=int(folder.name[4:]))))
+        return type("done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(mb.subprocess, "run", fake_run)
+    assert mb.seed_process(1, tmp_path, resume=True)["spur_dbc"] == -40.0
+    assert calls == []
+    # a kept result of the other kind is run again
+    assert mb.seed_process(1, tmp_path, ring_only=True, resume=True)["ring_only"]
+    assert len(calls) == 1 and "--ring-only" in calls[0]
+    assert mb.seed_process(2, tmp_path, ring_only=True)["seed"] == 2
+    assert len(calls) == 2
+
+
 def test_loop_decks_take_the_seed_top_level(tmp_path):
     design = mb.Design(mb.source_netlist(Corner("tt", workdir=tmp_path)))
     netlist = tmp_path / "netlist.sp"
@@ -211,20 +262,8 @@ def test_loop_decks_take_the_seed_top_level(tmp_path):
     assert f".include {netlist}" in text
     assert "X1 " in text and " drisa\n" in text
     held = b.top_deck("ten", kind="full", band=9, trim=5, stop=1e-9, ref=None, release="held",
-                      ic={}, save=["v(out)"], hold=mb.hold_line("x1.vctrl", 0.35, 2e-9))
-    assert held.replace(mb.hold_line("x1.vctrl", 0.35, 2e-9) + "\n", "") == text
-
-
-def test_hold_releases_at_its_time():
-    line = mb.hold_line("x1.vctrl", 0.35, 2e-9)
-    assert line.startswith("Bhold x1.vctrl 0 I=(v(x1.vctrl)-0.35)*0.01*")
-    gain = re.search(r"max\(0,min\(1,\((\S+)-time\)/(\S+)\)\)$", line)
-    release, ramp = float(gain.group(1)), float(gain.group(2))
-    assert release / 1e-12 == pytest.approx(2000, abs=1e-9)
-    assert ramp / 1e-12 == pytest.approx(20, abs=1e-9)
-    for node, level, at in (("x1 vctrl", 0.35, 2e-9), ("x1.vctrl", 1.2, 2e-9), ("x1.vctrl", 0.35, 1e-12)):
-        with pytest.raises(MismatchError):
-            mb.hold_line(node, level, at)
+                      ic={}, save=["v(out)"], hold=loopbench.hold_line("x1.vctrl", 0.35, 2e-9))
+    assert held.replace(loopbench.hold_line("x1.vctrl", 0.35, 2e-9) + "\n", "") == text
 
 
 def test_other_corners_run_nothing(monkeypatch, capsys, tmp_path):

@@ -200,6 +200,15 @@ def test_document_gives_margins_and_names_misses(tmp_path):
     assert "| power | loop | tt |" in text and "| power | loop | ss |" not in text
     assert "At wscale 2 these rows miss the specification's limits: bandwidth at ff (16 MHz against 8 to 15 MHz)." in text
     assert "Every row with a figure is met at wscale 1." in text
+    assert "The bandwidth is not mended for wscale 2." in text
+
+
+def test_document_says_when_no_reason_is_recorded(tmp_path):
+    single, _ = wl.read_values(values(tmp_path, table(1), "one.csv"), 1.0, ROWS)
+    double, _ = wl.read_values(values(tmp_path, table(2, (14.0, 9.0)), "two.csv"), 2.0, ROWS)
+    text = wl.document(wl.compare(ROWS, single, double), ("signoff run (CI)", "abc1234", "one.csv"),
+                       ("signoff sim", "abc1234", "two.csv"), {"schematic"})
+    assert "not mended" not in text and "No reason is recorded" not in text
 
 
 # the simulation run
