@@ -41,7 +41,8 @@ Xfilt vf vf1 0 filter
 .option method=trap noopiter chgtol=1e-16
 
 .control
-tran 1p 18n 0 2p
+* runs past the windows' end at 18 ns, where the final step failed at ss with passives x0.8
+tran 1p 18.1n 0 2p
 
 meas tran vdd_now find v(vdd) at=1n
 let vh = vdd_now/2

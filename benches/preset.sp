@@ -32,7 +32,8 @@ Xpd vdd 0 0 0 vctrld vc1d preset
 Xfd vctrld vc1d 0 filter
 
 .ic v(vc1a)={vdd} v(vctrla)={vdd} v(vc1b)=0 v(vctrlb)=0 v(vc1c)=0.2 v(vctrlc)=0.2 v(vc1d)=0.5 v(vctrld)=0.5
-.option method=trap noopiter chgtol=1e-16
+* shunt: the run stalled before the first code edge at ff with passives x1.2 without it and with 1e14
+.option method=trap noopiter chgtol=1e-16 rshunt=1e13
 
 .control
 tran 100p 1.63u

@@ -63,7 +63,8 @@ Cwoff woff 0 {1f*wscale}
 Co8 posc8 0 {1f*wscale}
 Co24 posc24 0 {1f*wscale}
 
-.option method=trap noopiter chgtol=1e-16
+* shunt: the operating point failed at ss, 0.665 V and -40 C without it and with 1e11
+.option method=trap noopiter chgtol=1e-16 rshunt=1e10
 
 .control
 * steps of 2 ps stall at ff once the oscillators start

@@ -19,9 +19,11 @@ osdi {OSDI}
 
 # asap7 runs can abort with exit code 0, so the log is read as well
 # a print of a missing vector only warns (checkvalid), so that counts as fatal too
-FATAL = re.compile(r"^(error|fatal)|\berror:|aborted|timestep too small|singular matrix|"
+FATAL = re.compile(r"^(error|fatal)|\berror:|aborted|timestep too small|"
                    r"simulation interrupted|no such vector|cannot compute|"
                    r"is not available or has zero length", re.I | re.M)
+SINGULAR = re.compile(r"singular matrix", re.I)
+ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -114,17 +116,37 @@ def run_timed(deck, workdir, name):
     path.write_text(deck)
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT)
+        # line-buffered output keeps warnings and results in the order they happened
+        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=workdir,
+                                stdout=out, stderr=subprocess.STDOUT)
         # wait4 reaps the child itself, so its usage is its own even with runs in parallel
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    bad = FATAL.search(text)
-    if proc.returncode != 0 or bad:
-        why = bad.group(0) if bad else f"exit code {proc.returncode}"
+    why = failure(text, proc.returncode)
+    if why:
         raise SpiceError(f"{path}: ngspice failed ({why}); see {log}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def failure(text, returncode=0):
+    """why a run's log shows it failed, or None
+
+    gmin or source stepping can get past a singular matrix at the operating point, so
+    the warning is fatal only when no analysis wrote its data after it. A transient
+    that stops early says so (aborted, timestep too small), which stays fatal."""
+    bad = FATAL.search(text)
+    if bad:
+        return bad.group(0)
+    if returncode != 0:
+        return f"exit code {returncode}"
+    rows = [m.start() for m in ROWS.finditer(text) if int(m.group(1)) > 0]
+    if not rows:
+        return "no analysis wrote data"
+    singular = [m.start() for m in SINGULAR.finditer(text)]
+    if singular and singular[-1] > rows[-1]:
+        return "singular matrix"
+    return None
 
 
 def read_wrdata(path, names):

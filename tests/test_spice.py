@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from drisa.spice import (FATAL, MODELS, Corner, SpiceError, kit_cells, measures, read_wrdata,
-                         run, run_timed)
+from drisa.spice import (FATAL, MODELS, Corner, SpiceError, failure, kit_cells, measures,
+                         read_wrdata, run, run_timed)
 
 CASES = Path(__file__).parent / "cases"
+SINGULAR_LINE = "Warning: singular matrix:  check node c"
 PS = 1e-12
 
 DIVIDER = """two resistors
@@ -118,12 +119,86 @@ def test_run_timed_gives_the_log_and_its_own_cpu_seconds(tmp_path):
     "simulation aborted",
 ])
 def test_fatal_lines(line):
-    assert FATAL.search(f"Circuit: two resistors\n{line}\nTotal elapsed time: 0.1 seconds\n")
+    assert failure(f"Circuit: two resistors\n{line}\nTotal elapsed time: 0.1 seconds\n")
+    # each also fails a log whose analysis wrote its rows before it
+    assert failure(f"Circuit: two resistors\nNo. of Data Rows : 59\n{line}\n")
 
 
 def test_clean_log_is_not_fatal(tmp_path):
     log = run(DIVIDER, tmp_path, "divider")
-    assert "vb" in log and not FATAL.search(log)
+    assert "vb" in log and not FATAL.search(log) and failure(log) is None
+
+
+RECOVERED = """Circuit: lean ring deck, b12_hi
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+Using KLU as Direct Linear Solver
+Warning: singular matrix:  check node vctrl
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+vctrl                                   0.4275
+No. of Data Rows : 340
+binary raw file "b12_hi.raw"
+Note: Simulation executed from .control section
+"""
+
+# a second analysis met the singular matrix after the first wrote its rows, and never finished
+UNFINISHED = RECOVERED.replace("Note: Simulation executed", "Warning: singular matrix:  "
+                               "check node vctrl\nNote: Starting dynamic gmin stepping\nNote: "
+                               "Simulation executed")
+
+
+def test_singular_matrix_recovered_before_the_data_is_not_fatal():
+    assert failure(RECOVERED) is None
+
+
+@pytest.mark.parametrize("text, why", [
+    (UNFINISHED, "singular matrix"),
+    (RECOVERED.replace("No. of Data Rows : 340", "No. of Data Rows : 0"), "no analysis wrote data"),
+    (RECOVERED.split("Note: Dynamic")[0], "no analysis wrote data"),
+    (RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping "
+                       "failed\nError: The operating point could not be simulated successfully."),
+     "Error"),
+    (RECOVERED + "tran simulation(s) aborted\n", "aborted"),
+    ("", "no analysis wrote data"),
+    ("\x00\x17\ufffd\ufffdNo. of Dat\ufffd Rows 3\n", "no analysis wrote data"),
+])
+def test_singular_matrix_unfinished_or_garbled_log_fails(text, why):
+    assert failure(text) == why
+
+
+def test_recovered_log_with_a_bad_exit_code_fails():
+    assert failure(RECOVERED, 1) == "exit code 1"
+    assert failure(RECOVERED, -9) == "exit code -9"
+
+
+# node c sits between two capacitors, so gmin stepping meets a singular matrix there
+# and the transient operating point gets past it
+FLOATING = """floating node
+v1 a 0 dc 0 pwl(0 0 0.1n 1)
+r1 a b 10
+c1 b c 1p
+c2 c 0 1p
+.tran 1p 1n
+.control
+run
+meas tran vc find v(c) at=1n
+.endc
+.end
+"""
+
+
+def test_run_recovered_from_a_singular_matrix(tmp_path):
+    log = run(FLOATING, tmp_path, "floating")
+    assert SINGULAR_LINE in log
+    # c1 and c2 halve the step at b
+    assert measures(log, ["vc"])["vc"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_run_that_never_solved_fails(tmp_path):
+    deck = FLOATING.replace("r1 a b 10", "r1 a b 10\nv2 a 0 dc 1")
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        run(deck, tmp_path, "loop")
 
 
 def test_kit_cells_renamed_with_their_parasitics():
