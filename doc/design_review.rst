@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A mismatch seed moves the ring by about 0.9% sigma, so ten cycles started in lock slip, and settling ten seeds costs hours.
      - high
      - Each seed's lock voltage comes from two open-loop probes in its own run before the loop is preset there.
-     - mismatch bench (make mismatch, by hand; not in CI, as four seeds overrun the CI budget)
+     - covered by the mismatch bench: four seeds' overlap in CI, ten whole seeds with their lock voltage probes and ten cycles in make mismatch
    * - R11
      - Kit flip-flops carry about 800 parasitic elements each and would dominate the closed loop's run time.
      - medium

@@ -96,7 +96,16 @@ Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `ma
 
 `make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow and writes doc/crossings.md. In its one run the ring and gmpump benches stopped at ss with passives x0.8, the pulser and sampler benches at ss, 0.665 V and -40 C, and the preset bench at ff with passives x1.2, on simulator convergence or time-outs. None is mended yet, and signoff/pending lists them.
 
-`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (doc/failures/mismatch-first-cycle.md). Four seeds took 69 CPU minutes, which the CI budget cannot hold beside the loop bench, so the bench is not in CI yet. Seeds 1 and 2 gave 56.4 and 60.9% overlap, -64.7 and -70.0 dBc and 0.16 and 0.13 ps, by hand at tt on the working tree of b15aafc, and seeds 3 and 4 were stopped unfinished.
+`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt, each in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes in its own run, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (Mismatch seeds started their ten cycles off frequency, in doc/failures). A seed whose first cycle runs 1 MHz or more off fails. A whole seed takes 16 to 20 CPU minutes, 8 to 12 of them in the ten cycles, so four whole seeds do not fit the CI budget beside the loop bench. CI runs the same four seeds' overlap alone (the mismatch bench with --ring-only), and spur_mismatch and dj_mismatch stay on signoff/pending with the figures of the ten seeds below.
+
+| seeds 1 to 10, tt, schematic | least | most | limit |
+| --- | --- | --- | --- |
+| overlap of adjacent bands | 56.2% | 61.0% | at least 20% |
+| reference spur at 6 GHz | -96.6 dBc | -64.7 dBc | at most -32 dBc |
+| deterministic jitter | 0.016 ps | 0.159 ps | at most 3 ps |
+| first cycle off 6 GHz | -0.78 MHz | +0.38 MHz | within 1 MHz |
+
+These come from `make mismatch` by hand, seeds 1 to 6 on the working tree of 303cf36 and seeds 7 to 10 on that of 77ce236 with --resume, whose seed decks are the same. Every seed kept 24 ring cycles in each reference cycle.
 
 ## Top level
 
