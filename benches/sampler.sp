@@ -29,9 +29,10 @@ Xdut vdut 0 ref p3 n3 vbn clks sp sn sampler
 Cclks clks 0 {1f*wscale}
 Xlclks 0 vdd clks clks_l INVx1_ASAP7_75t_L
 Xlclks2 0 vdd clks clks_l2 INVx1_ASAP7_75t_L
+* slipdet input pair, bodies at vdd as in its comparators
 Iload vdd ltail 10u
-Nlsp ltail sp lp 0 pmos_lvt l=20n nfin=4
-Nlsn ltail sn ln 0 pmos_lvt l=20n nfin=4
+Nlsp ltail sp lp vdd pmos_lvt l=20n nfin=4
+Nlsn ltail sn ln vdd pmos_lvt l=20n nfin=4
 Nldp lp lp 0 0 nmos_lvt l=20n nfin=4
 Nldn ln ln 0 0 nmos_lvt l=20n nfin=4
 Nlcp 0 sp vdd vdd pmos_lvt l=20n nfin=2
@@ -48,8 +49,8 @@ Cpt p3t 0 {3f*wscale}
 Cnt n3t 0 {3f*wscale}
 Xtrk vdd 0 0 p3t n3t vbn clkst spt snt sampler
 Iloadt vdd ltailt 10u
-Nlspt ltailt spt lpt 0 pmos_lvt l=20n nfin=4
-Nlsnt ltailt snt lnt 0 pmos_lvt l=20n nfin=4
+Nlspt ltailt spt lpt vdd pmos_lvt l=20n nfin=4
+Nlsnt ltailt snt lnt vdd pmos_lvt l=20n nfin=4
 Nldpt lpt lpt 0 0 nmos_lvt l=20n nfin=4
 Nldnt lnt lnt 0 0 nmos_lvt l=20n nfin=4
 Nlcpt 0 spt vdd vdd pmos_lvt l=20n nfin=2
@@ -63,8 +64,8 @@ Rpq q_src p3q 300
 Rnq q_src n3q 300
 Xq vdd 0 ref p3q n3q vbn clksq spq snq sampler
 Iloadq vdd ltailq 10u
-Nlspq ltailq spq lpq 0 pmos_lvt l=20n nfin=4
-Nlsnq ltailq snq lnq 0 pmos_lvt l=20n nfin=4
+Nlspq ltailq spq lpq vdd pmos_lvt l=20n nfin=4
+Nlsnq ltailq snq lnq vdd pmos_lvt l=20n nfin=4
 Nldpq lpq lpq 0 0 nmos_lvt l=20n nfin=4
 Nldnq lnq lnq 0 0 nmos_lvt l=20n nfin=4
 Nlcpq 0 spq vdd vdd pmos_lvt l=20n nfin=2
@@ -77,6 +78,9 @@ Csnq snq 0 {1f*wscale}
 .nodeset v(vbn)=0.33
 
 .control
+* when gmin and source stepping both fail, as in the ac run's operating point
+* at ss, 0.665 V and -40 C, settle 20 ns from zero with the sources held
+optran 0 1 1 10p 20n 0
 tran 1p 85n 0 2p
 let dd = v(sp) - v(sn)
 let ddq = v(spq) - v(snq)

@@ -69,7 +69,8 @@ PULSER_EDGES = 3
 # steps of 2 ps stall at ff once the oscillators start
 PULSER_STEP = 1e-12
 OSC_SETTLE = 0.8e-9
-OSC_EDGES = 4
+# two periods: code 31 at ss with doubled wire loads gives three edges in the run
+OSC_EDGES = 3
 
 # block benches whose figures the plant takes, run as committed
 BLOCK_DECKS = ("fllpump", "deadzone", "slipdet")
