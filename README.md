@@ -38,7 +38,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 The CI run on commit 321b2d5 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 34.8 minutes of wall time on 8 cores, against the 35 planned, and about 223 CPU minutes, against the 240 planned: the loop bench 44.2, 42.1 and 45.9 CPU minutes at tt, ss and ff, the model bench 19.6, 19.7 and 19.0, the ring bench 5.8, 5.6 and 5.7, the logic bench 0.9, and about 14 for the deadzone and pulser decks and the unit tests, taken from their run times. These are the figures the benches printed in that run's log. Up to eight benches ran side by side, and each run's CPU time came out a quarter to two fifths above the same run alone (the ff settling run took 11.8 CPU minutes by hand on the same code against 16.8 in CI). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, 34 minutes at ff. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
 
-The bandwidth row is met with the trim target that follows the kept band (doc/failures/loop-bandwidth-spread.md). Its least margin is at ss, N = 20 (8.14 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high, so the trim comes out a code short. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 9.9 and 12.2 to 17.1 MHz at tt, 6.2 to 9.0 and 10.6 to 15.7 MHz at ss, and 7.3 to 10.3 and 11.5 to 17.3 MHz at ff.
+The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ss, N = 20 (8.14 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high, so the trim comes out a code short. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 9.9 and 12.2 to 17.1 MHz at tt, 6.2 to 9.0 and 10.6 to 15.7 MHz at ss, and 7.3 to 10.3 and 11.5 to 17.3 MHz at ff.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
@@ -65,7 +65,7 @@ The loop bench runs at N = 24 (6 GHz) at each corner, from one command under sig
 
 1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset's vlo and vhi, as the logic's gain step does. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times the Kvco of the quadratic through the preset's three levels to the logic's target, 330 ps GHz/V at the band that N = 24 keeps at tt and 33 ps GHz/V more or less for each band above or below it. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
 2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
-3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (doc/failures/loop-ff-timestep.md). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
+3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
 4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start, so a 3 ns pre-roll from the same state finds the transistor ring's phase, and the reference then places the first sampling edge 3 ps either side of the settled phase in two runs. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
 
 locked is 1 when the settling run is locked and both ten-cycle runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two ten-cycle trajectories, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of each ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
@@ -80,15 +80,15 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 | helper pulses in any run | 0 | 0 | 0 |
 | CPU minutes in CI: probes, settling run, ten cycles (each) | 6.4, 14.8, 11.5 and 11.5 | 6.2, 14.3, 10.9 and 10.8 | 6.5, 16.8, 11.3 and 11.3 |
 
-All figures in this table come from the CI run on commit 321b2d5. The loop bench took 42 to 46 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 here. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (doc/failures/loop-divider-newton.md).
+All figures in this table come from the CI run on commit 321b2d5. The loop bench took 42 to 46 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 here. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
-`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). doc/failures/loop-full-divider-start.md gives the cause. The two-run path above does not depend on it.
+`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
 
 ## Model and logic
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. doc/logic.md gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which drisa/plantcases.py made from the ring bench's tables and the tt block figures.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which drisa/plantcases.py made from the ring bench's tables and the tt block figures.
 
 ## Margins
 
@@ -96,7 +96,7 @@ Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `ma
 
 `make crossings` runs each block's shortest bench at the crossings that the specification's ranges allow and writes doc/crossings.md. In its one run the ring and gmpump benches stopped at ss with passives x0.8, the pulser and sampler benches at ss, 0.665 V and -40 C, and the preset bench at ff with passives x1.2, on simulator convergence or time-outs. None is mended yet, and signoff/pending lists them.
 
-`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt, each in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes in its own run, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (Mismatch seeds started their ten cycles off frequency, in doc/failures). A seed whose first cycle runs 1 MHz or more off fails. A whole seed takes 16 to 20 CPU minutes, 8 to 12 of them in the ten cycles, so four whole seeds do not fit the CI budget beside the loop bench. CI runs the same four seeds' overlap alone (the mismatch bench with --ring-only), and spur_mismatch and dj_mismatch stay on signoff/pending with the figures of the ten seeds below.
+`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt, each in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes in its own run, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (failure note Mismatch seeds started their ten cycles off frequency). A seed whose first cycle runs 1 MHz or more off fails. A whole seed takes 16 to 20 CPU minutes, 8 to 12 of them in the ten cycles, so four whole seeds do not fit the CI budget beside the loop bench. CI runs the same four seeds' overlap alone (the mismatch bench with --ring-only), and spur_mismatch and dj_mismatch stay on signoff/pending with the figures of the ten seeds below.
 
 | seeds 1 to 10, tt, schematic | least | most | limit |
 | --- | --- | --- | --- |
