@@ -57,10 +57,10 @@ plots: $(VENV)
 	$(PYTHON) -m drisa.loopbench --corner tt --plot doc/plots/lock_tt.png
 	$(PYTHON) -m drisa.noise --corner tt --plot doc/plots/phase_noise_tt.png
 
-# the unit tests run beside signoff, which holds the longest path, and their log follows it
+# the unit tests run beside signoff at a lower priority, as the loop bench holds the longest path, and their log follows it
 test: $(VENV)
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	@nice -n 10 $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$unit; tests=$$?; echo "unit tests:"; cat build/unit.log; \
 	[ $$status -eq 0 ] && [ $$tests -eq 0 ]
