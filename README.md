@@ -19,12 +19,12 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit 321b2d5 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit a3d2bf7 | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.992 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 57.9% | 44.5% | 69.9% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), same CI run | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -71.5 / -83.9 dBc | -63.5 / -65.4 dBc | -58.3 / -58.4 dBc | loop bench, ten transistor cycles either side of the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.47 / 0.16 ps | 0.42 / 0.79 ps | 1.00 / 0.81 ps | same | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -80.3 dBc | -65.4 dBc | -53.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.27 ps | 0.35 ps | 0.74 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.52 mW | same | schematic |
 | model against transistors on a phase step | at most 20% of the step | 7.3% | 9.6% | 8.8% | loop bench, settling run against drisa/model.py, same run | schematic and model |
 | closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 9.45 to 13.05 MHz | 8.14 to 12.05 MHz | 9.21 to 13.38 MHz | model bench, same CI run | model |
@@ -33,7 +33,8 @@ Each figure names the run that made it, and every figure comes from the schemati
 | integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.08 ps | 1.30 ps | 1.00 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 17 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
-| mismatch rows (overlap, spur, jitter) | as above, four seeds | not measured yet | | | the mismatch bench is not built | schematic |
+| least overlap over four mismatch seeds | at least 20% | 56.2% | | | mismatch bench, overlap alone, same CI run | schematic |
+| spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch), not in CI | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
 The CI run on commit 321b2d5 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 34.8 minutes of wall time on 8 cores, against the 35 planned, and about 223 CPU minutes, against the 240 planned: the loop bench 44.2, 42.1 and 45.9 CPU minutes at tt, ss and ff, the model bench 19.6, 19.7 and 19.0, the ring bench 5.8, 5.6 and 5.7, the logic bench 0.9, and about 14 for the deadzone and pulser decks and the unit tests, taken from their run times. These are the figures the benches printed in that run's log. Up to eight benches ran side by side, and each run's CPU time came out a quarter to two fifths above the same run alone (the ff settling run took 11.8 CPU minutes by hand on the same code against 16.8 in CI). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, 34 minutes at ff. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
@@ -42,7 +43,7 @@ The bandwidth row is met with the trim target that follows the kept band (failur
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
-| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit 321b2d5 | schematic |
+| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit a3d2bf7 | schematic |
 | ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.41 mW | 3.34 mW | same | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
 | band, trim and pulse at N = 24 in the loop bench | 9, 5, 110 ps | 12, 8, 159 ps | 7, 2, 63 ps | loop bench, same CI run | schematic |
@@ -66,9 +67,9 @@ The loop bench runs at N = 24 (6 GHz) at each corner, from one command under sig
 1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset's vlo and vhi, as the logic's gain step does. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times the Kvco of the quadratic through the preset's three levels to the logic's target, 330 ps GHz/V at the band that N = 24 keeps at tt and 33 ps GHz/V more or less for each band above or below it. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
 2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
 3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
-4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start, so a 3 ns pre-roll from the same state finds the transistor ring's phase, and the reference then places the first sampling edge 3 ps either side of the settled phase in two runs. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
+4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns, and a 3 ns pre-roll from the same state finds the transistor ring's phase (failure note Ten transistor cycles slipped from their start). The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
 
-locked is 1 when the settling run is locked and both ten-cycle runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two ten-cycle trajectories, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of each ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
+locked is 1 when the settling run is locked and both transistor runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. There the ring cycles are counted between the ring edges nearest successive sampling edges, so a lock phase that passes the ring's crossing keeps its count. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two trajectories over the cycles both ran, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. In CI on 321b2d5 the gap over ten cycles of both runs fell to 0.36 to 0.52 of its start by the fifth cycle, so the run below the lock phase now stops there. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of the ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
 
 | loop bench | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -76,11 +77,12 @@ locked is 1 when the settling run is locked and both ten-cycle runs hold exactly
 | the logic's Kvco, target, trim code and pulse | 3.08 GHz/V, 330 ps GHz/V, 5, 110 ps | 2.75 GHz/V, 429 ps GHz/V, 8, 159 ps | 3.98 GHz/V, 264 ps GHz/V, 2, 63 ps |
 | measured step and settled phase | 12.7 ps, 9.5 ps | 12.0 ps, 15.4 ps | 11.8 ps, 6.5 ps |
 | drift and spread over the last 20 cycles | 0.25 ps, 0.45 ps | 0.11 ps, 0.57 ps | 0.51 ps, 0.69 ps |
-| gap of the ten-cycle runs, first to last cycle | 6.0 to -0.5 ps | 6.0 to 0.5 ps | 6.2 to 0.1 ps |
+| phase over the ten cycles from 3 ps above | 13.5 to 10.8 ps | 19.8 to 24.1 ps | 10.3 to -0.2 ps |
+| gap of the two runs, first to fifth cycle | 5.9 to 1.3 ps | 6.1 to 2.2 ps | 5.9 to 1.3 ps |
 | helper pulses in any run | 0 | 0 | 0 |
-| CPU minutes in CI: probes, settling run, ten cycles (each) | 6.4, 14.8, 11.5 and 11.5 | 6.2, 14.3, 10.9 and 10.8 | 6.5, 16.8, 11.3 and 11.3 |
+| CPU minutes in CI: probes, settling run, ten cycles, five cycles | 6.5, 16.3, 9.7, 6.1 | 6.6, 15.7, 9.1, 5.7 | 6.5, 18.0, 9.3, 5.8 |
 
-All figures in this table come from the CI run on commit 321b2d5. The loop bench took 42 to 46 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 here. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
+All figures in this table come from the CI run on commit a3d2bf7. The loop bench took 38 to 41 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 in that on 321b2d5. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
 
