@@ -66,34 +66,56 @@ print reset_ps whole_up_pct
 
 let lo = guess - span / 4
 let hi = guess + 3 * span / 4
-let best = -1
-let passed = 0
-let n = 0
-while n < steps
-  let mid = (lo + hi) / 2
-  alterparam off = $&mid
-  let stop = 0.8n + mid
-  set stopvalue = "$&stop"
-  reset
-  tran 1p $stopvalue 0 $tmax
-  meas tran tref when v(xpfd.ref2)=$halfvalue rise=1
-  meas tran tdiv when v(div)=$halfvalue rise=1
-  meas tran zmax max v(upz)
-  let lag = tdiv - tref
-  set lagvalue = "$&lag"
-  set peak = "$&zmax"
-  setplot const
-  if $peak > half
-    let hi = mid
-    let passed = 1
-  else
-    let lo = mid
-    let best = $lagvalue
+* a bracket that misses the edge moves once, four spans wide, to the side it missed
+let tries = 0
+let found = 0
+let nsteps = steps
+while tries < 2
+  if found = 0
+    let best = -1
+    let passed = 0
+    let n = 0
+    while n < nsteps
+      let mid = (lo + hi) / 2
+      alterparam off = $&mid
+      let stop = 0.8n + mid
+      set stopvalue = "$&stop"
+      reset
+      tran 1p $stopvalue 0 $tmax
+      meas tran tref when v(xpfd.ref2)=$halfvalue rise=1
+      meas tran tdiv when v(div)=$halfvalue rise=1
+      meas tran zmax max v(upz)
+      let lag = tdiv - tref
+      set lagvalue = "$&lag"
+      set peak = "$&zmax"
+      setplot const
+      if $peak > half
+        let hi = mid
+        let passed = 1
+      else
+        let lo = mid
+        let best = $lagvalue
+      end
+      let n = n + 1
+    end
+    if passed = 0
+      let lo = hi
+      let hi = hi + 4 * span
+      let nsteps = steps + 2
+    else
+      if best < 0
+        let hi = lo
+        let lo = lo - 4 * span
+        let nsteps = steps + 2
+      else
+        let found = 1
+      end
+    end
   end
-  let n = n + 1
+  let tries = tries + 1
 end
-* a bracket that never saw a pulse pass proves nothing
-if passed = 0
+* a bracket that never saw a pulse pass, or never one held, proves nothing
+if found = 0
   let best = -1
 end
 let dz_up_ps = best * 1e12
@@ -122,34 +144,57 @@ print reset_ps whole_dn_pct
 
 let lo = guess - span / 4
 let hi = guess + 3 * span / 4
-let best = -1
-let passed = 0
-let n = 0
-while n < steps
-  let mid = (lo + hi) / 2
-  let early = 0 - mid
-  alterparam off = $&early
-  let stop = 0.8n + mid
-  set stopvalue = "$&stop"
-  reset
-  tran 1p $stopvalue 0 $tmax
-  meas tran tref when v(xpfd.ref2)=$halfvalue rise=1
-  meas tran tdiv when v(div)=$halfvalue rise=1
-  meas tran zmax max v(dnz)
-  let lead = tref - tdiv
-  set leadvalue = "$&lead"
-  set peak = "$&zmax"
-  setplot const
-  if $peak > half
-    let hi = mid
-    let passed = 1
-  else
-    let lo = mid
-    let best = $leadvalue
+* a bracket that misses the edge moves once, four spans wide, to the side it missed
+let tries = 0
+let found = 0
+let nsteps = steps
+while tries < 2
+  if found = 0
+    let best = -1
+    let passed = 0
+    let n = 0
+    while n < nsteps
+      let mid = (lo + hi) / 2
+      let early = 0 - mid
+      alterparam off = $&early
+      let stop = 0.8n + mid
+      set stopvalue = "$&stop"
+      reset
+      tran 1p $stopvalue 0 $tmax
+      meas tran tref when v(xpfd.ref2)=$halfvalue rise=1
+      meas tran tdiv when v(div)=$halfvalue rise=1
+      meas tran zmax max v(dnz)
+      let lead = tref - tdiv
+      set leadvalue = "$&lead"
+      set peak = "$&zmax"
+      setplot const
+      if $peak > half
+        let hi = mid
+        let passed = 1
+      else
+        let lo = mid
+        let best = $leadvalue
+      end
+      let n = n + 1
+    end
+    if passed = 0
+      let lo = hi
+      let hi = hi + 4 * span
+      let nsteps = steps + 2
+    else
+      if best < 0
+        let hi = lo
+        let lo = lo - 4 * span
+        let nsteps = steps + 2
+      else
+        let found = 1
+      end
+    end
   end
-  let n = n + 1
+  let tries = tries + 1
 end
-if passed = 0
+* a bracket that never saw a pulse pass, or never one held, proves nothing
+if found = 0
   let best = -1
 end
 let dz_dn_ps = best * 1e12
