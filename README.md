@@ -37,7 +37,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 | spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch), not in CI | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 321b2d5 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 34.8 minutes of wall time on 8 cores, against the 35 planned, and about 223 CPU minutes, against the 240 planned: the loop bench 44.2, 42.1 and 45.9 CPU minutes at tt, ss and ff, the model bench 19.6, 19.7 and 19.0, the ring bench 5.8, 5.6 and 5.7, the logic bench 0.9, and about 14 for the deadzone and pulser decks and the unit tests, taken from their run times. These are the figures the benches printed in that run's log. Up to eight benches ran side by side, and each run's CPU time came out a quarter to two fifths above the same run alone (the ff settling run took 11.8 CPU minutes by hand on the same code against 16.8 in CI). The loop bench's chain of probes, settling run and ten-cycle runs is the longest path, 34 minutes at ff. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps. Spur and jitter are given for the two ten-cycle runs, placed 3 ps after and before the lock phase.
+The CI run on commit b154bda ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 30.2 minutes of wall time on 8 cores, against the 35 planned, and about 200 CPU minutes, against the 240 planned: the loop bench 34.1, 32.0 and 36.6 CPU minutes at tt, ss and ff (probes, settling run and the two transistor runs), the model bench 17.7, 16.8 and 17.0, the ring bench 4.7, 4.4 and 4.7, the mismatch bench's four overlaps 16.9, and about 15 for the logic bench, the deadzone and pulser decks and the unit tests, the decks taken from their run times in the CI run on 321b2d5. The benches beside the loop bench's chain run at a lower priority (nice 10), because in the CI run on a3d2bf7, without it, the settling runs waited for cores and the run took 35.9 minutes and about 237 CPU minutes. The loop bench's chain of probes, settling run and ten-cycle run is the longest path, about 30 minutes at ff. The figures in the tables come from the CI run on a3d2bf7, whose benches are the same as b154bda's but for the priorities and the mended deadzone search, and the CI run on b154bda printed the same figures for every row. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps.
 
 The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ss, N = 20 (8.14 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high, so the trim comes out a code short. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 9.9 and 12.2 to 17.1 MHz at tt, 6.2 to 9.0 and 10.6 to 15.7 MHz at ss, and 7.3 to 10.3 and 11.5 to 17.3 MHz at ff.
 
@@ -94,7 +94,7 @@ The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches th
 
 ## Margins
 
-Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md against the last signoff run in the tree. Its one run so far, by hand on the working tree of b15aafc, was stopped before the model bench at ff, so the report is not written yet. In that run the ring rows held at every corner (least overlap 60.9, 47.7 and 73.6% at tt, ss and ff), the loop locked at tt and ss with spur at most -67.8 dBc and deterministic jitter at most 0.72 ps, and the loop bench stopped at ff on its own check of the ten-cycle start, with the transistor ring 0.13% fast after the pre-roll against the check's 0.1%. The bandwidth at tt rose to 10.2 to 15.5 MHz, over the specification's 15 MHz at three of nine N, because the ring slowed by the heavier loads keeps a higher band and the trim target follows the band. These are listed in signoff/pending.
+Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 04d0e30, set against the CI run on a3d2bf7, whose benches are the same, found every row met at wscale 2 except the bandwidth, which rose to 10.20 to 15.46 MHz at tt and 11.08 to 15.84 MHz at ff, over the specification's 15 MHz at three of nine N at each. The slower ring keeps a higher band at each N, and the trim target follows the band, as it is meant to follow the devices' speed, so the loop gain rises with no rise in the sampler's gain or the pump's gm that the target stands for. Taking the logic's band table from the wscale 2 ring would lower every wscale 1 figure by as much, and their least margin is already on the low side, 8.14 MHz at ss, so the table waits for the extracted layout and the miss stays on signoff/pending. The ring lost 0.31 to 0.36 GHz at its top and gained 3 to 3.7 points of overlap, the loop locked at every corner with spur at most -67.2 dBc and deterministic jitter at most 0.45 ps, and power at tt rose from 2.36 to 2.43 mW. The loop bench's transistor runs needed vctrl held while their internal nodes start, without which the ff run started 0.13% fast (failure note Ten transistor cycles slipped from their start), and the deadzone deck's search needed a wider second bracket at ss (failure note Dead-zone search missed its edge with doubled wire loads).
 
 `make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Every block worked at every crossing, with every project row and ring row met. The first run stopped five benches on the simulator, none on the circuit: the pulser and sampler at slow and cold on their operating points, the ring bench on a singular matrix that ngspice had recovered from, the gmpump on its last time step and the preset on a stall. Each is mended in its bench or in the deck runner (drisa/spice.py), with a failure note in doc/failures, and the three crossings they stopped were run again. The tightest figures there are the pulser's longest pulse, 360.9 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.118 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
