@@ -6,12 +6,12 @@ Vdut vdut 0 {vdd}
 
 * ring-like sources, sines 2% short of the rails with the high phase centred on whole periods
 Vring sr 0 sin({vdd/2} {0.48*vdd} {fring} 0 0 270)
-Nrn ring sr 0 0 nmos_lvt l=20n nfin=1
-Nrp ring sr vdd vdd pmos_lvt l=20n nfin=1
+Nrn ring sr 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nrp ring sr vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 Cring ring 0 {1f*wscale}
 Vosc so 0 sin({vdd/2} {0.48*vdd} {fosc} 0 0 270)
-Non posc so 0 0 nmos_lvt l=20n nfin=1
-Nop posc so vdd vdd pmos_lvt l=20n nfin=1
+Non posc so 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nop posc so vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 Cposc posc 0 {1f*wscale}
 
 * controls through inverters of kit-buffer strength, 20 ps edges, inverted at the source
@@ -19,12 +19,12 @@ Cposc posc 0 {1f*wscale}
 Vclr sc 0 pwl(0 0 0.5n 0 0.52n {vdd} 12n {vdd} 12.02n 0 12.5n 0 12.52n {vdd} 22n {vdd} 22.02n 0 22.5n 0 22.52n {vdd})
 Vgate sg 0 pwl(0 {vdd} {tg1} {vdd} {tg1+20p} 0 {tg2} 0 {tg2+20p} {vdd} {tg3} {vdd} {tg3+20p} 0 {tg4} 0 {tg4+20p} {vdd})
 Vsel ss 0 pwl(0 {vdd} {tsel} {vdd} {tsel+20p} 0)
-Ncn clr sc 0 0 nmos_lvt l=20n nfin=3
-Ncp clr sc vdd vdd pmos_lvt l=20n nfin=3
-Ngn gate sg 0 0 nmos_lvt l=20n nfin=3
-Ngp gate sg vdd vdd pmos_lvt l=20n nfin=3
-Nsn sel ss 0 0 nmos_lvt l=20n nfin=3
-Nsp sel ss vdd vdd pmos_lvt l=20n nfin=3
+Ncn clr sc 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Ncp clr sc vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Ngn gate sg 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Ngp gate sg vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nsn sel ss 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nsp sel ss vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
 Cclr clr 0 {1f*wscale}
 Cgate gate 0 {1f*wscale}
 Csel sel 0 {1f*wscale}

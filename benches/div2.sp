@@ -6,8 +6,8 @@ Vdut vdut 0 {vdd}
 
 * ring-like clock, a sine 2% short of the rails into a small inverter
 Vsin src 0 sin({vdd/2} {0.48*vdd} {fin} 0 0 90)
-Nsn clk src 0 0 nmos_lvt l=20n nfin=1
-Nsp clk src vdd vdd pmos_lvt l=20n nfin=1
+Nsn clk src 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nsp clk src vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 Cclk clk 0 {1f*wscale}
 
 xdut vdut 0 clk q qb div2
@@ -15,8 +15,8 @@ Cq q 0 {1f*wscale}
 Cqb qb 0 {1f*wscale}
 
 * next stage, the divider's clock input
-Nln ql q 0 0 nmos_lvt l=20n nfin=2
-Nlp ql q vdd vdd pmos_lvt l=20n nfin=2
+Nln ql q 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlp ql q vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cql ql 0 {0.15f*wscale}
 
 .option method=trap noopiter xmu=0.4 rshunt=1e9

@@ -8,8 +8,8 @@ Vdut vdut 0 {vdd}
 
 * clock with the edges of div2's 2-fin output driver
 Vsin src 0 sin({vdd/2} {0.48*vdd} {fclk} 0 0 90)
-Nsn clk src 0 0 nmos_lvt l=20n nfin=2
-Nsp clk src vdd vdd pmos_lvt l=20n nfin=2
+Nsn clk src 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nsp clk src vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cclk clk 0 {1f*wscale}
 
 * codes and reset through inverters of kit-buffer strength
@@ -19,18 +19,18 @@ Vb2 s2 0 {vdd*(1-b2)}
 Vb3 s3 0 {vdd*(1-b3)}
 Vb4 s4 0 {vdd*(1-b4)}
 Vrst sr 0 pwl(0 {vdd} {trst} {vdd} {trst+20p} 0)
-Nb0n n0 s0 0 0 nmos_lvt l=20n nfin=3
-Nb0p n0 s0 vdd vdd pmos_lvt l=20n nfin=3
-Nb1n n1 s1 0 0 nmos_lvt l=20n nfin=3
-Nb1p n1 s1 vdd vdd pmos_lvt l=20n nfin=3
-Nb2n n2 s2 0 0 nmos_lvt l=20n nfin=3
-Nb2p n2 s2 vdd vdd pmos_lvt l=20n nfin=3
-Nb3n n3 s3 0 0 nmos_lvt l=20n nfin=3
-Nb3p n3 s3 vdd vdd pmos_lvt l=20n nfin=3
-Nb4n n4 s4 0 0 nmos_lvt l=20n nfin=3
-Nb4p n4 s4 vdd vdd pmos_lvt l=20n nfin=3
-Nbrn rstn sr 0 0 nmos_lvt l=20n nfin=3
-Nbrp rstn sr vdd vdd pmos_lvt l=20n nfin=3
+Nb0n n0 s0 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb0p n0 s0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb1n n1 s1 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb1p n1 s1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb2n n2 s2 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb2p n2 s2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb3n n3 s3 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb3p n3 s3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb4n n4 s4 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nb4p n4 s4 vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nbrn rstn sr 0 0 nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nbrp rstn sr vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
 Cn0 n0 0 {1f*wscale}
 Cn1 n1 0 {1f*wscale}
 Cn2 n2 0 {1f*wscale}
@@ -42,8 +42,8 @@ xdut vdut 0 clk rstn n0 n1 n2 n3 n4 div divider
 
 * next stage, the 2-fin clock inverter of a kit flip-flop in the pfd
 Cdiv div 0 {1f*wscale}
-Nln divl div 0 0 nmos_lvt l=20n nfin=2
-Nlp divl div vdd vdd pmos_lvt l=20n nfin=2
+Nln divl div 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlp divl div vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cdivl divl 0 {0.15f*wscale}
 
 .option method=trap noopiter xmu=0.4 rshunt=1e9

@@ -12,7 +12,7 @@ vc vctrl 0 {vc}
 
 * vbn stands in for the replica's bias: 10 uA into a 2-fin diode
 ib vdd vbn 10u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 
 * controls through kit buffers
 vu us 0 pwl(0 {vdd*uon} 1n {vdd*uon} 1.02n {vdd*max(uon,pulsed)} 1.32n {vdd*max(uon,pulsed)} 1.34n {vdd*uon} 3n {vdd*uon} 3.02n {vdd*max(uon,pulsed)} 3.05n {vdd*max(uon,pulsed)} 3.07n {vdd*uon})

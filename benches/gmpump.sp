@@ -8,14 +8,14 @@ Vdut vdut 0 {vdd}
 
 * vbn stand-in, 10 uA into a diode
 Ibn vdd vbn 10u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 
 * 125 ps pulse each 4 ns through two inverters as strong as the pulser's output
 Vpl pl_src 0 pulse(0 {vdd} 1n 20p 20p 105p 4n)
-Npl1n pl_mid pl_src 0 0 nmos_lvt l=20n nfin=2
-Npl1p pl_mid pl_src vdd vdd pmos_lvt l=20n nfin=2
-Npl2n pulse pl_mid 0 0 nmos_lvt l=20n nfin=2
-Npl2p pulse pl_mid vdd vdd pmos_lvt l=20n nfin=3
+Npl1n pl_mid pl_src 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npl1p pl_mid pl_src vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npl2n pulse pl_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npl2p pulse pl_mid vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
 Cpulse pulse 0 {1f*wscale}
 
 Vsp sp_src 0 pwl(0 {vcm} 7n {vcm} 7.02n {vcm + dv/2} 11n {vcm + dv/2} 11.02n {vcm - dv/2} 15n {vcm - dv/2} 15.02n {vcm})

@@ -6,14 +6,14 @@ Vdut vdut 0 {vdd}
 
 * vbn stand-in, 10 uA into a diode
 Ibn vdd vbn 10u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 
 * clks from two inverters like the sampler's output stage, 20 ps input edges
 Vclk clk_src 0 pulse({vdd} 0 1n 20p 20p {0.5/fref - 20p} {1/fref})
-Nck1n clk_mid clk_src 0 0 nmos_lvt l=20n nfin=2
-Nck1p clk_mid clk_src vdd vdd pmos_lvt l=20n nfin=3
-Nck2n clks clk_mid 0 0 nmos_lvt l=20n nfin=4
-Nck2p clks clk_mid vdd vdd pmos_lvt l=20n nfin=6
+Nck1n clk_mid clk_src 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nck1p clk_mid clk_src vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nck2n clks clk_mid 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nck2p clks clk_mid vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
 Cclks clks 0 {1f*wscale}
 
 * one pulser a code: 0, 8, 16, 24, 31; code 16 on its own supply for power
@@ -28,32 +28,32 @@ Xoff vdd 0 clks vbn 0 0 vdd vdd vdd vdd vdd woff pooff pulser
 
 * oscillator at codes 8 and 24, osc raised at 0.5 ns through two inverters
 Vosc osc_src 0 pwl(0 0 0.5n 0 0.52n {vdd})
-Nos1n osc_mid osc_src 0 0 nmos_lvt l=20n nfin=2
-Nos1p osc_mid osc_src vdd vdd pmos_lvt l=20n nfin=2
-Nos2n osc osc_mid 0 0 nmos_lvt l=20n nfin=2
-Nos2p osc osc_mid vdd vdd pmos_lvt l=20n nfin=2
+Nos1n osc_mid osc_src 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nos1p osc_mid osc_src vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nos2n osc osc_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nos2p osc osc_mid vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cosc osc 0 {1f*wscale}
 Xo8 vdd 0 clks vbn vdd osc 0 0 0 vdd 0 wo8 posc8 pulser
 Xo24 vdd 0 clks vbn vdd osc 0 0 0 vdd vdd wo24 posc24 pulser
 
 * loads: the gmpump's pulse inverter (1 fin each) on pulse, a 2-fin inverter
 * for the counter's input on posc
-Nl0n l0 w0 0 0 nmos_lvt l=20n nfin=1
-Nl0p l0 w0 vdd vdd pmos_lvt l=20n nfin=1
-Nl8n l8 w8 0 0 nmos_lvt l=20n nfin=1
-Nl8p l8 w8 vdd vdd pmos_lvt l=20n nfin=1
-Nl16n l16 w16 0 0 nmos_lvt l=20n nfin=1
-Nl16p l16 w16 vdd vdd pmos_lvt l=20n nfin=1
-Nl24n l24 w24 0 0 nmos_lvt l=20n nfin=1
-Nl24p l24 w24 vdd vdd pmos_lvt l=20n nfin=1
-Nl31n l31 w31 0 0 nmos_lvt l=20n nfin=1
-Nl31p l31 w31 vdd vdd pmos_lvt l=20n nfin=1
-Nloffn loff woff 0 0 nmos_lvt l=20n nfin=2
-Nloffp loff woff vdd vdd pmos_lvt l=20n nfin=2
-Nlo8n lo8 posc8 0 0 nmos_lvt l=20n nfin=2
-Nlo8p lo8 posc8 vdd vdd pmos_lvt l=20n nfin=2
-Nlo24n lo24 posc24 0 0 nmos_lvt l=20n nfin=2
-Nlo24p lo24 posc24 vdd vdd pmos_lvt l=20n nfin=2
+Nl0n l0 w0 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl0p l0 w0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl8n l8 w8 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl8p l8 w8 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl16n l16 w16 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl16p l16 w16 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl24n l24 w24 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl24p l24 w24 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl31n l31 w31 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nl31p l31 w31 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nloffn loff woff 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nloffp loff woff vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlo8n lo8 posc8 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlo8p lo8 posc8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlo24n lo24 posc24 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlo24p lo24 posc24 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cw0 w0 0 {1f*wscale}
 Cw8 w8 0 {1f*wscale}
 Cw16 w16 0 {1f*wscale}

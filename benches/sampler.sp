@@ -8,7 +8,7 @@ Vdut vdut 0 {vdd}
 
 * vbn stand-in, 10 uA into a diode
 Ibn vdd vbn 10u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 
 * reference through a kit buffer, 20 ps edges
 Vref ref_src 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
@@ -31,12 +31,12 @@ Xlclks 0 vdd clks clks_l INVx1_ASAP7_75t_L
 Xlclks2 0 vdd clks clks_l2 INVx1_ASAP7_75t_L
 * slipdet input pair, bodies at vdd as in its comparators
 Iload vdd ltail 10u
-Nlsp ltail sp lp vdd pmos_lvt l=20n nfin=4
-Nlsn ltail sn ln vdd pmos_lvt l=20n nfin=4
-Nldp lp lp 0 0 nmos_lvt l=20n nfin=4
-Nldn ln ln 0 0 nmos_lvt l=20n nfin=4
-Nlcp 0 sp vdd vdd pmos_lvt l=20n nfin=2
-Nlcn 0 sn vdd vdd pmos_lvt l=20n nfin=2
+Nlsp ltail sp lp vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlsn ltail sn ln vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldp lp lp 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldn ln ln 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlcp 0 sp vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlcn 0 sn vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Csp sp 0 {1f*wscale}
 Csn sn 0 {1f*wscale}
 
@@ -49,12 +49,12 @@ Cpt p3t 0 {3f*wscale}
 Cnt n3t 0 {3f*wscale}
 Xtrk vdd 0 0 p3t n3t vbn clkst spt snt sampler
 Iloadt vdd ltailt 10u
-Nlspt ltailt spt lpt vdd pmos_lvt l=20n nfin=4
-Nlsnt ltailt snt lnt vdd pmos_lvt l=20n nfin=4
-Nldpt lpt lpt 0 0 nmos_lvt l=20n nfin=4
-Nldnt lnt lnt 0 0 nmos_lvt l=20n nfin=4
-Nlcpt 0 spt vdd vdd pmos_lvt l=20n nfin=2
-Nlcnt 0 snt vdd vdd pmos_lvt l=20n nfin=2
+Nlspt ltailt spt lpt vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlsnt ltailt snt lnt vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldpt lpt lpt 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldnt lnt lnt 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlcpt 0 spt vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlcnt 0 snt vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cspt spt 0 {1f*wscale}
 Csnt snt 0 {1f*wscale}
 
@@ -64,12 +64,12 @@ Rpq q_src p3q 300
 Rnq q_src n3q 300
 Xq vdd 0 ref p3q n3q vbn clksq spq snq sampler
 Iloadq vdd ltailq 10u
-Nlspq ltailq spq lpq vdd pmos_lvt l=20n nfin=4
-Nlsnq ltailq snq lnq vdd pmos_lvt l=20n nfin=4
-Nldpq lpq lpq 0 0 nmos_lvt l=20n nfin=4
-Nldnq lnq lnq 0 0 nmos_lvt l=20n nfin=4
-Nlcpq 0 spq vdd vdd pmos_lvt l=20n nfin=2
-Nlcnq 0 snq vdd vdd pmos_lvt l=20n nfin=2
+Nlspq ltailq spq lpq vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlsnq ltailq snq lnq vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldpq lpq lpq 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nldnq lnq lnq 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nlcpq 0 spq vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nlcnq 0 snq vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cspq spq 0 {1f*wscale}
 Csnq snq 0 {1f*wscale}
 

@@ -18,7 +18,7 @@ Chn sn 0 20f
 
 * vbn stands in for the replica's bias: 10 uA into a 2-fin diode
 ib vdd vbn pwl(0 0 0.1n 10u)
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 
 * strobe at 0.2 to 0.45 ns, clr at 0.25 to 0.4 ns; with seq=1 the sequence
 * goes on: upz at 1.0 ns, clr at 1.6 ns, dnz at 2.0 ns, clr at 2.5 ns

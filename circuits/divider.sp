@@ -46,33 +46,33 @@ xd3 vdd vss t3 n3 load loadb d3 divider_mux
 xd4 vdd vss t4 n4 load loadb d4 divider_mux
 
 * loadb is low at the count of 1 and in reset
-Nl1 loadb rb vss vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl2 loadb q0 l2 vss nmos_lvt l=20n nfin=1 $ minimum, five-high stack has 100 ps to settle
-Nl3 l2 qb1 l3 vss nmos_lvt l=20n nfin=1 $ minimum, five-high stack has 100 ps to settle
-Nl4 l3 qb2 l4 vss nmos_lvt l=20n nfin=1 $ minimum, five-high stack has 100 ps to settle
-Nl5 l4 qb3 l5 vss nmos_lvt l=20n nfin=1 $ minimum, five-high stack has 100 ps to settle
-Nl6 l5 qb4 vss vss nmos_lvt l=20n nfin=1 $ minimum, five-high stack has 100 ps to settle
-Nl7 l7 rb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl8 loadb q0 l7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl9 loadb qb1 l7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl10 loadb qb2 l7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl11 loadb qb3 l7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nl12 loadb qb4 l7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
+Nl1 loadb rb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl2 loadb q0 l2 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
+Nl3 l2 qb1 l3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
+Nl4 l3 qb2 l4 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
+Nl5 l4 qb3 l5 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
+Nl6 l5 qb4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
+Nl7 l7 rb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl8 loadb q0 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl9 loadb qb1 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl10 loadb qb2 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl11 loadb qb3 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl12 loadb qb4 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
 xld vdd vss loadb load divider_inv fins=2
 
 * div is high from count N down to count 9, one cycle late, and low in reset
-Nv1 ddiv rb vss vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv2 ddiv qb4 v2 vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv3 v2 qb3 vss vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv4 v2 qb2 v4 vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv5 v4 qb1 v5 vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv6 v5 qb0 vss vss nmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv7 v7 rb vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv8 ddiv qb4 v7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv9 v9 qb3 v7 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv10 ddiv qb2 v9 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv11 ddiv qb1 v9 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
-Nv12 ddiv qb0 v9 vdd pmos_lvt l=20n nfin=1 $ minimum, static gate
+Nv1 ddiv rb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv2 ddiv qb4 v2 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv3 v2 qb3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv4 v2 qb2 v4 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv5 v4 qb1 v5 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv6 v5 qb0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv7 v7 rb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv8 ddiv qb4 v7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv9 v9 qb3 v7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv10 ddiv qb2 v9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv11 ddiv qb1 v9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nv12 ddiv qb0 v9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
 xdf vdd vss ddiv ck ydiv divider_tspc
 xout vdd vss ydiv div divider_inv fins=2
 
@@ -128,15 +128,15 @@ Cw47 ydiv vss {0.15f*wscale}
 
 * true single-phase flip-flop, y = not d after the rising edge of ck
 .subckt divider_tspc vdd vss d ck y
-Np1 a1 d vdd vdd pmos_lvt l=20n nfin=1 $ minimum, precharge stage
-Np2 a ck a1 vdd pmos_lvt l=20n nfin=1 $ minimum, precharge stage
-Nn1 a d vss vss nmos_lvt l=20n nfin=1 $ minimum, precharge stage
-Np3 b ck vdd vdd pmos_lvt l=20n nfin=1 $ minimum, precharges b in half a period
-Nn2 b a b1 vss nmos_lvt l=20n nfin=2 $ 2 fins, b falls before y can glitch
-Nn3 b1 ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins, b falls before y can glitch
-Np4 y b vdd vdd pmos_lvt l=20n nfin=1 $ minimum, output stage
-Nn4 y ck y1 vss nmos_lvt l=20n nfin=1 $ minimum, output stage
-Nn5 y1 b vss vss nmos_lvt l=20n nfin=1 $ minimum, output stage
+Np1 a1 d vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, precharge stage
+Np2 a ck a1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, precharge stage
+Nn1 a d vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, precharge stage
+Np3 b ck vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, precharges b in half a period
+Nn2 b a b1 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, b falls before y can glitch
+Nn3 b1 ck vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, b falls before y can glitch
+Np4 y b vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, output stage
+Nn4 y ck y1 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, output stage
+Nn5 y1 b vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, output stage
 Cw1 a1 vss {0.15f*wscale}
 Cw2 a vss {0.15f*wscale}
 Cw3 b vss {0.15f*wscale}
@@ -145,22 +145,22 @@ Cw5 y1 vss {0.15f*wscale}
 .ends divider_tspc
 
 .subckt divider_inv vdd vss a y params: fins=1
-Nn y a vss vss nmos_lvt l=20n nfin={fins} $ set per use
-Np y a vdd vdd pmos_lvt l=20n nfin={fins} $ set per use
+Nn y a vss vss nmos_lvt l=20n nfin={fins} asej={6.75e-16*fins} adej={6.75e-16*fins} psej={5e-08+2.7e-08*fins} pdej={5e-08+2.7e-08*fins} $ set per use
+Np y a vdd vdd pmos_lvt l=20n nfin={fins} asej={6.75e-16*fins} adej={6.75e-16*fins} psej={5e-08+2.7e-08*fins} pdej={5e-08+2.7e-08*fins} $ set per use
 .ends divider_inv
 
 .subckt divider_nor2 vdd vss a b y
-Nn1 y a vss vss nmos_lvt l=20n nfin=1 $ minimum, borrow chain is not critical
-Nn2 y b vss vss nmos_lvt l=20n nfin=1 $ minimum, borrow chain is not critical
-Np1 y1 a vdd vdd pmos_lvt l=20n nfin=1 $ minimum, borrow chain is not critical
-Np2 y b y1 vdd pmos_lvt l=20n nfin=1 $ minimum, borrow chain is not critical
+Nn1 y a vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
+Nn2 y b vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
+Np1 y1 a vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
+Np2 y b y1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
 Cw1 y1 vss {0.15f*wscale}
 .ends divider_nor2
 
 * y = b when s is high, a when s is low
 .subckt divider_mux vdd vss a b s sb y
-Nan y sb a vss nmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
-Nap y s a vdd pmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
-Nbn y s b vss nmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
-Nbp y sb b vdd pmos_lvt l=20n nfin=1 $ minimum, drives one gate pair
+Nan y sb a vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, drives one gate pair
+Nap y s a vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, drives one gate pair
+Nbn y s b vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, drives one gate pair
+Nbp y sb b vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, drives one gate pair
 .ends divider_mux

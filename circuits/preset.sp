@@ -1,14 +1,14 @@
 .subckt preset_inv vdd vss a y
 * 2 fins; the codes change rarely, so slow edges on the large gates are fine
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 .ends preset_inv
 
 .subckt preset_nand2 vdd vss a b y
-Nna y a mid vss nmos_lvt l=20n nfin=2
-Nnb mid b vss vss nmos_lvt l=20n nfin=2
-Npa y a vdd vdd pmos_lvt l=20n nfin=2
-Npb y b vdd vdd pmos_lvt l=20n nfin=2
+Nna y a mid vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cmid mid vss {0.15f*wscale}
 .ends preset_nand2
 
@@ -30,13 +30,13 @@ Xion vdd vss on onb preset_inv
 * it settles 12.4 pF to 2 mV in about 60 ns at tt, drawing 170 uW while held
 * end resistors are short by the switch resistance (about 55 Ohm each at tt)
 * 128 fins, about 55 Ohm, matches the footer
-Nhead top onb vdd vdd pmos_lvt l=20n nfin=128
+Nhead top onb vdd vdd pmos_lvt l=20n nfin=128 asej=6.566e-14 adej=5.875e-14 psej=1.168e-06 pdej=2.72e-07
 R4 top thi {1015*rscale}
 R3 thi tmid {430*rscale}
 R2 tmid tlo {430*rscale}
 R1 tlo bot {1015*rscale}
 * 96 fins, about 55 Ohm
-Nfoot bot on vss vss nmos_lvt l=20n nfin=96
+Nfoot bot on vss vss nmos_lvt l=20n nfin=96 asej=5.098e-14 adej=4.406e-14 psej=1.1e-06 pdej=2.04e-07
 
 * keeper ladder, always on at 5 uW, holds the taps off the rails when
 * released so that the gates' leakage stays small at 125 C
@@ -47,20 +47,20 @@ Rk1 tlo vss {35.7k*rscale}
 
 * vc1 gates, about 250 Ohm at every level; the weak half of the outer
 * gates is small to keep their leakage down
-Nnglo tlo lo vc1 vss nmos_lvt l=20n nfin=32
-Npglo tlo lob vc1 vdd pmos_lvt l=20n nfin=24
-Nngmid tmid mid vc1 vss nmos_lvt l=20n nfin=32
-Npgmid tmid midb vc1 vdd pmos_lvt l=20n nfin=48
-Nnghi thi hi vc1 vss nmos_lvt l=20n nfin=16
-Npghi thi hib vc1 vdd pmos_lvt l=20n nfin=48
+Nnglo tlo lo vc1 vss nmos_lvt l=20n nfin=32 asej=2.16e-14 adej=1.469e-14 psej=9.64e-07 pdej=6.8e-08
+Npglo tlo lob vc1 vdd pmos_lvt l=20n nfin=24 asej=1.62e-14 adej=1.102e-14 psej=7.48e-07 pdej=6.8e-08
+Nngmid tmid mid vc1 vss nmos_lvt l=20n nfin=32 asej=2.16e-14 adej=1.469e-14 psej=9.64e-07 pdej=6.8e-08
+Npgmid tmid midb vc1 vdd pmos_lvt l=20n nfin=48 asej=2.722e-14 adej=2.203e-14 psej=8.16e-07 pdej=1.36e-07
+Nnghi thi hi vc1 vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Npghi thi hib vc1 vdd pmos_lvt l=20n nfin=48 asej=2.722e-14 adej=2.203e-14 psej=8.16e-07 pdej=1.36e-07
 
 * vctrl gates, 0.4 pF only, about 2 kOhm
-Nnclo tlo lo vctrl vss nmos_lvt l=20n nfin=4
-Npclo tlo lob vctrl vdd pmos_lvt l=20n nfin=6
-Nncmid tmid mid vctrl vss nmos_lvt l=20n nfin=4
-Npcmid tmid midb vctrl vdd pmos_lvt l=20n nfin=6
-Nnchi thi hi vctrl vss nmos_lvt l=20n nfin=4
-Npchi thi hib vctrl vdd pmos_lvt l=20n nfin=6
+Nnclo tlo lo vctrl vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Npclo tlo lob vctrl vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
+Nncmid tmid mid vctrl vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Npcmid tmid midb vctrl vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
+Nnchi thi hi vctrl vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Npchi thi hib vctrl vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
 
 Cw1 s0b vss {0.15f*wscale}
 Cw2 s1b vss {0.15f*wscale}

@@ -1,23 +1,23 @@
 .subckt pulser_inv vdd vss a y params: n=2 p=2
 * 2 fins drive a few gates in under 10 ps
-Nn y a vss vss nmos_lvt l=20n nfin={n}
-Np y a vdd vdd pmos_lvt l=20n nfin={p}
+Nn y a vss vss nmos_lvt l=20n nfin={n} asej={6.75e-16*n} adej={6.75e-16*n} psej={5e-08+2.7e-08*n} pdej={5e-08+2.7e-08*n}
+Np y a vdd vdd pmos_lvt l=20n nfin={p} asej={6.75e-16*p} adej={6.75e-16*p} psej={5e-08+2.7e-08*p} pdej={5e-08+2.7e-08*p}
 .ends pulser_inv
 
 .subckt pulser_nand2 vdd vss a b y
-Nna y a mid vss nmos_lvt l=20n nfin=2
-Nnb mid b vss vss nmos_lvt l=20n nfin=2
-Npa y a vdd vdd pmos_lvt l=20n nfin=2
-Npb y b vdd vdd pmos_lvt l=20n nfin=2
+Nna y a mid vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cmid mid vss {0.15f*wscale}
 .ends pulser_nand2
 
 .subckt pulser_nor2 vdd vss a b y
 * 3-fin pmos stack balances the 2-fin nmos
-Nna y a vss vss nmos_lvt l=20n nfin=2
-Nnb y b vss vss nmos_lvt l=20n nfin=2
-Npa mid a vdd vdd pmos_lvt l=20n nfin=3
-Npb y b mid vdd pmos_lvt l=20n nfin=3
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Npa mid a vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Npb y b mid vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
 Cmid mid vss {0.15f*wscale}
 .ends pulser_nor2
 
@@ -31,11 +31,11 @@ Xm3 vdd vss m1 m2 a pulser_nand2
 
 * delay cell: x precharged while a is low, ramps down on 20 uA once a rises
 * 12 fins restore 25 fF to vdd in under 100 ps
-Npre x a vdd vdd pmos_lvt l=20n nfin=12
+Npre x a vdd vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=3.74e-07 pdej=3.74e-07
 * 4 fins, well above the current source's drop
-Ndis x a s vss nmos_lvt l=20n nfin=4
+Ndis x a s vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
 * 4 fins, 20 uA from vbn, about 17 ps a fF at tt
-Ncs s vbl vss vss nmos_lvt l=20n nfin=4
+Ncs s vbl vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
 
 * local bias filter keeps the ramp's kick off the shared vbn
 Rvb vbn vbl {50k*rscale}
@@ -48,11 +48,11 @@ C1 x c1 {1.5f*cscale}
 C2 x c2 {3f*cscale}
 C3 x c3 {6f*cscale}
 C4 x c4 {12f*cscale}
-Nt0 c0 t0 vss vss nmos_lvt l=20n nfin=1
-Nt1 c1 t1 vss vss nmos_lvt l=20n nfin=1
-Nt2 c2 t2 vss vss nmos_lvt l=20n nfin=1
-Nt3 c3 t3 vss vss nmos_lvt l=20n nfin=2
-Nt4 c4 t4 vss vss nmos_lvt l=20n nfin=4
+Nt0 c0 t0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nt1 c1 t1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nt2 c2 t2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+Nt3 c3 t3 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nt4 c4 t4 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
 
 * threshold, 1 fin to load x least
 Xix vdd vss x xn pulser_inv n=1 p=1

@@ -1,6 +1,6 @@
 .subckt sampler_inv vdd vss a y params: n=2 p=2
-Nn y a vss vss nmos_lvt l=20n nfin={n}
-Np y a vdd vdd pmos_lvt l=20n nfin={p}
+Nn y a vss vss nmos_lvt l=20n nfin={n} asej={6.75e-16*n} adej={6.75e-16*n} psej={5e-08+2.7e-08*n} pdej={5e-08+2.7e-08*n}
+Np y a vdd vdd pmos_lvt l=20n nfin={p} asej={6.75e-16*p} adej={6.75e-16*p} psej={5e-08+2.7e-08*p} pdej={5e-08+2.7e-08*p}
 .ends sampler_inv
 
 .subckt sampler vdd vss ref p3 n3 vbn clks sp sn
@@ -31,22 +31,22 @@ Rgn vb gn {50k*rscale}
 
 * followers, 80 uA each from 16 fins on vbn; 16-fin followers keep the hold
 * common mode near 0.16 V and their output below 700 Ohm
-Nfp vdd gp fp vss nmos_lvt l=20n nfin=16
-Nfn vdd gn fn vss nmos_lvt l=20n nfin=16
-Nbp fp vbn vss vss nmos_lvt l=20n nfin=16
-Nbn fn vbn vss vss nmos_lvt l=20n nfin=16
+Nfp vdd gp fp vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Nfn vdd gn fn vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Nbp fp vbn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Nbn fn vbn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
 
 * track and hold; 12-fin switches and 2 fF give about 25 GHz with the loads
-Nsp fp trk sp vss nmos_lvt l=20n nfin=12
-Nsn fn trk sn vss nmos_lvt l=20n nfin=12
+Nsp fp trk sp vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=3.74e-07 pdej=3.74e-07
+Nsn fn trk sn vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=3.74e-07 pdej=3.74e-07
 Chp sp vss {2f*cscale}
 Chn sn vss {2f*cscale}
 
 * half-size dummies take back the switches' charge; each dummy's drain
 * reaches its source through 1 Ohm, since a dummy shorted on itself gives
 * a singular matrix in the operating point
-Ndp sp trkb spd vss nmos_lvt l=20n nfin=6
-Ndn sn trkb snd vss nmos_lvt l=20n nfin=6
+Ndp sp trkb spd vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
+Ndn sn trkb snd vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=2.12e-07 pdej=2.12e-07
 Rdp spd sp {1*rscale}
 Rdn snd sn {1*rscale}
 
