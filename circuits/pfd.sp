@@ -81,8 +81,8 @@ Nrb1 rstb rst vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e
 Nrb2 rstb rst vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07 $ release edge is not critical
 * gate load on rstb sets the reset pulse; gate capacitance falls with the slow
 * corner, so this delay spreads less over corners than a wire load would
-Nrc1 rcd rstb vss vss nmos_lvt l=20n nfin=44 asej=2.495e-14 adej=2.02e-14 psej=7.62e-07 pdej=1.36e-07 $ about 11 ps of the 27 ps reset pulse at tt
-Nrc2 rcd rstb vdd vdd pmos_lvt l=20n nfin=44 asej=2.495e-14 adej=2.02e-14 psej=7.62e-07 pdej=1.36e-07 $ about 11 ps of the 27 ps reset pulse at tt
+Nrc1 rcd rstb vss vss nmos_lvt l=20n nfin=38 asej=2.155e-14 adej=1.744e-14 psej=6.81e-07 pdej=1.36e-07 $ sets the reset pulse, 22 to 36 ps over corners
+Nrc2 rcd rstb vdd vdd pmos_lvt l=20n nfin=38 asej=2.155e-14 adej=1.744e-14 psej=6.81e-07 pdej=1.36e-07 $ sets the reset pulse, 22 to 36 ps over corners
 
 Cw1 ckb vss {0.15f*wscale}
 Cw2 ck vss {0.15f*wscale}
