@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic deadzone blocks loop-full mismatch wireload crossings plots test unit signoff
+.PHONY: all ring loop model logic deadzone blocks loop-full mismatch wireload crossings plots plants junction-trial test unit signoff
 
 all: ring loop model logic
 
@@ -50,6 +50,21 @@ wireload: $(VENV)
 
 crossings: $(VENV)
 	$(PYTHON) -m drisa.crossings
+
+# the logic bench's plant files, from the model bench's own probes at each corner
+plants: $(VENV)
+	@mkdir -p build/plants
+	@jobs=""; for corner in tt ss ff; do \
+	  $(PYTHON) -m drisa.modelbench --corner $$corner --workdir build/plants/$$corner \
+	    --write-plant tests/cases/plant_$$corner.json > build/plants/$$corner.log 2>&1 & \
+	  jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	tail -n 3 build/plants/*.log; exit $$status
+
+# the ring at ss with the planar junction convention of the first trial, against the rule
+junction-trial: $(VENV)
+	$(PYTHON) -m drisa.junctions --planar build/planar circuits/*.sp
+	$(PYTHON) -m drisa.ringbench --corner ss --circuits build/planar --guess-ghz 2.0 3.5
 
 # the committed plots are written here only
 plots: $(VENV)

@@ -134,12 +134,12 @@ Cwon_l30 on_l30 vss {0.15f*wscale}
 Cwon_l31 on_l31 vss {0.15f*wscale}
 
 * fixed mos capacitors
-Nkp1 vss p1 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
-Nkn1 vss n1 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
-Nkp2 vss p2 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
-Nkn2 vss n2 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
-Nkp3 vss p3 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
-Nkn3 vss n3 vss vss nmos_lvt l=20n nfin=950 asej=4.429e-13 adej=4.361e-13 psej=2.927e-06 pdej=2.04e-06 $ sets the top band, 10 GHz at 0.5 V
+Nkp1 vss p1 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
+Nkn1 vss n1 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
+Nkp2 vss p2 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
+Nkn2 vss n2 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
+Nkp3 vss p3 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
+Nkn3 vss n3 vss vss nmos_lvt l=20n nfin=800 asej=3.741e-13 adej=3.672e-13 psej=2.596e-06 pdej=1.7e-06 $ sets the top band, 6.7 GHz at ss at 0.5 V with doubled wire loads
 
 * band bank, a mos capacitor and a switch to vss on every node. The switch has a tenth of
 * the capacitor's fins (2.5 ps), and an open one leaves about 0.2 fF on the node.

@@ -132,3 +132,28 @@ The transistor blocks, the top level and the loop bench were reviewed after the 
      - low
      - Every block bench is a signoff bench, and every README figure names its bench, corner and commit.
      - signoff run in CI
+
+Review of the loop, model and margins as built
+----------------------------------------------
+
+The design was reviewed after the loop had been signed at three corners with the model, the logic, the doubled wire loads, the crossings and the mismatch overlap. The review read the circuits, the benches, the model, the logic's trim rule and the pending list, and ran the lean ring deck with and without junction areas. The rows below are those that later work has answered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - No device of the design's own circuits carried junction areas or perimeters, which BSIM-CMG then takes as zero. With the planar convention on every device the top band at 0.50 V fell from 9.90 to 5.09 GHz at tt and from 7.98 to 3.46 GHz at ss, so range_high failed at both.
+     - high
+     - One junction rule from the kit's fin pitch, gate pitch and active extension, in drisa/junctions.py, puts areas and perimeters on every device of circuits/ and of the benches, and a unit test fails on any device line that does not carry it. The rule folds every device of more than 16 fins into an even number of fingers with the drains inside. The ring's fixed capacitors were cut from 950 to 800 fins, and the blocks whose figures moved were resized.
+     - RUN_M1
+   * - M5
+     - The logic bench's plant files came from the ring bench's tables and the tt block figures, so ss and ff carried tt's sampler gain, pump gm and pulse widths, an assumed pulse delay and no pump offset.
+     - medium
+     - `make plants` runs the model bench at tt, ss and ff and writes each plant file from that run's own probes, naming the command and commit in the file.
+     - RUN_M5

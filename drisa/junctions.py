@@ -61,10 +61,10 @@ def planar(nfin):
     return area, area, edge, edge
 
 
-def single_finger(symbol):
-    """the rule for one finger as expressions of a subcircuit parameter"""
-    area = f"{FIN_PITCH * END_EXTENSION:.4g}*{symbol}"
-    edge = f"{2 * END_EXTENSION:.4g}+{FIN_PITCH:.4g}*{symbol}"
+def single_finger(symbol, length=END_EXTENSION):
+    """one finger's areas and perimeters as expressions of a subcircuit parameter"""
+    area = f"{FIN_PITCH * length:.4g}*{symbol}"
+    edge = f"{2 * length:.4g}+{FIN_PITCH:.4g}*{symbol}"
     return [f"{{{area}}}", f"{{{area}}}", f"{{{edge}}}", f"{{{edge}}}"]
 
 
@@ -85,9 +85,9 @@ def subckt_params(text):
     return values
 
 
-def device_values(nfin, cell, params, name):
+def device_values(nfin, cell, params, name, trial=False):
     try:
-        return [f"{v:.4g}" for v in rule(float(nfin))]
+        return [f"{v:.4g}" for v in (planar if trial else rule)(float(nfin))]
     except ValueError:
         pass
     symbol = nfin.strip("{}").strip()
@@ -103,11 +103,12 @@ def device_values(nfin, cell, params, name):
             raise JunctionError(f"{cell} gives {symbol}={value}, which the rule cannot read")
         if fins > FINGER_FINS:
             raise JunctionError(f"{cell} gives {symbol}={value}, more than one finger")
-    return single_finger(symbol)
+    return single_finger(symbol, INNER if trial else END_EXTENSION)
 
 
-def apply(text, params=None):
-    """text with the rule's junction areas and perimeters on every device line"""
+def apply(text, params=None, trial=False):
+    """text with the rule's junction areas and perimeters on every device line, or with
+    the planar convention's where trial is set"""
     params = subckt_params(text) if params is None else params
     out, cell = [], None
     for line in text.splitlines():
@@ -124,7 +125,7 @@ def apply(text, params=None):
         found = {k.lower(): v for k, v in PARAM.findall(body)}
         if len(words) < 6 or "nfin" not in found:
             raise JunctionError(f"device line has no nfin: {line.strip()}")
-        values = device_values(found["nfin"], cell, params, words[0])
+        values = device_values(found["nfin"], cell, params, words[0], trial)
         kept = [w for w in words if w.split("=")[0].lower() not in KEYS]
         kept += [f"{k}={v}" for k, v in zip(KEYS, values)]
         line = " ".join(kept)
@@ -138,10 +139,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="junction areas and perimeters on every device")
     parser.add_argument("files", nargs="*", type=Path)
     parser.add_argument("--check", action="store_true", help="list files that differ, change none")
+    parser.add_argument("--planar", type=Path, metavar="DIR",
+                        help="write copies with the planar convention into DIR instead")
     args = parser.parse_args(argv)
     files = args.files or sorted((ROOT / "circuits").glob("*.sp"))
     texts = {path: path.read_text() for path in files}
     params = subckt_params("\n".join(texts.values()))
+    if args.planar:
+        args.planar.mkdir(parents=True, exist_ok=True)
+        for path, text in texts.items():
+            (args.planar / path.name).write_text(apply(text, params, trial=True))
+        print(f"planar copies of {len(texts)} files in {args.planar}")
+        return 0
     stale = []
     for path, text in texts.items():
         new = apply(text, params)

@@ -62,7 +62,7 @@ class LeanDeck:
     first stages of the other blocks that the ring drives, each net between blocks with
     its wire load; the reference reaches the sampler through its kit buffer"""
 
-    def __init__(self, corner, workdir=None):
+    def __init__(self, corner, workdir=None, circuits=CIRCUITS):
         self.corner = corner
         workdir = Path(workdir or corner.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
@@ -72,7 +72,7 @@ class LeanDeck:
         else:
             # by hand the blocks are copied once, so that every deck of a run sees the
             # same circuits while the files under circuits/ are being edited
-            sources = {b: (CIRCUITS / f"{b}.sp").read_text() for b in WHOLE + tuple(FIRST_STAGES)}
+            sources = {b: (Path(circuits) / f"{b}.sp").read_text() for b in WHOLE + tuple(FIRST_STAGES)}
             text = "".join(sources.values())
             blocks = workdir / "blocks.sp"
             blocks.write_text("".join(sources[b] for b in WHOLE))

@@ -52,7 +52,7 @@ BAND_RATIO_GUESS = 1.09
 # that the kept band lies above the band N takes at tt, and falls a tenth for each below.
 TRIM_STEP = 33e-12 * 1e9
 TRIM_UNITS = 10
-BAND_TYPICAL = dict(zip(range(16, 25), (4, 4, 5, 6, 7, 7, 8, 8, 9)))
+BAND_TYPICAL = dict(zip(range(16, 25), (4, 5, 6, 6, 7, 8, 8, 9, 10)))
 BAND_OFFSET = (-4, 5)
 TRIM_TARGET = TRIM_STEP * TRIM_UNITS
 TRIM_CODES = (4, 12)

@@ -55,7 +55,7 @@ DRIFT = 1e-3
 LONGER = 2.5
 STIFF_OHMS = 10
 # bounds of every corner's band frequencies, for sizing the runs only
-SLOW_GUESS, SLOW_RATIO = 2.2e9, 1.075
+SLOW_GUESS, SLOW_RATIO = 2.2e9, 1.065
 FAST_GUESS, FAST_RATIO = 4.0e9, 1.08
 
 # pulser alone: pulse widths on the third pulse and oscillator at a few codes, read linearly
@@ -968,6 +968,8 @@ def main(argv=None):
         workdir = args.workdir or ROOT / "build" / "model" / args.corner
         corner = Corner(args.corner, workdir=workdir, **lb.CORNERS[args.corner])
         command = "python -m drisa.modelbench " + " ".join(argv)
+    # taken before the run, as the plant files it writes change the tree
+    label = rb.run_label()
     logic, jitter = optional("drisa.logicbench"), optional("drisa.noise")
     failures = (SpiceError, BenchError, lb.BenchError, measure.MeasureError, model.ModelError,
                 plant.PlantError)
@@ -982,7 +984,7 @@ def main(argv=None):
         write_json(plant_path, r["data"])
         write_json(Path(corner.workdir) / f"model_inputs_{corner.name}.json", inputs_data(r))
         if args.write_plant:
-            write_json(args.write_plant, r["data"])
+            write_json(args.write_plant, dict(r["data"], generated_by=f"{command} on the {label}"))
         rows = loop_figures(r, plant_path, corner.workdir,
                             cold_start=logic.cold_start if logic else None)
         sweep = lock_sweep(plant_path, corner.workdir, logic.cold_start) if logic else {}

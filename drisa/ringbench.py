@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import measure
-from drisa.lean import LeanDeck
+from drisa.lean import CIRCUITS, LeanDeck
 from drisa.spice import Corner, SpiceError, read_raw, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,7 +75,7 @@ REPLICA_MOVED = 1e-4
 # the ends of the bank are found first inside wide windows around these, the other bands
 # on a geometric line between the ends, and every other point around its band's vmid
 # frequency moved along SLOPE; a point outside its window is run again in a wide one
-GUESS_LOW_GHZ, GUESS_HIGH_GHZ = 3.0, 9.6
+GUESS_LOW_GHZ, GUESS_HIGH_GHZ = 2.8, 8.0
 WIDE = (1.4, 0.6)
 NEAR = (1.05, 0.95)
 SLOPE = 0.45
@@ -401,9 +401,9 @@ class Deck:
     """one point on the lean deck: vctrl through its source, or the filter left at a
     preset's tap for the preset to hold"""
 
-    def __init__(self, corner):
+    def __init__(self, corner, circuits=CIRCUITS):
         self.corner = corner
-        self.lean = LeanDeck(corner, corner.workdir)
+        self.lean = LeanDeck(corner, corner.workdir, circuits)
         self.seed = None
         self.replica = None
 
@@ -499,10 +499,11 @@ def point_figures(raw, point, vdd):
 
 
 class Bench:
-    def __init__(self, corner, workers):
+    def __init__(self, corner, workers, circuits=CIRCUITS, ends=(GUESS_LOW_GHZ, GUESS_HIGH_GHZ)):
         self.corner = corner
         self.workers = workers
-        self.deck = Deck(corner)
+        self.ends = ends
+        self.deck = Deck(corner, circuits)
         self.folders = queue.Queue()
         for k in range(workers):
             folder = corner.workdir / f"worker{k}"
@@ -586,7 +587,8 @@ class Bench:
 
     def guess(self, b, volt):
         """first guess of band b at volt before anything is measured"""
-        return (GUESS_LOW_GHZ * (GUESS_HIGH_GHZ / GUESS_LOW_GHZ) ** (b / (BANDS - 1))
+        low, high = self.ends
+        return (low * (high / low) ** (b / (BANDS - 1))
                 * (1 + SLOPE * (volt - VMID)))
 
     def point(self, band, kind, volt, guess):
@@ -699,6 +701,11 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--plot", type=Path, metavar="PATH",
                         help="write the tuning curves of this run to PATH")
+    parser.add_argument("--circuits", type=Path, metavar="DIR",
+                        help="by hand, take the blocks from DIR instead of circuits/")
+    parser.add_argument("--guess-ghz", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        default=(GUESS_LOW_GHZ, GUESS_HIGH_GHZ),
+                        help="first guess of the bottom and top bands at vmid")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be 1 or more")
@@ -710,7 +717,9 @@ def main(argv=None):
 
     start, cpu = time.monotonic(), cpu_seconds()
     try:
-        bench = Bench(corner, args.workers)
+        if args.circuits and corner.netlist:
+            raise BenchError("--circuits is for runs by hand; signoff hands the bench its netlist")
+        bench = Bench(corner, args.workers, args.circuits or CIRCUITS, tuple(args.guess_ghz))
         table, band = bench.go()
         mid_row = bench.results[(band, "vctrl", VMID)]
         kvco_ghz = [bench.ghz(band, "vctrl", v) for v in KVCO_VOLTS]

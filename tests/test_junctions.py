@@ -72,3 +72,12 @@ def test_device_without_fins_is_refused():
 def test_every_device_of_the_design_carries_the_rule():
     files = sorted((ROOT / "circuits").glob("*.sp")) + sorted((ROOT / "benches").rglob("*.sp"))
     assert junctions.main(["--check", *map(str, files)]) == 0
+
+
+def test_planar_copies_take_the_trial_convention(tmp_path):
+    source = tmp_path / "inv.sp"
+    source.write_text(".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt l=20n nfin=100\n.ends inv\n")
+    assert junctions.main(["--planar", str(tmp_path / "out"), str(source)]) == 0
+    line = (tmp_path / "out" / "inv.sp").read_text().splitlines()[1]
+    assert f"psej={(68 + 100 * 27) * NM:.4g}" in line
+    assert source.read_text().count("asej") == 0
