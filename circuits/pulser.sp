@@ -29,33 +29,35 @@ Xm1 vdd vss clks oscb m1 pulser_nand2
 Xm2 vdd vss xd4 osc m2 pulser_nand2
 Xm3 vdd vss m1 m2 a pulser_nand2
 
-* delay cell: x precharged while a is low, ramps down on 20 uA once a rises
-* 12 fins restore 25 fF to vdd in under 100 ps
+* delay cell: x precharged while a is low, ramps down on 25 uA once a rises
+* 12 fins restore 34 fF to 90% of vdd in 82 ps at tt
 Npre x a vdd vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=3.74e-07 pdej=3.74e-07
 * 4 fins, well above the current source's drop
 Ndis x a s vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-* 4 fins, 20 uA from vbn, about 17 ps a fF at tt
-Ncs s vbl vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+* 5 fins, 25 uA from vbn, about 14 ps a fF at tt
+Ncs s vbl vss vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=1.85e-07 pdej=1.85e-07
 
 * local bias filter keeps the ramp's kick off the shared vbn
 Rvb vbn vbl {50k*rscale}
 Cvb vbl vss {20f*cscale}
 
-* trim capacitors, 0.75 fF a code; switches of 1 to 4 fins settle each
-* capacitor within 15 ps
-C0 x c0 {0.75f*cscale}
-C1 x c1 {1.5f*cscale}
-C2 x c2 {3f*cscale}
-C3 x c3 {6f*cscale}
-C4 x c4 {12f*cscale}
+* trim capacitors, 1.025 fF a code, so that the fixed load on x stays near
+* three codes with junctions in; switches of 1 to 5 fins settle each
+* capacitor with a time constant under 18 ps at tt
+C0 x c0 {1.025f*cscale}
+C1 x c1 {2.05f*cscale}
+C2 x c2 {4.1f*cscale}
+C3 x c3 {8.2f*cscale}
+C4 x c4 {16.4f*cscale}
 Nt0 c0 t0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 Nt1 c1 t1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
-Nt2 c2 t2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
-Nt3 c3 t3 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
-Nt4 c4 t4 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+Nt2 c2 t2 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nt3 c3 t3 vss vss nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nt4 c4 t4 vss vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=1.85e-07 pdej=1.85e-07
 
-* threshold, 1 fin to load x least
-Xix vdd vss x xn pulser_inv n=1 p=1
+* threshold, 1-fin nmos to load x least; the 2-fin pmos trips it early,
+* which shortens the fixed part of the width
+Xix vdd vss x xn pulser_inv n=1 p=2
 Xixb vdd vss xn xb pulser_inv
 
 * the oscillator's return path is delayed about 100 ps, so that x is fully
