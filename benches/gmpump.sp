@@ -41,8 +41,9 @@ Xfilt vf vf1 0 filter
 .option method=trap noopiter chgtol=1e-16
 
 .control
-* runs past the windows' end at 18 ns, where the final step failed at ss with passives x0.8
-tran 1p 18.1n 0 2p
+* stops 1 ps off the 2 ps grid that the steps keep after the last pulse; a stop on
+* that grid left a last step of a few hundred ulps, which failed as too small
+tran 1p 18.101n 0 2p
 
 meas tran vdd_now find v(vdd) at=1n
 let vh = vdd_now/2

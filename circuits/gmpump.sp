@@ -16,20 +16,23 @@ Ntb sb pb vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 
 Rdeg sa sb {65k*rscale}
 Nia da sp sa vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
 Nib db sn sb vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Nla da da la vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Nla da da la vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Nla2 la da vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
-Nlb db db lb vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Nlb db db lb vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Nlb2 lb db vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
 
 * output, the sn side's current out and the sp side's current in; mirrors are
 * stacked pairs, which halves the offset from the output's swing with vctrl
-Nma pm db ma vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+* upper halves of 18 fins fold into two fingers with the drain inside, which
+* keeps junction charge off o, and their lower gate drive leaves the lower
+* halves more headroom
+Nma pm db ma vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Nma2 ma db vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
-Nmp pm pm mp vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nmp pm pm mp vdd pmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Nmp2 mp pm vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
-Nop o pm op vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nop o pm op vdd pmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Nop2 op pm vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
-Non o da on vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+Non o da on vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=8.262e-15 psej=5.86e-07 pdej=6.8e-08
 Non2 on da vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
 
 * steering, to vctrl during the pulse and to the dump otherwise
@@ -41,16 +44,18 @@ Nsn2 o pn dump vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-0
 Nsp2 o pl dump vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 
 * dump follower, nmos and pmos pairs in parallel to cover vctrl from 0.2 to 0.5 V
-Nfa fx vctrl ft vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Nfb dump dump ft vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Nft ft vbn vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
-Nfc fx fx vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Nfd dump fx vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Nga gy vctrl gt vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Ngb dump dump gt vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Ngt gt pb vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Ngc gy gy vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
-Ngd dump gy vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07
+* 10 uA tails hold dump close to vctrl, since o carries its junction charge
+* from dump into vctrl at every pulse and would raise gm with the signal
+Nfa fx vctrl ft vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nfb dump dump ft vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nft ft vbn vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nfc fx fx vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nfd dump fx vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Nga gy vctrl gt vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Ngb dump dump gt vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Ngt gt pb vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Ngc gy gy vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
+Ngd dump gy vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07
 Cdump dump vss {20f*cscale}
 
 Cw1 pb vss {0.15f*wscale}

@@ -29,12 +29,13 @@ Ccn n3 gn {4f*cscale}
 Cgn gn vss {3f*cscale}
 Rgn vb gn {50k*rscale}
 
-* followers, 80 uA each from 16 fins on vbn; 16-fin followers keep the hold
-* common mode near 0.16 V and their output below 700 Ohm
-Nfp vdd gp fp vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
-Nfn vdd gn fn vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
-Nbp fp vbn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
-Nbn fn vbn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=4.82e-07 pdej=4.82e-07
+* followers, 100 uA each from 20 fins on vbn; tails as wide as the followers
+* keep the hold common mode near 0.16 V, and 20 fins rather than 16 take back
+* the tracking bandwidth that the junctions on fp, fn, sp and sn cost
+Nfp vdd gp fp vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=9.18e-15 psej=6.4e-07 pdej=6.8e-08
+Nfn vdd gn fn vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=9.18e-15 psej=6.4e-07 pdej=6.8e-08
+Nbp fp vbn vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=9.18e-15 psej=6.4e-07 pdej=6.8e-08
+Nbn fn vbn vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=9.18e-15 psej=6.4e-07 pdej=6.8e-08
 
 * track and hold; 12-fin switches and 2 fF give about 25 GHz with the loads
 Nsp fp trk sp vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=3.74e-07 pdej=3.74e-07
