@@ -353,6 +353,77 @@ Ncl31n3 cl31n3 n3 cl31n3 vss nmos_lvt l=20n nfin=288 asej=1.391e-13 adej=1.322e-
 Nsl31n3 cl31n3 on_l31 vss vss nmos_lvt l=20n nfin=29 asej=1.957e-14 adej=1.331e-14 psej=8.83e-07 pdej=6.8e-08 $ a tenth of the capacitor
 Cwl31n3 cl31n3 vss {0.15f*wscale}
 
+* keepers. An open switch leaves its capacitor's inner node floating, and the
+* junctions then pump it to a level that leakage sets over microseconds, which
+* moved the ring by 0.4% in its first 10 ns. 100 kOhm to vdd sets that node in
+* about 3.5 ns while staying eight times the junction's reactance at 6 GHz.
+Rkcm1p1 cm1p1 vdd {100k*rscale}
+Rkcm1n1 cm1n1 vdd {100k*rscale}
+Rkcm1p2 cm1p2 vdd {100k*rscale}
+Rkcm1n2 cm1n2 vdd {100k*rscale}
+Rkcm1p3 cm1p3 vdd {100k*rscale}
+Rkcm1n3 cm1n3 vdd {100k*rscale}
+Rkcm2p1 cm2p1 vdd {100k*rscale}
+Rkcm2n1 cm2n1 vdd {100k*rscale}
+Rkcm2p2 cm2p2 vdd {100k*rscale}
+Rkcm2n2 cm2n2 vdd {100k*rscale}
+Rkcm2p3 cm2p3 vdd {100k*rscale}
+Rkcm2n3 cm2n3 vdd {100k*rscale}
+Rkcm3p1 cm3p1 vdd {100k*rscale}
+Rkcm3n1 cm3n1 vdd {100k*rscale}
+Rkcm3p2 cm3p2 vdd {100k*rscale}
+Rkcm3n2 cm3n2 vdd {100k*rscale}
+Rkcm3p3 cm3p3 vdd {100k*rscale}
+Rkcm3n3 cm3n3 vdd {100k*rscale}
+Rkcl00p1 cl00p1 vdd {100k*rscale}
+Rkcl00n1 cl00n1 vdd {100k*rscale}
+Rkcl00p2 cl00p2 vdd {100k*rscale}
+Rkcl00n2 cl00n2 vdd {100k*rscale}
+Rkcl00p3 cl00p3 vdd {100k*rscale}
+Rkcl00n3 cl00n3 vdd {100k*rscale}
+Rkcl01p1 cl01p1 vdd {100k*rscale}
+Rkcl01n1 cl01n1 vdd {100k*rscale}
+Rkcl01p2 cl01p2 vdd {100k*rscale}
+Rkcl01n2 cl01n2 vdd {100k*rscale}
+Rkcl01p3 cl01p3 vdd {100k*rscale}
+Rkcl01n3 cl01n3 vdd {100k*rscale}
+Rkcl10p1 cl10p1 vdd {100k*rscale}
+Rkcl10n1 cl10n1 vdd {100k*rscale}
+Rkcl10p2 cl10p2 vdd {100k*rscale}
+Rkcl10n2 cl10n2 vdd {100k*rscale}
+Rkcl10p3 cl10p3 vdd {100k*rscale}
+Rkcl10n3 cl10n3 vdd {100k*rscale}
+Rkcl11p1 cl11p1 vdd {100k*rscale}
+Rkcl11n1 cl11n1 vdd {100k*rscale}
+Rkcl11p2 cl11p2 vdd {100k*rscale}
+Rkcl11n2 cl11n2 vdd {100k*rscale}
+Rkcl11p3 cl11p3 vdd {100k*rscale}
+Rkcl11n3 cl11n3 vdd {100k*rscale}
+Rkcl20p1 cl20p1 vdd {100k*rscale}
+Rkcl20n1 cl20n1 vdd {100k*rscale}
+Rkcl20p2 cl20p2 vdd {100k*rscale}
+Rkcl20n2 cl20n2 vdd {100k*rscale}
+Rkcl20p3 cl20p3 vdd {100k*rscale}
+Rkcl20n3 cl20n3 vdd {100k*rscale}
+Rkcl21p1 cl21p1 vdd {100k*rscale}
+Rkcl21n1 cl21n1 vdd {100k*rscale}
+Rkcl21p2 cl21p2 vdd {100k*rscale}
+Rkcl21n2 cl21n2 vdd {100k*rscale}
+Rkcl21p3 cl21p3 vdd {100k*rscale}
+Rkcl21n3 cl21n3 vdd {100k*rscale}
+Rkcl30p1 cl30p1 vdd {100k*rscale}
+Rkcl30n1 cl30n1 vdd {100k*rscale}
+Rkcl30p2 cl30p2 vdd {100k*rscale}
+Rkcl30n2 cl30n2 vdd {100k*rscale}
+Rkcl30p3 cl30p3 vdd {100k*rscale}
+Rkcl30n3 cl30n3 vdd {100k*rscale}
+Rkcl31p1 cl31p1 vdd {100k*rscale}
+Rkcl31n1 cl31n1 vdd {100k*rscale}
+Rkcl31p2 cl31p2 vdd {100k*rscale}
+Rkcl31n2 cl31n2 vdd {100k*rscale}
+Rkcl31p3 cl31p3 vdd {100k*rscale}
+Rkcl31n3 cl31n3 vdd {100k*rscale}
+
 * ring nodes
 Cwp1 p1 vss {0.15f*wscale}
 Cwn1 n1 vss {0.15f*wscale}

@@ -52,7 +52,7 @@ BAND_RATIO_GUESS = 1.09
 # that the kept band lies above the band N takes at tt, and falls a tenth for each below.
 TRIM_STEP = 33e-12 * 1e9
 TRIM_UNITS = 10
-BAND_TYPICAL = dict(zip(range(16, 25), (4, 5, 6, 6, 7, 8, 8, 9, 10)))
+BAND_TYPICAL = dict(zip(range(16, 25), (4, 5, 5, 6, 7, 7, 8, 9, 9)))
 BAND_OFFSET = (-4, 5)
 TRIM_TARGET = TRIM_STEP * TRIM_UNITS
 TRIM_CODES = (4, 12)
@@ -333,7 +333,7 @@ class Bench:
         start = stop - 4.5 * self.period if save_all else 0.0
         text = self.lean.text(title, band=band, vctrl=vctrl, stop=stop,
                               step=self.period / STEPS, ic=kick, save=save, start=start,
-                              extra=extra)
+                              extra=list(extra) + ringbench.bank_holds(band, self.vdd))
         w = self.simulate(title, text, self.lean_dir)
         falls = measure.crossings(w["time"], w["v(p3)"] - w["v(n3)"], 0.0, "fall")
         late = falls[falls > (start if save_all else PROBE_SETTLE)]
@@ -608,6 +608,8 @@ class Bench:
         lines += ic_lines(ic)
         if hold:
             lines.append(hold)
+        if kind != "settle":
+            lines += ringbench.bank_holds(band, vdd, prefix="x1.xring.")
         step = self.period / steps
         # no operating point: the ring's is found only by homotopy, if at all
         lines += [".save " + " ".join(save), ".control",

@@ -414,7 +414,7 @@ class ModelBench:
             kick = {"p1": 0, "n1": self.vdd, "p2": self.vdd, "n2": 0, "p3": 0, "n3": self.vdd,
                     "vctrl": level, "vc1": level}
             text = self.lean.text(title, band=band, stop=stop, step=step, ic=kick, save=(),
-                                  extra=extra)
+                                  extra=extra + rb.bank_holds(band, self.vdd))
         else:
             seed, replica = warm
             try:

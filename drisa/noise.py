@@ -12,6 +12,7 @@ import numpy as np
 from drisa import measure, model
 from drisa.lean import subckt
 from drisa.loopbench import CORNERS, BenchError, harmonics, passive, periodic_fit, waveform
+from drisa.ringbench import bank_holds
 from drisa.spice import Corner, SpiceError, read_raw, run_timed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -424,7 +425,7 @@ class Estimate:
         save += tuple(name for name in inner if name not in save)
         return b.lean.text(title, band=self.band, vctrl=self.v_lock, stop=stop,
                            step=self.period / KICK_STEPS, ic=start, save=save,
-                           extra=b.loads() + sources)
+                           extra=b.loads() + sources + bank_holds(self.band, self.vdd))
 
     def sensitivity(self, pool):
         """the ring's sensitivity at p1 and n1 from charge kicks, with the free-running

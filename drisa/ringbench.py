@@ -228,6 +228,15 @@ def band_levels(band):
 
 BANK_NODE = re.compile(r"^xring\.c(m[123]|l[0-3][01])[pn][123]$")
 SWITCHES = {"m1": "seg0", "m2": "b3n", "m3": "on_m3"}
+UNITS = ("m1", "m2", "m3", "l00", "l01", "l10", "l11", "l20", "l21", "l30", "l31")
+RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3")
+# A run started with uic takes no charge into the devices, so the inner node of an open
+# bank switch starts near the level of zero charge, and its keeper needs about 3.5 ns to
+# bring it back to vdd, which held the ring 0.3% slow 3 ns into a run. A conductance that
+# falls linearly from BANK_SIEMENS to zero at BANK_RELEASE brings those nodes to vdd
+# first and leaves them to their keepers after.
+BANK_SIEMENS = 1e-3
+BANK_RELEASE = 1e-9
 
 
 def bank_switch(node):
@@ -237,6 +246,24 @@ def bank_switch(node):
         return None
     unit = found.group(1)
     return SWITCHES.get(unit, f"on_{unit}")
+
+
+def bank_holds(band, vdd, prefix="xring.", siemens=BANK_SIEMENS, release=BANK_RELEASE):
+    """lines that bring the inner node of every open bank switch of a band to vdd over
+    the first release seconds of a run started with uic"""
+    if not (siemens > 0 and release > 0 and 0 < vdd < 1):
+        raise BenchError(f"no bank hold of {siemens} S to {vdd} V until {release} s")
+    levels = band_levels(band)
+    lines = []
+    for unit in UNITS:
+        for node in RING_NODES:
+            name = f"c{unit}{node}"
+            if levels[bank_switch(f"xring.{name}")]:
+                continue
+            net = prefix + name
+            lines.append(f"Bbank_{net.replace('.', '_')} {net} 0 I=(v({net})-{vdd:.6g})*{siemens:g}"
+                         f"*max(0,({release:.6g}-time)/{release:.6g})")
+    return lines
 
 
 # nodes a source holds, codes the decks set, and the filter, which each point sets
@@ -421,7 +448,7 @@ class Deck:
             # operating point of the ring with its kick is found only by homotopy, if at all
             kick = dict(p1=0, n1=vdd, p2=vdd, n2=0, p3=0, n3=vdd, vctrl=start, vc1=start)
             return self.lean.text(point.name, band=point.band, stop=stop, step=step, ic=kick,
-                                  save=(), extra=[SHUNT], **drive)
+                                  save=(), extra=[SHUNT] + bank_holds(point.band, vdd), **drive)
         if self.seed is None or self.replica is None:
             raise BenchError(f"{point.name}: no seed state to start from")
         level = round(start, 6)

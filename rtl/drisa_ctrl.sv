@@ -219,14 +219,14 @@ module drisa_ctrl (
         case (n)
             5'd16:   band_typical = 4'd4;
             5'd17:   band_typical = 4'd5;
-            5'd18:   band_typical = 4'd6;
+            5'd18:   band_typical = 4'd5;
             5'd19:   band_typical = 4'd6;
             5'd20:   band_typical = 4'd7;
-            5'd21:   band_typical = 4'd8;
+            5'd21:   band_typical = 4'd7;
             5'd22:   band_typical = 4'd8;
             5'd23:   band_typical = 4'd9;
-            5'd24:   band_typical = 4'd10;
-            default: band_typical = 4'd10;
+            5'd24:   band_typical = 4'd9;
+            default: band_typical = 4'd9;
         endcase
         band_units = {1'b0, band} + 5'(TRIM_UNITS) - {1'b0, band_typical};
         if (band_units < 5'(UNITS_LEAST)) trim_units = 4'(UNITS_LEAST);

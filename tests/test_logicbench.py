@@ -52,9 +52,9 @@ def test_ring_case(tt, n, frequency):
     assert spec["check_trim"]
 
 
-@pytest.mark.parametrize("n, band, target", [(24, 10, 0.330), (24, 8, 0.264), (24, 13, 0.429),
+@pytest.mark.parametrize("n, band, target", [(24, 9, 0.330), (24, 7, 0.264), (24, 12, 0.429),
                                               (24, 0, 0.198), (16, 9, 0.495), (16, 15, 0.495),
-                                              (20, 7, 0.330), (18, 4, 0.264)])
+                                              (20, 7, 0.330), (18, 3, 0.264)])
 def test_trim_target_follows_the_kept_band(n, band, target):
     assert loopbench.trim_target(n, band) == pytest.approx(target, rel=1e-12, abs=0)
 
@@ -67,8 +67,8 @@ def test_trim_target_refuses_unknown_n_and_band(n, band):
 
 def test_ideal_trim_uses_the_band_rule(tt):
     # a lower band at the same n asks for a smaller width
-    low, kvco_low = logicbench.ideal_trim(tt, 24, 8)
-    high, kvco_high = logicbench.ideal_trim(tt, 24, 13)
+    low, kvco_low = logicbench.ideal_trim(tt, 24, 7)
+    high, kvco_high = logicbench.ideal_trim(tt, 24, 12)
     assert low == int(np.argmin(np.abs(tt.pulse_width_s * kvco_low - 0.264)))
     assert high == int(np.argmin(np.abs(tt.pulse_width_s * kvco_high - 0.429)))
     with pytest.raises(loopbench.BenchError):

@@ -88,11 +88,11 @@ def test_trim_code_from_two_codes():
 
 
 def test_trim_target_follows_the_band():
-    # N = 24 keeps band 10 at tt
-    assert lb.trim_target(24, 10) * 1e3 == pytest.approx(330, abs=1e-9)
+    # N = 24 keeps band 9 at tt
+    assert lb.trim_target(24, 9) * 1e3 == pytest.approx(330, abs=1e-9)
     # two bands lower is a fast ring, three higher a slow one
-    assert lb.trim_target(24, 8) * 1e3 == pytest.approx(264, abs=1e-9)
-    assert lb.trim_target(24, 13) * 1e3 == pytest.approx(429, abs=1e-9)
+    assert lb.trim_target(24, 7) * 1e3 == pytest.approx(264, abs=1e-9)
+    assert lb.trim_target(24, 12) * 1e3 == pytest.approx(429, abs=1e-9)
     # the same band at a lower N lies above that N's typical band
     assert lb.trim_target(16, 9) * 1e3 == pytest.approx(495, abs=1e-9)
     # clamped at both ends

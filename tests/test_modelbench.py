@@ -263,24 +263,24 @@ def test_pump_figures_in_both_orders():
 
 def test_logic_choice_picks_the_nearest_band_and_trim():
     preset = [0.25, 0.35, 0.45]
-    # band 10, the band N = 24 keeps at tt, runs at 5.83 GHz at vmid and band 11 at 6.30 GHz
-    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 8)]
+    # band 9, the band N = 24 keeps at tt, runs at 5.83 GHz at vmid and band 10 at 6.30 GHz
+    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 7)]
     widths = 44 * PS + 13.9 * PS * np.arange(32)
     target = 375e-12 * 1e9
     band, trim, kvco = mb.logic_choice(curves, preset, 24, widths, target)
-    assert band == 10
-    rise = mb.lock_voltage(curves[10], 6e9) - 0.35
+    assert band == 9
+    rise = mb.lock_voltage(curves[9], 6e9) - 0.35
     assert rise == pytest.approx((3 - np.sqrt(9 - 8 * 0.168)) / 4, abs=1e-6)
     assert kvco / 1e9 == pytest.approx(3.0 - 4 * rise, abs=1e-6)
     # 135.5 ps and 271 ps on a line of 44 ps plus 13.9 ps a code
     assert trim == 7
     assert mb.logic_choice(curves, preset, 24, widths, 2 * target)[1] == 16
-    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 5
+    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 4
     # the logic's own target at the typical band, 330 ps GHz/V, wants 119.3 ps
     assert mb.logic_choice(curves, preset, 24, widths)[1] == 5
     # on a ring two bands faster the target falls to 264 ps GHz/V, 95.4 ps
-    faster = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 6)]
-    assert mb.logic_choice(faster, preset, 24, widths)[:2] == (8, 4)
+    faster = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 5)]
+    assert mb.logic_choice(faster, preset, 24, widths)[:2] == (7, 4)
 
 
 def test_margin_in_both_orders():

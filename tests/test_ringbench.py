@@ -12,6 +12,7 @@ from drisa.ringbench import (NEAR, PERIODS, STARTUP_PERIODS, WIDE, BenchError, D
                              ring_frequency, settling_time, split, staircase, start_state,
                              tuning_table, without_uic)
 from drisa.spice import Corner
+from drisa import ringbench as rb
 
 VOLTS = (0.20, 0.35, 0.50)
 
@@ -537,3 +538,25 @@ def test_decks_start_cold_or_from_the_seed(tmp_path):
     assert re.search(r"v\(vctrl\)=0\.2(\s|$)", text, re.M)
     assert re.search(r"v\(vc1\)=0\.2(\s|$)", text, re.M)
     assert ".save p1 n1 vctrl i(vcore) xring.b0n" in text
+
+
+def test_bank_holds_cover_the_open_switches_only():
+    every = rb.bank_holds(15, 0.7)
+    assert len(every) == 66
+    # band 0 keeps segment 0, m2 and m3 in, so only the units of segments 1 to 3 are open
+    opened = rb.bank_holds(0, 0.7)
+    assert len(opened) == 36
+    assert not any("cm1" in line or "cl00" in line for line in opened)
+    assert any(line.startswith("Bbank_xring_cl31n3 xring.cl31n3 0 ") for line in opened)
+
+
+def test_bank_hold_pulls_to_vdd_and_falls_to_zero_at_release():
+    line = rb.bank_holds(15, 0.665, prefix="x1.xring.", siemens=2e-3, release=0.5e-9)[0]
+    assert line.startswith("Bbank_x1_xring_cm1p1 x1.xring.cm1p1 0 ")
+    assert "I=(v(x1.xring.cm1p1)-0.665)*0.002*max(0,(5e-10-time)/5e-10)" in line
+
+
+def test_bank_holds_refuse_bad_input():
+    for args in ((16, 0.7), (15, 0.0), (15, 0.7, "xring.", 0.0)):
+        with pytest.raises(rb.BenchError):
+            rb.bank_holds(*args)
