@@ -34,7 +34,9 @@ Xfd vctrld vc1d 0 filter
 .ic v(vc1a)={vdd} v(vctrla)={vdd} v(vc1b)=0 v(vctrlb)=0 v(vc1c)=0.2 v(vctrlc)=0.2 v(vc1d)=0.5 v(vctrld)=0.5
 * shunt: the run stalled before the first code edge at ff with passives x1.2 without it and with 1e14,
 * and 1e13 lost the operating point at ss, 0.665 V and -40 C; its own 0.5 pA at 0.5 V adds 0.5 uV of drift
-.option method=trap noopiter chgtol=1e-16 rshunt=1e12
+* klu: with junctions on the preset's devices the default sparse solver kept the step near 1 fs at tt,
+* whatever chgtol, and the run stalled
+.option method=trap klu noopiter chgtol=1e-16 rshunt=1e12
 
 .control
 tran 100p 1.63u

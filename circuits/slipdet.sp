@@ -37,11 +37,13 @@ Cw8 tr2 vss {0.15f*wscale}
 .ends
 
 .subckt slipdet vdd vss sp sn pulse upz dnz vbn clr slip
-* reference pair: 0.5 and 0.214 of vdd, 0.2 V apart at 0.7 V. The pairs
+* reference pair: 0.429 and 0.214 of vdd, 0.15 V apart at 0.7 V. The pairs
 * balance statically at the reference difference, but the latch decides
-* below it while its inner nodes rise, so the threshold is near 0.12 V at tt.
-R1 vdd rh {140k*rscale}
-R2 rh rl {80k*rscale}
+* while its inner nodes rise, so the threshold is near 0.125 V at tt. With
+* the junctions' load on the latch, 0.2 V apart gave 137 mV at tt and no
+* trip at a common mode of 0.15 V and ss.
+R1 vdd rh {160k*rscale}
+R2 rh rl {60k*rscale}
 R3 rl vss {60k*rscale}
 
 * tail bias from vbn, 5 uA
