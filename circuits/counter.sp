@@ -31,7 +31,7 @@ Nc0n c0b c0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-
 Nc0p c0b c0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ 1 fin, complement for stage 0
 
 * ripple stages, each toggles as the one before falls
-x0 vdd vss c0 c0b clr q0 qb0 counter_tff
+x0 vdd vss c0 c0b clr q0 qb0 counter_tff qf=2 $ 2-fin q, its 1 fF sits in the toggle loop
 x1 vdd vss qb0 q0 clr q1 qb1 counter_tff
 x2 vdd vss qb1 q1 clr q2 qb2 counter_tff
 x3 vdd vss qb2 q2 clr q3 qb3 counter_tff
@@ -71,7 +71,7 @@ Cw21 qb11 vss {0.15f*wscale}
 .ends counter
 
 * static toggle flip-flop on the rising edge of ck, cleared to q = 0 while ck is high
-.subckt counter_tff vdd vss ck ckb clr q qb
+.subckt counter_tff vdd vss ck ckb clr q qb params: qf=1
 Nm1 m ckb q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, master input
 Nm2 m ck q vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, master input
 Nm3 mb m vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, master gate
@@ -86,8 +86,8 @@ Ns1 s ck mb vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 p
 Ns2 s ckb mb vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, slave input
 Ns3 qb s vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, slave gate
 Ns4 qb s vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, slave gate
-Ns5 q qb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ 1 fin, drives 1 fF to the logic
-Ns6 q qb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ 1 fin, drives 1 fF to the logic
+Ns5 q qb vss vss nmos_lvt l=20n nfin={qf} asej={6.75e-16*qf} adej={6.75e-16*qf} psej={5e-08+2.7e-08*qf} pdej={5e-08+2.7e-08*qf} $ set per stage, drives 1 fF to the logic
+Ns6 q qb vdd vdd pmos_lvt l=20n nfin={qf} asej={6.75e-16*qf} adej={6.75e-16*qf} psej={5e-08+2.7e-08*qf} pdej={5e-08+2.7e-08*qf} $ set per stage, drives 1 fF to the logic
 Ns7 s ckb q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, slave keeper
 Ns8 s ck q vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, slave keeper
 Cw1 m vss {0.15f*wscale}

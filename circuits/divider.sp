@@ -13,24 +13,24 @@ xf1 vdd vss d1 ck y1 divider_tspc
 xf2 vdd vss d2 ck y2 divider_tspc
 xf3 vdd vss d3 ck y3 divider_tspc
 xf4 vdd vss d4 ck y4 divider_tspc
-xq0 vdd vss y0 q0 divider_inv
-xq1 vdd vss y1 q1 divider_inv
-xq2 vdd vss y2 q2 divider_inv
-xq3 vdd vss y3 q3 divider_inv
-xq4 vdd vss y4 q4 divider_inv
-xqb0 vdd vss q0 qb0 divider_inv
-xqb1 vdd vss q1 qb1 divider_inv
-xqb2 vdd vss q2 qb2 divider_inv
-xqb3 vdd vss q3 qb3 divider_inv
-xqb4 vdd vss q4 qb4 divider_inv
+xq0 vdd vss y0 q0 divider_inv fins=2 $ 2 fins, q starts the borrow ripple
+xq1 vdd vss y1 q1 divider_inv fins=2 $ 2 fins, q starts the borrow ripple
+xq2 vdd vss y2 q2 divider_inv fins=2 $ 2 fins, q starts the borrow ripple
+xq3 vdd vss y3 q3 divider_inv fins=2 $ 2 fins, q starts the borrow ripple
+xq4 vdd vss y4 q4 divider_inv fins=2 $ 2 fins, q starts the borrow ripple
+xqb0 vdd vss q0 qb0 divider_inv fins=2 $ 2 fins, drives the 2-fin load stack
+xqb1 vdd vss q1 qb1 divider_inv fins=2 $ 2 fins, drives the 2-fin load stack
+xqb2 vdd vss q2 qb2 divider_inv fins=2 $ 2 fins, drives the 2-fin load stack
+xqb3 vdd vss q3 qb3 divider_inv fins=2 $ 2 fins, drives the 2-fin load stack
+xqb4 vdd vss q4 qb4 divider_inv fins=2 $ 2 fins, drives the 2-fin load stack
 
 * borrow chain, zk high while the bits below k are zero
 xz2 vdd vss q0 q1 z2 divider_nor2
-xzb2 vdd vss z2 zb2 divider_inv
+xzb2 vdd vss z2 zb2 divider_inv fins=2 $ 2 fins, borrow ripple within a cycle at ss
 xz3 vdd vss zb2 q2 z3 divider_nor2
-xzb3 vdd vss z3 zb3 divider_inv
+xzb3 vdd vss z3 zb3 divider_inv fins=2 $ 2 fins, borrow ripple within a cycle at ss
 xz4 vdd vss zb3 q3 z4 divider_nor2
-xzb4 vdd vss z4 zb4 divider_inv
+xzb4 vdd vss z4 zb4 divider_inv fins=2 $ 2 fins, borrow ripple within a cycle at ss
 
 * count down, bit k toggles when zk is high
 xt1 vdd vss q1 qb1 qb0 q0 t1 divider_mux
@@ -47,12 +47,12 @@ xd4 vdd vss t4 n4 load loadb d4 divider_mux
 
 * loadb is low at the count of 1 and in reset
 Nl1 loadb rb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
-Nl2 loadb q0 l2 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
-Nl3 l2 qb1 l3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
-Nl4 l3 qb2 l4 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
-Nl5 l4 qb3 l5 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
-Nl6 l5 qb4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, five-high stack has 100 ps to settle
-Nl7 l7 rb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
+Nl2 loadb q0 l2 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, five-high stack, load in time at ss
+Nl3 l2 qb1 l3 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, five-high stack, load in time at ss
+Nl4 l3 qb2 l4 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, five-high stack, load in time at ss
+Nl5 l4 qb3 l5 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, five-high stack, load in time at ss
+Nl6 l5 qb4 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, five-high stack, load in time at ss
+Nl7 l7 rb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, ends the load in time at ss
 Nl8 loadb q0 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
 Nl9 loadb qb1 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
 Nl10 loadb qb2 l7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, static gate
@@ -150,10 +150,10 @@ Np y a vdd vdd pmos_lvt l=20n nfin={fins} asej={6.75e-16*fins} adej={6.75e-16*fi
 .ends divider_inv
 
 .subckt divider_nor2 vdd vss a b y
-Nn1 y a vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
-Nn2 y b vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
-Np1 y1 a vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
-Np2 y b y1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, borrow chain is not critical
+Nn1 y a vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, pull-down is parallel
+Nn2 y b vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, pull-down is parallel
+Np1 y1 a vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, series pull-up sets the borrow ripple
+Np2 y b y1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ 2 fins, series pull-up sets the borrow ripple
 Cw1 y1 vss {0.15f*wscale}
 .ends divider_nor2
 
