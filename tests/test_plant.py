@@ -17,9 +17,13 @@ def tt():
 
 
 def flat(params, frequency):
-    """every band at one frequency, 1 Hz/V of tuning so the ring's rate never moves"""
+    """every band at one frequency, 1 Hz/V of tuning so the ring's rate never moves, and
+    a held difference of 0.325 V/rad whose falling crossing lies at the ring's, with no
+    pump offset, so the lock point sits on the crossing"""
     poly = np.array([[0.0, 1.0, frequency + band] for band in range(plant.BANDS)])
-    return plant.replace(params, band_poly=poly)
+    fraction = np.linspace(-0.5, 0.5, 65)
+    return plant.replace(params, band_poly=poly, held_fraction=fraction,
+                         held_v=-0.325 * np.sin(2 * np.pi * fraction), pump_offset_a=0.0)
 
 
 def outputs(**values):
@@ -33,7 +37,7 @@ def filter_charge(loop):
     return loop.params.c2 * loop.vctrl + loop.params.c1 * loop.vc1
 
 
-GENERATORS = ("python -m drisa.plantcases", "python -m drisa.modelbench")
+GENERATORS = ("python -m drisa.modelbench",)
 
 
 def from_generator(params):
@@ -48,7 +52,7 @@ def test_case_files_load(corner):
 
 
 @pytest.mark.parametrize("generated_by, known", [
-    ("python -m drisa.plantcases (from build/ringbench/tt/tuning.csv)", True),
+    ("python -m drisa.plantcases (from build/ringbench/tt/tuning.csv)", False),
     ("python -m drisa.modelbench --corner tt --write-plant tests/cases/plant_tt.json", True),
     ("python -m nokit", False),
 ])

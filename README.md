@@ -90,7 +90,7 @@ All figures in this table come from the CI run on commit a3d2bf7. The loop bench
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which drisa/plantcases.py made from the ring bench's tables and the tt block figures.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit.
 
 ## Margins
 
@@ -108,6 +108,19 @@ Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `ma
 | first cycle off 6 GHz | -0.78 MHz | +0.38 MHz | within 1 MHz |
 
 These come from `make mismatch` by hand, seeds 1 to 6 on the working tree of 303cf36 and seeds 7 to 10 on that of 77ce236 with --resume, whose seed decks are the same. Every seed kept 24 ring cycles in each reference cycle.
+
+## Devices
+
+Every device of circuits/ and of the benches carries junction areas and perimeters (asej, adej, psej and pdej) from one rule, which drisa/junctions.py writes into the device lines and which a unit test checks on every line. Kit cells keep the kit's netlists, which carry none. The rule takes the fin pitch (27 nm), the gate pitch (54 nm) and gate width (20 nm), and the active extension past the last gate (25 nm) from the ASAP7 design rule manual, sections 3.3 FIN design rules, 3.4 GATE design rules and 3.5 ACTIVE design rules. A device of up to 16 fins is one finger, and a wider one is folded into an even number of fingers of at most 16 fins with the drains inside, as a wide device is drawn.
+
+| diffusion | length | area | perimeter |
+| --- | --- | --- | --- |
+| between two gates | 34 nm | 34 nm x W | 2 x 34 nm |
+| at an end of the row | 25 nm | 25 nm x W | 2 x 25 nm + W |
+
+W is the fins of a finger times 27 nm. A folded device's drain takes its n/2 inner diffusions, and its source the rest with both ends. The rule departs from the planar convention of the first trial, which gave every diffusion one edge across all of a device's fins and drew no device folded, because a diffusion between two gates has gates on both of its sides. The design leans on that. On the ring as sized now, the ring bench by hand at ss gives the top band at 0.50 V as 7.15 GHz with the rule and 4.38 GHz with the planar convention (`make junction-trial`, on commit 7557574).
+
+The inner node of every bank capacitor whose switch is open has a keeper of 100 kOhm to vdd. With junctions in series with the capacitor, that node's level sets the ring's frequency, and without a keeper it drifted over microseconds (failure note Open bank nodes drifted with junctions). A run started with uic holds those nodes at vdd through a conductance that falls to zero over its first nanosecond, since such a run starts every device with no charge.
 
 ## Top level
 
@@ -153,6 +166,8 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
 | make plots | the committed plots, each from its own run |
+| make plants | model bench at tt, ss and ff, writing the logic bench's plant files |
+| make junction-trial | ring bench at ss with the planar junction convention |
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
 

@@ -144,7 +144,7 @@ The plant reads one JSON file a corner, with SI units, through drisa.plant.load,
 | dead_zone_s | dead zone less the PFD reset pulse |
 | slip_threshold_v | held difference above which the slip detector flags |
 
-The first versions of tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `python -m drisa.plantcases` from the ring bench's tuning tables (build/ringbench/CORNER/tuning.csv) and the block figures in the Results section of the project's overview. They take the bands' quadratics through the ring bench's points, the filter at each corner's scale, and the dead zone and slip threshold of each corner. The sampler, pump, pulser and helper pump are measured at tt only, so ss and ff carry the tt figures for them. The held difference is a sinusoid whose slope at the falling crossing is the sampler's 0.325 V/rad. The pulse delay (50 ps) and the pump offset (0) are not measured yet and are assumed. The model bench replaces these files with its own probes.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the bands' quadratics from the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches.
 
 ## Bench
 
