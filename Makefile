@@ -49,7 +49,7 @@ wireload: $(VENV)
 	$(PYTHON) -m drisa.wireload --reference build/signoff/drisa/spec --reference-commit $$(git rev-parse --short HEAD) -j 3
 
 crossings: $(VENV)
-	$(PYTHON) -m drisa.crossings
+	$(PYTHON) -m drisa.crossings --parallel 3
 
 # the logic bench's plant files, from the model bench's own probes at each corner
 plants: $(VENV)

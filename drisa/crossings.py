@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -715,7 +716,11 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", choices=[c.name for c in CROSSINGS],
                         metavar="CROSSING",
                         help="run these crossings again and keep the others' recorded runs")
+    parser.add_argument("--parallel", type=int, default=1, metavar="N",
+                        help="crossings run at once, each with its own benches two at a time")
     args = parser.parse_args(argv)
+    if args.parallel < 1:
+        parser.error("--parallel must be 1 or more")
 
     out = ROOT / OUT
     out.mkdir(parents=True, exist_ok=True)
@@ -734,15 +739,19 @@ def main(argv=None):
     if not args.reuse:
         (out / OWN_CONFIG).write_text(own_config(corners))
         label = commit_label()
-        for crossing in CROSSINGS:
-            if args.only and crossing.name not in args.only:
-                continue
+        chosen = [c for c in CROSSINGS if not args.only or c.name in args.only]
+
+        def one(crossing):
             print(f"crossings: {' '.join(crossing.command(OUT))}", flush=True)
             _, cpu, wall, code = run_crossing(crossing, out)
-            saved[crossing.name] = {"label": label, "cpu": cpu, "wall": wall, "exit": code}
             print(f"crossings: {crossing.name} took {cpu / 60:.1f} CPU minutes, "
                   f"{wall / 60:.1f} wall minutes, signoff exit {code}", flush=True)
-            record.write_text(json.dumps(saved, indent=1))
+            return crossing.name, {"label": label, "cpu": cpu, "wall": wall, "exit": code}
+
+        with ThreadPoolExecutor(args.parallel) as pool:
+            for name, entry in pool.map(one, chosen):
+                saved[name] = entry
+                record.write_text(json.dumps(saved, indent=1))
 
     results = {}
     for crossing in CROSSINGS:
