@@ -1,7 +1,8 @@
 preset bench: levels, settling of the filter from either rail, drift when released, power
 
-Vsup vdd 0 {vdd}
-Vdut vdut 0 {vdd}
+* supply ramp gives an all-zero operating point, which the kit buffers solve at every crossing
+Vsup vdd 0 pwl(0 0 0.1n {vdd})
+Vdut vdut 0 pwl(0 0 0.1n {vdd})
 
 * codes through kit buffers with 20 ps edges
 * a: 00, 01 from vdd at 10 ns, 10 at 200 ns, 11 at 400 ns, released at 600 ns
