@@ -670,7 +670,7 @@ def document(results, timing):
     cpu = sum(timing[crossing.name]["cpu"] for crossing in CROSSINGS) / 60
     wall = sum(timing[crossing.name]["wall"] for crossing in CROSSINGS) / 60
     lines += ["", f"The six runs took {cpu:.1f} CPU minutes and {wall:.1f} minutes of wall time "
-                  f"with {JOBS} benches side by side.", ""]
+                  f"added over the runs, each with {JOBS} benches side by side.", ""]
 
     lines += ["## Verdicts", "",
               "A block works where its rows are met and its bench shows the function given in "

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -107,11 +108,28 @@ def run(deck, workdir, name):
     return run_timed(deck, workdir, name)[0]
 
 
+def write_spiceinit(workdir):
+    """the folder's .spiceinit, replaced in one step when it differs
+
+    Runs share a folder and start side by side, and an ngspice that read the file while
+    another run rewrote it in place loaded no models (loop bench at ss in CI on 3aa9d10)."""
+    path = Path(workdir) / ".spiceinit"
+    try:
+        if path.read_text() == SPICEINIT:
+            return path
+    except OSError:
+        pass
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
+    return path
+
+
 def run_timed(deck, workdir, name):
     """run one deck as run does, return the log text and the run's own CPU seconds"""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"

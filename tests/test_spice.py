@@ -265,3 +265,20 @@ def test_corner_with_a_missing_variable_fails(monkeypatch, key):
     monkeypatch.delenv(key)
     with pytest.raises(KeyError):
         Corner.from_env()
+
+
+def test_spiceinit_is_written_whole_and_left_alone_when_current(tmp_path):
+    from drisa.spice import SPICEINIT, write_spiceinit
+    path = write_spiceinit(tmp_path)
+    assert path.read_text() == SPICEINIT
+    stamp = path.stat().st_mtime_ns
+    inode = path.stat().st_ino
+    write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode and path.stat().st_mtime_ns == stamp
+    # a stale or truncated file is replaced by a new one, not rewritten in place
+    path.write_text("set num_threads=1\n")
+    old = path.stat().st_ino
+    write_spiceinit(tmp_path)
+    assert path.read_text() == SPICEINIT
+    assert path.stat().st_ino != old
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
