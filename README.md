@@ -67,7 +67,7 @@ The loop bench runs at N = 24 (6 GHz) at each corner, from one command under sig
 1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset's vlo and vhi, as the logic's gain step does. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code sets width times the Kvco of the quadratic through the preset's three levels to the logic's target, 330 ps GHz/V at the band that N = 24 keeps at tt and 33 ps GHz/V more or less for each band above or below it. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
 2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
 3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
-4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns, and a 3 ns pre-roll from the same state finds the transistor ring's phase (failure note Ten transistor cycles slipped from their start). The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
+4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns, the inner nodes of the ring's open bank switches are brought to vdd over the first nanosecond (failure note Open bank nodes drifted with junctions), and a 3 ns pre-roll from the same state finds the transistor ring's phase (failure note Ten transistor cycles slipped from their start). The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
 
 locked is 1 when the settling run is locked and both transistor runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. There the ring cycles are counted between the ring edges nearest successive sampling edges, so a lock phase that passes the ring's crossing keeps its count. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two trajectories over the cycles both ran, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. In CI on 321b2d5 the gap over ten cycles of both runs fell to 0.36 to 0.52 of its start by the fifth cycle, so the run below the lock phase now stops there. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of the ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step.
 
@@ -84,30 +84,30 @@ locked is 1 when the settling run is locked and both transistor runs hold exactl
 
 All figures in this table come from the CI run on commit a3d2bf7. The loop bench took 38 to 41 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 in that on 321b2d5. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
-`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b and took 33.0 CPU minutes. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
+`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b, before the devices carried junctions, and took 33.0 CPU minutes, and it has not been run since. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
 
 ## Model and logic
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches the band by counting ring edges, measures the ring's gain at the preset's three levels and the pulser's delay as an oscillator at two codes, sets the trim so that pulse width times the local Kvco meets a target that follows the kept band (330 ps GHz/V at the band N keeps at tt, a tenth more for each band above it and a tenth less for each below, because the sampler's gain and the pump's gm follow the devices' speed; the bands N keeps at tt, 4, 5, 5, 6, 7, 7, 8, 9 and 9 for N = 16 to 24, come from the model bench by hand at tt on 93e0b05, and `python -m drisa.modelbench --centre` on that run and the runs by hand at ss and ff on d01bc07 found 320 ps GHz/V, which clears the bandwidth limits by x1.09 as 330 does there, so the target stayed), lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 17 cases and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit.
 
 ## Margins
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 04d0e30, set against the CI run on a3d2bf7, whose benches are the same, found every row met at wscale 2 except the bandwidth, which rose to 10.20 to 15.46 MHz at tt and 11.08 to 15.84 MHz at ff, over the specification's 15 MHz at three of nine N at each. The slower ring keeps a higher band at each N, and the trim target follows the band, as it is meant to follow the devices' speed, so the loop gain rises with no rise in the sampler's gain or the pump's gm that the target stands for. Taking the logic's band table from the wscale 2 ring would lower every wscale 1 figure by as much, and their least margin is already on the low side, 8.14 MHz at ss, so the table waits for the extracted layout and the miss stays on signoff/pending. The ring lost 0.31 to 0.36 GHz at its top and gained 3 to 3.7 points of overlap, the loop locked at every corner with spur at most -67.2 dBc and deterministic jitter at most 0.45 ps, and power at tt rose from 2.36 to 2.43 mW. The loop bench's transistor runs needed vctrl held while their internal nodes start, without which the ff run started 0.13% fast (failure note Ten transistor cycles slipped from their start), and the deadzone deck's search needed a wider second bracket at ss (failure note Dead-zone search missed its edge with doubled wire loads).
 
-`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Every block worked at every crossing, with every project row and ring row met. The first run stopped five benches on the simulator, none on the circuit: the pulser and sampler at slow and cold on their operating points, the ring bench on a singular matrix that ngspice had recovered from, the gmpump on its last time step and the preset on a stall. Each is mended in its bench or in the deck runner (drisa/spice.py), with a failure note in doc/failures, and the three crossings they stopped were run again. The tightest figures there are the pulser's longest pulse, 360.9 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.118 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
+`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on the design with junctions, on 26c2d39 for five of the six and on 3aa9d10 for ss at 0.665 V and -40 C, found every block working at every crossing, with every project row and ring row met. The first run stopped the preset bench at slow and cold on its operating point, which the bench's supply ramp mends (failure note Preset bench lost its operating point at slow and cold on klu). The tightest figures there are the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
 `make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt, each in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes in its own run, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (failure note Mismatch seeds started their ten cycles off frequency). A seed whose first cycle runs 1 MHz or more off fails. A whole seed takes 16 to 20 CPU minutes, 8 to 12 of them in the ten cycles, so four whole seeds do not fit the CI budget beside the loop bench. CI runs the same four seeds' overlap alone (the mismatch bench with --ring-only), and spur_mismatch and dj_mismatch stay on signoff/pending with the figures of the ten seeds below.
 
-| seeds 1 to 10, tt, schematic | least | most | limit |
+| seeds 1 to 10, tt, schematic before junctions | least | most | limit |
 | --- | --- | --- | --- |
 | overlap of adjacent bands | 56.2% | 61.0% | at least 20% |
 | reference spur at 6 GHz | -96.6 dBc | -64.7 dBc | at most -32 dBc |
 | deterministic jitter | 0.016 ps | 0.159 ps | at most 3 ps |
 | first cycle off 6 GHz | -0.78 MHz | +0.38 MHz | within 1 MHz |
 
-These come from `make mismatch` by hand, seeds 1 to 6 on the working tree of 303cf36 and seeds 7 to 10 on that of 77ce236 with --resume, whose seed decks are the same. Every seed kept 24 ring cycles in each reference cycle.
+These come from `make mismatch` by hand before the devices carried junctions, seeds 1 to 6 on the working tree of 303cf36 and seeds 7 to 10 on that of 77ce236 with --resume, whose seed decks are the same, and have not been rerun on the design with junctions. Every seed kept 24 ring cycles in each reference cycle.
 
 ## Devices
 
