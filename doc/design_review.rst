@@ -151,9 +151,9 @@ The design was reviewed after the loop had been signed at three corners with the
      - No device of the design's own circuits carried junction areas or perimeters, which BSIM-CMG then takes as zero. With the planar convention on every device the top band at 0.50 V fell from 9.90 to 5.09 GHz at tt and from 7.98 to 3.46 GHz at ss, so range_high failed at both.
      - high
      - One junction rule from the kit's fin pitch, gate pitch and active extension, in drisa/junctions.py, puts areas and perimeters on every device of circuits/ and of the benches, and a unit test fails on any device line that does not carry it. The rule folds every device of more than 16 fins into an even number of fingers with the drains inside. The ring's fixed capacitors were cut from 950 to 800 fins, the inner node of every open bank switch got a 100 kOhm keeper to vdd, and the pfd, pulser, sampler, gmpump, divider, counter and slip detector were resized.
-     - ring bench at tt, ss and ff in CI on 3aa9d10; the top band at 0.50 V at ss with the rule and with the planar convention (make junction-trial on 7557574, 7.15 and 4.38 GHz); the ring at ss with doubled wire loads by hand on 93e0b05 (6.93 GHz); the unit test of the rule on every device line
+     - ring bench at tt, ss and ff in CI on 9986146; the top band at 0.50 V at ss with the rule and with the planar convention (make junction-trial by hand on d01bc07, 7.15 and 4.38 GHz); the ring bench at ss with doubled wire loads by hand on 4cdf02c (6.93 GHz); the unit test of the rule on every device line
    * - M5
      - The logic bench's plant files came from the ring bench's tables and the tt block figures, so ss and ff carried tt's sampler gain, pump gm and pulse widths, an assumed pulse delay and no pump offset.
      - medium
      - `make plants` runs the model bench at tt, ss and ff and writes each plant file from that run's own probes, naming the command and commit in the file.
-     - make plants on 7557574, which wrote the three plant files; the logic bench, 17 cases of 17 on the plant of tt, in CI on 3aa9d10
+     - make plants on 7557574, which wrote the three plant files; the logic bench, 17 cases of 17 on the plant of tt, in CI on 9986146

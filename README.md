@@ -19,46 +19,48 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.825 GHz | 2.334 GHz | 3.293 GHz | ring bench, signoff run in CI on commit a3d2bf7 | schematic |
-| highest band at 0.50 V | at least 6.0 GHz | 9.904 GHz | 7.892 GHz | 11.992 GHz | same | schematic |
-| least overlap of adjacent bands | at least 20% of a step | 57.9% | 44.5% | 69.9% | same | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 9986146 | schematic |
+| highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
+| least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), same CI run | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -80.3 dBc | -65.4 dBc | -53.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.27 ps | 0.35 ps | 0.74 ps | same | schematic |
-| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.36 mW | 1.56 mW | 3.52 mW | same | schematic |
-| model against transistors on a phase step | at most 20% of the step | 7.3% | 9.6% | 8.8% | loop bench, settling run against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 9.45 to 13.05 MHz | 8.14 to 12.05 MHz | 9.21 to 13.38 MHz | model bench, same CI run | model |
-| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.7 deg | 66.9 to 68.9 deg | 65.4 to 67.5 deg | same | model |
-| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.22 us | 3.01 to 3.14 us | 3.01 to 3.24 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.08 ps | 1.30 ps | 1.00 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| reference spur at 6 GHz | at most -32 dBc | -65.5 dBc | -65.7 dBc | -53.5 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.51 ps | 0.27 ps | 1.31 ps | same | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.54 mW | 1.64 mW | 3.68 mW | same | schematic |
+| model against transistors on a phase step | at most 20% of the step | 10.9% | 9.3% | 7.2% | loop bench, settling run against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 8.96 to 13.04 MHz | 10.37 to 13.74 MHz | 8.74 to 12.70 MHz | model bench, same CI run | model |
+| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.6 deg | 65.8 to 67.9 deg | 64.9 to 67.4 deg | same | model |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.19 us | 3.01 to 3.18 us | 3.01 to 3.28 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.12 ps | 1.21 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 17 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
-| least overlap over four mismatch seeds | at least 20% | 56.2% | | | mismatch bench, overlap alone, same CI run | schematic |
-| spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch), not in CI | schematic |
+| least overlap over four mismatch seeds | at least 20% | 64.6% | | | mismatch bench, overlap alone, same CI run | schematic |
+| spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch) before junctions, not in CI and not rerun | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit b154bda ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 30.2 minutes of wall time on 8 cores, against the 35 planned, and about 200 CPU minutes, against the 240 planned: the loop bench 34.1, 32.0 and 36.6 CPU minutes at tt, ss and ff (probes, settling run and the two transistor runs), the model bench 17.7, 16.8 and 17.0, the ring bench 4.7, 4.4 and 4.7, the mismatch bench's four overlaps 16.9, and about 15 for the logic bench, the deadzone and pulser decks and the unit tests, the decks taken from their run times in the CI run on 321b2d5. The benches beside the loop bench's chain run at a lower priority (nice 10), because in the CI run on a3d2bf7, without it, the settling runs waited for cores and the run took 35.9 minutes and about 237 CPU minutes. The loop bench's chain of probes, settling run and ten-cycle run is the longest path, about 30 minutes at ff. The figures in the tables come from the CI run on a3d2bf7, whose benches are the same as b154bda's but for the priorities and the mended deadzone search, and the CI run on b154bda printed the same figures for every row. The settling runs took 33 (tt), 32 (ss) and 36 (ff) reference cycles, the ff run cut from the model's 60 by the bench's limit, and met the lock test with a drift of 0.25, 0.11 and 0.51 ps.
+The CI run on commit 9986146 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 24.8 minutes of wall time on 8 cores and 162.8 CPU minutes in all, the user and system time of the whole run read with GNU time. The benches' own figures in that run were 29.4, 26.8 and 30.5 CPU minutes for the loop bench at tt, ss and ff (probes, settling run and the two transistor runs), 13.3, 13.5 and 13.0 for the model bench, 4.1, 4.1 and 4.3 for the ring bench and 12.8 for the mismatch bench's four overlaps, and the unit tests ran beside them. The settling runs took 36 (tt), 32 (ss) and 36 (ff) reference cycles, tt and ff cut from the model's 55 and 56 by the bench's limit, and met the lock test with a drift of 0.06, 0.07 and 0.57 ps. An earlier CI run on 3aa9d10 failed at ss, where a probe of the loop bench loaded no models (failure note Loop bench lost its models to a shared .spiceinit), and printed the same figures for every other row.
 
-The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ss, N = 20 (8.14 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high, so the trim comes out a code short. The model bench's runs at loop gain x0.77 and x1.27 give 7.3 to 9.9 and 12.2 to 17.1 MHz at tt, 6.2 to 9.0 and 10.6 to 15.7 MHz at ss, and 7.3 to 10.3 and 11.5 to 17.3 MHz at ff.
+The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ff, N = 16 (8.74 MHz), and at tt, N = 21 (8.96 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high. The model bench's runs at loop gain x0.77 and x1.27 give 6.9 to 9.8 and 11.5 to 17.1 MHz at tt, 7.8 to 10.3 and 13.5 to 17.8 MHz at ss, and 7.0 to 9.8 and 10.9 to 16.4 MHz at ff.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
-| band step at 0.35 V | 7.09 to 8.61% | 6.87 to 8.46% | 7.29 to 8.80% | ring bench, signoff run in CI on commit a3d2bf7 | schematic |
-| ring and replica power, band nearest 6 GHz at vmid | 2.16 mW | 1.41 mW | 3.34 mW | same | schematic |
-| local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.26 | same | schematic |
-| band, trim and pulse at N = 24 in the loop bench | 9, 5, 110 ps | 12, 8, 159 ps | 7, 2, 63 ps | loop bench, same CI run | schematic |
-| analog area estimate | 1889 um2 | 2214 um2 | 1575 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
-| dead zone less PFD reset, up / down | 279 / 280 ps | 338 / 339 ps | 242 / 242 ps | deadzone bench, same CI run | schematic |
-| longest trimmed pulse | 473 ps | 538 ps | 395 ps | pulser bench, same CI run | schematic |
-| trimmed pulse at codes 0, 8, 16, 24, 31 | 44, 154, 270, 381, 473 ps | | | pulser bench, signoff sim at tt on the circuits of commit e741568 | schematic |
-| sampler gain and tracking bandwidth | 0.325 V/rad, 26 GHz | | | sampler bench, same | schematic |
-| gmpump transconductance at 0.20, 0.35, 0.50 V | 27.0, 26.0, 24.9 uS | | | gmpump bench, same | schematic |
-| helper pump up and down at 0.35 V | 48.4 and 48.4 uA | | | fllpump bench, same | schematic |
-| slip threshold | 124 mV | | | slipdet bench, same | schematic |
-| divider ratios, N = 16 to 24 | exact | | | divider bench, same | schematic |
-| divide-by-2 and counter, highest input | 20 GHz, 16 GHz or more | | | div2 and counter benches, same | schematic |
-| output buffer edges and power at 6 GHz | 18 / 13 ps, 24 uW | | | outbuf bench, same | schematic |
-| preset levels | 0.250, 0.350, 0.450 V | | | preset bench, same | schematic |
+| band step at 0.35 V | 6.05 to 8.10% | 5.67 to 7.83% | 6.48 to 8.43% | ring bench, signoff run in CI on commit 9986146 | schematic |
+| ring and replica power, band nearest 6 GHz at vmid | 2.23 mW | 1.44 mW | 3.45 mW | same | schematic |
+| local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.27 | same | schematic |
+| band, trim and pulse at N = 24 in the loop bench | 9, 6, 125 ps | 13, 10, 187 ps | 7, 3, 73 ps | loop bench, same CI run | schematic |
+| analog area estimate | 1885 um2 | 2210 um2 | 1571 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
+| dead zone less PFD reset, up / down | 287 / 286 ps | 347 / 347 ps | 247 / 247 ps | deadzone bench, same CI run | schematic |
+| longest trimmed pulse | 472 ps | 526 ps | 397 ps | pulser bench, same CI run | schematic |
+| trimmed pulse at codes 0, 8, 16, 24, 31 | 41, 152, 266, 379, 472 ps | 42, 164, 290, 418, 526 ps | 40, 133, 228, 321, 397 ps | pulser bench, same CI run | schematic |
+| sampler gain and tracking bandwidth | 0.324 V/rad, 26.1 GHz | 0.274 V/rad, 19.7 GHz | 0.348 V/rad, 33.6 GHz | sampler bench: make blocks at tt on 4ff9583, and at ss and ff the plain corners of make crossings on 26c2d39 | schematic |
+| gmpump transconductance at 0.20, 0.35, 0.50 V | 27.3, 26.0, 25.0 uS | 21.4, 20.4, 18.5 uS | 34.9, 33.5, 32.4 uS | gmpump bench, same runs | schematic |
+| helper pump up and down at 0.35 V | 48.4 and 48.4 uA | 49.4 and 49.6 uA | 47.4 and 47.3 uA | fllpump bench, same runs | schematic |
+| slip threshold, positive and negative | 124.8 mV | 136.5 and 140.0 mV | 104.9 mV | slipdet bench, same runs | schematic |
+| divider ratios, N = 16 to 24 | exact | exact | exact | divider bench, same runs | schematic |
+| divide-by-2 and counter, highest input | 18 GHz, 14 GHz | 12 GHz, 10 GHz | 27 GHz, 16 GHz or more | div2 and counter benches, same runs | schematic |
+| output buffer edges and power at 6 GHz | 18.9 / 13.8 ps, 25.6 uW | 28.0 / 19.1 ps, 22.5 uW | 13.5 / 10.5 ps, 30.1 uW | outbuf bench, same runs | schematic |
+| preset levels | 0.250, 0.350, 0.450 V | 0.237, 0.332, 0.426 V | 0.262, 0.368, 0.474 V | preset bench, same runs | schematic |
+
+The circuits of 26c2d39 are those of 4ff9583 and 9986146, whose benches differ from it only in the preset bench's supply ramp, which gave the same figures at tt and ff to the digits printed (failure note Preset bench lost its operating point at slow and cold on klu), and in how a run folder's .spiceinit is written.
 
 ## Closed loop
 
@@ -73,16 +75,16 @@ locked is 1 when the settling run is locked and both transistor runs hold exactl
 
 | loop bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, lock voltage, local Kvco | 9, 0.361 V, 3.67 GHz/V | 12, 0.325 V, 3.14 GHz/V | 7, 0.335 V, 4.65 GHz/V |
-| the logic's Kvco, target, trim code and pulse | 3.08 GHz/V, 330 ps GHz/V, 5, 110 ps | 2.75 GHz/V, 429 ps GHz/V, 8, 159 ps | 3.98 GHz/V, 264 ps GHz/V, 2, 63 ps |
-| measured step and settled phase | 12.7 ps, 9.5 ps | 12.0 ps, 15.4 ps | 11.8 ps, 6.5 ps |
-| drift and spread over the last 20 cycles | 0.25 ps, 0.45 ps | 0.11 ps, 0.57 ps | 0.51 ps, 0.69 ps |
-| phase over the ten cycles from 3 ps above | 13.5 to 10.8 ps | 19.8 to 24.1 ps | 10.3 to -0.2 ps |
-| gap of the two runs, first to fifth cycle | 5.9 to 1.3 ps | 6.1 to 2.2 ps | 5.9 to 1.3 ps |
+| band, lock voltage, local Kvco | 9, 0.416 V, 2.49 GHz/V | 13, 0.343 V, 2.86 GHz/V | 7, 0.340 V, 4.67 GHz/V |
+| the logic's Kvco, target, trim code and pulse | 2.70 GHz/V, 330 ps GHz/V, 6, 125 ps | 2.56 GHz/V, 462 ps GHz/V, 10, 187 ps | 3.87 GHz/V, 264 ps GHz/V, 3, 73 ps |
+| measured step and settled phase | 13.3 ps, 9.5 ps | 10.0 ps, 16.8 ps | 12.2 ps, 7.4 ps |
+| drift and spread over the last 20 cycles | 0.06 ps, 0.54 ps | 0.07 ps, 0.26 ps | 0.57 ps, 0.70 ps |
+| phase over the ten cycles from 3 ps above | 13.5 to 6.6 ps | 21.1 to 24.0 ps | 11.2 to -1.4 ps |
+| gap of the two runs, first to fifth cycle | 5.9 to 2.5 ps | 6.0 to 2.1 ps | 6.0 to 0.9 ps |
 | helper pulses in any run | 0 | 0 | 0 |
-| CPU minutes in CI: probes, settling run, ten cycles, five cycles | 6.5, 16.3, 9.7, 6.1 | 6.6, 15.7, 9.1, 5.7 | 6.5, 18.0, 9.3, 5.8 |
+| CPU minutes in CI: probes, settling run, ten cycles, five cycles | 5.0, 10.9, 9.2, 4.3 | 5.2, 10.0, 7.6, 4.0 | 5.2, 11.2, 9.3, 4.8 |
 
-All figures in this table come from the CI run on commit a3d2bf7. The loop bench took 38 to 41 CPU minutes a corner there, no run of it over 30. The whole top level holds 1,226 of the design's own transistors and 622 capacitors, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. The fitted dividers cut the settling run from 22 to 25 CPU minutes a corner in the CI run on 930d86e to 14 to 17 in that on 321b2d5. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
+All figures in this table come from the CI run on commit 9986146, where no run of the loop bench took over 30 CPU minutes. The whole top level holds 1,226 of the design's own transistors, 622 capacitors and the ring's 66 keepers, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b, before the devices carried junctions, and took 33.0 CPU minutes, and it has not been run since. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
 
@@ -94,7 +96,7 @@ The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter, searches th
 
 ## Margins
 
-Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 04d0e30, set against the CI run on a3d2bf7, whose benches are the same, found every row met at wscale 2 except the bandwidth, which rose to 10.20 to 15.46 MHz at tt and 11.08 to 15.84 MHz at ff, over the specification's 15 MHz at three of nine N at each. The slower ring keeps a higher band at each N, and the trim target follows the band, as it is meant to follow the devices' speed, so the loop gain rises with no rise in the sampler's gain or the pump's gm that the target stands for. Taking the logic's band table from the wscale 2 ring would lower every wscale 1 figure by as much, and their least margin is already on the low side, 8.14 MHz at ss, so the table waits for the extracted layout and the miss stays on signoff/pending. The ring lost 0.31 to 0.36 GHz at its top and gained 3 to 3.7 points of overlap, the loop locked at every corner with spur at most -67.2 dBc and deterministic jitter at most 0.45 ps, and power at tt rose from 2.36 to 2.43 mW. The loop bench's transistor runs needed vctrl held while their internal nodes start, without which the ff run started 0.13% fast (failure note Ten transistor cycles slipped from their start), and the deadzone deck's search needed a wider second bracket at ss (failure note Dead-zone search missed its edge with doubled wire loads).
+Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 4ff9583, set against the CI run on 9986146, whose circuits and benches are the same (the tree changed only in documents and plots during the run), found range, overlap, lock, spur, deterministic jitter, power and model agreement met at every corner at wscale 2. The ring lost 0.22 to 0.29 GHz at its top, which leaves 6.93 GHz at ss against the specification's 6.0 GHz, and gained 2.4 to 2.8 points of overlap. The loop locked at every corner with spur at most -56.97 dBc and deterministic jitter at most 1.04 ps, and power at tt was 2.44 mW. The model bench's rows have no figure at wscale 2, because at ff its random-jitter estimate stopped when kicks of twice the charge moved the ring's crossings 13.7% of the sensitivity's peak off a line, and signoff then takes none of the three corners. The bandwidth that the bench printed before it stopped reached 11.10 to 15.87 MHz at tt, 8.43 to 12.27 MHz at ss and 8.88 to 14.81 MHz at ff, over the specification's 15 MHz at tt, so the wireload item stays on signoff/pending.
 
 `make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on the design with junctions, on 26c2d39 for five of the six and on 3aa9d10 for ss at 0.665 V and -40 C, found every block working at every crossing, with every project row and ring row met. The first run stopped the preset bench at slow and cold on its operating point, which the bench's supply ramp mends (failure note Preset bench lost its operating point at slow and cold on klu). The tightest figures there are the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
@@ -118,7 +120,7 @@ Every device of circuits/ and of the benches carries junction areas and perimete
 | between two gates | 34 nm | 34 nm x W | 2 x 34 nm |
 | at an end of the row | 25 nm | 25 nm x W | 2 x 25 nm + W |
 
-W is the fins of a finger times 27 nm. A folded device's drain takes its n/2 inner diffusions, and its source the rest with both ends. The rule departs from the planar convention of the first trial, which gave every diffusion one edge across all of a device's fins and drew no device folded, because a diffusion between two gates has gates on both of its sides. The design leans on that. On the ring as sized now, the ring bench by hand at ss gives the top band at 0.50 V as 7.15 GHz with the rule and 4.38 GHz with the planar convention (`make junction-trial`, on commit 7557574).
+W is the fins of a finger times 27 nm. A folded device's drain takes its n/2 inner diffusions, and its source the rest with both ends. The rule departs from the planar convention of the first trial, which gave every diffusion one edge across all of a device's fins and drew no device folded, because a diffusion between two gates has gates on both of its sides. The design leans on that. On the ring as sized now, the ring bench by hand at ss gives the top band at 0.50 V as 7.15 GHz with the rule and 4.38 GHz with the planar convention (`make junction-trial` by hand on the tree of d01bc07, whose ring, replica, sampler, filter and preset are those of 9986146).
 
 The inner node of every bank capacitor whose switch is open has a keeper of 100 kOhm to vdd. With junctions in series with the capacitor, that node's level sets the ring's frequency, and without a keeper it drifted over microseconds (failure note Open bank nodes drifted with junctions). A run started with uic holds those nodes at vdd through a conductance that falls to zero over its first nanosecond, since such a run starts every device with no charge.
 

@@ -168,29 +168,29 @@ The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with 
 
 ### Results
 
-Run of `python -m drisa.logicbench --workdir build/trimrule/final` on the uncommitted working tree (trim target following the kept band), RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json as written by drisa.plantcases. It took 67 CPU seconds in all, and `signoff sim signoff/drisa.toml logic` on the same tree gave the same three figures in 53 CPU seconds.
+Run of `python -m drisa.logicbench --workdir build/j5/logic` on the tree of 7557574 with the plant files that `make plants` wrote from it (committed in 4cdf02c), RTL in Icarus 13 against the plant (a model) of tests/cases/plant_tt.json. It took 129 CPU seconds in all, and the signoff run in CI on 9986146 gave the same three figures.
 
 | case | result | lock time | band | trim | other |
 | --- | --- | --- | --- | --- | --- |
-| cold_n16 | pass | 3.008 us | 4 | 10 | vctrl 0.291 V |
-| cold_n20 | pass | 3.008 us | 7 | 7 | vctrl 0.279 V |
-| cold_n24 | pass | 3.008 us | 9 | 5 | vctrl 0.367 V |
-| band_low_0.3 | pass | 3.008 us | 0 | 5 | ideal 5, Kvco 1.69 GHz/V, vctrl 0.401 V |
-| band_low_0.7 | pass | 3.008 us | 1 | 6 | ideal 6, Kvco 1.79 GHz/V, vctrl 0.303 V |
-| band_high_0.3 | pass | 3.008 us | 14 | 12 | ideal 12, Kvco 2.38 GHz/V, vctrl 0.408 V |
-| band_high_0.7 | pass | 3.008 us | 15 | 11 | ideal 11, Kvco 2.49 GHz/V, vctrl 0.295 V |
-| trim_5.50 | pass | 3.008 us | 8 | 7 | ideal 7, Kvco 2.36 GHz/V |
-| trim_6.00 | pass | 3.008 us | 9 | 5 | ideal 5, Kvco 2.83 GHz/V |
-| trim_6.17 | pass | 3.008 us | 9 | 5 | ideal 5, Kvco 2.88 GHz/V |
+| cold_n16 | pass | 3.008 us | 4 | 7 | vctrl 0.308 V |
+| cold_n20 | pass | 3.008 us | 7 | 6 | vctrl 0.325 V |
+| cold_n24 | pass | 3.008 us | 9 | 6 | vctrl 0.422 V |
+| band_low_0.3 | pass | 3.008 us | 0 | 4 | ideal 4, Kvco 1.95 GHz/V, vctrl 0.391 V |
+| band_low_0.7 | pass | 3.008 us | 1 | 4 | ideal 4, Kvco 2.26 GHz/V, vctrl 0.314 V |
+| band_high_0.3 | pass | 3.008 us | 14 | 9 | ideal 9, Kvco 2.88 GHz/V, vctrl 0.390 V |
+| band_high_0.7 | pass | 3.008 us | 15 | 8 | ideal 8, Kvco 3.32 GHz/V, vctrl 0.315 V |
+| trim_5.50 | pass | 3.008 us | 8 | 5 | ideal 5, Kvco 2.86 GHz/V |
+| trim_6.00 | pass | 3.008 us | 9 | 5 | ideal 5, Kvco 3.10 GHz/V |
+| trim_6.17 | pass | 3.008 us | 10 | 4 | ideal 5, Kvco 3.42 GHz/V |
 | band_fail | pass | | 15 | | STATUS 0x08 |
 | trim_fail | pass | | 9 | | STATUS 0x10 |
 | bad_n | pass | 3.008 us | | | n stayed 20 |
 | relock | pass | 3.008 us | | | lost 4 cycles after the kick, relocked |
 | lost | pass | 3.008 us | | | lost 4 cycles after the kick, oe high for those 4 cycles only |
 | ndiv_locked | pass | 3.008 us, then 3.008 us | | | n 24 until start, then 20 |
-| manual | pass | 1.424 us | 9 | 5 | |
+| manual | pass | 1.424 us | 9 | 6 | |
 
-failures = 0, cases_passed = 17 and unknown_outputs = 0. The trim cases keep the typical band, so only the four band cases reach the table's offsets, from -4 (band_low_0.3) to +6, held to +5 (band_high_0.7). With the target of 340 ps GHz/V these four cases gave trims of 12, 10, 7 and 7. The cases were not run on this tree against the plants that the model bench writes, nor against tests/cases/plant_ss.json and plant_ff.json.
+failures = 0, cases_passed = 17 and unknown_outputs = 0. The band cases reach the table's offsets from -4 (band_low_0.3) to +6, held to +5 (band_high_0.7), and trim_6.17 keeps the band above the one N = 24 keeps at tt. The cases ran against the plant of tt only, not against tests/cases/plant_ss.json and plant_ff.json.
 
 Each of the following deliberate bugs, applied to a copy of the RTL, was caught by the bench in a run by hand on the tree before the sampling step and the target changed (fixed 96-cycle sampling step, target 375 ps GHz/V). They are the fifth band step removed (band_low_0.7 and band_high_0.7 keep the lower band), the trim target doubled (trim_6.00 gave code 16 against 6), oe left open after a slip (lost), NDIV applied at the write (ndiv_locked), lost never set (relock), a bad N accepted (bad_n), a gain count read while the gate is high (cold_n24), and oe without a reset (the reset test gave 35 unknown output bits). tests/test_logicbench.py keeps the first and the last of these as tests, and they run on the current tree. It also plants u held at 10, the single target of before, which band_low_0.3 and band_high_0.7 report as trim misses.
 
