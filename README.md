@@ -173,7 +173,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
 
-The plots in doc/plots are written only by `make plots`. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
+The plots in doc/plots are written only by `make plots`, whose run on 4ff9583 made the committed ones, the tuning curves again on 78dc359, whose circuits are the same. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
 
 ## Files
 
