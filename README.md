@@ -51,7 +51,7 @@ The bandwidth row is met with the trim target that follows the kept band (failur
 | dead zone less PFD reset, up / down | 287 / 286 ps | 347 / 347 ps | 247 / 247 ps | deadzone bench, same CI run | schematic |
 | longest trimmed pulse | 472 ps | 526 ps | 397 ps | pulser bench, same CI run | schematic |
 | trimmed pulse at codes 0, 8, 16, 24, 31 | 41, 152, 266, 379, 472 ps | 42, 164, 290, 418, 526 ps | 40, 133, 228, 321, 397 ps | pulser bench, same CI run | schematic |
-| sampler gain and tracking bandwidth | 0.324 V/rad, 26.1 GHz | 0.274 V/rad, 19.7 GHz | 0.348 V/rad, 33.6 GHz | sampler bench: make blocks at tt on 4ff9583, and at ss and ff the plain corners of make crossings on 26c2d39 | schematic |
+| sampler gain and tracking bandwidth | 0.324 V/rad, 26.1 GHz | 0.274 V/rad, 19.7 GHz | 0.348 V/rad, 33.6 GHz | sampler bench: make blocks at tt on 4ff9583, and its command at ss and ff, each with its own --out, on the same tree | schematic |
 | gmpump transconductance at 0.20, 0.35, 0.50 V | 27.3, 26.0, 25.0 uS | 21.4, 20.4, 18.5 uS | 34.9, 33.5, 32.4 uS | gmpump bench, same runs | schematic |
 | helper pump up and down at 0.35 V | 48.4 and 48.4 uA | 49.4 and 49.6 uA | 47.4 and 47.3 uA | fllpump bench, same runs | schematic |
 | slip threshold, positive and negative | 124.8 mV | 136.5 and 140.0 mV | 104.9 mV | slipdet bench, same runs | schematic |
@@ -60,7 +60,7 @@ The bandwidth row is met with the trim target that follows the kept band (failur
 | output buffer edges and power at 6 GHz | 18.9 / 13.8 ps, 25.6 uW | 28.0 / 19.1 ps, 22.5 uW | 13.5 / 10.5 ps, 30.1 uW | outbuf bench, same runs | schematic |
 | preset levels | 0.250, 0.350, 0.450 V | 0.237, 0.332, 0.426 V | 0.262, 0.368, 0.474 V | preset bench, same runs | schematic |
 
-The circuits of 26c2d39 are those of 4ff9583 and 9986146, whose benches differ from it only in the preset bench's supply ramp, which gave the same figures at tt and ff to the digits printed (failure note Preset bench lost its operating point at slow and cold on klu), and in how a run folder's .spiceinit is written.
+The block benches' figures at ss and ff in these runs are those of the plain ss and ff runs of make crossings on 26c2d39 to the digits printed, but for the preset's drift at ss, which its supply ramp moved from 340.6 to 338.3 uV.
 
 ## Closed loop
 
@@ -173,7 +173,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
 
-The plots in doc/plots are written only by `make plots`, whose run on 4ff9583 made the committed ones, the tuning curves again on 78dc359, whose circuits are the same. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
+The plots in doc/plots are written only by `make plots`, whose run on 4ff9583 made the committed ones, the tuning curves again on 12a372f, whose circuits are the same. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
 
 ## Files
 
