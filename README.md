@@ -37,7 +37,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 | spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch) before junctions, not in CI and not rerun | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 9986146 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 24.8 minutes of wall time on 8 cores and 162.8 CPU minutes in all, the user and system time of the whole run read with GNU time. The benches' own figures in that run were 29.4, 26.8 and 30.5 CPU minutes for the loop bench at tt, ss and ff (probes, settling run and the two transistor runs), 13.3, 13.5 and 13.0 for the model bench, 4.1, 4.1 and 4.3 for the ring bench and 12.8 for the mismatch bench's four overlaps, and the unit tests ran beside them. The settling runs took 36 (tt), 32 (ss) and 36 (ff) reference cycles, tt and ff cut from the model's 55 and 56 by the bench's limit, and met the lock test with a drift of 0.06, 0.07 and 0.57 ps. An earlier CI run on 3aa9d10 failed at ss, where a probe of the loop bench loaded no models (failure note Loop bench lost its models to a shared .spiceinit), and printed the same figures for every other row.
+The CI run on commit 9986146 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 24.8 minutes of wall time on 8 cores and 162.8 CPU minutes in all, the user and system time of the whole run read with GNU time. The benches' own figures in that run were 29.4, 26.8 and 30.5 CPU minutes for the loop bench at tt, ss and ff (probes, settling run and the two transistor runs), 13.3, 13.5 and 13.0 for the model bench, 4.1, 4.1 and 4.3 for the ring bench and 12.8 for the mismatch bench's four overlaps, and the unit tests ran beside them. The settling runs took 36 (tt), 32 (ss) and 36 (ff) reference cycles, tt and ff cut from the model's 55 and 56 by the bench's limit, and met the lock test with a drift of 0.06, 0.07 and 0.57 ps. An earlier CI run on 3aa9d10 failed at ss, where a probe of the loop bench loaded no models (failure note Loop bench lost its models to a shared .spiceinit), and printed the same figures for every row it could judge.
 
 The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ff, N = 16 (8.74 MHz), and at tt, N = 21 (8.96 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high. The model bench's runs at loop gain x0.77 and x1.27 give 6.9 to 9.8 and 11.5 to 17.1 MHz at tt, 7.8 to 10.3 and 13.5 to 17.8 MHz at ss, and 7.0 to 9.8 and 10.9 to 16.4 MHz at ff.
 
