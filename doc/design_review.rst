@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The PFD reset pulse lengthens every up pulse, so a 170 ps dead zone hides only 130 ps of phase error at N = 16.
      - medium
      - The dead zone less the reset pulse lies within its window at every corner (200 to 400 ps after S1).
-     - deadzone bench prints dz_up_ps and dz_dn_ps at every corner, judged by the project's rows; model run with 1.5 ps rms jitter for 50 us (pending)
+     - deadzone bench prints dz_up_ps and dz_dn_ps at every corner, judged by the project's rows; model bench runs 50 us at N = 16 with 1.5 ps rms of reference jitter from the logic's lock with the divider half a ring period off, and prints jitter_run_slips, judged by the project's row
    * - R8
      - Without an output enable the spine sees up to 7.3 GHz during band search and runt cycles during acquisition and relock.
      - medium

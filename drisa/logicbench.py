@@ -158,16 +158,19 @@ def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     offset places the sampling lock point that many ring periods from the PFD's
     zero. Returns locked (lock declared and the plant truly locked 100 cycles
     later), lock_time_us (from the start write, None when not locked),
-    band, trim, trim_fail, band_fail and cycles (clks cycles run). Raises
+    band, trim, trim_fail, band_fail, cycles (clks cycles run) and state, the
+    file that holds the plant's state at the run's end. Raises
     LogicBenchError when the build or the simulation fails. The run stops at
     lock plus 100 cycles or after 2000 cycles (8 us). rtl is the logic's source."""
     plant.load(plant_path)
     if workdir is None:
         workdir = BUILD / f"cold_start_n{n}_{offset:+.3f}"
     workdir = Path(workdir).resolve()
+    state = workdir / "run" / "plant_state.json"
+    state.unlink(missing_ok=True)
     runner = build(workdir, rtl)
     spec = dict(name=f"cold_start_n{n}", kind="cold", n=int(n), offset=float(offset),
-                plant=str(Path(plant_path).resolve()), most=COLD_START_CYCLES)
+                plant=str(Path(plant_path).resolve()), most=COLD_START_CYCLES, state=str(state))
     result = simulate(spec, runner, workdir / "run")
     figures = result["figures"]
     needed = ("lock_time_us", "band", "trim", "status", "true_lock", "cycles")
@@ -178,7 +181,7 @@ def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     return {"locked": bool(figures["lock_time_us"] is not None and figures["true_lock"]),
             "lock_time_us": figures["lock_time_us"], "band": int(figures["band"]),
             "trim": int(figures["trim"]), "trim_fail": bool(status & 16),
-            "band_fail": bool(status & 8), "cycles": int(figures["cycles"])}
+            "band_fail": bool(status & 8), "cycles": int(figures["cycles"]), "state": state}
 
 
 # reset test

@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -85,6 +86,18 @@ MOS_CAP_FINS = 100
 MOS_CAP_HZ = 1e9
 
 TRIM_TARGET = lb.TRIM_TARGET
+
+# jitter run of review row R7: each clks edge moves from its nominal time, independently
+# from cycle to cycle, and takes the sampling edge, the PFD's reference edge and the pump
+# pulse with it
+JITTER_N = 16
+# the offset sweep's start with the divider's edge furthest from the reference's
+JITTER_OFFSET = OFFSETS // 2
+JITTER_CYCLES = 12_500
+JITTER_RMS = 1.5e-12
+JITTER_SEED = 20261220
+# the run's edges must sit on the offsets asked for, within float rounding
+EDGE_MATCH = 1e-15
 # trim targets tried, in ps GHz/V
 CENTRE_TARGETS = np.arange(200, 601, 5)
 
@@ -749,6 +762,77 @@ def lock_sweep(plant_path, workdir, cold_start):
     return out
 
 
+def jitter_run(loop, offsets):
+    """a locked plant run one clks cycle for each offset (s) by which the cycle's closing
+    edge moves, holding the logic's outputs with the slip flag cleared in the first cycle;
+    slip flags set after the clear, the offsets' rms as measured on the run's edges, the
+    spread of the ring's phase at the sampling edge, the largest held difference and the
+    widest PFD pulse"""
+    try:
+        offsets = np.asarray(offsets, dtype=float)
+    except (TypeError, ValueError):
+        offsets = None
+    if offsets is None or offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise BenchError("jitter offsets must be two or more finite numbers in a row")
+    outputs = dict(loop.outputs)
+    if not (outputs["sspd_en"] and outputs["dz_en"] and outputs["div_rstn"]):
+        raise BenchError(f"the plant is not in the logic's lock state: outputs {outputs}")
+    locked, details = loop.true_lock()
+    if not locked:
+        raise BenchError(f"the plant is not locked at the jitter run's start: {details}")
+    first, pulses, slips = len(loop.edges), len(loop.pulses), loop.slips
+    most_held = 0.0
+    for k, late in enumerate(offsets):
+        outputs["slip_clr"] = int(k == 0)
+        loop.step(outputs, jitter=float(late))
+        most_held = max(most_held, abs(loop.held))
+    edges = np.array(loop.edges[first:] + [loop.time])
+    moved = edges[1:] - edges[0] - np.arange(1, edges.size) * loop.reference_period
+    if np.max(np.abs(moved - offsets)) > EDGE_MATCH:
+        raise BenchError(f"the run's clks edges moved by {np.sqrt(np.mean(moved ** 2)) * 1e12:.3f}"
+                         f" ps rms, not by the offsets' {np.sqrt(np.mean(offsets ** 2)) * 1e12:.3f}")
+    widths = np.abs(loop.pulses[pulses:])
+    if widths.size < offsets.size // 2:
+        raise BenchError(f"{widths.size} PFD comparisons in {offsets.size} cycles")
+    phases = np.array(loop.phases[first + 1:] + [loop.phase])
+    sampled = (phases - np.round(phases)) / (loop.n * loop.params.f_ref)
+    return dict(slips=loop.slips - slips, cycles=offsets.size,
+                rms=float(np.sqrt(np.mean(moved ** 2))), sampled_rms=float(np.std(sampled)),
+                held=most_held, pulse=float(np.max(widths)), comparisons=widths.size)
+
+
+def jitter_from_lock(start, params, cycles=JITTER_CYCLES, rms=JITTER_RMS, seed=JITTER_SEED):
+    """the jitter run from the plant's state at a cold start's end, with its CPU seconds"""
+    if not start["locked"]:
+        raise BenchError("the cold start did not lock, so the jitter run has no lock to start from")
+    try:
+        state = json.loads(Path(start["state"]).read_text())
+    except (OSError, json.JSONDecodeError) as err:
+        raise BenchError(f"the cold start's plant state {start['state']}: {err}") from None
+    loop = plant.Plant.resume(params, state)
+    offsets = np.random.default_rng(seed).normal(0.0, rms, cycles)
+    began = time.process_time()
+    run = jitter_run(loop, offsets)
+    return dict(run, n=loop.n, offset=loop.offset, band=start["band"], trim=start["trim"],
+                asked=rms, seed=seed, threshold=params.slip_threshold_v,
+                dead_zone=params.dead_zone_s, cpu=time.process_time() - began)
+
+
+def print_jitter(run):
+    print(f"# jitter run at N = {run['n']} from the logic's lock in its cold start with the "
+          f"divider's edge {run['offset']:g} ring period from the reference's (band "
+          f"{run['band']}, trim {run['trim']}): {run['cycles']} reference cycles "
+          f"({run['cycles'] / F_REF * 1e6:.0f} us), each clks edge moved by Gaussian jitter of "
+          f"{run['asked'] * 1e12:g} ps rms from seed {run['seed']}, "
+          f"{run['rms'] * 1e12:.3f} ps rms on the run's edges; the ring's phase at the sampling "
+          f"edge spreads {run['sampled_rms'] * 1e12:.3f} ps rms; {run['cpu']:.1f} CPU s")
+    print(f"# least margins: held difference up to {run['held'] * 1e3:.1f} mV against the slip "
+          f"threshold of {run['threshold'] * 1e3:.1f} mV, divider edge up to "
+          f"{run['pulse'] * 1e12:.2f} ps from the reference's against the dead zone of "
+          f"{run['dead_zone'] * 1e12:.1f} ps ({run['comparisons']} PFD comparisons)")
+    print(f"jitter_run_slips = {run['slips']}")
+
+
 def centre(inputs, targets=CENTRE_TARGETS, plant_view=False):
     """trim target that leaves the bandwidth furthest inside its limits at every corner and
     N, with the worst bandwidths and margin there; inputs are saved model inputs. The logic's
@@ -866,11 +950,11 @@ def report(b, r, rows, cold, sweep, command):
     if cold:
         for n in COLD_N:
             start = rows[n]["start"]
-            print(f"# cold start at N = {n}: {start}")
+            print(f"# cold start at N = {n}: {shown(start)}")
             failed += print_lock(start)
         worst = None
         for (n, k), start in sorted(sweep.items()):
-            print(f"# cold start at N = {n}, offset {k}/{OFFSETS} of a ring period: {start}")
+            print(f"# cold start at N = {n}, offset {k}/{OFFSETS} of a ring period: {shown(start)}")
             if not start["locked"]:
                 failed += print_lock(start)
             elif worst is None or start["lock_time_us"] > worst["lock_time_us"]:
@@ -908,6 +992,10 @@ def report(b, r, rows, cold, sweep, command):
     for retried in b.retried:
         print(f"# run again with longer settling: {retried}")
     return failed
+
+
+def shown(start):
+    return {name: value for name, value in start.items() if name != "state"}
 
 
 def print_lock(start):
@@ -989,6 +1077,10 @@ def main(argv=None):
                             cold_start=logic.cold_start if logic else None)
         sweep = lock_sweep(plant_path, corner.workdir, logic.cold_start) if logic else {}
         report(b, r, rows, logic, sweep, command)
+        if logic:
+            print_jitter(jitter_from_lock(sweep[(JITTER_N, JITTER_OFFSET)], r["params"]))
+        else:
+            print("# jitter_run_slips is not printed: drisa.logicbench's cold start is not there")
         # last, so that a failed estimate leaves the other figures in the log
         if not jitter:
             print("# rj_rms_ps is not printed: drisa.noise is not there")

@@ -24,6 +24,17 @@ DIVIDER_START = 4
 LOCK_WINDOW = 16
 LOCK_DRIFT = 1e-12
 EDGE_TOLERANCE = 1e-17
+# of a reference period, far beyond a real clock's, so that jitter given in ps is refused
+MOST_JITTER = 0.1
+# the plant's state between two clks cycles
+STATE_NUMBERS = ("time", "nominal", "vctrl", "vc1", "phase", "osc_phase", "next_divide",
+                 "pulse_start", "pump")
+STATE_COUNTS = ("count", "slips", "band", "pfd", "pulse_id", "helper", "sequence", "helper_passed")
+STATE_FLAGS = ("osc_running", "slip", "divider_running", "reference_high", "pulse_delayed")
+STATE_LISTS = ("phases", "edges", "pulses")
+STATE = STATE_NUMBERS + STATE_COUNTS + STATE_FLAGS + STATE_LISTS + (
+    "outputs", "events", "held", "helper_id")
+EVENTS = ("pump_on", "pump_off", "strobe", "dead_zone", "helper_off")
 
 
 class PlantError(ValueError):
@@ -165,6 +176,30 @@ def model_params(params, n, band, trim):
                         c1=params.c1, c2=params.c2)
 
 
+def _outputs(outputs):
+    """the logic's outputs, checked, as whole numbers"""
+    if not isinstance(outputs, dict):
+        raise PlantError("logic outputs must be a dictionary")
+    missing = [name for name in OUTPUTS if name not in outputs]
+    if missing:
+        raise PlantError(f"missing logic outputs: {', '.join(missing)}")
+    values = {}
+    for name in OUTPUTS:
+        value = outputs[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise PlantError(f"logic output {name} is not a known value: {value!r}")
+        values[name] = int(value)
+    if values["band"] >= BANDS or values["trim"] >= CODES or values["preset"] > 3:
+        raise PlantError(f"logic outputs out of range: {values}")
+    return values
+
+
+def _state_number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlantError(f"plant state: {name} holds {value!r}, not a finite number")
+    return float(value)
+
+
 class Plant:
     """the analog loop seen by drisa_ctrl, stepped once a clks cycle
 
@@ -172,7 +207,11 @@ class Plant:
     runs the loop to the next edge and returns cnt and slip for that edge. The
     ring's phase is counted in cycles with whole numbers at the falling
     crossings of p3 - n3. offset places the divider's edge, at the sampling
-    lock point, that many ring periods after the reference's."""
+    lock point, that many ring periods after the reference's.
+
+    slips counts the slip flag's settings by the strobe or the dead zone, held
+    is the held difference sampled at the last clks edge (None with sspd_en
+    low), and pulses holds each PFD pulse's width, positive for up."""
 
     def __init__(self, params, n, offset=0.0):
         if not isinstance(params, Params):
@@ -190,6 +229,7 @@ class Plant:
         self.lock_fraction = lock * self.n * params.f_ref
 
         self.time = 0.0
+        self.nominal = 0.0
         self.vctrl = 0.0
         self.vc1 = 0.0
         self.phase = 0.0
@@ -197,6 +237,7 @@ class Plant:
         self.osc_running = False
         self.count = 0
         self.slip = False
+        self.slips = 0
         self.band = 0
         self.outputs = {name: 0 for name in OUTPUTS}
 
@@ -206,6 +247,7 @@ class Plant:
         self.pfd = 0
         self.pulse_id = 0
         self.pulse_delayed = False
+        self.pulse_start = 0.0
         self.helper = 0
         self.helper_id = None
         self.pump = 0.0
@@ -213,7 +255,10 @@ class Plant:
         self.sequence = 0
         self.helper_passed = 0
 
+        self.held = None
         self.phases = []
+        self.edges = []
+        self.pulses = []
 
     # ring and filter
 
@@ -272,6 +317,7 @@ class Plant:
             self._pulse_end()
         elif self.pfd == 0:
             self.pfd = sign
+            self.pulse_start = self.time
             self.pulse_id += 1
             self.pulse_delayed = bool(self.outputs["dz_en"])
             if self.pulse_delayed:
@@ -285,6 +331,7 @@ class Plant:
             self._schedule(self.time + self.params.dead_zone_s, "helper_off", self.pulse_id)
         elif self.helper_id == self.pulse_id:
             self.helper = 0
+        self.pulses.append(self.pfd * (self.time - self.pulse_start))
         self.pfd = 0
 
     def _helper_on(self, pulse, sign):
@@ -299,12 +346,14 @@ class Plant:
         elif kind == "strobe":
             if data and not self.outputs["slip_clr"]:
                 self.slip = True
+                self.slips += 1
         elif kind == "dead_zone":
             if self.pfd != 0 and self.pulse_id == data:
                 self._helper_on(data, self.pfd)
                 self.helper_passed += 1
                 if not self.outputs["slip_clr"]:
                     self.slip = True
+                    self.slips += 1
         elif kind == "helper_off":
             if self.helper_id == data:
                 self.helper = 0
@@ -349,25 +398,24 @@ class Plant:
 
     # one clks cycle
 
-    def step(self, outputs):
-        """run one clks cycle with the logic's outputs; returns (cnt, slip)"""
-        missing = [name for name in OUTPUTS if name not in outputs]
-        if missing:
-            raise PlantError(f"missing logic outputs: {', '.join(missing)}")
-        values = {}
-        for name in OUTPUTS:
-            value = outputs[name]
-            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
-                raise PlantError(f"logic output {name} is not a known value: {value!r}")
-            values[name] = int(value)
-        if values["band"] >= BANDS or values["trim"] >= CODES or values["preset"] > 3:
-            raise PlantError(f"logic outputs out of range: {values}")
+    def step(self, outputs, jitter=0.0):
+        """run one clks cycle with the logic's outputs; returns (cnt, slip)
+
+        jitter (s) moves the clks edge that ends the cycle from its nominal
+        time, a whole number of reference periods from the start."""
+        values = _outputs(outputs)
+        if isinstance(jitter, bool) or not isinstance(jitter, (int, float)) \
+                or not abs(jitter) <= MOST_JITTER * self.reference_period:
+            raise PlantError(f"jitter must be a number within {MOST_JITTER:g} of the "
+                             f"reference period, got {jitter!r}")
 
         previous = self.outputs
         self.outputs = values
         self.band = values["band"]
         edge = self.time
         self.phases.append(self.phase)
+        self.edges.append(edge)
+        self.held = None
 
         if values["slip_clr"]:
             self.slip = False
@@ -398,6 +446,7 @@ class Plant:
         if values["sspd_en"]:
             fraction = self.phase - round(self.phase)
             held = float(model.held(self._held_table(), fraction / (self.n * self.params.f_ref)))
+            self.held = held
             current = self.params.pump_gm * held + self.params.pump_offset_a
             start = edge + self.params.pulse_delay_s
             stop = start + float(self.params.pulse_width_s[values["trim"]])
@@ -405,13 +454,66 @@ class Plant:
             self._schedule(stop, "pump_off")
             self._schedule(stop, "strobe", abs(held) > self.params.slip_threshold_v)
 
-        self._run_to(edge + self.reference_period)
+        self.nominal += self.reference_period
+        self._run_to(self.nominal + float(jitter))
         return self.count % (1 << COUNTER_BITS), self.slip
 
     def _held_table(self):
         period = 1 / (self.n * self.params.f_ref)
         return SimpleNamespace(held_phase_s=self.params.held_fraction * period,
                                held_v=self.params.held_v, ring_period=period)
+
+    # saved state
+
+    def state(self):
+        """the loop's state between two clks cycles, as JSON values"""
+        out = {name: getattr(self, name) for name in STATE}
+        out["outputs"] = dict(self.outputs)
+        out["events"] = [list(event) for event in sorted(self.events)]
+        for name in STATE_LISTS:
+            out[name] = list(out[name])
+        return dict(out, n=self.n, offset=self.offset, corner=self.params.corner)
+
+    @classmethod
+    def resume(cls, params, state):
+        """a plant that goes on from a state() of one on the same parameters"""
+        if not isinstance(state, dict):
+            raise PlantError("plant state must be a JSON object")
+        fields = set(STATE) | {"n", "offset", "corner"}
+        missing = sorted(fields - set(state))
+        extra = sorted(set(state) - fields)
+        if missing or extra:
+            raise PlantError(f"plant state: missing {', '.join(missing) or 'nothing'}, "
+                             f"unknown {', '.join(extra) or 'nothing'}")
+        if not isinstance(params, Params) or state["corner"] != params.corner:
+            raise PlantError(f"plant state of corner {state['corner']!r} on other parameters")
+        loop = cls(params, state["n"], state["offset"])
+        for name in STATE_NUMBERS:
+            setattr(loop, name, _state_number(name, state[name]))
+        kinds = [(name, int) for name in STATE_COUNTS] + [(name, bool) for name in STATE_FLAGS]
+        for name, kind in kinds:
+            if type(state[name]) is not kind:
+                raise PlantError(f"plant state: {name} is not a {kind.__name__}: {state[name]!r}")
+            setattr(loop, name, state[name])
+        for name in STATE_LISTS:
+            if not isinstance(state[name], list):
+                raise PlantError(f"plant state: {name} is not a list")
+            setattr(loop, name, [_state_number(name, x) for x in state[name]])
+        if state["held"] is not None:
+            loop.held = _state_number("held", state["held"])
+        if state["helper_id"] is not None and type(state["helper_id"]) is not int:
+            raise PlantError(f"plant state: helper_id is not a whole number or null: "
+                             f"{state['helper_id']!r}")
+        loop.helper_id = state["helper_id"]
+        loop.outputs = _outputs(state["outputs"])
+        if not isinstance(state["events"], list):
+            raise PlantError("plant state: events is not a list")
+        for event in state["events"]:
+            if not isinstance(event, list) or len(event) != 4 or event[2] not in EVENTS:
+                raise PlantError(f"plant state: unknown event {event!r}")
+            loop.events.append((_state_number("events", event[0]), event[1], event[2], event[3]))
+        heapq.heapify(loop.events)
+        return loop
 
     # for the bench
 

@@ -3,6 +3,7 @@ import json
 import numpy as np
 import pytest
 
+from drisa import logicbench
 from drisa import modelbench as mb
 from drisa import plant
 from drisa.modelbench import BenchError
@@ -484,3 +485,109 @@ def test_band_polynomials_pass_through_the_preset_levels():
 def test_band_polynomials_refuse_two_voltages():
     with pytest.raises(mb.BenchError):
         mb.band_polynomials([[1e9] * len(mb.LEVELS)], mb.LEVELS, through=[0.25, 0.45])
+
+
+# jitter run
+
+
+@pytest.fixture(scope="module")
+def half_period_lock(tmp_path_factory):
+    """the logic's lock at N = 16 on the tt plant with the divider's edge half a ring period,
+    125 ps, from the reference's, as the model bench's jitter run starts"""
+    start = logicbench.cold_start(logicbench.PLANT_TT, mb.JITTER_N,
+                                  offset=mb.JITTER_OFFSET / mb.OFFSETS,
+                                  workdir=tmp_path_factory.mktemp("cold"))
+    assert start["locked"]
+    return start, plant.load(logicbench.PLANT_TT)
+
+
+def resumed(lock):
+    start, params = lock
+    return plant.Plant.resume(params, json.loads(start["state"].read_text()))
+
+
+def test_jitter_run_starts_where_the_sweep_puts_the_divider_furthest():
+    assert mb.JITTER_N in mb.SWEEP_N
+    assert mb.JITTER_OFFSET / mb.OFFSETS == 0.5
+    assert mb.JITTER_CYCLES / mb.F_REF * 1e6 == pytest.approx(50.0, abs=1e-9)
+
+
+def test_jitter_run_without_jitter(half_period_lock):
+    _, tt = half_period_lock
+    run = mb.jitter_run(resumed(half_period_lock), np.zeros(400))
+    assert run["slips"] == 0 and run["cycles"] == 400 and run["comparisons"] == 200
+    assert run["rms"] / PS == pytest.approx(0.0, abs=1e-6)
+    # the held difference that balances the pump's offset, and the divider's edge half a
+    # ring period from the reference's
+    assert run["held"] * 1e3 == pytest.approx(abs(tt.pump_offset_a / tt.pump_gm) * 1e3, abs=0.3)
+    assert run["pulse"] / PS == pytest.approx(0.5 / (16 * tt.f_ref) / PS, abs=0.1)
+
+
+@pytest.mark.parametrize("late, slips", [(10 * PS, 0), (20 * PS, 2)])
+def test_jitter_run_two_late_edges(half_period_lock, late, slips):
+    # two edges in a row late by the same time, one of them the PFD's; the held difference
+    # reaches the slip threshold at about 16 ps
+    offsets = np.zeros(300)
+    offsets[100:102] = late
+    run = mb.jitter_run(resumed(half_period_lock), offsets)
+    assert run["slips"] == slips
+    assert run["pulse"] / PS == pytest.approx(125.0 + late / PS, abs=0.2)
+    assert run["rms"] / PS == pytest.approx(np.sqrt(2 / 300) * late / PS, abs=1e-6)
+
+
+@pytest.mark.parametrize("rms, least, most", [(3 * PS, 0, 0), (6 * PS, 5, 50)])
+def test_jitter_run_slips_with_gaussian_jitter(half_period_lock, rms, least, most):
+    offsets = np.random.default_rng(1).normal(0.0, rms, 1000)
+    run = mb.jitter_run(resumed(half_period_lock), offsets)
+    assert least <= run["slips"] <= most
+    assert run["rms"] / PS == pytest.approx(np.sqrt(np.mean(offsets ** 2)) / PS, abs=1e-6)
+    assert run["sampled_rms"] / PS == pytest.approx(rms / PS, rel=0.15)
+
+
+def test_jitter_from_lock_draws_from_its_seed(half_period_lock, capsys):
+    start, tt = half_period_lock
+    run = mb.jitter_from_lock(start, tt, cycles=300)
+    offsets = np.random.default_rng(mb.JITTER_SEED).normal(0.0, mb.JITTER_RMS, 300)
+    assert run["rms"] / PS == pytest.approx(np.sqrt(np.mean(offsets ** 2)) / PS, abs=1e-6)
+    assert (run["n"], run["offset"], run["slips"]) == (16, 0.5, 0)
+    mb.print_jitter(run)
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1] == "jitter_run_slips = 0"
+    assert all(line.startswith("# ") for line in lines[:-1])
+
+
+def test_jitter_run_refuses_garbled_offsets(half_period_lock):
+    for offsets in ([0.0], np.zeros((2, 5)), [0.0, float("nan")], ["1e-12", "x"], None):
+        with pytest.raises(BenchError, match="offsets"):
+            mb.jitter_run(resumed(half_period_lock), offsets)
+    with pytest.raises(plant.PlantError, match="jitter"):
+        mb.jitter_run(resumed(half_period_lock), [0.0, 1.5])
+
+
+def test_jitter_run_needs_the_lock(half_period_lock):
+    _, tt = half_period_lock
+    with pytest.raises(BenchError, match="lock state"):
+        mb.jitter_run(plant.Plant(tt, 16), np.zeros(10))
+    loop = resumed(half_period_lock)
+    loop.kick(50e-15)
+    for _ in range(20):
+        loop.step(loop.outputs)
+    with pytest.raises(BenchError, match="not locked"):
+        mb.jitter_run(loop, np.zeros(10))
+
+
+def test_jitter_from_lock_refuses_a_missing_or_garbled_state(half_period_lock, tmp_path):
+    start, tt = half_period_lock
+    with pytest.raises(BenchError, match="did not lock"):
+        mb.jitter_from_lock(dict(start, locked=False), tt, cycles=10)
+    with pytest.raises(BenchError, match="plant state"):
+        mb.jitter_from_lock(dict(start, state=tmp_path / "none.json"), tt, cycles=10)
+    broken = tmp_path / "broken.json"
+    broken.write_text(start["state"].read_text()[:-200])
+    with pytest.raises(BenchError, match="plant state"):
+        mb.jitter_from_lock(dict(start, state=broken), tt, cycles=10)
+    garbled = json.loads(start["state"].read_text())
+    garbled["vctrl"] = "0.3"
+    broken.write_text(json.dumps(garbled))
+    with pytest.raises(plant.PlantError, match="vctrl"):
+        mb.jitter_from_lock(dict(start, state=broken), tt, cycles=10)

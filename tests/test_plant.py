@@ -119,6 +119,7 @@ def test_helper_pulse_charge(tt):
     loop.step(outputs(fll_en=1, div_rstn=1))
     charge = filter_charge(loop) - start
     assert charge == pytest.approx(-tt.fll_current_a * 3.25e-9, rel=1e-6, abs=0)
+    assert len(loop.pulses) == 1 and loop.pulses[0] * 1e12 == pytest.approx(-3250.0, abs=1e-3)
 
 
 def test_helper_needs_fll_en(tt):
@@ -142,6 +143,8 @@ def test_dead_zone(tt, width, passes):
     expected = -tt.fll_current_a * width if passes else 0.0
     assert charge == pytest.approx(expected, rel=1e-6, abs=0)
     assert slip is passes
+    assert loop.slips == int(passes)
+    assert loop.pulses[0] * 1e12 == pytest.approx(-width * 1e12, abs=1e-3)
 
 
 def test_sampling_pump_charge_and_slip(tt):
@@ -155,8 +158,10 @@ def test_sampling_pump_charge_and_slip(tt):
     assert filter_charge(loop) - start == pytest.approx(expected, rel=1e-3, abs=0)
     assert expected < 0
     assert slip is True
+    assert loop.held == pytest.approx(held, rel=1e-3, abs=0)
     _, slip = loop.step(outputs(trim=8, slip_clr=1))
     assert slip is False
+    assert loop.slips == 1
 
 
 def test_true_lock(tt):
@@ -174,6 +179,74 @@ def test_true_lock(tt):
 def test_true_lock_needs_edges(tt):
     loop = plant.Plant(tt, 24)
     assert loop.true_lock()[0] is False
+
+
+@pytest.mark.parametrize("late", [5e-12, -5e-12])
+def test_jitter_moves_the_closing_edge(tt, late):
+    # 6 GHz on the edges: an edge late by 5 ps finds the ring 0.03 cycles past its crossing
+    loop = plant.Plant(flat(tt, 24 * F_REF), 24)
+    loop.step(outputs(), jitter=late)
+    assert (loop.time - T_REF) * 1e12 == pytest.approx(late * 1e12, abs=1e-6)
+    loop.step(outputs(sspd_en=1))
+    assert (loop.edges[-1] - T_REF) * 1e12 == pytest.approx(late * 1e12, abs=1e-6)
+    assert (loop.time - 2 * T_REF) * 1e12 == pytest.approx(0.0, abs=1e-6)
+    held = -0.325 * np.sin(2 * np.pi * 24 * F_REF * late)
+    assert loop.held == pytest.approx(held, rel=1e-2, abs=0)
+    assert np.sign(loop.held) == -np.sign(late)
+
+
+def test_zero_jitter_changes_nothing(tt):
+    plain, jittered = plant.Plant(tt, 16), plant.Plant(tt, 16)
+    for out in [outputs(n=16, preset=2)] * 3 + [outputs(n=16, fll_en=1, div_rstn=1)] * 40:
+        plain.step(out)
+        jittered.step(out, jitter=0.0)
+    assert (plain.time, plain.phase, plain.vctrl) == (jittered.time, jittered.phase, jittered.vctrl)
+
+
+@pytest.mark.parametrize("jitter", [float("nan"), float("inf"), 1.5, 0.5e-9, "1e-12", True, None])
+def test_garbled_jitter_refused(tt, jitter):
+    with pytest.raises(plant.PlantError, match="jitter"):
+        plant.Plant(tt, 24).step(outputs(), jitter=jitter)
+
+
+def helper_run(params, cycles=40):
+    """a plant at N = 16 preset at vmid, then the helper acquiring with the sampling loop on"""
+    loop = plant.Plant(params, 16)
+    for _ in range(3):
+        loop.step(outputs(n=16, band=4, preset=2))
+    for _ in range(cycles):
+        loop.step(outputs(n=16, band=4, trim=7, fll_en=1, dz_en=1, sspd_en=1, div_rstn=1))
+    return loop
+
+
+def test_state_goes_on_as_the_plant_would(tt):
+    loop = helper_run(tt)
+    copy = plant.Plant.resume(tt, json.loads(json.dumps(loop.state())))
+    assert copy.state() == loop.state()
+    for k in range(30):
+        out = outputs(n=16, band=4, trim=7, fll_en=1, dz_en=1, sspd_en=1, div_rstn=1)
+        assert copy.step(out, jitter=1e-12 * (-1) ** k) == loop.step(out, jitter=1e-12 * (-1) ** k)
+    assert copy.state() == loop.state()
+    assert loop.pulses and loop.vctrl != tt.preset_v[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("vctrl"), "missing vctrl"),
+    (lambda d: d.update(extra=1), "unknown extra"),
+    (lambda d: d.update(vctrl=float("nan")), "vctrl"),
+    (lambda d: d.update(count=1.5), "count"),
+    (lambda d: d.update(slip=1), "slip"),
+    (lambda d: d.update(phases="0.0"), "phases"),
+    (lambda d: d.update(events=[[1e-9, 1, "kick", None]]), "event"),
+    (lambda d: d.update(corner="ss"), "corner"),
+    (lambda d: d["outputs"].pop("band"), "band"),
+    (lambda d: d.update(n=25), "n must"),
+])
+def test_garbled_state_refused(tt, change, message):
+    state = json.loads(json.dumps(helper_run(tt, 4).state()))
+    change(state)
+    with pytest.raises(plant.PlantError, match=message):
+        plant.Plant.resume(tt, state)
 
 
 def test_kick_moves_vctrl(tt):

@@ -342,6 +342,8 @@ async def run_case(dut):
         await h.reset()
         await KINDS[spec["kind"]](h, spec, reasons, figures)
         common_checks(h, reasons)
+        if spec.get("state"):
+            Path(spec["state"]).write_text(json.dumps(h.plant.state()) + "\n")
     except (CaseFailure, plant.PlantError, model.ModelError) as error:
         reasons.append(f"error: {error}")
     except Exception as error:
