@@ -240,17 +240,19 @@ def ring_cycles(times, phase, at, f_nominal):
     return float(f_nominal * at + np.interp(at, times, phase))
 
 
+def ripple_free(t, v, time, period):
+    """v averaged over one ring period before a time, so the ring's ripple drops out"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t > time - period) & (t <= time)
+    if np.count_nonzero(inside) < 4:
+        raise BenchError(f"too few samples before {time * 1e9:.3f} ns")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def filter_charge(t, vctrl, vc1, times, period, c1, c2):
-    """charge on the filter at given times, vctrl averaged over one ring period before
-    each so the ring's ripple drops out"""
-    out = []
-    for time in times:
-        inside = (t > time - period) & (t <= time)
-        if np.count_nonzero(inside) < 4:
-            raise BenchError(f"too few samples before {time * 1e9:.3f} ns")
-        mean_v = np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-        out.append(c2 * mean_v + c1 * np.interp(time, t, vc1))
-    return np.array(out)
+    """charge on the filter at given times, vctrl without the ring's ripple"""
+    return np.array([c2 * ripple_free(t, vctrl, time, period) + c1 * np.interp(time, t, vc1)
+                     for time in times])
 
 
 def correction(plus, minus):
@@ -266,6 +268,36 @@ def correction(plus, minus):
         raise BenchError(f"the two runs start {gap[0] * 1e12:.3f} ps apart, not in order")
     shrinks = gap[-1] < 0.8 * gap[0] and np.polyfit(np.arange(gap.size), gap, 1)[0] < 0
     return bool(shrinks), gap
+
+
+def predict(params, run):
+    """the model from a transistor run's own first clks edge: the ring's phase there,
+    vctrl without the ring's ripple and vc1, for as many cycles as the run"""
+    missing = [key for key in ("theta", "v0", "vc1_0") if key not in run]
+    if missing:
+        raise BenchError(f"the run gives no {', '.join(missing)} for the model's start")
+    try:
+        theta = np.asarray(run["theta"], dtype=float)
+        v0, vc1_0 = float(run["v0"]), float(run["vc1_0"])
+    except (TypeError, ValueError):
+        raise BenchError(f"the run's phases {run['theta']!r}, vctrl {run['v0']!r} and "
+                         f"vc1 {run['vc1_0']!r} are not numbers") from None
+    if theta.ndim != 1 or theta.size < 2 or not np.all(np.isfinite(theta)):
+        raise BenchError(f"the run's phases {run['theta']!r} are not two or more finite values")
+    if not (np.isfinite(v0) and np.isfinite(vc1_0)):
+        raise BenchError(f"the run starts from vctrl {v0} V and vc1 {vc1_0} V")
+    return model.simulate(params, v0, vc1_0, theta[0], theta.size - 1)
+
+
+def gap_error(params, plus, minus):
+    """the model against the two transistor runs, each predicted from its own start: the
+    error in percent, the model's gap over the cycles both ran, and the two predictions"""
+    upper, lower = predict(params, plus), predict(params, minus)
+    _, measured = correction(plus["theta"], minus["theta"])
+    gap = upper.phase[:measured.size] - lower.phase[:measured.size]
+    # the runs share a drift that the gap cancels; the error is a share of the first
+    # measured gap as the settling run's is of its step
+    return model.step_error_pct(gap, measured, measured[0]), gap, (upper, lower)
 
 
 def hold_line(node, level, release, siemens=ringbench.HOLD_SIEMENS, ramp=ringbench.HOLD_RAMP):
@@ -947,6 +979,8 @@ def ten_cycles(b, r):
         t10 = w10["time"]
         runs[sign] = dict(wave=w10, falls=falls10, clks=clks10, theta=theta10,
                           counts=measure.cycles_between(falls10, clks10),
+                          v0=ripple_free(t10, w10["v(x1.vctrl)"], clks10[0], b.period),
+                          vc1_0=float(np.interp(clks10[0], t10, w10["v(x1.vc1)"])),
                           charge=filter_charge(t10, w10["v(x1.vctrl)"], w10["v(x1.vc1)"], clks10,
                                                b.period, b.c1, b.c2),
                           helper=helper_pulses(b, w10, clks10[0]))
@@ -958,7 +992,9 @@ def ten_cycles(b, r):
                power=measure.mean_power(t10, ten["wave"]["i(vdd)"], b.vdd, t0, t1))
     right, gap = correction(runs[1]["theta"], runs[-1]["theta"])
     counted = all(np.all(run["counts"] == b.n) for run in runs.values())
-    return dict(runs=runs, right=right, gap=gap, counted=counted)
+    error, model_gap, predicted = gap_error(r["params"], runs[1], runs[-1])
+    return dict(runs=runs, right=right, gap=gap, counted=counted, model_gap=model_gap,
+                predicted=predicted, ten_error=error)
 
 
 def report(r, full=False):
@@ -1011,6 +1047,8 @@ def report(r, full=False):
               f"filter charge {(ten['charge'][-1] - ten['charge'][0]) * 1e15:+.4f} fC, helper pulses "
               f"up {ten['helper']['upz']} down {ten['helper']['dnz']}")
     print("# gap between the two runs (ps): " + " ".join(f"{g * 1e12:.2f}" for g in r["gap"]))
+    print("# the model's gap, each run from its own start (ps): "
+          + " ".join(f"{g * 1e12:.2f}" for g in r["model_gap"]))
     print(f"# correction {'of the right sign' if r['right'] else 'missing or of the wrong sign'}, "
           f"counts {'exact' if r['counted'] else 'wrong'}")
     ten = r["runs"][1]
@@ -1019,7 +1057,11 @@ def report(r, full=False):
     print(f"spur_dbc = {ten['spur']:.2f}")
     print(f"dj_pp_ps = {ten['dj'] * 1e12:.3f}")
     print(f"power_mw = {ten['power'] * 1e3:.3f}")
+    print("# step_error_pct of the settling run, on the fitted ring, as a share of its step")
     print(f"step_error_pct = {s['error']:.2f}")
+    print("# step_error_pct of the gap between the ten+ and companion- runs, on the "
+          "transistor ring, as a share of the first gap")
+    print(f"step_error_pct = {r['ten_error']:.2f}")
     for title in TIMED:
         print(f"# cpu_minutes of the {title} run")
         print(f"cpu_minutes = {b.cpu[title] / 60:.2f}")

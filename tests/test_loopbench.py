@@ -145,6 +145,103 @@ def test_filter_charge_drops_the_ripple():
         lb.filter_charge(t[:3], vctrl[:3], vc1[:3], [1e-9], T, 12e-12, 0.4e-12)
 
 
+def test_ripple_free_averages_the_period_before():
+    t = np.linspace(0, 8e-9, 80001)
+    v = 0.35 + 1e-3 * np.sin(2 * np.pi * t / T) + 2e-3 * t / T
+    # the ramp over the period before 5 T averages to its value at 4.5 T
+    assert lb.ripple_free(t, v, 5 * T, T) == pytest.approx(0.35 + 9e-3, abs=1e-6)
+    with pytest.raises(BenchError):
+        lb.ripple_free(t[:3], v[:3], 1e-9, T)
+
+
+def loop_params(kvco=3e9):
+    """the plan's tt loop: a sine held table of 0.3 V/rad falling through zero at zero
+    phase, 6 GHz at 0.35 V"""
+    from drisa import model
+    phase = np.linspace(-T / 2, T / 2, 721)
+    return model.Params(f_ref=250e6, n=24, ring_poly=[kvco, 6e9 - kvco * 0.35],
+                        held_phase_s=phase, held_v=-0.3 * np.sin(2 * np.pi * phase / T),
+                        q_per_v=25e-6 * 125e-12, q_offset=0.0, pulse_delay=60 * PS,
+                        pulse_width=125 * PS, r=10e3, c1=12e-12, c2=0.4e-12)
+
+
+def model_runs(params):
+    """the two transistor runs as the model gives them, 3 ps either side of lock, from a
+    vctrl 0.2 mV high so that both drift"""
+    from drisa import model
+    runs = {}
+    for sign, cycles in ((1, 10), (-1, 5)):
+        run = model.simulate(params, 0.3502, 0.3502, sign * 3 * PS, cycles)
+        runs[sign] = dict(theta=run.phase.copy(), v0=0.3502, vc1_0=0.3502)
+    return runs
+
+
+def test_gap_error_of_the_model_itself_is_the_bump():
+    runs = model_runs(loop_params())
+    error, gap, (upper, lower) = lb.gap_error(loop_params(), runs[1], runs[-1])
+    assert error == pytest.approx(0.0, abs=1e-6)
+    np.testing.assert_allclose(gap, runs[1]["theta"][:6] - runs[-1]["theta"], atol=1e-18)
+    # each prediction from its own run's start
+    assert upper.phase[0] / PS == pytest.approx(3.0, abs=1e-9)
+    assert lower.phase[0] / PS == pytest.approx(-3.0, abs=1e-9)
+    # 0.9 ps on the run below the lock at one cycle, against a first gap of 6 ps
+    runs[-1]["theta"][3] += 0.9 * PS
+    assert lb.gap_error(loop_params(), runs[1], runs[-1])[0] == pytest.approx(15.0, abs=1e-6)
+
+
+def test_gap_error_cancels_a_common_drift():
+    runs = model_runs(loop_params())
+    for sign, run in runs.items():
+        run["theta"] = run["theta"] - 0.5 * PS * np.arange(run["theta"].size)
+    assert lb.gap_error(loop_params(), runs[1], runs[-1])[0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.3, 0.9), (0.9, 0.3)])
+def test_gap_error_takes_the_worst_cycle_in_either_order(early, late):
+    runs = model_runs(loop_params())
+    runs[1]["theta"][2] += early * PS
+    runs[-1]["theta"][4] += late * PS
+    assert lb.gap_error(loop_params(), runs[1], runs[-1])[0] == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("model_kvco, ring_kvco", [(3e9, 6e9), (6e9, 3e9)])
+def test_gap_error_sees_kvco_off_by_two(model_kvco, ring_kvco):
+    runs = model_runs(loop_params(ring_kvco))
+    assert lb.gap_error(loop_params(model_kvco), runs[1], runs[-1])[0] > 20
+
+
+def test_gap_error_needs_the_runs_in_order():
+    runs = model_runs(loop_params())
+    with pytest.raises(BenchError, match="not in order"):
+        lb.gap_error(loop_params(), runs[-1], runs[1])
+
+
+@pytest.mark.parametrize("change", [
+    dict(v0=None), dict(vc1_0="x"), dict(theta="abc"), dict(theta=[3 * PS]),
+    dict(theta=[3 * PS, np.nan, 2 * PS]), dict(v0=np.inf), dict(theta=np.zeros((2, 2))),
+])
+def test_gap_error_refuses_a_garbled_run(change):
+    runs = model_runs(loop_params())
+    runs[1].update(change)
+    with pytest.raises(BenchError):
+        lb.gap_error(loop_params(), runs[1], runs[-1])
+
+
+@pytest.mark.parametrize("key", ["theta", "v0", "vc1_0"])
+def test_gap_error_refuses_a_missing_start(key):
+    runs = model_runs(loop_params())
+    del runs[-1][key]
+    with pytest.raises(BenchError, match=key):
+        lb.gap_error(loop_params(), runs[1], runs[-1])
+
+
+def test_gap_error_needs_three_shared_edges():
+    runs = model_runs(loop_params())
+    runs[-1]["theta"] = runs[-1]["theta"][:2]
+    with pytest.raises(BenchError, match="too few"):
+        lb.gap_error(loop_params(), runs[1], runs[-1])
+
+
 def test_correction_sign():
     k = np.arange(11)
     plus = 1 * PS + 3 * PS * np.exp(-k / 4)
@@ -285,7 +382,8 @@ def fake_result():
                 params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
                 runs={1: dict(ten, spur=-71.0), -1: dict(counts=np.full(5, 24), theta=np.array([7e-12, 9e-12]),
                                                         charge=np.array([0.0, 1e-15]), helper=dict(upz=0, dnz=0))},
-                gap=np.array([6e-12, 0.4e-12]), right=True, counted=True, locked=True)
+                gap=np.array([6e-12, 0.4e-12]), model_gap=np.array([6e-12, 0.5e-12]), ten_error=12.3,
+                right=True, counted=True, locked=True)
 
 
 def test_report_prints_every_figure(capsys):
@@ -293,11 +391,23 @@ def test_report_prints_every_figure(capsys):
     out = capsys.readouterr().out
     figures = [line for line in out.splitlines() if not line.startswith("#")]
     assert figures == ["locked = 1", "spur_dbc = -71.00", "dj_pp_ps = 0.400", "power_mw = 2.400",
-                       "step_error_pct = 8.40", "cpu_minutes = 20.00", "cpu_minutes = 11.00",
-                       "cpu_minutes = 5.00"]
+                       "step_error_pct = 8.40", "step_error_pct = 12.30", "cpu_minutes = 20.00",
+                       "cpu_minutes = 11.00", "cpu_minutes = 5.00"]
     assert "# 10 cycles +3 ps" in out and "# 5 cycles -3 ps" in out
     assert "5.6300, 5.9600, 6.2600 GHz at the preset's three levels" in out
+    assert "# the model's gap, each run from its own start (ps): 6.00 0.50" in out
     assert "# probes took 0.50 CPU minutes" in out
+
+
+@pytest.mark.parametrize("settled, gap", [(8.4, 12.3), (12.3, 8.4)])
+def test_report_prints_both_step_errors_under_their_runs(settled, gap, capsys):
+    r = fake_result()
+    r["settle"]["error"], r["ten_error"] = settled, gap
+    lb.report(r)
+    lines = capsys.readouterr().out.splitlines()
+    at = [k for k, line in enumerate(lines) if line.startswith("step_error_pct = ")]
+    assert [lines[k] for k in at] == [f"step_error_pct = {settled:.2f}", f"step_error_pct = {gap:.2f}"]
+    assert "settling run" in lines[at[0] - 1] and "ten+ and companion-" in lines[at[1] - 1]
 
 
 def test_ring_cycles_from_the_phase_node():
