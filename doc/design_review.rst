@@ -152,6 +152,11 @@ The design was reviewed after the loop had been signed at three corners with the
      - high
      - One junction rule from the kit's fin pitch, gate pitch and active extension, in drisa/junctions.py, puts areas and perimeters on every device of circuits/ and of the benches, and a unit test fails on any device line that does not carry it. The rule folds every device of more than 16 fins into an even number of fingers with the drains inside. The ring's fixed capacitors were cut from 950 to 800 fins, the inner node of every open bank switch got a 100 kOhm keeper to vdd, and the pfd, pulser, sampler, gmpump, divider, counter and slip detector were resized.
      - ring bench at tt, ss and ff in CI on 9986146; the top band at 0.50 V at ss with the rule and with the planar convention (make junction-trial by hand on d01bc07, 7.15 and 4.38 GHz); the ring bench at ss with doubled wire loads by hand on 4cdf02c (6.93 GHz); the unit test of the rule on every device line
+   * - M3
+     - step_error_pct compared the model only with the settling run, whose ring is fitted to the same tuning probes as the model's, so an error in Kvco of any size reached both sides and model_agreement passed.
+     - high
+     - The model also predicts the two transistor runs, each from its own first sampling edge, phase, vctrl and vc1, and compares the gap between them cycle by cycle. The loop bench prints step_error_pct for the settling run and for the gap, and the row judges both.
+     - loop bench at tt by hand on 4a74b8b (10.90% and 3.39%); the kept CI runs on fdcc9fe at ss and ff, read offline with that code (9.29% and 9.91%, 7.19% and 8.36%); unit tests of gap_error
    * - M5
      - The logic bench's plant files came from the ring bench's tables and the tt block figures, so ss and ff carried tt's sampler gain, pump gm and pulse widths, an assumed pulse delay and no pump offset.
      - medium
