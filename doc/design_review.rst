@@ -162,3 +162,88 @@ The design was reviewed after the loop had been signed at three corners with the
      - medium
      - `make plants` runs the model bench at tt, ss and ff and writes each plant file from that run's own probes, naming the command and commit in the file.
      - make plants on 7557574, which wrote the three plant files; the logic bench, 17 cases of 17 on the plant of tt, in CI on 9986146
+
+Review of the trim on the local Kvco
+------------------------------------
+
+Review row M4 asked the logic to calibrate on what sets the loop gain, with one target at every band. The first plan added two preset taps at 6/14 and 8/14 of vdd, counted a fourth window on the target's side, read Kvco from the quadratic through the three taps 50 mV apart, took the pulse width's origin as a fixed time, and dropped the band-following target. Two reviewers who had no part in the change read it with the specification before design work. They read the plan, the architecture, the earlier reviews and the circuits, logic and benches named in each row, ran no simulation, and checked the plan's trial with their own Python on the model bench's saved inputs. The table merges their findings (A from the review of the rule and the logic, B from the review of the circuits and the sequence) with what the built plan does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+   * - A1, B1
+     - Kpd x gm x R is neither measured nor held. It spreads 1.34 at wscale 1 and 1.58 with doubled wire loads, mostly in Kpd, so ss with doubled wires fell to 7.5 MHz in the plan's own trial.
+     - high
+     - Not in this change. The centred triple below brought ss with doubled wires to 8.26 MHz in the trial, but a circuit or calibration that holds the product (taking the inter-block wire off the hold nodes, or a peak-detector trim of the pump current) is left for later and stays on signoff/pending.
+     - model bench at three corners with wscale 1 and 2 (make wireload)
+   * - A2, B2
+     - With the triple on the target's side the slope is read at the end of its span when the lock lies near the middle tap, 1.24 times the local slope at ff, and a wrong side gives up to 1.94.
+     - high
+     - The logic counts 7/14, then the neighbour on the target's side, then the other neighbour or the outer tap, so the triple is centred on the tap nearest the target with three windows, as before.
+     - the trim rule's unit tests and the logic bench's bit-exact case; model bench bandwidth at nine N
+   * - A3
+     - A 50 mV step gives only 15 counts at ss with doubled wires at N = 16 in a 48-cycle window, 4.7% rms on the slope, and the integer root truncates by 1.3 to 3.3%.
+     - high
+     - Gain windows of 64 counting cycles, and two fractional bits on the root.
+     - drisa/trim.py against float at the counts' quantisation
+   * - A4, B3
+     - A fourth window would take the longest accepted lock from 972 to 1036 cycles, past 4 us.
+     - medium
+     - No fourth window. The longer windows add 48 cycles and SAMPLE_MOST is cut so that the longest accepted path stays at 1000 cycles.
+     - doc/logic.md's sequence table and the logic bench's lock times
+   * - A5
+     - Near the bank's ends the band search admits locks at 0.22 and 0.50 V, where the extrapolated slope is 0.41 to 1.94 of the local one.
+     - medium
+     - band_fail is also set when the target count lies beyond the outer tap's count.
+     - trim rule's unit tests
+   * - A6, B5
+     - A fixed 42 ps origin misses the pulser's origin with doubled wires (49 to 53 ps) by up to 13% at short pulses, and the oscillator's slope is 5 to 8% steeper than the pulse's at ss.
+     - medium
+     - W0 = 46 ps, between the origins at wscale 1 and 2. Measuring the origin at the corner needs an oscillator mode through the pulse path and is left for later.
+     - model bench at wscale 1 and 2
+   * - A7
+     - At ff the trim lands on codes 2 to 4, where half a code is 6 to 8%.
+     - medium
+     - Not in this change (a lower pump gm or a finer low code range), left on signoff/pending.
+     - model bench prints the trims
+   * - A8, B10
+     - The W0 term needs products of about 2^32 that the 14-bit multiplier and 32-bit sums cannot hold, and the float trial did not see the RTL's fixed 50 mV step.
+     - medium
+     - The datapath is sized for every product, and drisa/trim.py holds a bit-exact model of the RTL's arithmetic, which the benches use and the logic bench compares with the RTL.
+     - logic bench's bit-exact case
+   * - A9
+     - The logic bench's plant held each band as a quadratic through three taps, which folds below 0.2 V and hides the slope error at ff.
+     - medium
+     - The plant holds each band's seven measured levels as the model bench's spline, extended linearly, and refuses a curve that does not rise.
+     - plant unit tests; logic bench on the three plants
+   * - A10
+     - The ring's local Kvco bends far more than the architecture allows (0.33 of the chord at 0.25 V at tt, 0.15 at ff), so the loop gain moves two to three times if vctrl drifts after calibration.
+     - medium
+     - Not in this change (ring_kvco_ends and review row M8 stay on signoff/pending).
+     - ring bench
+   * - A11, B9
+     - A 150 mV preset step leaves about 9 mV on vc1 at ss after 64 ns, the new gates add leakage at 125 C, and codes 110 and 111 were undefined.
+     - low
+     - No step in the sequence exceeds 100 mV, the new taps split the existing resistors, the unused codes release the ladder, and the bench prints settling for each step and the released leakage.
+     - preset bench at three corners
+   * - B4
+     - Relock keeps the stored trim, which after a temperature drift can be up to twice the right value.
+     - medium
+     - Not in this change; it belongs with review row M8 on signoff/pending.
+     - model run calibrated cold and relocked hot
+   * - B6
+     - The new gates raise the off devices on vc1 from 200 to 360 fins, about 29 mV of held offset at ff, 0.665 V, 125 C.
+     - medium
+     - The new gates' weak halves are small, and the preset bench prints the released leakage.
+     - preset bench at three corners
+   * - B7, B8
+     - Unused codes were undefined, and the new port s2 needs a code buffer, a wire load and every deck's instance line.
+     - low
+     - The ladder is enabled by the OR of the five level decodes, and s2 has its own code buffer and wire load.
+     - preset bench; unit tests of the lean decks
