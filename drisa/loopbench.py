@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import measure, model, ringbench
+from drisa import trim as trimrule
 from drisa.lean import LeanDeck, first_stage, ic_lines, reference, subckt
 from drisa.spice import Corner, SpiceError, read_raw, run_timed
 
@@ -42,19 +43,9 @@ DIVIDER_OHMS = 1000
 # a twentieth of the dead zone, which is all the helper's edge is held to
 DIVIDER_SLIP = 5e-12
 VMID = 0.5
-# the preset's vlo and vhi as shares of vdd, 0.25 and 0.45 V at 0.7 V
-PRESET_ENDS = (5 / 14, 9 / 14)
 KVCO_GUESS = 3e9
 BAND_RATIO_GUESS = 1.09
 
-# Pulse width times the logic's Kvco, as in the logic. The sampler's gain and the pump's
-# gm fall on a slow ring and rise on a fast one, so the target rises a tenth for each band
-# that the kept band lies above the band N takes at tt, and falls a tenth for each below.
-TRIM_STEP = 33e-12 * 1e9
-TRIM_UNITS = 10
-BAND_TYPICAL = dict(zip(range(16, 25), (4, 5, 5, 6, 7, 7, 8, 9, 9)))
-BAND_OFFSET = (-4, 5)
-TRIM_TARGET = TRIM_STEP * TRIM_UNITS
 TRIM_CODES = (4, 12)
 
 # lean probes
@@ -196,17 +187,9 @@ def quadratic_lock(volts, freqs, target):
     return fit, vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
 
-def trim_target(n, band):
-    """the logic's width times Kvco for a band kept at N, 1/V"""
-    if n not in BAND_TYPICAL or not 0 <= band <= 15:
-        raise BenchError(f"no trim target for N = {n}, band {band}")
-    offset = int(np.clip(band - BAND_TYPICAL[n], *BAND_OFFSET))
-    return TRIM_STEP * (TRIM_UNITS + offset)
-
-
-def trim_code(kvco, widths, target=TRIM_TARGET):
+def trim_code(kvco, widths, target):
     """code whose width, on the line through two measured codes, sets width x Kvco
-    nearest the target; with the width it gives and the width wanted"""
+    nearest the target (1/V); with the width it gives and the width wanted"""
     if kvco <= 0:
         raise BenchError(f"Kvco {kvco:g} Hz/V is not positive")
     (c0, w0), (c1, w1) = sorted(widths.items())
@@ -216,6 +199,28 @@ def trim_code(kvco, widths, target=TRIM_TARGET):
     slope = (w1 - w0) / (c1 - c0)
     code = int(np.clip(round(c0 + (want - w0) / slope), 0, 31))
     return code, w0 + (code - c0) * slope, want
+
+
+def gain_step(counts_of, n, k):
+    """the logic's gain step (drisa.trim, bit for bit) on a ring whose frequency at a
+    preset tap counts_of gives; the taps it asked for with their frequencies, and its Kvco"""
+    asked = {}
+
+    def count(tap):
+        if tap not in asked:
+            asked[tap] = counts_of(tap)
+        return trimrule.window_count(asked[tap], F_REF, k.gain_window)
+
+    c7 = count(trimrule.CENTRE)
+    side = trimrule.side_tap(c7, n, k)
+    cs = count(side)
+    count(trimrule.third_tap(c7, cs, side, n, k))
+    g = trimrule.gain_step({tap: trimrule.window_count(f, F_REF, k.gain_window)
+                            for tap, f in asked.items()}, n, k)
+    if g.band_fail or g.gain_bad:
+        raise BenchError(f"the logic's gain step fails on taps {sorted(asked)}: "
+                         f"band_fail {g.band_fail}, gain_bad {g.gain_bad}")
+    return asked, trimrule.kvco(g.root, k)
 
 
 def charge_fit(deltas, charges):
@@ -824,17 +829,17 @@ def probes(b):
     """band, lock voltage, ring waveform, held table, pulse and pump at the corner, the
     trim, and the model's step and length of the settling run"""
     band, known = b.find_band()
-    # the logic's gain step: counts at the preset's vlo and vhi beside the band search's vmid
-    ends = [b.pool.submit(b.free_run, band, share * b.vdd, f"preset{k}")
-            for k, share in enumerate(PRESET_ENDS)]
+    k = trimrule.load()
+    taps = trimrule.tap_voltages(b.vdd)
+    # the logic's gain step: vmid is the band search's probe, the other taps run as it asks
+    gain = b.pool.submit(gain_step, lambda tap: known[band] if tap == trimrule.CENTRE else
+                         b.free_run(band, taps[tap], f"preset{tap}")[0], b.n, k)
     fit, v_lock, kvco, points = b.find_vctrl(band, known[band])
-    volts = [PRESET_ENDS[0] * b.vdd, VMID * b.vdd, PRESET_ENDS[1] * b.vdd]
-    preset_f = [ends[0].result()[0], known[band], ends[1].result()[0]]
-    kvco_logic = quadratic_lock(volts, preset_f, b.f_target)[2]
+    preset_f, kvco_logic = gain.result()
     lock = b.lock_wave(band, v_lock)
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
-    target = trim_target(b.n, band)
+    target = k.target * 1e-12 * 1e9
     trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()},
                                           target)
     (c0, p0), (c1, p1) = sorted(pumps.items())
@@ -1007,8 +1012,9 @@ def report(r, full=False):
     for code, p in sorted(r["pumps"].items()):
         print(f"# pump at code {code}: pulse {p['width'] * 1e12:.1f} ps, {p['delay'] * 1e12:.1f} ps after clks, "
               f"{p['q_per_v'] * 1e15:.3f} fC/V, {p['q_offset'] * 1e18:.1f} aC at zero")
-    print(f"# the logic's gain step: " + ", ".join(f"{f / 1e9:.4f}" for f in r["preset_f"])
-          + f" GHz at the preset's three levels, Kvco {r['kvco_logic'] / 1e9:.3f} GHz/V at the target")
+    print("# the logic's gain step (drisa.trim): " + ", ".join(
+          f"{tap}/14 {f / 1e9:.4f}" for tap, f in sorted(r["preset_f"].items()))
+          + f" GHz at the taps it counts, Kvco {r['kvco_logic'] / 1e9:.3f} GHz/V at the target")
     print(f"# trim code {r['trim']}: pulse {r['width'] * 1e12:.1f} ps against {r['width_wanted'] * 1e12:.1f} ps "
           f"for {r['target'] * 1e3:.0f} ps GHz/V on the logic's Kvco, "
           f"clks {r['clks_delay'] * 1e12:.1f} ps after the reference")

@@ -16,6 +16,7 @@ from scipy.interpolate import CubicSpline
 
 from drisa import loopbench as lb
 from drisa import measure, model, plant
+from drisa import trim as trimrule
 from drisa import ringbench as rb
 from drisa.lean import first_stage, ic_lines, reference, subckt
 from drisa.spice import Corner, SpiceError, kit_cells, read_raw, run_timed
@@ -33,7 +34,6 @@ OFFSETS = 8
 GAIN_LOW, GAIN_HIGH = 0.77, 1.27
 BANDS = plant.BANDS
 CODES = plant.CODES
-PRESET_TAPS = (5 / 14, 7 / 14, 9 / 14)
 
 # band table: every band at VMID, the bands nearest 16 and 24 times the reference at
 # every level, and the others' shape between those, which moves the shape of the band
@@ -85,7 +85,6 @@ INVERTER_FINS = 6
 MOS_CAP_FINS = 100
 MOS_CAP_HZ = 1e9
 
-TRIM_TARGET = lb.TRIM_TARGET
 
 # jitter run of review row R7: each clks edge moves from its nominal time, independently
 # from cycle to cycle, and takes the sampling edge, the PFD's reference edge and the pump
@@ -162,19 +161,6 @@ def shape_table(mid, anchors, levels=LEVELS, vmid=VMID):
     return table
 
 
-def band_polynomials(table, levels=LEVELS, through=None):
-    """quadratic of frequency in vctrl for each band: through the measured curve at the
-    three voltages given, so the logic's counts at the preset's levels see the ring itself,
-    or the least-squares fit over every level"""
-    rows = np.asarray(table, dtype=float)
-    if through is None:
-        return np.array([np.polyfit(levels, row, 2) for row in rows])
-    through = np.asarray(through, dtype=float)
-    if through.size != 3:
-        raise BenchError(f"a quadratic goes through three voltages, got {through.size}")
-    return np.array([np.polyfit(through, ring_curve(row, levels)(through), 2) for row in rows])
-
-
 def ring_curve(row, levels=LEVELS):
     return CubicSpline(levels, np.asarray(row, dtype=float))
 
@@ -225,21 +211,23 @@ def block_figure(figures, name, scale):
     return figures[name] * scale
 
 
-def logic_choice(curves, preset_v, n, widths, target=None):
-    """band and trim that the logic's rules give on the measured ring: the band whose vmid
-    frequency is nearest n f_ref, and the code that sets width times the slope of the
-    quadratic through vlo, vmid and vhi, at n f_ref, to the target, which is the logic's
-    for that band and N unless given at a typical band"""
-    f = n * F_REF
-    mids = [float(c(preset_v[1])) for c in curves]
-    band = int(np.argmin(np.abs(np.array(mids) - f)))
-    volts = list(preset_v)
-    _, _, kvco = lb.quadratic_lock(volts, [float(curves[band](v)) for v in volts], f)
-    wanted = lb.trim_target(n, band)
+def logic_choice(curves, vdd, n, osc_hz, target=None):
+    """band and trim that the logic's rules give on the measured ring: the band whose
+    frequency at vmid is nearest n f_ref, and drisa.trim's bit-exact gain step and trim on
+    the counts that its windows would see of that band and of the pulser's oscillator;
+    target (ps GHz/V) stands in for the RTL's when given. Returns band, trim (None when the
+    logic would fail) and the Kvco the logic takes"""
+    k = trimrule.load()
     if target is not None:
-        wanted *= target / TRIM_TARGET
-    trim, _, _ = lb.trim_code(kvco, {c: widths[c] for c in lb.TRIM_CODES}, wanted)
-    return band, trim, kvco
+        k = dataclasses.replace(k, target=int(round(target)))
+    taps = trimrule.tap_voltages(vdd)
+    f = n * F_REF
+    mids = [float(c(taps[trimrule.CENTRE])) for c in curves]
+    band = int(np.argmin(np.abs(np.array(mids) - f)))
+    ring = {tap: float(curves[band](v)) for tap, v in taps.items()}
+    choice = trimrule.on_ring(ring, osc_hz, n, F_REF, k)
+    kvco = trimrule.kvco(choice.gain.root, k) if choice.gain.root is not None else None
+    return band, choice.code, kvco
 
 
 def loop_params(plant_params, curves, n, band, trim):
@@ -358,8 +346,9 @@ def plant_data(command, corner, table, held, pumps, pulser, blocks, filter_rc, t
         "corner": corner.name,
         "vdd": corner.vdd,
         "f_ref": F_REF,
-        "band_poly": band_polynomials(table, through=[tap * corner.vdd for tap in PRESET_TAPS]).tolist(),
-        "preset_v": [tap * corner.vdd for tap in PRESET_TAPS],
+        "levels": list(LEVELS),
+        "band_table": np.asarray(table, dtype=float).tolist(),
+        "preset_v": list(trimrule.tap_voltages(corner.vdd).values()),
         "held_fraction": fraction.tolist(),
         "held_v": effective.tolist(),
         "pump_gm": gm,
@@ -681,8 +670,8 @@ def probes(b, command):
     curves = [ring_curve(row) for row in table]
 
     # the band is the logic's at N = 24, which needs no trim
-    preset_v = [tap * b.vdd for tap in PRESET_TAPS]
-    mids = [float(c(preset_v[1])) for c in curves]
+    vmid = trimrule.tap_voltages(b.vdd)[trimrule.CENTRE]
+    mids = [float(c(vmid)) for c in curves]
     band = int(np.argmin(np.abs(np.array(mids) - PROBE_N * F_REF)))
     v_lock = lock_voltage(curves[band], PROBE_N * F_REF)
     if v_lock is None:
@@ -694,7 +683,9 @@ def probes(b, command):
     pumps = dict(zip(lb.TRIM_CODES, b.pool.map(
         lambda c: loop.pump(c, v_lock, lock["common"], lock["warm"]), lb.TRIM_CODES)))
     pulser = calibrated(pulser.result(), pumps)
-    checked, trim, kvco = logic_choice(curves, preset_v, PROBE_N, pulser["widths"])
+    checked, trim, kvco = logic_choice(curves, b.vdd, PROBE_N, pulser["osc"])
+    if trim is None:
+        raise BenchError(f"the logic's rules give no trim at N = {PROBE_N} on the measured ring")
     if checked != band:
         raise BenchError(f"the logic's band at N = {PROBE_N} moved from {band} to {checked}")
     halves = list(b.pool.map(lambda part: loop.held_run(band, v_lock, lock, part, trim), (0, 1)))
@@ -727,16 +718,19 @@ def loop_figures(r, plant_path, workdir, target=None, cold_start=None):
     rows = {}
     for n in RANGE_N:
         row = dict(n=n)
-        # the logic's rules on the measured ring, where the cold start sees the plant's
-        # quadratics instead
-        band, trim, row["kvco_logic"] = logic_choice(curves, params.preset_v, n,
-                                                     params.pulse_width_s, target)
+        # the logic's rules on the measured ring, beside the RTL's cold start on the plant
+        band, trim, row["kvco_logic"] = logic_choice(curves, params.vdd, n, params.osc_hz,
+                                                     target)
         row.update(band_ring=band, trim_ring=trim)
         if cold_start:
             start = cold_start(plant_path, n, offset=0.0, workdir=Path(workdir) / f"cold{n}")
             row["start"] = start
             band, trim = int(start["band"]), int(start["trim"])
         row.update(band=band, trim=trim)
+        if trim is None:
+            row["v_lock"] = None
+            rows[n] = row
+            continue
         p, v = loop_params(params, curves, n, band, trim)
         row["v_lock"] = v
         if p is not None:
@@ -833,41 +827,42 @@ def print_jitter(run):
     print(f"jitter_run_slips = {run['slips']}")
 
 
-def centre(inputs, targets=CENTRE_TARGETS, plant_view=False):
+def centre(inputs, targets=CENTRE_TARGETS):
     """trim target that leaves the bandwidth furthest inside its limits at every corner and
     N, with the worst bandwidths and margin there; inputs are saved model inputs. The logic's
-    rules see the measured ring, or with plant_view the plant's quadratics, as the cold
-    starts do; the loop runs on the measured ring either way"""
+    rules (drisa.trim, bit for bit) see the measured ring and the pulser's oscillator, and
+    the loop runs on the measured ring"""
     cache, best = {}, None
     loaded = []
     for data in inputs:
         params = plant.parse(data["plant"])
         curves = [ring_curve(row, tuple(data["levels"])) for row in data["curves"]]
-        view = [np.poly1d(poly) for poly in params.band_poly] if plant_view else curves
-        loaded.append((params, curves, view))
+        loaded.append((params, curves))
     for target in targets:
-        widths_ok, bandwidths, where = True, [], []
-        for index, (params, curves, view) in enumerate(loaded):
+        fits, bandwidths, where = True, [], []
+        for index, (params, curves) in enumerate(loaded):
             for n in RANGE_N:
-                band, trim, _ = logic_choice(view, params.preset_v, n, params.pulse_width_s,
-                                             target * 1e-3)
+                band, trim, _ = logic_choice(curves, params.vdd, n, params.osc_hz, target)
+                if trim is None:
+                    fits = False
+                    continue
                 key = (index, n, band, trim)
                 if key not in cache:
                     p, _ = loop_params(params, curves, n, band, trim)
                     cache[key] = (model.linear(p, sampled=True) if p is not None else None)
                 figures = cache[key]
                 if figures is None:
-                    widths_ok = False
+                    fits = False
                     continue
                 bandwidths.append(figures.bandwidth)
                 where.append((params.corner, n, trim, figures.bandwidth, figures.phase_margin))
-        if not widths_ok or not bandwidths:
+        if not fits or not bandwidths:
             continue
         score = margin(bandwidths)
         if best is None or score > best[0]:
             best = (score, target, where)
     if best is None:
-        raise BenchError("no trim target gives a lock voltage at every corner and N")
+        raise BenchError("no trim target gives a trim and a lock voltage at every corner and N")
     return best
 
 
@@ -883,10 +878,8 @@ def report(b, r, rows, cold, sweep, command):
     for band, row in sorted(r["measured"].items()):
         print(f"# band {band} at {', '.join(f'{v:.2f}' for v in LEVELS)} V (GHz): "
               + " ".join(f"{f / 1e9:.4f}" for f in row))
-    worst_fit = max(np.max(np.abs(np.polyval(poly, LEVELS) / row - 1))
-                    for poly, row in zip(p.band_poly, r["table"]))
-    print(f"# other bands take the anchors' shape f(v)/f(vmid), interpolated in the band code; "
-          f"the plant's quadratics miss the table by up to {worst_fit * 100:.2f}%")
+    print("# other bands take the anchors' shape f(v)/f(vmid), interpolated in the band code; "
+          "the plant holds the whole table")
     widths = r["pulser"]["measured"]
     print("# pulser alone, width at code (ps): " + ", ".join(f"{k}: {v * 1e12:.1f}" for k, v in widths.items())
           + "; oscillator period at code (ps): "
@@ -911,25 +904,30 @@ def report(b, r, rows, cold, sweep, command):
 
     how = ("the logic's cold start (drisa.logicbench)" if cold else
            "the logic's rules applied to the measured ring (drisa.logicbench is not there yet)")
-    print(f"# band and trim at each N from {how}; target {TRIM_TARGET * 1e3:.0f} ps GHz/V at the "
-          f"band N keeps at tt, {lb.TRIM_STEP * 1e3:.0f} more a band above it and less a band below")
+    k = trimrule.load()
+    print(f"# band and trim at each N from {how}; one target of {k.target} ps GHz/V at every "
+          f"band, width origin {k.width_origin_ps} ps")
     print("# bw_mhz and pm_deg: exact discrete loop (model.linear, sampled) with the ring's "
           "local slope at the lock voltage")
     failed = 0
     for n, row in rows.items():
+        if row["trim"] is None:
+            failed += 1
+            print(f"# FAIL N = {n}: the logic's rules give no trim on band {row['band']}")
+            continue
         if row["v_lock"] is None:
             failed += 1
             print(f"# FAIL N = {n}: band {row['band']} does not reach {n * F_REF / 1e9:g} GHz "
                   f"inside {LEVELS[0]} to {LEVELS[-1]} V")
             continue
         lin, plain = row["linear"][1.0], row["plant_linear"]
-        quadratic = (f"{plain.bandwidth / 1e6:.2f} MHz, {plain.phase_margin:.1f} deg" if plain
+        continuous = (f"{plain.bandwidth / 1e6:.2f} MHz, {plain.phase_margin:.1f} deg" if plain
                      else "no lock point")
         print(f"# N = {n}: band {row['band']}, lock at {row['v_lock']:.4f} V, Kvco {row['kvco'] / 1e9:.3f} GHz/V, "
               f"trim {row['trim']} ({p.pulse_width_s[row['trim']] * 1e12:.1f} ps), crossover "
               f"{lin.crossover / 1e6:.2f} MHz, Kpd {lin.kpd:.3f} V/rad; the logic's rules on the "
-              f"measured ring give band {row['band_ring']} trim {row['trim_ring']}; on the plant's "
-              f"quadratic, continuous form, {quadratic}")
+              f"measured ring give band {row['band_ring']} trim {row['trim_ring']}; on the plant, "
+              f"continuous form, {continuous}")
     for n, row in rows.items():
         print(f"bw_mhz = {row['linear'][1.0].bandwidth / 1e6:.3f}" if row["v_lock"] is not None
               else "bw_mhz = 0")
@@ -1028,22 +1026,18 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--centre", nargs="+", metavar="INPUTS",
                         help="find the trim target from saved model inputs of several corners")
-    parser.add_argument("--plant-view", action="store_true",
-                        help="with --centre, the logic sees the plant's quadratics")
     args = parser.parse_args(argv)
 
     if args.centre:
         try:
             inputs = [json.loads(Path(path).read_text()) for path in args.centre]
-            score, target, where = centre(inputs, plant_view=args.plant_view)
+            score, target, where = centre(inputs)
         except (OSError, json.JSONDecodeError, KeyError, plant.PlantError, BenchError,
-                model.ModelError) as err:
+                model.ModelError, trimrule.TrimError) as err:
             print(f"modelbench: {err}", file=sys.stderr)
             return 1
-        view = "the plant's quadratics" if args.plant_view else "the measured ring"
-        print(f"# the logic's rules on {view}: trim target {target:.0f} ps GHz/V at a typical "
-              f"band clears the "
-              f"bandwidth limits by x{score:.3f}")
+        print(f"# the logic's rules on the measured ring: trim target {target:.0f} ps GHz/V "
+              f"clears the bandwidth limits by x{score:.3f}")
         for corner, n, trim, bw, pm in where:
             print(f"# {corner} N = {n}: trim {trim}, {bw / 1e6:.2f} MHz, {pm:.1f} deg")
         print(f"trim_target_ps_ghz_per_v = {target:.0f}")
@@ -1060,7 +1054,7 @@ def main(argv=None):
     label = rb.run_label()
     logic, jitter = optional("drisa.logicbench"), optional("drisa.noise")
     failures = (SpiceError, BenchError, lb.BenchError, measure.MeasureError, model.ModelError,
-                plant.PlantError)
+                plant.PlantError, trimrule.TrimError)
     failures += tuple(getattr(m, e) for m, e in ((logic, "LogicBenchError"), (jitter, "NoiseError"))
                       if m is not None and hasattr(m, e))
     try:
