@@ -1,4 +1,4 @@
-.subckt drisa vdd vddl vss ref rstn ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1
+.subckt drisa vdd vddl vss ref rstn ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 s2
 + fll_en dz_en sspd_en osc cnt_gate cnt_sel cnt_clr slip_clr oe bias_en out slip
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
 
@@ -21,6 +21,7 @@ Xbuf_t3 vddl vss t3 t3_in codebuf
 Xbuf_t4 vddl vss t4 t4_in codebuf
 Xbuf_s0 vddl vss s0 s0_in codebuf
 Xbuf_s1 vddl vss s1 s1_in codebuf
+Xbuf_s2 vddl vss s2 s2_in codebuf
 Xbuf_fll_en vddl vss fll_en fll_en_in codebuf
 Xbuf_dz_en vddl vss dz_en dz_en_in codebuf
 Xbuf_sspd_en vddl vss sspd_en sspd_en_in codebuf
@@ -39,7 +40,7 @@ Xsampler vdd vss ref_in p3 n3 vbn clks sp sn sampler
 Xpulser vdd vss clks vbn sspd_en_in osc_in t0_in t1_in t2_in t3_in t4_in pulse posc pulser
 Xgmpump vdd vss sp sn pulse vbn vctrl gmpump
 Xfilter vctrl vc1 vss filter
-Xpreset vdd vss s0_in s1_in vctrl vc1 preset
+Xpreset vdd vss s0_in s1_in s2_in vctrl vc1 preset
 
 * frequency helper
 Xdiv2 vdd vss p1 half half_b div2
@@ -72,6 +73,7 @@ Cw_t3_in t3_in vss {1f*wscale}
 Cw_t4_in t4_in vss {1f*wscale}
 Cw_s0_in s0_in vss {1f*wscale}
 Cw_s1_in s1_in vss {1f*wscale}
+Cw_s2_in s2_in vss {1f*wscale}
 Cw_fll_en_in fll_en_in vss {1f*wscale}
 Cw_dz_en_in dz_en_in vss {1f*wscale}
 Cw_sspd_en_in sspd_en_in vss {1f*wscale}

@@ -15,7 +15,9 @@ KIT = ("BUFx4_ASAP7_75t_L",)
 # codes and enables reach the blocks through about a kit buffer's output resistance
 CODE_OHMS = 1e3
 SOURCE_OHMS = 1e3
-PRESETS = {None: (0, 0), "lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}
+# preset code s2 s1 s0 of each level: 5/14 to 9/14 of vdd
+PRESETS = {None: (0, 0, 0), "lo": (0, 0, 1), "lomid": (0, 1, 0), "mid": (0, 1, 1),
+           "midhi": (1, 0, 0), "hi": (1, 0, 1)}
 
 
 def subckt(text, name):
@@ -87,16 +89,16 @@ class LeanDeck:
         """a transient of the lean deck
 
         vctrl drives the filter node through SOURCE_OHMS; with vctrl None the filter
-        floats from its .ic (a preset holds it while preset is lo, mid or hi). ref None
-        holds the reference low, so the sampler tracks; else it is a list of rising edge
-        times, each followed by a falling edge half of ref_period later."""
+        floats from its .ic (a preset holds it while preset names a level of PRESETS).
+        ref None holds the reference low, so the sampler tracks; else it is a list of
+        rising edge times, each followed by a falling edge half of ref_period later."""
         vdd = self.corner.vdd
-        s1, s0 = PRESETS[preset]
+        s2, s1, s0 = PRESETS[preset]
         # the ring and replica have their own supply, so that i(vcore) is their current
         lines = [f"lean ring deck, {title}", self.preamble, self.options,
                  "Vsup vdd 0 {vdd}", "Vcore vcore 0 {vdd}", "Vbuf vddl 0 {vdd}"]
         levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
-        levels.update(s0=s0, s1=s1, en=1, oe=1)
+        levels.update(s0=s0, s1=s1, s2=s2, en=1, oe=1)
         for net, level in levels.items():
             lines += [f"V{net} {net}_src 0 {vdd * level:g}", f"R{net} {net}_src {net} {CODE_OHMS:g}"]
         if vctrl is not None:
@@ -108,12 +110,12 @@ class LeanDeck:
             "Xreplica vcore 0 vctrl en vbp vbn replica",
             "Xsampler vdd 0 ref p3 n3 vbn clks sp sn sampler",
             "Xfilter vctrl vc1 0 filter",
-            "Xpreset vdd 0 s0 s1 vctrl vc1 preset",
+            "Xpreset vdd 0 s0 s1 s2 vctrl vc1 preset",
             "Xdiv2 vdd 0 p1 div2_first",
             "Xcounter vdd 0 p1 counter_first",
             "Xoutbuf vdd 0 p2 outbuf_first",
         ]
-        for net in ("b0", "b1", "b2", "b3", "s0", "s1", "en", "ref", "vctrl", "vc1", "vbp",
+        for net in ("b0", "b1", "b2", "b3", "s0", "s1", "s2", "en", "ref", "vctrl", "vc1", "vbp",
                     "vbn", "p1", "n1", "p2", "n2", "p3", "n3", "clks", "sp", "sn"):
             lines.append(f"Cw_{net} {net} 0 {{1f*wscale}}")
         lines += list(extra)

@@ -100,8 +100,8 @@ TIMED = ("settle", "ten+", "companion-")
 
 # held through the code buffers for every run, as in lock
 LOCK_CODES = dict(fll_en=1, dz_en=1, sspd_en=1, oe=1, osc=0, cnt_gate=0, cnt_sel=0,
-                  cnt_clr=0, slip_clr=0, s0=0, s1=0, bias_en=1)
-PORTS = ("vdd vddl 0 ref rstn ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 "
+                  cnt_clr=0, slip_clr=0, s0=0, s1=0, s2=0, bias_en=1)
+PORTS = ("vdd vddl 0 ref rstn ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 s2 "
          "fll_en dz_en sspd_en osc cnt_gate cnt_sel cnt_clr slip_clr oe bias_en out slip "
          "q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11")
 TRACE = ("v(x1.p3)", "v(x1.n3)", "v(x1.clks)", "v(x1.vctrl)", "v(x1.vc1)", "v(x1.upz)",

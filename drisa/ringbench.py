@@ -267,7 +267,8 @@ def bank_holds(band, vdd, prefix="xring.", siemens=BANK_SIEMENS, release=BANK_RE
 
 
 # nodes a source holds, codes the decks set, and the filter, which each point sets
-DRIVEN = {"vdd", "vcore", "vddl", "b0", "b1", "b2", "b3", "s0", "s1", "en", "oe", "vctrl", "vc1"}
+DRIVEN = {"vdd", "vcore", "vddl", "b0", "b1", "b2", "b3", "s0", "s1", "s2", "en", "oe", "vctrl",
+          "vc1"}
 REPLICA = re.compile(r"^(vbp|vbn|xreplica\..*)$")
 
 

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from drisa.lean import LeanDeck, first_stage, subckt
+from drisa.lean import CIRCUITS, PRESETS, LeanDeck, first_stage, subckt
 from drisa.spice import Corner, SpiceError
 
 BLOCK = """* a decoy whose name starts like the block's
@@ -90,3 +90,30 @@ def test_lean_deck_keeps_its_nets_and_instances(tmp_path):
     stages = (tmp_path / "first_stages.sp").read_text()
     for name in ("div2_first", "counter_first", "outbuf_first"):
         assert f".subckt {name} vdd vss" in stages
+
+
+@pytest.mark.parametrize("preset, code", [(None, "000"), ("lo", "001"), ("lomid", "010"),
+                                          ("mid", "011"), ("midhi", "100"), ("hi", "101")])
+def test_lean_deck_sets_the_preset_code(tmp_path, preset, code):
+    deck = LeanDeck(Corner("tt", workdir=tmp_path), tmp_path)
+    text = deck.text("probe", band=5, stop=1e-9, step=2e-12, preset=preset)
+    levels = dict(re.findall(r"^V(s\d) \S+ 0 (\S+)$", text, re.M))
+    assert set(levels.values()) <= {"0", "0.7"}
+    assert "".join("1" if levels[f"s{k}"] == "0.7" else "0" for k in (2, 1, 0)) == code
+    for net in ("s0", "s1", "s2"):
+        assert f"Cw_{net} {net} 0 {{1f*wscale}}" in text
+
+
+def test_lean_preset_instance_follows_the_subcircuit(tmp_path):
+    ports, _ = subckt((CIRCUITS / "preset.sp").read_text(), "preset")
+    deck = LeanDeck(Corner("tt", workdir=tmp_path), tmp_path)
+    text = deck.text("probe", band=5, stop=1e-9, step=2e-12, preset="mid")
+    line = next(line.split() for line in text.splitlines() if line.startswith("Xpreset "))
+    assert line[-1] == "preset" and len(line) - 2 == len(ports)
+    assert dict(zip(ports, line[1:-1])) == {"vdd": "vdd", "vss": "0", "s0": "s0", "s1": "s1",
+                                            "s2": "s2", "vctrl": "vctrl", "vc1": "vc1"}
+
+
+def test_preset_levels_are_the_five_taps_in_order():
+    codes = [int("".join(map(str, PRESETS[k])), 2) for k in ("lo", "lomid", "mid", "midhi", "hi")]
+    assert codes == [1, 2, 3, 4, 5]

@@ -428,3 +428,13 @@ def test_ring_cycles_refuses_times_outside_the_run():
         lb.ring_cycles(times, np.zeros(2), 1e-9, 6e9)
     with pytest.raises(BenchError):
         lb.ring_cycles([], [], 0.0, 6e9)
+
+
+def test_top_deck_ports_follow_the_top_level():
+    from drisa.lean import subckt
+    ports, _ = subckt(lb.TOP.read_text(), "drisa")
+    assert lb.PORTS.split() == ["0" if port == "vss" else port for port in ports]
+
+
+def test_lock_codes_release_the_preset():
+    assert {name: lb.LOCK_CODES[name] for name in ("s0", "s1", "s2")} == {"s0": 0, "s1": 0, "s2": 0}

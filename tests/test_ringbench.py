@@ -392,7 +392,8 @@ def test_bank_switch_of_other_nodes_is_none(node):
 
 
 def seed_state():
-    seed = {"vdd": 0.7, "vcore": 0.7, "b0": 0.7, "b0_src": 0.7, "s0": 0.0, "vctrl": 0.35,
+    seed = {"vdd": 0.7, "vcore": 0.7, "b0": 0.7, "b0_src": 0.7, "s0": 0.0, "s1": 0.7, "s2": 0.0,
+            "s2_src": 0.0, "vctrl": 0.35,
             "vc1": 0.35, "vctl_src": 0.35, "p1": 0.12, "n1": 0.58, "vbp": 0.31, "vbn": 0.33,
             "xreplica.hr": 0.64, "xsampler.gp": 0.49, "xpreset.lob": 0.7, "xring.t1": 0.63,
             "xring.cm1p1": 0.21, "xring.cl31n2": 0.33, "xring.cl10p3": 0.19}
@@ -404,7 +405,7 @@ def seed_state():
 def test_start_state_of_band_four():
     replica = {"vbp": 0.3264, "vbn": 0.3379, "xreplica.hr": 0.6427}
     state = start_state(seed_state(), replica, 4, 0.2, 0.7)
-    for gone in ("vdd", "vcore", "b0", "b0_src", "s0", "vctl_src"):
+    for gone in ("vdd", "vcore", "b0", "b0_src", "s0", "s1", "s2", "s2_src", "vctl_src"):
         assert gone not in state
     assert state["vctrl"] == 0.2 and state["vc1"] == 0.2
     assert state["vbp"] == 0.3264 and state["xreplica.hr"] == 0.6427
