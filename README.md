@@ -58,9 +58,29 @@ The bandwidth row is met with the trim target that follows the kept band (failur
 | divider ratios, N = 16 to 24 | exact | exact | exact | divider bench, same runs | schematic |
 | divide-by-2 and counter, highest input | 18 GHz, 14 GHz | 12 GHz, 10 GHz | 27 GHz, 16 GHz or more | div2 and counter benches, same runs | schematic |
 | output buffer edges and power at 6 GHz | 18.9 / 13.8 ps, 25.6 uW | 28.0 / 19.1 ps, 22.5 uW | 13.5 / 10.5 ps, 30.1 uW | outbuf bench, same runs | schematic |
-| preset levels | 0.250, 0.350, 0.450 V | 0.237, 0.332, 0.426 V | 0.262, 0.368, 0.474 V | preset bench, same runs | schematic |
+| preset levels, 5/14 to 9/14 of vdd | 0.250, 0.300, 0.350, 0.400, 0.450 V | 0.237, 0.284, 0.332, 0.379, 0.426 V | 0.262, 0.315, 0.368, 0.421, 0.474 V | preset bench, `signoff sim signoff/drisa.toml preset --corner` at each corner by hand on ec46925 | schematic |
+| preset settling to 2 mV, start to 7/14 and slowest step of the gain step | 65.8 and 39.9 ns | 99.0 and 58.6 ns | 40.5 and 25.3 ns | same runs | schematic |
+| preset power, held and released | 168.2 and 6.8 uW | 125.5 and 5.5 uW | 232.5 and 9.3 uW | same runs | schematic |
+| current into the filter from the released preset at 0.2 and 0.5 V | -0.01 and -0.82 nA | +2.31 and -4.67 nA | -0.03 and -1.10 nA | same runs | schematic |
 
-The block benches' figures at ss and ff in these runs are those of the plain ss and ff runs of make crossings on 26c2d39 to the digits printed, but for the preset's drift at ss, which its supply ramp moved from 340.6 to 338.3 uV.
+The block benches' figures at ss and ff in these runs are those of the plain ss and ff runs of make crossings on 26c2d39 to the digits printed. The preset's rows come from its own runs on ec46925.
+
+The preset holds the filter at five taps of a 3 kOhm ladder, 5/14 to 9/14 of vdd, on the code s2 s1 s0 (001 to 101 in rising order, 000, 110 and 111 released). The ladder's head and foot follow the OR of the five level decodes, so no code turns the ladder on with no tap or with two. Each tap reaches vc1 and vctrl through its own transmission gates. An off pmos leaks 10 to 20 times an nmos's current a fin with vc1 at 0.5 V and 125 C, so the gates take their conductance from the nmos wherever it serves, and the gates at 6/14 and 8/14, where the gain step's 100 mV steps land, are the strongest. The bench starts one preset from vdd and one from 0 V at 7/14, then holds each level for 320 ns, a gain window of 16 settling and 64 counting cycles. The first preset steps 7/14 to 6/14, 6/14 to 8/14 and 8/14 to 9/14, and the second 7/14 to 8/14, 8/14 to 6/14 and 6/14 to 5/14, which are all the steps the gain step takes. settle_ns is the start's settling of vc1 and vctrl to 2 mV, against the 128 ns of the sequence's settle step, and step_settle_ns the slowest step's, against the 16 settling cycles (64 ns) of a window. The leak figures are the currents into vc1 and vctrl with the preset released and both nodes held at 0.2, 0.3, 0.4 and 0.5 V, positive into the filter.
+
+| preset bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| worst level error, vc1 and vctrl | 0.40 mV | 1.40 mV | 1.02 mV |
+| start from a rail to 7/14 (settle_ns) | 65.8 ns | 99.0 ns | 40.5 ns |
+| 7/14 to 6/14 and to 8/14 | 32.6 and 32.1 ns | 47.7 and 46.7 ns | 20.8 and 20.5 ns |
+| 6/14 to 8/14 and 8/14 to 6/14 | 38.8 and 39.9 ns | 56.5 and 58.6 ns | 24.7 and 25.3 ns |
+| 8/14 to 9/14 and 6/14 to 5/14 | 35.9 and 34.3 ns | 52.9 and 51.2 ns | 22.4 and 21.6 ns |
+| worst error 64 ns after a step (step_err_mv) | 0.18 mV | 1.40 mV | 0.005 mV |
+| worst mean error of vctrl over the 64 counting cycles (window_err_mv) | 0.007 mV | 0.078 mV | 0.0002 mV |
+| power held (power_on_uw) and released (power_off_uw) | 168.2 and 6.8 uW | 125.5 and 5.5 uW | 232.5 and 9.3 uW |
+| current into vc1 and vctrl released, at 0.2, 0.3, 0.4 and 0.5 V | -0.01, -0.11, -0.35, -0.82 nA | +2.31, +0.005, -0.52, -4.67 nA | -0.03, -0.14, -0.47, -1.10 nA |
+| released drift of the free filter in 1 us, worst (at 0.5 V) and at 0.2 V | 65.5 and 0.4 uV | 309.9 and 154.6 uV | 110.5 and 2.6 uV |
+
+All figures in this table come from `signoff sim signoff/drisa.toml preset --corner tt` (then ss and ff) by hand on ec46925, on the schematic. Against the three-tap preset in the runs behind the earlier rows (make blocks at tt on 4ff9583, the plain ss and ff runs of make crossings on 26c2d39, and 338.3 uV of drift at ss after the supply ramp) the hold power and the levels at 5/14, 7/14 and 9/14 are the same to the digits printed there, and the power released is within 1.1%. The released drift at 0.5 V fell at ss from 338.3 to 309.9 uV in 1 us and rose at tt from 14.6 to 65.5 uV and at ff from 23.9 to 110.5 uV, because the nmos gates' drain leakage with the gate at 0 V stays at every temperature (about 2 pA a fin at 0.5 V, most of it into the bulk, in a single device by hand at tt), while the pmos gates' leakage that they replace appears only when hot. settle_ns now ends at 7/14, where the start-up sequence presets the filter, rather than at 5/14 and 9/14. The plan asks for 2 mV at the end of the 16 settling cycles at every corner, and the worst step, 8/14 to 6/14 at ss, leaves 1.40 mV there.
 
 ## Closed loop
 
@@ -138,7 +158,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | ndiv0 to ndiv4 | in | division ratio N, 16 to 24 |
 | b0 to b3 | in | ring band, higher code for a higher frequency |
 | t0 to t4 | in | pulser trim, wider pulse for a higher code |
-| s0, s1 | in | preset: 01 vlo, 10 vmid, 11 vhi, 00 released |
+| s0, s1, s2 | in | preset, s2 s1 s0: 001 5/14 (vlo), 010 6/14, 011 7/14 (vmid), 100 8/14, 101 9/14 (vhi) of vdd; 000, 110 and 111 released |
 | fll_en | in | helper pump enable |
 | dz_en | in | dead zone enable; with dz_en low every PFD pulse passes |
 | sspd_en | in | pulser enable, so the sampling pump acts |
