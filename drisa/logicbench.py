@@ -9,15 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from drisa import model, plant
-from drisa.loopbench import trim_target
+from drisa import plant, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "drisa_ctrl.sv"
 BENCH = ROOT / "tests" / "logic"
 RESET_BENCH = BENCH / "reset_tb.sv"
 BUILD = ROOT / "build" / "logic"
-PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
+PLANT_TT = plant.case_file("tt")
 TOP = "drisa_ctrl"
 MODULE = "ctrl_bench"
 SEED = 20261220
@@ -28,8 +27,30 @@ COLD_START_CYCLES = 2000
 SIMULATION_TIMEOUT = 600
 
 
+SEQUENCE = ("SETTLE_CYCLES", "BAND_SETTLE", "BAND_WINDOW", "GAIN_SETTLE", "GAIN_WINDOW",
+            "DELAY_SETTLE", "DELAY_WINDOW", "TRIM_CYCLES", "HELPER_CYCLES", "SAMPLE_MOST",
+            "CLEAN_CYCLES")
+BAND_WINDOWS = 5
+GAIN_WINDOWS = 3
+DELAY_WINDOWS = 2
+# the synchroniser's blank cycles before the first clean one
+SAMPLE_BLANK = 4
+
+
 class LogicBenchError(RuntimeError):
     pass
+
+
+def sequence_cycles(rtl=RTL):
+    """clks cycles from the start write to locked, the shortest and the longest path
+    that the logic accepts without a retry, from the RTL's step lengths"""
+    c = trim.integers(Path(rtl).read_text(), SEQUENCE, str(rtl))
+    # a gain window's first cycle reads the last count and picks the tap
+    calibration = (c["SETTLE_CYCLES"] + BAND_WINDOWS * (c["BAND_SETTLE"] + c["BAND_WINDOW"])
+                   + GAIN_WINDOWS * (1 + c["GAIN_SETTLE"] + c["GAIN_WINDOW"])
+                   + DELAY_WINDOWS * (c["DELAY_SETTLE"] + c["DELAY_WINDOW"])
+                   + c["TRIM_CYCLES"] + c["HELPER_CYCLES"])
+    return calibration + c["CLEAN_CYCLES"] + SAMPLE_BLANK, calibration + c["SAMPLE_MOST"]
 
 
 def _tail(path, lines=20):
@@ -87,7 +108,8 @@ def simulate(spec, runner, case_dir):
 # cases
 
 def _middle(params):
-    return np.array([np.polyval(p, params.preset_v[1]) for p in params.band_poly])
+    return np.array([float(c(params.preset_v[plant.PRESET_LEVELS[plant.PRESET_MID]]))
+                     for c in params.curves])
 
 
 def band_step_case(params, name, n, band, fraction):
@@ -107,25 +129,127 @@ def ring_case(params, name, n, frequency):
     return dict(name=name, kind="cold", n=n, scale=frequency / middle[band], check_trim=True)
 
 
-def ideal_trim(params, n, band):
-    """code whose width times the band's local Kvco at lock lies nearest the target
-    for the band kept at n, with that Kvco (Hz/V)"""
-    target = trim_target(n, band)
-    loop = plant.model_params(params, n, band, 0)
-    kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
-    return int(np.argmin(np.abs(params.pulse_width_s * kvco - target))), kvco
+def tap_frequencies(params, band, k):
+    """the band's ring frequency (Hz) at each preset tap"""
+    return {tap: float(params.curves[band](params.preset_v[plant.PRESET_LEVELS[k.code(tap)]]))
+            for tap in trim.TAPS}
 
 
-def manual_case(params, name, n):
-    """band nearest n f_ref at vmid and its ideal trim, written by hand"""
+def ideal_trim(params, n, band, k):
+    """drisa.trim's choice on the band's ring, every window opening on an edge, and
+    the band's own Kvco at lock (Hz/V)"""
+    choice = trim.on_ring(tap_frequencies(params, band, k), params.osc_hz, n, params.f_ref, k)
+    kvco = float(params.curves[band](plant.lock_voltage(params, n, band), 1))
+    return choice, kvco
+
+
+def manual_case(params, name, n, k):
+    """band nearest n f_ref at vmid and drisa.trim's code on it, written by hand"""
     band = int(np.argmin(np.abs(_middle(params) - n * params.f_ref)))
-    return dict(name=name, kind="manual", n=n, band=band, trim=ideal_trim(params, n, band)[0])
+    choice, _ = ideal_trim(params, n, band, k)
+    if choice.code is None:
+        raise trim.TrimError(f"no trim for the manual case at band {band}")
+    return dict(name=name, kind="manual", n=n, band=band, trim=choice.code)
 
 
-def cases(plant_path):
+# ring counts of the trim grid's points: slope in counts a tap, bend in counts a tap
+# squared, about the tap at which the ring meets the target count
+GRID_RING = ((16, 7.2, 38, -2), (20, 7.8, 30, -3), (24, 6.8, 45, 1), (18, 6.2, 26, -4),
+             (22, 7.0, 34, -1), (17, 8.4, 40, -2), (23, 5.6, 28, 1), (21, 7.5, 36, 0))
+GRID_OSC = ((288, 191), (204, 146), (400, 250))
+GRID_RANDOM = 24
+
+
+def ring_counts(n, tap, slope, bend, window=64):
+    target = window * n
+    return {t: int(round(target + slope * (t - tap) + bend * (t - tap) ** 2)) for t in trim.TAPS}
+
+
+def trim_grid(k):
+    """points (n, counts at the taps, a, b) for the trim grid case: every side and centre,
+    both ends of the code range, and points that must fail"""
+    points = []
+    for n, tap, slope, bend in GRID_RING:
+        counts = ring_counts(n, tap, slope, bend, k.gain_window)
+        for a, b in GRID_OSC:
+            points.append(dict(label=f"n{n} lock at tap {tap}, a {a} b {b}", n=n,
+                               counts=counts, a=a, b=b))
+    # the code range's ends and the first codes past them, on a shallow and a steep ring
+    for n, tap, slope, bend, b, code, past in ((20, 7.2, 20, -1, 400, trim.CODES - 1, "past code 31"),
+                                               (20, 7.2, 90, -2, 150, 0, "below code 0")):
+        counts = ring_counts(n, tap, slope, bend, k.gain_window)
+        codes = {}
+        for a in range(b + k.osc_spread_least, k.osc_most + 1):
+            codes.setdefault(trim.choose(counts, a, b, n, k).code, []).append(a)
+        if code not in codes or None not in codes:
+            raise trim.TrimError(f"the trim grid reaches no code {code} or no failure past it")
+        ends = codes[code]
+        beyond = [a for a in codes[None] if (a < ends[0] if code else a > ends[-1])]
+        if not beyond:
+            raise trim.TrimError(f"the trim grid reaches no failure past code {code}")
+        inside, outside = (ends[0], beyond[-1]) if code else (ends[-1], beyond[0])
+        points.append(dict(label=f"code {code}", n=n, counts=counts, a=inside, b=b))
+        points.append(dict(label=past, n=n, counts=counts, a=outside, b=b))
+    special = [
+        ("target count on C7", 20, {5: 1180, 6: 1230, 7: 1280, 8: 1330, 9: 1375}),
+        ("target count midway from C7 to C8", 20, {5: 1160, 6: 1210, 7: 1260, 8: 1300, 9: 1338}),
+        ("band_fail below C5", 16, ring_counts(16, 4.6, 30, 0, k.gain_window)),
+        ("band_fail above C9", 24, ring_counts(24, 9.4, 30, 0, k.gain_window)),
+        ("gain not rising", 20, {5: 1200, 6: 1250, 7: 1270, 8: 1265, 9: 1300}),
+        ("span too small", 20, {5: 1270, 6: 1274, 7: 1278, 8: 1282, 9: 1286}),
+        ("slope zero at the target", 17, {5: 992, 6: 1034, 7: 1064, 8: 1082, 9: 1088}),
+        ("slope square at its limit", 16, {5: 5, 6: 10, 7: 20, 8: 2040, 9: 2047}),
+        ("high count above its range", 24, {5: 1400, 6: 1450, 7: 1500, 8: 2048, 9: 2100}),
+    ]
+    for label, n, counts in special:
+        points.append(dict(label=label, n=n, counts=counts, a=288, b=191))
+    ends = ring_counts(20, 7.2, 38, -2, k.gain_window)
+    points += [
+        dict(label="slope square below its limit", n=16,
+             counts={5: 5, 6: 10, 7: 200, 8: 2040, 9: 2047}, a=k.osc_most, b=k.osc_least),
+        dict(label="oscillator counts at their ends", n=20, counts=ends, a=k.osc_most,
+             b=k.osc_least),
+        dict(label="oscillator count above its range", n=20, counts=ends, a=k.osc_most + 1,
+             b=k.osc_least),
+        dict(label="oscillator count below its range", n=20, counts=ends, a=288,
+             b=k.osc_least - 1),
+        dict(label="oscillator spread too small", n=20, counts=ends, a=200,
+             b=200 - k.osc_spread_least + 1),
+    ]
+    rng = np.random.default_rng(SEED)
+    for index in range(GRID_RANDOM):
+        n = int(rng.integers(16, 25))
+        tap, slope, bend = rng.uniform(5.2, 8.8), rng.uniform(15, 90), rng.uniform(-5, 5)
+        a = int(rng.integers(100, k.osc_most + 1))
+        b = int(rng.integers(k.osc_least, a - k.osc_spread_least + 1))
+        points.append(dict(label=f"random {index}", n=n, a=a, b=b,
+                           counts=ring_counts(n, tap, slope, bend, k.gain_window)))
+    return points
+
+
+def scaled_osc_hz(params, scale):
+    """the pulser's oscillator with the code-dependent part of its period scaled"""
+    period = 1 / params.osc_hz
+    return 1 / (period[0] + scale * (period - period[0]))
+
+
+def pulser_fail_scale(params, k):
+    """the largest scale, in hundredths, of the pulser's code-dependent part at which the
+    oscillator counts at the two delay codes differ by half their least spread"""
+    for percent in range(100, 0, -1):
+        osc = scaled_osc_hz(params, percent / 100)
+        a = trim.window_count(osc[k.code_low], params.f_ref, k.delay_window)
+        b = trim.window_count(osc[k.code_high], params.f_ref, k.delay_window)
+        if a - b <= k.osc_spread_least // 2:
+            return percent / 100
+    raise trim.TrimError("no pulser scale brings the oscillator counts together")
+
+
+def cases(plant_path, rtl=RTL):
     params = plant.load(plant_path)
+    k = trim.load(rtl)
     top = 0.50
-    highest = np.polyval(params.band_poly[-1], top)
+    highest = float(params.curves[-1](top))
     table = [
         dict(name="cold_n16", kind="cold", n=16),
         dict(name="cold_n20", kind="cold", n=20),
@@ -137,18 +261,19 @@ def cases(plant_path):
         ring_case(params, "trim_5.50", 22, 5.50e9),
         ring_case(params, "trim_6.00", 24, 6.00e9),
         ring_case(params, "trim_6.17", 24, 6.17e9),
+        dict(name="trim_grid", kind="trim_grid", n=20, points=trim_grid(k)),
         # the top band at 0.5 V a fifth short of 6 GHz
         dict(name="band_fail", kind="band_fail", n=24, scale=0.8 * 24 * params.f_ref / highest),
-        # a pulser whose code moves its width 0.15 times as much as the kit's
-        dict(name="trim_fail", kind="trim_fail", n=24, pulser_scale=0.15),
+        dict(name="trim_fail", kind="trim_fail", n=24, pulser_scale=pulser_fail_scale(params, k)),
         dict(name="bad_n", kind="bad_n", n=20),
         dict(name="relock", kind="relock", n=24, kick_c=20e-15, cycles=1500),
         dict(name="lost", kind="lost", n=24, kick_c=20e-15, cycles=400),
         dict(name="ndiv_locked", kind="ndiv_locked", n=24, new_n=20, cycles=200),
-        manual_case(params, "manual", 24),
+        manual_case(params, "manual", 24, k),
     ]
     for spec in table:
         spec["plant"] = str(Path(plant_path).resolve())
+        spec["rtl"] = str(Path(rtl).resolve())
     return table
 
 
@@ -163,6 +288,7 @@ def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     LogicBenchError when the build or the simulation fails. The run stops at
     lock plus 100 cycles or after 2000 cycles (8 us). rtl is the logic's source."""
     plant.load(plant_path)
+    trim.load(rtl)
     if workdir is None:
         workdir = BUILD / f"cold_start_n{n}_{offset:+.3f}"
     workdir = Path(workdir).resolve()
@@ -170,7 +296,8 @@ def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     state.unlink(missing_ok=True)
     runner = build(workdir, rtl)
     spec = dict(name=f"cold_start_n{n}", kind="cold", n=int(n), offset=float(offset),
-                plant=str(Path(plant_path).resolve()), most=COLD_START_CYCLES, state=str(state))
+                plant=str(Path(plant_path).resolve()), rtl=str(Path(rtl).resolve()),
+                most=COLD_START_CYCLES, state=str(state))
     result = simulate(spec, runner, workdir / "run")
     figures = result["figures"]
     needed = ("lock_time_us", "band", "trim", "status", "true_lock", "cycles")
@@ -225,8 +352,8 @@ def main(argv=None):
 
     started = time.process_time()
     try:
-        table = cases(args.plant)
-    except plant.PlantError as error:
+        table = cases(args.plant, args.rtl)
+    except (plant.PlantError, trim.TrimError) as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 2
     if args.case:

@@ -1,21 +1,28 @@
 import heapq
 import json
 import math
-from dataclasses import dataclass
+import os
+from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from drisa import model
 
 BANDS = 16
 CODES = 32
+LEVELS = 7
 CORNERS = ("tt", "ss", "ff")
-FIELDS = ("generated_by", "corner", "vdd", "f_ref", "band_poly", "preset_v", "held_fraction",
-          "held_v", "pump_gm", "pump_offset_a", "pulse_delay_s", "pulse_width_s", "osc_hz", "r",
-          "c1", "c2", "fll_current_a", "dead_zone_s", "slip_threshold_v")
+FIELDS = ("generated_by", "corner", "vdd", "f_ref", "levels", "band_table", "preset_v",
+          "held_fraction", "held_v", "pump_gm", "pump_offset_a", "pulse_delay_s", "pulse_width_s",
+          "osc_hz", "r", "c1", "c2", "fll_current_a", "dead_zone_s", "slip_threshold_v")
+# preset code s2 s1 s0 to its level in preset_v, 5/14 to 9/14 of vdd; other codes release
+PRESET_LEVELS = {1: 0, 2: 1, 3: 2, 4: 3, 5: 4}
+PRESET_MID = 3
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 OUTPUTS = ("n", "band", "trim", "preset", "fll_en", "dz_en", "sspd_en", "osc", "cnt_gate",
            "cnt_sel", "cnt_clr", "slip_clr", "oe", "bias_en", "div_rstn")
 COUNTER_BITS = 12
@@ -39,6 +46,60 @@ EVENTS = ("pump_on", "pump_off", "strobe", "dead_zone", "helper_off")
 
 class PlantError(ValueError):
     pass
+
+
+def case_file(corner):
+    """the committed plant file of a corner in tests/cases, or the one in the folder
+    that DRISA_PLANTS names when it is set"""
+    folder = os.environ.get("DRISA_PLANTS")
+    return (Path(folder) if folder else CASES) / f"plant_{corner}.json"
+
+
+class RingCurve:
+    """a band's ring frequency (Hz) against vctrl (V): the cubic spline through the
+    levels, as drisa.modelbench.ring_curve takes it, extended linearly beyond them with
+    the end slopes"""
+
+    def __init__(self, levels, row):
+        self.levels = np.asarray(levels, dtype=float)
+        self.spline = CubicSpline(self.levels, np.asarray(row, dtype=float))
+        self.ends = (float(self.levels[0]), float(self.levels[-1]))
+        self.values = (float(row[0]), float(row[-1]))
+        self.slopes = tuple(float(self.spline(v, 1)) for v in self.ends)
+
+    def __call__(self, v, nu=0):
+        v = np.asarray(v, dtype=float)
+        inside = self.spline(np.clip(v, *self.ends), nu)
+        below, above = v < self.ends[0], v > self.ends[1]
+        if nu == 0:
+            low = self.values[0] + self.slopes[0] * (v - self.ends[0])
+            high = self.values[1] + self.slopes[1] * (v - self.ends[1])
+        elif nu == 1:
+            low, high = self.slopes[0], self.slopes[1]
+        else:
+            low = high = 0.0
+        return np.where(below, low, np.where(above, high, inside))
+
+    def least_slope(self):
+        """the least slope anywhere, the spline's from its pieces' derivatives"""
+        c = self.spline.c
+        widths = np.diff(self.levels)
+        slopes = [c[2], 3 * c[0] * widths ** 2 + 2 * c[1] * widths + c[2]]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            vertex = -c[1] / (3 * c[0])
+        inner = np.isfinite(vertex) & (vertex > 0) & (vertex < widths)
+        vertex = np.where(inner, vertex, 0.0)
+        at_vertex = 3 * c[0] * vertex ** 2 + 2 * c[1] * vertex + c[2]
+        slopes.append(np.where(inner, at_vertex, np.inf))
+        return float(min(np.min(s) for s in slopes))
+
+    def solve(self, frequency):
+        """vctrl at which the curve meets frequency; it rises everywhere"""
+        if frequency <= self.values[0]:
+            return self.ends[0] + (frequency - self.values[0]) / self.slopes[0]
+        if frequency >= self.values[1]:
+            return self.ends[1] + (frequency - self.values[1]) / self.slopes[1]
+        return brentq(lambda v: float(self.spline(v)) - frequency, *self.ends, xtol=1e-15)
 
 
 def _number(data, name, positive=False, least=None):
@@ -75,7 +136,8 @@ class Params:
     corner: str
     vdd: float
     f_ref: float
-    band_poly: np.ndarray
+    levels: np.ndarray
+    band_table: np.ndarray
     preset_v: np.ndarray
     held_fraction: np.ndarray
     held_v: np.ndarray
@@ -90,6 +152,11 @@ class Params:
     fll_current_a: float
     dead_zone_s: float
     slip_threshold_v: float
+    curves: tuple = field(init=False, repr=False)
+
+    def __post_init__(self):
+        curves = tuple(RingCurve(self.levels, row) for row in self.band_table)
+        object.__setattr__(self, "curves", curves)
 
 
 def parse(data):
@@ -115,8 +182,9 @@ def parse(data):
     values["pump_offset_a"] = _number(data, "pump_offset_a")
     values["pulse_delay_s"] = _number(data, "pulse_delay_s", least=0)
 
-    values["band_poly"] = _table(data, "band_poly", (BANDS, 3))
-    values["preset_v"] = _table(data, "preset_v", (3,), positive=True)
+    values["levels"] = _table(data, "levels", (LEVELS,), positive=True)
+    values["band_table"] = _table(data, "band_table", (BANDS, LEVELS), positive=True)
+    values["preset_v"] = _table(data, "preset_v", (len(PRESET_LEVELS),), positive=True)
     values["pulse_width_s"] = _table(data, "pulse_width_s", (CODES,), positive=True)
     values["osc_hz"] = _table(data, "osc_hz", (CODES,), positive=True)
     fraction = _table(data, "held_fraction", None)
@@ -131,11 +199,23 @@ def parse(data):
         raise PlantError("held_fraction: spans less than one ring period")
     values["held_fraction"], values["held_v"] = fraction, held
 
-    if np.any(np.diff(values["preset_v"]) <= 0):
-        raise PlantError("preset_v: levels must rise from vlo to vhi")
-    middle = [np.polyval(p, values["preset_v"][1]) for p in values["band_poly"]]
-    if np.any(np.diff(middle) <= 0) or middle[0] <= 0:
-        raise PlantError("band_poly: the ring frequency at vmid must rise with the band code")
+    levels, vdd = values["levels"], values["vdd"]
+    if np.any(np.diff(levels) <= 0) or levels[-1] >= vdd:
+        raise PlantError("levels: voltages must rise and stay below vdd")
+    preset = values["preset_v"]
+    if np.any(np.diff(preset) <= 0):
+        raise PlantError("preset_v: levels must rise from 5/14 to 9/14 of vdd")
+    if preset[0] < levels[0] or preset[-1] > levels[-1]:
+        raise PlantError("preset_v: the preset's levels must lie inside the band table's levels")
+    for band, row in enumerate(values["band_table"]):
+        least = RingCurve(levels, row).least_slope()
+        if least <= 0:
+            raise PlantError(f"band_table: band {band} does not rise over 0 V to vdd "
+                             f"(least slope {least / 1e9:.3g} GHz/V)")
+    middle = [RingCurve(levels, row)(preset[PRESET_LEVELS[PRESET_MID]])
+              for row in values["band_table"]]
+    if np.any(np.diff(middle) <= 0):
+        raise PlantError("band_table: the ring frequency at vmid must rise with the band code")
     if values["pulse_delay_s"] + values["pulse_width_s"].max() >= 1 / values["f_ref"]:
         raise PlantError("pulse_delay_s + pulse_width_s must end inside the reference period")
     return Params(**values)
@@ -165,11 +245,24 @@ def replace(params, **changes):
                   for name, value in data.items()})
 
 
+def lock_voltage(params, n, band):
+    """vctrl at which the band's ring runs at n f_ref"""
+    return float(params.curves[band].solve(n * params.f_ref))
+
+
+def local_poly(curve, v):
+    """quadratic with the curve's value, slope and curvature at v"""
+    value, slope, bend = float(curve(v)), float(curve(v, 1)), float(curve(v, 2)) / 2
+    return np.array([bend, slope - 2 * bend * v, value - slope * v + bend * v * v])
+
+
 def model_params(params, n, band, trim):
-    """drisa.model parameters of the sampling loop at one band and trim"""
+    """drisa.model parameters of the sampling loop at one band and trim, the ring as the
+    band's local quadratic at the lock voltage"""
     period = 1 / (n * params.f_ref)
     width = float(params.pulse_width_s[trim])
-    return model.Params(f_ref=params.f_ref, n=n, ring_poly=params.band_poly[band],
+    ring = local_poly(params.curves[band], lock_voltage(params, n, band))
+    return model.Params(f_ref=params.f_ref, n=n, ring_poly=ring,
                         held_phase_s=params.held_fraction * period, held_v=params.held_v,
                         q_per_v=params.pump_gm * width, q_offset=params.pump_offset_a * width,
                         pulse_delay=params.pulse_delay_s, pulse_width=width, r=params.r,
@@ -189,7 +282,7 @@ def _outputs(outputs):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
             raise PlantError(f"logic output {name} is not a known value: {value!r}")
         values[name] = int(value)
-    if values["band"] >= BANDS or values["trim"] >= CODES or values["preset"] > 3:
+    if values["band"] >= BANDS or values["trim"] >= CODES or values["preset"] > 7:
         raise PlantError(f"logic outputs out of range: {values}")
     return values
 
@@ -264,12 +357,11 @@ class Plant:
 
     def frequency(self, vctrl=None):
         v = self.vctrl if vctrl is None else vctrl
-        c2, c1, c0 = self.params.band_poly[self.band]
-        return np.maximum((c2 * v + c1) * v + c0, 0.0)
+        return np.maximum(self.params.curves[self.band](v), 0.0)
 
     def _held_level(self):
-        code = self.outputs["preset"]
-        return float(self.params.preset_v[code - 1]) if code else None
+        level = PRESET_LEVELS.get(self.outputs["preset"])
+        return None if level is None else float(self.params.preset_v[level])
 
     def _segment(self, s, current):
         """ring cycles, vctrl and vc1 after s seconds at a constant pump current"""

@@ -14,7 +14,7 @@ module drisa_ctrl (
     output logic [4:0]  n,
     output logic [3:0]  band,
     output logic [4:0]  trim,
-    output logic [1:0]  preset,
+    output logic [2:0]  preset,
     output logic        fll_en,
     output logic        dz_en,
     output logic        sspd_en,
@@ -40,53 +40,55 @@ module drisa_ctrl (
     localparam logic [4:0] N_MOST  = 5'd24;
     localparam logic [4:0] N_RESET = 5'd24;
 
-    // preset codes, s1 s0
-    localparam logic [1:0] PRESET_OFF = 2'd0;
-    localparam logic [1:0] PRESET_LOW = 2'd1;
-    localparam logic [1:0] PRESET_MID = 2'd2;
-    localparam logic [1:0] PRESET_HIGH = 2'd3;
+    // preset codes s2 s1 s0, taps at k/14 of vdd; every other code releases the ladder
+    localparam logic [2:0] PRESET_OFF = 3'b000;
+    localparam logic [2:0] PRESET_TAP5 = 3'b001;
+    localparam logic [2:0] PRESET_TAP6 = 3'b010;
+    localparam logic [2:0] PRESET_TAP7 = 3'b011;
+    localparam logic [2:0] PRESET_TAP8 = 3'b100;
+    localparam logic [2:0] PRESET_TAP9 = 3'b101;
+    localparam logic [2:0] PRESET_MID = PRESET_TAP7;
 
     // step lengths in clks cycles, each count read in the first cycle after its window
     localparam int SETTLE_CYCLES = 32;
     localparam int BAND_SETTLE = 8;
     localparam int BAND_WINDOW = 16;
+    // a gain window picks its tap in its first cycle, from the count read there
     localparam int GAIN_SETTLE = 16;
-    localparam int GAIN_WINDOW = 48;
+    localparam int GAIN_WINDOW = 64;
     localparam int DELAY_SETTLE = 8;
     localparam int DELAY_WINDOW = 32;
-    localparam int TRIM_CYCLES = 4;
+    localparam int TRIM_CYCLES = 5;
     localparam int HELPER_CYCLES = 256;
-    // the sampling step ends after CLEAN_CYCLES slip-free cycles, or fails at SAMPLE_MOST
-    localparam int SAMPLE_MOST = 288;
+    // the sampling step ends after CLEAN_CYCLES slip-free cycles, or fails at SAMPLE_MOST,
+    // which holds the longest path to a lock at 1000 cycles
+    localparam int SAMPLE_MOST = 264;
     localparam int CLEAN_CYCLES = 64;
     // the synchroniser shows a stale flag for two edges after a clear
     localparam int SLIP_BLANK = 3;
 
-    // trim: pulse width times local kvco, TRIM_STEP ps GHz/V a unit, TRIM_UNITS at the typical band
-    localparam int TRIM_STEP = 33;
-    localparam int TRIM_UNITS = 10;
-    localparam int BAND_OFFSET_LEAST = -4;
-    localparam int BAND_OFFSET_MOST = 5;
-    localparam int UNITS_LEAST = TRIM_UNITS + BAND_OFFSET_LEAST;
-    localparam int UNITS_MOST = TRIM_UNITS + BAND_OFFSET_MOST;
-    localparam int PRESET_STEP_MV = 100;
+    // trim: modelled pulse width times local kvco, in ps GHz/V
+    localparam int TRIM_TARGET = 370;
+    localparam int WIDTH_ORIGIN_PS = 46;
+    localparam int REF_PERIOD_PS = 4000;
+    localparam int PRESET_STEP_MV = 50;
     localparam int DELAY_CODE_LOW = 8;
     localparam int DELAY_CODE_HIGH = 24;
-    // the width is taken as slope x (code + WIDTH_ORIGIN), the slope from the oscillator
-    localparam int WIDTH_ORIGIN = 3;
+    localparam int ROOT_FRACTION = 2;
 
-    // expected count ranges, outside which trim_fail is set
+    // expected ranges, outside which trim_fail is set
     localparam int OSC_LEAST = 64;
     localparam int OSC_MOST = 1023;
     localparam int OSC_SPREAD_LEAST = 8;
     localparam int GAIN_SPAN_LEAST = 16;
     localparam int GAIN_MOST = 2047;
+    localparam int SQUARE_BITS = 24;
 
-    function automatic int common_divisor(input int x, input int y);
-        int a, b, t;
+    function automatic longint common_divisor(input longint x, input longint y);
+        longint a, b, t;
         a = x;
         b = y;
-        for (int i = 0; i < 64; i++) begin
+        for (int i = 0; i < 128; i++) begin
             if (b != 0) begin
                 t = a % b;
                 a = b;
@@ -96,14 +98,46 @@ module drisa_ctrl (
         return a;
     endfunction
 
-    // the trim code c is the largest with (2c + 2 WIDTH_ORIGIN - 1) x (a - b) x S x bottom
-    // <= a x b x top x units, with a and b the oscillator counts and S twice the count slope
-    localparam int SCALE_TOP = 4 * (DELAY_CODE_HIGH - DELAY_CODE_LOW) * GAIN_WINDOW * TRIM_STEP
-                               * PRESET_STEP_MV;
-    localparam int SCALE_BOTTOM = DELAY_WINDOW * 1000000;
-    localparam int SCALE_COMMON = common_divisor(SCALE_TOP, SCALE_BOTTOM);
-    localparam int TRIM_RIGHT = SCALE_TOP / SCALE_COMMON;
-    localparam int TRIM_LEFT = SCALE_BOTTOM / SCALE_COMMON;
+    function automatic int widest(input int x, input int y);
+        return x > y ? x : y;
+    endfunction
+
+    // the trim code c is the largest with
+    // (2c + 1) TRIM_WIDTH (a - b) R + TRIM_ORIGIN a b R <= TRIM_TOP a b,
+    // a and b the oscillator counts and R the root, 2^ROOT_FRACTION S
+    localparam longint PER_MILLION = 1000000;
+    localparam longint CODE_SPAN = longint'(DELAY_CODE_HIGH) - longint'(DELAY_CODE_LOW);
+    localparam longint SCALE_WIDTH = longint'(DELAY_WINDOW) * longint'(REF_PERIOD_PS) * PER_MILLION;
+    localparam longint SCALE_ORIGIN = 2 * CODE_SPAN * longint'(WIDTH_ORIGIN_PS) * PER_MILLION;
+    localparam longint SCALE_TOP = longint'(TRIM_TARGET) * longint'(PRESET_STEP_MV)
+                                   * longint'(REF_PERIOD_PS) * (longint'(4) << ROOT_FRACTION)
+                                   * CODE_SPAN * longint'(GAIN_WINDOW);
+    localparam longint SCALE_COMMON = common_divisor(common_divisor(SCALE_WIDTH, SCALE_ORIGIN),
+                                                     SCALE_TOP);
+    localparam longint TRIM_WIDTH = SCALE_WIDTH / SCALE_COMMON;
+    localparam longint TRIM_ORIGIN = SCALE_ORIGIN / SCALE_COMMON;
+    localparam longint TRIM_TOP = SCALE_TOP / SCALE_COMMON;
+
+    localparam int COUNT_BITS = $clog2(GAIN_MOST + 1);
+    localparam int TARGET_BITS = $clog2(31 * GAIN_WINDOW + 1);
+    localparam int DISTANCE_BITS = widest(COUNT_BITS, TARGET_BITS);
+    localparam int DISCRIMINANT_BITS = COUNT_BITS + DISTANCE_BITS + 6;
+    localparam int ROOT_BITS = SQUARE_BITS / 2 + ROOT_FRACTION;
+    localparam int RADICAND_BITS = 2 * ROOT_BITS;
+    localparam int OSC_BITS = $clog2(OSC_MOST + 1);
+    localparam int AB_BITS = 2 * OSC_BITS;
+    localparam int MULTIPLIER_A = widest(AB_BITS, COUNT_BITS + 2) + 1;
+    localparam int MULTIPLIER_B = widest(ROOT_BITS, DISTANCE_BITS + 1) + 1;
+    localparam int PRODUCT_BITS = widest(AB_BITS + ROOT_BITS, DISCRIMINANT_BITS);
+    localparam int SPREAD_BITS = OSC_BITS + ROOT_BITS;
+    localparam int AB_ROOT_BITS = AB_BITS + ROOT_BITS;
+    localparam int TOP_BITS = AB_BITS + $clog2(TRIM_TOP + 1);
+    localparam int WIDTH_BITS = SPREAD_BITS + $clog2(TRIM_WIDTH + 1);
+    localparam int ORIGIN_BITS = AB_ROOT_BITS + $clog2(TRIM_ORIGIN + 1);
+    localparam int CODE_BITS = 5;
+    localparam int STEP_BITS = WIDTH_BITS + CODE_BITS;
+    localparam int REST_BITS = widest(widest(TOP_BITS, ORIGIN_BITS), STEP_BITS) + 2;
+    localparam logic signed [DISCRIMINANT_BITS-1:0] SQUARE_LIMIT = 1 << SQUARE_BITS;
 
     typedef enum logic [3:0] {
         IDLE, SETTLE, BAND_SEARCH, GAIN, DELAY, TRIM, HELPER, SAMPLE, RUN
@@ -148,22 +182,27 @@ module drisa_ctrl (
 
     logic [11:0] count_known;
     logic [3:0] band_known;
+    logic [11:0] count_centre, count_side;
+    logic side_up, centred;
     logic [11:0] count_low, count_middle, count_high;
     logic [11:0] osc_low, osc_high;
     logic gain_bad;
 
-    logic signed [13:0] multiplier_a, multiplier_b;
-    logic signed [27:0] product, square;
-    logic signed [31:0] discriminant;
-    logic [23:0] root_input;
-    logic [13:0] root_rest;
-    logic [11:0] root;
-    logic [31:0] trim_left_sum, trim_right_sum, trim_right_units;
-    logic [3:0] band_typical, trim_units;
-    logic [4:0] band_units;
-    logic [32:0] search_rest;
-    logic [36:0] search_step;
-    logic [4:0] trim_code;
+    logic signed [MULTIPLIER_A-1:0] multiplier_a;
+    logic signed [MULTIPLIER_B-1:0] multiplier_b;
+    logic signed [PRODUCT_BITS-1:0] product;
+    logic signed [DISCRIMINANT_BITS-1:0] square, discriminant;
+    logic [RADICAND_BITS-1:0] root_input;
+    logic [ROOT_BITS+1:0] root_rest;
+    logic [ROOT_BITS-1:0] root;
+    logic [AB_BITS-1:0] osc_product;
+    logic [SPREAD_BITS-1:0] spread_root;
+    logic [AB_ROOT_BITS-1:0] osc_product_root;
+    logic [TOP_BITS-1:0] trim_top_sum;
+    logic [WIDTH_BITS-1:0] trim_width_sum;
+    logic [REST_BITS-1:0] search_rest;
+    logic [STEP_BITS-1:0] search_step;
+    logic [CODE_BITS-1:0] trim_code;
     logic trim_below, helper_retry;
 
     // bus decode
@@ -177,7 +216,7 @@ module drisa_ctrl (
         case (step)
             SETTLE:      last_cycle = timer == 9'(SETTLE_CYCLES - 1);
             BAND_SEARCH: last_cycle = timer == 9'(BAND_SETTLE + BAND_WINDOW - 1) && measure == 3'd4;
-            GAIN:        last_cycle = timer == 9'(GAIN_SETTLE + GAIN_WINDOW - 1) && measure == 3'd2;
+            GAIN:        last_cycle = timer == 9'(GAIN_SETTLE + GAIN_WINDOW) && measure == 3'd2;
             DELAY:       last_cycle = timer == 9'(DELAY_SETTLE + DELAY_WINDOW - 1) && measure == 3'd1;
             TRIM:        last_cycle = timer == 9'(TRIM_CYCLES - 1);
             HELPER:      last_cycle = timer == 9'(HELPER_CYCLES - 1);
@@ -190,7 +229,7 @@ module drisa_ctrl (
     always_comb begin
         case (step)
             BAND_SEARCH: measure_end = timer == 9'(BAND_SETTLE + BAND_WINDOW - 1);
-            GAIN:        measure_end = timer == 9'(GAIN_SETTLE + GAIN_WINDOW - 1);
+            GAIN:        measure_end = timer == 9'(GAIN_SETTLE + GAIN_WINDOW);
             DELAY:       measure_end = timer == 9'(DELAY_SETTLE + DELAY_WINDOW - 1);
             default:     measure_end = 1'b0;
         endcase
@@ -209,74 +248,87 @@ module drisa_ctrl (
         band_distance = band_keep_other ? band_distance_other : band_distance_known;
     end
 
+    // gain step: the side tap towards the target count, then the other neighbour when the
+    // target lies nearer the centre tap, else the outer tap
+    logic [11:0] gain_target, centre_distance, side_distance;
+    logic side_up_now, centred_now, outer_miss;
+    logic [2:0] side_tap, third_tap;
+    assign gain_target = 12'(TARGET_BITS'(n) * TARGET_BITS'(GAIN_WINDOW));
+    always_comb begin
+        centre_distance = gain_target > count_centre ? gain_target - count_centre
+                                                     : count_centre - gain_target;
+        side_distance = gain_target > cnt ? gain_target - cnt : cnt - gain_target;
+        side_up_now = step == GAIN && measure == 3'd1 && timer == 9'd0 ? gain_target > cnt
+                                                                        : side_up;
+        centred_now = step == GAIN && measure == 3'd2 && timer == 9'd0
+                      ? centre_distance < side_distance : centred;
+        side_tap = side_up_now ? PRESET_TAP8 : PRESET_TAP6;
+        third_tap = centred_now ? (side_up ? PRESET_TAP6 : PRESET_TAP8)
+                                : (side_up ? PRESET_TAP9 : PRESET_TAP5);
+    end
+    // the target beyond the outer tap's count
+    assign outer_miss = !centred && (side_up ? gain_target > count_high : gain_target < count_low);
+
     // square root, two radicand bits a cycle
-    logic [15:0] root_remainder, root_trial;
-    assign root_remainder = {root_rest, root_input[23:22]};
+    logic [ROOT_BITS+3:0] root_remainder, root_trial;
+    assign root_remainder = {root_rest, root_input[RADICAND_BITS-1 -: 2]};
     assign root_trial = {2'b0, root, 2'b01};
 
-    // trim units, from the kept band against the band n keeps at tt
-    always_comb begin
-        case (n)
-            5'd16:   band_typical = 4'd4;
-            5'd17:   band_typical = 4'd5;
-            5'd18:   band_typical = 4'd5;
-            5'd19:   band_typical = 4'd6;
-            5'd20:   band_typical = 4'd7;
-            5'd21:   band_typical = 4'd7;
-            5'd22:   band_typical = 4'd8;
-            5'd23:   band_typical = 4'd9;
-            5'd24:   band_typical = 4'd9;
-            default: band_typical = 4'd9;
-        endcase
-        band_units = {1'b0, band} + 5'(TRIM_UNITS) - {1'b0, band_typical};
-        if (band_units < 5'(UNITS_LEAST)) trim_units = 4'(UNITS_LEAST);
-        else if (band_units > 5'(UNITS_MOST)) trim_units = 4'(UNITS_MOST);
-        else trim_units = band_units[3:0];
-    end
-
-    // right sum times units, shift and add
-    always_comb begin
-        trim_right_units = '0;
-        for (int k = 0; k < 4; k++) begin
-            if (trim_units[k]) trim_right_units = trim_right_units + (trim_right_sum << k);
-        end
-    end
-
     // shared multiplier
+    logic signed [MULTIPLIER_A-1:0] span_a, curve_a, osc_a, spread_a, osc_product_a;
+    logic signed [MULTIPLIER_B-1:0] span_b, offset_b, osc_b, root_b;
+    assign span_a = MULTIPLIER_A'(count_high[COUNT_BITS-1:0])
+                    - MULTIPLIER_A'(count_low[COUNT_BITS-1:0]);
+    assign span_b = MULTIPLIER_B'(count_high[COUNT_BITS-1:0])
+                    - MULTIPLIER_B'(count_low[COUNT_BITS-1:0]);
+    assign curve_a = MULTIPLIER_A'(count_high[COUNT_BITS-1:0])
+                     - (MULTIPLIER_A'(count_middle[COUNT_BITS-1:0]) << 1)
+                     + MULTIPLIER_A'(count_low[COUNT_BITS-1:0]);
+    assign offset_b = MULTIPLIER_B'(gain_target[TARGET_BITS-1:0])
+                      - MULTIPLIER_B'(count_middle[COUNT_BITS-1:0]);
+    assign osc_a = MULTIPLIER_A'(osc_low[OSC_BITS-1:0]);
+    assign osc_b = MULTIPLIER_B'(osc_high[OSC_BITS-1:0]);
+    assign spread_a = MULTIPLIER_A'(osc_low[OSC_BITS-1:0]) - MULTIPLIER_A'(osc_high[OSC_BITS-1:0]);
+    assign osc_product_a = MULTIPLIER_A'(osc_product);
+    assign root_b = MULTIPLIER_B'(root);
+    // operand choice, registered from the next step so that no decode reaches the multiplier
+    logic use_span, use_curve, use_osc, use_spread, use_osc_root;
     always_comb begin
         multiplier_a = '0;
         multiplier_b = '0;
-        if (step == DELAY && measure == 3'd0 && timer == 9'd1) begin
-            multiplier_a = $signed({2'b0, count_high}) - $signed({2'b0, count_low});
-            multiplier_b = multiplier_a;
-        end else if (step == DELAY && measure == 3'd0 && timer == 9'd2) begin
-            multiplier_a = $signed({2'b0, count_high}) - $signed({1'b0, count_middle, 1'b0})
-                           + $signed({2'b0, count_low});
-            multiplier_b = $signed({4'b0, n, 5'b0}) + $signed({5'b0, n, 4'b0})
-                           - $signed({2'b0, count_middle});
-        end else if (step == TRIM && timer == 9'd1) begin
-            multiplier_a = $signed({2'b0, osc_low});
-            multiplier_b = $signed({2'b0, osc_high});
-        end else if (step == TRIM && timer == 9'd2) begin
-            multiplier_a = $signed({2'b0, osc_low}) - $signed({2'b0, osc_high});
-            multiplier_b = $signed({2'b0, root});
+        if (use_span) begin
+            multiplier_a = span_a;
+            multiplier_b = span_b;
+        end else if (use_curve) begin
+            multiplier_a = curve_a;
+            multiplier_b = offset_b;
+        end else if (use_osc) begin
+            multiplier_a = osc_a;
+            multiplier_b = osc_b;
+        end else if (use_spread) begin
+            multiplier_a = spread_a;
+            multiplier_b = root_b;
+        end else if (use_osc_root) begin
+            multiplier_a = osc_product_a;
+            multiplier_b = root_b;
         end
     end
     assign product = multiplier_a * multiplier_b;
 
     // trim search, one code bit a cycle from the top; it ends in the helper's first cycles,
     // since the trim matters only once the sampling pump is on
-    localparam int SEARCH_END = 5;
+    localparam int SEARCH_END = CODE_BITS;
     logic searching, search_end;
-    logic [32:0] search_start;
-    logic [32:0] search_difference;
+    logic [REST_BITS-1:0] search_start;
+    logic [REST_BITS-1:0] search_difference;
     logic search_fits;
     assign searching = step == HELPER && timer < 9'(SEARCH_END) && !manual_mode && !helper_retry;
     assign search_end = step == HELPER && timer == 9'(SEARCH_END) && !manual_mode && !helper_retry;
-    assign search_start = {1'b0, trim_right_sum} - {1'b0, trim_left_sum} * (2 * WIDTH_ORIGIN - 1);
-    assign search_fits = search_step[36:32] == '0 && !search_rest[32]
-                         && search_rest >= {1'b0, search_step[31:0]};
-    assign search_difference = search_rest - {1'b0, search_step[31:0]};
+    assign search_start = REST_BITS'(trim_top_sum)
+                          - REST_BITS'(osc_product_root) * REST_BITS'(TRIM_ORIGIN)
+                          - REST_BITS'(trim_width_sum);
+    assign search_fits = !search_rest[REST_BITS-1] && search_rest >= REST_BITS'(search_step);
+    assign search_difference = search_rest - REST_BITS'(search_step);
 
     logic osc_bad;
     assign osc_bad = osc_low < 12'(OSC_LEAST) || osc_low > 12'(OSC_MOST)
@@ -313,6 +365,9 @@ module drisa_ctrl (
             && band_distance > {7'b0, n}) begin
             step_next = IDLE;
         end
+        if (step == DELAY && measure == 3'd0 && timer == 9'd1 && outer_miss) begin
+            step_next = IDLE;
+        end
         if (search_end && (gain_bad || osc_bad || trim_below || search_fits)) begin
             step_next = IDLE;
         end
@@ -331,7 +386,7 @@ module drisa_ctrl (
     end
 
     // outputs, registered from the next step so that no decode glitch reaches the blocks
-    logic [1:0] preset_next;
+    logic [2:0] preset_next;
     logic cnt_gate_next, cnt_clr_next, osc_next, cnt_sel_next;
     always_comb begin
         preset_next = PRESET_OFF;
@@ -351,10 +406,12 @@ module drisa_ctrl (
                 cnt_gate_next = timer_next >= 9'(BAND_SETTLE);
             end
             GAIN: begin
-                preset_next = measure_next == 3'd0 ? PRESET_LOW
-                            : measure_next == 3'd1 ? PRESET_MID : PRESET_HIGH;
-                cnt_clr_next = timer_next != 0 && timer_next < 9'(GAIN_SETTLE);
-                cnt_gate_next = timer_next >= 9'(GAIN_SETTLE);
+                // the last tap held in the cycle that reads its count
+                if (measure_next == 3'd0) preset_next = PRESET_MID;
+                else if (measure_next == 3'd1) preset_next = timer_next == 0 ? PRESET_MID : side_tap;
+                else preset_next = timer_next == 0 ? side_tap : third_tap;
+                cnt_clr_next = timer_next != 0 && timer_next <= 9'(GAIN_SETTLE);
+                cnt_gate_next = timer_next > 9'(GAIN_SETTLE);
             end
             DELAY: begin
                 preset_next = PRESET_MID;
@@ -394,6 +451,10 @@ module drisa_ctrl (
             clean <= '0;
             count_known <= '0;
             band_known <= '0;
+            count_centre <= '0;
+            count_side <= '0;
+            side_up <= 1'b0;
+            centred <= 1'b0;
             count_low <= '0;
             count_middle <= '0;
             count_high <= '0;
@@ -405,8 +466,16 @@ module drisa_ctrl (
             root_input <= '0;
             root_rest <= '0;
             root <= '0;
-            trim_left_sum <= '0;
-            trim_right_sum <= '0;
+            use_span <= 1'b0;
+            use_curve <= 1'b0;
+            use_osc <= 1'b0;
+            use_spread <= 1'b0;
+            use_osc_root <= 1'b0;
+            osc_product <= '0;
+            spread_root <= '0;
+            osc_product_root <= '0;
+            trim_top_sum <= '0;
+            trim_width_sum <= '0;
             search_rest <= '0;
             search_step <= '0;
             trim_code <= '0;
@@ -429,6 +498,11 @@ module drisa_ctrl (
             step <= step_next;
             timer <= timer_next;
             measure <= measure_next;
+            use_span <= step_next == DELAY && measure_next == 3'd0 && timer_next == 9'd1;
+            use_curve <= step_next == DELAY && measure_next == 3'd0 && timer_next == 9'd2;
+            use_osc <= step_next == TRIM && timer_next == 9'd1;
+            use_spread <= step_next == TRIM && timer_next == 9'd2;
+            use_osc_root <= step_next == TRIM && timer_next == 9'd3;
 
             // register writes
             if (we) begin
@@ -507,36 +581,53 @@ module drisa_ctrl (
                 if (band_distance > {7'b0, n}) band_fail <= 1'b1;
             end
 
-            // gain counts at vlo, vmid and vhi
-            if (step == GAIN && timer == 9'd0 && measure == 3'd1) count_low <= cnt;
-            if (step == GAIN && timer == 9'd0 && measure == 3'd2) count_middle <= cnt;
-            if (step == DELAY && timer == 9'd0 && measure == 3'd0) count_high <= cnt;
+            // gain counts: the centre tap, the side tap, then the third tap, kept as a triple
+            if (step == GAIN && timer == 9'd0 && measure == 3'd1) begin
+                count_centre <= cnt;
+                side_up <= side_up_now;
+            end
+            if (step == GAIN && timer == 9'd0 && measure == 3'd2) begin
+                count_side <= cnt;
+                centred <= centred_now;
+            end
+            if (step == DELAY && timer == 9'd0 && measure == 3'd0) begin
+                if (centred) begin
+                    count_low <= side_up ? cnt : count_side;
+                    count_middle <= count_centre;
+                    count_high <= side_up ? count_side : cnt;
+                end else begin
+                    count_low <= side_up ? count_centre : cnt;
+                    count_middle <= count_side;
+                    count_high <= side_up ? cnt : count_centre;
+                end
+            end
 
             // slope of the quadratic at the target count, S^2 = span^2 + 8 curve (target - mid)
             if (step == DELAY && measure == 3'd0) begin
                 if (timer == 9'd1) begin
-                    square <= product;
+                    square <= DISCRIMINANT_BITS'(product);
                     gain_count <= count_high - count_low > 12'd255 ? 8'd255
                                                                    : 8'(count_high - count_low);
                     gain_bad <= !(count_low < count_middle && count_middle < count_high)
                                 || count_high > 12'(GAIN_MOST)
                                 || count_high - count_low < 12'(GAIN_SPAN_LEAST);
+                    if (outer_miss) band_fail <= 1'b1;
                 end
-                if (timer == 9'd2) discriminant <= 32'(square) + 32'(product) * 8;
+                if (timer == 9'd2) discriminant <= square + DISCRIMINANT_BITS'(product) * 8;
                 if (timer == 9'd3) begin
-                    if (discriminant <= 0 || discriminant >= 32'sh100_0000) gain_bad <= 1'b1;
-                    root_input <= discriminant[23:0];
+                    if (discriminant <= 0 || discriminant >= SQUARE_LIMIT) gain_bad <= 1'b1;
+                    root_input <= {discriminant[SQUARE_BITS-1:0], (2 * ROOT_FRACTION)'(0)};
                     root_rest <= '0;
                     root <= '0;
                 end
-                if (timer >= 9'd4 && timer < 9'd16) begin
+                if (timer >= 9'd4 && timer < 9'(4 + ROOT_BITS)) begin
                     root_input <= root_input << 2;
                     if (root_remainder >= root_trial) begin
-                        root_rest <= 14'(root_remainder - root_trial);
-                        root <= {root[10:0], 1'b1};
+                        root_rest <= (ROOT_BITS + 2)'(root_remainder - root_trial);
+                        root <= {root[ROOT_BITS-2:0], 1'b1};
                     end else begin
-                        root_rest <= 14'(root_remainder);
-                        root <= {root[10:0], 1'b0};
+                        root_rest <= (ROOT_BITS + 2)'(root_remainder);
+                        root <= {root[ROOT_BITS-2:0], 1'b0};
                     end
                 end
             end
@@ -548,21 +639,26 @@ module drisa_ctrl (
                 trim <= 5'(DELAY_CODE_HIGH);
             end
             if (step == TRIM && timer == 9'd0) osc_high <= cnt;
-            if (step == TRIM && timer == 9'd1) trim_right_sum <= 32'(product) * TRIM_RIGHT;
+            // a b, then (a - b) R and a b R, each also times its constant
+            if (step == TRIM && timer == 9'd1) osc_product <= AB_BITS'(product);
             if (step == TRIM && timer == 9'd2) begin
-                trim_left_sum <= 32'(product) * TRIM_LEFT;
-                trim_right_sum <= trim_right_units;
+                spread_root <= SPREAD_BITS'(product);
+                trim_top_sum <= TOP_BITS'(osc_product) * TOP_BITS'(TRIM_TOP);
             end
             if (step == TRIM && timer == 9'd3) begin
+                osc_product_root <= AB_ROOT_BITS'(product);
+                trim_width_sum <= WIDTH_BITS'(spread_root) * WIDTH_BITS'(TRIM_WIDTH);
+            end
+            if (step == TRIM && timer == 9'd4) begin
                 search_rest <= search_start;
-                trim_below <= search_start[32];
-                search_step <= {trim_left_sum, 5'b0};
+                trim_below <= search_start[REST_BITS-1];
+                search_step <= {trim_width_sum, CODE_BITS'(0)};
                 trim_code <= '0;
             end
             if (searching) begin
                 if (search_fits) begin
                     search_rest <= search_difference;
-                    trim_code[3'd4 - timer[2:0]] <= 1'b1;
+                    trim_code[3'(CODE_BITS - 1) - timer[2:0]] <= 1'b1;
                 end
                 if (timer < 9'(SEARCH_END - 1)) search_step <= search_step >> 1;
             end

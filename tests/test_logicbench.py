@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from drisa import logicbench, loopbench, model, plant
+from drisa import logicbench, plant, trim
 
 PLANT = logicbench.PLANT_TT
 FIFTH_STEP = "band <= band_keep_other ? band : band_known;"
@@ -11,12 +11,18 @@ OE_RESET = "            oe <= 1'b0;\n            bias_en <= 1'b0;"
 SAMPLE_END = "last_cycle = clean >= 7'(CLEAN_CYCLES) || timer == 9'(SAMPLE_MOST - 1);"
 # the sampling step as it was, a fixed 96 cycles
 SAMPLE_FIXED = "last_cycle = timer == 9'(96 - 1);"
-UNITS_CLAMP = "else trim_units = band_units[3:0];"
+CENTRED = "? centre_distance < side_distance : centred;"
+CYCLE_US = 4e-3
 
 
 @pytest.fixture(scope="module")
 def tt():
     return plant.load(PLANT)
+
+
+@pytest.fixture(scope="module")
+def k():
+    return trim.load()
 
 
 def planted(tmp_path, old, new):
@@ -28,7 +34,7 @@ def planted(tmp_path, old, new):
 
 
 def middle(params, scale):
-    return np.array([np.polyval(p, params.preset_v[1]) for p in params.band_poly]) * scale
+    return np.array([float(c(params.preset_v[2])) for c in params.curves]) * scale
 
 
 @pytest.mark.parametrize("fraction, kept", [(0.3, 0), (0.7, 1)])
@@ -52,35 +58,63 @@ def test_ring_case(tt, n, frequency):
     assert spec["check_trim"]
 
 
-@pytest.mark.parametrize("n, band, target", [(24, 9, 0.330), (24, 7, 0.264), (24, 12, 0.429),
-                                              (24, 0, 0.198), (16, 9, 0.495), (16, 15, 0.495),
-                                              (20, 7, 0.330), (18, 3, 0.264)])
-def test_trim_target_follows_the_kept_band(n, band, target):
-    assert loopbench.trim_target(n, band) == pytest.approx(target, rel=1e-12, abs=0)
+def test_tap_frequencies(tt, k):
+    ring = logicbench.tap_frequencies(tt, 9, k)
+    assert sorted(ring) == list(trim.TAPS)
+    for tap, level in zip(trim.TAPS, tt.preset_v):
+        assert ring[tap] == float(tt.curves[9](level))
+    assert tt.preset_v[2] == pytest.approx(0.35, abs=1e-12)
 
 
-@pytest.mark.parametrize("n, band", [(25, 9), (15, 4), (24, 16), (24, -1)])
-def test_trim_target_refuses_unknown_n_and_band(n, band):
-    with pytest.raises(loopbench.BenchError):
-        loopbench.trim_target(n, band)
+def test_ideal_trim_is_the_logic_rule_on_the_ring(tt, k):
+    choice, kvco = logicbench.ideal_trim(tt, 24, 9, k)
+    assert choice == trim.on_ring(logicbench.tap_frequencies(tt, 9, k), tt.osc_hz, 24, tt.f_ref, k)
+    assert choice.code is not None
+    v = plant.lock_voltage(tt, 24, 9)
+    assert kvco == pytest.approx(float(tt.curves[9](v, 1)), rel=1e-12, abs=0)
+    # the logic's own estimate lies within a fifth of the ring's slope at lock
+    assert trim.kvco(choice.gain.root, k) / kvco == pytest.approx(1.0, abs=0.2)
 
 
-def test_ideal_trim_uses_the_band_rule(tt):
-    # a lower band at the same n asks for a smaller width
-    low, kvco_low = logicbench.ideal_trim(tt, 24, 7)
-    high, kvco_high = logicbench.ideal_trim(tt, 24, 12)
-    assert low == int(np.argmin(np.abs(tt.pulse_width_s * kvco_low - 0.264)))
-    assert high == int(np.argmin(np.abs(tt.pulse_width_s * kvco_high - 0.429)))
-    with pytest.raises(loopbench.BenchError):
-        logicbench.ideal_trim(tt, 25, 9)
+def test_trim_grid_covers_the_rule(k):
+    points = logicbench.trim_grid(k)
+    choices = [trim.choose(p["counts"], p["a"], p["b"], p["n"], k) for p in points]
+    sides = {(c.gain.side, c.gain.centre) for c in choices if not c.band_fail}
+    assert sides == {(6, 6), (6, 7), (8, 7), (8, 8)}
+    codes = {c.code for c in choices}
+    assert {0, trim.CODES - 1} <= codes and len(codes) > 10
+    assert len({p["n"] for p in points}) >= 5
+    failed = [c for c in choices if c.band_fail]
+    assert {c.gain.side for c in failed} == {6, 8}
+    assert any(c.trim_fail and c.gain.gain_bad for c in choices)
+    assert any(c.trim_fail and not c.gain.gain_bad and trim.osc_bad(c.a, c.b, k) for c in choices)
+    labels = {p["label"]: c for p, c in zip(points, choices)}
+    assert labels["past code 31"].trim_fail and labels["below code 0"].trim_fail
+    assert labels["code 31"].code == 31 and labels["code 0"].code == 0
+    assert len(points) == len({p["label"] for p in points})
+
+
+def test_sequence_length():
+    shortest, longest = logicbench.sequence_cycles()
+    assert (shortest, longest) == (804, 1000)
+    assert longest * CYCLE_US <= 4.0
+
+
+def test_sequence_length_refuses_a_garbled_rtl(tmp_path):
+    rtl = planted(tmp_path, "localparam int SAMPLE_MOST = 264;", "localparam int SAMPLE_MOST = 2x64;")
+    with pytest.raises(trim.TrimError, match="SAMPLE_MOST"):
+        logicbench.sequence_cycles(rtl)
 
 
 def test_case_table(tt):
     table = logicbench.cases(PLANT)
     names = [c["name"] for c in table]
-    assert len(names) == len(set(names)) == 17
+    assert len(names) == len(set(names)) == 18
     band_fail = next(c for c in table if c["kind"] == "band_fail")
-    assert np.polyval(tt.band_poly[-1], 0.5) * band_fail["scale"] == pytest.approx(0.8 * 6e9, rel=1e-9, abs=0)
+    assert float(tt.curves[-1](0.5)) * band_fail["scale"] == pytest.approx(0.8 * 6e9, rel=1e-9, abs=0)
+    grid = next(c for c in table if c["kind"] == "trim_grid")
+    assert grid["points"] == logicbench.trim_grid(trim.load())
+    assert all(c["rtl"] == str(logicbench.RTL) for c in table)
 
 
 def test_cases_refuse_garbled_plant(tmp_path):
@@ -111,23 +145,21 @@ def test_reset_test_needs_its_tools(tmp_path, monkeypatch):
         logicbench.reset_test(tmp_path)
 
 
-def test_cold_start(tt, tmp_path):
+def test_cold_start(tt, k, tmp_path):
     result = logicbench.cold_start(PLANT, 20, workdir=tmp_path)
     assert result["locked"] is True
-    assert result["lock_time_us"] == pytest.approx(752 * 4e-3, rel=1e-9, abs=0)
+    assert result["lock_time_us"] == pytest.approx(804 * CYCLE_US, rel=1e-9, abs=0)
     assert not result["band_fail"] and not result["trim_fail"]
     f = middle(tt, 1.0)
     assert result["band"] == int(np.argmin(np.abs(f - 5e9)))
-    loop = plant.model_params(tt, 20, result["band"], 0)
-    kvco = float(model.ring_gain(loop, model.lock_voltage(loop)))
-    ideal = int(np.argmin(np.abs(tt.pulse_width_s * kvco - 0.033 * (10 + result["band"] - 7))))
-    assert abs(result["trim"] - ideal) <= 1
+    choice, _ = logicbench.ideal_trim(tt, 20, result["band"], k)
+    assert abs(result["trim"] - choice.code) <= 1
 
 
 def test_cold_start_from_half_a_period(tmp_path):
     result = logicbench.cold_start(PLANT, 16, offset=0.5, workdir=tmp_path)
     assert result["locked"] is True
-    assert 752 * 4e-3 < result["lock_time_us"] <= 972 * 4e-3
+    assert 804 * CYCLE_US < result["lock_time_us"] <= 1000 * CYCLE_US
 
 
 def test_fixed_sampling_step_misses_half_a_period(tmp_path):
@@ -156,16 +188,16 @@ def test_planted_band_search_is_a_listed_miss(tmp_path, capsys):
     assert "unknown_outputs = 0" in lines
 
 
-def test_planted_fixed_target_is_a_listed_miss(tmp_path, capsys):
-    # units held at 10 whatever the band, the one target of before
-    rtl = planted(tmp_path, UNITS_CLAMP, "else trim_units = band_units[3:0];\n        trim_units = 4'd10;")
-    code = logicbench.main(["--case", "band_high_0.7", "--case", "band_low_0.3",
-                            "--workdir", str(tmp_path / "run"), "--rtl", str(rtl)])
+def test_planted_tie_break_is_a_listed_miss(tmp_path, capsys):
+    # a target midway from C7 to C8 taken as nearer C7
+    rtl = planted(tmp_path, CENTRED, "? centre_distance <= side_distance : centred;")
+    code = logicbench.main(["--case", "trim_grid", "--workdir", str(tmp_path / "run"),
+                            "--rtl", str(rtl)])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    misses = [line for line in lines if line.startswith("case ") and "= miss: trim " in line]
-    assert len(misses) == 2
-    assert "failures = 2" in lines and "cases_passed = 0" in lines
+    miss = next(line for line in lines if line.startswith("case trim_grid = miss: "))
+    assert miss.count("drisa.trim") == 1 and "target count midway from C7 to C8" in miss
+    assert "failures = 1" in lines and "cases_passed = 0" in lines
 
 
 def test_main_prints_figures(tmp_path, capsys):

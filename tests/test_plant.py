@@ -3,27 +3,39 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
 from drisa import plant
 
-CASES = Path(__file__).parent / "cases"
 F_REF = 250e6
 T_REF = 1 / F_REF
+MID = plant.PRESET_MID
+LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 
 
 @pytest.fixture(scope="module")
 def tt():
-    return plant.load(CASES / "plant_tt.json")
+    return plant.load(plant.case_file("tt"))
 
 
 def flat(params, frequency):
     """every band at one frequency, 1 Hz/V of tuning so the ring's rate never moves, and
     a held difference of 0.325 V/rad whose falling crossing lies at the ring's, with no
     pump offset, so the lock point sits on the crossing"""
-    poly = np.array([[0.0, 1.0, frequency + band] for band in range(plant.BANDS)])
+    table = np.array([[frequency + band + v for v in params.levels] for band in range(plant.BANDS)])
     fraction = np.linspace(-0.5, 0.5, 65)
-    return plant.replace(params, band_poly=poly, held_fraction=fraction,
+    return plant.replace(params, band_table=table, held_fraction=fraction,
                          held_v=-0.325 * np.sin(2 * np.pi * fraction), pump_offset_a=0.0)
+
+
+def quadratic(v, band=0):
+    """a rising quadratic, which the not-a-knot spline follows exactly"""
+    return (1e9 + 0.1e9 * band) + 2e9 * v + 3e9 * v * v
+
+
+def quadratic_plant(params):
+    table = [[quadratic(v, band) for v in LEVELS] for band in range(plant.BANDS)]
+    return plant.replace(params, levels=LEVELS, band_table=table)
 
 
 def outputs(**values):
@@ -46,7 +58,7 @@ def from_generator(params):
 
 @pytest.mark.parametrize("corner", plant.CORNERS)
 def test_case_files_load(corner):
-    params = plant.load(CASES / f"plant_{corner}.json")
+    params = plant.load(plant.case_file(corner))
     assert params.corner == corner
     assert from_generator(params)
 
@@ -66,13 +78,55 @@ def test_missing_generator_refused(tmp_path):
         plant.load(garbled(tmp_path, lambda d: d.pop("generated_by")))
 
 
+def test_case_file_folder(monkeypatch, tmp_path):
+    monkeypatch.delenv("DRISA_PLANTS", raising=False)
+    assert plant.case_file("ss") == plant.CASES / "plant_ss.json"
+    monkeypatch.setenv("DRISA_PLANTS", str(tmp_path))
+    assert plant.case_file("ss") == tmp_path / "plant_ss.json"
+
+
+def test_ring_curve_inside_and_beyond_the_levels(tt):
+    p = quadratic_plant(tt)
+    curve = p.curves[0]
+    inside = np.linspace(0.2, 0.5, 31)
+    np.testing.assert_allclose(curve(inside), quadratic(inside), rtol=1e-12, atol=0)
+    np.testing.assert_allclose(curve(inside), CubicSpline(LEVELS, [quadratic(v) for v in LEVELS])(inside),
+                               rtol=1e-12, atol=0)
+    # beyond the levels, straight on with the end slopes 3.2 and 5.0 GHz/V
+    assert float(curve(0.0)) == pytest.approx(quadratic(0.2) - 0.2 * 3.2e9, rel=1e-12, abs=0)
+    assert float(curve(0.7)) == pytest.approx(quadratic(0.5) + 0.2 * 5.0e9, rel=1e-12, abs=0)
+    assert float(curve(0.1, 1)) == pytest.approx(3.2e9, rel=1e-12, abs=0)
+    assert float(curve(0.6, 1)) == pytest.approx(5.0e9, rel=1e-12, abs=0)
+    assert float(curve(0.6, 2)) == 0.0 and float(curve(0.35, 2)) == pytest.approx(6e9, rel=1e-9)
+    assert curve.least_slope() == pytest.approx(3.2e9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("frequency, voltage", [(1.87e9, 0.3), (0.56e9, -0.1), (3.75e9, 0.7)])
+def test_lock_voltage(tt, frequency, voltage):
+    p = quadratic_plant(tt)
+    assert p.curves[0].solve(frequency) == pytest.approx(voltage, abs=1e-12)
+
+
+def test_model_gets_the_local_quadratic(tt):
+    p = quadratic_plant(tt)
+    # band 4 runs at 1.4 + 2 v + 3 v^2 GHz, 3.15 GHz at 0.5 V, so 5 GHz at 0.87 V on the line
+    loop = plant.model_params(p, 20, 4, 8)
+    np.testing.assert_allclose(loop.ring_poly, [0.0, 5.0e9, quadratic(0.5, 4) - 2.5e9],
+                               rtol=1e-12, atol=1e-3)
+    # band 0 runs at 1.87 GHz at 0.3 V, inside
+    params = plant.replace(p, f_ref=1.87e9 / 16)
+    inside = plant.model_params(params, 16, 0, 8)
+    np.testing.assert_allclose(inside.ring_poly, [3e9, 2e9, 1e9], rtol=1e-9, atol=1e-3)
+    assert plant.lock_voltage(params, 16, 0) == pytest.approx(0.3, abs=1e-12)
+
+
 def test_ring_count_in_window(tt):
     loop = plant.Plant(tt, 24)
-    f = np.polyval(tt.band_poly[9], tt.preset_v[1])
-    loop.step(outputs(band=9, preset=2, cnt_clr=1))
+    f = float(tt.curves[9](tt.preset_v[2]))
+    loop.step(outputs(band=9, preset=MID, cnt_clr=1))
     for _ in range(16):
-        count, _ = loop.step(outputs(band=9, preset=2, cnt_gate=1))
-    count, _ = loop.step(outputs(band=9, preset=2))
+        count, _ = loop.step(outputs(band=9, preset=MID, cnt_gate=1))
+    count, _ = loop.step(outputs(band=9, preset=MID))
     assert abs(count - f * 16 * T_REF) <= 1
     assert 370 < count < 390
 
@@ -93,21 +147,35 @@ def test_oscillator_count_and_clear(tt):
 
 
 def test_counter_wraps_at_twelve_bits(tt):
-    loop = plant.Plant(flat(tt, 6.0e9), 24)
+    # 10 Hz over 6 GHz, so that the spline's rounding leaves 4800 whole cycles
+    loop = plant.Plant(flat(tt, 6.0e9 + 10), 24)
     for _ in range(200):
         count, _ = loop.step(outputs(cnt_gate=1))
-    assert count == (6.0e9 * 200 * T_REF) % 4096
+    assert count == 4800 % 4096
 
 
 def test_preset_holds_vctrl_and_vc1(tt):
     loop = plant.Plant(tt, 24)
-    for preset, level in zip((1, 2, 3), tt.preset_v):
+    for preset, level in zip((1, 2, 3, 4, 5), tt.preset_v):
         for _ in range(3):
             loop.step(outputs(preset=preset, sspd_en=1, fll_en=1, div_rstn=1, trim=31))
         assert loop.vctrl == level and loop.vc1 == level
-    loop.step(outputs(preset=0))
-    loop.step(outputs(preset=0))
-    assert loop.vctrl == pytest.approx(tt.preset_v[2], abs=0, rel=1e-12)
+    assert list(tt.preset_v) == pytest.approx([k / 14 * 0.7 for k in range(5, 10)], abs=1e-12)
+
+
+@pytest.mark.parametrize("code", [0, 6, 7])
+def test_preset_released(tt, code):
+    loop = plant.Plant(tt, 24)
+    loop.step(outputs(preset=2))
+    loop.step(outputs(preset=code))
+    loop.step(outputs(preset=code))
+    assert loop.vctrl == pytest.approx(tt.preset_v[1], abs=0, rel=1e-12)
+    assert plant._outputs(outputs(preset=code))["preset"] == code
+
+
+def test_preset_code_out_of_range(tt):
+    with pytest.raises(plant.PlantError, match="out of range"):
+        plant.Plant(tt, 24).step(outputs(preset=8))
 
 
 def test_helper_pulse_charge(tt):
@@ -197,7 +265,7 @@ def test_jitter_moves_the_closing_edge(tt, late):
 
 def test_zero_jitter_changes_nothing(tt):
     plain, jittered = plant.Plant(tt, 16), plant.Plant(tt, 16)
-    for out in [outputs(n=16, preset=2)] * 3 + [outputs(n=16, fll_en=1, div_rstn=1)] * 40:
+    for out in [outputs(n=16, preset=MID)] * 3 + [outputs(n=16, fll_en=1, div_rstn=1)] * 40:
         plain.step(out)
         jittered.step(out, jitter=0.0)
     assert (plain.time, plain.phase, plain.vctrl) == (jittered.time, jittered.phase, jittered.vctrl)
@@ -213,7 +281,7 @@ def helper_run(params, cycles=40):
     """a plant at N = 16 preset at vmid, then the helper acquiring with the sampling loop on"""
     loop = plant.Plant(params, 16)
     for _ in range(3):
-        loop.step(outputs(n=16, band=4, preset=2))
+        loop.step(outputs(n=16, band=4, preset=MID))
     for _ in range(cycles):
         loop.step(outputs(n=16, band=4, trim=7, fll_en=1, dz_en=1, sspd_en=1, div_rstn=1))
     return loop
@@ -276,7 +344,7 @@ def test_bad_n_refused(tt, n):
 
 
 def garbled(tmp_path, change):
-    data = json.loads((CASES / "plant_tt.json").read_text())
+    data = json.loads(plant.case_file("tt").read_text())
     change(data)
     path = tmp_path / "plant.json"
     path.write_text(json.dumps(data))
@@ -286,7 +354,14 @@ def garbled(tmp_path, change):
 @pytest.mark.parametrize("change, field", [
     (lambda d: d.pop("pump_gm"), "pump_gm"),
     (lambda d: d.update(extra=1), "extra"),
-    (lambda d: d.update(band_poly=d["band_poly"][:15]), "band_poly"),
+    (lambda d: d.update(band_table=d["band_table"][:15]), "band_table"),
+    (lambda d: d.update(band_table=[row[:6] for row in d["band_table"]]), "band_table"),
+    (lambda d: d.update(band_poly=[[0.0, 1.0, 4e9]] * 16), "unknown field: band_poly"),
+    (lambda d: d.pop("levels"), "missing field: levels"),
+    (lambda d: d.update(levels=d["levels"][::-1]), "levels"),
+    (lambda d: d.update(levels=[0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]), "levels"),
+    (lambda d: d.update(preset_v=d["preset_v"][::2]), "preset_v"),
+    (lambda d: d.update(preset_v=[0.1, 0.2, 0.3, 0.4, 0.45]), "preset_v"),
     (lambda d: d.update(osc_hz=d["osc_hz"] + [1e9]), "osc_hz"),
     (lambda d: d.update(r="10k"), "r"),
     (lambda d: d.update(c2=-1e-12), "c2"),
@@ -296,7 +371,9 @@ def garbled(tmp_path, change):
     (lambda d: d.update(held_v=d["held_v"][:-1]), "held_v"),
     (lambda d: d.update(dead_zone_s=float("nan")), "dead_zone_s"),
     (lambda d: d.update(pulse_width_s=[5e-9] * 32), "pulse"),
-    (lambda d: d.update(band_poly=d["band_poly"][::-1]), "band_poly"),
+    (lambda d: d.update(band_table=d["band_table"][::-1]), "band_table"),
+    (lambda d: d["band_table"][3].__setitem__(4, d["band_table"][3][3] * 0.999), "band 3 does not rise"),
+    (lambda d: d["band_table"][15].__setitem__(0, d["band_table"][15][1] * 1.001), "band 15 does not rise"),
 ])
 def test_garbled_file_refused(tmp_path, change, field):
     with pytest.raises(plant.PlantError, match=field):

@@ -8,8 +8,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import LogicArray
 
-from drisa import model, plant
-from drisa.logicbench import ideal_trim
+from drisa import model, plant, trim
+from drisa.logicbench import ideal_trim, scaled_osc_hz
 
 CTRL, NDIV, BAND, TRIM, STATUS, GAIN = range(6)
 START, RELOCK, MANUAL = 1, 2, 4
@@ -22,6 +22,10 @@ OFF_FREQUENCY = 0.01
 # own flop; cycles inside that latency are reported apart
 KICK_LATENCY = 4
 UNKNOWN_COUNT = LogicArray("X" * plant.COUNTER_BITS)
+# the trim grid's sequence reaches the trim search's end within this many cycles
+GRID_CYCLES = 1000
+# cycles with the helper on, or with the sequence stopped, after which the trim is read
+GRID_SETTLED = 8
 
 
 class CaseFailure(Exception):
@@ -34,13 +38,12 @@ def case_params(spec):
     params = plant.load(spec["plant"])
     changes = {}
     if spec.get("scale", 1.0) != 1.0:
-        changes["band_poly"] = params.band_poly * spec["scale"]
+        changes["band_table"] = params.band_table * spec["scale"]
     if spec.get("pulser_scale", 1.0) != 1.0:
         k = spec["pulser_scale"]
         width = params.pulse_width_s
-        period = 1 / params.osc_hz
         changes["pulse_width_s"] = width[0] + k * (width - width[0])
-        changes["osc_hz"] = 1 / (period[0] + k * (period - period[0]))
+        changes["osc_hz"] = scaled_osc_hz(params, k)
     return plant.replace(params, **changes) if changes else params
 
 
@@ -203,10 +206,101 @@ async def case_cold(h, spec, reasons, figures):
         if not low <= h.plant.vctrl <= high:
             reasons.append(f"vctrl {h.plant.vctrl:.4f} V outside {low} to {high} V")
     if spec.get("check_trim"):
-        ideal, kvco = ideal_trim(h.plant.params, spec["n"], figures["band"])
-        figures.update(ideal_trim=ideal, kvco_ghz_per_v=kvco / 1e9)
-        if abs(figures["trim"] - ideal) > 1:
-            reasons.append(f"trim {figures['trim']}, ideal {ideal}")
+        k = trim.load(spec["rtl"])
+        choice, kvco = ideal_trim(h.plant.params, spec["n"], figures["band"], k)
+        own = logic_choice(h.dut, spec["n"], k)
+        figures.update(ideal_trim=choice.code, own_counts_trim=own.code,
+                       kvco_ghz_per_v=kvco / 1e9,
+                       kvco_logic_ghz_per_v=trim.kvco(own.gain.root, k) / 1e9
+                       if own.gain.root else None)
+        if choice.code is None or abs(figures["trim"] - choice.code) > 1:
+            reasons.append(f"trim {figures['trim']}, drisa.trim on the ring {choice.code}")
+        if own.code != figures["trim"]:
+            reasons.append(f"trim {figures['trim']}, drisa.trim on the logic's own counts "
+                           f"{own.code}")
+
+
+def logic_choice(dut, n, k):
+    """drisa.trim's choice on the counts that the logic kept"""
+    centre = trim.CENTRE if int(dut.centred.value) else \
+        trim.CENTRE + (1 if int(dut.side_up.value) else -1)
+    triple = [int(getattr(dut, name).value) for name in ("count_low", "count_middle", "count_high")]
+    counts = dict(zip((centre - 1, centre, centre + 1), triple))
+    return trim.choose(counts, int(dut.osc_low.value), int(dut.osc_high.value), n, k)
+
+
+class Counts:
+    """the counter as the logic reads it, with a count set for each window: 16N for a
+    16-cycle band window, the point's count at the preset's tap for a gain window, and
+    a or b for an oscillator window at the low or high delay code"""
+
+    def __init__(self, point, k):
+        self.n = point["n"]
+        self.k = k
+        self.counts = {int(tap): count for tap, count in point["counts"].items()}
+        self.osc = {k.code_low: point["a"], k.code_high: point["b"]}
+        self.taps = {code: tap for tap, code in k.taps}
+        self.phase = 0.0
+        self.helper_passed = 0
+        self.gated = 0
+        self.source = None
+
+    def value(self):
+        if self.gated == 0:
+            return 0
+        kind, key = self.source
+        if kind == "ring" and self.gated == 16 and self.taps.get(key) == trim.CENTRE:
+            return 16 * self.n
+        if kind == "ring" and self.gated == self.k.gain_window and key in self.taps:
+            return self.counts[self.taps[key]]
+        if kind == "osc" and self.gated == self.k.delay_window and key in self.osc:
+            return self.osc[key]
+        raise CaseFailure(f"no count for a {self.gated}-cycle window on {self.source}")
+
+    def step(self, out):
+        if out["cnt_clr"]:
+            self.gated, self.source = 0, None
+            return 0, False
+        if out["cnt_gate"]:
+            source = ("osc", out["trim"]) if out["cnt_sel"] else ("ring", out["preset"])
+            if self.source not in (None, source):
+                raise CaseFailure(f"window moved from {self.source} to {source}")
+            self.source = source
+            self.gated += 1
+            return 0, False
+        return self.value(), False
+
+
+async def case_trim_grid(h, spec, reasons, figures):
+    k = trim.load(spec["rtl"])
+    rows = []
+    for point in spec["points"]:
+        h.plant = Counts(point, k)
+        await h.write(NDIV, point["n"])
+        await h.write(CTRL, START)
+        helper = stopped = 0
+        for _ in range(GRID_CYCLES):
+            await h.cycle()
+            helper = helper + 1 if int(h.dut.fll_en.value) else 0
+            idle = not any(int(getattr(h.dut, name).value) for name in
+                           ("cnt_gate", "cnt_clr", "osc", "fll_en"))
+            stopped = stopped + 1 if idle else 0
+            if helper >= GRID_SETTLED or stopped >= GRID_SETTLED:
+                break
+        else:
+            raise CaseFailure(f"{point['label']}: no trim within {GRID_CYCLES} cycles")
+        status = await h.read(STATUS)
+        code = await h.read(TRIM)
+        gain = await h.read(GAIN)
+        want = trim.choose(h.plant.counts, point["a"], point["b"], point["n"], k)
+        got = dict(code=code if not status & (TRIM_FAIL | BAND_FAIL) else None, gain=gain,
+                   trim_fail=bool(status & TRIM_FAIL), band_fail=bool(status & BAND_FAIL))
+        expected = dict(code=want.code, gain=want.gain.gain, trim_fail=want.trim_fail,
+                        band_fail=want.band_fail)
+        rows.append(dict(label=point["label"], logic=got, model=expected))
+        if got != expected:
+            reasons.append(f"{point['label']}: logic {got}, drisa.trim {expected}")
+    figures.update(points=rows)
 
 
 async def case_fail(h, spec, reasons, figures):
@@ -325,7 +419,7 @@ async def case_manual(h, spec, reasons, figures):
 
 
 KINDS = {"manual": case_manual, "cold": case_cold, "band_fail": case_fail, "trim_fail": case_fail,
-         "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked}
+         "trim_grid": case_trim_grid, "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked}
 
 
 @cocotb.test()
@@ -338,13 +432,14 @@ async def run_case(dut):
     try:
         params = case_params(spec)
         loop = plant.Plant(params, spec["n"], spec.get("offset", 0.0))
+        trim.load(spec["rtl"])
         h = Harness(dut, loop)
         await h.reset()
         await KINDS[spec["kind"]](h, spec, reasons, figures)
         common_checks(h, reasons)
         if spec.get("state"):
             Path(spec["state"]).write_text(json.dumps(h.plant.state()) + "\n")
-    except (CaseFailure, plant.PlantError, model.ModelError) as error:
+    except (CaseFailure, plant.PlantError, model.ModelError, trim.TrimError) as error:
         reasons.append(f"error: {error}")
     except Exception as error:
         reasons.append(f"error: {type(error).__name__}: {error}")

@@ -22,14 +22,14 @@ module reset_tb;
     logic [4:0] n;
     logic [3:0] band;
     logic [4:0] trim;
-    logic [1:0] preset;
+    logic [2:0] preset;
     logic fll_en, dz_en, sspd_en, osc, cnt_gate, cnt_sel, cnt_clr, slip_clr, oe, bias_en, div_rstn;
 
     drisa_ctrl dut (.*);
 
     always #2 clks = ~clks;
 
-    logic [39:0] outputs;
+    logic [40:0] outputs;
     assign outputs = {rdata, n, band, trim, preset, fll_en, dz_en, sspd_en, osc, cnt_gate, cnt_sel,
                       cnt_clr, slip_clr, oe, bias_en, div_rstn};
 
