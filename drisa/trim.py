@@ -1,4 +1,5 @@
 import math
+import numbers
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -148,18 +149,21 @@ def load(path=RTL):
     return parse(text, str(path))
 
 
+def _whole(value):
+    return not isinstance(value, bool) and isinstance(value, numbers.Integral)
+
+
 def _count(value, name):
-    if isinstance(value, bool) or not isinstance(value, int) \
-            or not 0 <= value < 2 ** COUNTER_BITS:
+    if not _whole(value) or not 0 <= value < 2 ** COUNTER_BITS:
         raise TrimError(f"{name} must be a whole count from 0 to {2 ** COUNTER_BITS - 1}, "
                         f"got {value!r}")
-    return value
+    return int(value)
 
 
 def _n(n):
-    if isinstance(n, bool) or not isinstance(n, int) or not 16 <= n <= 24:
+    if not _whole(n) or not 16 <= n <= 24:
         raise TrimError(f"n must be a whole number from 16 to 24, got {n!r}")
-    return n
+    return int(n)
 
 
 @dataclass(frozen=True)
@@ -282,7 +286,8 @@ def tap_voltages(vdd):
 
 
 def window_count(frequency, f_ref, window, phase=0.0):
-    """edges counted in a window of clks cycles, the first edge phase cycles in"""
+    """ring edges counted in a window of clks cycles, the ring phase cycles (0 to 1)
+    past an edge as the window opens"""
     if not 0 <= phase < 1:
         raise TrimError(f"window phase must lie in [0, 1), got {phase!r}")
     if not frequency > 0 or not f_ref > 0 or not math.isfinite(frequency):

@@ -1,6 +1,7 @@
 import ast
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from drisa import trim
@@ -152,6 +153,11 @@ def test_on_ring_counts_as_the_windows_do(k):
     assert choice == trim.choose(counts, 288, 190, 20, k)
     late = trim.on_ring(ring, osc, 20, 250e6, k, phase=0.99)
     assert (late.a, late.b) == (288, 191)
+
+
+def test_numpy_counts_taken(k):
+    counts = {6: np.int64(1232), 7: np.int32(1270), 8: np.uint16(1310)}
+    assert trim.choose(counts, np.int64(400), 250, np.int64(20), k).code == 5
 
 
 @pytest.mark.parametrize("counts, n, message", [
