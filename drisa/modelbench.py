@@ -162,7 +162,9 @@ def shape_table(mid, anchors, levels=LEVELS, vmid=VMID):
 
 
 def ring_curve(row, levels=LEVELS):
-    return CubicSpline(levels, np.asarray(row, dtype=float))
+    """the ring's frequency through the levels; natural ends, since the not-a-knot ends
+    overshoot where the ring bends sharply at 0.20 V (ff) and the curve then falls"""
+    return CubicSpline(levels, np.asarray(row, dtype=float), bc_type="natural")
 
 
 def lock_voltage(curve, target, levels=LEVELS):

@@ -56,13 +56,13 @@ def case_file(corner):
 
 
 class RingCurve:
-    """a band's ring frequency (Hz) against vctrl (V): the cubic spline through the
+    """a band's ring frequency (Hz) against vctrl (V): the natural cubic spline through the
     levels, as drisa.modelbench.ring_curve takes it, extended linearly beyond them with
     the end slopes"""
 
     def __init__(self, levels, row):
         self.levels = np.asarray(levels, dtype=float)
-        self.spline = CubicSpline(self.levels, np.asarray(row, dtype=float))
+        self.spline = CubicSpline(self.levels, np.asarray(row, dtype=float), bc_type="natural")
         self.ends = (float(self.levels[0]), float(self.levels[-1]))
         self.values = (float(row[0]), float(row[-1]))
         self.slopes = tuple(float(self.spline(v, 1)) for v in self.ends)

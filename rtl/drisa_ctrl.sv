@@ -68,7 +68,7 @@ module drisa_ctrl (
     localparam int SLIP_BLANK = 3;
 
     // trim: modelled pulse width times local kvco, in ps GHz/V
-    localparam int TRIM_TARGET = 370;
+    localparam int TRIM_TARGET = 430;
     localparam int WIDTH_ORIGIN_PS = 46;
     localparam int REF_PERIOD_PS = 4000;
     localparam int PRESET_STEP_MV = 50;

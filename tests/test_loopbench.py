@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from drisa import loopbench as lb
+from drisa import trim
 from drisa.loopbench import BenchError
 from drisa.spice import SpiceError
 
@@ -83,37 +84,34 @@ def test_trim_code_from_two_codes():
     assert lb.trim_code(3e9, dict(reversed(list(widths.items()))), target) == (code, width, want)
     # doubling Kvco halves the wanted width
     assert lb.trim_code(6e9, widths, target)[2] / PS == pytest.approx(62.5, abs=1e-9)
-    # the logic's target at a typical band, 330 ps GHz/V, wants 110 ps at 3 GHz/V
-    assert lb.trim_code(3e9, widths)[2] / PS == pytest.approx(110, abs=1e-9)
 
 
-def test_trim_target_follows_the_band():
-    # N = 24 keeps band 9 at tt
-    assert lb.trim_target(24, 9) * 1e3 == pytest.approx(330, abs=1e-9)
-    # two bands lower is a fast ring, three higher a slow one
-    assert lb.trim_target(24, 7) * 1e3 == pytest.approx(264, abs=1e-9)
-    assert lb.trim_target(24, 12) * 1e3 == pytest.approx(429, abs=1e-9)
-    # the same band at a lower N lies above that N's typical band
-    assert lb.trim_target(16, 9) * 1e3 == pytest.approx(495, abs=1e-9)
-    # clamped at both ends
-    assert lb.trim_target(24, 0) * 1e3 == pytest.approx(198, abs=1e-9)
-    assert lb.trim_target(16, 15) * 1e3 == pytest.approx(495, abs=1e-9)
+def test_gain_step_asks_the_taps_the_logic_asks():
+    k = trim.load()
+    # a straight ring of 3 GHz/V through 6 GHz at 0.35 V; N = 24 wants exactly 6 GHz
+    ring = lambda tap: 6e9 + 3e9 * (tap / 14 * 0.7 - 0.35)
+    asked, kvco = lb.gain_step(ring, 24, k)
+    # 64 x 6 GHz / 250 MHz = 1536 = 64 N, not above C7, so the side is 6/14 and
+    # the target is nearer C7, so the third is 8/14
+    assert sorted(asked) == [6, 7, 8]
+    assert kvco / 1e9 == pytest.approx(3.0, rel=0.02)
+    # a ring 2% fast puts the target below C7 and past C6, so the triple centres on 6/14
+    fast = lambda tap: 1.02 * ring(tap)
+    asked, kvco = lb.gain_step(fast, 24, k)
+    assert sorted(asked) == [5, 6, 7]
+    assert kvco / 1e9 == pytest.approx(3.06, rel=0.02)
 
 
-def test_trim_target_refuses_unknown_n_and_band():
-    with pytest.raises(BenchError):
-        lb.trim_target(25, 9)
-    with pytest.raises(BenchError):
-        lb.trim_target(24, 16)
-    with pytest.raises(BenchError):
-        lb.trim_target(24, -1)
+def test_gain_step_refuses_a_flat_ring():
+    with pytest.raises(BenchError, match="gain step fails"):
+        lb.gain_step(lambda tap: 6e9, 24, trim.load())
 
 
 def test_trim_code_refuses_bad_widths():
     with pytest.raises(BenchError):
-        lb.trim_code(3e9, {4: 200 * PS, 12: 100 * PS})
+        lb.trim_code(3e9, {4: 200 * PS, 12: 100 * PS}, 0.43)
     with pytest.raises(BenchError):
-        lb.trim_code(-3e9, {4: 100 * PS, 12: 200 * PS})
+        lb.trim_code(-3e9, {4: 100 * PS, 12: 200 * PS}, 0.43)
 
 
 def test_charge_fit_slope_and_sign():
@@ -377,7 +375,7 @@ def fake_result():
     return dict(bench=bench, settle=settle, known={8: 5.56e9, 9: 5.96e9}, band=9, v_lock=0.36,
                 kvco=3.7e9, lock=dict(residual=0.004),
                 pumps={4: dict(width=95e-12, delay=36e-12, q_per_v=2.5e-15, q_offset=27e-18)},
-                preset_f=[5.63e9, 5.96e9, 6.26e9], kvco_logic=3.1e9, trim=5, width=110e-12,
+                preset_f={6: 5.79e9, 7: 5.96e9, 8: 6.11e9}, kvco_logic=3.1e9, trim=5, width=110e-12,
                 width_wanted=109e-12, target=0.330, clks_delay=41e-12, held=held, linear=lin,
                 params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
                 runs={1: dict(ten, spur=-71.0), -1: dict(counts=np.full(5, 24), theta=np.array([7e-12, 9e-12]),
@@ -394,7 +392,7 @@ def test_report_prints_every_figure(capsys):
                        "step_error_pct = 8.40", "step_error_pct = 12.30", "cpu_minutes = 20.00",
                        "cpu_minutes = 11.00", "cpu_minutes = 5.00"]
     assert "# 10 cycles +3 ps" in out and "# 5 cycles -3 ps" in out
-    assert "5.6300, 5.9600, 6.2600 GHz at the preset's three levels" in out
+    assert "6/14 5.7900, 7/14 5.9600, 8/14 6.1100 GHz at the taps it counts" in out
     assert "# the model's gap, each run from its own start (ps): 6.00 0.50" in out
     assert "# probes took 0.50 CPU minutes" in out
 

@@ -144,24 +144,20 @@ def test_shape_table_refuses_garbled_input(mid, anchors, message):
         mb.shape_table(mid, anchors)
 
 
-def test_band_polynomials_recover_a_quadratic():
-    table = np.array([curve(LEVELS, f) for f in (4e9, 5e9)])
-    polys = mb.band_polynomials(table)
-    assert polys[1][0] / 1e9 == pytest.approx(-2.0, abs=1e-6)
-    assert np.polyval(polys[1], 0.35) / 1e9 == pytest.approx(5.0, abs=1e-9)
-    assert np.polyval(np.polyder(polys[0]), 0.35) / 1e9 == pytest.approx(3.0, abs=1e-6)
-
-
 def test_lock_voltage_and_local_slope_of_a_cubic():
-    # a cubic is rebuilt exactly by the spline; lock at 0.40 V, slope 3 + 2*(-2)*0.05 + 3*20*0.0025
+    # lock at 0.40 V, slope 3 + 2*(-2)*0.05 + 3*20*0.0025 GHz/V; the natural spline meets the
+    # levels exactly and the cubic's slope inside them within 2%
     cubic = lambda v: curve(v) + 20e9 * (v - 0.35) ** 3
     spline = mb.ring_curve(cubic(LEVELS))
+    np.testing.assert_allclose(spline(LEVELS), cubic(LEVELS), rtol=1e-12)
+    assert abs(spline(LEVELS[0], 2)) < 1e-3 and abs(spline(LEVELS[-1], 2)) < 1e-3
     target = cubic(0.40)
     v = mb.lock_voltage(spline, target)
     assert v == pytest.approx(0.40, abs=1e-9)
     poly = mb.local_poly(spline, v)
     assert np.polyval(poly, v) / 1e9 == pytest.approx(target / 1e9, abs=1e-9)
-    assert np.polyval(np.polyder(poly), v) / 1e9 == pytest.approx(3.0 - 0.2 + 0.15, abs=1e-6)
+    assert np.polyval(np.polyder(poly), v) == pytest.approx(float(spline(v, 1)), rel=1e-9)
+    assert float(spline(v, 1)) / 1e9 == pytest.approx(3.0 - 0.2 + 0.15, rel=0.02)
 
 
 def test_lock_voltage_outside_the_table_is_none():
@@ -263,25 +259,23 @@ def test_pump_figures_in_both_orders():
 
 
 def test_logic_choice_picks_the_nearest_band_and_trim():
-    preset = [0.25, 0.35, 0.45]
-    # band 9, the band N = 24 keeps at tt, runs at 5.83 GHz at vmid and band 10 at 6.30 GHz
-    curves = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 7)]
-    widths = 44 * PS + 13.9 * PS * np.arange(32)
-    target = 375e-12 * 1e9
-    band, trim, kvco = mb.logic_choice(curves, preset, 24, widths, target)
+    # straight bands of 3 GHz/V, band 9 at 6.0 GHz at vmid; taps 50 mV apart at 0.7 V
+    mids = 6e9 * 1.08 ** (np.arange(16) - 9)
+    curves = [mb.ring_curve(f + 3e9 * (np.array(LEVELS) - 0.35)) for f in mids]
+    # oscillator periods 330 ps plus 14 ps a code
+    osc = 1 / (330e-12 + 14e-12 * np.arange(32))
+    band, code, kvco = mb.logic_choice(curves, 0.7, 24, osc, 430)
     assert band == 9
-    rise = mb.lock_voltage(curves[9], 6e9) - 0.35
-    assert rise == pytest.approx((3 - np.sqrt(9 - 8 * 0.168)) / 4, abs=1e-6)
-    assert kvco / 1e9 == pytest.approx(3.0 - 4 * rise, abs=1e-6)
-    # 135.5 ps and 271 ps on a line of 44 ps plus 13.9 ps a code
-    assert trim == 7
-    assert mb.logic_choice(curves, preset, 24, widths, 2 * target)[1] == 16
-    assert mb.logic_choice(curves, preset, 16, widths, target)[0] == 4
-    # the logic's own target at the typical band, 330 ps GHz/V, wants 119.3 ps
-    assert mb.logic_choice(curves, preset, 24, widths)[1] == 5
-    # on a ring two bands faster the target falls to 264 ps GHz/V, 95.4 ps
-    faster = [mb.ring_curve(curve(LEVELS, f)) for f in 5e9 * 1.08 ** (np.arange(16) - 5)]
-    assert mb.logic_choice(faster, preset, 24, widths)[:2] == (7, 4)
+    assert kvco / 1e9 == pytest.approx(3.0, rel=0.02)
+    # 430 / 3 = 143.3 ps, less 46 ps, over about 14.2 ps a code, less half a code
+    assert code == 6
+    assert mb.logic_choice(curves, 0.7, 24, osc, 860)[1] == 16
+    assert mb.logic_choice(curves, 0.7, 16, osc, 430)[0] == 4
+    # a ring of twice the gain halves the width above the origin
+    steep = [mb.ring_curve(f + 6e9 * (np.array(LEVELS) - 0.35)) for f in mids]
+    assert mb.logic_choice(steep, 0.7, 24, osc, 430)[1] == 1
+    # a target the widths cannot reach gives no trim
+    assert mb.logic_choice(curves, 0.7, 24, osc, 4000)[1] is None
 
 
 def test_margin_in_both_orders():
@@ -376,8 +370,9 @@ def test_plant_data_writes_a_file_that_plant_loads(tmp_path):
     assert p.dead_zone_s / PS == pytest.approx(279.0, abs=1e-9)
     assert p.slip_threshold_v == pytest.approx(0.124, abs=1e-12)
     assert p.pulse_delay_s / PS == pytest.approx(36.0, abs=1e-9)
-    np.testing.assert_allclose(p.preset_v, [0.25, 0.35, 0.45], atol=1e-12)
-    assert np.polyval(p.band_poly[0], 0.35) / 1e9 == pytest.approx(3.0, abs=1e-6)
+    np.testing.assert_allclose(p.preset_v, [0.25, 0.30, 0.35, 0.40, 0.45], atol=1e-12)
+    np.testing.assert_allclose(p.band_table, plant_inputs()[2], rtol=1e-12)
+    assert float(p.curves[0](0.35)) / 1e9 == pytest.approx(3.0, abs=1e-6)
     assert json.loads(path.read_text())["generated_by"] == "python -m drisa.modelbench --corner tt"
 
 
@@ -391,7 +386,7 @@ def test_plant_data_refuses_a_missing_block_figure():
 def test_plant_data_refuses_bands_out_of_order():
     inputs = plant_inputs()
     inputs[2] = inputs[2][::-1]
-    with pytest.raises(plant.PlantError, match="band_poly"):
+    with pytest.raises(plant.PlantError, match="band_table"):
         mb.plant_data(*inputs)
 
 
@@ -422,7 +417,7 @@ def test_centre_takes_the_target_with_the_widest_margin(monkeypatch):
     curves = [mb.ring_curve(row) for row in inputs[2]]
     bandwidths = []
     for t in targets:
-        band, trim, _ = mb.logic_choice(curves, params.preset_v, 24, params.pulse_width_s, t * 1e-3)
+        band, trim, _ = mb.logic_choice(curves, params.vdd, 24, params.osc_hz, t)
         p, _ = mb.loop_params(params, curves, 24, band, trim)
         bandwidths.append(mb.model.linear(p, sampled=True).bandwidth)
     assert bandwidths[0] < bandwidths[1] < bandwidths[2]
@@ -430,8 +425,6 @@ def test_centre_takes_the_target_with_the_widest_margin(monkeypatch):
     assert target == targets[int(np.argmax(scores))]
     assert score == pytest.approx(max(scores), abs=1e-12)
     assert where[0][:2] == ("tt", 24) and where[0][3] == pytest.approx(bandwidths[targets.index(target)], abs=0)
-    # the ring here is a quadratic, which the plant's fit holds exactly
-    assert mb.centre([saved], targets, plant_view=True)[1] == target
 
 
 def test_optional_module_that_is_not_there():
@@ -468,23 +461,6 @@ def test_pulser_widths_scale_to_the_pump_probes():
         mb.calibrated(pulser, {4: dict(width=0.5 * widths[4]), 12: dict(width=0.5 * widths[12])})
     with pytest.raises(BenchError, match="not positive"):
         mb.calibrated(pulser, {4: dict(width=0.0), 12: dict(width=widths[12])})
-
-
-def test_band_polynomials_pass_through_the_preset_levels():
-    levels = mb.LEVELS
-    # an s-shaped curve that no quadratic fits everywhere
-    row = [5e9 + 3e9 * np.tanh((v - 0.35) / 0.1) * 0.1 for v in levels]
-    through = [0.25, 0.35, 0.45]
-    poly = mb.band_polynomials([row], levels, through=through)[0]
-    curve = mb.ring_curve(row, levels)
-    assert np.polyval(poly, through) == pytest.approx(curve(through), rel=1e-12, abs=0)
-    fitted = mb.band_polynomials([row], levels)[0]
-    assert abs(np.polyval(fitted, 0.25) - curve(0.25)) > 1e6
-
-
-def test_band_polynomials_refuse_two_voltages():
-    with pytest.raises(mb.BenchError):
-        mb.band_polynomials([[1e9] * len(mb.LEVELS)], mb.LEVELS, through=[0.25, 0.45])
 
 
 # jitter run
