@@ -112,7 +112,7 @@ All figures in this table come from the CI run on commit 9986146, where no run o
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. A jitter run for review row R7 takes the plant's state at the end of the sweep's cold start at N = 16 with the divider's edge half a ring period from the reference's, moves every clks edge by Gaussian jitter of 1.5 ps rms from a fixed seed, independent from cycle to cycle, for 12,500 reference cycles (50 us), and prints jitter_run_slips, the slip flags set after the clear, with the rms measured on the run's edges and the least margins against the slip threshold and the dead zone. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 370 ps GHz/V until the model bench centres it. drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 430 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
 
 ## Margins
 
