@@ -187,17 +187,19 @@ def quadratic_lock(volts, freqs, target):
     return fit, vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
 
-def trim_code(kvco, widths, target):
-    """code whose width, on the line through two measured codes, sets width x Kvco
-    nearest the target (1/V); with the width it gives and the width wanted"""
+def trim_code(kvco, widths, k):
+    """the logic's code on Kvco, with its width model w_step c + W0 (drisa.trim's constants)
+    and w_step from the line through two measured codes in place of the oscillator's; with
+    the width that line gives at the code and the width the target wants"""
     if kvco <= 0:
         raise BenchError(f"Kvco {kvco:g} Hz/V is not positive")
     (c0, w0), (c1, w1) = sorted(widths.items())
     if c1 == c0 or w1 <= w0 or w0 <= 0:
         raise BenchError(f"pulse widths {widths} do not rise with code")
-    want = target / kvco
+    want = k.target * 1e-12 * 1e9 / kvco
     slope = (w1 - w0) / (c1 - c0)
-    code = int(np.clip(round(c0 + (want - w0) / slope), 0, 31))
+    # the largest c with (w_step (c + 1/2) + W0) Kvco <= target
+    code = int(np.clip(np.floor((want - k.width_origin_ps * 1e-12) / slope - 0.5), 0, 31))
     return code, w0 + (code - c0) * slope, want
 
 
@@ -840,8 +842,7 @@ def probes(b):
     pumps = dict(zip(TRIM_CODES, b.pool.map(lambda c: b.pump(c, v_lock, lock["common"], lock["warm"]),
                                             TRIM_CODES)))
     target = k.target * 1e-12 * 1e9
-    trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()},
-                                          target)
+    trim, width, width_wanted = trim_code(kvco_logic, {c: p["width"] for c, p in pumps.items()}, k)
     (c0, p0), (c1, p1) = sorted(pumps.items())
     share = (trim - c0) / (c1 - c0)
     q_per_v = p0["q_per_v"] + share * (p1["q_per_v"] - p0["q_per_v"])

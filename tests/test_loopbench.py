@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -73,17 +74,22 @@ def test_quadratic_lock_refuses_a_falling_curve():
 
 
 def test_trim_code_from_two_codes():
+    k = dataclasses.replace(trim.load(), target=375, width_origin_ps=46)
     widths = {4: 100 * PS, 12: 212 * PS}
-    target = 375e-12 * 1e9
-    code, width, want = lb.trim_code(3e9, widths, target)
+    code, width, want = lb.trim_code(3e9, widths, k)
     assert want / PS == pytest.approx(125, abs=1e-9)
-    # 14 ps a code, so 125 ps lies 1.79 codes above code 4
-    assert code == 6
-    assert width / PS == pytest.approx(128, abs=1e-9)
+    # 14 ps a code: (125 - 46) / 14 - 1/2 = 5.14
+    assert code == 5
+    assert width / PS == pytest.approx(114, abs=1e-9)
     # the order the two codes come in does not matter
-    assert lb.trim_code(3e9, dict(reversed(list(widths.items()))), target) == (code, width, want)
-    # doubling Kvco halves the wanted width
-    assert lb.trim_code(6e9, widths, target)[2] / PS == pytest.approx(62.5, abs=1e-9)
+    assert lb.trim_code(3e9, dict(reversed(list(widths.items()))), k) == (code, width, want)
+    # doubling Kvco halves the wanted width, (62.5 - 46) / 14 - 1/2 = 0.68
+    assert lb.trim_code(6e9, widths, k)[0] == 0
+    assert lb.trim_code(6e9, widths, k)[2] / PS == pytest.approx(62.5, abs=1e-9)
+    # the same code as drisa.trim's rule on a width line of 14 ps a code through 46 ps
+    for kvco in (2e9, 2.5e9, 3.5e9, 4.5e9):
+        c = lb.trim_code(kvco, {0: 46 * PS, 16: (46 + 16 * 14) * PS}, k)[0]
+        assert (14 * (c + 0.5) + 46) * kvco / 1e9 <= 375 < (14 * (c + 1.5) + 46) * kvco / 1e9
 
 
 def test_gain_step_asks_the_taps_the_logic_asks():
@@ -109,9 +115,9 @@ def test_gain_step_refuses_a_flat_ring():
 
 def test_trim_code_refuses_bad_widths():
     with pytest.raises(BenchError):
-        lb.trim_code(3e9, {4: 200 * PS, 12: 100 * PS}, 0.43)
+        lb.trim_code(3e9, {4: 200 * PS, 12: 100 * PS}, trim.load())
     with pytest.raises(BenchError):
-        lb.trim_code(-3e9, {4: 100 * PS, 12: 200 * PS}, 0.43)
+        lb.trim_code(-3e9, {4: 100 * PS, 12: 200 * PS}, trim.load())
 
 
 def test_charge_fit_slope_and_sign():

@@ -29,7 +29,7 @@ def flat(params, frequency):
 
 
 def quadratic(v, band=0):
-    """a rising quadratic, which the not-a-knot spline follows exactly"""
+    """a rising quadratic, which the natural spline follows within 0.05% over the levels"""
     return (1e9 + 0.1e9 * band) + 2e9 * v + 3e9 * v * v
 
 
@@ -85,38 +85,57 @@ def test_case_file_folder(monkeypatch, tmp_path):
     assert plant.case_file("ss") == tmp_path / "plant_ss.json"
 
 
+def natural(band=0):
+    return CubicSpline(LEVELS, [quadratic(v, band) for v in LEVELS], bc_type="natural")
+
+
 def test_ring_curve_inside_and_beyond_the_levels(tt):
     p = quadratic_plant(tt)
     curve = p.curves[0]
     inside = np.linspace(0.2, 0.5, 31)
-    np.testing.assert_allclose(curve(inside), quadratic(inside), rtol=1e-12, atol=0)
-    np.testing.assert_allclose(curve(inside), CubicSpline(LEVELS, [quadratic(v) for v in LEVELS])(inside),
-                               rtol=1e-12, atol=0)
-    # beyond the levels, straight on with the end slopes 3.2 and 5.0 GHz/V
-    assert float(curve(0.0)) == pytest.approx(quadratic(0.2) - 0.2 * 3.2e9, rel=1e-12, abs=0)
-    assert float(curve(0.7)) == pytest.approx(quadratic(0.5) + 0.2 * 5.0e9, rel=1e-12, abs=0)
-    assert float(curve(0.1, 1)) == pytest.approx(3.2e9, rel=1e-12, abs=0)
-    assert float(curve(0.6, 1)) == pytest.approx(5.0e9, rel=1e-12, abs=0)
-    assert float(curve(0.6, 2)) == 0.0 and float(curve(0.35, 2)) == pytest.approx(6e9, rel=1e-9)
-    assert curve.least_slope() == pytest.approx(3.2e9, rel=1e-9, abs=0)
+    np.testing.assert_allclose(curve(inside), natural()(inside), rtol=1e-12, atol=0)
+    np.testing.assert_allclose(curve(inside), quadratic(inside), rtol=1e-3, atol=0)
+    # beyond the levels, straight on with the end slopes, near the quadratic's 3.2 and 5.0 GHz/V
+    low, high = float(natural()(0.2, 1)), float(natural()(0.5, 1))
+    assert low / 1e9 == pytest.approx(3.2, rel=0.05) and high / 1e9 == pytest.approx(5.0, rel=0.05)
+    assert float(curve(0.0)) == pytest.approx(quadratic(0.2) - 0.2 * low, rel=1e-12, abs=0)
+    assert float(curve(0.7)) == pytest.approx(quadratic(0.5) + 0.2 * high, rel=1e-12, abs=0)
+    assert float(curve(0.1, 1)) == pytest.approx(low, rel=1e-12, abs=0)
+    assert float(curve(0.6, 1)) == pytest.approx(high, rel=1e-12, abs=0)
+    assert float(curve(0.6, 2)) == 0.0 and float(curve(0.35, 2)) / 1e9 == pytest.approx(6.0, rel=0.05)
+    # natural ends
+    assert abs(float(curve(0.2, 2))) < 1e-3 and abs(float(curve(0.5, 2))) < 1e-3
+    assert curve.least_slope() == pytest.approx(low, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("frequency, voltage", [(1.87e9, 0.3), (0.56e9, -0.1), (3.75e9, 0.7)])
-def test_lock_voltage(tt, frequency, voltage):
+@pytest.mark.parametrize("voltage", [0.3, -0.1, 0.7])
+def test_lock_voltage(tt, voltage):
     p = quadratic_plant(tt)
+    frequency = float(p.curves[0](voltage))
     assert p.curves[0].solve(frequency) == pytest.approx(voltage, abs=1e-12)
+
+
+def test_lock_voltage_of_a_known_frequency(tt):
+    # 1.87 GHz is the quadratic's at 0.3 V, which the spline meets within 0.1 mV
+    assert quadratic_plant(tt).curves[0].solve(1.87e9) == pytest.approx(0.3, abs=1e-4)
 
 
 def test_model_gets_the_local_quadratic(tt):
     p = quadratic_plant(tt)
-    # band 4 runs at 1.4 + 2 v + 3 v^2 GHz, 3.15 GHz at 0.5 V, so 5 GHz at 0.87 V on the line
-    loop = plant.model_params(p, 20, 4, 8)
-    np.testing.assert_allclose(loop.ring_poly, [0.0, 5.0e9, quadratic(0.5, 4) - 2.5e9],
-                               rtol=1e-12, atol=1e-3)
-    # band 0 runs at 1.87 GHz at 0.3 V, inside
-    params = plant.replace(p, f_ref=1.87e9 / 16)
+    # band 4 beyond 0.5 V runs on the line with the natural end slope, near 5 GHz/V
+    f = float(p.curves[4](0.87))
+    params = plant.replace(p, f_ref=f / 20)
+    loop = plant.model_params(params, 20, 4, 8)
+    slope = float(natural(4)(0.5, 1))
+    np.testing.assert_allclose(loop.ring_poly, [0.0, slope, quadratic(0.5, 4) - 0.5 * slope],
+                               rtol=1e-9, atol=1e-3)
+    # band 0 inside: value, slope and curvature of the spline at 0.3 V, near 1 + 2 v + 3 v^2 GHz
+    f = float(p.curves[0](0.3))
+    params = plant.replace(p, f_ref=f / 16)
     inside = plant.model_params(params, 16, 0, 8)
-    np.testing.assert_allclose(inside.ring_poly, [3e9, 2e9, 1e9], rtol=1e-9, atol=1e-3)
+    np.testing.assert_allclose(inside.ring_poly, [3e9, 2e9, 1e9], rtol=0.1, atol=0)
+    assert np.polyval(inside.ring_poly, 0.3) == pytest.approx(f, rel=1e-9)
+    assert np.polyval(np.polyder(inside.ring_poly), 0.3) == pytest.approx(float(natural()(0.3, 1)), rel=1e-9)
     assert plant.lock_voltage(params, 16, 0) == pytest.approx(0.3, abs=1e-12)
 
 
