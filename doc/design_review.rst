@@ -157,6 +157,11 @@ The design was reviewed after the loop had been signed at three corners with the
      - high
      - The model also predicts the two transistor runs, each from its own first sampling edge, phase, vctrl and vc1, and compares the gap between them cycle by cycle. The loop bench prints step_error_pct for the settling run and for the gap, and the row judges both.
      - loop bench at tt by hand on 4a74b8b (10.90% and 3.39%); the kept CI runs on fdcc9fe at ss and ff, read offline with that code (9.29% and 9.91%, 7.19% and 8.36%); unit tests of gap_error
+   * - M4
+     - The trim target rose a tenth for each band above the one N keeps at tt, a stand-in for the sampler's gain and the pump's gm, so anything that slowed only the ring raised it, and the logic read Kvco from the quadratic through 0.25, 0.35 and 0.45 V, 0.77 to 1.13 times the local slope at the lock voltage. With doubled wire loads the bandwidth reached 15.87 MHz at tt.
+     - high
+     - The preset has five taps 50 mV apart. The logic counts the middle tap, then the neighbour on the target's side, then the tap that centres the triple on the tap nearest the target, and reads Kvco from that triple in 64-cycle windows. The width is modelled as w_step c + 42 ps, and one target of 420 ps GHz/V holds at every band. drisa/trim.py holds the rule bit for bit with its constants read from the RTL, and the logic bench compares the two. The change was reviewed first (Review of the trim on the local Kvco). Kpd x gm x R is neither measured nor held and stays on signoff/pending.
+     - model bench at tt, ss and ff by hand on 3a6e334 (make plants): 10.85 to 13.13, 9.36 to 11.30 and 10.93 to 13.88 MHz; CI_RUN; make wireload WIRELOAD_RUN; the logic bench, 18 cases of 18 on the plants of 3a6e334
    * - M5
      - The logic bench's plant files came from the ring bench's tables and the tt block figures, so ss and ff carried tt's sampler gain, pump gm and pulse widths, an assumed pulse delay and no pump offset.
      - medium
@@ -180,37 +185,37 @@ Review row M4 asked the logic to calibrate on what sets the loop gain, with one 
    * - A1, B1
      - Kpd x gm x R is neither measured nor held. It spreads 1.34 at wscale 1 and 1.58 with doubled wire loads, mostly in Kpd, so ss with doubled wires fell to 7.5 MHz in the plan's own trial.
      - high
-     - Not in this change. The centred triple below brought ss with doubled wires to 8.26 MHz in the trial, but a circuit or calibration that holds the product (taking the inter-block wire off the hold nodes, or a peak-detector trim of the pump current) is left for later and stays on signoff/pending.
+     - Not in this change. The centred triple below brought ss with doubled wires to 8.26 MHz in the trial, but a circuit or calibration that holds the product (taking the inter-block wire off the hold nodes, or a peak-detector trim of the pump current) is left for later and stays on signoff/pending as loop_gain_hold.
      - model bench at three corners with wscale 1 and 2 (make wireload)
    * - A2, B2
      - With the triple on the target's side the slope is read at the end of its span when the lock lies near the middle tap, 1.24 times the local slope at ff, and a wrong side gives up to 1.94.
      - high
      - The logic counts 7/14, then the neighbour on the target's side, then the other neighbour or the outer tap, so the triple is centred on the tap nearest the target with three windows, as before.
-     - the trim rule's unit tests and the logic bench's bit-exact case; model bench bandwidth at nine N
+     - drisa/trim.py's unit tests of both sides and both centres, and the logic bench's trim_grid case; the model bench at nine N (make plants on 3a6e334)
    * - A3
      - A 50 mV step gives only 15 counts at ss with doubled wires at N = 16 in a 48-cycle window, 4.7% rms on the slope, and the integer root truncates by 1.3 to 3.3%.
      - high
      - Gain windows of 64 counting cycles, and two fractional bits on the root.
-     - drisa/trim.py against float at the counts' quantisation
+     - drisa/trim.py's unit tests and the logic bench's trim_grid case, 66 points where the RTL's code, GAIN and flags equal drisa/trim.py's
    * - A4, B3
      - A fourth window would take the longest accepted lock from 972 to 1036 cycles, past 4 us.
      - medium
      - No fourth window. The longer windows add 48 cycles and SAMPLE_MOST is cut so that the longest accepted path stays at 1000 cycles.
-     - doc/logic.md's sequence table and the logic bench's lock times
+     - doc/logic.md's sum of the steps, 1000 cycles; cold starts at 3.216 us and the offset sweep's slowest at 3.43 us (make plants on 3a6e334)
    * - A5
      - Near the bank's ends the band search admits locks at 0.22 and 0.50 V, where the extrapolated slope is 0.41 to 1.94 of the local one.
      - medium
      - band_fail is also set when the target count lies beyond the outer tap's count.
-     - trim rule's unit tests
+     - drisa/trim.py's unit tests of the refusal at both ends
    * - A6, B5
      - A fixed 42 ps origin misses the pulser's origin with doubled wires (49 to 53 ps) by up to 13% at short pulses, and the oscillator's slope is 5 to 8% steeper than the pulse's at ss.
      - medium
-     - W0 = 46 ps, between the origins at wscale 1 and 2. Measuring the origin at the corner needs an oscillator mode through the pulse path and is left for later.
+     - W0 = 42 ps, near the origins at wscale 1 (36 to 40 ps) and short of those at wscale 2 (49 to 53 ps); 46 ps put the trim at ff and N = 24 on code 2, 25% under the width wanted, and the settling run at ff did not settle within its 36 cycles (CI on e9fcb14). Measuring the origin at the corner needs an oscillator mode through the pulse path and is left for later (trim_width_origin on signoff/pending).
      - model bench at wscale 1 and 2
    * - A7
      - At ff the trim lands on codes 2 to 4, where half a code is 6 to 8%.
      - medium
-     - Not in this change (a lower pump gm or a finer low code range), left on signoff/pending.
+     - Not in this change (a lower pump gm or a finer low code range); trim_low_codes stays on signoff/pending.
      - model bench prints the trims
    * - A8, B10
      - The W0 term needs products of about 2^32 that the 14-bit multiplier and 32-bit sums cannot hold, and the float trial did not see the RTL's fixed 50 mV step.
@@ -225,25 +230,25 @@ Review row M4 asked the logic to calibrate on what sets the loop gain, with one 
    * - A10
      - The ring's local Kvco bends far more than the architecture allows (0.33 of the chord at 0.25 V at tt, 0.15 at ff), so the loop gain moves two to three times if vctrl drifts after calibration.
      - medium
-     - Not in this change (ring_kvco_ends and review row M8 stay on signoff/pending).
+     - Not in this change; ring_kvco_ends stays on signoff/pending, and review row M8 is not answered yet.
      - ring bench
    * - A11, B9
      - A 150 mV preset step leaves about 9 mV on vc1 at ss after 64 ns, the new gates add leakage at 125 C, and codes 110 and 111 were undefined.
      - low
      - No step in the sequence exceeds 100 mV, the new taps split the existing resistors, the unused codes release the ladder, and the bench prints settling for each step and the released leakage.
-     - preset bench at three corners
+     - preset bench at tt, ss and ff on ec46925: every step settled within 58.6 ns, at most 1.4 mV left at 64 ns, released leakage at most 4.7 nA (ss)
    * - B4
      - Relock keeps the stored trim, which after a temperature drift can be up to twice the right value.
      - medium
-     - Not in this change; it belongs with review row M8 on signoff/pending.
-     - model run calibrated cold and relocked hot
+     - Not in this change; it stays on signoff/pending as relock_trim, beside review row M8.
+     - a model run calibrated cold and relocked hot, not built (relock_trim on signoff/pending)
    * - B6
      - The new gates raise the off devices on vc1 from 200 to 360 fins, about 29 mV of held offset at ff, 0.665 V, 125 C.
      - medium
      - The new gates' weak halves are small, and the preset bench prints the released leakage.
-     - preset bench at three corners
+     - preset bench at tt, ss and ff on ec46925: at most 4.1 nA into vc1 and 0.55 nA into vctrl (ss, 0.5 V); the crossing at ff, 0.665 V, 125 C was not run
    * - B7, B8
      - Unused codes were undefined, and the new port s2 needs a code buffer, a wire load and every deck's instance line.
      - low
      - The ladder is enabled by the OR of the five level decodes, and s2 has its own code buffer and wire load.
-     - preset bench; unit tests of the lean decks
+     - a DC check of all eight codes at tt by hand on ec46925, one level for each valid code and the ladder off for the rest; unit tests of the lean deck's codes and of the loop bench's port list against the top level

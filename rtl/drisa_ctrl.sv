@@ -68,8 +68,8 @@ module drisa_ctrl (
     localparam int SLIP_BLANK = 3;
 
     // trim: modelled pulse width times local kvco, in ps GHz/V
-    localparam int TRIM_TARGET = 430;
-    localparam int WIDTH_ORIGIN_PS = 46;
+    localparam int TRIM_TARGET = 420;
+    localparam int WIDTH_ORIGIN_PS = 42;
     localparam int REF_PERIOD_PS = 4000;
     localparam int PRESET_STEP_MV = 50;
     localparam int DELAY_CODE_LOW = 8;

@@ -267,7 +267,7 @@ def test_logic_choice_picks_the_nearest_band_and_trim():
     band, code, kvco = mb.logic_choice(curves, 0.7, 24, osc, 430)
     assert band == 9
     assert kvco / 1e9 == pytest.approx(3.0, rel=0.02)
-    # 430 / 3 = 143.3 ps, less 46 ps, over about 14.2 ps a code, less half a code
+    # 430 / 3 = 143.3 ps, less the 42 ps origin, over about 14.2 ps a code, less half a code
     assert code == 6
     assert mb.logic_choice(curves, 0.7, 24, osc, 860)[1] == 16
     assert mb.logic_choice(curves, 0.7, 16, osc, 430)[0] == 4

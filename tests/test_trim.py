@@ -14,13 +14,13 @@ OWN_CONSTANTS = ("TRIM_STEP", "TRIM_UNITS", "BAND_TYPICAL")
 
 @pytest.fixture(scope="module")
 def k():
-    # the hand-worked cases take a target of 370 ps GHz/V
-    return dataclasses.replace(trim.load(), target=370)
+    # the hand-worked cases take a target of 370 ps GHz/V and an origin of 46 ps
+    return dataclasses.replace(trim.load(), target=370, width_origin_ps=46)
 
 
 def test_constants_of_the_rtl():
     k = trim.load()
-    assert (k.target, k.width_origin_ps, k.ref_period_ps, k.preset_step_mv) == (430, 46, 4000, 50)
+    assert (k.target, k.width_origin_ps, k.ref_period_ps, k.preset_step_mv) == (420, 42, 4000, 50)
     assert (k.gain_settle, k.gain_window, k.delay_window) == (16, 64, 32)
     assert (k.code_low, k.code_high, k.root_fraction) == (8, 24, 2)
     assert dict(k.taps) == {5: 0b001, 6: 0b010, 7: 0b011, 8: 0b100, 9: 0b101}
@@ -181,9 +181,9 @@ def text_with(old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("    localparam int TRIM_TARGET = 430;\n", "", "TRIM_TARGET missing"),
-    ("localparam int TRIM_TARGET = 430;", "localparam int TRIM_TARGET = 43O;", "TRIM_TARGET"),
-    ("localparam int WIDTH_ORIGIN_PS = 46;", "localparam int WIDTH_ORIGIN_PS = 46 + 0;",
+    ("    localparam int TRIM_TARGET = 420;\n", "", "TRIM_TARGET missing"),
+    ("localparam int TRIM_TARGET = 420;", "localparam int TRIM_TARGET = 43O;", "TRIM_TARGET"),
+    ("localparam int WIDTH_ORIGIN_PS = 42;", "localparam int WIDTH_ORIGIN_PS = 42 + 0;",
      "WIDTH_ORIGIN_PS"),
     ("localparam int GAIN_WINDOW = 64;", "localparam int GAIN_WINDOW 64;", "GAIN_WINDOW missing"),
     ("localparam int DELAY_CODE_LOW = 8;", "localparam int DELAY_CODE_LOW = 8;\n"
@@ -202,12 +202,12 @@ def test_garbled_constant_refused(tmp_path, old, new, message):
 
 
 def test_another_target_follows_the_text():
-    k = trim.parse(text_with("localparam int TRIM_TARGET = 430;", "localparam int TRIM_TARGET = 371;"))
+    k = trim.parse(text_with("localparam int TRIM_TARGET = 420;", "localparam int TRIM_TARGET = 371;"))
     width, origin, top = k.factors()
     assert k.target == 371
     # the ratios stay those of the unreduced products
     assert top / width == pytest.approx(371 * 50 * 16 * 16 * 64 / (32 * 1e6), rel=1e-12, abs=0)
-    assert origin / width == pytest.approx(2 * 16 * 46 / (32 * 4000), rel=1e-12, abs=0)
+    assert origin / width == pytest.approx(2 * 16 * 42 / (32 * 4000), rel=1e-12, abs=0)
 
 
 def test_missing_rtl_refused(tmp_path):

@@ -79,7 +79,7 @@ A shared multiplier forms the two products in the delay step's first cycles, and
 
 band_fail is set and the sequence ends when the triple is centred on 6/14 and C_t lies below C5, or centred on 8/14 and C_t lies above C9. A lock beyond the taps is thus refused rather than trimmed on an extrapolated slope. GAIN holds H - L of the triple.
 
-The delay step counts a and b cycles of the pulser's oscillator in 32-cycle windows at trim codes 8 and 24. The pulse width is taken as w(c) = w_step c + W0, where w_step = 2 T_ref (a - b) / (a b) is the oscillator period's slope per code and W0 = 46 ps is a fixed time, between the pulser's origin at wscale 1 and at wscale 2, not measured at the corner. One target of 430 ps GHz/V holds at every band, the RTL's TRIM_TARGET, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). The code is the largest c with
+The delay step counts a and b cycles of the pulser's oscillator in 32-cycle windows at trim codes 8 and 24. The pulse width is taken as w(c) = w_step c + W0, where w_step = 2 T_ref (a - b) / (a b) is the oscillator period's slope per code and W0 = 42 ps is a fixed time, between the pulser's origin at wscale 1 and at wscale 2, not measured at the corner. One target of 420 ps GHz/V holds at every band, the RTL's TRIM_TARGET, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). The code is the largest c with
 
 (w_step (c + 1/2) + W0) Kvco <= target,
 

@@ -10,6 +10,6 @@ Three rules were tried on the model bench's saved inputs of the CI run on fdcc9f
 | one target, two more taps, the triple on the target's side, origin 42 ps | 370 | 8.94 to 13.37 MHz | 7.54 to 13.81 MHz |
 | one target, the triple centred on the tap nearest the target, origin 42 ps | 370 | 9.03 to 13.37 MHz | 8.26 to 14.25 MHz |
 
-The second rule went to review. The reviewers found that the triple on the target's side reads the slope at the end of its span, up to 1.24 times the local slope at ff, that its half step needs longer windows, and that its fourth window took the longest accepted lock past 4 us. The built rule is the third, with 64-cycle windows, a 46 ps origin and the RTL's integer arithmetic, which drisa/trim.py holds bit for bit. modelbench.centre with that arithmetic on the same saved inputs, by hand on 3a6e334's rule, put the bandwidth at 8.99 to 13.67 MHz at wscale 1 and 8.76 to 14.44 MHz at wscale 2 with a target of 430 ps GHz/V, which clears the limits at both. A target of 420 gave 8.99 to 12.98 MHz at wscale 1 but 7.99 MHz at ss with doubled wires.
+The second rule went to review. The reviewers found that the triple on the target's side reads the slope at the end of its span, up to 1.24 times the local slope at ff, that its half step needs longer windows, and that its fourth window took the longest accepted lock past 4 us. The built rule is the third, with 64-cycle windows and the RTL's integer arithmetic, which drisa/trim.py holds bit for bit. modelbench.centre with that arithmetic on the same saved inputs put the bandwidth at 8.99 to 13.67 MHz at wscale 1 and 8.76 to 14.44 MHz at wscale 2 with a 46 ps origin and a target of 430 ps GHz/V (by hand on 3a6e334's rule). That pair put the trim at ff and N = 24 on code 2, a 62 ps pulse against the 84 ps wanted, since the 46 ps origin lies 6 ps above the pulser's at ff and the code rounds down. The loop was then slow enough that the settling run at ff in CI on e9fcb14 ended with a drift of 1.44 ps over its last 20 cycles, above the lock test's 1 ps, within its 36 cycles where the model wanted 61. With a 42 ps origin and a target of 420 ps GHz/V the same arithmetic gives 8.99 to 13.69 MHz at wscale 1 and 8.76 to 14.78 MHz at wscale 2, with code 3 at ff and N = 24, as before the change.
 
 Kpd x gm x R is still neither measured nor held. It spreads 1.34 over the corners at wscale 1 and 1.58 with doubled wires, and it takes most of the room the limits leave.
