@@ -455,17 +455,12 @@ class Bench:
             worst = max(worst, residual / np.ptp(w[f"v({node})"]))
         if worst > 0.03:
             raise BenchError(f"ring waveform fits leave {100 * worst:.1f}% of the swing")
-        state = snapshot(w, w["time"][-1])
-        warm = {name: value for name, value in state.items()
+        warm = {name: value for name, value in snapshot(w, w["time"][-1]).items()
                 if name.startswith(WARM) or name in ("vbn", "vbp")}
-        # the released preset's decode and taps, for decks that hold the preset: from zero,
-        # its gates open for tens of picoseconds and kick vc1 by 0.1 mV (failure note
-        # Settling run kicked by the preset's cold decode)
-        preset = {name: value for name, value in state.items() if name.startswith("xpreset.")}
         # the sampler tracks here, a pedestal of about a millivolt from its held level
         common = float(np.mean(w["v(sp)"] + w["v(sn)"]) / 2)
         return dict(f=f, wave=w, falls=falls, fits=fits, residual=worst,
-                    vbn=float(w["v(vbn)"][-1]), warm=warm, preset=preset, common=common)
+                    vbn=float(w["v(vbn)"][-1]), warm=warm, common=common)
 
     def held_table(self, lock, halves):
         """the sampler's held difference and the pump's charge against ring phase, from
@@ -874,7 +869,7 @@ def settle(b, r, kind):
     from the model's lock phase: the ring and counter behavioural (settle), or every
     block in transistors (full)"""
     band, trim, lock, v_lock = r["band"], r["trim"], r["lock"], r["v_lock"]
-    start = {f"x1.{name}": value for name, value in {**lock["warm"], **lock["preset"]}.items()}
+    start = {f"x1.{name}": value for name, value in lock["warm"].items()}
     start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
     if kind == "settle":
         b.ring_fit(lock, r["fit"])

@@ -369,7 +369,7 @@ def ten_cycles(b, point):
     """the whole transistor top level started in lock from the lean ring's warm state,
     a pre-roll to find the transistor ring's phase, then ten reference cycles"""
     lock, v_lock = point["lock"], point["v_lock"]
-    start = {f"x1.{name}": value for name, value in {**lock["warm"], **lock["preset"]}.items()}
+    start = {f"x1.{name}": value for name, value in lock["warm"].items()}
     start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
     start.update(ring_state(lock, 0.0))
     # the first sampling edge lands at the seed's lock phase after a falling crossing of
