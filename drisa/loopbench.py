@@ -85,6 +85,8 @@ TAIL = 6
 PREROLL = 3e-9
 # vctrl held at its settled level while the internal nodes start, and read after
 HOLD_RELEASE = 2e-9
+# the settling run's start hold ends this long before the first sampling edge
+START_HOLD_LEAD = 0.3e-9
 READ_AFTER = 0.1e-9
 # transistor runs whose CPU time is printed
 TIMED = ("settle", "ten+", "companion-")
@@ -904,8 +906,12 @@ def settle(b, r, kind):
     first_ref = first_clks - r["clks_delay"]
     # the run ends just after the last hold, with the sampler tracking again
     end = first_clks + r["cycles"] * T_REF + 0.55 * T_REF
+    # vc1 and vctrl held at the lock voltage until before the first sampling edge, since the
+    # blocks' uic start kicks vc1 (failure note Settling run kicked at its start)
+    hold = "\n".join(hold_line(node, v_lock, first_clks - START_HOLD_LEAD, siemens=0.1).replace(
+        "Bhold ", f"Bhold_{node.split('.')[-1]} ", 1) for node in ("x1.vc1", "x1.vctrl"))
     text = b.top_deck(kind, kind=kind, band=band, trim=trim, stop=end, ref=first_ref,
-                      release=release, ic=start, save=names,
+                      release=release, ic=start, save=names, hold=hold,
                       steps=SETTLE_STEPS if kind == "settle" else STEPS)
     w = b.simulate(kind, text)
     if kind == "settle":
