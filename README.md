@@ -19,27 +19,27 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 9986146 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 863b249 | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
-| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), same CI run | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -65.5 dBc | -65.7 dBc | -53.5 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.51 ps | 0.27 ps | 1.31 ps | same | schematic |
+| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), signoff run in CI on commit 863b249 | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -63.7 dBc | -68.1 dBc | -51.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.70 ps | 0.32 ps | 1.31 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.54 mW | 1.64 mW | 3.68 mW | same | schematic |
-| model against transistors on a phase step | at most 20% of the step | 10.9% | 9.3% | 7.2% | loop bench, settling run against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 8.96 to 13.04 MHz | 10.37 to 13.74 MHz | 8.74 to 12.70 MHz | model bench, same CI run | model |
-| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.6 deg | 65.8 to 67.9 deg | 64.9 to 67.4 deg | same | model |
-| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.01 to 3.19 us | 3.01 to 3.18 us | 3.01 to 3.28 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.12 ps | 1.21 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
-| logic bench failures and cases passed | 0, at least 8 | 0 and 17 | | | logic bench, same run | RTL in Icarus |
+| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 2.8%, 8.4% | 11.0%, 9.1% | 8.2%, 9.7% | loop bench against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.85 to 13.13 MHz | 9.36 to 11.30 MHz | 12.29 to 13.72 MHz | model bench, same run | model |
+| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.6 deg | 67.4 to 68.4 deg | 67.2 to 67.5 deg | same | model |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.38 us | 3.22 to 3.40 us | 3.22 to 3.40 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.01 ps | 1.36 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 18 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
-| least overlap over four mismatch seeds | at least 20% | 64.6% | | | mismatch bench, overlap alone, same CI run | schematic |
+| least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, overlap alone, same CI run | schematic |
 | spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch) before junctions, not in CI and not rerun | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 9986146 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending. It took 24.8 minutes of wall time on 8 cores and 162.8 CPU minutes in all, the user and system time of the whole run read with GNU time. The benches' own figures in that run were 29.4, 26.8 and 30.5 CPU minutes for the loop bench at tt, ss and ff (probes, settling run and the two transistor runs), 13.3, 13.5 and 13.0 for the model bench, 4.1, 4.1 and 4.3 for the ring bench and 12.8 for the mismatch bench's four overlaps, and the unit tests ran beside them. The settling runs took 36 (tt), 32 (ss) and 36 (ff) reference cycles, tt and ff cut from the model's 55 and 56 by the bench's limit, and met the lock test with a drift of 0.06, 0.07 and 0.57 ps. An earlier CI run on 3aa9d10 failed at ss, where a probe of the loop bench loaded no models (failure note Loop bench lost its models to a shared .spiceinit), and printed the same figures for every row it could judge.
+The CI run on commit 863b249 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending (spur_mismatch, dj_mismatch, logic_setup, logic_hold, logic_routing). It took 21.4 minutes of wall time on 8 cores and 143.1 CPU minutes in all, the user and system time of the whole run read with GNU time, and 648 unit tests passed. The loop bench's runs there took 4.2, 9.4, 7.5 and 4.1 CPU minutes at tt (probes, settling run, ten cycles, five cycles), 4.4, 9.3, 7.2 and 4.0 at ss and 4.6, 10.3, 7.1 and 4.0 at ff. The settling runs locked with a drift of 0.31 (tt), 0.10 (ss) and 0.80 ps (ff) over their last 20 cycles. Two CI runs before it, on adb494e and f0c0f53, failed at ff, where the settling run drifted 1.48 and 2.00 ps (failure note Settling run kicked at its start), and one on e9fcb14 failed there with the trim on code 2 (failure note Trim target that followed the band).
 
-The bandwidth row is met with the trim target that follows the kept band (failure note Bandwidth spread over corners with one trim target, in doc/failures). Its least margin is at ff, N = 16 (8.74 MHz), and at tt, N = 21 (8.96 MHz), where the lock voltage sits high on the band's S-shaped curve and the logic's three-point Kvco reads the local slope high. The model bench's runs at loop gain x0.77 and x1.27 give 6.9 to 9.8 and 11.5 to 17.1 MHz at tt, 7.8 to 10.3 and 13.5 to 17.8 MHz at ss, and 7.0 to 9.8 and 10.9 to 16.4 MHz at ff.
+The bandwidth row is met with one trim target at every band, read on the local Kvco from the three preset taps nearest the lock (failure note Trim target that followed the band). Its least margin is at ss, N = 20 (9.36 MHz), and its highest figure at ff, N = 16 (13.72 MHz, above the 13.6 MHz that the calibration aimed at). The sampler's gain and the pump's gm x R are neither measured nor held (loop_gain_hold on signoff/pending), and they set most of the spread between the corners. The model bench's runs at loop gain x0.77 and x1.27 are printed beside the rows and judged by none.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
@@ -88,7 +88,7 @@ The loop bench runs at N = 24 (6 GHz) at each corner, from one command under sig
 
 1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset taps that the logic's gain step asks for after the band's vmid probe, and drisa/trim.py gives the Kvco the logic reads from them. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code follows the logic's rule, the largest code whose modelled width w_step (c + 1/2) + 42 ps times that Kvco stays within the target of 420 ps GHz/V, with w_step from the two probes' widths in place of the logic's oscillator counts. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
 2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
-3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
+3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, holds vc1 and vctrl at the lock voltage through 10 Ohm until 0.3 ns before the first sampling edge, since the blocks' cold start kicked vc1 by 0.15 mV at ff (failure note Settling run kicked at its start), releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
 4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns, the inner nodes of the ring's open bank switches are brought to vdd over the first nanosecond (failure note Open bank nodes drifted with junctions), and a 3 ns pre-roll from the same state finds the transistor ring's phase (failure note Ten transistor cycles slipped from their start). The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
 
 locked is 1 when the settling run is locked and both transistor runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. There the ring cycles are counted between the ring edges nearest successive sampling edges, so a lock phase that passes the ring's crossing keeps its count. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two trajectories over the cycles both ran, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. In CI on 321b2d5 the gap over ten cycles of both runs fell to 0.36 to 0.52 of its start by the fifth cycle, so the run below the lock phase now stops there. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of the ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is printed twice, each under a comment naming its run, and signoff judges both. The first is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step. That run's ring is fitted to the same probes as the model's, so an error in Kvco reaches both sides of it (failure note Model agreement read against its own ring). The second comes from the two transistor runs. The model predicts each from its own first sampling edge, with the ring's phase there, vctrl averaged over the ring period before it and vc1, and the figure is the largest difference between the model's gap between the two runs and the measured gap over the cycles both ran, as a share of the first measured gap. The gap cancels the drift that the two runs share. By hand at tt on 4a74b8b the two figures were 10.90% and 3.39%. The same code on the kept raw files of the CI run on fdcc9fe, read without running ngspice, gives 9.29% and 9.91% at ss and 7.19% and 8.36% at ff.
@@ -104,7 +104,7 @@ locked is 1 when the settling run is locked and both transistor runs hold exactl
 | helper pulses in any run | 0 | 0 | 0 |
 | CPU minutes in CI: probes, settling run, ten cycles, five cycles | 5.0, 10.9, 9.2, 4.3 | 5.2, 10.0, 7.6, 4.0 | 5.2, 11.2, 9.3, 4.8 |
 
-All figures in this table come from the CI run on commit 9986146, where no run of the loop bench took over 30 CPU minutes. The whole top level holds 1,226 of the design's own transistors, 622 capacitors and the ring's 66 keepers, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
+All figures in this table come from the CI run on commit 9986146, before the trim on the local Kvco, where no run of the loop bench took over 30 CPU minutes. In the CI run on 863b249 the logic's rule gave trim codes 8 (152.6 ps), 7 (142.5 ps) and 3 (73.4 ps) at tt, ss and ff for 420 ps GHz/V, and the table's other rows were not retaken. The whole top level holds 1,226 of the design's own transistors, 622 capacitors and the ring's 66 keepers, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
 `make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b, before the devices carried junctions, and took 33.0 CPU minutes, and it has not been run since. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
 
@@ -125,7 +125,7 @@ Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `ma
 | seeds 1 to 10, tt, schematic before junctions | least | most | limit |
 | --- | --- | --- | --- |
 | overlap of adjacent bands | 56.2% | 61.0% | at least 20% |
-| reference spur at 6 GHz | -96.6 dBc | -64.7 dBc | at most -32 dBc |
+| reference spur at 6 GHz | at most -32 dBc | -63.7 dBc | -68.1 dBc | -51.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
 | deterministic jitter | 0.016 ps | 0.159 ps | at most 3 ps |
 | first cycle off 6 GHz | -0.78 MHz | +0.38 MHz | within 1 MHz |
 
