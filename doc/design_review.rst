@@ -161,7 +161,7 @@ The design was reviewed after the loop had been signed at three corners with the
      - The trim target rose a tenth for each band above the one N keeps at tt, a stand-in for the sampler's gain and the pump's gm, so anything that slowed only the ring raised it, and the logic read Kvco from the quadratic through 0.25, 0.35 and 0.45 V, 0.77 to 1.13 times the local slope at the lock voltage. With doubled wire loads the bandwidth reached 15.87 MHz at tt.
      - high
      - The preset has five taps 50 mV apart. The logic counts the middle tap, then the neighbour on the target's side, then the tap that centres the triple on the tap nearest the target, and reads Kvco from that triple in 64-cycle windows. The width is modelled as w_step c + 42 ps, and one target of 420 ps GHz/V holds at every band. drisa/trim.py holds the rule bit for bit with its constants read from the RTL, and the logic bench compares the two. The change was reviewed first (Review of the trim on the local Kvco). Kpd x gm x R is neither measured nor held and stays on signoff/pending.
-     - model bench at tt, ss and ff by hand on 3a6e334 (make plants): 10.85 to 13.13, 9.36 to 11.30 and 10.93 to 13.88 MHz; signoff run in CI on 863b249: 10.85 to 13.13, 9.36 to 11.30 and 12.29 to 13.72 MHz, lock within 3.40 us; modelbench.centre by hand on the saved inputs of make wireload on 4ff9583 with the RTL's arithmetic, 8.76 to 14.78 MHz at wscale 2 (make wireload itself not rerun); the logic bench, 18 cases of 18 on the plants of 3a6e334
+     - model bench at tt, ss and ff by hand on 3a6e334 (make plants): 10.85 to 13.13, 9.36 to 11.30 and 10.93 to 13.88 MHz; signoff run in CI on 863b249: 10.85 to 13.13, 9.36 to 11.30 and 12.29 to 13.72 MHz, lock within 3.40 us; make wireload on 883dfbc against that run: 8.48 to 14.49 MHz at wscale 2 over the three corners, every row with a figure met; the logic bench, 18 cases of 18 on the plants of 3a6e334
    * - M5
      - The logic bench's plant files came from the ring bench's tables and the tt block figures, so ss and ff carried tt's sampler gain, pump gm and pulse widths, an assumed pulse delay and no pump offset.
      - medium
@@ -186,7 +186,7 @@ Review row M4 asked the logic to calibrate on what sets the loop gain, with one 
      - Kpd x gm x R is neither measured nor held. It spreads 1.34 at wscale 1 and 1.58 with doubled wire loads, mostly in Kpd, so ss with doubled wires fell to 7.5 MHz in the plan's own trial.
      - high
      - Not in this change. The centred triple below brought ss with doubled wires to 8.26 MHz in the trial, but a circuit or calibration that holds the product (taking the inter-block wire off the hold nodes, or a peak-detector trim of the pump current) is left for later and stays on signoff/pending as loop_gain_hold.
-     - modelbench.centre on the saved inputs of make wireload on 4ff9583, 8.76 to 14.78 MHz at wscale 2; make wireload not rerun on the landed design
+     - make wireload on 883dfbc against CI on 863b249: bandwidth 8.48 to 14.49 MHz at wscale 2, every row with a figure met
    * - A2, B2
      - With the triple on the target's side the slope is read at the end of its span when the lock lies near the middle tap, 1.24 times the local slope at ff, and a wrong side gives up to 1.94.
      - high

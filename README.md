@@ -116,7 +116,7 @@ The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches
 
 ## Margins
 
-Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 4ff9583, set against the CI run on 9986146, whose circuits and benches are the same (the tree changed only in documents and plots during the run), found range, overlap, lock, spur, deterministic jitter, power and model agreement met at every corner at wscale 2. The ring lost 0.22 to 0.29 GHz at its top, which leaves 6.93 GHz at ss against the specification's 6.0 GHz, and gained 2.4 to 2.8 points of overlap. The loop locked at every corner with spur at most -56.97 dBc and deterministic jitter at most 1.04 ps, and power at tt was 2.44 mW. The model bench's rows have no figure at wscale 2, because at ff its random-jitter estimate stopped when kicks of twice the charge moved the ring's crossings 13.7% of the sensitivity's peak off a line, and signoff then takes none of the three corners. The bandwidth that the bench printed before it stopped reached 11.10 to 15.87 MHz at tt, 8.43 to 12.27 MHz at ss and 8.88 to 14.81 MHz at ff, over the specification's 15 MHz at tt, so the wireload item stays on signoff/pending.
+Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
 
 `make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on the design with junctions, on 26c2d39 for five of the six and on 3aa9d10 for ss at 0.665 V and -40 C, found every block working at every crossing, with every project row and ring row met. The first run stopped the preset bench at slow and cold on its operating point, which the bench's supply ramp mends (failure note Preset bench lost its operating point at slow and cold on klu). The tightest figures there are the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 

@@ -1,4 +1,4 @@
-Written by drisa.wireload from signoff sim at wscale 2 (4ff9583 with uncommitted changes, build/wireload/w2/spec/values.csv) and signoff run in CI on a clean clone at wscale 1 (9986146, /tmp/ci/drisa/build/signoff/drisa/spec/values.csv).
+Written by drisa.wireload from signoff sim at wscale 2 (883dfbc, build/wireload/w2/spec/values.csv) and signoff run in CI on a clean clone at wscale 1 (863b249, /tmp/ci_m4d.mw78/drisa/build/signoff/drisa/spec/values.csv).
 
 # Doubled wire loads
 
@@ -8,8 +8,8 @@ The worst figure is the one with the least margin among a bench's values at that
 
 | Run | wscale | Commit | Values |
 |---|---|---|---|
-| signoff run in CI on a clean clone | 1 | 9986146 | /tmp/ci/drisa/build/signoff/drisa/spec/values.csv |
-| signoff sim | 2 | 4ff9583 with uncommitted changes | build/wireload/w2/spec/values.csv |
+| signoff run in CI on a clean clone | 1 | 863b249 | /tmp/ci_m4d.mw78/drisa/build/signoff/drisa/spec/values.csv |
+| signoff sim | 2 | 883dfbc | build/wireload/w2/spec/values.csv |
 
 | Row | Bench | Corner | Limit | Worst, wscale 1 | Margin | Worst, wscale 2 | Margin | Change |
 |---|---|---|---|---|---|---|---|---|
@@ -18,7 +18,7 @@ The worst figure is the one with the least margin among a bench's values at that
 | range_low | ring | ff | at most 4 GHz | 3.3472 GHz | 0.6528 GHz (+16.3%) | 3.3244 GHz | 0.6756 GHz (+16.9%) | +0.0228 GHz |
 | range_high | ring | tt | at least 6 GHz | 9.1791 GHz | 3.1791 GHz (+53.0%) | 8.9191 GHz | 2.9191 GHz (+48.7%) | -0.26 GHz |
 | range_high | ring | ss | at least 6 GHz | 7.1509 GHz | 1.1509 GHz (+19.2%) | 6.9313 GHz | 0.9313 GHz (+15.5%) | -0.2196 GHz |
-| range_high | ring | ff | at least 6 GHz | 11.438 GHz | 5.438 GHz (+90.6%) | 11.1496 GHz | 5.1496 GHz (+85.8%) | -0.2884 GHz |
+| range_high | ring | ff | at least 6 GHz | 11.438 GHz | 5.438 GHz (+90.6%) | 11.1495 GHz | 5.1495 GHz (+85.8%) | -0.2885 GHz |
 | band_overlap | ring | tt | at least 20 % | 66.34 % | 46.34 % (+231.7%) | 69.07 % | 49.07 % (+245.3%) | +2.73 % |
 | band_overlap | ring | ss | at least 20 % | 54.46 % | 34.46 % (+172.3%) | 57.28 % | 37.28 % (+186.4%) | +2.82 % |
 | band_overlap | ring | ff | at least 20 % | 76.97 % | 56.97 % (+284.9%) | 79.37 % | 59.37 % (+296.9%) | +2.4 % |
@@ -26,35 +26,29 @@ The worst figure is the one with the least margin among a bench's values at that
 | lock_corners | loop | tt | at least 1 | 1 | 0 (+0.0%) | 1 | 0 (+0.0%) | +0 |
 | lock_corners | loop | ss | at least 1 | 1 | 0 (+0.0%) | 1 | 0 (+0.0%) | +0 |
 | lock_corners | loop | ff | at least 1 | 1 | 0 (+0.0%) | 1 | 0 (+0.0%) | +0 |
-| spur | loop | tt | at most -32 dBc | -65.46 dBc | 33.46 dB (+104.6%) | -58.46 dBc | 26.46 dB (+82.7%) | -7 dB |
-| spur | loop | ss | at most -32 dBc | -65.7 dBc | 33.7 dB (+105.3%) | -74.45 dBc | 42.45 dB (+132.7%) | +8.75 dB |
-| spur | loop | ff | at most -32 dBc | -53.48 dBc | 21.48 dB (+67.1%) | -56.97 dBc | 24.97 dB (+78.0%) | +3.49 dB |
-| dj | loop | tt | at most 3 ps | 0.509 ps | 2.491 ps (+83.0%) | 1.037 ps | 1.963 ps (+65.4%) | -0.528 ps |
-| dj | loop | ss | at most 3 ps | 0.266 ps | 2.734 ps (+91.1%) | 0.237 ps | 2.763 ps (+92.1%) | +0.029 ps |
-| dj | loop | ff | at most 3 ps | 1.312 ps | 1.688 ps (+56.3%) | 0.985 ps | 2.015 ps (+67.2%) | +0.327 ps |
-| power | loop | tt | at most 13 mW | 2.535 mW | 10.465 mW (+80.5%) | 2.443 mW | 10.557 mW (+81.2%) | +0.092 mW |
-| model_agreement | loop | tt | at most 20 % | 10.9 % | 9.1 % (+45.5%) | 6.46 % | 13.54 % (+67.7%) | +4.44 % |
-| model_agreement | loop | ss | at most 20 % | 9.29 % | 10.71 % (+53.6%) | 10.28 % | 9.72 % (+48.6%) | -0.99 % |
-| model_agreement | loop | ff | at most 20 % | 7.19 % | 12.81 % (+64.0%) | 7 % | 13 % (+65.0%) | +0.19 % |
-| bandwidth | model | tt | 8 to 15 MHz | 8.958 MHz | 0.958 MHz (+12.0%) | no figure |  |  |
-| bandwidth | model | ss | 8 to 15 MHz | 13.743 MHz | 1.257 MHz (+8.4%) | no figure |  |  |
-| bandwidth | model | ff | 8 to 15 MHz | 8.739 MHz | 0.739 MHz (+9.2%) | no figure |  |  |
-| phase_margin | model | tt | at least 55 deg | 68.11 deg | 13.11 deg (+23.8%) | no figure |  |  |
-| phase_margin | model | ss | at least 55 deg | 65.78 deg | 10.78 deg (+19.6%) | no figure |  |  |
-| phase_margin | model | ff | at least 55 deg | 64.86 deg | 9.86 deg (+17.9%) | no figure |  |  |
-| lock_time | model | tt | at most 4 us | 3.192 us | 0.808 us (+20.2%) | no figure |  |  |
-| lock_time | model | ss | at most 4 us | 3.176 us | 0.824 us (+20.6%) | no figure |  |  |
-| lock_time | model | ff | at most 4 us | 3.284 us | 0.716 us (+17.9%) | no figure |  |  |
-| random_jitter | model | tt | at most 5 ps | 1.115 ps | 3.885 ps (+77.7%) | no figure |  |  |
-| random_jitter | model | ss | at most 5 ps | 1.211 ps | 3.789 ps (+75.8%) | no figure |  |  |
-| random_jitter | model | ff | at most 5 ps | 1.019 ps | 3.981 ps (+79.6%) | no figure |  |  |
+| spur | loop | tt | at most -32 dBc | -63.73 dBc | 31.73 dB (+99.2%) | -56.19 dBc | 24.19 dB (+75.6%) | -7.54 dB |
+| spur | loop | ss | at most -32 dBc | -68.12 dBc | 36.12 dB (+112.9%) | -75.49 dBc | 43.49 dB (+135.9%) | +7.37 dB |
+| spur | loop | ff | at most -32 dBc | -51.29 dBc | 19.29 dB (+60.3%) | -56.26 dBc | 24.26 dB (+75.8%) | +4.97 dB |
+| dj | loop | tt | at most 3 ps | 0.698 ps | 2.302 ps (+76.7%) | 1.154 ps | 1.846 ps (+61.5%) | -0.456 ps |
+| dj | loop | ss | at most 3 ps | 0.318 ps | 2.682 ps (+89.4%) | 0.203 ps | 2.797 ps (+93.2%) | +0.115 ps |
+| dj | loop | ff | at most 3 ps | 1.307 ps | 1.693 ps (+56.4%) | 1.228 ps | 1.772 ps (+59.1%) | +0.079 ps |
+| power | loop | tt | at most 13 mW | 2.536 mW | 10.464 mW (+80.5%) | 2.443 mW | 10.557 mW (+81.2%) | +0.093 mW |
+| model_agreement | loop | tt | at most 20 % | 8.44 % | 11.56 % (+57.8%) | 7.5 % | 12.5 % (+62.5%) | +0.94 % |
+| model_agreement | loop | ss | at most 20 % | 11 % | 9 % (+45.0%) | 9.76 % | 10.24 % (+51.2%) | +1.24 % |
+| model_agreement | loop | ff | at most 20 % | 9.73 % | 10.27 % (+51.3%) | 6.53 % | 13.47 % (+67.3%) | +3.2 % |
+| bandwidth | model | tt | 8 to 15 MHz | 13.132 MHz | 1.868 MHz (+12.5%) | 14.451 MHz | 0.549 MHz (+3.7%) | -1.319 MHz |
+| bandwidth | model | ss | 8 to 15 MHz | 9.359 MHz | 1.359 MHz (+17.0%) | 8.477 MHz | 0.477 MHz (+6.0%) | -0.882 MHz |
+| bandwidth | model | ff | 8 to 15 MHz | 13.718 MHz | 1.282 MHz (+8.5%) | 14.487 MHz | 0.513 MHz (+3.4%) | -0.769 MHz |
+| phase_margin | model | tt | at least 55 deg | 68.06 deg | 13.06 deg (+23.7%) | 67.57 deg | 12.57 deg (+22.9%) | -0.49 deg |
+| phase_margin | model | ss | at least 55 deg | 67.37 deg | 12.37 deg (+22.5%) | 68.43 deg | 13.43 deg (+24.4%) | +1.06 deg |
+| phase_margin | model | ff | at least 55 deg | 67.24 deg | 12.24 deg (+22.3%) | 67.35 deg | 12.35 deg (+22.5%) | +0.11 deg |
+| lock_time | model | tt | at most 4 us | 3.376 us | 0.624 us (+15.6%) | 3.216 us | 0.784 us (+19.6%) | +0.16 us |
+| lock_time | model | ss | at most 4 us | 3.4 us | 0.6 us (+15.0%) | 3.216 us | 0.784 us (+19.6%) | +0.184 us |
+| lock_time | model | ff | at most 4 us | 3.404 us | 0.596 us (+14.9%) | 3.38 us | 0.62 us (+15.5%) | +0.024 us |
+| random_jitter | model | tt | at most 5 ps | 1.009 ps | 3.991 ps (+79.8%) | 1.107 ps | 3.893 ps (+77.9%) | -0.098 ps |
+| random_jitter | model | ss | at most 5 ps | 1.359 ps | 3.641 ps (+72.8%) | 1.316 ps | 3.684 ps (+73.7%) | +0.043 ps |
+| random_jitter | model | ff | at most 5 ps | 1.019 ps | 3.981 ps (+79.6%) | 0.954 ps | 4.046 ps (+80.9%) | +0.065 ps |
 
 Every row with a figure is met at wscale 2.
 
 Every row with a figure is met at wscale 1.
-
-At wscale 2 the model bench gave no figure at tt for bandwidth, phase_margin, lock_time, random_jitter, and its log ends with 'rj_rms_ps = 1.056'.
-
-At wscale 2 the model bench gave no figure at ss for bandwidth, phase_margin, lock_time, random_jitter, and its log ends with 'rj_rms_ps = 1.278'.
-
-At wscale 2 the model bench gave no figure at ff for bandwidth, phase_margin, lock_time, random_jitter, and its log ends with 'modelbench: kicks of 2 times the charge move the crossings by 13.7% of the sensitivity's peak from the fit: not linear'.
