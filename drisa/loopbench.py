@@ -208,19 +208,18 @@ def trim_code(kvco, widths, k):
 def gain_step(counts_of, n, k):
     """the logic's gain step (drisa.trim, bit for bit) on a ring whose frequency at a
     preset tap counts_of gives; the taps it asked for with their frequencies, and its Kvco"""
-    asked = {}
+    asked, counts = {}, {}
 
     def count(tap):
-        if tap not in asked:
-            asked[tap] = counts_of(tap)
-        return trimrule.window_count(asked[tap], F_REF, k.gain_window)
+        asked[tap] = counts_of(tap)
+        counts[tap] = trimrule.window_count(asked[tap], F_REF, k.gain_window)
+        return counts[tap]
 
     c7 = count(trimrule.CENTRE)
     side = trimrule.side_tap(c7, n, k)
     cs = count(side)
     count(trimrule.third_tap(c7, cs, side, n, k))
-    g = trimrule.gain_step({tap: trimrule.window_count(f, F_REF, k.gain_window)
-                            for tap, f in asked.items()}, n, k)
+    g = trimrule.gain_step(counts, n, k)
     if g.band_fail or g.gain_bad:
         raise BenchError(f"the logic's gain step fails on taps {sorted(asked)}: "
                          f"band_fail {g.band_fail}, gain_bad {g.gain_bad}")
@@ -309,12 +308,13 @@ def gap_error(params, plus, minus):
     return model.step_error_pct(gap, measured, measured[0]), gap, (upper, lower)
 
 
-def hold_line(node, level, release, siemens=ringbench.HOLD_SIEMENS, ramp=ringbench.HOLD_RAMP):
+def hold_line(node, level, release, siemens=ringbench.HOLD_SIEMENS, ramp=ringbench.HOLD_RAMP,
+              name="Bhold"):
     """a conductance from a node of the top level to level, ramped off over ramp ending
     at release"""
     if not (re.fullmatch(r"[\w.]+", node) and 0 < level < 1 and release > ramp > 0):
         raise BenchError(f"no hold of {node!r} at {level} V until {release} s")
-    return (f"Bhold {node} 0 I=(v({node})-{level:.9g})*{siemens:g}"
+    return (f"{name} {node} 0 I=(v({node})-{level:.9g})*{siemens:g}"
             f"*max(0,min(1,({release:.6g}-time)/{ramp:.6g}))")
 
 
@@ -908,8 +908,9 @@ def settle(b, r, kind):
     end = first_clks + r["cycles"] * T_REF + 0.55 * T_REF
     # vc1 and vctrl held at the lock voltage until before the first sampling edge, since the
     # blocks' uic start kicks vc1 (failure note Settling run kicked at its start)
-    hold = "\n".join(hold_line(node, v_lock, first_clks - START_HOLD_LEAD, siemens=0.1).replace(
-        "Bhold ", f"Bhold_{node.split('.')[-1]} ", 1) for node in ("x1.vc1", "x1.vctrl"))
+    hold = "\n".join(hold_line(node, v_lock, first_clks - START_HOLD_LEAD, siemens=0.1,
+                                name=f"Bhold_{node.split('.')[-1]}")
+                      for node in ("x1.vc1", "x1.vctrl"))
     text = b.top_deck(kind, kind=kind, band=band, trim=trim, stop=end, ref=first_ref,
                       release=release, ic=start, save=names, hold=hold,
                       steps=SETTLE_STEPS if kind == "settle" else STEPS)
