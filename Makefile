@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic deadzone blocks loop-full mismatch wireload crossings plots plants junction-trial test unit signoff
+.PHONY: all ring loop model logic deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
 
 all: ring loop model logic
 
@@ -40,7 +40,11 @@ blocks:
 loop-full: $(VENV)
 	$(PYTHON) -m drisa.loopbench --full --corner tt
 
-# ten whole seeds at tt; CI runs four for their overlap alone, as their ten cycles overrun its budget
+# review row R9: ten cycles in lock with 20 fC pushed into vctrl, which must set the slip flag
+kick: $(VENV)
+	$(PYTHON) -m drisa.loopbench --kick 20 --corner tt
+
+# ten whole seeds at tt; CI runs the first four
 mismatch: $(VENV)
 	$(PYTHON) -m drisa.mismatchbench --seeds 10 --workdir build/mismatch/tt
 

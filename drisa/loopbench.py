@@ -73,8 +73,9 @@ STEP = 10e-12
 # on its drift, so the model's bound is halved and four cycles are added
 SPARE = 1.0
 MARGIN = 4
-# a longer run would pass 30 CPU minutes at 40 steps a ring cycle
-MOST_CYCLES = 36
+# the lean settling deck takes about 11 CPU s a cycle at ff, so 60 cycles stay well
+# within 30 CPU minutes; 36 left the ff run unsettled (failure note Settling run cut short at ff)
+MOST_CYCLES = 60
 # ten cycles on transistors alone, the first sampling edge at either side of the lock
 # point, after a pre-roll that finds the ring's phase; the run below the lock point only
 # shows the gap closing, which five cycles do to half (0.36 to 0.52 in CI at 321b2d5)
@@ -82,12 +83,25 @@ OFFSET = 3e-12
 TEN = 10
 COMPANION = 5
 TAIL = 6
-PREROLL = 3e-9
+PREROLL = 4.5e-9
+# a ring further off its frequency than this in the pre-roll starts again
+PREROLL_PPM = 100
 # vctrl held at its settled level while the internal nodes start, and read after
 HOLD_RELEASE = 2e-9
 # the settling run's start hold ends this long before the first sampling edge
 START_HOLD_LEAD = 0.3e-9
 READ_AFTER = 0.1e-9
+# the divider's release in the pre-roll, and how long after its first edge the ring is
+# read, as the helper acts only a dead zone after an edge with no reference
+DIV_RELEASE = 3.5e-9
+DIV_READ = 0.2e-9
+# the kick of review row R9 lands in the middle of this reference cycle
+KICK_CYCLE = 2
+# slip_clr falls this long before the first sampling edge, as the logic clears the flag
+# when the sampling step starts
+CLEAR_LEAD = 0.5e-9
+# a static code line's driver in runs in lock, near the code buffer's output resistance
+STATIC_OHMS = 1000
 # transistor runs whose CPU time is printed
 TIMED = ("settle", "ten+", "companion-")
 
@@ -422,6 +436,12 @@ class Bench:
         points = {vmid: f_mid}
         points.update({v: f.result()[0] for v, f in zip(volts, futures)})
         fit, vctrl, kvco = quadratic_lock(list(points), list(points.values()), self.f_target)
+        # a fourth point at the first estimate, and the three nearest it, as the curve bends
+        # hard near a band's low end: a mismatch seed locked at 0.30 V started 600 ppm slow
+        if 0.15 < vctrl < 0.55 and vctrl not in points:
+            points[vctrl] = self.free_run(band, vctrl, "vctrl2")[0]
+            near = sorted(points, key=lambda v: abs(v - vctrl))[:3]
+            fit, vctrl, kvco = quadratic_lock(near, [points[v] for v in near], self.f_target)
         if not 0.15 < vctrl < 0.55:
             raise BenchError(f"band {band} reaches {self.f_target / 1e9:g} GHz at {vctrl:.3f} V")
         return fit, vctrl, kvco, points
@@ -599,6 +619,31 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         return path
 
+    def idle_cells(self):
+        """the counter down to the input stages that load the ring and posc, and the code
+        buffers as static drivers, for runs in lock where their codes never change"""
+        ports, _ = subckt(self.cells, "counter")
+        stages = [first_stage(self.cells, "counter", port).replace("counter_first", f"counter_{port}")
+                  for port in ("ring", "posc")]
+        outputs = [port for port in ports if re.fullmatch(r"q\d+", port)]
+        lines = [*stages, f".subckt counter_idle {' '.join(ports)}",
+                 "Xring vdd vss ring counter_ring", "Xposc vdd vss posc counter_posc"]
+        # the count holds its cleared state in lock
+        lines += [f"R{q} {q} vss 100k" for q in outputs]
+        lines += [".ends counter_idle", ".subckt codebuf_static vdd vss a y",
+                  f"Rdrive a y {STATIC_OHMS:g}", ".ends codebuf_static"]
+        return "\n".join(lines) + "\n"
+
+    def swap_idle(self, text):
+        # a seed's netlist names each copy of a block apart, as codebuf_2
+        text, counters = re.subn(r"^(Xcounter .*) counter(_\d+)?$", r"\1 counter_idle", text,
+                                 flags=re.M)
+        text, buffers = re.subn(r"^(Xbuf_\w+ .*) codebuf(_\d+)?$", r"\1 codebuf_static", text,
+                                flags=re.M)
+        if counters != 1 or buffers < 20:
+            raise BenchError("could not swap the counter and code buffers in the top level")
+        return self.idle_cells() + text
+
     def settle_top(self):
         path = self.workdir / "drisa_settle.sp"
         text = TOP.read_text()
@@ -613,16 +658,40 @@ class Bench:
         if ("ring_fit" not in text or "counter_b" not in text or "dividers_fit" not in text
                 or re.search(r"\bhalf\b", text)):
             raise BenchError("could not swap the ring, dividers and counter in the top level")
-        path.write_text(text)
+        text, buffers = re.subn(r"^(Xbuf_\w+ .*) codebuf$", r"\1 codebuf_static", text, flags=re.M)
+        # the output is read only in the transistor runs; its buffer's fast edges into no
+        # load cut the time step at every cycle, which moves the grid against the ring
+        text, outputs = re.subn(r"^Xoutbuf (\S+) (\S+) (\S+) \S+ (\S+) outbuf$",
+                                r"Xoutbuf \1 \2 \3 outbuf_first\nRout_idle \4 \2 1g", text, flags=re.M)
+        if buffers < 20 or outputs != 1:
+            raise BenchError("could not swap the code buffers and output buffer in the top level")
+        path.write_text(self.idle_cells() + first_stage(self.cells, "outbuf", "in") + text)
+        return path
+
+    def top_text(self):
+        return TOP.read_text()
+
+    def lock_top(self):
+        """the top level for the runs in lock, every block in transistors but the idle ones"""
+        path = self.workdir / "drisa_lock.sp"
+        text = self.top_text()
+        text = re.sub(r"^(\.subckt\s+)drisa\b", r"\1drisa_lock", text, flags=re.M)
+        text = re.sub(r"^(\.ends\s+)drisa\b", r"\1drisa_lock", text, flags=re.M)
+        path.write_text(self.swap_idle(text))
         return path
 
     def top_deck(self, title, *, kind, band, trim, stop, ref, release, ic, save, steps=STEPS,
-                 held=None, hold=None):
+                 held=None, hold=None, clear=None):
+        """a run of the top level: kind settle with the fitted ring and dividers, lock with
+        every block in transistors but the idle counter and code buffers, full with all;
+        slip_clr is high until clear, or low throughout"""
         vdd = self.vdd
         codes = dict(LOCK_CODES, **(held or {}))
         codes.update({f"ndiv{k}": (self.n >> k) & 1 for k in range(5)})
         codes.update({f"b{k}": (band >> k) & 1 for k in range(4)})
         codes.update({f"t{k}": (trim >> k) & 1 for k in range(5)})
+        if clear is not None:
+            codes.pop("slip_clr")
         lines = [f"drisa loop {title}", OPTIONS, self.preamble]
         if kind == "settle":
             lines += [f".include {self.workdir / 'ring_fit.sp'}",
@@ -630,11 +699,21 @@ class Bench:
                       f".include {BEHAVIOURAL / 'counter_b.sp'}",
                       f".include {self.workdir / 'drisa_settle.sp'}"]
             top = "drisa_settle"
-        else:
+        elif kind == "lock":
+            lines.append(f".include {self.workdir / 'drisa_lock.sp'}")
+            top = "drisa_lock"
+        elif kind == "full":
             lines.append(f".include {TOP}")
             top = "drisa"
+        else:
+            raise BenchError(f"no deck of kind {kind!r}")
         lines += ["Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
         lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+        if clear is not None:
+            # smooth, as a pwl corner is a breakpoint that moves the time grid against the
+            # ring and shows as half a picosecond of phase at ff
+            sharp = 2.2 / REF_EDGE
+            lines.append(f"Bslip_clr slip_clr 0 V = {vdd:g}*0.5*(1 - tanh({sharp:.6g}*(time - {clear:.12g})))")
         if release is None:
             lines.append(f"Vrstn rstn 0 {vdd:g}")
         elif release == "held":
@@ -642,10 +721,10 @@ class Bench:
         else:
             lines.append(f"Vrstn rstn 0 PWL(0 0 {release - REF_EDGE / 2:.6g} 0 "
                          f"{release + REF_EDGE / 2:.6g} {vdd:g})")
-        lines += [smooth_reference(ref, vdd),
-                  f"X1 {PORTS} {top}",
-                  "Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L",
-                  "Cspine out 0 {3f*wscale}"]
+        lines += [smooth_reference(ref, vdd), f"X1 {PORTS} {top}"]
+        # the spine loads out only where a run reads it
+        if kind != "settle":
+            lines += ["Xspine 0 vddl out spine BUFx12f_ASAP7_75t_L", "Cspine out 0 {3f*wscale}"]
         lines += ic_lines(ic)
         if hold:
             lines.append(hold)
@@ -686,47 +765,38 @@ class Bench:
                and ".xring." not in name and ".xcounter." not in name]
         return sorted(set(own) | set(TRACE))
 
-    def first_divide(self, band, kind, ic, stop=RELEASE + 2.5 * T_REF):
-        """the divider's rising edges after the reset's release, with no reference: on
-        the fitted ring, divide-by-2, divider and the pfd's first stage for the
-        settling run, on the whole top level for the full run"""
-        if kind == "full":
-            # with no reference the pfd would hold dn, so the helper's pump is off here
-            text = self.top_deck("divide", kind=kind, band=band, trim=0, stop=stop, ref=None,
-                                 release=RELEASE, ic=ic, save=["v(x1.div)", "v(x1.p3)", "v(x1.n3)"],
-                                 held={"fll_en": 0})
-        else:
-            vdd = self.vdd
-            codes = {f"ndiv{k}": (self.n >> k) & 1 for k in range(5)}
-            lines = ["divider timing on the fitted ring", OPTIONS, self.preamble,
-                     f".include {self.workdir / 'ring_fit.sp'}", "Vlo lo 0 0",
-                     "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", f"Vctrl x1.vctrl 0 {ic['x1.vctrl']:.9g}",
-                     f"Vrstn rstn 0 PWL(0 0 {RELEASE - REF_EDGE / 2:.6g} 0 "
-                     f"{RELEASE + REF_EDGE / 2:.6g} {vdd:g})"]
-            lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
-            lines += [f"Xbuf_{name} vddl 0 {name} {name}_in codebuf" for name in ["rstn", *codes]]
-            lines += ["Xring vdd 0 x1.vctrl vbp 0 0 0 0 x1.p1 x1.n1 x1.p2 x1.n2 x1.p3 x1.n3 x1.ph ring_fit",
-                      "Xdiv2 vdd 0 x1.p1 half half_b div2",
-                      "Xdivider vdd 0 half rstn_in " + " ".join(f"{name}_in" for name in codes)
-                      + " x1.div divider",
-                      "Xpfd vdd 0 lo x1.div rstn_in up dn pfd"]
-            lines += [f"Cw_{k} {net} 0 {{1f*wscale}}" for k, net in enumerate(
-                ["x1.p1", "x1.n1", "x1.p2", "x1.n2", "x1.p3", "x1.n3", "half", "half_b", "x1.div",
-                 "up", "dn",
-                 "rstn_in", *(f"{name}_in" for name in codes)])]
-            lines += [f".ic v(x1.ph)={ic['x1.ph']:.9g}", ".save v(x1.div) v(x1.p3) v(x1.n3) v(x1.ph)",
-                      ".control",
-                      f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
-                      "write divide.raw", ".endc", ".end"]
-            text = "\n".join(lines) + "\n"
+    def first_divide(self, band, ic, stop=RELEASE + 2.5 * T_REF):
+        """the divider's rising edges after the reset's release, with no reference, on
+        the fitted ring, divide-by-2, divider and the pfd's first stage"""
+        vdd = self.vdd
+        codes = {f"ndiv{k}": (self.n >> k) & 1 for k in range(5)}
+        lines = ["divider timing on the fitted ring", OPTIONS, self.preamble,
+                 f".include {self.workdir / 'ring_fit.sp'}", "Vlo lo 0 0",
+                 "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}", f"Vctrl x1.vctrl 0 {ic['x1.vctrl']:.9g}",
+                 f"Vrstn rstn 0 PWL(0 0 {RELEASE - REF_EDGE / 2:.6g} 0 "
+                 f"{RELEASE + REF_EDGE / 2:.6g} {vdd:g})"]
+        lines += [f"V{name} {name} 0 {vdd * value:g}" for name, value in codes.items()]
+        lines += [f"Xbuf_{name} vddl 0 {name} {name}_in codebuf" for name in ["rstn", *codes]]
+        lines += ["Xring vdd 0 x1.vctrl vbp 0 0 0 0 x1.p1 x1.n1 x1.p2 x1.n2 x1.p3 x1.n3 x1.ph ring_fit",
+                  "Xdiv2 vdd 0 x1.p1 half half_b div2",
+                  "Xdivider vdd 0 half rstn_in " + " ".join(f"{name}_in" for name in codes)
+                  + " x1.div divider",
+                  "Xpfd vdd 0 lo x1.div rstn_in up dn pfd"]
+        lines += [f"Cw_{k} {net} 0 {{1f*wscale}}" for k, net in enumerate(
+            ["x1.p1", "x1.n1", "x1.p2", "x1.n2", "x1.p3", "x1.n3", "half", "half_b", "x1.div",
+             "up", "dn",
+             "rstn_in", *(f"{name}_in" for name in codes)])]
+        lines += [f".ic v(x1.ph)={ic['x1.ph']:.9g}", ".save v(x1.div) v(x1.p3) v(x1.n3) v(x1.ph)",
+                  ".control",
+                  f"tran {self.period / STEPS:.6g} {stop:.6g} 0 {self.period / STEPS:.6g} uic",
+                  "write divide.raw", ".endc", ".end"]
+        text = "\n".join(lines) + "\n"
         w = self.simulate("divide", text)
         rise = measure.crossings(w["time"], w["v(x1.div)"], self.vdd / 2, "rise")
         rise = rise[rise > RELEASE]
         if rise.size == 0:
             raise BenchError("the divider gave no edge after its reset was released")
         falls = measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
-        if kind == "full":
-            return rise, falls, None
         return rise, falls, (w["time"], w["v(x1.ph)"])
 
 
@@ -761,10 +831,77 @@ def loop_figures(bench, w, first_clks):
     return falls, clks, phases(falls, clks)
 
 
-def helper_pulses(bench, w, after):
+def lock_counts(bench, w, release, clear):
+    """pulses through the dead zone to the helper pump after the divider's release, and
+    slip flags set after the clear, with a flag still high as the clear ends counted too"""
+    t, half = w["time"], bench.vdd / 2
+    if not t[0] < release < t[-1] or not t[0] < clear < t[-1] - READ_AFTER:
+        raise BenchError(f"release at {release * 1e9:.3f} ns or clear at {clear * 1e9:.3f} ns "
+                         "lies outside the run")
+    counts = {name: int(np.count_nonzero(measure.crossings(t, w[f"v(x1.{name})"], half, "rise")
+                                         > release)) for name in ("upz", "dnz")}
+    end = clear + REF_EDGE
+    rises = measure.crossings(t, w["v(slip)"], half, "rise")
+    counts["slip"] = int(np.count_nonzero(rises > end)) + int(np.interp(end, t, w["v(slip)"]) > half)
+    return counts
+
+
+def acquisition_flag(bench, w, clks, clear):
+    """the reference cycle, counted from the first sampling edge, in which the flag was
+    set before the clear, or None"""
+    rises = measure.crossings(w["time"], w["v(slip)"], bench.vdd / 2, "rise")
+    rises = rises[(rises > clks[0]) & (rises < clear)]
+    return int(np.searchsorted(clks, rises[0])) if rises.size else None
+
+
+def preroll(b, kind, band, trim, start, kvco, title="preroll"):
+    """the top level from a start state with vctrl held until HOLD_RELEASE, no reference
+    and the divider released at DIV_RELEASE: the ring's falling crossings until the helper
+    could act, its period and the divider's first edge. A ring off its frequency by more
+    than PREROLL_PPM starts again with vctrl and vc1 moved by the error over kvco, as the
+    lean deck's lock voltage and the fitted ring's settled one miss the transistors' by
+    up to 800 ppm at ff; the start and hold that the runs after it take come with it"""
+    hold = hold_line("x1.vctrl", start["x1.vctrl"], HOLD_RELEASE)
+    text = b.top_deck(title, kind=kind, band=band, trim=trim, stop=PREROLL, ref=None,
+                      release=DIV_RELEASE, ic=start, save=list(TRACE), hold=hold)
+    w = b.simulate(title, text)
     t = w["time"]
-    return {name: int(np.count_nonzero(measure.crossings(t, w[f"v(x1.{name})"], bench.vdd / 2, "rise") > after))
-            for name in ("upz", "dnz")}
+    div = measure.crossings(t, w["v(x1.div)"], b.vdd / 2, "rise")
+    div = div[div > DIV_RELEASE]
+    if div.size == 0 or div[0] + DIV_READ > PREROLL:
+        raise BenchError("the divider gave no edge in the pre-roll early enough after its release")
+    ring = measure.crossings(t, w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
+    ring = ring[(ring > HOLD_RELEASE + READ_AFTER) & (ring < div[0] + DIV_READ)]
+    if ring.size < 6:
+        raise BenchError(f"the ring gave {ring.size} crossings after its hold in the pre-roll")
+    period = float(np.polyfit(np.arange(ring.size), ring, 1)[0])
+    error = 1 / (period * b.f_target) - 1
+    if abs(error) > PREROLL_PPM * 1e-6:
+        if title != "preroll":
+            raise BenchError(f"the ring runs {error * 1e6:.0f} ppm off {b.f_target / 1e9:g} GHz "
+                             "in the pre-roll after its start was moved")
+        moved = dict(start)
+        for node in ("x1.vctrl", "x1.vc1"):
+            moved[node] = start[node] - error * b.f_target / kvco
+        return preroll(b, kind, band, trim, moved, kvco, title="preroll2")
+    return dict(ring=ring, period=period, div=float(div[0]), error=error, start=start, hold=hold,
+                moved=title != "preroll")
+
+
+def place(pre, phase):
+    """the first sampling edge at a phase after a ring crossing, a ring period or more
+    after the pre-roll's divider edge, and the divider's release, a whole number of
+    divide-by-2 periods after the pre-roll's, that puts the divider's first edge nearest
+    it, as after the helper's acquisition"""
+    ring, period = pre["ring"], pre["period"]
+    count = np.ceil((pre["div"] + period - ring[-1] - phase) / period)
+    first = float(ring[-1] + count * period + phase)
+    later = int(np.round((first - pre["div"]) / (2 * period)))
+    if later < 0:
+        raise BenchError(f"the divider's first edge at {pre['div'] * 1e9:.3f} ns follows the "
+                         f"first sampling edge at {first * 1e9:.3f} ns")
+    release = DIV_RELEASE + later * 2 * period
+    return first, release, pre["div"] + later * 2 * period
 
 
 def ring_state(lock, share, prefix="x1."):
@@ -793,23 +930,33 @@ def main(argv=None):
                         help="corner when run by hand")
     parser.add_argument("--workdir", help="run folder when run by hand")
     parser.add_argument("--plot", metavar="PATH", help="write the lock-transient plot here")
-    parser.add_argument("--full", action="store_true",
-                        help="the whole closed loop in transistors, in place of the two runs")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--full", action="store_true",
+                      help="the whole closed loop in transistors, in place of the two runs")
+    runs.add_argument("--kick", type=float, metavar="FC",
+                      help="ten cycles in lock with this charge in fC pushed into vctrl, in place "
+                           "of the two runs")
     args = parser.parse_args(argv)
+    if args.kick is not None and not 0 < args.kick <= 1000:
+        parser.exit(2, f"loopbench: a kick of {args.kick} fC is outside 0 to 1000 fC\n")
     if not 16 <= args.n <= 24:
         parser.exit(2, f"loopbench: N = {args.n} is outside 16 to 24\n")
 
     if "SIGNOFF_CORNER" in os.environ:
         corner = Corner.from_env()
     else:
-        tag = "_full" if args.full else ""
+        tag = "_full" if args.full else "" if args.kick is None else "_kick"
         workdir = args.workdir or ROOT / "build" / "loop" / f"{args.corner}_n{args.n}{tag}"
         corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
     try:
-        result = run_loop(Bench(corner, args.n), args.full)
+        result = run_loop(Bench(corner, args.n), args.full,
+                          None if args.kick is None else args.kick * 1e-15)
     except (SpiceError, BenchError, measure.MeasureError, model.ModelError) as err:
         print(f"loopbench: {err}", file=sys.stderr)
         return 1
+    if args.kick is not None:
+        report_kick(result)
+        return 0
     report(result, args.full)
     if args.plot:
         what = ("whole transistor closed loop" if args.full else
@@ -818,12 +965,15 @@ def main(argv=None):
     return 0
 
 
-def run_loop(b, full=False):
+def run_loop(b, full=False, kick=None):
     out = probes(b)
     if full:
-        out["settle"] = settle(b, out, "full")
+        out["settle"] = full_run(b, out)
         return out
-    out["settle"] = settle(b, out, "settle")
+    if kick is not None:
+        out["kick"] = kick_run(b, out, kick)
+        return out
+    out["settle"] = settle(b, out)
     out.update(ten_cycles(b, out))
     out["locked"] = bool(out["settle"]["locked"] and out["counted"] and out["right"])
     return out
@@ -866,31 +1016,24 @@ def probes(b):
                 linear=model.linear(params), step=STEP, cycles=cycles)
 
 
-def settle(b, r, kind):
+def settle(b, r):
     """closed loop from the preset voltages with the first sampling edge a placed step
-    from the model's lock phase: the ring and counter behavioural (settle), or every
-    block in transistors (full)"""
+    from the model's lock phase, the ring, dividers and counter behavioural"""
     band, trim, lock, v_lock = r["band"], r["trim"], r["lock"], r["v_lock"]
+    kind = "settle"
     start = {f"x1.{name}": value for name, value in lock["warm"].items()}
     start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
-    if kind == "settle":
-        b.ring_fit(lock, r["fit"])
-        b.settle_top()
-        start["x1.ph"] = 0.0
-        frequency, settle_time = b.f_target, BIAS_SETTLE
-    else:
-        # the lean ring's state at one of its falling crossings; it starts with the kick
-        # that the ten-cycle runs describe, so the first edge waits as long as their pre-roll
-        start.update(ring_state(lock, 0.0))
-        frequency, settle_time = lock["f"], PREROLL
+    b.ring_fit(lock, r["fit"])
+    b.settle_top()
+    start["x1.ph"] = 0.0
+    frequency, settle_time = b.f_target, BIAS_SETTLE
 
     # the divider is clocked by the divide-by-2, so a release later by whole periods of it
     # moves every divider edge by as much; the first edge then meets the first clks edge
-    if kind == "settle":
-        b.dividers(0.0)
-    names = b.pool.submit(b.own_nodes, band, kind, start) if kind == "settle" else None
-    rises, falls, calibration = b.first_divide(band, kind, start)
-    names = names.result() if names else list(TRACE)
+    b.dividers(0.0)
+    names = b.pool.submit(b.own_nodes, band, kind, start)
+    rises, falls, calibration = b.first_divide(band, start)
+    names = names.result()
     # a tenth of a ring period allows for the transistor ring's start and still tells a
     # wrong count
     if rises.size < 2 or abs(rises[1] - rises[0] - 2 * b.n / frequency) > 0.1 / frequency:
@@ -900,8 +1043,7 @@ def settle(b, r, kind):
     release = RELEASE + later * half
     first_div = rises[0] + later * half
     crossing = falls[np.argmin(np.abs(falls - first_div))]
-    if kind == "settle":
-        b.dividers(ring_cycles(*calibration, first_div, b.f_target))
+    b.dividers(ring_cycles(*calibration, first_div, b.f_target))
     first_clks = crossing + r["linear"].phase + r["step"]
     first_ref = first_clks - r["clks_delay"]
     # the run ends just after the last hold, with the sampler tracking again
@@ -911,17 +1053,28 @@ def settle(b, r, kind):
     hold = "\n".join(hold_line(node, v_lock, first_clks - START_HOLD_LEAD, siemens=0.1,
                                 name=f"Bhold_{node.split('.')[-1]}")
                       for node in ("x1.vc1", "x1.vctrl"))
+    # the logic clears the flag as the sampling step starts and again at each slip it sees
+    # until the loop has run clean, so the flag is cleared before the lock window that
+    # judges lock; the step's first cycles may set it before then
+    clear = first_clks + max(r["cycles"] - WINDOW, 0) * T_REF - CLEAR_LEAD
     text = b.top_deck(kind, kind=kind, band=band, trim=trim, stop=end, ref=first_ref,
-                      release=release, ic=start, save=names, hold=hold,
-                      steps=SETTLE_STEPS if kind == "settle" else STEPS)
+                      release=release, ic=start, save=names, hold=hold, clear=clear,
+                      steps=SETTLE_STEPS)
     w = b.simulate(kind, text)
-    if kind == "settle":
-        edges = measure.crossings(w["time"], w["v(x1.div)"], b.vdd / 2, "rise")
-        edges = edges[edges > release]
-        if edges.size == 0 or abs(edges[0] - first_div) > DIVIDER_SLIP:
-            raise BenchError(f"the fitted divider's first edge after release is not within "
-                             f"{DIVIDER_SLIP * 1e12:.0f} ps of the transistors' at "
-                             f"{first_div * 1e9:.4f} ns")
+    edges = measure.crossings(w["time"], w["v(x1.div)"], b.vdd / 2, "rise")
+    edges = edges[edges > release]
+    if edges.size == 0 or abs(edges[0] - first_div) > DIVIDER_SLIP:
+        raise BenchError(f"the fitted divider's first edge after release is not within "
+                         f"{DIVIDER_SLIP * 1e12:.0f} ps of the transistors' at "
+                         f"{first_div * 1e9:.4f} ns")
+    result = step_response(b, r, w, first_clks, release, clear)
+    result.update(first_div=first_div, first_clks=first_clks, first_ref=first_ref, end=end)
+    return result
+
+
+def step_response(b, r, w, first_clks, release, clear):
+    """lock, the measured step and the model's prediction of a run from its first
+    sampling edge, with its counts in lock"""
     falls, clks, theta = loop_figures(b, w, first_clks)
     flag, details = measure.locked(falls, clks, b.n, window=WINDOW)
     final = float(np.mean(theta[-5:]))
@@ -932,22 +1085,80 @@ def settle(b, r, kind):
     lock_phase = r["linear"].phase
     predicted = model.simulate(r["params"], v0, vc1_0, lock_phase + measured_step, clks.size - 1)
     error = model.step_error_pct(predicted.phase - lock_phase, theta - final, measured_step)
-    result = dict(wave=w, falls=falls, clks=clks, theta=theta, locked=flag, details=details,
-                  final=final, step=measured_step, helper=helper_pulses(b, w, clks[0]),
-                  predicted=predicted, error=error, first_div=first_div, first_clks=first_clks,
-                  first_ref=first_ref, end=end, slip=float(w["v(slip)"][-1]) > b.vdd / 2)
-    if kind == "full":
-        t0, t1 = clks[-(WINDOW + 1)], clks[-1]
-        edges = measure.crossings(t, w["v(out)"], b.vdd / 2, "rise")
-        edges = edges[(edges >= t0) & (edges <= t1)]
-        result.update(spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
-                      power=measure.mean_power(t, w["i(vdd)"], b.vdd, t0, t1))
+    return dict(wave=w, falls=falls, clks=clks, theta=theta, locked=flag, details=details,
+                final=final, step=measured_step, counts=lock_counts(b, w, release, clear),
+                acquired=acquisition_flag(b, w, clks, clear), predicted=predicted, error=error)
+
+
+def lean_start(point):
+    """the lean ring's warm state at the lock voltage, named as in the top level"""
+    lock, v_lock = point["lock"], point["v_lock"]
+    start = {f"x1.{name}": value for name, value in lock["warm"].items()}
+    start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
+    start.update(ring_state(lock, 0.0))
+    return start
+
+
+def from_lock(b, point, kind, title, phase, cycles, clear_after=0, extra=None):
+    """a run of the top level in transistors started in lock from the lean ring's warm
+    state: a pre-roll finds the ring's phase and the divider's first edge, then the first
+    sampling edge lands at phase after a ring crossing, with the divider released into
+    the dead zone, for cycles reference cycles; slip_clr falls before cycle clear_after,
+    and extra(first) gives more lines for the run"""
+    if kind == "lock":
+        b.lock_top()
+    pre = preroll(b, kind, point["band"], point["trim"], lean_start(point), point["kvco"])
+    start, hold = pre["start"], pre["hold"]
+    first, release, div = place(pre, phase)
+    clear = first + clear_after * T_REF - CLEAR_LEAD
+    text = b.top_deck(title, kind=kind, band=point["band"], trim=point["trim"],
+                      stop=first + cycles * T_REF + 0.3e-9, ref=first - point["clks_delay"],
+                      release=release, ic=start, save=list(TRACE),
+                      hold="\n".join([hold, *(extra(first) if extra else [])]), clear=clear)
+    return dict(wave=b.simulate(title, text), first=first, release=release, clear=clear,
+                div_lead=first - div, pre=pre)
+
+
+def full_run(b, r):
+    """the whole closed loop in transistors from the lock state of the ten-cycle runs,
+    with the settling run's step placed on its first sampling edge"""
+    run = from_lock(b, r, "full", "full", r["linear"].phase + r["step"], r["cycles"],
+                    clear_after=max(r["cycles"] - WINDOW, 0))
+    w = run["wave"]
+    result = step_response(b, r, w, run["first"], run["release"], run["clear"])
+    clks, t = result["clks"], w["time"]
+    t0, t1 = clks[-(WINDOW + 1)], clks[-1]
+    edges = measure.crossings(t, w["v(out)"], b.vdd / 2, "rise")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    result.update(spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
+                  power=measure.mean_power(t, w["i(vdd)"], b.vdd, t0, t1),
+                  first_div=run["first"] - run["div_lead"], first_clks=run["first"],
+                  first_ref=run["first"] - r["clks_delay"], end=t[-1])
     return result
 
 
+def kick_run(b, r, charge):
+    """ten reference cycles in lock with a charge pushed into vctrl over 100 ps in the
+    middle of cycle KICK_CYCLE, for review row R9: the slip flag should be set"""
+    def kick(first):
+        at = first + (KICK_CYCLE + 0.5) * T_REF
+        level = charge / 100e-12
+        return [f"Ikick 0 x1.vctrl PWL(0 0 {at:.6g} 0 {at + 10e-12:.6g} {level:.6g} "
+                f"{at + 100e-12:.6g} {level:.6g} {at + 110e-12:.6g} 0)"]
+    run = from_lock(b, r, "lock", "kick", r["linear"].phase, TEN, extra=kick)
+    w, first = run["wave"], run["first"]
+    falls, clks, theta = loop_figures(b, w, first)
+    rises = measure.crossings(w["time"], w["v(slip)"], b.vdd / 2, "rise")
+    rises = rises[rises > run["clear"] + REF_EDGE]
+    return dict(wave=w, falls=falls, clks=clks, theta=theta, charge=charge,
+                counts=lock_counts(b, w, run["release"], run["clear"]),
+                cycles=measure.cycles_between(falls, clks), div_lead=run["div_lead"],
+                flagged=int(np.searchsorted(clks, rises[0])) if rises.size else None)
+
+
 def ten_cycles(b, r):
-    """ten reference cycles of the whole transistor top level from the settling run's
-    end with the first sampling edge above the settled phase, and a shorter run below it"""
+    """ten reference cycles of the top level in transistors from the settling run's end,
+    with the first sampling edge above the settled phase, and a shorter run below it"""
     s = r["settle"]
     w, end, falls = s["wave"], s["end"], s["falls"]
     start = {name[2:-1]: float(values[-1]) for name, values in w.items()
@@ -958,34 +1169,25 @@ def ten_cycles(b, r):
     # The transistors' internal nodes take no .ic and start from zero. That kick holds
     # the ring back by hundreds of picoseconds and charges vctrl through the footers, which
     # set the ring 0.13% fast at ff with doubled wire loads. So vctrl is held at its settled
-    # level while they start, the ring's phase is read after a pre-roll from the same
-    # start, the reference waits in the track phase until then, and the divider and pfd
-    # stay in reset, which leaves the helper silent as it is in lock.
-    hold = hold_line("x1.vctrl", start["x1.vctrl"], HOLD_RELEASE)
-    text = b.top_deck("preroll", kind="full", band=r["band"], trim=r["trim"], stop=PREROLL,
-                      ref=None, release="held", ic=start, save=list(TRACE), hold=hold)
-    w0 = b.simulate("preroll", text)
-    ring = measure.crossings(w0["time"], w0["v(x1.p3)"] - w0["v(x1.n3)"], 0.0, "fall")
-    ring = ring[ring > HOLD_RELEASE + READ_AFTER]
-    if ring.size < 3:
-        raise BenchError(f"the ring gave {ring.size} crossings after its hold in the pre-roll")
-    period = np.polyfit(np.arange(ring.size), ring, 1)[0]
-    if abs(period * b.f_target - 1) > 1e-3:
-        raise BenchError(f"the ring runs at {1e-9 / period:.4f} GHz after its start from the "
-                         "settling run")
+    # level while they start, and a pre-roll from the same start finds the ring's phase and
+    # the divider's first edge after a release; the reference waits in the track phase
+    # until then. The divider is then released so that its edge lies inside the dead zone,
+    # as in the chip's lock, with the pfd, dead zone and helper pump running.
+    b.lock_top()
+    pre = preroll(b, "lock", r["band"], r["trim"], start, r["kvco"])
+    start, hold = pre["start"], pre["hold"]
 
     def run(sign):
         title, cycles = ("ten+", TEN) if sign > 0 else ("companion-", COMPANION)
-        wanted = s["final"] + sign * OFFSET
-        count = np.ceil((PREROLL + r["clks_delay"] + 0.2e-9 - ring[-1] - wanted) / period)
-        first = ring[-1] + count * period + wanted
-        text = b.top_deck(title, kind="full", band=r["band"], trim=r["trim"],
+        first, release, div = place(pre, s["final"] + sign * OFFSET)
+        clear = first - CLEAR_LEAD
+        text = b.top_deck(title, kind="lock", band=r["band"], trim=r["trim"],
                           stop=first + cycles * T_REF + 0.3e-9, ref=first - r["clks_delay"],
-                          release="held", ic=start, save=list(TRACE), hold=hold)
-        return b.simulate(title, text), first, cycles
+                          release=release, ic=start, save=list(TRACE), hold=hold, clear=clear)
+        return b.simulate(title, text), first, cycles, release, clear, div
 
     runs = {}
-    for sign, (w10, first, cycles) in zip((1, -1), b.pool.map(run, (1, -1))):
+    for sign, (w10, first, cycles, release, clear, div) in zip((1, -1), b.pool.map(run, (1, -1))):
         falls10, clks10, theta10 = loop_figures(b, w10, first)
         if clks10.size != cycles + 1:
             raise BenchError(f"the run of {cycles} cycles gave {clks10.size} clks edges")
@@ -996,7 +1198,7 @@ def ten_cycles(b, r):
                           vc1_0=float(np.interp(clks10[0], t10, w10["v(x1.vc1)"])),
                           charge=filter_charge(t10, w10["v(x1.vctrl)"], w10["v(x1.vc1)"], clks10,
                                                b.period, b.c1, b.c2),
-                          helper=helper_pulses(b, w10, clks10[0]))
+                          lock=lock_counts(b, w10, release, clear), div_lead=first - div)
     ten = runs[1]
     t10, t0, t1 = ten["wave"]["time"], ten["clks"][-(TAIL + 1)], ten["clks"][-1]
     edges = measure.crossings(t10, ten["wave"]["v(out)"], b.vdd / 2, "rise")
@@ -1007,12 +1209,12 @@ def ten_cycles(b, r):
     counted = all(np.all(run["counts"] == b.n) for run in runs.values())
     error, model_gap, predicted = gap_error(r["params"], runs[1], runs[-1])
     return dict(runs=runs, right=right, gap=gap, counted=counted, model_gap=model_gap,
-                predicted=predicted, ten_error=error)
+                predicted=predicted, ten_error=error, pre=pre,
+                moved_mv=1e3 * (start["x1.vctrl"] - s["wave"]["v(x1.vctrl)"][-1]))
 
 
-def report(r, full=False):
+def report_probes(r):
     b = r["bench"]
-    s = r["settle"]
     print(f"# loop bench at {b.corner.name}, N {b.n}; every figure from the schematic")
     print("# band probes at vmid (GHz): " + ", ".join(f"{k}: {v / 1e9:.4f}" for k, v in sorted(r["known"].items())))
     print(f"# band {r['band']}, lock voltage {r['v_lock']:.4f} V, local Kvco {r['kvco'] / 1e9:.3f} GHz/V, "
@@ -1037,29 +1239,60 @@ def report(r, full=False):
     print(f"# model: Kpd {lin.kpd:.3f} V/rad at the pump probe's gain, crossover {lin.crossover / 1e6:.2f} MHz, "
           f"bandwidth {lin.bandwidth / 1e6:.2f} MHz, margin {lin.phase_margin:.1f} deg, "
           f"lock phase {lin.phase * 1e12:.2f} ps")
+
+
+def report_kick(r):
+    report_probes(r)
+    k, b = r["kick"], r["bench"]
+    print(f"# ten cycles in lock from the lean ring's state with the divider's first edge "
+          f"{edge_side(k['div_lead'])} the first sampling edge and {k['charge'] * 1e15:g} fC "
+          f"pushed into vctrl over 100 ps in the middle of cycle {KICK_CYCLE}")
+    print(f"# ring cycles a reference cycle {k['cycles'].tolist()}, phase (ps) "
+          + " ".join(f"{p * 1e12:.1f}" for p in k["theta"]))
+    flagged = "not set" if k["flagged"] is None else f"first set in cycle {k['flagged']}"
+    print(f"# slip flag {flagged}; {counted(k['counts'])}")
+    print(f"kick_fc = {k['charge'] * 1e15:g}")
+    print(f"kick_slip_flags = {k['counts']['slip']}")
+    print("# cpu_minutes of the kick run")
+    print(f"cpu_minutes = {b.cpu['kick'] / 60:.2f}")
+
+
+def report(r, full=False):
+    b = r["bench"]
+    s = r["settle"]
+    report_probes(r)
     run = "full run" if full else "settling run"
     print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {r['cycles']} reference cycles "
           f"({r['wanted']} from the model and its margin, at most {MOST_CYCLES}), first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
           f"{s['first_clks'] * 1e9:.4f} ns")
     d = s["details"]
     print(f"# {run}: measured step {s['step'] * 1e12:.2f} ps, lock phase {s['final'] * 1e12:.2f} ps, "
-          f"drift {d['drift'] * 1e12:.3f} ps, spread {d['spread'] * 1e12:.3f} ps, helper pulses "
-          f"up {s['helper']['upz']} down {s['helper']['dnz']}, slip flag {'set' if s['slip'] else 'clear'}, "
+          f"drift {d['drift'] * 1e12:.3f} ps, spread {d['spread'] * 1e12:.3f} ps, "
           f"{'locked' if s['locked'] else 'not locked'}")
+    acquired = s.get("acquired")
+    flag = "clear" if acquired is None else f"set in cycle {acquired} of the step"
+    print(f"# {run}: slip flag {flag} before the clear ahead of the last {WINDOW} cycles; "
+          f"after it {counted(s['counts'])}")
     if full:
         print(f"locked = {int(s['locked'])}")
+        print_counts([s["counts"]], "the full run")
         print(f"spur_dbc = {s['spur']:.2f}")
         print(f"dj_pp_ps = {s['dj'] * 1e12:.3f}")
         print(f"power_mw = {s['power'] * 1e3:.3f}")
         print(f"step_error_pct = {s['error']:.2f}")
         print(f"cpu_minutes = {b.cpu['full'] / 60:.2f}")
         return
+    pre = r.get("pre")
+    if pre:
+        moved = f", after vctrl and vc1 moved by {r['moved_mv']:+.2f} mV" if pre["moved"] else ""
+        print(f"# pre-roll of the ten-cycle runs: ring {pre['error'] * 1e6:+.0f} ppm off "
+              f"{b.f_target / 1e9:g} GHz{moved}")
     for sign, ten in sorted(r["runs"].items(), reverse=True):
         tag = f"{'+' if sign > 0 else '-'}{OFFSET * 1e12:g} ps"
         print(f"# {ten['counts'].size} cycles {tag}: ring cycles a reference cycle {ten['counts'].tolist()}, "
               f"phase {ten['theta'][0] * 1e12:.2f} to {ten['theta'][-1] * 1e12:.2f} ps, "
-              f"filter charge {(ten['charge'][-1] - ten['charge'][0]) * 1e15:+.4f} fC, helper pulses "
-              f"up {ten['helper']['upz']} down {ten['helper']['dnz']}")
+              f"filter charge {(ten['charge'][-1] - ten['charge'][0]) * 1e15:+.4f} fC, divider's first edge "
+              f"{edge_side(ten['div_lead'])} the first sampling edge, {counted(ten['lock'])}")
     print("# gap between the two runs (ps): " + " ".join(f"{g * 1e12:.2f}" for g in r["gap"]))
     print("# the model's gap, each run from its own start (ps): "
           + " ".join(f"{g * 1e12:.2f}" for g in r["model_gap"]))
@@ -1067,6 +1300,8 @@ def report(r, full=False):
           f"counts {'exact' if r['counted'] else 'wrong'}")
     ten = r["runs"][1]
     print(f"locked = {int(r['locked'])}")
+    print_counts([s["counts"]] + [run["lock"] for run in r["runs"].values()],
+                 "the settling, ten-cycle and five-cycle runs")
     print(f"# spur, jitter and power over the last {TAIL} cycles of the ten +{OFFSET * 1e12:g} ps")
     print(f"spur_dbc = {ten['spur']:.2f}")
     print(f"dj_pp_ps = {ten['dj'] * 1e12:.3f}")
@@ -1080,7 +1315,25 @@ def report(r, full=False):
         print(f"# cpu_minutes of the {title} run")
         print(f"cpu_minutes = {b.cpu[title] / 60:.2f}")
     probes = sum(v for k, v in b.cpu.items() if k not in TIMED)
-    print(f"# probes took {probes / 60:.2f} CPU minutes")
+    print(f"# probes took {probes / 60:.2f} CPU minutes: " + ", ".join(
+        f"{k} {v:.0f} s" for k, v in b.cpu.items() if k not in TIMED))
+
+
+def edge_side(lead):
+    return f"{abs(lead) * 1e12:.1f} ps {'before' if lead >= 0 else 'after'}"
+
+
+def counted(counts):
+    return (f"helper pulses through the dead zone up {counts['upz']} down {counts['dnz']}, "
+            f"slip flags after the clear {counts['slip']}")
+
+
+def print_counts(counts, runs):
+    print(f"# pulses through the dead zone to the helper pump after the divider's release, over {runs}")
+    print(f"helper_pulses = {sum(c['upz'] + c['dnz'] for c in counts)}")
+    print(f"# slip flags set after the clear {CLEAR_LEAD * 1e9:g} ns before the first sampling edge, "
+          f"over {runs}")
+    print(f"slip_flags = {sum(c['slip'] for c in counts)}")
 
 
 def plot(path, r, title):

@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from drisa import loopbench, measure, model, ringbench
-from drisa.loopbench import (F_REF, HOLD_RELEASE, PREROLL, T_REF, TAIL, TEN, TRACE, cycle_phase,
-                             loop_figures, ring_state)
+from drisa.loopbench import F_REF, TAIL, TEN, cycle_phase, loop_figures
 from drisa.spice import Corner, SpiceError, kit_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,7 +297,8 @@ RING_NUMBERS = ("seed", "devices", "unit_rms", "largest_mv", "overlap_pct", "ove
                 "ring_minutes", "cpu_minutes")
 LOOP_NUMBERS = ("spur_dbc", "dj_pp_ps", "band", "band_ghz", "v_lock", "trim", "width_ps",
                 "wanted_ps", "vbn", "lock_phase_ps", "preroll_ghz", "first_phase_ps",
-                "first_cycle_hz", "probe_minutes", "preroll_minutes", "ten_minutes")
+                "first_cycle_hz", "div_lead_ps", "helper_pulses", "slip_flags", "probe_minutes",
+                "preroll_minutes", "ten_minutes")
 
 
 def read_result(path):
@@ -335,8 +335,17 @@ def read_result(path):
 class Loop(loopbench.Bench):
     """the loop bench's decks on a seed's netlist, which holds the top level too"""
 
+    def top_text(self):
+        found = re.search(r"^\.subckt\s+drisa\s.*?^\.ends\s+drisa\b[^\n]*\n", self.cells,
+                          flags=re.M | re.S | re.I)
+        if not found:
+            raise MismatchError("the seed's netlist holds no top level")
+        return found.group(0)
+
     def top_deck(self, title, **options):
         text = super().top_deck(title, **options)
+        if options.get("kind") != "full":
+            return text
         include = f".include {loopbench.TOP}\n"
         if text.count(include) != 1:
             raise MismatchError(f"the {title} deck does not include the top level once")
@@ -366,39 +375,24 @@ def ring_overlap(corner):
 
 
 def ten_cycles(b, point):
-    """the whole transistor top level started in lock from the lean ring's warm state,
-    a pre-roll to find the transistor ring's phase, then ten reference cycles"""
-    lock, v_lock = point["lock"], point["v_lock"]
-    start = {f"x1.{name}": value for name, value in lock["warm"].items()}
-    start.update({"x1.vctrl": v_lock, "x1.vc1": v_lock, "x1.xfllpump.vbnz": lock["vbn"]})
-    start.update(ring_state(lock, 0.0))
-    # the first sampling edge lands at the seed's lock phase after a falling crossing of
-    # p3 - n3, as the model finds it from the seed's held and pump probes; vctrl is held
-    # at the lock voltage while the internal nodes start from zero, as in the loop bench
-    phase = point["linear"].phase
-    decks = dict(kind="full", band=point["band"], trim=point["trim"], release="held", ic=start,
-                 save=list(TRACE), hold=loopbench.hold_line("x1.vctrl", v_lock, HOLD_RELEASE))
-
-    w = b.simulate("preroll", b.top_deck("preroll", stop=PREROLL, ref=None, **decks))
-    ring = measure.crossings(w["time"], w["v(x1.p3)"] - w["v(x1.n3)"], 0.0, "fall")
-    ring = ring[ring > PREROLL - 1.2e-9]
-    if ring.size < 3:
-        raise MismatchError(f"the ring gave {ring.size} crossings at the end of its pre-roll")
-    period = np.polyfit(np.arange(ring.size), ring, 1)[0]
-    count = np.ceil((PREROLL + point["clks_delay"] + 0.2e-9 - ring[-1] - phase) / period)
-    first = ring[-1] + count * period + phase
-
-    w = b.simulate("ten", b.top_deck("ten", stop=first + TEN * T_REF + 0.3e-9,
-                                     ref=first - point["clks_delay"], **decks))
+    """the top level in transistors started in lock from the lean ring's warm state, a
+    pre-roll that finds the ring's phase and the divider's first edge, then ten reference
+    cycles with the divider released into the dead zone and the slip flag cleared; the
+    first sampling edge lands at the seed's lock phase from its held and pump probes"""
+    run = loopbench.from_lock(b, point, "lock", "ten", point["linear"].phase, TEN)
+    w, first = run["wave"], run["first"]
     falls, clks, theta = loop_figures(b, w, first)
     if clks.size != TEN + 1:
         raise MismatchError(f"the ten-cycle run gave {clks.size} clks edges, expected {TEN + 1}")
     t = w["time"]
     edges = measure.crossings(t, w["v(out)"], b.vdd / 2, "rise")
     edges = edges[(edges >= clks[-(TAIL + 1)]) & (edges <= clks[-1])]
-    return dict(preroll_hz=1 / period, first_phase=float(theta[0]),
+    counts = loopbench.lock_counts(b, w, run["release"], run["clear"])
+    pre = run["pre"]
+    return dict(preroll_hz=1 / pre["period"], moved=pre["moved"], first_phase=float(theta[0]),
                 first_cycle_hz=cycle_frequency(falls, clks[0], clks[1]),
-                counts=measure.cycles_between(falls, clks).tolist(),
+                counts=measure.cycles_between(falls, clks).tolist(), div_lead=run["div_lead"],
+                helper=counts["upz"] + counts["dnz"], slips=counts["slip"],
                 spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges))
 
 
@@ -442,7 +436,8 @@ def run_seed(seed, base, folder, ring_only=False):
     b = Loop(corner_at(base, netlist, folder / "loop"), N, workers=1)
     point = loopbench.probes(b)
     ten = ten_cycles(b, point)
-    probe_cpu = sum(value for title, value in b.cpu.items() if title not in ("preroll", "ten"))
+    probe_cpu = sum(value for title, value in b.cpu.items()
+                    if title not in ("preroll", "preroll2", "ten"))
     result.update(band=point["band"],
                   band_ghz=point["known"][point["band"]] / 1e9, v_lock=point["v_lock"],
                   trim=point["trim"], width_ps=point["width"] * 1e12,
@@ -451,8 +446,12 @@ def run_seed(seed, base, folder, ring_only=False):
                   vbn=point["lock"]["vbn"],
                   preroll_ghz=ten["preroll_hz"] / 1e9, first_phase_ps=ten["first_phase"] * 1e12,
                   first_cycle_hz=ten["first_cycle_hz"], counts=ten["counts"],
+                  div_lead_ps=ten["div_lead"] * 1e12, helper_pulses=ten["helper"],
+                  preroll_moved=ten["moved"],
+                  slip_flags=ten["slips"],
                   spur_dbc=ten["spur"], dj_pp_ps=ten["dj"] * 1e12, probe_minutes=probe_cpu / 60,
-                  preroll_minutes=b.cpu["preroll"] / 60, ten_minutes=b.cpu["ten"] / 60,
+                  preroll_minutes=(b.cpu["preroll"] + b.cpu.get("preroll2", 0.0)) / 60,
+                  ten_minutes=b.cpu["ten"] / 60,
                   cpu_minutes=(cpu_seconds() - cpu) / 60,
                   run_minutes={title: value / 60 for title, value in b.cpu.items()})
     (folder / RESULT).write_text(json.dumps(result, indent=1) + "\n")
@@ -499,9 +498,12 @@ def report(results):
               f"{r['v_lock']:.4f} V, vbn {r['vbn'] * 1e3:.1f} mV, trim {r['trim']} for a pulse of "
               f"{r['width_ps']:.1f} ps against {r['wanted_ps']:.1f} ps wanted, lock phase "
               f"{r['lock_phase_ps']:.2f} ps from the model")
-        print(f"{seed} ring {r['preroll_ghz']:.4f} GHz at the pre-roll's end, first sampling edge "
+        moved = " after its start moved to the ring's lock voltage" if r.get("preroll_moved") else ""
+        print(f"{seed} ring {r['preroll_ghz']:.4f} GHz in the pre-roll{moved}, first sampling edge "
               f"{r['first_phase_ps']:.2f} ps after the falling crossing, first cycle "
-              f"{r['first_cycle_hz'] / 1e9:.6f} GHz, ring cycles a reference cycle {r['counts']}")
+              f"{r['first_cycle_hz'] / 1e9:.6f} GHz, ring cycles a reference cycle {r['counts']}, "
+              f"divider's first edge {loopbench.edge_side(r['div_lead_ps'] * 1e-12)} it, helper "
+              f"pulses through the dead zone {r['helper_pulses']}")
         print(f"{seed} {r['cpu_minutes']:.2f} CPU minutes: ring {r['ring_minutes']:.2f}, probes "
               f"{r['probe_minutes']:.2f}, pre-roll {r['preroll_minutes']:.2f}, ten cycles "
               f"{r['ten_minutes']:.2f}")
@@ -513,6 +515,7 @@ def report(results):
         print(f"overlap_pct = {r['overlap_pct']:.2f}")
         print(f"spur_dbc = {r['spur_dbc']:.2f}")
         print(f"dj_pp_ps = {r['dj_pp_ps']:.3f}")
+        print(f"slip_flags = {r['slip_flags']}")
         print(f"cpu_minutes = {r['cpu_minutes']:.2f}")
     return failures
 

@@ -3,6 +3,7 @@ import math
 import re
 
 import numpy as np
+from types import SimpleNamespace
 import pytest
 
 from drisa import loopbench as lb
@@ -365,7 +366,6 @@ def test_periodic_fit_of_a_known_table():
 
 
 def fake_result():
-    from types import SimpleNamespace
     grid = np.linspace(0, 166e-12, 13)
     held = dict(grid=grid, table=0.3 * np.sin(2 * np.pi * grid / 166e-12),
                 charges=1e-15 * np.sin(2 * np.pi * grid / 166e-12))
@@ -374,10 +374,10 @@ def fake_result():
     lin = SimpleNamespace(kpd=0.34, crossover=7e6, bandwidth=11e6, phase_margin=64.0, phase=10e-12)
     details = dict(drift=0.2e-12, spread=0.4e-12)
     settle = dict(first_div=1.2e-9, first_clks=1.19e-9, details=details, step=12e-12,
-                  final=9.5e-12, helper=dict(upz=0, dnz=0), slip=False, locked=True, error=8.4)
+                  final=9.5e-12, counts=dict(upz=0, dnz=0, slip=0), locked=True, error=8.4)
     ten = dict(counts=np.full(10, 24), theta=np.array([13e-12, 12e-12]),
-               charge=np.array([0.0, -1e-15]), helper=dict(upz=0, dnz=0), spur=-70.0,
-               dj=0.4e-12, power=2.4e-3)
+               charge=np.array([0.0, -1e-15]), lock=dict(upz=1, dnz=0, slip=0), spur=-70.0,
+               dj=0.4e-12, power=2.4e-3, div_lead=40e-12)
     return dict(bench=bench, settle=settle, known={8: 5.56e9, 9: 5.96e9}, band=9, v_lock=0.36,
                 kvco=3.7e9, lock=dict(residual=0.004),
                 pumps={4: dict(width=95e-12, delay=36e-12, q_per_v=2.5e-15, q_offset=27e-18)},
@@ -385,7 +385,8 @@ def fake_result():
                 width_wanted=109e-12, target=0.330, clks_delay=41e-12, held=held, linear=lin,
                 params=SimpleNamespace(q_per_v=2.5e-15), step=10e-12, cycles=35, wanted=35,
                 runs={1: dict(ten, spur=-71.0), -1: dict(counts=np.full(5, 24), theta=np.array([7e-12, 9e-12]),
-                                                        charge=np.array([0.0, 1e-15]), helper=dict(upz=0, dnz=0))},
+                                                        charge=np.array([0.0, 1e-15]), div_lead=40e-12,
+                                                        lock=dict(upz=0, dnz=2, slip=1))},
                 gap=np.array([6e-12, 0.4e-12]), model_gap=np.array([6e-12, 0.5e-12]), ten_error=12.3,
                 right=True, counted=True, locked=True)
 
@@ -394,13 +395,59 @@ def test_report_prints_every_figure(capsys):
     lb.report(fake_result())
     out = capsys.readouterr().out
     figures = [line for line in out.splitlines() if not line.startswith("#")]
-    assert figures == ["locked = 1", "spur_dbc = -71.00", "dj_pp_ps = 0.400", "power_mw = 2.400",
+    assert figures == ["locked = 1", "helper_pulses = 3", "slip_flags = 1",
+                       "spur_dbc = -71.00", "dj_pp_ps = 0.400", "power_mw = 2.400",
                        "step_error_pct = 8.40", "step_error_pct = 12.30", "cpu_minutes = 20.00",
                        "cpu_minutes = 11.00", "cpu_minutes = 5.00"]
     assert "# 10 cycles +3 ps" in out and "# 5 cycles -3 ps" in out
     assert "6/14 5.7900, 7/14 5.9600, 8/14 6.1100 GHz at the taps it counts" in out
     assert "# the model's gap, each run from its own start (ps): 6.00 0.50" in out
-    assert "# probes took 0.50 CPU minutes" in out
+    assert "# probes took 0.50 CPU minutes: band08 30 s" in out
+
+
+def lock_wave(slip, upz=(), dnz=()):
+    """a 10 ns run with rising edges of 50 ps on slip, upz and dnz at the given times"""
+    t = np.linspace(0, 10e-9, 10001)
+
+    def pulses(edges, width=0.3e-9):
+        v = np.zeros_like(t)
+        for at in edges:
+            v[(t >= at) & (t < at + width)] = 0.7
+        return v
+    return {"time": t, "v(slip)": slip(t), "v(x1.upz)": pulses(upz), "v(x1.dnz)": pulses(dnz)}
+
+
+def test_lock_counts_counts_after_release_and_clear():
+    bench = SimpleNamespace(vdd=0.7)
+    # the flag high from the start is cleared at 2 ns, rises again at 6 ns
+    w = lock_wave(lambda t: np.where((t < 2e-9) | (t > 6e-9), 0.7, 0.0), upz=(1e-9, 4e-9), dnz=(5e-9,))
+    assert lb.lock_counts(bench, w, release=3e-9, clear=2e-9) == dict(upz=1, dnz=1, slip=1)
+    assert lb.lock_counts(bench, w, release=0.5e-9, clear=7e-9) == dict(upz=2, dnz=1, slip=1)
+    # a flag the clear did not take down counts once
+    w = lock_wave(lambda t: np.full_like(t, 0.7))
+    assert lb.lock_counts(bench, w, release=3e-9, clear=2e-9)["slip"] == 1
+    w = lock_wave(lambda t: np.zeros_like(t))
+    assert lb.lock_counts(bench, w, release=3e-9, clear=2e-9) == dict(upz=0, dnz=0, slip=0)
+    for release, clear in ((11e-9, 2e-9), (3e-9, 9.99e-9), (-1e-9, 2e-9)):
+        with pytest.raises(BenchError):
+            lb.lock_counts(bench, w, release=release, clear=clear)
+    with pytest.raises(KeyError):
+        lb.lock_counts(bench, {k: v for k, v in w.items() if k != "v(slip)"}, 3e-9, 2e-9)
+
+
+def test_place_puts_the_divider_edge_nearest_the_first_sampling_edge():
+    period = 1 / 6e9
+    ring = 2.1e-9 + period * np.arange(5)
+    for div in (2.75e-9, 2.9e-9):
+        pre = dict(ring=ring, period=period, div=div)
+        first, release, edge = lb.place(pre, 10e-12)
+        # a sampling edge 10 ps after a ring crossing, a period or more after the divider's
+        assert abs(((first - ring[0] - 10e-12) / period) - round((first - ring[0] - 10e-12) / period)) < 1e-6
+        assert first >= div + period
+        assert abs(edge - first) <= period + 1e-15
+        later = (release - lb.DIV_RELEASE) / (2 * period)
+        assert abs(later - round(later)) < 1e-9 and later >= 0
+        assert edge == pytest.approx(div + (release - lb.DIV_RELEASE))
 
 
 @pytest.mark.parametrize("settled, gap", [(8.4, 12.3), (12.3, 8.4)])
@@ -442,3 +489,58 @@ def test_top_deck_ports_follow_the_top_level():
 
 def test_lock_codes_release_the_preset():
     assert {name: lb.LOCK_CODES[name] for name in ("s0", "s1", "s2")} == {"s0": 0, "s1": 0, "s2": 0}
+
+
+def test_acquisition_flag_names_the_cycle_before_the_clear():
+    bench = SimpleNamespace(vdd=0.7)
+    clks = 1e-9 + 4e-9 * np.arange(3)
+    # set in the first cycle's decision at 1.9 ns, cleared at 8 ns
+    w = lock_wave(lambda t: np.where((t > 1.9e-9) & (t < 8e-9), 0.7, 0.0))
+    assert lb.acquisition_flag(bench, w, clks, clear=8e-9) == 1
+    w = lock_wave(lambda t: np.where((t > 5.9e-9) & (t < 8e-9), 0.7, 0.0))
+    assert lb.acquisition_flag(bench, w, clks, clear=8e-9) == 2
+    # a flag set after the clear is not the step's
+    assert lb.acquisition_flag(bench, w, clks, clear=5e-9) is None
+
+
+class PrerollBench:
+    """a stand-in whose ring runs at 6 GHz x (1 + 4 GHz/V x (vctrl - 0.4 V) / 6 GHz), read
+    from the .ic line, with the divider's first edge 0.7 ns after its release"""
+    vdd = 0.7
+    f_target = 6e9
+
+    def __init__(self):
+        self.decks = []
+
+    def top_deck(self, title, **options):
+        self.decks.append((title, options["ic"]["x1.vctrl"]))
+        return title
+
+    def simulate(self, title, text):
+        vctrl = self.decks[-1][1]
+        f = 6e9 + 4e9 * (vctrl - 0.4)
+        t = np.linspace(0, lb.PREROLL, 45001)
+        ring = np.sin(2 * np.pi * f * t)
+        div = np.where(t > lb.DIV_RELEASE + 0.7e-9, 0.7, 0.0)
+        return {"time": t, "v(x1.p3)": -ring / 2, "v(x1.n3)": ring / 2, "v(x1.div)": div}
+
+
+@pytest.mark.parametrize("vctrl, moved", [(0.4, False), (0.4 + 6e9 * 500e-6 / 4e9, True),
+                                           (0.4 - 6e9 * 500e-6 / 4e9, True)])
+def test_preroll_moves_a_start_off_frequency(vctrl, moved):
+    b = PrerollBench()
+    start = {"x1.vctrl": vctrl, "x1.vc1": vctrl}
+    pre = lb.preroll(b, "lock", 9, 8, start, 4e9)
+    assert pre["moved"] == moved and len(b.decks) == 1 + moved
+    assert abs(pre["error"]) < 20e-6
+    assert pre["start"]["x1.vctrl"] == pytest.approx(0.4, abs=1e-5)
+    assert pre["start"]["x1.vc1"] == pytest.approx(0.4, abs=1e-5)
+    assert pre["div"] == pytest.approx(lb.DIV_RELEASE + 0.7e-9, abs=1e-12)
+    assert "x1.vctrl" in pre["hold"] and f"{pre['start']['x1.vctrl']:.9g}" in pre["hold"]
+
+
+def test_preroll_fails_when_the_moved_start_is_still_off():
+    b = PrerollBench()
+    # kvco given ten times too high moves vctrl a tenth of the way
+    with pytest.raises(BenchError):
+        lb.preroll(b, "lock", 9, 8, {"x1.vctrl": 0.45, "x1.vc1": 0.45}, 40e9)

@@ -166,7 +166,8 @@ def result(**changes):
                wanted_ps=108.0, vbn=0.336, lock_phase_ps=11.0, preroll_ghz=6.0,
                first_phase_ps=9.5, first_cycle_hz=F + 0.2 * MHZ, ring_minutes=3.2,
                probe_minutes=4.0, preroll_minutes=0.7, ten_minutes=10.5,
-               cpu_minutes=14.0, spur_dbc=-40.0, dj_pp_ps=1.2, counts=[24] * 10, retried=[])
+               cpu_minutes=14.0, spur_dbc=-40.0, dj_pp_ps=1.2, counts=[24] * 10, retried=[],
+               div_lead_ps=40.0, helper_pulses=0, slip_flags=0)
     out.update(changes)
     return out
 
@@ -182,7 +183,8 @@ def test_read_result(tmp_path):
         mb.read_result(path)
     bad = result()
     del bad["dj_pp_ps"]
-    for changed in (bad, result(spur_dbc="low"), result(trim=True), result(counts=24), [1, 2]):
+    for changed in (bad, result(spur_dbc="low"), result(trim=True), result(counts=24), [1, 2],
+                    result(slip_flags=None)):
         path.write_text(json.dumps(changed))
         with pytest.raises(MismatchError):
             mb.read_result(path)
@@ -191,11 +193,12 @@ def test_read_result(tmp_path):
 def test_report_judges_each_seed(capsys):
     failures = mb.report([result(seed=1, spur_dbc=-41.5),
                           result(seed=2, first_cycle_hz=F - 1.5 * MHZ, spur_dbc=-30.0),
-                          result(seed=3, overlap_pct=22.25, dj_pp_ps=2.5)])
+                          result(seed=3, overlap_pct=22.25, dj_pp_ps=2.5, slip_flags=2)])
     out = capsys.readouterr().out
     assert re.findall(r"^overlap_pct = (\S+)$", out, re.M) == ["31.50", "22.25"]
     assert re.findall(r"^spur_dbc = (\S+)$", out, re.M) == ["-41.50", "-40.00"]
     assert re.findall(r"^dj_pp_ps = (\S+)$", out, re.M) == ["1.200", "2.500"]
+    assert re.findall(r"^slip_flags = (\S+)$", out, re.M) == ["0", "2"]
     assert len(failures) == 1 and "seed 2" in failures[0] and "-1.500 MHz" in failures[0]
 
 
