@@ -25,6 +25,10 @@ VVP = "vvp"
 # a cold start that has not locked by then has failed, whatever the logic still tries
 COLD_START_CYCLES = 2000
 SIMULATION_TIMEOUT = 600
+# cocotb's default rewrites the asserts of every module the bench imports, numpy and
+# scipy too, and recompiles them on every run where bytecode is not written (2 of the
+# 3.3 CPU s of a cold start); OpenBLAS's threads cost another 0.8 s on import
+SIMULATOR_ENV = {"COCOTB_REWRITE_ASSERTION_FILES": "ctrl_bench.py", "OPENBLAS_NUM_THREADS": "1"}
 
 
 SEQUENCE = ("SETTLE_CYCLES", "BAND_SETTLE", "BAND_WINDOW", "GAIN_SETTLE", "GAIN_WINDOW",
@@ -92,7 +96,8 @@ def simulate(spec, runner, case_dir):
     try:
         runner.test(test_module=MODULE, hdl_toplevel=TOP, test_dir=case_dir, seed=SEED,
                     log_file=log, results_xml=str(case_dir / "results.xml"),
-                    extra_env={"DRISA_CASE": str(spec_path), "DRISA_RESULT": str(result_path)})
+                    extra_env={"DRISA_CASE": str(spec_path), "DRISA_RESULT": str(result_path),
+                               **SIMULATOR_ENV})
     # the runner exits when the simulator ends abnormally
     except (Exception, SystemExit) as error:
         raise LogicBenchError(f"case {spec['name']} did not run: {error}\n{_tail(log)}") from None
