@@ -83,6 +83,9 @@ class LeanDeck:
         stages.write_text("".join(first_stage(text, b, p) for b, p in FIRST_STAGES.items()))
         self.preamble = preamble + f".include {stages.resolve()}\n"
         self.options = ".option method=trap klu"
+        # for benches whose every run drives vctrl: the released preset only leaks into
+        # it, and its 84 devices are a quarter of the deck's
+        self.no_preset = False
 
     def text(self, title, *, band, stop, step, vctrl=None, preset=None, ref=None, ic=None,
              save=(), start=0.0, write=None, extra=(), ref_period=4e-9):
@@ -91,7 +94,10 @@ class LeanDeck:
         vctrl drives the filter node through SOURCE_OHMS; with vctrl None the filter
         floats from its .ic (a preset holds it while preset names a level of PRESETS).
         ref None holds the reference low, so the sampler tracks; else it is a list of
-        rising edge times, each followed by a falling edge half of ref_period later."""
+        rising edge times, each followed by a falling edge half of ref_period later.
+        With no_preset set the deck leaves the released preset out."""
+        if self.no_preset and preset is not None:
+            raise SpiceError(f"{title}: a preset level needs the preset")
         vdd = self.corner.vdd
         s2, s1, s0 = PRESETS[preset]
         # the ring and replica have their own supply, so that i(vcore) is their current
@@ -110,7 +116,7 @@ class LeanDeck:
             "Xreplica vcore 0 vctrl en vbp vbn replica",
             "Xsampler vdd 0 ref p3 n3 vbn clks sp sn sampler",
             "Xfilter vctrl vc1 0 filter",
-            "Xpreset vdd 0 s0 s1 s2 vctrl vc1 preset",
+            *([] if self.no_preset else ["Xpreset vdd 0 s0 s1 s2 vctrl vc1 preset"]),
             "Xdiv2 vdd 0 p1 div2_first",
             "Xcounter vdd 0 p1 counter_first",
             "Xoutbuf vdd 0 p2 outbuf_first",

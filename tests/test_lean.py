@@ -117,3 +117,14 @@ def test_lean_preset_instance_follows_the_subcircuit(tmp_path):
 def test_preset_levels_are_the_five_taps_in_order():
     codes = [int("".join(map(str, PRESETS[k])), 2) for k in ("lo", "lomid", "mid", "midhi", "hi")]
     assert codes == [1, 2, 3, 4, 5]
+
+
+def test_lean_deck_without_the_preset(tmp_path):
+    deck = LeanDeck(Corner("tt", workdir=tmp_path), tmp_path)
+    deck.no_preset = True
+    text = deck.text("probe", band=5, stop=1e-9, step=2e-12, vctrl=0.35)
+    assert "Xpreset" not in text and "Xring " in text and "Xfilter " in text
+    with pytest.raises(SpiceError, match="needs the preset"):
+        deck.text("probe", band=5, stop=1e-9, step=2e-12, preset="mid")
+    deck.no_preset = False
+    assert "Xpreset " in deck.text("probe", band=5, stop=1e-9, step=2e-12)
