@@ -25,8 +25,9 @@ KICK_CHARGE = 1e-15
 # kicks as smooth voltage steps through 0.5 fF, a 0.4% load on the node in both runs
 KICK_RISE = 2e-12
 KICK_CAPACITANCE = 0.5e-15
-KICKS_P1 = 20
-KICKS_N1 = 16
+# subsets of one run's kicks at tt: 14 and 12 moved rj by 0.3% from 20 and 16, 10 at n1 by 2%
+KICKS_P1 = 14
+KICKS_N1 = 12
 LINEAR_PHASES = (0.0, 0.25, 0.5, 0.75)
 LINEAR_SCALE = 2.0
 LINEAR_LIMIT = 0.1
@@ -372,7 +373,7 @@ def transfers_from_log(text, names):
 
 
 class Estimate:
-    def __init__(self, bench, params, workdir=None, band=None):
+    def __init__(self, bench, params, workdir=None, band=None, workers=2):
         self.bench = bench
         self.params = params
         self.corner = bench.corner
@@ -383,6 +384,7 @@ class Estimate:
         self.f0 = params.n * params.f_ref
         self.period = 1 / self.f0
         self.band = band if band is not None else bench.find_band()[0]
+        self.workers = workers
         self.cpu = {}
         self.lock = threading.Lock()
 
@@ -425,7 +427,7 @@ class Estimate:
         save += tuple(name for name in inner if name not in save)
         return b.lean.text(title, band=self.band, vctrl=self.v_lock, stop=stop,
                            step=self.period / KICK_STEPS, ic=start, save=save,
-                           extra=b.loads() + sources + bank_holds(self.band, self.vdd))
+                           extra=still_loads(b.loads()) + sources + bank_holds(self.band, self.vdd))
 
     def sensitivity(self, pool):
         """the ring's sensitivity at p1 and n1 from charge kicks, with the free-running
@@ -625,7 +627,7 @@ class Estimate:
         raise NoiseError("the sampler has no hold capacitor Chp")
 
     def run(self):
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(self.workers) as pool:
             isf = self.sensitivity(pool)
             ring = self.ring_noise(pool, isf)
             side = self.reference_side(pool, isf)
@@ -655,6 +657,16 @@ class Estimate:
                     cpu=dict(self.cpu), corner=self.corner.name)
 
 
+def still_loads(lines):
+    """a loop bench's loads less the pulser and the pfd's first stage, which hang on clks
+    and, behind the pulser's 50 kOhm, on vbn, and stay still with the reference low"""
+    drop = ("Xpulser ", "Xpfd ", "Cw_pulse ", "Cw_posc ")
+    kept = [line for line in lines if not line.startswith(drop)]
+    if len(lines) - len(kept) != len(drop):
+        raise NoiseError("the loads do not hold one pulser, one pfd stage and their nets' wires")
+    return kept
+
+
 def lean_name(node):
     """a node of the flattened ring or replica by its name in the lean deck"""
     for prefix in ("ring", "replica"):
@@ -681,13 +693,13 @@ def shifted(fit, s):
     return out
 
 
-def estimate(bench, params, workdir=None, band=None):
+def estimate(bench, params, workdir=None, band=None, workers=2):
     """random-jitter estimate of the locked loop at the bench's corner
 
     bench is a drisa.loopbench.Bench and params the model.Params of its probes at
     N = 24; band is the band the probes found (found again here if not given), and
-    the lock voltage is the model's. The estimate runs at most two ngspice processes
-    at once, in workdir (the bench's folder by default).
+    the lock voltage is the model's. The estimate runs at most workers ngspice
+    processes at once, in workdir (the bench's folder by default).
 
     The ring's sensitivity comes from charge kicks at p1 and n1 on the lean deck, and
     its device noise from .noise at bias points of the cycle with the six outputs held
@@ -704,7 +716,7 @@ def estimate(bench, params, workdir=None, band=None):
     reference_side, band, v_lock, kvco, f0, cpu_seconds and cpu (CPU seconds a run).
     The kit's model cards set no flicker parameters, so BSIM-CMG's defaults set the
     flicker noise of every device."""
-    return Estimate(bench, params, workdir, band).run()
+    return Estimate(bench, params, workdir, band, workers).run()
 
 
 # report

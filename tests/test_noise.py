@@ -4,6 +4,7 @@ import pytest
 from drisa import model
 from drisa.loopbench import waveform
 from drisa.noise import (NoiseError, conducting, crossing_times, cyclostationary, dbc,
+                         still_loads,
                          devices_of, flatten, gated_density, isf_fit, kick_phases,
                          kick_schedule, kick_sources, lean_name, log_interp, nonlinearity,
                          phase_shifts,
@@ -334,3 +335,23 @@ def test_lean_name_of_flattened_nodes():
     assert lean_name("ring_t1") == "xring.t1"
     assert lean_name("replica_hr") == "xreplica.hr"
     assert lean_name("vbp") == "vbp"
+
+
+LOADS = [".subckt pfd_first vdd vss clks\n.ends pfd_first\n", "Vlo lo 0 0",
+         "Xslipdet vdd 0 sp sn lo lo lo vbn lo slip slipdet", "Xpfd vdd 0 clks pfd_first",
+         "Xgmpump vdd 0 sp sn lo vbn vctrl gmpump",
+         "Xpulser vdd 0 clks vbn en lo lo lo lo lo lo pulse posc pulser",
+         "Cw_pulse pulse 0 {1f*wscale}", "Cw_posc posc 0 {1f*wscale}",
+         "Cw_slip slip 0 {1f*wscale}", "Cw_lo lo 0 {1f*wscale}"]
+
+
+def test_still_loads_keep_the_sampler_outputs_loads():
+    kept = still_loads(LOADS)
+    assert "Xslipdet vdd 0 sp sn lo lo lo vbn lo slip slipdet" in kept
+    assert "Xgmpump vdd 0 sp sn lo vbn vctrl gmpump" in kept and "Cw_slip slip 0 {1f*wscale}" in kept
+    assert not [line for line in kept if line.startswith(("Xpulser", "Xpfd", "Cw_pulse", "Cw_posc"))]
+
+
+def test_still_loads_refuse_loads_without_the_pulser():
+    with pytest.raises(NoiseError, match="one pulser"):
+        still_loads([line for line in LOADS if not line.startswith("Xpulser")])
