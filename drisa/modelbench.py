@@ -47,7 +47,7 @@ STEPS = 50
 # for HOLD_PERIODS and its window WARM_PERIODS ring periods in, as the ring bench does.
 SEED_BAND = 15
 START = 2e-9
-WARM_PERIODS = 2
+WARM_PERIODS = 1
 HOLD_PERIODS = 1
 WINDOW_CYCLES = 5
 # 0.1% is 6 MHz at 6 GHz, 2 mV of lock voltage, and the equal steps between levels move
@@ -58,23 +58,29 @@ STIFF_OHMS = 10
 # bounds of every corner's band frequencies, for sizing the runs only
 SLOW_GUESS, SLOW_RATIO = 2.2e9, 1.065
 FAST_GUESS, FAST_RATIO = 4.0e9, 1.08
+# A vmid point's window comes from the band above times a band's mean fall, 0.922 to
+# 0.946 at every corner, and its step from the fast bound as before, since a step sized
+# like the levels' moved the bands by 0.05% and the trim at N = 22 by a code
+BAND_FALL = 0.934
+MID_SLOW = 0.9
 
-# pulser alone: pulse widths on the third pulse and oscillator at a few codes, read linearly
-# in between; the
+# pulser alone, as its decks run it: pulse widths on the last pulse and oscillator at a
+# few codes, read linearly in between; the
 # width bends most below code 8, where the trim sits at tt and ff, so the codes are close there
 WIDTH_CODES = (0, 4, 8, 12, 16, 31)
 OSC_CODES = (0, 16, 31)
 PULSER_FIRST = 0.5e-9
 PULSER_PERIOD = 1.5e-9
-PULSER_EDGES = 3
-# steps of 2 ps stall at ff once the oscillators start
-PULSER_STEP = 1e-12
+# widths on the second pulse: read on the third they differed after the scale to the
+# pump probes by 0.16% at most at tt
+PULSER_EDGES = 2
 OSC_SETTLE = 0.8e-9
 # two periods: code 31 at ss with doubled wire loads gives three edges in the run
 OSC_EDGES = 3
 
-# block benches whose figures the plant takes, run as committed
-BLOCK_DECKS = ("fllpump", "deadzone", "slipdet")
+# decks of the blocks whose figures the plant takes: the dead zone bench as committed,
+# and the slipdet and fllpump benches cut to the figures the plant takes
+BLOCK_DECKS = {"fllpump": "fllpump_plant", "deadzone": "deadzone", "slipdet": "slipdet_plant"}
 KIT = ("BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "BUFx12f_ASAP7_75t_L")
 
 # area: fins at the kit inverter's density, INVx1 being three 0.054 um sites of the
@@ -387,6 +393,10 @@ class ModelBench:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.loop = lb.Bench(corner, PROBE_N, workers=1)
         self.lean = self.loop.lean
+        # every lean run here drives vctrl, the band points, the lock wave, the held
+        # probes and the noise estimate's kicks; without the released preset band 9 at
+        # vmid moved by 3e-7 at tt, and the runs took 16 to 23% less CPU
+        self.lean.no_preset = True
         self.cells = self.loop.cells
         self.pool = ThreadPoolExecutor(workers)
         self.cpu = {}
@@ -468,48 +478,26 @@ class ModelBench:
     # pulser alone
 
     def pulser_run(self, vctrl, warm):
-        """pulse width and delay at WIDTH_CODES and the oscillator at OSC_CODES, one pulser
-        a code on static codes, the clks path and bias as in the loop, each block started
-        from the lean ring's warm state, as the bias takes many nanoseconds from zero. Each
-        pulser has a replica of its own, since the kickback of several pulsers on one vbn
-        widened the pulses by 13% at ss"""
-        vdd = self.vdd
+        """pulse width and delay at WIDTH_CODES from benches/pulser_widths.sp and the
+        oscillator at OSC_CODES from benches/pulser_osc.sp, each block started from the
+        lean ring's warm state, as the bias takes many nanoseconds from zero"""
         ref = [PULSER_FIRST + k * PULSER_PERIOD for k in range(PULSER_EDGES)]
-        stop = ref[-1] + 0.6 * PULSER_PERIOD
-        lines = ["pulser alone", self.loop.preamble, ".option method=trap klu",
-                 first_stage(self.cells, "counter", "posc"), gmpump_first(self.cells),
-                 "Vsup vdd 0 {vdd}", "Vbuf vddl 0 {vdd}", f"Vvc vctrl 0 {vctrl:.6g}",
-                 f"Vhi hi 0 {vdd:g}", "Vlo lo 0 0", f"Vring ring 0 {vdd / 2:g}",
-                 f"Vcm cm 0 {vdd / 4:g}", reference(ref, vdd, lb.REF_EDGE, PULSER_PERIOD),
-                 "Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L",
-                 "Xreplica vdd 0 vctrl hi vbp vbn replica",
-                 "Xsampler vdd 0 ref ring ring vbn clks hsp hsn sampler"]
-        bits = lambda code: " ".join("hi" if (code >> k) & 1 else "lo" for k in range(5))
-        for tag in [f"w{c}" for c in WIDTH_CODES] + [f"o{c}" for c in OSC_CODES]:
-            lines += [f"Xr{tag} vdd 0 vctrl hi vbp{tag} vbn{tag} replica",
-                      f"Cwb{tag} vbn{tag} 0 {{1f*wscale}}", f"Cwp{tag} vbp{tag} 0 {{1f*wscale}}"]
-        for code in WIDTH_CODES:
-            lines += [f"Xw{code} vdd 0 clks vbnw{code} hi lo {bits(code)} pulse{code} wposc{code} pulser",
-                      f"Xg{code} vdd 0 pulse{code} gmpump_first",
-                      f"Cwp{code} pulse{code} 0 {{1f*wscale}}", f"Cwq{code} wposc{code} 0 {{1f*wscale}}"]
-        for code in OSC_CODES:
-            lines += [f"Xo{code} vdd 0 clks vbno{code} hi hi {bits(code)} opulse{code} posc{code} pulser",
-                      f"Xc{code} vdd 0 posc{code} counter_first",
-                      f"Cwo{code} posc{code} 0 {{1f*wscale}}", f"Cwr{code} opulse{code} 0 {{1f*wscale}}"]
-        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ref", "clks", "vbn", "vbp", "hsp", "hsn")]
-        lines += ic_lines(warm_state(warm))
-        save = ["v(ref_src)", "v(clks)"] + [f"v(pulse{c})" for c in WIDTH_CODES] + \
-               [f"v(posc{c})" for c in OSC_CODES]
-        lines += [".save " + " ".join(save), ".control",
-                  f"tran {PULSER_STEP:.6g} {stop:.6g} 0 {PULSER_STEP:.6g} uic",
-                  "write pulser.raw", ".endc", ".end"]
-        w = self.simulate("pulser", "\n".join(lines) + "\n", self.workdir / "pulser")
-        return pulser_figures(w, vdd, ref)
+        loads = {"pulser_widths": gmpump_first(self.cells),
+                 "pulser_osc": first_stage(self.cells, "counter", "posc")}
+        states = {"pulser_widths": warm_state(warm, [f"w{c}" for c in WIDTH_CODES]),
+                  "pulser_osc": warm_state(warm, [f"o{c}" for c in OSC_CODES], main=False)}
+        raws = {}
+        for deck in ("pulser_widths", "pulser_osc"):
+            head = [self.loop.preamble + loads[deck], f".param vlock={vctrl:.6g}"]
+            text = filled((BENCHES / f"{deck}.sp").read_text(), head, ic_lines(states[deck]))
+            title = "pulser" if deck == "pulser_widths" else deck
+            raws[deck] = self.simulate(title, text, self.workdir / "pulser")
+        return pulser_figures(raws["pulser_widths"], self.vdd, ref, raws["pulser_osc"])
 
     # block benches
 
     def block_deck(self, name):
-        title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+        title, body = (BENCHES / f"{BLOCK_DECKS[name]}.sp").read_text().split("\n", 1)
         if self.corner.netlist:
             preamble = self.corner.preamble([])
         else:
@@ -568,21 +556,31 @@ def gmpump_first(cells):
                       f"Cw_{words[4]} {words[4]} vss {{0.15f*wscale}}", ".ends gmpump_first"]) + "\n"
 
 
-def warm_state(warm):
-    """the lock wave's end state of the bias, sampler, pulser and pump, given to every
-    pulser and pump of the pulser run"""
+def filled(deck, head, ic):
+    """a deck under benches/ with head after its title and ic before its control block"""
+    title, body = deck.split("\n", 1)
+    if body.count("\n.control\n") != 1:
+        raise BenchError(f"the deck {title!r} needs one control block")
+    circuit, control = body.split("\n.control\n")
+    return "\n".join([title, *head, circuit, *ic, ".control", control])
+
+
+def warm_state(warm, tags, main=True):
+    """the lock wave's end state of the bias, sampler and pulser, given to the pulser and
+    replica of each tag, and with main to the run's own replica and sampler"""
     state = {}
-    tags = [f"w{c}" for c in WIDTH_CODES] + [f"o{c}" for c in OSC_CODES]
     for name, value in warm.items():
         if name.startswith("xpulser."):
             state.update({f"x{tag}.{name[len('xpulser.'):]}": value for tag in tags})
         elif name.startswith("xreplica."):
-            state[name] = value
             state.update({f"xr{tag}.{name[len('xreplica.'):]}": value for tag in tags})
+            if main:
+                state[name] = value
         elif name in ("vbn", "vbp"):
-            state[name] = value
             state.update({f"{name}{tag}": value for tag in tags})
-        elif name.startswith("xsampler."):
+            if main:
+                state[name] = value
+        elif name.startswith("xsampler.") and main:
             state[name] = value
     return state
 
@@ -605,7 +603,10 @@ def calibrated(pulser, pumps, spread=0.15):
                 residual=float(np.max(np.abs(ours * scale / theirs - 1))))
 
 
-def pulser_figures(w, vdd, ref):
+def pulser_figures(w, vdd, ref, osc=None):
+    """widths and delays from run w, and the oscillators' periods from run osc, or from
+    w when it holds them too"""
+    osc = w if osc is None else osc
     t = w["time"]
     clks = measure.crossings(t, w["v(clks)"], vdd / 2, "rise")
     if clks.size != len(ref):
@@ -620,7 +621,7 @@ def pulser_figures(w, vdd, ref):
         delays.append(float((rise - clks)[-1]))
     periods = []
     for code in OSC_CODES:
-        rise = measure.crossings(t, w[f"v(posc{code})"], vdd / 2, "rise")
+        rise = measure.crossings(osc["time"], osc[f"v(posc{code})"], vdd / 2, "rise")
         rise = rise[rise > OSC_SETTLE]
         if rise.size < OSC_EDGES:
             raise BenchError(f"the oscillator at code {code} gave {rise.size} edges after "
@@ -634,8 +635,8 @@ def pulser_figures(w, vdd, ref):
 
 def band_table(b):
     """vmid frequency of every band, and every level at the bands nearest 16 and 24 times
-    the reference; the seed cold beside the replica staircase, then the warm points, two
-    runs at a time"""
+    the reference; the seed cold beside the replica staircase, then the warm points, the
+    vmid points down from the seed and the levels two runs at a time"""
     seed = b.pool.submit(b.band_point, SEED_BAND, VMID, *guess(SEED_BAND), f"mid{SEED_BAND:02d}")
     replica = b.pool.submit(b.replica_levels, LEVELS, "levels_replica")
     f_seed, raw = seed.result()
@@ -646,11 +647,11 @@ def band_table(b):
         raise BenchError(f"the seed: {err}") from None
     del raw
     warm = {level: (state, replica[round(level, 6)]) for level in LEVELS}
-    jobs = {band: b.pool.submit(b.band_point, band, VMID, *guess(band), f"mid{band:02d}",
-                                warm[VMID])
-            for band in range(BANDS) if band != SEED_BAND}
-    found = {band: job.result()[0] for band, job in jobs.items()}
-    found[SEED_BAND] = f_seed
+    found = {SEED_BAND: f_seed}
+    for band in range(SEED_BAND - 1, -1, -1):
+        slow = MID_SLOW * BAND_FALL * found[band + 1]
+        found[band], _ = b.band_point(band, VMID, slow, guess(band)[1], f"mid{band:02d}",
+                                      warm[VMID])
     mid = np.array([found[band] for band in range(BANDS)])
     anchors = sorted({int(np.argmin(np.abs(mid - n * F_REF))) for n in SWEEP_N})
     jobs = {(band, level): b.pool.submit(b.band_point, band, level, 0.85 * mid[band],
@@ -748,11 +749,15 @@ def loop_figures(r, plant_path, workdir, target=None, cold_start=None):
     return rows
 
 
-def lock_sweep(plant_path, workdir, cold_start):
-    """cold starts with the divider's lock-point offset stepped over one ring period"""
+def lock_sweep(plant_path, workdir, cold_start, known=None):
+    """cold starts with the divider's lock-point offset stepped over one ring period;
+    known holds starts at offset 0 by N that have run already"""
     out = {}
     for n in SWEEP_N:
         for k in range(OFFSETS):
+            if k == 0 and known and n in known:
+                out[(n, k)] = known[n]
+                continue
             out[(n, k)] = cold_start(plant_path, n, offset=k / OFFSETS,
                                      workdir=Path(workdir) / f"sweep{n}_{k}")
     return out
@@ -982,7 +987,7 @@ def report(b, r, rows, cold, sweep, command):
         print(f"settle_cycles = {settle}")
 
     runs = dict(b.cpu, **b.loop.cpu)
-    groups = {"band table": ("mid", "levels"), "block benches": BLOCK_DECKS,
+    groups = {"band table": ("mid", "levels"), "block benches": tuple(BLOCK_DECKS),
               "pulser": ("pulser",), "lock wave, pump and held probes": ("lockwave", "pump", "held"),
               "gate capacitance": ("gate",)}
     spent = {name: sum(v for k, v in runs.items() if k.startswith(prefixes))
@@ -1071,7 +1076,8 @@ def main(argv=None):
             write_json(args.write_plant, dict(r["data"], generated_by=f"{command} on the {label}"))
         rows = loop_figures(r, plant_path, corner.workdir,
                             cold_start=logic.cold_start if logic else None)
-        sweep = lock_sweep(plant_path, corner.workdir, logic.cold_start) if logic else {}
+        known = {n: row["start"] for n, row in rows.items() if "start" in row}
+        sweep = lock_sweep(plant_path, corner.workdir, logic.cold_start, known) if logic else {}
         report(b, r, rows, logic, sweep, command)
         if logic:
             print_jitter(jitter_from_lock(sweep[(JITTER_N, JITTER_OFFSET)], r["params"]))
@@ -1085,7 +1091,7 @@ def main(argv=None):
         else:
             noise = jitter.estimate(b.loop, rows[PROBE_N]["params"],
                                     workdir=Path(corner.workdir) / "noise",
-                                    band=rows[PROBE_N]["band"])
+                                    band=rows[PROBE_N]["band"], workers=args.workers)
             print("# random jitter: an estimate from the ring's ISF and .noise, with BSIM-CMG's "
                   "default flicker (the kit's cards set none)")
             print(f"rj_rms_ps = {noise['rj_rms_ps']:.3f}")

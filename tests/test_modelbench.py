@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from drisa import logicbench
 from drisa import modelbench as mb
 from drisa import plant
 from drisa.modelbench import BenchError
+from drisa.spice import run
 
 PS = 1e-12
 LEVELS = np.array(mb.LEVELS)
@@ -107,6 +109,29 @@ def test_band_table_starts_every_point_but_the_seed_warm():
     assert b.warm["mid15"] is None
     assert b.warm["mid03"] == ({"p1": 0.3, "xring.b0n": 1.0}, {"vbp": 0.175})
     assert b.warm["levels05_200"][1] == {"vbp": 0.1}
+
+
+class Sized(Table):
+    """a band table that keeps each point's window"""
+
+    def __init__(self, raw):
+        super().__init__(raw)
+        self.sizes = []
+
+    def band_point(self, band, level, slow, fast, title, warm=None):
+        self.sizes.append((title, slow, fast))
+        return super().band_point(band, level, slow, fast, title, warm)
+
+
+def test_band_table_sizes_each_vmid_window_from_the_band_above():
+    b = Sized({"time": np.arange(2.0), "v(p1)": np.array([0.0, 0.3]), "v(xring.b0n)": np.ones(2)})
+    mid, measured, _ = mb.band_table(b)
+    sizes = {title: (slow, fast) for title, slow, fast in b.sizes}
+    assert [title for title, _, _ in b.sizes][:16] == [f"mid{band:02d}" for band in range(15, -1, -1)]
+    # the window from the band above, the step as the seed's guess gives it
+    assert sizes["mid03"] == (mb.MID_SLOW * mb.BAND_FALL * mid[4], mb.guess(3)[1])
+    assert sizes["levels05_200"] == (0.85 * mid[5], 1.15 * mid[5])
+    assert "levels05_350" in sizes and len(b.sizes) == 16 + 2 * len(mb.LEVELS)
 
 
 def test_band_table_needs_the_seeds_node_voltages():
@@ -229,13 +254,61 @@ def test_pulser_figures_refuse_a_missing_pulse():
         mb.pulser_figures(w, 0.7, ref)
 
 
+WARM = {"xpulser.vbl": 0.3, "xreplica.hr": 0.6, "vbn": 0.3, "p3": 0.1, "xgmpump.o": 0.2,
+        "xsampler.h": 0.5}
+
+
 def test_warm_state_reaches_every_pulser():
-    state = mb.warm_state({"xpulser.vbl": 0.3, "xreplica.hr": 0.6, "vbn": 0.3, "p3": 0.1,
-                           "xgmpump.o": 0.2})
-    assert state["xw16.vbl"] == state["xo31.vbl"] == 0.3
-    assert state["xreplica.hr"] == state["xrw4.hr"] == state["xro16.hr"] == 0.6
-    assert state["vbn"] == state["vbnw12"] == state["vbno0"] == 0.3
+    state = mb.warm_state(WARM, ["w16", "w4", "w12"])
+    assert state["xw16.vbl"] == 0.3 and "xo31.vbl" not in state
+    assert state["xreplica.hr"] == state["xrw4.hr"] == 0.6
+    assert state["vbn"] == state["vbnw12"] == 0.3 and state["xsampler.h"] == 0.5
     assert "p3" not in state and not any(name.startswith("xg") for name in state)
+
+
+def test_warm_state_of_a_run_without_the_sampler():
+    state = mb.warm_state(WARM, ["o0", "o31"], main=False)
+    assert state == {"xo0.vbl": 0.3, "xo31.vbl": 0.3, "xro0.hr": 0.6, "xro31.hr": 0.6,
+                     "vbno0": 0.3, "vbno31": 0.3}
+
+
+def test_pulser_figures_take_the_oscillators_from_their_own_run():
+    w, ref = pulser_wave(known_widths(), [312 * PS, 547 * PS, 755 * PS])
+    osc, _ = pulser_wave(known_widths(), [300 * PS, 500 * PS, 700 * PS])
+    r = mb.pulser_figures(w, 0.7, ref, osc)
+    assert r["periods"][31] / PS == pytest.approx(700.0, abs=0.5)
+    assert r["measured"][16] / PS == pytest.approx(264.0, abs=1.0)
+    del osc["v(posc16)"]
+    with pytest.raises(KeyError):
+        mb.pulser_figures(w, 0.7, ref, osc)
+
+
+def deck_lines(name):
+    return [line for line in (mb.BENCHES / f"{name}.sp").read_text().splitlines() if line]
+
+
+def test_pulser_decks_hold_the_codes_and_edges_the_bench_reads():
+    def code(words):
+        return sum(1 << k for k, bit in enumerate(words[7:12]) if bit == "hi")
+
+    widths, osc = deck_lines("pulser_widths"), deck_lines("pulser_osc")
+    found = {int(w[0][2:]): code(w) for w in map(str.split, widths) if w[0].startswith("Xw")}
+    assert found == {c: c for c in mb.WIDTH_CODES}
+    found = {int(w[0][2:]): (code(w), w[6]) for w in map(str.split, osc) if w[0].startswith("Xo")}
+    assert found == {c: (c, "hi") for c in mb.OSC_CODES}
+    pwl = next(line for line in widths if line.startswith("Vref")).split("PWL(")[1].rstrip(")").split()
+    times = [float(t.rstrip("n")) * 1e-9 for t in pwl[::2]]
+    rises = [(a + b) / 2 for a, b, v in zip(times, times[1:], pwl[3::2]) if v == "{vdd}"][::2]
+    ref = [mb.PULSER_FIRST + k * mb.PULSER_PERIOD for k in range(mb.PULSER_EDGES)]
+    np.testing.assert_allclose(rises, ref, atol=1e-15)
+
+
+def test_filled_deck_takes_its_lines_in_place():
+    deck = "title\nV1 a 0 {x}\n.control\ntran 1p 1n\n.endc\n.end\n"
+    text = mb.filled(deck, [".param x=1"], [".ic v(a)=1"])
+    assert text == "title\n.param x=1\nV1 a 0 {x}\n.ic v(a)=1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="one control block"):
+        mb.filled("title\nV1 a 0 1\n.end\n", [], [])
 
 
 def test_gmpump_first_needs_its_inverter():
@@ -400,6 +473,81 @@ def test_a_start_that_does_not_lock_prints_a_failing_figure(capsys):
     assert out.strip().splitlines()[-1].startswith("lock_time_us = ") and value > 4
     assert mb.print_lock({"locked": True, "lock_time_us": 2.5}) == 0
     assert capsys.readouterr().out.strip() == "lock_time_us = 2.5000"
+
+
+def test_lock_sweep_takes_the_starts_at_offset_zero_that_have_run():
+    calls = []
+
+    def cold_start(path, n, offset, workdir):
+        calls.append((n, offset))
+        return {"n": n, "offset": offset}
+
+    known = {16: {"n": 16, "offset": 0.0, "known": True}}
+    sweep = mb.lock_sweep("plant.json", "build", cold_start, known)
+    assert sweep[(16, 0)] is known[16]
+    assert (16, 0.0) not in calls and (24, 0.0) in calls
+    assert len(calls) == 2 * mb.OFFSETS - 1
+    assert sweep[(24, 3)] == {"n": 24, "offset": 3 / mb.OFFSETS}
+
+
+# plant decks of the blocks: each deck's control block on a stand-in circuit
+
+SLIPDET_STAND_IN = """slipdet stand-in
+.param vdd=0.7
+.param cm=0.25
+.param diff=0
+vs vdd 0 pwl(0 0 0.1n {vdd})
+vp sp 0 pwl(0 0 0.1n {cm+diff/2})
+vn sn 0 pwl(0 0 0.1n {cm-diff/2})
+* trips below -0.1 V and above 0.2 V
+Bslip slip 0 V = v(vdd) * (time > 0.3n ? 1 : 0) * ((v(sp,sn) < {low} ? 1 : 0) + (v(sp,sn) > 0.2 ? 1 : 0))
+"""
+
+FLLPUMP_STAND_IN = """fllpump stand-in
+.param vdd=0.7
+.param vc=0.35
+.param uon=0
+.param don=0
+vs vdd 0 {vdd}
+vc vctrl 0 {vc}
+vu us 0 {vdd*uon}
+vd ds 0 {vdd*don}
+* 48 uA up and 30 uA down at 0.35 V, each in proportion to vctrl
+Bup vdd vctrl I = 48u * v(vctrl) / 0.35 * (v(us) > 0.35 ? 1 : 0)
+Bdn vctrl 0 I = 30u * v(vctrl) / 0.35 * (v(ds) > 0.35 ? 1 : 0)
+"""
+
+
+def control(deck):
+    return ".control\n" + (mb.BENCHES / f"{deck}.sp").read_text().split(".control\n", 1)[1]
+
+
+def figures(log):
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+\d.e]+)\s*$", log, re.M)}
+
+
+def test_slipdet_plant_deck_finds_the_negative_threshold(tmp_path):
+    log = run(SLIPDET_STAND_IN.replace("{low}", "-0.1") + control("slipdet_plant"), tmp_path, "slip")
+    assert figures(log)["threshold_mv"] == pytest.approx(100.0, abs=1.2)
+
+
+def test_slipdet_plant_deck_prints_nothing_without_a_trip(tmp_path):
+    log = run(SLIPDET_STAND_IN.replace("{low}", "-1") + control("slipdet_plant"), tmp_path, "slip")
+    assert "threshold_mv" not in figures(log)
+    assert "did not bracket" in log
+
+
+def test_fllpump_plant_deck_reads_both_currents_at_035(tmp_path):
+    found = figures(run(FLLPUMP_STAND_IN + control("fllpump_plant"), tmp_path, "fll"))
+    assert found["up_ua_035"] == pytest.approx(48.0, abs=1e-3)
+    assert found["dn_ua_035"] == pytest.approx(30.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("deck, bench", [("slipdet_plant", "slipdet"), ("fllpump_plant", "fllpump")])
+def test_plant_decks_keep_their_benches_circuit(deck, bench):
+    def circuit(name):
+        return (mb.BENCHES / f"{name}.sp").read_text().split(".control\n")[0].split("\n", 1)[1]
+    assert circuit(deck) == circuit(bench)
 
 
 # trim target
