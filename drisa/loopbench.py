@@ -95,6 +95,8 @@ READ_AFTER = 0.1e-9
 # read, as the helper acts only a dead zone after an edge with no reference
 DIV_RELEASE = 3.5e-9
 DIV_READ = 0.2e-9
+# cycles the whole transistor loop runs past the model's count
+FULL_EXTRA = 12
 # the kick of review row R9 lands in the middle of this reference cycle
 KICK_CYCLE = 2
 # slip_clr falls this long before the first sampling edge, as the logic clears the flag
@@ -344,6 +346,7 @@ class Bench:
         self.workdir = Path(corner.workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.steps = STEPS
         self.lock = threading.Lock()
         self.pool = ThreadPoolExecutor(workers)
 
@@ -680,7 +683,7 @@ class Bench:
         path.write_text(self.swap_idle(text))
         return path
 
-    def top_deck(self, title, *, kind, band, trim, stop, ref, release, ic, save, steps=STEPS,
+    def top_deck(self, title, *, kind, band, trim, stop, ref, release, ic, save, steps=None,
                  held=None, hold=None, clear=None):
         """a run of the top level: kind settle with the fitted ring and dividers, lock with
         every block in transistors but the idle counter and code buffers, full with all;
@@ -730,7 +733,8 @@ class Bench:
             lines.append(hold)
         if kind != "settle":
             lines += ringbench.bank_holds(band, vdd, prefix="x1.xring.")
-        step = self.period / steps
+        # runs in transistors take the bench's steps, which a study may raise
+        step = self.period / (steps or self.steps)
         # no operating point: the ring's is found only by homotopy, if at all
         lines += [".save " + " ".join(save), ".control",
                   f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
@@ -936,7 +940,12 @@ def main(argv=None):
     runs.add_argument("--kick", type=float, metavar="FC",
                       help="ten cycles in lock with this charge in fC pushed into vctrl, in place "
                            "of the two runs")
+    parser.add_argument("--steps", type=int, default=STEPS,
+                        help=f"time steps a ring cycle in the runs in transistors (default {STEPS}); "
+                             "a convergence study, the probes keep theirs")
     args = parser.parse_args(argv)
+    if not STEPS <= args.steps <= 400:
+        parser.exit(2, f"loopbench: {args.steps} steps a ring cycle is outside {STEPS} to 400\n")
     if args.kick is not None and not 0 < args.kick <= 1000:
         parser.exit(2, f"loopbench: a kick of {args.kick} fC is outside 0 to 1000 fC\n")
     if not 16 <= args.n <= 24:
@@ -949,8 +958,9 @@ def main(argv=None):
         workdir = args.workdir or ROOT / "build" / "loop" / f"{args.corner}_n{args.n}{tag}"
         corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
     try:
-        result = run_loop(Bench(corner, args.n), args.full,
-                          None if args.kick is None else args.kick * 1e-15)
+        bench = Bench(corner, args.n)
+        bench.steps = args.steps
+        result = run_loop(bench, args.full, None if args.kick is None else args.kick * 1e-15)
     except (SpiceError, BenchError, measure.MeasureError, model.ModelError) as err:
         print(f"loopbench: {err}", file=sys.stderr)
         return 1
@@ -1122,8 +1132,11 @@ def from_lock(b, point, kind, title, phase, cycles, clear_after=0, extra=None):
 def full_run(b, r):
     """the whole closed loop in transistors from the lock state of the ten-cycle runs,
     with the settling run's step placed on its first sampling edge"""
-    run = from_lock(b, r, "full", "full", r["linear"].phase + r["step"], r["cycles"],
-                    clear_after=max(r["cycles"] - WINDOW, 0))
+    # the transistor ring's own start adds a slow tail that the model's count leaves out:
+    # 34 cycles at tt drifted 1.02 ps over the last 20 on 430bb3b
+    cycles = min(r["wanted"] + FULL_EXTRA, MOST_CYCLES)
+    run = from_lock(b, r, "full", "full", r["linear"].phase + r["step"], cycles,
+                    clear_after=max(cycles - WINDOW, 0))
     w = run["wave"]
     result = step_response(b, r, w, run["first"], run["release"], run["clear"])
     clks, t = result["clks"], w["time"]
@@ -1262,7 +1275,8 @@ def report(r, full=False):
     s = r["settle"]
     report_probes(r)
     run = "full run" if full else "settling run"
-    print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {r['cycles']} reference cycles "
+    cycles = s["clks"].size - 1 if full else r["cycles"]
+    print(f"# {run}: {r['step'] * 1e12:.0f} ps step placed, {cycles} reference cycles "
           f"({r['wanted']} from the model and its margin, at most {MOST_CYCLES}), first divider edge {s['first_div'] * 1e9:.4f} ns, first clks edge "
           f"{s['first_clks'] * 1e9:.4f} ns")
     d = s["details"]
