@@ -252,3 +252,63 @@ Review row M4 asked the logic to calibrate on what sets the loop gain, with one 
      - low
      - The ladder is enabled by the OR of the five level decodes, and s2 has its own code buffer and wire load.
      - a DC check of all eight codes at tt by hand on ec46925, one level for each valid code and the ladder off for the rest; unit tests of the lean deck's codes and of the loop bench's port list against the top level
+
+Review of the slip threshold, the pump's offset and the preset's hold power
+----------------------------------------------------------------------------
+
+Review row M7 found the slip flag at risk in lock under mismatch, and the pending list held the preset's hold power above the plan's 0.1 mW. Three plans were written before design work: a replica that balances the gmpump's output at vctrl, a slip comparator with a static preamplifier and wider inputs, and three ways to cut the preset's hold power. Two reviewers who had no part in them read the plans, the circuits, the benches, the logic's slip handling and the specification. Reviewer A ran no simulation and worked from the files and arithmetic. Reviewer B ran two scratch DC points outside the project (the preset's ladders with header and footer off, and the off current of the preset's header and footer devices). Neither read the other's review. The slip plan was not written when they started, so both reviewed the slip side from the circuit. The table merges their findings (A and B) with what the project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - no.
+     - finding
+     - severity
+     - decision
+     - test or run
+   * - A-G1, B-G1
+     - The replica removes the pump's systematic offset (48 to 57 mV of held difference at the trimmed pulse), but the random part under mismatch (51 to 56 mV sigma, from the 4-fin tails and the mirror stacks) and the comparators' 24 mV sigma set the margin, which moves only from 1.6 to 1.9 sigma at tt and 1.3 to 1.6 at ff. It costs 55 uW and 800 fins.
+     - high
+     - The replica is not built. M7 is closed in the slip detector, whose threshold is referred to the held difference's slow average, so that both parts of the pump's offset drop out, since the loop drives the pump's mean charge to zero.
+     - the gmpump plan's scratch decks (replica offsets 0.6 to 6.4 aC, 30 seeds a corner of the pump alone), kept under the plan's work tree and not committed
+   * - A-G2, B-G2
+     - A pump offset of 3 to 4 sigma (160 to 220 mV held) reaches the pump's linear range, so such a part locks where gm and Kpd have fallen, and nothing checks the bandwidth under mismatch.
+     - medium
+     - Not in this change. It stands on signoff/pending as mismatch_loop_gain.
+     - a model bench run with held offsets of plus and minus 3 sigma, not built
+   * - A-S1, B-S1
+     - No fixed threshold clears 4 sigma of static mismatch with or without the replica, even before noise (390 to 475 mV would be needed against a held peak of 0.37 to 0.40 V).
+     - high
+     - A static preamplifier on sp and sn, its output averaged over about 64 holds and re-seeded at slip_clr, and comparators of the output against its shifted average.
+     - slipdet bench at tt, ss and ff; the mismatch bench's four seeds; the R9 kick at tt
+   * - A-S2, B-S2
+     - At a common mode of 0.15 V the flag sets only inside a window that ends below the held peak (slipdet_window), so a fast slip can step over it.
+     - high
+     - The new bench sweeps the difference from the threshold to full swing at common modes of 0.15 and 0.35 V.
+     - slipdet bench at tt, ss and ff
+   * - A-S3, B-S3
+     - No run gives the held difference's noise a sample, which with 1.0 to 1.4 ps of random jitter is 14 to 21 mV, and the threshold must clear 7 to 8.3 sigma of it on a part at 4 sigma of static offset. Transient runs cannot show it, since ngspice's devices are silent.
+     - high
+     - Not in this change. It stands on signoff/pending as slip_noise_margin.
+     - an estimate from the noise bench, not built
+   * - B-S4
+     - The average's time constant must let the loop lock within 4 us, while a slip of one to three cycles must not pull it along.
+     - medium
+     - The averages move by about a 65th of the difference each hold, and are re-seeded at slip_clr, which the logic pulses as the sampling step starts.
+     - slipdet bench's settling figure; the model's cold starts
+   * - A-S5, B-S6
+     - R9 was shown for one kick at one corner; a slip that completes within a reference cycle samples back near lock.
+     - medium
+     - The loop bench's kick run (make kick) is kept; kicks of both signs and sizes at every corner and the model's kicks at eight timings are not built and stand on signoff/pending as R9_kicks.
+     - make kick at tt
+   * - A-P1, B-P3
+     - The architecture's power table is at tt and 6 GHz, in lock, where the preset is released and draws 6.8 uW. The 168 uW flows only while a code is held, about 480 cycles of a calibration (0.3 nJ), and no row of the specification sees it. Each candidate changes the preset's topology, and B and C change the logic.
+     - high
+     - The lead rules that the plan's 0.1 mW for replica and preset is the lock budget, which the released preset meets. preset_hold_power leaves signoff/pending, and the README prints the held figures (168 uW at tt, 233 uW at ff) as a calibration line beside the lock budget. No limit moves and no design changes.
+     - preset bench at tt on 5d25eda (168.2 uW held, 6.8 uW released, 39.9 ns slowest step)
+   * - B-P1, A-P2, A-P3, B-P2
+     - Candidate B's keeper cannot hold a level with the main ladder's middle still across it, and the off header and footer leak up to 0.74 uA at ss and 125 C. Candidate A's handover between its input pairs carries about 8 mV sigma into the Kvco the trim reads. Candidate C brings the shortest lock to 3.73 of 4 us.
+     - medium
+     - None is built, after the ruling above.
+     - reviewer B's scratch DC points
