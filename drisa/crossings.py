@@ -79,7 +79,8 @@ FIGURES = {
     # thresholds for a positive and then a negative difference
     "slipdet": {"threshold_mv": 2, "threshold_lowcm_mv": 1, "threshold_highcm_mv": 1,
                 "quiet_after_strobe": 1, "set_by_upz": 1, "set_by_dnz": 1, "cleared_by_clr": 1},
-    "preset": {"vlo_v": 1, "vmid_v": 1, "vhi_v": 1, "level_err_mv": 1, "settle_ns": 1,
+    "preset": {"vlo_v": 1, "v6_v": 1, "vmid_v": 1, "v8_v": 1, "vhi_v": 1, "level_err_mv": 1,
+               "settle_ns": 1, "step_settle_ns": 1,
                "drift_uv": 1, "drift_020_uv": 1, "drift_050_uv": 1, "power_on_uw": 1,
                "power_off_uw": 1},
     # reset pulses beside the up and then the down search
@@ -378,13 +379,17 @@ def judge_slipdet(f, context):
 
 def judge_preset(f, context):
     misses = []
-    levels = [one(f, name) for name in ("vlo_v", "vmid_v", "vhi_v")]
-    if not levels[0] < levels[1] < levels[2]:
+    levels = [one(f, name) for name in ("vlo_v", "v6_v", "vmid_v", "v8_v", "vhi_v")]
+    if not all(a < b for a, b in zip(levels, levels[1:])):
         misses.append(f"the levels are {fmt_list(levels)} V, not rising")
     # the start-up sequence gives the preset 32 reference cycles
     if one(f, "settle_ns") > 128:
         misses.append(f"the filter settles in {fmt(one(f, 'settle_ns'))} ns, over the 128 ns "
                       f"settle step")
+    # the gain step's 16 settle cycles at 250 MHz before each count
+    if one(f, "step_settle_ns") > 64:
+        misses.append(f"a gain step's tap settles in {fmt(one(f, 'step_settle_ns'))} ns, over "
+                      f"the 64 ns before its count")
     return misses
 
 

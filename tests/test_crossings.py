@@ -41,8 +41,8 @@ GOOD = {
     "slipdet": {"threshold_mv": [124.0, 118.0], "threshold_lowcm_mv": [96.0],
                 "threshold_highcm_mv": [152.0], "quiet_after_strobe": [0.999],
                 "set_by_upz": [0.998], "set_by_dnz": [0.998], "cleared_by_clr": [0.999]},
-    "preset": {"vlo_v": [0.25], "vmid_v": [0.35], "vhi_v": [0.45], "level_err_mv": [0.4],
-               "settle_ns": [110.0], "drift_uv": [30.0], "drift_020_uv": [20.0],
+    "preset": {"vlo_v": [0.25], "v6_v": [0.30], "vmid_v": [0.35], "v8_v": [0.40], "vhi_v": [0.45],
+               "level_err_mv": [0.4], "settle_ns": [110.0], "step_settle_ns": [58.6], "drift_uv": [30.0], "drift_020_uv": [20.0],
                "drift_050_uv": [30.0], "power_on_uw": [168.0], "power_off_uw": [6.8]},
     "deadzone": {"reset_ps": [24.4, 24.6], "whole_up_pct": [100.1], "dz_up_ps": [279.4],
                  "whole_dn_pct": [99.8], "dz_dn_ps": [280.2], "open_up_pct": [100.1],
@@ -390,6 +390,10 @@ def test_preset_rules():
     assert misses(judge_preset, "preset", vlo_v=0.45, vhi_v=0.25)
     assert misses(judge_preset, "preset", settle_ns=220.0)
     assert misses(judge_preset, "preset", settle_ns=128.0) == []
+    assert misses(judge_preset, "preset", v6_v=0.36)
+    assert misses(judge_preset, "preset", v8_v=0.34)
+    assert misses(judge_preset, "preset", step_settle_ns=64.0) == []
+    assert misses(judge_preset, "preset", step_settle_ns=65.0)
 
 
 def test_deadzone_rules():
