@@ -46,7 +46,18 @@ Vle1 vc1e 0 pwl(0 0.2 500n 0.2 501n 0.3 1000n 0.3 1001n 0.4 1500n 0.4 1501n 0.5)
 Vle2 vctrle 0 pwl(0 0.2 500n 0.2 501n 0.3 1000n 0.3 1001n 0.4 1500n 0.4 1501n 0.5)
 Xpe vdd 0 0 0 0 vctrle vc1e preset
 
-.ic v(vc1a)={vdd} v(vctrla)={vdd} v(vc1b)=0 v(vctrlb)=0 v(vc1c)=0.2 v(vctrlc)=0.2 v(vc1d)=0.5 v(vctrld)=0.5
+* start levels held through 0.1 S until 9.9 ns, before the first code edge, in place of an
+* .ic, which the operating point dropped at ss, 0.665 V and -40 C (failure note Preset bench
+* started its filters at the wrong level at slow and cold)
+.param rel=9.9n ramp=0.1n
+Bha1 vc1a 0 I=(v(vc1a)-v(vdd))*0.1*max(0,min(1,(rel-time)/ramp))
+Bha2 vctrla 0 I=(v(vctrla)-v(vdd))*0.1*max(0,min(1,(rel-time)/ramp))
+Bhb1 vc1b 0 I=v(vc1b)*0.1*max(0,min(1,(rel-time)/ramp))
+Bhb2 vctrlb 0 I=v(vctrlb)*0.1*max(0,min(1,(rel-time)/ramp))
+Bhc1 vc1c 0 I=(v(vc1c)-0.2)*0.1*max(0,min(1,(rel-time)/ramp))
+Bhc2 vctrlc 0 I=(v(vctrlc)-0.2)*0.1*max(0,min(1,(rel-time)/ramp))
+Bhd1 vc1d 0 I=(v(vc1d)-0.5)*0.1*max(0,min(1,(rel-time)/ramp))
+Bhd2 vctrld 0 I=(v(vctrld)-0.5)*0.1*max(0,min(1,(rel-time)/ramp))
 * shunt: the run stalled before the first code edge at ff with passives x1.2 without it and with 1e14,
 * and 1e13 lost the operating point at ss, 0.665 V and -40 C; its own 0.5 pA at 0.5 V adds 0.5 uV of drift
 * klu: with junctions on the preset's devices the default sparse solver kept the step near 1 fs at tt,
