@@ -86,10 +86,12 @@ All figures in this table come from `signoff sim signoff/drisa.toml preset --cor
 
 The loop bench runs at N = 24 (6 GHz) at each corner, from one command under signoff. The whole transistor top level costs 14 CPU s a nanosecond at tt, so a closed loop long enough to settle would take about an hour a corner. The bench therefore uses the two runs that the specification allows in its place, and each prints its own cpu_minutes.
 
-1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points, and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset taps that the logic's gain step asks for after the band's vmid probe, and drisa/trim.py gives the Kvco the logic reads from them. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code follows the logic's rule, the largest code whose modelled width w_step (c + 1/2) + 42 ps times that Kvco stays within the target of 420 ps GHz/V, with w_step from the two probes' widths in place of the logic's oscillator counts. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
-2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 36 cycles, which keep it within 30 CPU minutes.
-3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. Every other block is in transistors. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, holds vc1 and vctrl at the lock voltage through 10 Ohm until 0.3 ns before the first sampling edge, since the blocks' cold start kicked vc1 by 0.15 mV at ff (failure note Settling run kicked at its start), releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter.
-4. Ten reference cycles of the whole transistor top level start from the settling run's end state. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns, the inner nodes of the ring's open bank switches are brought to vdd over the first nanosecond (failure note Open bank nodes drifted with junctions), and a 3 ns pre-roll from the same state finds the transistor ring's phase (failure note Ten transistor cycles slipped from their start). The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five. The divider and PFD stay in reset during these runs, so the helper is silent as it is in lock, and the divider's own power (0.02 mW at 6 GHz in the divider bench) is missing from power_mw.
+1. Probes on a lean deck find the preset. The lean deck holds the ring, its replica, the whole sampler with the pump, slip detector and pulser behind it, the filter and preset, and the first stages of the divide-by-2, counter and output buffer. Short runs find the band nearest 6 GHz at vmid, the lock voltage from a quadratic through three points and again through the three nearest a fourth run at that first estimate (failure note Mismatch seeds locked low started slow), and the ring's six output waveforms as five harmonics of its phase. Two more runs count the ring at the preset taps that the logic's gain step asks for after the band's vmid probe, and drisa/trim.py gives the Kvco the logic reads from them. Two pump probes with the real pulser at trim codes 4 and 12 give the pulse width and the pump's charge per held volt, and the trim code follows the logic's rule, the largest code whose modelled width w_step (c + 1/2) + 42 ps times that Kvco stays within the target of 420 ps GHz/V, with w_step from the two probes' widths in place of the logic's oscillator counts. Two runs with one sampling edge at each of twelve phases over a ring period, with the pump at that code behind the sampler, give the held difference and the charge a cycle against phase.
+2. The model (drisa/model.py) takes those figures and the filter at the corner's scale, finds the lock phase, and gives the number of reference cycles after a 10 ps step for which its own trajectory meets the lock test with the drift bound halved. Four cycles are added, since at tt the settling run needed about three more than the model with 20% to spare, and the run is held to at most 60 cycles. At ff the model asks for 53, and the 36 that the run was held to before left it unsettled (failure note Settling run cut short at ff).
+3. The settling run has a behavioural ring (ring_fit, written by the bench from the probes), behavioural dividers and a behavioural counter. The dividers are one divide-by-48 of the fitted ring's cycle count, a smooth B-source with 20 ps edges whose first edge after release is placed on the transistor divider's, which the bench times in a short run of the fitted ring, divide-by-2, divider and the pfd's first stage. The pfd, dead zone, helper pump and slip detector run in transistors, as do the sampler, pulser, gmpump, filter, preset and replica. The code buffers, whose codes never change in these runs, are resistors of 1 kOhm from the code sources, and the output buffer is its input stage alone, since the run reads no output and the buffer's fast edges into no load cut the time step at every cycle. Its decks, like the probes', put 10 aF from every node to ground (cshunt), because at ff the kit buffers' parasitic nodes stopped the run with a time step too small (failure note Settling run stopped at ff on the reference buffer). It starts from the preset voltages with the biases warm, holds vc1 and vctrl at the lock voltage through 10 Ohm until 0.3 ns before the first sampling edge, since the blocks' cold start kicked vc1 by 0.15 mV at ff (failure note Settling run kicked at its start), releases the divider so that its first edge meets the first sampling edge, and places that edge 10 ps after the model's lock phase, counted from the ring's own falling crossing. The run lasts the model's number of cycles and takes 40 time steps a ring cycle, since it reads phase and lock rather than jitter. slip_clr is high from the start and falls, on a smooth edge that sets no breakpoint, 0.5 ns before the first sampling edge of the last 20 cycles, as the logic clears the flag when the sampling step starts and again at each slip it sees until the loop has run clean. The 10 ps step is above the slip threshold (13.8 mV/ps at tt against about 125 mV), so the step's first decision may set the flag before that clear, which the bench prints.
+4. Ten reference cycles of the top level in transistors start from the settling run's end state, in the chip's lock state. The counter, idle in lock, keeps only its input stages on p1 and posc, and the code buffers are static drivers as above. Since the transistors' internal nodes take no initial condition and start from zero, the ring is held back by hundreds of picoseconds at the start and charge is pushed into vctrl, so vctrl is held at its settled level for the first 2 ns and the inner nodes of the ring's open bank switches are brought to vdd over the first nanosecond (failure note Open bank nodes drifted with junctions). A 4.5 ns pre-roll from the same state, with no reference and the divider released at 3.5 ns, finds the transistor ring's phase and period from its crossings after 2.1 ns and the divider's first edge. A ring more than 100 ppm off 6 GHz there starts again with vctrl and vc1 moved by the error over the local Kvco, as the lean deck's lock voltage and the fitted ring's settled one miss the transistors' by up to 800 ppm. The reference then places the first sampling edge 3 ps after the settled phase for ten cycles and 3 ps before it for five, and the divider's release is moved by whole divide-by-2 periods so that its first edge lies within a ring period of that sampling edge, inside the dead zone, as after the helper's acquisition. The pfd, dead zone and helper pump run throughout, and slip_clr falls 0.5 ns before the first sampling edge.
+
+The bench prints two counts that project rows hold at 0 at every corner. helper_pulses counts the rising edges of upz and dnz, the pulses that pass the dead zone to the helper pump, after the divider's release in the settling run and both transistor runs. slip_flags counts the slip flags set after the clear in the same runs, with a flag still high as the clear ends counted too.
 
 locked is 1 when the settling run is locked and both transistor runs hold exactly 24 ring cycles in every reference cycle with a correction of the right sign. There the ring cycles are counted between the ring edges nearest successive sampling edges, so a lock phase that passes the ring's crossing keeps its count. A run counts as locked when, over its last 20 reference cycles, every reference cycle holds exactly N ring cycles, the ring's phase at the sampling edges moves by less than 1 ps between the mean of the first five and of the last five of those cycles, and its spread over them stays under a quarter of a ring period. The correction is of the right sign when the gap between the two trajectories over the cycles both ran, 6 ps at the start, ends under 0.8 of it and falls on a fitted line. In CI on 321b2d5 the gap over ten cycles of both runs fell to 0.36 to 0.52 of its start by the fifth cycle, so the run below the lock phase now stops there. spur_dbc and dj_pp_ps come from the output's rising edges over the last six reference cycles of the ten-cycle run, at 50 time steps a ring cycle, and power_mw is the mean supply power of the analog blocks over the same cycles. They are deterministic, and the runs give no random jitter. step_error_pct is printed twice, each under a comment naming its run, and signoff judges both. The first is the largest difference between the settling run's phase trajectory and the model's from the same start, as a share of the measured step. That run's ring is fitted to the same probes as the model's, so an error in Kvco reaches both sides of it (failure note Model agreement read against its own ring). The second comes from the two transistor runs. The model predicts each from its own first sampling edge, with the ring's phase there, vctrl averaged over the ring period before it and vc1, and the figure is the largest difference between the model's gap between the two runs and the measured gap over the cycles both ran, as a share of the first measured gap. The gap cancels the drift that the two runs share. By hand at tt on 4a74b8b the two figures were 10.90% and 3.39%. The same code on the kept raw files of the CI run on fdcc9fe, read without running ngspice, gives 9.29% and 9.91% at ss and 7.19% and 8.36% at ff.
 
