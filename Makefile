@@ -46,7 +46,7 @@ kick: $(VENV)
 
 # ten whole seeds at tt; CI runs the first four
 mismatch: $(VENV)
-	$(PYTHON) -m drisa.mismatchbench --seeds 10 --workdir build/mismatch/tt
+	$(PYTHON) -m drisa.mismatchbench --seeds 10 --workers 4 --workdir build/mismatch/tt
 
 # wscale 2 against the last signoff run in this tree (make test), which must be of this commit
 wireload: $(VENV)
