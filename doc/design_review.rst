@@ -167,6 +167,21 @@ The design was reviewed after the loop had been signed at three corners with the
      - medium
      - `make plants` runs the model bench at tt, ss and ff and writes each plant file from that run's own probes, naming the command and commit in the file.
      - make plants on 7557574, which wrote the three plant files; the logic bench, 17 cases of 17 on the plant of tt, in CI on 9986146
+   * - M2
+     - The ten-cycle runs held the divider and pfd in reset, so the helper was silent by reset rather than by its dead zone, and in the settling run the slip flag rose at 1.8 ns and stayed set, since nothing cleared it.
+     - high
+     - The runs in lock release the transistor divider after a pre-roll, by whole divide-by-2 periods, so that its first edge lies within a ring period of the first sampling edge, with the pfd, dead zone and helper pump running. slip_clr falls 0.5 ns before the first sampling edge of the ten-cycle runs and of the settling run's last 20 cycles. Two project rows hold at 0 the pulses through the dead zone after the release and the slip flags after the clear. The whole transistor loop (make loop-full) and the R9 kick (make kick) start from the same lock state.
+     - loop bench at tt, ss and ff in CI on 905533e, 0 helper pulses and 0 slip flags at every corner, the divider's first edge 74 to 110 ps after the first sampling edge; make kick at tt by hand after 5d25eda, the flag set in the fourth cycle; make loop-full at tt on 430bb3b and 30a4ccb (not locked, 1.02 and 1.08 ps of drift, loop_full on signoff/pending)
+   * - M6
+     - CI cost more than the README said, and on 2 cores its benches' time-outs would bind first.
+     - high
+     - The runs in lock leave out the code buffers and the counter past its input stages, the settling deck also the output buffer past its input stage and the spine, and the model bench runs its probes once each. .ci/run prints its own CPU time at the end of its log, and the README gives each bench's share with an estimate for the flow and the four faults.
+     - .ci/run on a clean clone of 905533e, 108.2 CPU minutes and 25.4 minutes of wall time on 8 cores with four mismatch seeds whole (README section CI time); the 2-core case shown from those CPU figures, not run under taskset
+   * - M7
+     - The gmpump's offset holds a static held difference in lock against slip comparators that trip at 91 to 140 mV, whose inputs add about 24 mV sigma under mismatch, so a part a sigma or two out flags slips in lock.
+     - medium
+     - Reviewed first (Review of the slip threshold, the pump's offset and the preset's hold power): the pump's random offset, not its systematic part, sets the margin, so the replica is not built and the threshold is to be referred to the held difference's slow average. Three attempts at that comparator are recorded on branch m7-slipavg, none landed, and mismatch_slip_flags, slipdet_threshold, slipdet_window and gmpump_offset stay on signoff/pending with their figures.
+     - mismatch bench in CI on 905533e, slip flags in seeds 2 and 4; the attempts' slipdet benches, mismatch benches and kick runs, listed under mismatch_slip_flags on signoff/pending
 
 Review of the trim on the local Kvco
 ------------------------------------
@@ -280,13 +295,13 @@ Review row M7 found the slip flag at risk in lock under mismatch, and the pendin
    * - A-S1, B-S1
      - No fixed threshold clears 4 sigma of static mismatch with or without the replica, even before noise (390 to 475 mV would be needed against a held peak of 0.37 to 0.40 V).
      - high
-     - A static preamplifier on sp and sn, its output averaged over about 64 holds and re-seeded at slip_clr, and comparators of the output against its shifted average.
-     - slipdet bench at tt, ss and ff; the mismatch bench's four seeds; the R9 kick at tt
+     - A static preamplifier on sp and sn, its output averaged over 32 to 64 holds and re-seeded at slip_clr, and comparators of the output against its shifted average. Three attempts are recorded on branch m7-slipavg and none is landed, so the fixed-threshold comparator stays in the design.
+     - the attempts' slipdet benches, mismatch benches and kick runs (mismatch_slip_flags on signoff/pending)
    * - A-S2, B-S2
      - At a common mode of 0.15 V the flag sets only inside a window that ends below the held peak (slipdet_window), so a fast slip can step over it.
      - high
-     - The new bench sweeps the difference from the threshold to full swing at common modes of 0.15 and 0.35 V.
-     - slipdet bench at tt, ss and ff
+     - The attempts' bench sweeps the difference from 0.2 V to full swing at common modes of 0.15 and 0.35 V. The landed comparator keeps its window, and slipdet_window stays on signoff/pending.
+     - attempt 2's slipdet bench at tt, ss and ff on m7-slipavg (flag set over the whole sweep at every corner)
    * - A-S3, B-S3
      - No run gives the held difference's noise a sample, which with 1.0 to 1.4 ps of random jitter is 14 to 21 mV, and the threshold must clear 7 to 8.3 sigma of it on a part at 4 sigma of static offset. Transient runs cannot show it, since ngspice's devices are silent.
      - high
@@ -295,8 +310,8 @@ Review row M7 found the slip flag at risk in lock under mismatch, and the pendin
    * - B-S4
      - The average's time constant must let the loop lock within 4 us, while a slip of one to three cycles must not pull it along.
      - medium
-     - The averages move by about a 65th of the difference each hold, and are re-seeded at slip_clr, which the logic pulses as the sampling step starts.
-     - slipdet bench's settling figure; the model's cold starts
+     - The attempts' averages move by a 37th to a 65th of the difference each hold and are re-seeded at slip_clr, which the logic pulses as the sampling step starts. A seed taken while the sampler tracks set the flag as the clear ended (attempt 2), which attempt 3 addresses.
+     - attempt 2's slipdet bench (32 to 43 cycles) and its kick run at tt (flag set in cycle 0, before the kick)
    * - A-S5, B-S6
      - R9 was shown for one kick at one corner; a slip that completes within a reference cycle samples back near lock.
      - medium

@@ -19,25 +19,31 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 863b249 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 905533e | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
-| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles), signoff run in CI on commit 863b249 | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -63.7 dBc | -68.1 dBc | -51.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.70 ps | 0.32 ps | 1.31 ps | same | schematic |
-| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.54 mW | 1.64 mW | 3.68 mW | same | schematic |
-| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 2.8%, 8.4% | 11.0%, 9.1% | 8.2%, 9.7% | loop bench against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.85 to 13.13 MHz | 9.36 to 11.30 MHz | 12.29 to 13.72 MHz | model bench, same run | model |
-| phase margin after trim, nine N | at least 55 deg | 68.1 to 68.6 deg | 67.4 to 68.4 deg | 67.2 to 67.5 deg | same | model |
+| closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles in the chip's lock state), same run | schematic |
+| helper pulses through the dead zone in lock (project row) | 0 | 0 | 0 | 0 | loop bench, settling, ten-cycle and five-cycle runs, same run | schematic |
+| slip flags after the clear in lock (project row) | 0 | 0 | 0 | 0 | same | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -65.6 dBc | -66.1 dBc | -67.8 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.50 ps | 0.73 ps | 0.64 ps | same | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.54 mW | 1.65 mW | 3.68 mW | same | schematic |
+| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 8.6%, 9.8% | 10.9%, 6.7% | 2.0%, 8.9% | loop bench against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.86 to 13.18 MHz | 9.36 to 11.28 MHz | 12.26 to 13.68 MHz | model bench, same run | model |
+| phase margin after trim, nine N | at least 55 deg | 68.0 to 68.6 deg | 67.4 to 68.4 deg | 67.2 to 67.5 deg | same | model |
 | cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.38 us | 3.22 to 3.40 us | 3.22 to 3.40 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.01 ps | 1.36 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.01 ps | 1.37 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| slip flags in 50 us with 1.5 ps rms of reference jitter (project row) | 0 | 0 | 0 | 0 | model bench's jitter run, same run | model |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 18 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
-| least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, overlap alone, same CI run | schematic |
-| spur and jitter over ten mismatch seeds | as above | -64.7 dBc, 0.16 ps | | | mismatch bench by hand (make mismatch) before junctions, not in CI and not rerun | schematic |
+| least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, same run | schematic |
+| spur and jitter over four mismatch seeds, ten cycles in lock | as above | -62.3 dBc, 0.30 ps | | | same | schematic |
+| slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 1 in seeds 2 and 4, missed | | | same | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 863b249 ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending (spur_mismatch, dj_mismatch, logic_setup, logic_hold, logic_routing). It took 21.4 minutes of wall time on 8 cores and 143.1 CPU minutes in all, the user and system time of the whole run read with GNU time, and 648 unit tests passed. The loop bench's runs there took 4.2, 9.4, 7.5 and 4.1 CPU minutes at tt (probes, settling run, ten cycles, five cycles), 4.4, 9.3, 7.2 and 4.0 at ss and 4.6, 10.3, 7.1 and 4.0 at ff. The settling runs locked with a drift of 0.31 (tt), 0.10 (ss) and 0.80 ps (ff) over their last 20 cycles. Two CI runs before it, on adb494e and f0c0f53, failed at ff, where the settling run drifted 1.48 and 2.00 ps (failure note Settling run kicked at its start), and one on e9fcb14 failed there with the trim on code 2 (failure note Trim target that followed the band).
+The CI run on commit 905533e ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending (logic_setup, logic_hold, logic_routing and mismatch_slip_flags). It took 25.4 minutes of wall time on 8 cores and 108.2 CPU minutes in all, and 669 unit tests passed. The section CI time below gives each bench's share. The commits after it changed the README, the design review, failure notes, doc/crossings.md (written by make crossings), signoff/pending and the mismatch bench's priority and worker count in the configuration and the Makefile.
+
+The mismatch slip row is missed. The slip comparators' fixed threshold of 105 to 140 mV meets a held difference in lock that carries the gmpump's random input offset, 51 to 56 mV sigma under the specification's mismatch, so seeds 2 and 4 set the flag in lock. The review of the slip threshold (doc/design_review.rst) chose a threshold referred to the held difference's slow average, which takes out the pump's offset whatever its size, and three attempts at it are recorded under mismatch_slip_flags on signoff/pending.
 
 The bandwidth row is met with one trim target at every band, read on the local Kvco from the three preset taps nearest the lock (failure note Trim target that followed the band). Its least margin is at ss, N = 20 (9.36 MHz), and its highest figure at ff, N = 16 (13.72 MHz, above the 13.6 MHz that the calibration aimed at). The sampler's gain and the pump's gm x R are neither measured nor held (loop_gain_hold on signoff/pending), and they set most of the spread between the corners. The model bench's runs at loop gain x0.77 and x1.27 are printed beside the rows and judged by none.
 
@@ -80,7 +86,7 @@ The preset holds the filter at five taps of a 3 kOhm ladder, 5/14 to 9/14 of vdd
 | current into vc1 and vctrl released, at 0.2, 0.3, 0.4 and 0.5 V | -0.01, -0.11, -0.35, -0.82 nA | +2.31, +0.005, -0.52, -4.67 nA | -0.03, -0.14, -0.47, -1.10 nA |
 | released drift of the free filter in 1 us, worst (at 0.5 V) and at 0.2 V | 65.5 and 0.4 uV | 309.9 and 154.6 uV | 110.5 and 2.6 uV |
 
-All figures in this table come from `signoff sim signoff/drisa.toml preset --corner tt` (then ss and ff) by hand on ec46925, on the schematic. Against the three-tap preset in the runs behind the earlier rows (make blocks at tt on 4ff9583, the plain ss and ff runs of make crossings on 26c2d39, and 338.3 uV of drift at ss after the supply ramp) the hold power and the levels at 5/14, 7/14 and 9/14 are the same to the digits printed there, and the power released is within 1.1%. The released drift at 0.5 V fell at ss from 338.3 to 309.9 uV in 1 us and rose at tt from 14.6 to 65.5 uV and at ff from 23.9 to 110.5 uV, because the nmos gates' drain leakage with the gate at 0 V stays at every temperature (about 2 pA a fin at 0.5 V, most of it into the bulk, in a single device by hand at tt), while the pmos gates' leakage that they replace appears only when hot. settle_ns now ends at 7/14, where the start-up sequence presets the filter, rather than at 5/14 and 9/14. The plan asks for 2 mV at the end of the 16 settling cycles at every corner, and the worst step, 8/14 to 6/14 at ss, leaves 1.40 mV there.
+All figures in this table come from `signoff sim signoff/drisa.toml preset --corner tt` (then ss and ff) by hand on ec46925, on the schematic. Against the three-tap preset in the runs behind the earlier rows (make blocks at tt on 4ff9583, the plain ss and ff runs of make crossings on 26c2d39, and 338.3 uV of drift at ss after the supply ramp) the hold power and the levels at 5/14, 7/14 and 9/14 are the same to the digits printed there, and the power released is within 1.1%. The released drift at 0.5 V fell at ss from 338.3 to 309.9 uV in 1 us and rose at tt from 14.6 to 65.5 uV and at ff from 23.9 to 110.5 uV, because the nmos gates' drain leakage with the gate at 0 V stays at every temperature (about 2 pA a fin at 0.5 V, most of it into the bulk, in a single device by hand at tt), while the pmos gates' leakage that they replace appears only when hot. settle_ns now ends at 7/14, where the start-up sequence presets the filter, rather than at 5/14 and 9/14. The plan asks for 2 mV at the end of the 16 settling cycles at every corner, and the worst step, 8/14 to 6/14 at ss, leaves 1.40 mV there. The plan's 0.1 mW for the replica and preset is a budget in lock, where the preset is released. The held power flows only while the logic holds a level in calibration, about 480 reference cycles (0.3 nJ at tt), and the review of the slip threshold, the pump's offset and the preset's hold power ruled that it needs no design change, so preset_hold_power left signoff/pending with these figures. The bench now holds each filter's start level through a conductance released before the first code edge, since at ss, 0.665 V and -40 C the operating point dropped the .ic (failure note Preset bench started its filters at the wrong level at slow and cold). By hand at tt after that change it gave the same level error, settle_ns, step settling and power to the digits above (0.40 mV, 65.8 ns, 39.9 ns, 168.2 and 6.8 uW).
 
 ## Closed loop
 
@@ -97,18 +103,24 @@ locked is 1 when the settling run is locked and both transistor runs hold exactl
 
 | loop bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| band, lock voltage, local Kvco | 9, 0.416 V, 2.49 GHz/V | 13, 0.343 V, 2.86 GHz/V | 7, 0.340 V, 4.67 GHz/V |
-| the logic's Kvco, target, trim code and pulse | 2.70 GHz/V, 330 ps GHz/V, 6, 125 ps | 2.56 GHz/V, 462 ps GHz/V, 10, 187 ps | 3.87 GHz/V, 264 ps GHz/V, 3, 73 ps |
-| measured step and settled phase | 13.3 ps, 9.5 ps | 10.0 ps, 16.8 ps | 12.2 ps, 7.4 ps |
-| drift and spread over the last 20 cycles | 0.06 ps, 0.54 ps | 0.07 ps, 0.26 ps | 0.57 ps, 0.70 ps |
-| phase over the ten cycles from 3 ps above | 13.5 to 6.6 ps | 21.1 to 24.0 ps | 11.2 to -1.4 ps |
-| gap of the two runs, first to fifth cycle | 5.9 to 2.5 ps | 6.0 to 2.1 ps | 6.0 to 0.9 ps |
-| helper pulses in any run | 0 | 0 | 0 |
-| CPU minutes in CI: probes, settling run, ten cycles, five cycles | 5.0, 10.9, 9.2, 4.3 | 5.2, 10.0, 7.6, 4.0 | 5.2, 11.2, 9.3, 4.8 |
+| band, lock voltage, local Kvco | 9, 0.416 V, 2.48 GHz/V | 13, 0.343 V, 2.88 GHz/V | 7, 0.341 V, 5.05 GHz/V |
+| trim code and pulse for 420 ps GHz/V on the logic's Kvco | 8, 152.6 ps | 7, 142.5 ps | 3, 73.4 ps |
+| settling run's cycles, measured step and settled phase | 34, 12.7 ps, 9.8 ps | 35, 9.8 ps, 16.9 ps | 53, 12.2 ps, 7.3 ps |
+| drift and spread over the last 20 cycles | 0.30 ps, 0.51 ps | 0.08 ps, 0.37 ps | 0.59 ps, 0.75 ps |
+| pre-roll: ring off 6 GHz, and vctrl moved | -21 ppm | -4 ppm after -1.03 mV | +8 ppm |
+| phase over the ten cycles from 3 ps above | 13.9 to 8.2 ps | 21.1 to 12.3 ps | 11.4 to 5.4 ps |
+| divider's first edge after the first sampling edge | 90 ps | 110 ps | 74 ps |
+| gap of the two runs, first to sixth cycle, measured and model | 6.1 to 2.3 ps, 6.1 to 1.7 ps | 6.0 to 2.7 ps, 6.0 to 2.3 ps | 6.2 to 1.8 ps, 6.2 to 1.2 ps |
+| helper pulses and slip flags in any run after release and clear | 0, 0 | 0, 0 | 0, 0 |
+| CPU minutes: probes, settling run, ten cycles, five cycles | 2.7, 3.9, 3.8, 2.1 | 3.0, 3.9, 3.8, 2.1 | 2.9, 6.2, 4.4, 2.3 |
 
-All figures in this table come from the CI run on commit 9986146, before the trim on the local Kvco, where no run of the loop bench took over 30 CPU minutes. In the CI run on 863b249 the logic's rule gave trim codes 8 (152.6 ps), 7 (142.5 ps) and 3 (73.4 ps) at tt, ss and ff for 420 ps GHz/V, and the table's other rows were not retaken. The whole top level holds 1,226 of the design's own transistors, 622 capacitors and the ring's 66 keepers, with the kit BUFx4 on the reference and the kit BUFx12f spine load, and the settling deck holds 575 of those transistors with the ring, dividers and counter behavioural. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
+All figures in this table come from the CI run on commit 905533e. The whole top level holds 1,226 of the design's own transistors, 622 capacitors and the ring's 66 keepers, with the kit BUFx4 on the reference and the kit BUFx12f spine load. The deck of the runs in lock leaves out 112 code buffer transistors and 216 of the counter's, and the settling deck holds the pfd, dead zone, helper pump and slip detector with the sampler, pulser, gmpump, preset and replica in transistors. Against the CI run on 5d25eda, where the runs in lock held the divider and pfd in reset on the whole top level, the settling run fell from 6.2 to 3.9 CPU minutes at tt, the ten cycles from 5.4 to 3.8 and the five cycles from 2.9 to 2.1. An event-driven (XSPICE) divider and 32 steps a ring cycle were tried first and each stopped the ff run with a time step too small (failure note Behavioural divider stalled the settling deck).
 
-`make loop-full` runs the whole closed loop in transistors at tt from the same probes, preset and 10 ps step. It was run once by hand on the code of commit 9b0681b, before the devices carried junctions, and took 33.0 CPU minutes, and it has not been run since. It did not lock: the divider's first edge came 261 ps before the first sampling edge, the helper's down pulse passed the dead zone and pulled vctrl down by 15 mV, and the ring lost a cycle and was still recovering after 35 reference cycles (drift 50.5 ps, spur -51.3 dBc, deterministic jitter 9.6 ps, 2.37 mW, step_error_pct 280). The failure note Whole transistor loop kicked by its own helper gives the cause. The two-run path above does not depend on it.
+The transistor runs take 50 time steps a ring cycle, fewer than the 200 that notes on jitter ask for. The loop bench with --steps 200 on the runs in transistors, by hand at tt, ss and ff on 30a4ccb, gave spur -66.0, -65.3 and -67.0 dBc and deterministic jitter 0.48, 0.73 and 0.39 ps, against -65.6, -66.1 and -67.8 dBc and 0.50, 0.73 and 0.64 ps at 50 steps in CI. At 50 steps the jitter is at or above the figure at 200 steps and the spur within 0.8 dB of it, so the rows are read at 50 steps, which the budget holds. The ten cycles took 11.4, 11.2 and 11.6 CPU minutes at 200 steps. The ring runs about 0.1% faster at 50 steps than at 200, which the pre-roll's move of vctrl takes up (3.7 mV at tt), so a run at more steps must repeat the pre-roll at its own step.
+
+`make loop-full` runs the whole closed loop in transistors at tt from the lock state of the ten-cycle runs (the pre-roll, the divider released into the dead zone and slip_clr falling before the lock window), with the settling run's 10 ps step on its first sampling edge. On 430bb3b it ran 34 cycles, and on 30a4ccb 46 (the model's count and 12 more), in 16.8 and 21.5 CPU minutes. Neither passed the lock test. Over the last 20 cycles the phase drifted 1.02 and 1.08 ps against the 1 ps bound, rising 0.05 to 0.08 ps a cycle on the slow tail of the filter's zero, with every reference cycle at 24 ring cycles, no helper pulse and no slip flag (spur -66.7 dBc, deterministic jitter 0.23 ps, 2.54 mW and step_error_pct 7.2 on the longer run). A run long enough for the tail would pass 30 CPU minutes, so loop_full stays on signoff/pending with these figures.
+
+`make kick` runs ten cycles in lock at tt from the lean ring's state with 20 fC pushed into vctrl over 100 ps in the middle of the third cycle (review row R9). By hand on the working tree after 5d25eda it kept 24 ring cycles in every reference cycle, moved the phase from 10.7 to 33.3 and 60.6 ps over the next two cycles, and set the slip flag in the fourth cycle with no helper pulse (kick_slip_flags 1, 3.7 CPU minutes).
 
 ## Model and logic
 
@@ -120,18 +132,56 @@ The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
 
-`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on the design with junctions, on 26c2d39 for five of the six and on 3aa9d10 for ss at 0.665 V and -40 C, found every block working at every crossing, with every project row and ring row met. The first run stopped the preset bench at slow and cold on its operating point, which the bench's supply ramp mends (failure note Preset bench lost its operating point at slow and cold on klu). The tightest figures there are the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
+`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on ac78bfd, the landed design with the five-tap preset (the tree then differed from ac78bfd only in README.md and doc/design_review.rst), found every block working at every crossing, with every project row and ring row met, in 86.3 CPU minutes. It now also judges the preset's five levels and its gain-step settling within the 64 ns before each count. The first run of it, on cce1f3c, stopped the preset bench at slow and cold on its operating point, which a hold of the start levels mends (failure note Preset bench started its filters at the wrong level at slow and cold). The tightest figures there are the preset's gain-step settling, 58.6 ns at ss and 58.1 ns at ss, 0.665 V and -40 C against 64 ns, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
-`make mismatch` runs the mismatch bench (drisa/mismatchbench.py) on ten seeds at tt, each in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage from open-loop probes in its own run, and its spur and jitter from ten reference cycles of the whole transistor top level started in lock at N = 24, with vctrl held at the lock voltage for the first 2 ns (failure note Mismatch seeds started their ten cycles off frequency). A seed whose first cycle runs 1 MHz or more off fails. A whole seed takes 16 to 20 CPU minutes, 8 to 12 of them in the ten cycles, so four whole seeds do not fit the CI budget beside the loop bench. CI runs the same four seeds' overlap alone (the mismatch bench with --ring-only), and spur_mismatch and dj_mismatch stay on signoff/pending with the figures of the ten seeds below.
+The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage, trim and lock phase from the loop bench's probes in its own run, and its spur, jitter and slip flags from ten reference cycles of the top level in transistors started in lock at N = 24, in the same lock state as the loop bench's ten cycles (divider released into the dead zone, pfd and helper running, slip_clr falling 0.5 ns before the first sampling edge) after the same pre-roll. A seed whose first cycle runs 1 MHz or more off fails. CI runs seeds 1 to 4 whole, four at once, in 8.8 to 9.2 CPU minutes a seed (ring 2.2, probes 2.2, pre-roll 0.4 to 0.8, ten cycles 3.8 to 3.9 on 905533e). `make mismatch` runs seeds 1 to 10 the same way.
 
-| seeds 1 to 10, tt, schematic before junctions | least | most | limit |
+| seeds 1 to 4, tt, CI on 905533e | least | most | limit |
 | --- | --- | --- | --- |
-| overlap of adjacent bands | 56.2% | 61.0% | at least 20% |
-| reference spur at 6 GHz | at most -32 dBc | -63.7 dBc | -68.1 dBc | -51.3 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter | 0.016 ps | 0.159 ps | at most 3 ps |
-| first cycle off 6 GHz | -0.78 MHz | +0.38 MHz | within 1 MHz |
+| overlap of adjacent bands | 64.9% | 68.1% | at least 20% |
+| reference spur at 6 GHz | -67.8 dBc | -62.3 dBc | at most -32 dBc |
+| deterministic jitter | 0.22 ps | 0.30 ps | at most 3 ps |
+| slip flags after the clear | 0 (seeds 1 and 3) | 1 (seeds 2 and 4) | 0 in every seed (project row) |
+| first cycle off 6 GHz | -0.67 MHz | -0.40 MHz | within 1 MHz |
 
-These come from `make mismatch` by hand before the devices carried junctions, seeds 1 to 6 on the working tree of 303cf36 and seeds 7 to 10 on that of 77ce236 with --resume, whose seed decks are the same, and have not been rerun on the design with junctions. Every seed kept 24 ring cycles in each reference cycle.
+`make mismatch` on ac78bfd ran seeds 1 to 10 in 97.5 CPU minutes and 31 minutes of wall time, four at a time. Every seed kept 24 ring cycles in each reference cycle, and five of the ten set the slip flag in lock, which is the mismatch slip row's miss (review row M7).
+
+| seeds 1 to 10, tt, make mismatch on ac78bfd | least | most | limit |
+| --- | --- | --- | --- |
+| overlap of adjacent bands | 64.1% | 68.1% | at least 20% |
+| reference spur at 6 GHz | -68.7 dBc | -62.3 dBc | at most -32 dBc |
+| deterministic jitter | 0.22 ps | 0.35 ps | at most 3 ps |
+| slip flags after the clear | 0 (seeds 1, 3, 6, 9, 10) | 1 (seeds 2, 4, 5, 7, 8) | 0 in every seed (project row) |
+| first cycle off 6 GHz | -0.73 MHz | -0.40 MHz | within 1 MHz |
+
+## CI time
+
+.ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. On the clean clone of 905533e that was 107 min 36 s of user and 35 s of system time, 108.2 CPU minutes, which GNU time around the run also gave, in 25.4 minutes of wall time on 8 cores. A by-hand mismatch run of four seeds and a kick run shared the machine for 12 of those minutes, and the mismatch bench then ran at nice 10 and took 20.5 minutes of wall time for its 36 CPU minutes, so it now runs at the loop bench's priority. The benches print their own CPU time, and the table gives each bench's share of that run.
+
+| part of the CI run on 905533e | CPU minutes | where it is read |
+| --- | --- | --- |
+| loop bench at tt, ss, ff | 12.4, 12.9, 15.7 | its cpu_minutes lines and the probes' line |
+| mismatch bench, four seeds | 36.1 | its last line |
+| model bench at tt, ss, ff | 5.7, 6.0, 5.6 | its CPU minutes in all |
+| ring bench at tt, ss, ff | 2.3, 2.2, 2.4 | its run time line |
+| logic bench | 0.5 | its cpu_seconds |
+| deadzone and pulser decks at three corners, unit tests, the venv and signoff itself | 6.5 | the rest of the run's total |
+| the run in all | 108.2 | the log's last lines |
+
+The logic's flow and the four faults are not built yet, and the table below is an estimate of what they add. A fault reruns its row's bench at every corner. signoff runs the faults side by side after the other checks, so their longest one adds to the wall time.
+
+| still to come, estimate | CPU minutes | wall minutes on 8 cores |
+| --- | --- | --- |
+| the flow on drisa_ctrl, synthesis to route and timing at two corners | 8 | 8, beside the loop bench |
+| fault that moves a model row, the model bench at three corners | 17.3 | 6 |
+| second circuit fault, on the deadzone or pulser deck | 2 | 1 |
+| logic fault, the logic bench | 0.5 | 1 |
+| layout fault, the flow again | 8 | 8 |
+| with the CI run above | 144 | about 26 without a second job on the machine |
+
+The loop bench at ff is the longest chain, 15.1 minutes from its start to its end in that run, and the mismatch bench's seeds take about 9.5 minutes each when they have a core. The estimate leaves 56 CPU minutes and about 4 minutes of wall time inside the 200 CPU minutes and 30 minutes that CI may take.
+
+On a machine with 2 cores signoff runs two benches at a time in the configuration's order (its pool has as many places as the cores, and at least two), so each bench has about one core. Each bench's time-out then holds with the CPU figures above: the loop bench needs at most 16 minutes a corner against 50, the mismatch bench 36 minutes against 60 (its four seeds share the one core), the model bench 6 against 40, the ring bench 2.5 against 20 and the logic bench 0.5 against 10. The whole run with the estimate would take about 72 minutes there, inside CI's 120. .ci/run was not run under taskset on 2 cores.
 
 ## Devices
 
@@ -185,8 +235,9 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make test | unit tests beside signoff on every configuration |
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
-| make loop-full | the whole transistor closed loop at tt, outside CI |
-| make mismatch | mismatch bench, ten seeds at tt |
+| make loop-full | the whole transistor closed loop at tt from the lock state, outside CI |
+| make kick | ten cycles in lock at tt with a 20 fC kick into vctrl (review row R9), outside CI |
+| make mismatch | mismatch bench, ten seeds at tt, four at a time |
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
 | make plots | the committed plots, each from its own run |
