@@ -1,9 +1,7 @@
 .subckt slipdet_cmp vdd vss inx refx iny refy clk vbp ox oy
-* strongarm latch with pmos inputs for the low common mode of sp and sn; ox
-* goes high when inx - iny lies below refy - refx. The signal pair and the
-* reference pair have tails of their own, so each pair's current split
-* depends on its own difference only, and the threshold does not move with
-* the common mode of sp and sn. The tails run while clk is high too, so the
+* strongarm latch with pmos inputs; ox goes high when inx - iny lies below
+* refy - refx. Each pair has a tail of its own, so its current split depends
+* on its own difference only. The tails run while clk is high too, so the
 * split is settled when the latch is released. Each tail is a stack of three
 * that keeps the two tails equal although their drains sit at different
 * voltages.
@@ -13,10 +11,10 @@ Nts3 ts vbp ts2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-0
 Ntr1 tr1 vbp vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ 4 uA tail
 Ntr2 tr2 vbp tr1 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ 4 uA tail
 Ntr3 tr vbp tr2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ 4 uA tail
-Nix a inx ts vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ signal input, 2 fins for 12 mV offset sigma
-Niy b iny ts vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ signal input, 2 fins for 12 mV offset sigma
-Nrx a refx tr vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ reference input, matches the signal pair
-Nry b refy tr vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ reference input, matches the signal pair
+Nix a inx ts vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ 4 fins, 8.5 mV offset sigma
+Niy b iny ts vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ 4 fins, 8.5 mV offset sigma
+Nrx a refx tr vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ matches the other pair
+Nry b refy tr vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 pdej=1.58e-07 $ matches the other pair
 Npx ox oy a vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, latch regenerates in a few ps
 Npy oy ox b vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, latch regenerates in a few ps
 Nnx ox oy vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, latch regenerates in a few ps
@@ -36,15 +34,86 @@ Cw7 tr1 vss {0.15f*wscale}
 Cw8 tr2 vss {0.15f*wscale}
 .ends
 
+.subckt slipdet_avg vss q a bm bt smp trf clr
+* one average: cs takes q against bm during the pulse and gives its charge to
+* ca against bt between pulses, so a settles at the mean of q plus bt - bm.
+* clr ties a to q while bt sits at bm, and bt then steps by the shift.
+Cs ct cb {0.5f*cscale}
+Ca a bt {32f*cscale}
+Nst ct smp q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
+Nsb cb smp bm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
+Ntt ct trf a vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by 1/65 a cycle
+Ntb cb trf bt vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by 1/65 a cycle
+Nsd a clr q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ seed, ca follows q within 1 ns
+
+Cw1 ct vss {0.15f*wscale}
+Cw2 cb vss {0.15f*wscale}
+.ends
+
 .subckt slipdet vdd vss sp sn pulse upz dnz vbn clr slip
-* reference pair: 0.429 and 0.214 of vdd, 0.15 V apart at 0.7 V. The pairs
-* balance statically at the reference difference, but the latch decides
-* while its inner nodes rise, so the threshold is near 0.125 V at tt. With
-* the junctions' load on the latch, 0.2 V apart gave 137 mV at tt and no
-* trip at a common mode of 0.15 V and ss.
-R1 vdd rh {160k*rscale}
-R2 rh rl {60k*rscale}
-R3 rl vss {60k*rscale}
+* preamplifier: qp - qn is sp - sn times about 1.8, with a common mode near
+* 0.22 V whatever the common mode of sp and sn
+Nua1 u1a vbp vdd vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail, stacked as the comparators' tails
+Nua2 u2a vbp u1a vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
+Nua3 ua vbp u2a vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
+Nub1 u1b vbp vdd vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
+Nub2 u2b vbp u1b vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
+Nub3 ub vbp u2b vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
+Npa qn sp ua vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07 $ 8 fins, 8.5 mV offset sigma, cancelled by the average
+Npb qp sn ub vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07 $ 8 fins, 8.5 mV offset sigma, cancelled by the average
+Rd ua ub {20k*rscale} $ degeneration, linear past the held peak
+Rlp qp vss {22k*rscale} $ load, 35 ps with the averages' switches
+Rln qn vss {22k*rscale} $ load, 35 ps with the averages' switches
+
+* shift ladder; vh - vl is the threshold at qp - qn, a ratio of vdd
+R1 vdd vh {111.4k*rscale}
+R2 vh vm {31.4k*rscale}
+R3 vm vl {31.4k*rscale}
+R4 vl vss {25.7k*rscale}
+Cdh vh vss {20f*cscale}
+Cdm vm vss {20f*cscale}
+Cdl vl vss {20f*cscale}
+
+* bp and bn sit at vm while clr is high, then at vh and vl
+Nbp1 bp clr vm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nbp2 bp clrb vh vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nbn1 bn clr vm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nbn2 bn clrb vl vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nci1 clrb clr vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
+Nci2 clrb clr vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
+Nci3 clrd clrb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr delay
+Nci4 clrd clrb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr delay
+
+* the comparators stay in reset while clr is high and decide once bp and bn
+* have stepped, since the averages then equal qp and qn
+Nck1 ckb pulse vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and clrd
+Nck2 ckb clrd vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and clrd
+Nck3 ckb pulse g10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nck4 g10 clrd vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nck5 ck ckb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ drives eight reset gates
+Nck6 ck ckb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ drives eight reset gates
+
+* smp is the pulse less its first 20 ps, trf its complement with a gap at each edge
+Npi1 pb pulse vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, one gate on pulse
+Npi2 pb pulse vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, one gate on pulse
+Npi3 pd pb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, delay
+Npi4 pd pb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, delay
+Nna1 nsm pulse g8 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nand of pulse and pd
+Nna2 g8 pd vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nand of pulse and pd
+Nna3 nsm pulse vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nand of pulse and pd
+Nna4 nsm pd vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nand of pulse and pd
+Nsi1 smp nsm vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ drives eight switch gates
+Nsi2 smp nsm vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ drives eight switch gates
+Nno1 trf pulse vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and smp
+Nno2 trf smp vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and smp
+Nno3 trf smp g9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives eight switch gates
+Nno4 g9 pulse vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives eight switch gates
+
+* averages of qp and qn, each shifted up and down
+Xapp vss qp app vm bp smp trf clr slipdet_avg
+Xapm vss qp apm vm bn smp trf clr slipdet_avg
+Xanp vss qn anp vm bp smp trf clr slipdet_avg
+Xanm vss qn anm vm bn smp trf clr slipdet_avg
 
 * tail bias from vbn, 5 uA
 Nb1 vbp vbn vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ half the 10 uA of 2 fins at vbn
@@ -52,10 +121,12 @@ Nb2 vbp vbp b1 vdd pmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=1.85
 Nb3 b1 vbp b2 vdd pmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=1.85e-07 pdej=1.85e-07 $ three 5-fin devices in series, tail mirror diode
 Nb4 b2 vbp vdd vdd pmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=1.85e-07 pdej=1.85e-07 $ three 5-fin devices in series, tail mirror diode
 
-* the comparators reset while pulse is high and decide on its falling
-* edge, inside the hold, so their kickback lands after the gmpump's window
-Xp vdd vss sn rh sp rl pulse vbp op opb slipdet_cmp
-Xn vdd vss sp rh sn rl pulse vbp on onb slipdet_cmp
+* each comparator sets its side when qp - qn passes its shifted average; its
+* pairs compare qp with one average and qn with the other, so both sit near
+* balance at the threshold. They decide on the falling edge of pulse, inside
+* the hold, and their kickback lands on qp and qn, not on sp and sn.
+Xp vdd vss app qn qp anm ck vbp op opb slipdet_cmp
+Xn vdd vss anp qp qn apm ck vbp on onb slipdet_cmp
 
 * set when a comparator has decided and the other side has fallen back
 Nip1 opn op vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, 250 MHz logic
@@ -98,25 +169,52 @@ Nfb4 g7 y vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=1.58e-07 
 Cw1 vbp vss {0.15f*wscale}
 Cw2 b1 vss {0.15f*wscale}
 Cw3 b2 vss {0.15f*wscale}
-Cw4 rh vss {0.15f*wscale}
-Cw5 rl vss {0.15f*wscale}
-Cw6 op vss {0.15f*wscale}
-Cw7 opb vss {0.15f*wscale}
-Cw8 on vss {0.15f*wscale}
-Cw9 onb vss {0.15f*wscale}
-Cw10 opn vss {0.15f*wscale}
-Cw11 onn vss {0.15f*wscale}
-Cw12 cp vss {0.15f*wscale}
-Cw13 cn vss {0.15f*wscale}
-Cw14 g1 vss {0.15f*wscale}
-Cw15 g2 vss {0.15f*wscale}
-Cw16 sa vss {0.15f*wscale}
-Cw17 sb vss {0.15f*wscale}
-Cw18 g3 vss {0.15f*wscale}
-Cw19 g4 vss {0.15f*wscale}
-Cw20 s vss {0.15f*wscale}
-Cw21 g5 vss {0.15f*wscale}
-Cw22 y vss {0.15f*wscale}
-Cw23 g6 vss {0.15f*wscale}
-Cw24 g7 vss {0.15f*wscale}
+Cw4 op vss {0.15f*wscale}
+Cw5 opb vss {0.15f*wscale}
+Cw6 on vss {0.15f*wscale}
+Cw7 onb vss {0.15f*wscale}
+Cw8 opn vss {0.15f*wscale}
+Cw9 onn vss {0.15f*wscale}
+Cw10 cp vss {0.15f*wscale}
+Cw11 cn vss {0.15f*wscale}
+Cw12 g1 vss {0.15f*wscale}
+Cw13 g2 vss {0.15f*wscale}
+Cw14 sa vss {0.15f*wscale}
+Cw15 sb vss {0.15f*wscale}
+Cw16 g3 vss {0.15f*wscale}
+Cw17 g4 vss {0.15f*wscale}
+Cw18 s vss {0.15f*wscale}
+Cw19 g5 vss {0.15f*wscale}
+Cw20 y vss {0.15f*wscale}
+Cw21 g6 vss {0.15f*wscale}
+Cw22 g7 vss {0.15f*wscale}
+Cw23 ua vss {0.15f*wscale}
+Cw24 ub vss {0.15f*wscale}
+Cw25 u1a vss {0.15f*wscale}
+Cw26 u2a vss {0.15f*wscale}
+Cw27 u1b vss {0.15f*wscale}
+Cw28 u2b vss {0.15f*wscale}
+Cw29 qp vss {0.15f*wscale}
+Cw30 qn vss {0.15f*wscale}
+Cw31 vh vss {0.15f*wscale}
+Cw32 vm vss {0.15f*wscale}
+Cw33 vl vss {0.15f*wscale}
+Cw34 bp vss {0.15f*wscale}
+Cw35 bn vss {0.15f*wscale}
+Cw36 clrb vss {0.15f*wscale}
+Cw37 pb vss {0.15f*wscale}
+Cw38 pd vss {0.15f*wscale}
+Cw39 nsm vss {0.15f*wscale}
+Cw40 g8 vss {0.15f*wscale}
+Cw41 smp vss {0.15f*wscale}
+Cw42 trf vss {0.15f*wscale}
+Cw43 g9 vss {0.15f*wscale}
+Cw44 app vss {0.15f*wscale}
+Cw45 apm vss {0.15f*wscale}
+Cw46 anp vss {0.15f*wscale}
+Cw47 anm vss {0.15f*wscale}
+Cw48 clrd vss {0.15f*wscale}
+Cw49 ckb vss {0.15f*wscale}
+Cw50 g10 vss {0.15f*wscale}
+Cw51 ck vss {0.15f*wscale}
 .ends

@@ -33,9 +33,13 @@ LOCK_DRIFT = 1e-12
 EDGE_TOLERANCE = 1e-17
 # of a reference period, far beyond a real clock's, so that jitter given in ps is refused
 MOST_JITTER = 0.1
+# the slip detector compares each held difference with its own average, which moves by a
+# 65th of the difference a hold (cs to ca, slipdet bench settle_cycles) and starts from zero
+# at slip_clr, as it is seeded in the track phase
+SLIP_AVERAGE_CYCLES = 65
 # the plant's state between two clks cycles
 STATE_NUMBERS = ("time", "nominal", "vctrl", "vc1", "phase", "osc_phase", "next_divide",
-                 "pulse_start", "pump")
+                 "pulse_start", "pump", "held_average")
 STATE_COUNTS = ("count", "slips", "band", "pfd", "pulse_id", "helper", "sequence", "helper_passed")
 STATE_FLAGS = ("osc_running", "slip", "divider_running", "reference_high", "pulse_delayed")
 STATE_LISTS = ("phases", "edges", "pulses")
@@ -304,7 +308,8 @@ class Plant:
 
     slips counts the slip flag's settings by the strobe or the dead zone, held
     is the held difference sampled at the last clks edge (None with sspd_en
-    low), and pulses holds each PFD pulse's width, positive for up."""
+    low), held_average the slip detector's slow average of it, and pulses holds
+    each PFD pulse's width, positive for up."""
 
     def __init__(self, params, n, offset=0.0):
         if not isinstance(params, Params):
@@ -349,6 +354,7 @@ class Plant:
         self.helper_passed = 0
 
         self.held = None
+        self.held_average = 0.0
         self.phases = []
         self.edges = []
         self.pulses = []
@@ -511,6 +517,7 @@ class Plant:
 
         if values["slip_clr"]:
             self.slip = False
+            self.held_average = 0.0
         level = self._held_level()
         if level is not None:
             self.vctrl = self.vc1 = level
@@ -544,7 +551,9 @@ class Plant:
             stop = start + float(self.params.pulse_width_s[values["trim"]])
             self._schedule(start, "pump_on", current)
             self._schedule(stop, "pump_off")
-            self._schedule(stop, "strobe", abs(held) > self.params.slip_threshold_v)
+            self._schedule(stop, "strobe",
+                           abs(held - self.held_average) > self.params.slip_threshold_v)
+            self.held_average += (held - self.held_average) / SLIP_AVERAGE_CYCLES
 
         self.nominal += self.reference_period
         self._run_to(self.nominal + float(jitter))
