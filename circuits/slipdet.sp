@@ -38,21 +38,21 @@ Cw8 tr2 vss {0.15f*wscale}
 * one average: cs takes q against bm during the pulse and gives its charge to
 * ca against bt between pulses, so a settles at the mean of q plus bt - bm.
 * clr ties a to q while bt sits at bm, and bt then steps by the shift.
-Cs ct cb {0.5f*cscale}
-Ca a bt {32f*cscale}
+Cs ct cb {0.5f*cscale} $ with its switches' junctions about 1/37 of ca
+Ca a bt {23.5f*cscale} $ time constant about 37 cycles
 Nst ct smp q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
 Nsb cb smp bm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
-Ntt ct trf a vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by 1/65 a cycle
-Ntb cb trf bt vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by 1/65 a cycle
+Ntt ct trf a vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by about 1/37 a cycle
+Ntb cb trf bt vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by about 1/37 a cycle
 Nsd a clr q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ seed, ca follows q within 1 ns
 
 Cw1 ct vss {0.15f*wscale}
 Cw2 cb vss {0.15f*wscale}
 .ends
 
-.subckt slipdet vdd vss sp sn pulse upz dnz vbn clr slip
-* preamplifier: qp - qn is sp - sn times about 1.8, with a common mode near
-* 0.22 V whatever the common mode of sp and sn
+.subckt slipdet_pre vdd vss sp sn vbp qp qn
+* qp - qn is sp - sn times about 1.2; the replica copies it so that the shift
+* it makes follows the same gain
 Nua1 u1a vbp vdd vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail, stacked as the comparators' tails
 Nua2 u2a vbp u1a vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
 Nua3 ua vbp u2a vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
@@ -61,24 +61,41 @@ Nub2 u2b vbp u1b vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2
 Nub3 ub vbp u2b vdd pmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=3.2e-07 pdej=3.2e-07 $ 10 uA tail
 Npa qn sp ua vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07 $ 8 fins, 8.5 mV offset sigma, cancelled by the average
 Npb qp sn ub vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=2.66e-07 pdej=2.66e-07 $ 8 fins, 8.5 mV offset sigma, cancelled by the average
-Rd ua ub {20k*rscale} $ degeneration, linear past the held peak
-Rlp qp vss {22k*rscale} $ load, 35 ps with the averages' switches
-Rln qn vss {22k*rscale} $ load, 35 ps with the averages' switches
+Rd ua ub {14k*rscale} $ degeneration, linear past the held peak
+Rlp qp vss {15k*rscale} $ load, outputs near 0.15 V keep the pair saturated at low common mode
+Rln qn vss {15k*rscale} $ load, outputs near 0.15 V keep the pair saturated at low common mode
 
-* shift ladder; vh - vl is the threshold at qp - qn, a ratio of vdd
-R1 vdd vh {111.4k*rscale}
-R2 vh vm {31.4k*rscale}
-R3 vm vl {31.4k*rscale}
-R4 vl vss {25.7k*rscale}
-Cdh vh vss {20f*cscale}
-Cdm vm vss {20f*cscale}
-Cdl vl vss {20f*cscale}
+Cw1 ua vss {0.15f*wscale}
+Cw2 ub vss {0.15f*wscale}
+Cw3 u1a vss {0.15f*wscale}
+Cw4 u2a vss {0.15f*wscale}
+Cw5 u1b vss {0.15f*wscale}
+Cw6 u2b vss {0.15f*wscale}
+.ends
 
-* bp and bn sit at vm while clr is high, then at vh and vl
+.subckt slipdet vdd vss sp sn pulse upz dnz vbn clr slip
+* preamplifier on sp and sn, and its replica on a ladder difference; the shift
+* rp - rn is the replica's output, so the threshold at sp - sn stays near
+* rip - rin whatever the preamplifier's gain
+Xpa vdd vss sp sn vbp qp qn slipdet_pre
+Xpr vdd vss rip rin vbp rp rn slipdet_pre
+
+* replica inputs 0.215 V apart about 0.13 V, below the held common mode
+R1 vdd rip {132k*rscale} $ rip at 0.34 of vdd
+R2 rip vm {25k*rscale} $ vm near the outputs' common mode
+R3 vm rin {36.4k*rscale} $ rin at 0.032 of vdd
+R4 rin vss {6.4k*rscale} $ 3.5 uA through the ladder
+Cdh rip vss {20f*cscale} $ steadies the replica's inputs
+Cdm vm vss {20f*cscale} $ takes the switches' charge at clr
+Cdl rin vss {20f*cscale} $ steadies the replica's inputs
+Cdp rp vss {20f*cscale} $ takes the averages' charge as bp steps
+Cdn rn vss {20f*cscale} $ takes the averages' charge as bn steps
+
+* bp and bn sit at vm while clr is high, then at rp and rn
 Nbp1 bp clr vm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
-Nbp2 bp clrb vh vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nbp2 bp clrb rp vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
 Nbn1 bn clr vm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
-Nbn2 bn clrb vl vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
+Nbn2 bn clrb rn vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
 Nci1 clrb clr vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
 Nci2 clrb clr vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
 Nci3 clrd clrb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr delay
@@ -188,33 +205,29 @@ Cw19 g5 vss {0.15f*wscale}
 Cw20 y vss {0.15f*wscale}
 Cw21 g6 vss {0.15f*wscale}
 Cw22 g7 vss {0.15f*wscale}
-Cw23 ua vss {0.15f*wscale}
-Cw24 ub vss {0.15f*wscale}
-Cw25 u1a vss {0.15f*wscale}
-Cw26 u2a vss {0.15f*wscale}
-Cw27 u1b vss {0.15f*wscale}
-Cw28 u2b vss {0.15f*wscale}
-Cw29 qp vss {0.15f*wscale}
-Cw30 qn vss {0.15f*wscale}
-Cw31 vh vss {0.15f*wscale}
-Cw32 vm vss {0.15f*wscale}
-Cw33 vl vss {0.15f*wscale}
-Cw34 bp vss {0.15f*wscale}
-Cw35 bn vss {0.15f*wscale}
-Cw36 clrb vss {0.15f*wscale}
-Cw37 pb vss {0.15f*wscale}
-Cw38 pd vss {0.15f*wscale}
-Cw39 nsm vss {0.15f*wscale}
-Cw40 g8 vss {0.15f*wscale}
-Cw41 smp vss {0.15f*wscale}
-Cw42 trf vss {0.15f*wscale}
-Cw43 g9 vss {0.15f*wscale}
-Cw44 app vss {0.15f*wscale}
-Cw45 apm vss {0.15f*wscale}
-Cw46 anp vss {0.15f*wscale}
-Cw47 anm vss {0.15f*wscale}
-Cw48 clrd vss {0.15f*wscale}
-Cw49 ckb vss {0.15f*wscale}
-Cw50 g10 vss {0.15f*wscale}
-Cw51 ck vss {0.15f*wscale}
+Cw23 qp vss {0.15f*wscale}
+Cw24 qn vss {0.15f*wscale}
+Cw25 rip vss {0.15f*wscale}
+Cw26 vm vss {0.15f*wscale}
+Cw27 rin vss {0.15f*wscale}
+Cw28 bp vss {0.15f*wscale}
+Cw29 bn vss {0.15f*wscale}
+Cw30 clrb vss {0.15f*wscale}
+Cw31 pb vss {0.15f*wscale}
+Cw32 pd vss {0.15f*wscale}
+Cw33 nsm vss {0.15f*wscale}
+Cw34 g8 vss {0.15f*wscale}
+Cw35 smp vss {0.15f*wscale}
+Cw36 trf vss {0.15f*wscale}
+Cw37 g9 vss {0.15f*wscale}
+Cw38 app vss {0.15f*wscale}
+Cw39 apm vss {0.15f*wscale}
+Cw40 anp vss {0.15f*wscale}
+Cw41 anm vss {0.15f*wscale}
+Cw42 clrd vss {0.15f*wscale}
+Cw43 ckb vss {0.15f*wscale}
+Cw44 g10 vss {0.15f*wscale}
+Cw45 ck vss {0.15f*wscale}
+Cw46 rp vss {0.15f*wscale}
+Cw47 rn vss {0.15f*wscale}
 .ends

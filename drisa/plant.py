@@ -34,9 +34,9 @@ EDGE_TOLERANCE = 1e-17
 # of a reference period, far beyond a real clock's, so that jitter given in ps is refused
 MOST_JITTER = 0.1
 # the slip detector compares each held difference with its own average, which moves by a
-# 65th of the difference a hold (cs to ca, slipdet bench settle_cycles) and starts from zero
-# at slip_clr, as it is seeded in the track phase
-SLIP_AVERAGE_CYCLES = 65
+# 37th of the difference a hold (slipdet bench settle_cycles at tt, cs with its switches'
+# junctions against ca) and starts from zero at slip_clr, as it is seeded in the track phase
+SLIP_AVERAGE_CYCLES = 37
 # the plant's state between two clks cycles
 STATE_NUMBERS = ("time", "nominal", "vctrl", "vc1", "phase", "osc_phase", "next_divide",
                  "pulse_start", "pump", "held_average")

@@ -649,10 +649,10 @@ def test_jitter_run_without_jitter(half_period_lock):
 
 @pytest.mark.parametrize("late, slips", [(10 * PS, 0), (20 * PS, 2)])
 def test_jitter_run_two_late_edges(half_period_lock, late, slips):
-    # two edges in a row late by the same time, one of them the PFD's; the held difference
-    # reaches the slip threshold at about 16 ps
+    # two edges in a row late by the same time, the first of them the PFD's; the held
+    # difference reaches the slip threshold at about 16 ps
     offsets = np.zeros(300)
-    offsets[100:102] = late
+    offsets[101:103] = late
     run = mb.jitter_run(resumed(half_period_lock), offsets)
     assert run["slips"] == slips
     assert run["pulse"] / PS == pytest.approx(125.0 + late / PS, abs=0.2)
