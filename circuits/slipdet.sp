@@ -34,17 +34,17 @@ Cw7 tr1 vss {0.15f*wscale}
 Cw8 tr2 vss {0.15f*wscale}
 .ends
 
-.subckt slipdet_avg vss q a bm bt smp trf clr
+.subckt slipdet_avg vss q a bm bt smp trf sd
 * one average: cs takes q against bm during the pulse and gives its charge to
 * ca against bt between pulses, so a settles at the mean of q plus bt - bm.
-* clr ties a to q while bt sits at bm, and bt then steps by the shift.
+* sd ties a to q while bt sits at bm, and bt then steps by the shift.
 Cs ct cb {0.5f*cscale} $ with its switches' junctions about 1/37 of ca
 Ca a bt {23.5f*cscale} $ time constant about 37 cycles
 Nst ct smp q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
 Nsb cb smp bm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, cs settles in 20 ps
 Ntt ct trf a vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by about 1/37 a cycle
 Ntb cb trf bt vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, a moves by about 1/37 a cycle
-Nsd a clr q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ seed, ca follows q within 1 ns
+Nsd a sd q vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ seed, a within 1 mV of q after four pulses at tt
 
 Cw1 ct vss {0.15f*wscale}
 Cw2 cb vss {0.15f*wscale}
@@ -98,15 +98,25 @@ Nbn1 bn clr vm vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-0
 Nbn2 bn clrb rn vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, carries the shift's charge only
 Nci1 clrb clr vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
 Nci2 clrb clr vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr inverter
-Nci3 clrd clrb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr delay
-Nci4 clrd clrb vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, clr delay
 
-* the comparators stay in reset while clr is high and decide once bp and bn
-* have stepped, since the averages then equal qp and qn
-Nck1 ckb pulse vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and clrd
-Nck2 ckb clrd vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and clrd
+* h is set by clr and falls in the first pulse after it, so the comparators
+* stay in reset from clr to the end of that pulse and decide on a held value;
+* released at the fall of clr they decided on the tracking sampler
+Nh1 h pulse g12 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, aoi of pulse and clrb with hb
+Nh2 g12 clrb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, aoi of pulse and clrb with hb
+Nh3 h hb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, aoi of pulse and clrb with hb
+Nh4 g13 pulse vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nh5 g13 clrb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nh6 h hb g13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nh7 hb clr vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of clr and h
+Nh8 hb h vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of clr and h
+Nh9 hb h g14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nh10 g14 clr vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+
+Nck1 ckb pulse vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and h
+Nck2 ckb h vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of pulse and h
 Nck3 ckb pulse g10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
-Nck4 g10 clrd vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
+Nck4 g10 h vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, twice the pull-down
 Nck5 ck ckb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ drives eight reset gates
 Nck6 ck ckb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ drives eight reset gates
 
@@ -126,11 +136,18 @@ Nno2 trf smp vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e
 Nno3 trf smp g9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives eight switch gates
 Nno4 g9 pulse vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives eight switch gates
 
+* the seed runs only in pulses under clr, so it takes held values and never
+* the tracking sampler's
+Nsg1 sd clrb vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of clrb and nsm
+Nsg2 sd nsm vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ minimum, nor of clrb and nsm
+Nsg3 sd nsm g11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives four seed gates
+Nsg4 g11 clrb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07 $ stacked pull-up, drives four seed gates
+
 * averages of qp and qn, each shifted up and down
-Xapp vss qp app vm bp smp trf clr slipdet_avg
-Xapm vss qp apm vm bn smp trf clr slipdet_avg
-Xanp vss qn anp vm bp smp trf clr slipdet_avg
-Xanm vss qn anm vm bn smp trf clr slipdet_avg
+Xapp vss qp app vm bp smp trf sd slipdet_avg
+Xapm vss qp apm vm bn smp trf sd slipdet_avg
+Xanp vss qn anp vm bp smp trf sd slipdet_avg
+Xanm vss qn anm vm bn smp trf sd slipdet_avg
 
 * tail bias from vbn, 5 uA
 Nb1 vbp vbn vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08 $ half the 10 uA of 2 fins at vbn
@@ -224,10 +241,16 @@ Cw38 app vss {0.15f*wscale}
 Cw39 apm vss {0.15f*wscale}
 Cw40 anp vss {0.15f*wscale}
 Cw41 anm vss {0.15f*wscale}
-Cw42 clrd vss {0.15f*wscale}
+Cw42 h vss {0.15f*wscale}
 Cw43 ckb vss {0.15f*wscale}
 Cw44 g10 vss {0.15f*wscale}
 Cw45 ck vss {0.15f*wscale}
 Cw46 rp vss {0.15f*wscale}
 Cw47 rn vss {0.15f*wscale}
+Cw48 sd vss {0.15f*wscale}
+Cw49 g11 vss {0.15f*wscale}
+Cw50 hb vss {0.15f*wscale}
+Cw51 g12 vss {0.15f*wscale}
+Cw52 g13 vss {0.15f*wscale}
+Cw53 g14 vss {0.15f*wscale}
 .ends
