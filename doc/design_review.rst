@@ -180,8 +180,8 @@ The design was reviewed after the loop had been signed at three corners with the
    * - M7
      - The gmpump's offset holds a static held difference in lock against slip comparators that trip at 91 to 140 mV, whose inputs add about 24 mV sigma under mismatch, so a part a sigma or two out flags slips in lock.
      - medium
-     - Reviewed first (Review of the slip threshold, the pump's offset and the preset's hold power): the pump's random offset, not its systematic part, sets the margin, so the replica is not built and the threshold is to be referred to the held difference's slow average. Three attempts at that comparator are recorded on branch m7-slipavg, none landed, and mismatch_slip_flags, slipdet_threshold, slipdet_window and gmpump_offset stay on signoff/pending with their figures.
-     - mismatch bench in CI on 905533e, slip flags in seeds 2 and 4; the attempts' slipdet benches, mismatch benches and kick runs, listed under mismatch_slip_flags on signoff/pending
+     - Reviewed first (Review of the slip threshold, the pump's offset and the preset's hold power): the pump's random offset, not its systematic part, sets the margin, so the replica is not built and the slip threshold is referred to the held difference's slow average. The third attempt at that comparator landed (bd3e5e5). Its threshold is 148 to 171 mV at zero offset, and the average's tracking through the sampling step is not shown on transistors (slip_average_tracking on signoff/pending).
+     - mismatch bench in CI on 905533e with the old comparator, slip flags in seeds 2 and 4, and make mismatch on ac78bfd, in five of ten; attempt 3's four seeds by hand on bd3e5e5, no flag, and its kick run at tt, the flag set in the fourth cycle; the slipdet bench at tt, ss and ff by hand on ff2b0a8; the CI run on the final commit (closing note of the issue)
 
 Review of the trim on the local Kvco
 ------------------------------------
@@ -295,12 +295,12 @@ Review row M7 found the slip flag at risk in lock under mismatch, and the pendin
    * - A-S1, B-S1
      - No fixed threshold clears 4 sigma of static mismatch with or without the replica, even before noise (390 to 475 mV would be needed against a held peak of 0.37 to 0.40 V).
      - high
-     - A static preamplifier on sp and sn, its output averaged over 32 to 64 holds and re-seeded at slip_clr, and comparators of the output against its shifted average. Three attempts are recorded on branch m7-slipavg and none is landed, so the fixed-threshold comparator stays in the design.
+     - A static preamplifier on sp and sn, its output averaged over about 37 holds and re-seeded inside a hold after slip_clr, and comparators of the output against its average shifted by a replica of the preamplifier. Attempts 1 and 2 on branch m7-slipavg missed, attempt 3 landed.
      - the attempts' slipdet benches, mismatch benches and kick runs (mismatch_slip_flags on signoff/pending)
    * - A-S2, B-S2
      - At a common mode of 0.15 V the flag sets only inside a window that ends below the held peak (slipdet_window), so a fast slip can step over it.
      - high
-     - The attempts' bench sweeps the difference from 0.2 V to full swing at common modes of 0.15 and 0.35 V. The landed comparator keeps its window, and slipdet_window stays on signoff/pending.
+     - The attempts' bench sweeps the difference from 0.2 V to full swing at common modes of 0.15 and 0.35 V.
      - attempt 2's slipdet bench at tt, ss and ff on m7-slipavg (flag set over the whole sweep at every corner)
    * - A-S3, B-S3
      - No run gives the held difference's noise a sample, which with 1.0 to 1.4 ps of random jitter is 14 to 21 mV, and the threshold must clear 7 to 8.3 sigma of it on a part at 4 sigma of static offset. Transient runs cannot show it, since ngspice's devices are silent.
@@ -310,7 +310,7 @@ Review row M7 found the slip flag at risk in lock under mismatch, and the pendin
    * - B-S4
      - The average's time constant must let the loop lock within 4 us, while a slip of one to three cycles must not pull it along.
      - medium
-     - The attempts' averages move by a 37th to a 65th of the difference each hold and are re-seeded at slip_clr, which the logic pulses as the sampling step starts. A seed taken while the sampler tracks set the flag as the clear ended (attempt 2), which attempt 3 addresses.
+     - The attempts' averages move by a 37th to a 65th of the difference each hold and are re-seeded at slip_clr, which the logic pulses as the sampling step starts. A seed and a first decision taken while the sampler tracked set the flag as the clear ended (attempt 2), and attempt 3 takes both inside a hold.
      - attempt 2's slipdet bench (32 to 43 cycles) and its kick run at tt (flag set in cycle 0, before the kick)
    * - A-S5, B-S6
      - R9 was shown for one kick at one corner; a slip that completes within a reference cycle samples back near lock.

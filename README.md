@@ -43,7 +43,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 The CI run on commit 905533e ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending (logic_setup, logic_hold, logic_routing and mismatch_slip_flags). It took 25.4 minutes of wall time on 8 cores and 108.2 CPU minutes in all, and 669 unit tests passed. The section CI time below gives each bench's share. The commits after it changed the README, the design review, failure notes, doc/crossings.md (written by make crossings), signoff/pending and the mismatch bench's priority and worker count in the configuration and the Makefile.
 
-The mismatch slip row is missed. The slip comparators' fixed threshold of 105 to 140 mV meets a held difference in lock that carries the gmpump's random input offset, 51 to 56 mV sigma under the specification's mismatch, so seeds 2 and 4 set the flag in lock. The review of the slip threshold (doc/design_review.rst) chose a threshold referred to the held difference's slow average, which takes out the pump's offset whatever its size, and three attempts at it are recorded under mismatch_slip_flags on signoff/pending.
+The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). The CI run on 905533e above still had the fixed-threshold comparator, which set the flag in seeds 2 and 4. In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
 The bandwidth row is met with one trim target at every band, read on the local Kvco from the three preset taps nearest the lock (failure note Trim target that followed the band). Its least margin is at ss, N = 20 (9.36 MHz), and its highest figure at ff, N = 16 (13.72 MHz, above the 13.6 MHz that the calibration aimed at). The sampler's gain and the pump's gm x R are neither measured nor held (loop_gain_hold on signoff/pending), and they set most of the spread between the corners. The model bench's runs at loop gain x0.77 and x1.27 are printed beside the rows and judged by none.
 
@@ -60,7 +60,8 @@ The bandwidth row is met with one trim target at every band, read on the local K
 | sampler gain and tracking bandwidth | 0.324 V/rad, 26.1 GHz | 0.274 V/rad, 19.7 GHz | 0.348 V/rad, 33.6 GHz | sampler bench: make blocks at tt on 4ff9583, and its command at ss and ff, each with its own --out, on the same tree | schematic |
 | gmpump transconductance at 0.20, 0.35, 0.50 V | 27.3, 26.0, 25.0 uS | 21.4, 20.4, 18.5 uS | 34.9, 33.5, 32.4 uS | gmpump bench, same runs | schematic |
 | helper pump up and down at 0.35 V | 48.4 and 48.4 uA | 49.4 and 49.6 uA | 47.4 and 47.3 uA | fllpump bench, same runs | schematic |
-| slip threshold, positive and negative | 124.8 mV | 136.5 and 140.0 mV | 104.9 mV | slipdet bench, same runs | schematic |
+| slip threshold against the held average, at zero offset | 167.0 mV | 148.2 mV | 170.5 mV | slipdet bench by hand on ff2b0a8 (signoff sim at each corner) | schematic |
+| slip threshold of each sign with a held offset of 60 mV | 134.8 and 200.4 mV | 109.0 and 188.7 mV | 158.2 and 193.4 mV | same runs | schematic |
 | divider ratios, N = 16 to 24 | exact | exact | exact | divider bench, same runs | schematic |
 | divide-by-2 and counter, highest input | 18 GHz, 14 GHz | 12 GHz, 10 GHz | 27 GHz, 16 GHz or more | div2 and counter benches, same runs | schematic |
 | output buffer edges and power at 6 GHz | 18.9 / 13.8 ps, 25.6 uW | 28.0 / 19.1 ps, 22.5 uW | 13.5 / 10.5 ps, 30.1 uW | outbuf bench, same runs | schematic |
