@@ -647,10 +647,10 @@ def test_jitter_run_without_jitter(half_period_lock):
     assert run["pulse"] / PS == pytest.approx(0.5 / (16 * tt.f_ref) / PS, abs=0.1)
 
 
-@pytest.mark.parametrize("late, slips", [(10 * PS, 0), (20 * PS, 2)])
+@pytest.mark.parametrize("late, slips", [(10 * PS, 0), (26 * PS, 2)])
 def test_jitter_run_two_late_edges(half_period_lock, late, slips):
     # two edges in a row late by the same time, the first of them the PFD's; the held
-    # difference reaches the slip threshold at about 16 ps
+    # difference reaches the tt plant's slip threshold of 165 mV at about 21 ps
     offsets = np.zeros(300)
     offsets[101:103] = late
     run = mb.jitter_run(resumed(half_period_lock), offsets)
@@ -659,7 +659,7 @@ def test_jitter_run_two_late_edges(half_period_lock, late, slips):
     assert run["rms"] / PS == pytest.approx(np.sqrt(2 / 300) * late / PS, abs=1e-6)
 
 
-@pytest.mark.parametrize("rms, least, most", [(3 * PS, 0, 0), (6 * PS, 5, 50)])
+@pytest.mark.parametrize("rms, least, most", [(3 * PS, 0, 0), (8 * PS, 5, 50)])
 def test_jitter_run_slips_with_gaussian_jitter(half_period_lock, rms, least, most):
     offsets = np.random.default_rng(1).normal(0.0, rms, 1000)
     run = mb.jitter_run(resumed(half_period_lock), offsets)
