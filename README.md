@@ -19,29 +19,29 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 905533e | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 0b79312 | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles in the chip's lock state), same run | schematic |
 | helper pulses through the dead zone in lock (project row) | 0 | 0 | 0 | 0 | loop bench, settling, ten-cycle and five-cycle runs, same run | schematic |
 | slip flags after the clear in lock (project row) | 0 | 0 | 0 | 0 | same | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -65.6 dBc | -66.1 dBc | -67.8 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.50 ps | 0.73 ps | 0.64 ps | same | schematic |
-| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.54 mW | 1.65 mW | 3.68 mW | same | schematic |
-| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 8.6%, 9.8% | 10.9%, 6.7% | 2.0%, 8.9% | loop bench against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.86 to 13.18 MHz | 9.36 to 11.28 MHz | 12.26 to 13.68 MHz | model bench, same run | model |
+| reference spur at 6 GHz | at most -32 dBc | -65.6 dBc | -66.0 dBc | -67.4 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.48 ps | 0.69 ps | 0.50 ps | same | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | 1.68 mW | 3.72 mW | same | schematic |
+| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 11.0%, 9.3% | 11.0%, 5.8% | 14.6%, 3.5% | loop bench against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.77 to 13.05 MHz | 9.27 to 11.16 MHz | 12.17 to 13.57 MHz | model bench, same run | model |
 | phase margin after trim, nine N | at least 55 deg | 68.0 to 68.6 deg | 67.4 to 68.4 deg | 67.2 to 67.5 deg | same | model |
-| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.38 us | 3.22 to 3.40 us | 3.22 to 3.40 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.01 ps | 1.37 ps | 1.02 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.37 us | 3.22 to 3.39 us | 3.22 to 3.31 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | slip flags in 50 us with 1.5 ps rms of reference jitter (project row) | 0 | 0 | 0 | 0 | model bench's jitter run, same run | model |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 18 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
 | least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, same run | schematic |
-| spur and jitter over four mismatch seeds, ten cycles in lock | as above | -62.3 dBc, 0.30 ps | | | same | schematic |
-| slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 1 in seeds 2 and 4, missed | | | same | schematic |
+| spur and jitter over four mismatch seeds, ten cycles in lock | as above | -62.3 dBc, 0.29 ps | | | same | schematic |
+| slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 0 in every seed | | | same | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The CI run on commit 905533e ran .ci/run on a clean clone with an empty HOME and ended SIGNOFF OPEN, every failure on signoff/pending (logic_setup, logic_hold, logic_routing and mismatch_slip_flags). It took 25.4 minutes of wall time on 8 cores and 108.2 CPU minutes in all, and 669 unit tests passed. The section CI time below gives each bench's share. The commits after it changed the README, the design review, failure notes, doc/crossings.md (written by make crossings), signoff/pending and the mismatch bench's priority and worker count in the configuration and the Makefile.
+The rows above come from the CI run on commit 0b79312, the design with the slip threshold on the held average, which ran .ci/run on a clean clone with an empty HOME. Its signoff run ended SIGNOFF OPEN with only logic_setup, logic_hold and logic_routing failing, all on signoff/pending, but two unit tests of the model bench's jitter run failed, as their stimuli had been set to the old plant's slip threshold, so that run failed. Commit 8972c91 scales those two stimuli by the new threshold. That run took 29.7 minutes of wall time and 120.8 CPU minutes, with make crossings running beside it on the same machine for all but its last minutes. The CI run on 905533e, with the fixed-threshold comparator and a lighter load beside it, ended SIGNOFF OPEN with every failure on signoff/pending and gives the budget in the section CI time. Its loop and model figures differ from those above by at most 0.5 dB of spur, 0.14 ps of jitter and 0.13 MHz of bandwidth, and its mismatch seeds 2 and 4 set the slip flag.
 
 The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). The CI run on 905533e above still had the fixed-threshold comparator, which set the flag in seeds 2 and 4. In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
@@ -127,13 +127,13 @@ The transistor runs take 50 time steps a ring cycle, fewer than the 200 that not
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. A jitter run for review row R7 takes the plant's state at the end of the sweep's cold start at N = 16 with the divider's edge half a ring period from the reference's, moves every clks edge by Gaussian jitter of 1.5 ps rms from a fixed seed, independent from cycle to cycle, for 12,500 reference cycles (50 us), and prints jitter_run_slips, the slip flags set after the clear, with the rms measured on the run's edges and the least margins against the slip threshold and the dead zone. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. make plants last wrote them on ff2b0a8, where the plant's slip strobe compares the held difference with a slow average as the slip detector does, and the logic bench then passed 18 cases of 18 with no unknown output (by hand on that tree). When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
 
 ## Margins
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
 
-`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on ac78bfd, the landed design with the five-tap preset (the tree then differed from ac78bfd only in README.md and doc/design_review.rst), found every block working at every crossing, with every project row and ring row met, in 86.3 CPU minutes. It now also judges the preset's five levels and its gain-step settling within the 64 ns before each count. The first run of it, on cce1f3c, stopped the preset bench at slow and cold on its operating point, which a hold of the start levels mends (failure note Preset bench started its filters at the wrong level at slow and cold). The tightest figures there are the preset's gain-step settling, 58.6 ns at ss and 58.1 ns at ss, 0.665 V and -40 C against 64 ns, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
+`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on ff2b0a8, the landed design with the five-tap preset and the slip threshold on the held average, found every block working at every crossing, with every project row and ring row met, in 146.3 CPU minutes, the slip threshold at 142.4 to 177.5 mV. A run on ac78bfd before the new slip detector had found the same. It now also judges the preset's five levels and its gain-step settling within the 64 ns before each count. The first run of it, on cce1f3c, stopped the preset bench at slow and cold on its operating point, which a hold of the start levels mends (failure note Preset bench started its filters at the wrong level at slow and cold). The tightest figures there are the preset's gain-step settling, 58.6 ns at ss and 58.1 ns at ss, 0.665 V and -40 C against 64 ns, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
 The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage, trim and lock phase from the loop bench's probes in its own run, and its spur, jitter and slip flags from ten reference cycles of the top level in transistors started in lock at N = 24, in the same lock state as the loop bench's ten cycles (divider released into the dead zone, pfd and helper running, slip_clr falling 0.5 ns before the first sampling edge) after the same pre-roll. A seed whose first cycle runs 1 MHz or more off fails. CI runs seeds 1 to 4 whole, four at once, in 8.8 to 9.2 CPU minutes a seed (ring 2.2, probes 2.2, pre-roll 0.4 to 0.8, ten cycles 3.8 to 3.9 on 905533e). `make mismatch` runs seeds 1 to 10 the same way.
 
