@@ -41,7 +41,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 | slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 0 in every seed | | | same | schematic |
 | logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
 
-The rows above come from the CI run on commit 0b79312, the design with the slip threshold on the held average, which ran .ci/run on a clean clone with an empty HOME. Its signoff run ended SIGNOFF OPEN with only logic_setup, logic_hold and logic_routing failing, all on signoff/pending, but two unit tests of the model bench's jitter run failed, as their stimuli had been set to the old plant's slip threshold, so that run failed. Commit 8972c91 scales those two stimuli by the new threshold. That run took 29.7 minutes of wall time and 120.8 CPU minutes, with make crossings running beside it on the same machine for all but its last minutes. The CI run on 905533e, with the fixed-threshold comparator and a lighter load beside it, ended SIGNOFF OPEN with every failure on signoff/pending and gives the budget in the section CI time. Its loop and model figures differ from those above by at most 0.5 dB of spur, 0.14 ps of jitter and 0.13 MHz of bandwidth, and its mismatch seeds 2 and 4 set the slip flag.
+The rows above come from the CI run on commit 0b79312, the design with the slip threshold on the held average, which ran .ci/run on a clean clone with an empty HOME. Its signoff run ended SIGNOFF OPEN with only logic_setup, logic_hold and logic_routing failing, all on signoff/pending, but two unit tests of the model bench's jitter run failed, as their stimuli had been set to the old plant's slip threshold, so that run failed. Commit 8972c91 scales those two stimuli by the new threshold, and .ci/run on a clean clone of it exited 0 with SIGNOFF OPEN (the three logic rows only), the same figures as above, 669 unit tests passed, 116.1 CPU minutes and 17.9 minutes of wall time on 8 cores with nothing else on the machine. That run took 29.7 minutes of wall time and 120.8 CPU minutes, with make crossings running beside it on the same machine for all but its last minutes. The CI run on 905533e, with the fixed-threshold comparator and a lighter load beside it, ended SIGNOFF OPEN with every failure on signoff/pending and gives the budget in the section CI time. Its loop and model figures differ from those above by at most 0.5 dB of spur, 0.14 ps of jitter and 0.13 MHz of bandwidth, and its mismatch seeds 2 and 4 set the slip flag.
 
 The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). The CI run on 905533e above still had the fixed-threshold comparator, which set the flag in seeds 2 and 4. In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
@@ -180,7 +180,7 @@ The logic's flow and the four faults are not built yet, and the table below is a
 | layout fault, the flow again | 8 | 8 |
 | with the CI run above | 144 | about 26 without a second job on the machine |
 
-The loop bench at ff is the longest chain, 15.1 minutes from its start to its end in that run, and the mismatch bench's seeds take about 9.5 minutes each when they have a core. The estimate leaves 56 CPU minutes and about 4 minutes of wall time inside the 200 CPU minutes and 30 minutes that CI may take.
+The loop bench at ff is the longest chain, 15.1 minutes from its start to its end in that run, and the mismatch bench's seeds take about 9.5 minutes each when they have a core. The estimate leaves 56 CPU minutes and about 4 minutes of wall time inside the 200 CPU minutes and 30 minutes that CI may take. The later run on 8972c91, with the new slip detector and nothing else on the machine, took 116.1 CPU minutes and 17.9 minutes of wall time (loop 14.0, 14.3 and 17.2 CPU minutes, mismatch 36.4, logic 0.4), which with the estimate makes 152 CPU minutes and about 26 minutes.
 
 On a machine with 2 cores signoff runs two benches at a time in the configuration's order (its pool has as many places as the cores, and at least two), so each bench has about one core. Each bench's time-out then holds with the CPU figures above: the loop bench needs at most 16 minutes a corner against 50, the mismatch bench 36 minutes against 60 (its four seeds share the one core), the model bench 6 against 40, the ring bench 2.5 against 20 and the logic bench 0.5 against 10. The whole run with the estimate would take about 72 minutes there, inside CI's 120. .ci/run was not run under taskset on 2 cores.
 
