@@ -637,15 +637,22 @@ class Bench:
                   f"Rdrive a y {STATIC_OHMS:g}", ".ends codebuf_static"]
         return "\n".join(lines) + "\n"
 
-    def swap_idle(self, text):
-        # a seed's netlist names each copy of a block apart, as codebuf_2
-        text, counters = re.subn(r"^(Xcounter .*) counter(_\d+)?$", r"\1 counter_idle", text,
-                                 flags=re.M)
+    @staticmethod
+    def static_buffers(text):
+        """the top level with its code buffers as static drivers; a seed's netlist names
+        each copy of a block apart, as codebuf_2"""
         text, buffers = re.subn(r"^(Xbuf_\w+ .*) codebuf(_\d+)?$", r"\1 codebuf_static", text,
                                 flags=re.M)
-        if counters != 1 or buffers < 20:
-            raise BenchError("could not swap the counter and code buffers in the top level")
-        return self.idle_cells() + text
+        if buffers < 20:
+            raise BenchError("could not swap the code buffers in the top level")
+        return text
+
+    def swap_idle(self, text):
+        text, counters = re.subn(r"^(Xcounter .*) counter(_\d+)?$", r"\1 counter_idle", text,
+                                 flags=re.M)
+        if counters != 1:
+            raise BenchError("could not swap the counter in the top level")
+        return self.idle_cells() + self.static_buffers(text)
 
     def settle_top(self):
         path = self.workdir / "drisa_settle.sp"
@@ -661,13 +668,13 @@ class Bench:
         if ("ring_fit" not in text or "counter_b" not in text or "dividers_fit" not in text
                 or re.search(r"\bhalf\b", text)):
             raise BenchError("could not swap the ring, dividers and counter in the top level")
-        text, buffers = re.subn(r"^(Xbuf_\w+ .*) codebuf$", r"\1 codebuf_static", text, flags=re.M)
+        text = self.static_buffers(text)
         # the output is read only in the transistor runs; its buffer's fast edges into no
         # load cut the time step at every cycle, which moves the grid against the ring
         text, outputs = re.subn(r"^Xoutbuf (\S+) (\S+) (\S+) \S+ (\S+) outbuf$",
                                 r"Xoutbuf \1 \2 \3 outbuf_first\nRout_idle \4 \2 1g", text, flags=re.M)
-        if buffers < 20 or outputs != 1:
-            raise BenchError("could not swap the code buffers and output buffer in the top level")
+        if outputs != 1:
+            raise BenchError("could not swap the output buffer in the top level")
         path.write_text(self.idle_cells() + first_stage(self.cells, "outbuf", "in") + text)
         return path
 
