@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
+.PHONY: all ring loop model logic bringup deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
 
 all: ring loop model logic
 
@@ -30,6 +30,19 @@ model: $(VENV)
 
 logic: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml logic
+
+# the bring-up library; written to a temporary name and renamed, as the unit tests and the
+# logic bench may build it at the same time
+BRINGUP_CC ?= gcc
+BRINGUP_CFLAGS := -std=c11 -O2 -fPIC -Wall -Wextra -Werror
+BRINGUP_SOURCE ?= bringup
+BRINGUP_LIB ?= build/bringup/libdrisa.so
+
+bringup: $(BRINGUP_LIB)
+
+$(BRINGUP_LIB): $(BRINGUP_SOURCE)/drisa.c $(BRINGUP_SOURCE)/drisa.h
+	@mkdir -p $(@D)
+	$(BRINGUP_CC) $(BRINGUP_CFLAGS) -shared -o $@.$$$$ $< || { rm -f $@.$$$$; exit 1; }; mv -f $@.$$$$ $@
 
 deadzone:
 	$(SIGNOFF) sim signoff/drisa.toml deadzone --corner $(CORNER)

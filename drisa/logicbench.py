@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drisa import plant, trim
+from drisa import bringup, plant, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "drisa_ctrl.sv"
@@ -275,10 +275,21 @@ def cases(plant_path, rtl=RTL):
         dict(name="lost", kind="lost", n=24, kick_c=20e-15, cycles=400),
         dict(name="ndiv_locked", kind="ndiv_locked", n=24, new_n=20, cycles=200),
         manual_case(params, "manual", 24, k),
+        # the same starts through the C bring-up library
+        dict(name="bringup_n16", kind="bringup_cold", n=16, early_reads=100),
+        dict(name="bringup_n24", kind="bringup_cold", n=24),
+        dict(manual_case(params, "bringup_manual", 24, k), kind="bringup_manual"),
+        dict(name="bringup_bad_n", kind="bringup_bad_n", n=20),
+        dict(name="bringup_band_fail", kind="bringup_fail", n=24, expect="band_fail",
+             scale=0.8 * 24 * params.f_ref / highest),
+        dict(name="bringup_trim_fail", kind="bringup_fail", n=24, expect="trim_fail",
+             pulser_scale=pulser_fail_scale(params, k)),
     ]
     for spec in table:
         spec["plant"] = str(Path(plant_path).resolve())
         spec["rtl"] = str(Path(rtl).resolve())
+        if spec["kind"].startswith("bringup"):
+            spec["library"] = str(bringup.LIBRARY)
     return table
 
 
@@ -368,6 +379,12 @@ def main(argv=None):
             return 2
         table = [c for c in table if c["name"] in args.case]
 
+    try:
+        if any(spec["kind"].startswith("bringup") for spec in table):
+            bringup.build()
+    except bringup.BringupError as error:
+        print(f"logicbench: {error}", file=sys.stderr)
+        return 1
     try:
         runner = build(args.workdir, args.rtl)
         results = []

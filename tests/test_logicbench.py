@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from drisa import logicbench, plant, trim
+from drisa import bringup, logicbench, plant, trim
 
 PLANT = logicbench.PLANT_TT
 FIFTH_STEP = "band <= band_keep_other ? band : band_known;"
@@ -109,9 +109,12 @@ def test_sequence_length_refuses_a_garbled_rtl(tmp_path):
 def test_case_table(tt):
     table = logicbench.cases(PLANT)
     names = [c["name"] for c in table]
-    assert len(names) == len(set(names)) == 18
+    assert len(names) == len(set(names)) == 24
     band_fail = next(c for c in table if c["kind"] == "band_fail")
     assert float(tt.curves[-1](0.5)) * band_fail["scale"] == pytest.approx(0.8 * 6e9, rel=1e-9, abs=0)
+    library = [c for c in table if c["name"].startswith("bringup")]
+    assert len(library) == 6 and all(c["library"] == str(bringup.LIBRARY) for c in library)
+    assert next(c for c in library if c.get("expect") == "band_fail")["scale"] == band_fail["scale"]
     grid = next(c for c in table if c["kind"] == "trim_grid")
     assert grid["points"] == logicbench.trim_grid(trim.load())
     assert all(c["rtl"] == str(logicbench.RTL) for c in table)
@@ -210,3 +213,45 @@ def test_main_prints_figures(tmp_path, capsys):
 
 def test_main_refuses_unknown_case(tmp_path):
     assert logicbench.main(["--case", "nokit", "--workdir", str(tmp_path)]) == 2
+
+
+def planted_library(tmp_path, monkeypatch, old, new):
+    source = tmp_path / "bringup"
+    source.mkdir()
+    (source / "drisa.h").write_text((bringup.SOURCE / "drisa.h").read_text())
+    text = (bringup.SOURCE / "drisa.c").read_text()
+    assert text.count(old) == 1
+    (source / "drisa.c").write_text(text.replace(old, new))
+    monkeypatch.setattr(bringup, "SOURCE", source)
+    monkeypatch.setattr(bringup, "LIBRARY", tmp_path / "lib" / "libdrisa.so")
+
+
+def test_library_reporting_band_fail_as_lock_is_a_listed_miss(tmp_path, monkeypatch, capsys):
+    planted_library(tmp_path, monkeypatch, "return DRISA_ERR_BAND_FAIL;", "return DRISA_OK;")
+    code = logicbench.main(["--case", "bringup_band_fail", "--workdir", str(tmp_path / "run")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    miss = next(line for line in lines if line.startswith("case bringup_band_fail = miss: "))
+    assert "lock(24) returned ok, expected band_fail" in miss
+    assert "failures = 1" in lines and "cases_passed = 0" in lines
+
+
+def test_library_passing_a_bad_n_is_a_listed_miss(tmp_path, monkeypatch, capsys):
+    planted_library(tmp_path, monkeypatch, "if (n < DRISA_N_LEAST || n > DRISA_N_MOST)",
+                    "if (n > 0xffu)")
+    code = logicbench.main(["--case", "bringup_bad_n", "--workdir", str(tmp_path / "run")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    miss = next(line for line in lines if line.startswith("case bringup_bad_n = miss: "))
+    assert "set_n(25) returned n_refused" in miss and "set_n(15) returned n_refused" in miss
+    assert "failures = 1" in lines
+
+
+def test_bench_needs_the_compiler(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bringup, "LIBRARY", tmp_path / "libdrisa.so")
+    monkeypatch.setattr(bringup, "COMPILER", "gcc-nokit")
+    code = logicbench.main(["--case", "bringup_n24", "--workdir", str(tmp_path / "run")])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "make bringup failed" in captured.err and "gcc-nokit" in captured.err
+    assert "cases_passed" not in captured.out

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.task import bridge, resume
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import LogicArray
 
-from drisa import model, plant, trim
+from drisa import bringup, model, plant, trim
 from drisa.logicbench import ideal_trim, scaled_osc_hz
 
 CTRL, NDIV, BAND, TRIM, STATUS, GAIN = range(6)
@@ -26,6 +27,10 @@ UNKNOWN_COUNT = LogicArray("X" * plant.COUNTER_BITS)
 GRID_CYCLES = 1000
 # cycles with the helper on, or with the sequence stopped, after which the trim is read
 GRID_SETTLED = 8
+# the specification's 4 us at two clks cycles a STATUS read
+LOCK_READS = 500
+# N values that the library refuses beyond a byte, where the register would see them cut
+WIDE_N = (272, 0xffffffff)
 
 
 class CaseFailure(Exception):
@@ -418,8 +423,178 @@ async def case_manual(h, spec, reasons, figures):
         reasons.append(f"band and trim read {band} and {trim}, written {spec['band']} and {spec['trim']}")
 
 
+class LibraryBus:
+    """the C bring-up library on the bench's bus: its blocking calls run in a thread, and
+    its bus callbacks wait for the bus coroutines"""
+
+    def __init__(self, h, path):
+        self.h = h
+        self.reads = 0
+        self.writes = 0
+        self.started = None
+        self.device = bringup.Device(bringup.Library(path), resume(self.read), resume(self.write))
+
+    async def read(self, address):
+        self.reads += 1
+        return await self.h.read(address)
+
+    async def write(self, address, value):
+        self.writes += 1
+        await self.h.write(address, value)
+        if address == CTRL and value & START:
+            self.started = self.h.cycles
+
+    async def call(self, name, *arguments):
+        return await bridge(getattr(self.device, name))(*arguments)
+
+    def lock_cycles(self):
+        """cycles from the start write to locked, as run_until_lock counts them"""
+        if self.h.first_lock is None or self.started is None:
+            return None
+        return self.h.first_lock + 1 - self.started
+
+
+def expect(reasons, call, got, want):
+    if got != want:
+        reasons.append(f"{call} returned {got}, expected {want}")
+
+
+async def library_lock_checks(h, library, spec, code, status, reasons, figures):
+    lock = library.lock_cycles()
+    figures.update(code=code, status=status, reads=library.reads,
+                   lock_time_us=lock * CLOCK_NS / 1000 if lock is not None else None)
+    expect(reasons, "wait for lock", code, "ok")
+    if code == "ok" and not status & LOCKED:
+        reasons.append(f"ok with status {status:#04x}")
+    if code == "ok" and not int(h.dut.locked.value):
+        reasons.append("ok while the logic is not locked")
+    if lock is not None and lock > COLD_CYCLES:
+        reasons.append(f"locked {lock} cycles after start")
+    if lock is not None:
+        await h.cycle(AFTER_LOCK)
+    lock_checks(h, lock, reasons)
+    if lock is not None and h.plant.helper_passed != h.helper_at_lock:
+        reasons.append(f"{h.plant.helper_passed - h.helper_at_lock} helper pulses after lock")
+    code, band, trim_code = await library.call("band_trim")
+    expect(reasons, "band_trim", code, "ok")
+    if (band, trim_code) != (int(h.dut.band.value), int(h.dut.trim.value)):
+        reasons.append(f"library read band {band} and trim {trim_code}, the logic drives "
+                       f"{int(h.dut.band.value)} and {int(h.dut.trim.value)}")
+    code, gain = await library.call("gain")
+    expect(reasons, "gain", code, "ok")
+    if gain != int(h.dut.gain_count.value):
+        reasons.append(f"library read GAIN {gain}, the logic holds {int(h.dut.gain_count.value)}")
+    figures.update(band=band, trim=trim_code, gain=gain)
+
+
+async def case_bringup_cold(h, spec, reasons, figures):
+    library = LibraryBus(h, spec["library"])
+    early = spec.get("early_reads")
+    if early:
+        expect(reasons, f"set_n({spec['n']})", await library.call("set_n", spec["n"]), "ok")
+        expect(reasons, "start", await library.call("start"), "ok")
+        # a wait far shorter than the sequence times out with the logic still busy
+        code, status = await library.call("wait_lock", early)
+        expect(reasons, f"wait_lock({early})", code, "timeout")
+        if not status & BUSY or status & LOCKED:
+            reasons.append(f"status {status:#04x} at the time-out")
+        if library.reads != early + 2:
+            reasons.append(f"{library.reads} reads for a wait of {early}")
+        code, status = await library.call("wait_lock", LOCK_READS - early)
+    else:
+        code, status = await library.call("lock", spec["n"], LOCK_READS)
+    await library_lock_checks(h, library, spec, code, status, reasons, figures)
+
+
+async def case_bringup_manual(h, spec, reasons, figures):
+    library = LibraryBus(h, spec["library"])
+    expect(reasons, f"set_n({spec['n']})", await library.call("set_n", spec["n"]), "ok")
+    writes = library.writes
+    for band, trim_code in ((16, spec["trim"]), (spec["band"], 32)):
+        code = await library.call("start_manual", band, trim_code)
+        expect(reasons, f"start_manual({band}, {trim_code})", code, "argument")
+    if library.writes != writes:
+        reasons.append("a refused manual start wrote the bus")
+    code = await library.call("start_manual", spec["band"], spec["trim"])
+    expect(reasons, "start_manual", code, "ok")
+    code, status = await library.call("wait_lock", LOCK_READS)
+    await library_lock_checks(h, library, spec, code, status, reasons, figures)
+    if (figures["band"], figures["trim"]) != (spec["band"], spec["trim"]):
+        reasons.append(f"band and trim read {figures['band']} and {figures['trim']}, "
+                       f"written {spec['band']} and {spec['trim']}")
+
+
+async def case_bringup_bad_n(h, spec, reasons, figures):
+    library = LibraryBus(h, spec["library"])
+    n = spec["n"]
+    code, status = await library.call("lock", n, LOCK_READS)
+    expect(reasons, f"lock({n})", code, "ok")
+    if code != "ok":
+        return
+    h.n_values = set()
+    refused, disagree = [], []
+    # every byte through the library, and each value it refuses written on the bus, so
+    # that the register's own refusal is seen beside the library's
+    for value in list(range(256)) + list(WIDE_N):
+        writes = library.writes
+        code = await library.call("set_n", value)
+        if code == "bad_n":
+            refused.append(value)
+            if library.writes != writes:
+                reasons.append(f"set_n({value}) refused after writing the bus")
+            code, kept = await library.call("get_n")
+            if (code, kept) != ("ok", n):
+                reasons.append(f"get_n after set_n({value}) gave {code}, {kept}")
+            if value <= 0xff:
+                await h.write(NDIV, value)
+                code, status = await library.call("status")
+                if code != "ok" or not status & BAD_N:
+                    disagree.append(value)
+                code = await library.call("set_n", n)
+                expect(reasons, f"set_n({n}) after {value}", code, "ok")
+        elif code == "ok":
+            code = await library.call("set_n", n)
+            expect(reasons, f"set_n({n}) after {value}", code, "ok")
+        else:
+            reasons.append(f"set_n({value}) returned {code}")
+    want = [v for v in range(256) if not 16 <= v <= 24] + list(WIDE_N)
+    if refused != want:
+        reasons.append(f"library refused {len(refused)} values, {sorted(set(refused) ^ set(want))[:8]} "
+                       f"differ from outside 16 to 24")
+    if disagree:
+        reasons.append(f"the register accepted {disagree[:8]} that the library refused")
+    code, status = await library.call("status")
+    if code != "ok" or status & BAD_N or not status & LOCKED:
+        reasons.append(f"status {code}, {status:#04x} at the end")
+    await h.cycle(AFTER_LOCK)
+    if h.n_values != {n}:
+        reasons.append(f"divider saw n {sorted(h.n_values)}")
+    lock_checks(h, 0, reasons)
+    figures.update(refused=len(refused), register_disagrees=len(disagree), n=int(h.dut.n.value),
+                   reads=library.reads, writes=library.writes)
+
+
+async def case_bringup_fail(h, spec, reasons, figures):
+    library = LibraryBus(h, spec["library"])
+    code, status = await library.call("lock", spec["n"], LOCK_READS)
+    figures.update(code=code, status=status, reads=library.reads)
+    expect(reasons, f"lock({spec['n']})", code, spec["expect"])
+    flag = BAND_FAIL if spec["expect"] == "band_fail" else TRIM_FAIL
+    if status != flag:
+        reasons.append(f"status {status:#04x} with {code}")
+    await h.cycle(AFTER_LOCK)
+    code, later = await library.call("wait_lock", 1)
+    expect(reasons, "wait_lock after the failure", code, spec["expect"])
+    if h.first_lock is not None:
+        reasons.append(f"locked at cycle {h.first_lock}")
+    if h.oe_cycles:
+        reasons.append(f"oe high for {h.oe_cycles} cycles")
+
+
 KINDS = {"manual": case_manual, "cold": case_cold, "band_fail": case_fail, "trim_fail": case_fail,
-         "trim_grid": case_trim_grid, "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked}
+         "trim_grid": case_trim_grid, "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked,
+         "bringup_cold": case_bringup_cold, "bringup_manual": case_bringup_manual,
+         "bringup_bad_n": case_bringup_bad_n, "bringup_fail": case_bringup_fail}
 
 
 @cocotb.test()
@@ -439,7 +614,8 @@ async def run_case(dut):
         common_checks(h, reasons)
         if spec.get("state"):
             Path(spec["state"]).write_text(json.dumps(h.plant.state()) + "\n")
-    except (CaseFailure, plant.PlantError, model.ModelError, trim.TrimError) as error:
+    except (CaseFailure, plant.PlantError, model.ModelError, trim.TrimError,
+            bringup.BringupError) as error:
         reasons.append(f"error: {error}")
     except Exception as error:
         reasons.append(f"error: {type(error).__name__}: {error}")
