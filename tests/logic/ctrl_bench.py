@@ -211,18 +211,22 @@ async def case_cold(h, spec, reasons, figures):
         if not low <= h.plant.vctrl <= high:
             reasons.append(f"vctrl {h.plant.vctrl:.4f} V outside {low} to {high} V")
     if spec.get("check_trim"):
-        k = trim.load(spec["rtl"])
-        choice, kvco = ideal_trim(h.plant.params, spec["n"], figures["band"], k)
-        own = logic_choice(h.dut, spec["n"], k)
-        figures.update(ideal_trim=choice.code, own_counts_trim=own.code,
-                       kvco_ghz_per_v=kvco / 1e9,
-                       kvco_logic_ghz_per_v=trim.kvco(own.gain.root, k) / 1e9
-                       if own.gain.root else None)
-        if choice.code is None or abs(figures["trim"] - choice.code) > 1:
-            reasons.append(f"trim {figures['trim']}, drisa.trim on the ring {choice.code}")
-        if own.code != figures["trim"]:
-            reasons.append(f"trim {figures['trim']}, drisa.trim on the logic's own counts "
-                           f"{own.code}")
+        trim_checks(h, spec, reasons, figures)
+
+
+def trim_checks(h, spec, reasons, figures):
+    k = trim.load(spec["rtl"])
+    choice, kvco = ideal_trim(h.plant.params, spec["n"], figures["band"], k)
+    own = logic_choice(h.dut, spec["n"], k)
+    figures.update(ideal_trim=choice.code, own_counts_trim=own.code,
+                   kvco_ghz_per_v=kvco / 1e9,
+                   kvco_logic_ghz_per_v=trim.kvco(own.gain.root, k) / 1e9
+                   if own.gain.root else None)
+    if choice.code is None or abs(figures["trim"] - choice.code) > 1:
+        reasons.append(f"trim {figures['trim']}, drisa.trim on the ring {choice.code}")
+    if own.code != figures["trim"]:
+        reasons.append(f"trim {figures['trim']}, drisa.trim on the logic's own counts "
+                       f"{own.code}")
 
 
 def logic_choice(dut, n, k):
@@ -504,6 +508,8 @@ async def case_bringup_cold(h, spec, reasons, figures):
     else:
         code, status = await library.call("lock", spec["n"], LOCK_READS)
     await library_lock_checks(h, library, spec, code, status, reasons, figures)
+    if code == "ok":
+        trim_checks(h, spec, reasons, figures)
 
 
 async def case_bringup_manual(h, spec, reasons, figures):
