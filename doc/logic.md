@@ -104,6 +104,43 @@ The sampling step opens with a slip_clr pulse. The synchroniser shows the old fl
 
 A slip while locked clears locked and oe and sets lost. With relock set, the divider is reset for one cycle and the helper and sampling steps run again with the stored band and trim, and the whole calibration runs only if that fails. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
+## Bring-up library
+
+The bring-up library (bringup/drisa.c and bringup/drisa.h, C11) programs N, band and trim through the register block and reads STATUS and GAIN. `make bringup` builds it with gcc into build/bringup/libdrisa.so (-O2 -fPIC -Wall -Wextra -Werror). It reaches the registers only through a struct drisa_bus that the caller fills with two callbacks and a context pointer: read(context, address, &value) and write(context, address, value), each returning 0 when done and anything else as a bus error. A write must take effect before the next access returns. Every call returns one of the codes below. A call that is refused for its arguments touches no register.
+
+| function | arguments | returns | what it does |
+| --- | --- | --- | --- |
+| drisa_set_n | bus, n | ok, bad_n, n_refused, readback, register, bus, argument | refuses n outside 16 to 24, else writes NDIV, then reads STATUS, whose bad_n must be clear, and NDIV, which must read n |
+| drisa_get_n | bus, &n | ok, register, bus, argument | reads NDIV, the N that the next start applies |
+| drisa_start | bus, relock | ok, bus, argument | writes start (and relock) to CTRL, which runs the whole calibration |
+| drisa_start_manual | bus, band, trim, relock | ok, bus, argument | refuses a band above 15 or a trim above 31, else writes BAND and TRIM and then start and manual (and relock) to CTRL |
+| drisa_wait_lock | bus, reads, &status | ok, band_fail, trim_fail, lost, idle, timeout, register, bus, argument | reads STATUS at most reads times, returning at the first read that shows locked, a failure or no running sequence; status (may be null) gets the last read |
+| drisa_lock | bus, n, relock, reads, &status | any code of drisa_set_n or drisa_wait_lock | drisa_set_n, drisa_start and drisa_wait_lock |
+| drisa_read_status | bus, &status | ok, register, bus, argument | reads STATUS |
+| drisa_read_band_trim | bus, &band, &trim | ok, register, bus, argument | reads the band and trim in use |
+| drisa_read_gain | bus, &gain | ok, bus, argument | reads GAIN |
+| drisa_clear_lost | bus | ok, bus, argument | writes 1 to lost in STATUS |
+| drisa_error_name | code | string | the code's name as in the table below, "unknown" for any other value |
+
+| code | name | meaning |
+| --- | --- | --- |
+| 0 | ok | done; from a wait, locked is set |
+| 1 | argument | a null bus, callback or result pointer, a band or trim outside its field, or a count of zero reads |
+| 2 | bus | a callback returned an error, and the call stopped there |
+| 3 | bad_n | N outside 16 to 24, refused by the library before any write, so the old N is kept |
+| 4 | n_refused | the register set bad_n on an N that the library accepted |
+| 5 | readback | NDIV read back another value than the one written |
+| 6 | band_fail | the sequence ended with band_fail |
+| 7 | trim_fail | the sequence ended with trim_fail |
+| 8 | timeout | the given count of STATUS reads passed with the sequence still busy |
+| 9 | lost | no sequence running, lock lost with relock clear |
+| 10 | idle | no sequence running and no flag set, so nothing was started |
+| 11 | register | a read that the logic cannot give: STATUS with bit 6 or 7 set, locked beside busy or a failure, busy beside a failure, both failures, or a field above its width |
+
+The wait takes a count of reads and never a time, so its length is the caller's bus time a read. The logic has no bit for a lock that will never come (design review, row N3): a part that keeps slipping retries with busy set, and only the count ends the wait, with timeout. A failure is returned as band_fail or trim_fail at the first read that shows it, never as a lock or a time-out. drisa.bringup loads the library through ctypes for the logic bench and the unit tests. Its Device class takes Python read and write functions, returns each code by name, and raises BusError when a callback raised, since an exception cannot cross the C frames. Before its cases the logic bench runs `make bringup`, so a missing gcc or a compile error stops the bench with the compiler's output and exit code 1.
+
+tests/test_bringup.py builds the library and drives it against a Python model of the register block: the exact bus accesses of a lock, a time-out after exactly the count of reads and a lock on the next read, six bad N refused without a bus access, a register that refuses what the library accepts, both failures returned at the read that shows them, lost and idle, the manual start, every impossible STATUS, a failing callback, and a missing, garbled or foreign library and a failed build, each of which must raise. tests/test_logicbench.py builds two deliberately wrong copies of the library and runs the bench on them. A wait that returns ok on band_fail is a miss of bringup_band_fail, and a library that passes N = 15 and 25 to the register is a miss of bringup_bad_n.
+
 ## Plant
 
 drisa/plant.py is the analog loop as the logic sees it, stepped once a clks cycle. Plant(params, n, offset) takes the logic's outputs after a rising edge, runs to the next edge and returns cnt and slip. It uses the model's exact filter update (model.filter_state) between events and its held table (model.held). Each band's ring frequency is the cubic spline through its seven levels, as the model bench's ring curve takes it, and the straight line of the end slope beyond them. The ring's phase is the integral of that curve in vctrl, with whole cycles at the falling crossings of p3 - n3. The model's edge-by-edge loop is not used, since it stops at every ring edge and holds one band. plant.model_params gives drisa.model the band's local quadratic at the lock voltage, with the curve's value, slope and curvature there.
@@ -147,7 +184,7 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
 
 ## Bench
 
-`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around the plant of tests/cases/plant_tt.json (or of --plant, or of plant_tt.json in the folder that DRISA_PLANTS names), each in its own folder under build/logic, and then runs the reset test. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case, then `failures`, `cases_passed` and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build or simulation cannot run or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
+`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around the plant of tests/cases/plant_tt.json (or of --plant, or of plant_tt.json in the folder that DRISA_PLANTS names), each in its own folder under build/logic, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case, then `failures`, `cases_passed` and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
 
 | case | N | plant | passes when |
 | --- | --- | --- | --- |
@@ -163,6 +200,12 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
 | lost | 24 | typical, relock clear | the same kick sets lost, clears locked, and oe stays low after the four-cycle latency |
 | ndiv_locked | 24, then 20 | typical | NDIV written to 20 while locked leaves n at 24 and the lock held for 200 cycles, and start then locks at N = 20 |
 | manual | 24 | typical | band and trim written by hand, start with manual set, locks and reads back the written band and trim |
+| bringup_n16 | 16 | typical | drisa_set_n and drisa_start, then a drisa_wait_lock of 100 reads returns timeout with busy set after exactly 100 reads, and one of 400 more returns ok; then as cold start, the trim as in the trim cases, and the band, trim and GAIN that the library reads are the logic's |
+| bringup_n24 | 24 | typical | drisa_lock with 500 reads returns ok, then as bringup_n16 |
+| bringup_manual | 24 | typical | drisa_start_manual refuses band 16 and trim 32 with no bus write, then with the manual case's band and trim locks and reads them back |
+| bringup_bad_n | 20 | typical | after drisa_lock, drisa_set_n of every byte and of 272 and 2^32 - 1: each value outside 16 to 24 is refused with bad_n and no bus write, NDIV still reads 20, and each such byte written on the bus sets bad_n; each value inside returns ok; n stays 20 and the lock holds |
+| bringup_band_fail | 24 | as band_fail | drisa_lock returns band_fail with STATUS 0x08, a later drisa_wait_lock returns band_fail again, never locked, oe never high |
+| bringup_trim_fail | 24 | as trim_fail | drisa_lock returns trim_fail with STATUS 0x10, then as bringup_band_fail |
 
 The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with every input unknown for 16 cycles, drives the inputs from a seeded random sequence for 16 more, releases rst_n off the clock edge and keeps the inputs random for 400 cycles. It checks all 41 output bits every cycle, prints `unknown_outputs`, and exits non-zero if any bit is X or Z.
 
@@ -194,6 +237,21 @@ Run of `python -m drisa.logicbench --plant P` on 6d70f42, RTL in Icarus 13 again
 failures = 0, cases_passed = 18 and unknown_outputs = 0 at each corner. In every trim case the logic's code equalled drisa.trim's on the ring, except band_low_0.3 at ss, where it was one code above, and it equalled drisa.trim's on the logic's own counts in all of them. The logic's Kvco estimate lay from 0.904 (ss, band_high_0.7) to 1.044 (ff, band_high_0.3) times the plant curve's slope at lock.
 
 tests/test_logicbench.py keeps three deliberate bugs in a copy of the RTL as tests. The fifth band step removed is a miss of band_high_0.7, a tie between C7 and Cs taken as nearer C7 is a miss of one trim grid point, and oe without a reset gives unknown outputs in the reset test. An earlier tree's bench also caught, in runs by hand, a doubled trim target, oe left open after a slip, NDIV applied at the write, lost never set, a bad N accepted and a gain count read while the gate is high.
+
+### Bring-up cases
+
+`make logic` on 3309e55 (`signoff sim signoff/drisa.toml logic`, RTL in Icarus against the plant of tests/cases/plant_tt.json, a model) printed failures = 0, cases_passed = 24 and unknown_outputs = 0. The bench gave cpu_seconds = 43.3 for its 24 cases and the reset test, and make logic took 41.5 s user and 3.6 s system CPU and 46.5 s of wall time on one core, with other runs on the machine. The six bring-up cases spent 6.2 s in simulation, 4.7 s of it in bringup_bad_n. The lock time counts from the start write.
+
+| case | result | library's code | STATUS | lock time | band, trim, GAIN | STATUS reads |
+| --- | --- | --- | --- | --- | --- | --- |
+| bringup_n16 | pass | timeout after 100 reads, then ok | 0x02 | 3.216 us | 4, 8, 59 | 405 |
+| bringup_n24 | pass | ok | 0x02 | 3.216 us | 9, 8, 71 | 405 |
+| bringup_manual | pass | argument twice, then ok | 0x02 | 1.424 us | 9, 8, 0 | 181 |
+| bringup_bad_n | pass | bad_n for all 249 values outside 16 to 24, ok for the 9 inside | | | | 1432 |
+| bringup_band_fail | pass | band_fail | 0x08 | | | 79 |
+| bringup_trim_fail | pass | trim_fail | 0x10 | | | 246 |
+
+In bringup_bad_n the register set bad_n for each of the 247 bytes that the library refused, so the two refusals agree on every byte. The trim of bringup_n16 is 8 where cold_n16 in the same run kept 7. Both lie within one code of drisa.trim's choice on the ring (7), and 8 is drisa.trim's choice on the counts that the logic kept in bringup_n16. The library's start write comes two reads later than the cold case's, so its counting windows open at another ring phase.
 
 ## Cold start for the model bench
 
