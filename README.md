@@ -129,6 +129,24 @@ The model bench (drisa/modelbench.py) runs once a corner under signoff. Its prob
 
 The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. make plants last wrote them on ff2b0a8, where the plant's slip strobe compares the held difference with a slow average as the slip detector does, and the logic bench then passed 18 cases of 18 with no unknown output (by hand on that tree). When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
 
+## Bring-up library
+
+The C library in bringup/ brings a part up from software. It programs N, band and trim through drisa_ctrl's registers and reads STATUS and GAIN, and it reaches the registers only through a read and a write function that the caller passes in a struct drisa_bus with a context pointer, each returning 0 when the access is done. `make bringup` builds it with gcc into build/bringup/libdrisa.so. Every call returns a code that drisa_error_name names, and a call refused for its arguments touches no register. The wait for lock takes a count of STATUS reads, never a time, and reports a failed band search or trim as band_fail or trim_fail, never as a lock. The logic bench loads the library through ctypes (drisa/bringup.py) and drives it against the plant, and the document Control logic gives its return codes and cases.
+
+| function | arguments | returns | what it does |
+| --- | --- | --- | --- |
+| drisa_set_n | bus, n | ok, bad_n, n_refused, readback, register, bus, argument | refuses n outside 16 to 24, else writes NDIV, then reads STATUS, whose bad_n must be clear, and NDIV, which must read n |
+| drisa_get_n | bus, &n | ok, register, bus, argument | reads NDIV, the N that the next start applies |
+| drisa_start | bus, relock | ok, bus, argument | writes start (and relock) to CTRL, which runs the whole calibration |
+| drisa_start_manual | bus, band, trim, relock | ok, bus, argument | refuses a band above 15 or a trim above 31, else writes BAND and TRIM and then start and manual (and relock) to CTRL |
+| drisa_wait_lock | bus, reads, &status | ok, band_fail, trim_fail, lost, idle, timeout, register, bus, argument | reads STATUS at most reads times, returning at the first read that shows locked, a failure or no running sequence; status (may be null) gets the last read |
+| drisa_lock | bus, n, relock, reads, &status | any code of drisa_set_n or drisa_wait_lock | drisa_set_n, drisa_start and drisa_wait_lock |
+| drisa_read_status | bus, &status | ok, register, bus, argument | reads STATUS |
+| drisa_read_band_trim | bus, &band, &trim | ok, register, bus, argument | reads the band and trim in use |
+| drisa_read_gain | bus, &gain | ok, bus, argument | reads GAIN |
+| drisa_clear_lost | bus | ok, bus, argument | writes 1 to lost in STATUS |
+| drisa_error_name | code | string | the code's name, "unknown" for any other value |
+
 ## Margins
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
