@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
+.PHONY: all ring loop model logic flow deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
 
 all: ring loop model logic
 
@@ -30,6 +30,10 @@ model: $(VENV)
 
 logic: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml logic
+
+# the stock OpenROAD flow of drisa_ctrl and its timing at the slow and fast corners
+flow: $(VENV)
+	$(PYTHON) -m drisa.flowbench --workdir build/flow
 
 deadzone:
 	$(SIGNOFF) sim signoff/drisa.toml deadzone --corner $(CORNER)
@@ -70,11 +74,14 @@ junction-trial: $(VENV)
 	$(PYTHON) -m drisa.junctions --planar build/planar circuits/*.sp
 	$(PYTHON) -m drisa.ringbench --corner ss --circuits build/planar --guess-ghz 2.0 3.5
 
-# the committed plots are written here only
-plots: $(VENV)
+# the committed plots are written here only; the routed logic comes from the flow just run
+plots: $(VENV) flow
 	$(PYTHON) -m drisa.ringbench --corner tt --plot doc/plots/tuning_tt.png
 	$(PYTHON) -m drisa.loopbench --corner tt --plot doc/plots/lock_tt.png
 	$(PYTHON) -m drisa.noise --corner tt --plot doc/plots/phase_noise_tt.png
+	klayout -zz -rd gds=build/flow/orfs/results/asap7/drisa_ctrl/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd out=doc/plots/logic_routed_asap7.png \
+	  -r drisa/routedplot.py
 
 # the unit tests run beside signoff at a lower priority, as the loop bench holds the longest path, and their log follows it
 test: $(VENV)
