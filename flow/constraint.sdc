@@ -8,8 +8,8 @@ create_clock -name clks -period $period [get_ports clks]
 # sharpened reference, a few ps of jitter
 set_clock_uncertainty 20 [get_clocks clks]
 
-# register bus and counter, launched on clks by their own flops; cnt is read
-# only while the gate is low
+# register bus, synchronous to clks; cnt holds while the gate is low and is read
+# a cycle after it falls
 set bus [get_ports {addr[*] wdata[*] cnt[*] we re}]
 set_input_delay $io_delay -clock clks $bus
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $bus
@@ -20,6 +20,6 @@ set_load 2 [all_outputs]
 # both enter through two-flop synchronisers
 set_false_path -from [get_ports {rst_n slip}]
 
-# the specification's on-chip variation
+# the specification's 5% derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
