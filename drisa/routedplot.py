@@ -3,7 +3,7 @@ import pya
 
 # the routing layers, each its own colour; the cells and their outlines hide the wires
 SHOWN = {"M2": 0x4a7bd0, "M3": 0xd0463c, "M4": 0x3fa34d, "M5": 0xe8a33d, "M6": 0xa05cc8, "M7": 0x3cc3c8}
-PIXELS = 900
+PIXELS = 700
 
 for name in ("gds", "lyp", "out"):
     if name not in globals():

@@ -5,8 +5,9 @@ set period 4000
 set io_delay [expr {0.2 * $period}]
 
 create_clock -name clks -period $period [get_ports clks]
-# sharpened reference, a few ps of jitter
-set_clock_uncertainty 20 [get_clocks clks]
+# the sharpened reference's jitter moves one edge against the next, never an edge
+# against itself, so hold takes none
+set_clock_uncertainty -setup 20 [get_clocks clks]
 
 # register bus, synchronous to clks; cnt holds while the gate is low and is read
 # a cycle after it falls
