@@ -215,3 +215,27 @@ The starts at 4/8 are the slowest, 3.384 to 3.480 us, since they begin next to t
 ## Synthesis check
 
 `yosys -p "read_slang rtl/drisa_ctrl.sv; synth -top drisa_ctrl"` on 6d70f42 ends without errors or warnings and leaves no latch. A synthesis by yosys (read_slang, synth, dfflibmap and abc onto the kit's RVT SS Liberty), unplaced and timed by OpenSTA without buffering, gave 704 um² of cells and a worst setup path of 2.33 ns against the 4 ns clock. The same flow gave 627 um² and 3.57 ns on the tree before (41214ea). Before the multiplier's operand choice came from flip-flops, its decode drove an unbuffered net of 106 loads and the worst path reached 4.15 ns. Verilator's lint (-Wall) reports nothing. This is a check made while designing, by hand, not the stock flow's result.
+
+## Layout
+
+drisa_ctrl goes through the kit's stock OpenROAD-flow-scripts flow on asap7, run by flow/run.sh with flow/config.mk and flow/constraint.sdc and nothing more. The flow reads the RTL through slang, synthesises onto the LVT cells at the slow corner, places at 50% utilisation on a core of 39.8 by 39.8 um, and repairs setup and hold with the slow Liberty (SS, 0.63 V, 100 C) and the fast Liberty (FF, 0.77 V, 25 C) loaded as two corners, to 40 ps of hold margin beyond the derate. The constraints count ps and fF, as the kit's Liberty does.
+
+| constraint | value | reason |
+| --- | --- | --- |
+| clks | 4000 ps, 20 ps of setup uncertainty | the 250 MHz reference, sharpened; its jitter moves one edge against the next |
+| addr, wdata, we, re, cnt | input delay 800 ps, driven by a BUFx2 | the register bus is synchronous to clks, and cnt holds while the gate is low |
+| every output | output delay 800 ps, 2 fF | a kit buffer and its wire in the analog blocks |
+| rst_n, slip | false path | each enters through a two-flop synchroniser |
+| derate | 0.95 early, 1.05 late | the specification's 5% |
+
+The flow bench (drisa/flowbench.py) runs the flow in its run folder, then loads the routed layout (6_final.odb with its extracted 6_final.spef and 6_final.sdc) into OpenROAD with both corners' Liberty, sets the derate itself and reads the worst slack over every path group at each corner, the recovery and removal checks of the reset flip-flops among them. It prints setup_slack_ns and hold_slack_ns once for each corner, drc_errors from the detailed router's metrics and core_area_um2 from the flow's final report. A failed step, a missing report or a line it cannot read ends it with an error. `make flow` runs it into build/flow.
+
+| routed logic, `signoff sim signoff/drisa.toml flow` on 5782dde | slow | fast |
+| --- | --- | --- |
+| worst setup slack | 1.800 ns | 2.696 ns |
+| worst hold slack | 72.7 ps | 35.4 ps |
+| violations after detailed routing | 0 | |
+| core area | 1581.7 um2 | |
+| area of the cells, of it 468 repair buffers (323 for hold) | 862 um2, 35 um2 | |
+
+The run took 24.4 CPU minutes and 9.2 minutes of wall time on the 8-core machine with other benches running beside it, 4.8 minutes of it in detailed routing. doc/plots/logic_routed_asap7.png shows its routed layout, drawn by KLayout from 6_final.gds with the platform's layer properties (M2 blue, M3 red, M4 green, M5 orange, M6 violet, M7 cyan; the power straps are M5 and M6).
