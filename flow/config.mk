@@ -20,5 +20,6 @@ export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
-# beside the loop benches in CI
-export NUM_CORES ?= 4
+# every core; the bench runs at nice 10 beside the loop benches, and its fault's copy
+# runs after them, where the cores are free
+export NUM_CORES ?= $(shell nproc)

@@ -147,6 +147,32 @@ The C library in bringup/ brings a part up from software. It programs N, band an
 | drisa_clear_lost | bus | ok, bus, argument | writes 1 to lost in STATUS |
 | drisa_error_name | code | string | the code's name, "unknown" for any other value |
 
+## Logic layout
+
+drisa_ctrl goes through the kit's stock OpenROAD-flow-scripts flow on asap7, run by flow/run.sh with flow/config.mk and flow/constraint.sdc and nothing more. It uses the LVT cells, synthesises at the slow corner, repairs at the slow and fast Liberty corners and places at 50% utilisation. The flow bench (drisa/flowbench.py, `make flow`) runs it in its own run folder, then times the routed layout with its extracted parasitics at the slow Liberty (SS, 0.63 V, 100 C) and the fast Liberty (FF, 0.77 V, 25 C) with a derate of 0.95 early and 1.05 late. It prints each corner's worst setup and hold slack, the detailed router's violations and the core area. The document Control logic, section Layout, gives the constraints. The kit's Liberty stops at those two corners, so no view covers -40 C.
+
+| routed logic, `signoff sim signoff/drisa.toml flow` on 5782dde | limit | slow | fast |
+| --- | --- | --- | --- |
+| worst setup slack | at least 0 | 1.800 ns | 2.696 ns |
+| worst hold slack | at least 0 | 72.7 ps | 35.4 ps |
+| violations after detailed routing | 0 | 0 | |
+| core area (reported, not bound) | | 1581.7 um2, 862 um2 of cells | |
+
+That run took 24.4 CPU minutes and 9.2 minutes of wall time on four threads of the 8-core machine with other benches beside it.
+
+## Faults
+
+Four [[fault]] entries in signoff/drisa.toml each plant a slip that a designer could make. signoff applies each patch in tests/faults to a copy of the project and reruns the row that must then fail at every corner it names. Each was run by hand on a patched copy of the tree before it was entered.
+
+| fault | slip | caught by | run on the patched copy |
+| --- | --- | --- | --- |
+| gmpump_degeneration | the gmpump's degeneration resistor at 130 kOhm, twice its 65 kOhm, so the pump's gm falls by about a third, which the trim does not see | bandwidth (model) | model bench on 7791d98: pump gm 12.78 against 19.92 uS at ss, bandwidth 5.92 to 7.02 MHz at ss, 6.84 to 8.12 MHz at tt and 7.97 to 8.76 MHz at ff |
+| deadzone_stage_pull_down | the dead zone's delay stages pull down through four fins, not two | dead_zone_up (schematic) | deadzone bench on 7791d98: 178.7 ps at tt, 222.2 ps at ss and 150.3 ps at ff, against at least 200 ps |
+| ndiv_least_refused | the NDIV range check compares with 16 strictly, so N = 16 is refused | logic_bench (RTL) | logic bench on 7791d98 before the bring-up cases: four failures, cold_n16, band_low_0.3, band_low_0.7 and trim_grid |
+| flow_period_unit | the clock period written as 4 in constraints that count ps | logic_setup (routed logic) | flow bench on 5782dde: setup slack -2.057 ns (slow) and -1.073 ns (fast), 0 routing violations, 33.5 CPU minutes and 13.0 minutes |
+
+A first dead-zone fault, one fin in place of two, made the dead zone longer than the bench's 450 ps probe pulse, so the bench gave no figure there (failure note Dead-zone fault gave no figure for its bench), and a first layout fault, the fast corner given the slow Liberty, left every row met, so neither is entered.
+
 ## Margins
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
@@ -251,6 +277,8 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make | ring, loop, model and logic benches at tt (CORNER=ss or ff for another corner) |
 | make model | model bench at CORNER |
 | make logic | logic bench and reset test |
+| make bringup | the C bring-up library, build/bringup/libdrisa.so |
+| make flow | the stock OpenROAD flow of drisa_ctrl and its timing at the slow and fast corners, into build/flow |
 | make test | unit tests beside signoff on every configuration |
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
@@ -259,13 +287,13 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make mismatch | mismatch bench, ten seeds at tt, four at a time |
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
-| make plots | the committed plots, each from its own run |
+| make plots | the flow, then the committed plots, each from its own run |
 | make plants | model bench at tt, ss and ff, writing the logic bench's plant files |
 | make junction-trial | ring bench at ss with the planar junction convention |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the ASAP7 kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, Icarus Verilog, gcc, the ASAP7 kit under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
 
-The plots in doc/plots are written only by `make plots`, whose run on 4ff9583 made the committed ones, the tuning curves again on 12a372f, whose circuits are the same. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, and phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt.
+The plots in doc/plots are written only by `make plots`. tuning_tt.png is written by drisa/ringbench.py from the ring bench at tt, lock_tt.png by drisa/loopbench.py from the settling run at tt, with the model's trajectory from the same start, phase_noise_tt.png by drisa/noise.py from the random-jitter estimate at tt, and logic_routed_asap7.png by KLayout (drisa/routedplot.py) from the flow's routed GDS. The committed ones come from make plots' own commands, each run by hand on a tree whose circuits and RTL are those of the design as it stands: the lock transient on 7791d98, the phase noise on ee30ae2, the tuning curves on 12bc3d4 and the routed logic from `signoff sim signoff/drisa.toml flow` on 5782dde.
 
 ## Files
 
@@ -275,6 +303,8 @@ The plots in doc/plots are written only by `make plots`, whose run on 4ff9583 ma
 | benches | block benches, and behavioural views of the blocks |
 | drisa | bench scripts, measurements, the loop model, the plant and the noise estimate (Python) |
 | rtl | the control logic drisa_ctrl (SystemVerilog) |
+| bringup | the C bring-up library |
+| flow | the logic's flow configuration, constraints and the script that runs the stock flow |
 | signoff | configuration, the locked limits and the pending list |
-| doc | design review, control logic rules, failure notes and plots |
-| tests | unit tests of the measurements, model and bench arithmetic, the logic's cocotb cases and reset test, and the plant files |
+| doc | datasheet, design review, control logic rules, failure notes and plots |
+| tests | unit tests of the measurements, model, bench arithmetic, flow reports and bring-up library, the logic's cocotb cases and reset test, the plant files and the faults that signoff plants |
