@@ -21,5 +21,6 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
 # every core; the bench runs at nice 10 beside the loop benches, and its fault's copy
-# runs after them, where the cores are free
-export NUM_CORES ?= $(shell nproc)
+# runs after them, where the cores are free. signoff sets OMP_NUM_THREADS to 1, which
+# plain nproc follows, so the router ran on one thread
+export NUM_CORES ?= $(shell nproc --all)

@@ -154,11 +154,15 @@ def test_bench_prints_each_slack_once_a_corner(tmp_path, monkeypatch, capsys):
                          "hold_slack_ns = 0.0527", "drc_errors = 3", "core_area_um2 = 1581.73"]
 
 
-def test_bench_fails_on_a_failed_flow(tmp_path, monkeypatch, capsys):
+def fake_flow(tmp_path, monkeypatch, script):
     flow = tmp_path / "run.sh"
-    flow.write_text("#!/bin/sh\necho 'Error: global routing failed' >&2\nexit 2\n")
+    flow.write_text("#!/bin/sh\n" + script)
     flow.chmod(0o755)
     monkeypatch.setattr(flowbench, "FLOW", flow)
+
+
+def test_bench_fails_on_a_failed_flow(tmp_path, monkeypatch, capsys):
+    fake_flow(tmp_path, monkeypatch, "echo 'Error: global routing failed' >&2\nexit 2\n")
     assert flowbench.main(["--workdir", str(tmp_path / "run")]) == 1
     captured = capsys.readouterr()
     assert "the flow failed (exit 2)" in captured.err and "global routing failed" in captured.err
@@ -167,9 +171,6 @@ def test_bench_fails_on_a_failed_flow(tmp_path, monkeypatch, capsys):
 
 def test_bench_fails_when_the_flow_leaves_no_result(tmp_path, monkeypatch, capsys):
     # a flow that exits 0 and routes nothing
-    flow = tmp_path / "run.sh"
-    flow.write_text("#!/bin/sh\nexit 0\n")
-    flow.chmod(0o755)
-    monkeypatch.setattr(flowbench, "FLOW", flow)
+    fake_flow(tmp_path, monkeypatch, "exit 0\n")
     assert flowbench.main(["--workdir", str(tmp_path / "run")]) == 1
     assert "flowbench:" in capsys.readouterr().err
