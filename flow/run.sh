@@ -7,6 +7,8 @@ here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 shift
+# yosys's abc hangs where TERM is unset or dumb and TMPDIR is long
+export TMPDIR=/tmp
 # the flow writes only under WORK_HOME, and runs from there
 cd "$work"
 exec make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \

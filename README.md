@@ -19,29 +19,31 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, signoff run in CI on commit 0b79312 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2 | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles in the chip's lock state), same run | schematic |
 | helper pulses through the dead zone in lock (project row) | 0 | 0 | 0 | 0 | loop bench, settling, ten-cycle and five-cycle runs, same run | schematic |
 | slip flags after the clear in lock (project row) | 0 | 0 | 0 | 0 | same | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -65.6 dBc | -66.0 dBc | -67.4 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
 | deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.48 ps | 0.69 ps | 0.50 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | 1.68 mW | 3.72 mW | same | schematic |
 | model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 11.0%, 9.3% | 11.0%, 5.8% | 14.6%, 3.5% | loop bench against drisa/model.py, same run | schematic and model |
 | closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.77 to 13.05 MHz | 9.27 to 11.16 MHz | 12.17 to 13.57 MHz | model bench, same run | model |
-| phase margin after trim, nine N | at least 55 deg | 68.0 to 68.6 deg | 67.4 to 68.4 deg | 67.2 to 67.5 deg | same | model |
+| phase margin after trim, nine N | at least 55 deg | 68.08 to 68.62 deg | 67.45 to 68.47 deg | 67.21 to 67.51 deg | same | model |
 | cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.37 us | 3.22 to 3.39 us | 3.22 to 3.31 us | model bench with the logic's RTL, same run | model |
 | integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | slip flags in 50 us with 1.5 ps rms of reference jitter (project row) | 0 | 0 | 0 | 0 | model bench's jitter run, same run | model |
-| logic bench failures and cases passed | 0, at least 8 | 0 and 18 | | | logic bench, same run | RTL in Icarus |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 24 | | | logic bench, same run | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
 | least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, same run | schematic |
 | spur and jitter over four mismatch seeds, ten cycles in lock | as above | -62.3 dBc, 0.29 ps | | | same | schematic |
 | slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 0 in every seed | | | same | schematic |
-| logic setup, hold and routing | no negative slack, no violation | not measured yet | | | the flow script is not built | routed logic |
+| logic setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.800 and 2.696 ns | | | flow bench, same run | routed logic |
+| logic hold slack, slow and fast Liberty, 5% derate | at least 0 | 72.7 and 35.4 ps | | | same | routed logic |
+| violations after detailed routing | 0 | 0 | | | same | routed logic |
 
-The rows above come from the CI run on commit 0b79312, the design with the slip threshold on the held average, which ran .ci/run on a clean clone with an empty HOME. Its signoff run ended SIGNOFF OPEN with only logic_setup, logic_hold and logic_routing failing, all on signoff/pending, but two unit tests of the model bench's jitter run failed, as their stimuli had been set to the old plant's slip threshold, so that run failed. Commit 8972c91 scales those two stimuli by the new threshold, and .ci/run on a clean clone of it exited 0 with SIGNOFF OPEN (the three logic rows only), the same figures as above, 669 unit tests passed, 116.1 CPU minutes and 17.9 minutes of wall time on 8 cores with nothing else on the machine. That run took 29.7 minutes of wall time and 120.8 CPU minutes, with make crossings running beside it on the same machine for all but its last minutes. The CI run on 905533e, with the fixed-threshold comparator and a lighter load beside it, ended SIGNOFF OPEN with every failure on signoff/pending and gives the budget in the section CI time. Its loop and model figures differ from those above by at most 0.5 dB of spur, 0.14 ps of jitter and 0.13 MHz of bandwidth, and its mismatch seeds 2 and 4 set the slip flag.
+The rows above come from `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, the design with the logic's flow, the bring-up library and the four faults, which ended SIGNOFF PASS: every row of the specification and every project row met, the four faults caught, with the items of signoff/pending open as the project's own (they name no check of signoff's). Its analog figures equal those of the CI runs on 0b79312 and 8972c91 to the digits printed there, since no circuit has changed since.
 
 The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). The CI run on 905533e above still had the fixed-threshold comparator, which set the flag in seeds 2 and 4. In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
@@ -201,32 +203,24 @@ The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run
 
 ## CI time
 
-.ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. On the clean clone of 905533e that was 107 min 36 s of user and 35 s of system time, 108.2 CPU minutes, which GNU time around the run also gave, in 25.4 minutes of wall time on 8 cores. A by-hand mismatch run of four seeds and a kick run shared the machine for 12 of those minutes, and the mismatch bench then ran at nice 10 and took 20.5 minutes of wall time for its 36 CPU minutes, so it now runs at the loop bench's priority. The benches print their own CPU time, and the table gives each bench's share of that run.
+.ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. signoff runs the benches side by side, as many as the machine has cores, in the configuration's order, and then the four faults side by side, each rerunning its row's bench at every corner the row names. The table gives each part's share of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2 on the 8-core machine of this session, with nothing else running, which took 248.1 CPU minutes (GNU time) and 43.5 minutes of wall time. The benches print their own CPU time.
 
-| part of the CI run on 905533e | CPU minutes | where it is read |
+| part of the run on 263b2c2 | CPU minutes | ended after, minutes of wall time |
 | --- | --- | --- |
-| loop bench at tt, ss, ff | 12.4, 12.9, 15.7 | its cpu_minutes lines and the probes' line |
-| mismatch bench, four seeds | 36.1 | its last line |
-| model bench at tt, ss, ff | 5.7, 6.0, 5.6 | its CPU minutes in all |
-| ring bench at tt, ss, ff | 2.3, 2.2, 2.4 | its run time line |
-| logic bench | 0.5 | its cpu_seconds |
-| deadzone and pulser decks at three corners, unit tests, the venv and signoff itself | 6.5 | the rest of the run's total |
-| the run in all | 108.2 | the log's last lines |
+| loop bench at tt, ss, ff (probes, settling run, ten and five cycles) | 16.8, 17.4, 21.3 | 14.0, 14.6, 18.5 |
+| mismatch bench, four seeds | 45.6 | 16.0 |
+| model bench at tt, ss, ff | 8.1, 8.5, 8.4 | 20.4, 21.0, 23.5 |
+| ring bench at tt, ss, ff | 2.6, 2.5, 2.7 | 3.3 |
+| logic bench | 0.8 | 6.4 |
+| flow bench, every core at nice 10 | 33.8 | 24.8 |
+| the checks in all | | 24.4 |
+| layout fault, the flow again | 41.4 | |
+| gmpump fault, the model bench at three corners | 27.6 | |
+| dead-zone and logic faults | about 4 | |
+| the faults in all | | 18.7 |
+| the run in all, with the deadzone and pulser decks and signoff itself | 248.1 | 43.5 |
 
-The logic's flow and the four faults are not built yet, and the table below is an estimate of what they add. A fault reruns its row's bench at every corner. signoff runs the faults side by side after the other checks, so their longest one adds to the wall time.
-
-| still to come, estimate | CPU minutes | wall minutes on 8 cores |
-| --- | --- | --- |
-| the flow on drisa_ctrl, synthesis to route and timing at two corners | 8 | 8, beside the loop bench |
-| fault that moves a model row, the model bench at three corners | 17.3 | 6 |
-| second circuit fault, on the deadzone or pulser deck | 2 | 1 |
-| logic fault, the logic bench | 0.5 | 1 |
-| layout fault, the flow again | 8 | 8 |
-| with the CI run above | 144 | about 26 without a second job on the machine |
-
-The loop bench at ff is the longest chain, 15.1 minutes from its start to its end in that run, and the mismatch bench's seeds take about 9.5 minutes each when they have a core. The estimate leaves 56 CPU minutes and about 4 minutes of wall time inside the 200 CPU minutes and 30 minutes that CI may take. The later run on 8972c91, with the new slip detector and nothing else on the machine, took 116.1 CPU minutes and 17.9 minutes of wall time (loop 14.0, 14.3 and 17.2 CPU minutes, mismatch 36.4, logic 0.4), which with the estimate makes 152 CPU minutes and about 26 minutes.
-
-On a machine with 2 cores signoff runs two benches at a time in the configuration's order (its pool has as many places as the cores, and at least two), so each bench has about one core. Each bench's time-out then holds with the CPU figures above: the loop bench needs at most 16 minutes a corner against 50, the mismatch bench 36 minutes against 60 (its four seeds share the one core), the model bench 6 against 40, the ring bench 2.5 against 20 and the logic bench 0.5 against 10. The whole run with the estimate would take about 72 minutes there, inside CI's 120. .ci/run was not run under taskset on 2 cores.
+The run is over the 30 minutes that CI aims at (ci_time on signoff/pending). The flow bench is the last of the checks to end, as its single-threaded steps wait behind the loop and mismatch benches at nice 10, and on eight threads it took 33.8 CPU minutes against 24.4 on four. In the faults, the gmpump fault's three model bench corners ran two at a time after the other faults had started, so its last corner ended about 17 minutes into the faults, beside the layout fault's flow. With .ci/run's unit tests and venv the whole takes about 45 minutes here. Machines differ by over 2 times, so a machine 2.2 times slower would take about 100 minutes, inside CI's 120, and each bench's time-out (loop 50, mismatch 60, flow 60, model 40, ring 20 and logic 10 minutes) then needs the most of its margin in the model bench, whose corners took up to 23.5 minutes of wall time here while starved of cores. The CI run on 8972c91, before the flow and faults, took 116.1 CPU minutes and 17.9 minutes.
 
 ## Devices
 

@@ -1,0 +1,191 @@
+# DRISA datasheet
+
+DRISA is a sub-sampling ring PLL on ASAP7 that multiplies a 250 MHz reference by N = 16 to 24 and clocks an accelerator's core clock spine at 4.0 to 6.0 GHz in steps of 250 MHz. A three-stage pseudo-differential current-starved ring with a 16-band switched MOS-capacitor bank is locked by sampling its anti-phase outputs on each rising reference edge. The held difference drives a transconductance pump through a short trimmed pulse into a series RC filter with a shunt capacitor, so no divider sits in the locked path. A frequency-locked helper (divide-by-2, programmable divider, tri-state PFD, dead zone and a plain pump) pulls the ring to N times the reference and falls silent inside its dead zone, while the divider and PFD keep running to watch for a loss of lock. The control logic drisa_ctrl finds the band, measures the ring's local gain and the pulser's delay, trims the pulse width, lets the helper acquire alone, and opens the output to the spine once the sampling loop has run 64 reference cycles without a slip.
+
+The analog blocks are hand-written SPICE on the kit's low-threshold FinFETs, simulated with junction areas and perimeters on every device and a wire load on every net. The logic is SystemVerilog, placed and routed by the kit's stock OpenROAD flow. Nothing analog is drawn, so every analog figure comes from the schematic or from the loop model fitted to it.
+
+```
+ref ─► sampler ─sp,sn─► gmpump ────────┐ vctrl            preset ─► vctrl, vc1
+         ▲ p3,n3  │         ▲ pulse     ▼
+         │        │       pulser      filter (R, C1, C2)
+         │        └─► slipdet ─► slip   │
+        ring ◄── vctrl, vbp ◄── replica ◄┘
+         │ p1 ─► div2 ─► divider ─► pfd ─► deadzone ─► fllpump ─► vctrl
+         │ p1 ─► counter                ▲ clks
+         │ p2 ─► outbuf (oe) ─► clock spine
+```
+
+## Operating conditions
+
+| quantity | value |
+| --- | --- |
+| supply vdd and vddl | 0.70 V, 5% either way |
+| junction temperature | -40 to 125 C |
+| reference | 250 MHz, through the reference buffer (a kit BUFx4 with 20 ps edges at its input) |
+| output | N x 250 MHz for N = 16 to 24, 4.0 to 6.0 GHz |
+| output load | clock spine input, a kit BUFx12f with 3 fF of wire |
+| logic clock | clks, the sharpened reference at 250 MHz |
+| process corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C x1.2), ff (0.735 V, -40 C, R and C x0.8) |
+
+## Ports
+
+The analog top level is the subcircuit drisa (circuits/drisa.sp). Codes reach the blocks through buffers, and the reference enters through the kit BUFx4 on vddl.
+
+| port | direction | function |
+| --- | --- | --- |
+| vdd, vddl, vss | supply | analog blocks, reference and code buffers, ground |
+| ref | in | 250 MHz reference |
+| rstn | in | divider and PFD reset, low active |
+| ndiv0 to ndiv4 | in | division ratio N, 16 to 24 |
+| b0 to b3 | in | ring band, a higher code for a higher frequency |
+| t0 to t4 | in | pulser trim, a wider pulse for a higher code |
+| s0, s1, s2 | in | preset: 001, 010, 011, 100 and 101 hold vctrl and vc1 at 5/14 to 9/14 of vdd, other codes release them |
+| fll_en, dz_en, sspd_en | in | helper pump, dead zone and sampling pump enables |
+| osc | in | the pulser's delay cell as an oscillator for the counter |
+| cnt_gate, cnt_sel, cnt_clr | in | counter gate, source (ring or pulser oscillator) and clear |
+| slip_clr | in | clears the slip flag |
+| oe | in | output enable, retimed on the ring clock |
+| bias_en | in | replica and bias enable |
+| out | out | clock to the spine |
+| slip | out | sticky slip flag |
+| q0 to q11 | out | counter value, read while cnt_gate is low |
+
+drisa_ctrl (rtl/drisa_ctrl.sv) drives every code input above from a flip-flop and reads slip through a two-flop synchroniser. Its register bus is synchronous to clks.
+
+| port | direction | width | function |
+| --- | --- | --- | --- |
+| clks | in | 1 | clock, 250 MHz |
+| rst_n | in | 1 | reset, low active, asserted asynchronously and released on clks |
+| addr | in | 3 | register address |
+| wdata | in | 8 | write data |
+| we | in | 1 | write strobe, sampled on clks |
+| re | in | 1 | read strobe, rdata follows on the next clks edge |
+| rdata | out | 8 | read data, held between reads |
+
+## Registers
+
+| address | register | bits | access | reset |
+| --- | --- | --- | --- | --- |
+| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, relock and manual are stored | 0 |
+| 1 | NDIV | 4:0 N | read and write, a write outside 16 to 24 is refused and keeps the old N | 24 |
+| 2 | BAND | 3:0 band | writes go to a shadow, reads give the band in use | 8 |
+| 3 | TRIM | 4:0 trim | writes go to a shadow, reads give the trim in use | 16 |
+| 4 | STATUS | 0 busy, 1 locked, 2 lost, 3 band_fail, 4 trim_fail, 5 bad_n | read, write 1 to clear lost and bad_n | 0 |
+| 5 | GAIN | 7:0 | read only, the ring edges over 100 mV of preset in 64 reference cycles, held at 255 | 0 |
+
+A written N, band or trim takes effect only when start is written, so a write while locked never disturbs the running clock. Start closes oe at once and runs the sequence. The sequence locks 804 to 1000 reference cycles (3.2 to 4.0 us) after the start write, and in manual mode, which skips the band search, gain, delay and trim steps, 356 cycles after it. A band or trim failure ends the sequence with busy clear, the failure bit set, oe closed and every loop control off. A slip while locked closes oe and sets lost. With relock set, the helper and sampling steps run again on the stored band and trim. The document Control logic gives the sequence and its rules.
+
+The C bring-up library (bringup/) programs N, band and trim through these registers and reads STATUS and GAIN through a read and a write function that the caller provides. The README's section Bring-up library lists its calls.
+
+## Results
+
+Each figure names its run, and its source is the schematic (transistors, no layout), the loop model fitted to block benches at the same corner, the RTL, or the routed logic. The specification's limits are in signoff/drisa.limits.toml.
+
+The table gives the figures of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, whose circuits and RTL are those of this datasheet. A range is over the values that a bench prints at that corner (nine N for the model's rows, both transistor runs for the model agreement, the cold starts and the offset sweep for the lock time, four seeds for mismatch, and the slow and fast Liberty for the logic's slack). The transistor runs are noiseless, so their jitter is deterministic jitter, and the random jitter is an estimate.
+
+| row | limit | tt | ss | ff | bench | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring | schematic |
+| highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | ring | schematic |
+| least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | ring | schematic |
+| closed loop locks from a phase step | locked | yes | yes | yes | loop, settling run and ten transistor cycles in lock | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | loop, ten transistor cycles | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.48 ps | 0.69 ps | 0.50 ps | loop, ten transistor cycles | schematic |
+| power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | | | loop, ten transistor cycles | schematic |
+| model against transistors on a phase step | at most 20% of the step | 9.3 to 11.0% | 5.8 to 11.0% | 3.5 to 14.6% | loop against the model | schematic and model |
+| closed-loop bandwidth after trim, N = 16 to 24 | 8 to 15 MHz | 10.77 to 13.05 MHz | 9.27 to 11.16 MHz | 12.17 to 13.57 MHz | model | model |
+| phase margin after trim, N = 16 to 24 | at least 55 deg | 68.08 to 68.62 deg | 67.45 to 68.47 deg | 67.21 to 67.51 deg | model | model |
+| cold-start lock with band search and trim | at most 4 us | 3.22 to 3.37 us | 3.22 to 3.39 us | 3.22 to 3.31 us | model, with the RTL | model |
+| random jitter, 1 to 100 MHz | at most 5 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model, ISF and .noise | model estimate |
+| band overlap over four mismatch seeds | at least 20% | 64.9 to 68.1% | | | mismatch | schematic |
+| spur over four mismatch seeds | at most -32 dBc | -67.7 to -62.3 dBc | | | mismatch | schematic |
+| deterministic jitter over four mismatch seeds | at most 3 ps | 0.21 to 0.29 ps | | | mismatch | schematic |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 24 | | | logic | RTL and model |
+| unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.800 and 2.696 ns | | | flow | routed logic |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 72.7 and 35.4 ps | | | flow | routed logic |
+| violations after detailed routing | 0 | 0 | | | flow | routed logic |
+
+The project adds rows of its own from the design reviews, each met in the same run.
+
+| project row | limit | tt | ss | ff | bench | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| dead zone less the PFD reset pulse, up and down | 200 to 400 ps | 286.7 and 286.3 ps | 347.4 and 347.1 ps | 247.0 and 246.7 ps | deadzone | schematic |
+| longest trimmed pulse | at least 330 ps | 472.4 ps | 525.8 ps | 397.1 ps | pulser | schematic |
+| helper pulses through the dead zone in lock | 0 | 0 | 0 | 0 | loop | schematic |
+| slip flags after the clear in lock | 0 | 0 | 0 | 0 | loop | schematic |
+| slip flags over four mismatch seeds in lock | 0 | 0 | | | mismatch | schematic |
+| slip flags in 50 us with 1.5 ps rms of reference jitter | 0 | 0 | 0 | 0 | model, jitter run | model |
+
+The logic's slack is timed at the kit's own Liberty corners, SS at 0.63 V and 100 C and FF at 0.77 V and 25 C, as no Liberty view covers -40 C.
+
+## Stretch rows
+
+| stretch row | goal | tt | ss | ff | source |
+| --- | --- | --- | --- | --- | --- |
+| reference spur at 6 GHz | at most -35 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | schematic |
+| random jitter, 1 to 100 MHz | at most 4 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model estimate |
+| analog area, reported | | 1911 um2 | 2240 um2 | 1592 um2 | model estimate (fins at the kit inverter's density, capacitors as MOS gates at the corner) |
+| logic core area, reported | | 1581.7 um2 | | | routed logic |
+
+Both goals are met at every corner, in the run of the table above.
+
+## Wire-load margins
+
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2. Its run on 883dfbc, against the CI run on 863b249, met every row with a figure at every corner (doc/wireload.md). They have the present trim rule and five-tap preset, but predate the transistor runs in the chip's lock state and the slip detector on the held average, so the table gives the margins of that design and has not been rerun on the design as it stands.
+
+| row | worst at wscale 1 | worst at wscale 2 | least margin at wscale 2 |
+| --- | --- | --- | --- |
+| highest band at 0.50 V, ss | 7.151 GHz | 6.931 GHz | 0.93 GHz above 6.0 GHz |
+| reference spur, tt | -63.7 dBc | -56.2 dBc | 24.2 dB below -32 dBc |
+| deterministic jitter, tt | 0.70 ps | 1.15 ps | 1.85 ps below 3 ps |
+| bandwidth, tt and ff | 13.13 and 13.72 MHz | 14.45 and 14.49 MHz | 0.51 MHz below 15 MHz (ff) |
+| bandwidth, ss | 9.36 MHz | 8.48 MHz | 0.48 MHz above 8 MHz |
+| phase margin | 67.2 deg | 67.4 deg | 12.4 deg above 55 deg |
+| lock time | 3.40 us | 3.38 us | 0.62 us below 4 us |
+| random jitter (estimate) | 1.36 ps | 1.32 ps | 3.68 ps below 5 ps |
+
+## Crossings
+
+`make crossings` ran each block's shortest bench and the ring bench once on ff2b0a8, the design as it stands, at the crossings that the specification's ranges allow: ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2, beside the plain ss and ff corners (doc/crossings.md, schematic). Every block worked at every crossing, with every project row and ring row met. The tightest figures were the preset's gain-step settling, 58.6 ns at ss against the 64 ns of a window, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against 330 ps, and the ring's least local Kvco ratio, 0.121 of the chord at slow and cold, which stays open (ring_kvco_ends).
+
+## Plots
+
+Each plot is written only by `make plots`, whose commands made these on a tree whose circuits and RTL are the design as it stands.
+
+![Ring tuning, 16 bands at tt](plots/tuning_tt.png)
+
+The ring's 16 bands at tt from 0.20 to 0.50 V of vctrl, from the ring bench at tt on 12bc3d4 (schematic). The dashed lines mark 4.0 and 6.0 GHz.
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The settling run of the loop bench at tt and N = 24 on 7791d98, with vctrl above and the phase error after a step below, beside the model's trajectory from the same start. The run has a behavioural ring and dividers fitted at the corner and every other block in transistors (schematic and model).
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+The random-jitter estimate at tt and N = 24 on ee30ae2: each source's phase noise through the model's loop, from the ring's impulse sensitivity (40 charge kicks in one transient) and .noise on the ring, sampler and gmpump, with the resistor's 4kTR. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in. It is an estimate, as ngspice's devices are silent in transient.
+
+![Routed drisa_ctrl](plots/logic_routed_asap7.png)
+
+drisa_ctrl as routed by the stock flow, drawn by KLayout from the flow's 6_final.gds of `signoff sim signoff/drisa.toml flow` on 5782dde, with the platform's layer properties (routed layout).
+
+## Open items
+
+Every row of the specification is met at every corner it names (section Results). The items below are the project's own, from the design reviews, and stand open on signoff/pending with their figures. None of them gates a row of the specification.
+
+| item | figure | why it is open |
+| --- | --- | --- |
+| full transistor closed loop (loop_full) | phase drift over the last 20 cycles 1.02 ps (34 cycles, 430bb3b) and 1.08 ps (46 cycles, 30a4ccb) against the lock test's 1 ps, schematic | the filter zero's slow tail needs a longer run than 30 CPU minutes allow, so the two-run path stands in the specification's place |
+| ring's local Kvco at the ends (ring_kvco_ends) | 0.33 (tt), 0.55 (ss) and 0.16 (ff) of the 0.25 to 0.45 V chord from 0.20 to 0.25 V, ring bench in CI on 9986146, schematic | the plan asks for 0.6 to 1.6, and the trim reads the slope at the lock voltage, so only a lock near an end sees it |
+| loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
+| pulse width origin (trim_width_origin) | fixed at 42 ps against 36 to 40 ps measured (49 to 53 ps at doubled wire loads), model bench's pulser runs on fdcc9fe and 4ff9583, schematic | the origin is not measured at the corner |
+| low trim codes at ff (trim_low_codes) | code 2 (61.7 ps) at N = 24, where half a code is 9% of the width, model bench at ff on 3a6e334, model | a finer step at low codes is not built |
+| trim on relock (relock_trim) | relock keeps the band and trim of the last calibration | a relock that reruns the gain step and trim is not built |
+| gmpump offset (gmpump_offset) | 122.5 aC a pulse at sp = sn, vctrl 0.20 V, ff, a held offset of 48 to 57 mV, gmpump bench on a1f64be, schematic | the slip threshold is referred to the held difference's slow average instead of a replica, and its tracking is not yet shown on transistors |
+| slip average tracking (slip_average_tracking) | thresholds of 134.8 and 200.4 mV at tt with a held offset of 60 mV against 167.0 mV at zero offset, slipdet bench on ff2b0a8, schematic | no run shows the average following a seed's offset through the sampling step |
+| kicks (R9_kicks) | a 20 fC kick at tt set the slip flag, make kick after 5d25eda, schematic | kicks of both signs and sizes at ss and ff, and the model's kicks, are not run |
+| loop gain under offset (mismatch_loop_gain) | not measured | the bandwidth with held offsets of 3 sigma either way is not built |
+| slip noise margin (slip_noise_margin) | 14 to 21 mV a sample, an estimate by hand | no bench estimates it on a part at 4 sigma of offset |
+| counter bench source (counter_bench_source) | the source swings 0.05 to 0.52 V at 11 GHz at ss | above about 10 GHz at ss the bench measures its source |
+| divider bench edges (divider_bench_edges) | an ngspice error where too few edges come | the bench does not yet print div_ok = 0 there |
+| passive crossings (crossings_passives) | every block worked at every crossing | signoff sim refuses the passive scales as --at for these decks, so the crossings run as corners of their own |
