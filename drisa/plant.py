@@ -35,8 +35,17 @@ EDGE_TOLERANCE = 1e-17
 MOST_JITTER = 0.1
 # the slip detector compares each held difference with its own average, which moves by a
 # 37th of the difference a hold (slipdet bench settle_cycles at tt, cs with its switches'
-# junctions against ca) and starts from zero at slip_clr, as it is seeded in the track phase
+# junctions against ca)
 SLIP_AVERAGE_CYCLES = 37
+# Each pulse under slip_clr seeds the average a share of the way to the held difference,
+# as (pulse width in s, share) points read linearly in the width and held beyond the ends.
+# Placeholder until the slipdet bench measures the share at the shortest and longest
+# trimmed pulse: the seed switch's sizing note in circuits/slipdet.sp (an average within
+# 1 mV of the preamplifier's output after four 80 ps pulses at tt, from 0 V against its
+# common mode of about 0.15 V) gives 1 - (1/150) ** (1/4) = 0.714, used at every corner.
+SEED_SHARE = {corner: ((80e-12, 0.714),) for corner in ("tt", "ss", "ff")}
+# the average before the first clear, with every averaging node at 0 V from power-up
+START_AVERAGE = 0.0
 # the plant's state between two clks cycles
 STATE_NUMBERS = ("time", "nominal", "vctrl", "vc1", "phase", "osc_phase", "next_divide",
                  "pulse_start", "pump", "held_average")
@@ -45,7 +54,7 @@ STATE_FLAGS = ("osc_running", "slip", "divider_running", "reference_high", "puls
 STATE_LISTS = ("phases", "edges", "pulses")
 STATE = STATE_NUMBERS + STATE_COUNTS + STATE_FLAGS + STATE_LISTS + (
     "outputs", "events", "held", "helper_id")
-EVENTS = ("pump_on", "pump_off", "strobe", "dead_zone", "helper_off")
+EVENTS = ("pump_on", "pump_off", "strobe", "dead_zone", "helper_off", "glitch")
 
 
 class PlantError(ValueError):
@@ -249,6 +258,32 @@ def replace(params, **changes):
                   for name, value in data.items()})
 
 
+def seed_share(corner, width, shares=None):
+    """share of the way to the held difference that one pulse of width (s) under
+    slip_clr takes the slip detector's average"""
+    points = (shares or SEED_SHARE)[corner]
+    widths = np.array([w for w, _ in points])
+    values = np.array([v for _, v in points])
+    if np.any(np.diff(widths) <= 0) or np.any(values <= 0) or np.any(values > 1):
+        raise PlantError(f"seed shares of {corner}: widths must rise and shares lie in (0, 1]")
+    return float(np.interp(width, widths, values))
+
+
+def clear_cycles(rtl):
+    """SLIP_CLEAR_CYCLES of drisa_ctrl, the clks cycles that slip_clr lasts, and whether
+    the RTL gives it; the logic held slip_clr one cycle before it had the localparam"""
+    from drisa import trim
+    text = Path(rtl).read_text()
+    if "SLIP_CLEAR_CYCLES" not in trim.localparams(text, str(rtl)):
+        if "SLIP_CLEAR_CYCLES" in text:
+            raise PlantError(f"{rtl}: SLIP_CLEAR_CYCLES is not a one-line localparam")
+        return 1, False
+    cycles = trim.integers(text, ("SLIP_CLEAR_CYCLES",), str(rtl))["SLIP_CLEAR_CYCLES"]
+    if cycles < 1:
+        raise PlantError(f"{rtl}: SLIP_CLEAR_CYCLES must be 1 or more, got {cycles}")
+    return cycles, True
+
+
 def lock_voltage(params, n, band):
     """vctrl at which the band's ring runs at n f_ref"""
     return float(params.curves[band].solve(n * params.f_ref))
@@ -354,7 +389,7 @@ class Plant:
         self.helper_passed = 0
 
         self.held = None
-        self.held_average = 0.0
+        self.held_average = START_AVERAGE
         self.phases = []
         self.edges = []
         self.pulses = []
@@ -455,6 +490,8 @@ class Plant:
         elif kind == "helper_off":
             if self.helper_id == data:
                 self.helper = 0
+        elif kind == "glitch":
+            self.kick(data)
         else:
             raise PlantError(f"unknown event {kind}")
 
@@ -496,16 +533,27 @@ class Plant:
 
     # one clks cycle
 
-    def step(self, outputs, jitter=0.0):
+    def step(self, outputs, jitter=0.0, noise=0.0, kick=None):
         """run one clks cycle with the logic's outputs; returns (cnt, slip)
 
         jitter (s) moves the clks edge that ends the cycle from its nominal
-        time, a whole number of reference periods from the start."""
+        time, a whole number of reference periods from the start. noise (V) is
+        added to this cycle's held difference. kick, as (time after the clks
+        edge in s, charge in C), puts a charge onto vctrl inside the cycle."""
         values = _outputs(outputs)
         if isinstance(jitter, bool) or not isinstance(jitter, (int, float)) \
                 or not abs(jitter) <= MOST_JITTER * self.reference_period:
             raise PlantError(f"jitter must be a number within {MOST_JITTER:g} of the "
                              f"reference period, got {jitter!r}")
+        if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not math.isfinite(noise):
+            raise PlantError(f"held noise must be a finite number of volts, got {noise!r}")
+        if kick is not None:
+            if (not isinstance(kick, (tuple, list)) or len(kick) != 2
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                               and math.isfinite(x) for x in kick)
+                    or not 0 <= kick[0] < self.reference_period):
+                raise PlantError(f"kick must be (time inside the reference period, charge), "
+                                 f"got {kick!r}")
 
         previous = self.outputs
         self.outputs = values
@@ -517,7 +565,6 @@ class Plant:
 
         if values["slip_clr"]:
             self.slip = False
-            self.held_average = 0.0
         level = self._held_level()
         if level is not None:
             self.vctrl = self.vc1 = level
@@ -545,6 +592,7 @@ class Plant:
         if values["sspd_en"]:
             fraction = self.phase - round(self.phase)
             held = float(model.held(self._held_table(), fraction / (self.n * self.params.f_ref)))
+            held += float(noise)
             self.held = held
             current = self.params.pump_gm * held + self.params.pump_offset_a
             start = edge + self.params.pulse_delay_s
@@ -553,7 +601,13 @@ class Plant:
             self._schedule(stop, "pump_off")
             self._schedule(stop, "strobe",
                            abs(held - self.held_average) > self.params.slip_threshold_v)
-            self.held_average += (held - self.held_average) / SLIP_AVERAGE_CYCLES
+            if values["slip_clr"]:
+                share = seed_share(self.params.corner, float(self.params.pulse_width_s[values["trim"]]))
+                self.held_average += share * (held - self.held_average)
+            else:
+                self.held_average += (held - self.held_average) / SLIP_AVERAGE_CYCLES
+        if kick is not None:
+            self._schedule(edge + float(kick[0]), "glitch", float(kick[1]))
 
         self.nominal += self.reference_period
         self._run_to(self.nominal + float(jitter))
