@@ -9,7 +9,7 @@ VENV := .venv/installed
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all ring loop model logic bringup flow deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
+.PHONY: all ring loop model slipmodel logic bringup flow deadzone blocks loop-full kick mismatch wireload crossings plots plants junction-trial test unit signoff
 
 all: ring loop model logic
 
@@ -27,6 +27,9 @@ loop: $(VENV)
 
 model: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml model --corner $(CORNER)
+
+slipmodel: $(VENV)
+	$(SIGNOFF) sim signoff/drisa.toml slipmodel --corner $(CORNER)
 
 logic: $(VENV)
 	$(SIGNOFF) sim signoff/drisa.toml logic

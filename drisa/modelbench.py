@@ -32,6 +32,10 @@ COLD_N = (16, 20, 24)
 SWEEP_N = (16, 24)
 OFFSETS = 8
 GAIN_LOW, GAIN_HIGH = 0.77, 1.27
+# held difference at lock: 55 mV of systematic pump offset less and plus 3 sigma of 55 mV
+HELD_LOW, HELD_HIGH = -0.110, 0.220
+# a part at 4 sigma of static offset either side, 50 us with the held difference's noise
+NOISE_HELD = (0.055 + 4 * 0.055, 0.055 - 4 * 0.055)
 BANDS = plant.BANDS
 CODES = plant.CODES
 
@@ -251,6 +255,13 @@ def loop_params(plant_params, curves, n, band, trim):
 def scaled(params, gain):
     return dataclasses.replace(params, q_per_v=gain * params.q_per_v,
                                q_offset=gain * params.q_offset)
+
+
+def offset_held(params, held):
+    """model parameters with the pump's offset charge set so that the loop locks where
+    the held difference, as the pump sees it, is held (V); Kpd and the pump's gm are then
+    the held table's slope there"""
+    return dataclasses.replace(params, q_offset=-params.q_per_v * float(held))
 
 
 def margin(bandwidths, low=8e6, high=15e6):
@@ -741,6 +752,12 @@ def loop_figures(r, plant_path, workdir, target=None, cold_start=None):
             row["kvco"] = float(curves[band](v, 1))
             row["linear"] = {gain: model.linear(scaled(p, gain), sampled=True)
                              for gain in (1.0, GAIN_LOW, GAIN_HIGH)}
+            row["offset_linear"] = {}
+            for held in (HELD_LOW, HELD_HIGH):
+                try:
+                    row["offset_linear"][held] = model.linear(offset_held(p, held), sampled=True)
+                except model.ModelError:
+                    row["offset_linear"][held] = None
             try:
                 row["plant_linear"] = model.linear(plant.model_params(params, n, band, trim))
             except model.ModelError:
@@ -952,6 +969,8 @@ def report(b, r, rows, cold, sweep, command):
                 value = getattr(row["linear"][gain], field)
                 print(f"{name} = {value / 1e6 if field == 'bandwidth' else value:.3f}")
 
+    failed += print_offset_bandwidths(rows)
+
     if cold:
         for n in COLD_N:
             start = rows[n]["start"]
@@ -997,6 +1016,88 @@ def report(b, r, rows, cold, sweep, command):
     for retried in b.retried:
         print(f"# run again with longer settling: {retried}")
     return failed
+
+
+def print_offset_bandwidths(rows):
+    """bandwidth and phase margin at each N with the held offsets of a part 3 sigma out"""
+    print(f"# held offset {HELD_LOW * 1e3:+.0f} and {HELD_HIGH * 1e3:+.0f} mV at lock at each N, "
+          "the pump's offset charge moved and Kpd and gm from the held table's slope there")
+    failed = 0
+    for name, held in (("offset_low", HELD_LOW), ("offset_high", HELD_HIGH)):
+        for field, unit in (("bandwidth", "bw_mhz"), ("phase_margin", "pm_deg")):
+            for n, row in rows.items():
+                if row["v_lock"] is None:
+                    continue
+                figures = row["offset_linear"][held]
+                if figures is None:
+                    failed += 1
+                    print(f"# FAIL N = {n}: no lock point with a held offset of {held * 1e3:+.0f} mV")
+                    print(f"{unit}_{name} = 0")
+                    continue
+                value = getattr(figures, field)
+                print(f"{unit}_{name} = {value / 1e6 if field == 'bandwidth' else value:.3f}")
+    return failed
+
+
+def noise_run(loop, rms, cycles=JITTER_CYCLES, seed=JITTER_SEED):
+    """a locked plant run with a Gaussian sample of rms (V) added to each held difference,
+    the logic's outputs held with the slip flag cleared in the first cycle; slip flags set
+    after the clear"""
+    outputs = dict(loop.outputs)
+    if not (outputs["sspd_en"] and outputs["dz_en"] and outputs["div_rstn"]):
+        raise BenchError(f"the plant is not in the logic's lock state: outputs {outputs}")
+    noise = np.random.default_rng(seed).normal(0.0, rms, cycles)
+    before = loop.slips
+    for k, sample in enumerate(noise):
+        outputs["slip_clr"] = int(k == 0)
+        loop.step(outputs, noise=float(sample))
+    return loop.slips - before
+
+
+def held_noise(params, rj):
+    """the held difference's noise a sample: the steepest slope of the held table, at its
+    zero crossing, times the output's random jitter rj (s) at the ring's period of N = 24"""
+    period = 1 / (PROBE_N * params.f_ref)
+    phase = params.held_fraction * period
+    return float(np.max(np.abs(np.gradient(params.held_v, phase)))) * rj
+
+
+def offset_noise_runs(plant_path, params, rj, workdir, cold_start, held_offsets=NOISE_HELD):
+    """the logic's cold start at N = 16 on the plant with each held offset, then 50 us
+    from its lock with the held difference's noise; flags, or None where it did not lock"""
+    rms = held_noise(params, rj)
+    out = {}
+    for held in held_offsets:
+        changed = plant.replace(params, pump_offset_a=-params.pump_gm * held)
+        try:
+            model.lock_phase(plant.model_params(changed, JITTER_N, 0, 0))
+        except model.ModelError:
+            out[held] = None
+            continue
+        path = Path(workdir) / f"noise_offset{held * 1e3:+.0f}" / Path(plant_path).name
+        write_json(path, {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+                          for name, value in ((f, getattr(changed, f)) for f in plant.FIELDS)})
+        start = cold_start(path, JITTER_N, offset=0.0, workdir=path.parent / "cold")
+        if not start["locked"]:
+            out[held] = None
+            continue
+        loop = plant.Plant.resume(changed, json.loads(Path(start["state"]).read_text()))
+        out[held] = noise_run(loop, rms)
+    return rms, out
+
+
+def print_noise_runs(rms, rj, runs):
+    print(f"# parts at 4 sigma of static offset, 50 us at N = {JITTER_N} from the logic's lock: "
+          f"held noise {rms * 1e3:.1f} mV a sample, the held table's steepest slope times the "
+          f"estimate's {rj * 1e12:.3f} ps rms (seed {JITTER_SEED})")
+    for held, flags in runs.items():
+        if flags is None:
+            print(f"# FAIL held offset {held * 1e3:+.0f} mV: no lock point on the held table "
+                  "or no lock in the cold start, so the part cannot hold lock")
+            print("offset_noise_slips = 1")
+        else:
+            print(f"# held offset {held * 1e3:+.0f} mV: {flags} flags")
+            print(f"offset_noise_slips = {flags}")
 
 
 def shown(start):
@@ -1095,6 +1196,10 @@ def main(argv=None):
             print("# random jitter: an estimate from the ring's ISF and .noise, with BSIM-CMG's "
                   "default flicker (the kit's cards set none)")
             print(f"rj_rms_ps = {noise['rj_rms_ps']:.3f}")
+            if logic:
+                rms, runs = offset_noise_runs(plant_path, r["params"], noise["rj_rms_ps"] * 1e-12,
+                                              corner.workdir, logic.cold_start)
+                print_noise_runs(rms, noise["rj_rms_ps"] * 1e-12, runs)
             print(f"# CPU minutes of the noise estimate {noise.get('cpu_seconds', 0.0) / 60:.2f}")
     except failures as err:
         print(f"# stopped: {err}")

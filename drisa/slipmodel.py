@@ -18,8 +18,9 @@ AVERAGE_SPREAD = 0.2
 CLEAR_RUN = 200
 KICK_CHARGES = np.array([10e-15, 20e-15, 30e-15, 40e-15])
 KICK_TIMINGS = 8
-# long enough for the loop to settle back from a 40 fC kick at every corner
-KICK_RUN = 150
+# long enough for the loop to settle back from a 40 fC kick at every corner; 150 left
+# a 30 fC kick at ff 0.8 of a ring cycle out
+KICK_RUN = 300
 # a settled run ends within this share of a ring cycle of its lock point
 SETTLED = 0.05
 
