@@ -71,8 +71,7 @@ def slipped_cycles(loop, cycles, kick=None):
     moved = loop.phase - start - loop.n * cycles
     slipped = round(moved)
     if abs(moved - slipped) > SETTLED:
-        raise SlipModelError(f"the loop had not settled {cycles} cycles after the kick "
-                             f"{kick}: {moved:.3f} ring cycles moved")
+        return None, loop.slips - flags
     return slipped, loop.slips - flags
 
 
@@ -86,9 +85,13 @@ def kick_grid(params, state, charges=KICK_CHARGES, timings=KICK_TIMINGS, cycles=
             at = k / timings * loop.reference_period
             slipped, flags = slipped_cycles(loop, cycles, kick=(at, float(charge)))
             results.append((float(charge), at, slipped, flags))
-    unflagged = sum(1 for _, _, s, f in results if s != 0 and f == 0)
+    unflagged = sum(1 for _, _, s, f in results if s not in (0, None) and f == 0)
     unslipped = sum(1 for _, _, s, f in results if s == 0 and f > 0)
     return unflagged, unslipped, results
+
+
+def unsettled(results):
+    return sum(1 for _, _, s, _ in results if s is None)
 
 
 def cold_lock(params, n, workdir):
@@ -163,15 +166,19 @@ def report(params, clear, found, rows, kicks):
               f"{row['flags'][2]} (0.2 V below and above)")
     print(f"offset_sweep_slip_flags = {total}")
 
-    unflagged = unslipped = 0
+    unflagged = unslipped = open_runs = 0
     for n, (missed, false, results) in kicks.items():
         unflagged += missed
         unslipped += false
-        slips = sum(1 for r in results if r[2] != 0)
+        open_runs += unsettled(results)
+        slips = sum(1 for r in results if r[2] not in (0, None))
         print(f"# kicks at N = {n}: {len(results)} kicks, {slips} slipped a ring cycle, "
-              f"{missed} of them without a flag, {false} flags without a slip")
+              f"{missed} of them without a flag, {false} flags without a slip, "
+              f"{unsettled(results)} not settled within the run")
         for charge, at, slipped, flags in results:
-            if (slipped != 0) != (flags > 0):
+            if slipped is None:
+                print(f"#   {charge * 1e15:+.0f} fC at {at * 1e9:.2f} ns: not settled, {flags} flags")
+            elif (slipped != 0) != (flags > 0):
                 print(f"#   {charge * 1e15:+.0f} fC at {at * 1e9:.2f} ns: {slipped:+d} cycles, "
                       f"{flags} flags")
     print(f"# kick grid {KICK_CHARGES[0] * 1e15:.0f} to {KICK_CHARGES[-1] * 1e15:.0f} fC of both "
@@ -179,7 +186,9 @@ def report(params, clear, found, rows, kicks):
           f"{', '.join(str(n) for n in kicks)}, each run {KICK_RUN} cycles from the logic's lock")
     print(f"kick_slips_unflagged = {unflagged}")
     print(f"kick_flags_unslipped = {unslipped}")
-    return total + unflagged + unslipped
+    # a kick whose loop had not settled is not judged, so it is counted as a failure
+    print(f"kick_unsettled = {open_runs}")
+    return total + unflagged + unslipped + open_runs
 
 
 def main(argv=None):
