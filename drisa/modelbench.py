@@ -1077,7 +1077,13 @@ def offset_noise_runs(plant_path, params, rj, workdir, cold_start, held_offsets=
         path = Path(workdir) / f"noise_offset{held * 1e3:+.0f}" / Path(plant_path).name
         write_json(path, {name: (value.tolist() if isinstance(value, np.ndarray) else value)
                           for name, value in ((f, getattr(changed, f)) for f in plant.FIELDS)})
-        start = cold_start(path, JITTER_N, offset=0.0, workdir=path.parent / "cold")
+        try:
+            start = cold_start(path, JITTER_N, offset=0.0, workdir=path.parent / "cold")
+        except RuntimeError as err:
+            # a build or run failure lands here too, and fails the row all the same
+            print(f"# held offset {held * 1e3:+.0f} mV: the cold start stopped: {err}")
+            out[held] = None
+            continue
         if not start["locked"]:
             out[held] = None
             continue
