@@ -33,28 +33,58 @@ SIMULATOR_ENV = {"COCOTB_REWRITE_ASSERTION_FILES": "ctrl_bench.py", "OPENBLAS_NU
 
 SEQUENCE = ("SETTLE_CYCLES", "BAND_SETTLE", "BAND_WINDOW", "GAIN_SETTLE", "GAIN_WINDOW",
             "DELAY_SETTLE", "DELAY_WINDOW", "TRIM_CYCLES", "HELPER_CYCLES", "SAMPLE_MOST",
-            "CLEAN_CYCLES")
+            "CLEAN_CYCLES", "SLIP_CLEAR_CYCLES", "SLIP_STALE")
 BAND_WINDOWS = 5
 GAIN_WINDOWS = 3
 DELAY_WINDOWS = 2
-# the synchroniser's blank cycles before the first clean one
-SAMPLE_BLANK = 4
+PLANTS = ("tt", "ss", "ff")
 
 
 class LogicBenchError(RuntimeError):
     pass
 
 
+def step_cycles(rtl=RTL):
+    """clks cycles of each step, from the RTL's step lengths; sample is the sampling
+    step's shortest and longest"""
+    c = trim.integers(Path(rtl).read_text(), SEQUENCE, str(rtl))
+    # the clear, the synchroniser's stale edges, then the cycle that sees the flag
+    blank = c["SLIP_CLEAR_CYCLES"] + c["SLIP_STALE"] + 1
+    return dict(settle=c["SETTLE_CYCLES"],
+                band_search=BAND_WINDOWS * (c["BAND_SETTLE"] + c["BAND_WINDOW"]),
+                # a gain window's first cycle reads the last count and picks the tap
+                gain=GAIN_WINDOWS * (1 + c["GAIN_SETTLE"] + c["GAIN_WINDOW"]),
+                delay=DELAY_WINDOWS * (c["DELAY_SETTLE"] + c["DELAY_WINDOW"]),
+                trim=c["TRIM_CYCLES"], helper=c["HELPER_CYCLES"],
+                sample=(c["CLEAN_CYCLES"] + blank, c["SAMPLE_MOST"]),
+                windows=dict(band=c["BAND_WINDOW"], gain=c["GAIN_WINDOW"],
+                             delay=c["DELAY_WINDOW"]))
+
+
 def sequence_cycles(rtl=RTL):
     """clks cycles from the start write to locked, the shortest and the longest path
-    that the logic accepts without a retry, from the RTL's step lengths"""
-    c = trim.integers(Path(rtl).read_text(), SEQUENCE, str(rtl))
-    # a gain window's first cycle reads the last count and picks the tap
-    calibration = (c["SETTLE_CYCLES"] + BAND_WINDOWS * (c["BAND_SETTLE"] + c["BAND_WINDOW"])
-                   + GAIN_WINDOWS * (1 + c["GAIN_SETTLE"] + c["GAIN_WINDOW"])
-                   + DELAY_WINDOWS * (c["DELAY_SETTLE"] + c["DELAY_WINDOW"])
-                   + c["TRIM_CYCLES"] + c["HELPER_CYCLES"])
-    return calibration + c["CLEAN_CYCLES"] + SAMPLE_BLANK, calibration + c["SAMPLE_MOST"]
+    that the logic accepts without a retry"""
+    s = step_cycles(rtl)
+    calibration = (s["settle"] + s["band_search"] + s["gain"] + s["delay"] + s["trim"]
+                   + s["helper"])
+    return calibration + s["sample"][0], calibration + s["sample"][1]
+
+
+def relock_cycles(rtl=RTL):
+    """clks cycles of a relock, from the slip seen to locked, shortest and longest
+    without a fall back"""
+    s = step_cycles(rtl)
+    steps = s["gain"] + s["delay"] + s["trim"] + s["helper"]
+    return steps + s["sample"][0], steps + s["sample"][1]
+
+
+def lock_fail_cycles(rtl=RTL):
+    """clks cycles from the start write to lock_fail when no sampling step ever locks,
+    after a full calibration and in manual mode"""
+    s = step_cycles(rtl)
+    calibration = s["settle"] + s["band_search"] + s["gain"] + s["delay"] + s["trim"]
+    retries = 2 * (s["helper"] + s["sample"][1])
+    return calibration + retries, s["settle"] + retries
 
 
 def _tail(path, lines=20):

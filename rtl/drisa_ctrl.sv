@@ -64,8 +64,11 @@ module drisa_ctrl (
     // which holds the longest path to a lock at 1000 cycles
     localparam int SAMPLE_MOST = 264;
     localparam int CLEAN_CYCLES = 64;
-    // the synchroniser shows a stale flag for two edges after a clear
-    localparam int SLIP_BLANK = 3;
+    // slip_clr length, then the synchroniser's two stale edges
+    localparam int SLIP_CLEAR_CYCLES = 1;
+    localparam int SLIP_STALE = 2;
+    localparam int SLIP_BLANK = SLIP_CLEAR_CYCLES + SLIP_STALE;
+    localparam int BLANK_BITS = $clog2(SLIP_BLANK + 1);
 
     // trim: modelled pulse width times local kvco, in ps GHz/V
     localparam int TRIM_TARGET = 420;
@@ -175,9 +178,11 @@ module drisa_ctrl (
     logic [3:0] band_shadow;
     logic [4:0] trim_shadow;
     logic relock_mode, manual_mode;
-    logic applying, powered, locked, lost, band_fail, trim_fail, bad_n, retried;
+    logic applying, powered, locked, lost, band_fail, trim_fail, bad_n, lock_fail;
+    // one sampling failure since the calibration, and a relock's calibration running
+    logic sample_failed, relocking;
     logic [7:0] gain_count;
-    logic [1:0] slip_blank;
+    logic [BLANK_BITS-1:0] slip_blank;
     logic [6:0] clean;
 
     logic [11:0] count_known;
@@ -206,8 +211,9 @@ module drisa_ctrl (
     logic trim_below, helper_retry;
 
     // bus decode
-    logic start, write_status;
+    logic start, write_status, write_mode;
     assign start = we && addr == ADDR_CTRL && wdata[0];
+    assign write_mode = we && addr == ADDR_CTRL && !wdata[0];
     assign write_status = we && addr == ADDR_STATUS;
 
     // sequence timing
@@ -330,6 +336,11 @@ module drisa_ctrl (
     assign search_fits = !search_rest[REST_BITS-1] && search_rest >= REST_BITS'(search_step);
     assign search_difference = search_rest - REST_BITS'(search_step);
 
+    // a sampling step begins, or a slip is seen after the blank
+    logic slip_trigger;
+    assign slip_trigger = (step_next == SAMPLE && step != SAMPLE)
+                          || ((step == SAMPLE || step == RUN) && slip_blank == 0 && slip_seen);
+
     logic osc_bad;
     assign osc_bad = osc_low < 12'(OSC_LEAST) || osc_low > 12'(OSC_MOST)
                      || osc_high < 12'(OSC_LEAST) || osc_high > 12'(OSC_MOST)
@@ -361,22 +372,29 @@ module drisa_ctrl (
         if (step == IDLE || step == RUN) timer_next = timer;
 
         // failures end the sequence
-        if (step == GAIN && measure == 3'd0 && timer == 9'd0
+        // failures end the sequence, or in a relock run the whole calibration
+        if (step == GAIN && measure == 3'd0 && timer == 9'd0 && !relocking
             && band_distance > {7'b0, n}) begin
             step_next = IDLE;
         end
         if (step == DELAY && measure == 3'd0 && timer == 9'd1 && outer_miss) begin
-            step_next = IDLE;
+            if (relocking) step_next = SETTLE; else step_next = IDLE;
+            timer_next = '0;
+            measure_next = '0;
         end
         if (search_end && (gain_bad || osc_bad || trim_below || search_fits)) begin
-            step_next = IDLE;
+            if (relocking) step_next = SETTLE; else step_next = IDLE;
+            timer_next = '0;
         end
         if (step == SAMPLE && last_cycle && clean < 7'(CLEAN_CYCLES)) begin
-            if (retried && !manual_mode) step_next = SETTLE; else step_next = HELPER;
+            if (relocking) step_next = SETTLE;
+            else if (sample_failed) step_next = IDLE;
+            else step_next = HELPER;
         end
         if (step == RUN && locked && relock_mode && slip_seen && slip_blank == 0) begin
-            step_next = HELPER;
+            if (manual_mode) step_next = HELPER; else step_next = GAIN;
             timer_next = '0;
+            measure_next = '0;
         end
         if (start) begin
             step_next = SETTLE;
@@ -433,7 +451,7 @@ module drisa_ctrl (
             ndiv_shadow <= N_RESET;
             band_shadow <= 4'd8;
             trim_shadow <= 5'd16;
-            relock_mode <= 1'b0;
+            relock_mode <= 1'b1;
             manual_mode <= 1'b0;
             n <= N_RESET;
             band <= 4'd8;
@@ -445,7 +463,9 @@ module drisa_ctrl (
             band_fail <= 1'b0;
             trim_fail <= 1'b0;
             bad_n <= 1'b0;
-            retried <= 1'b0;
+            lock_fail <= 1'b0;
+            sample_failed <= 1'b0;
+            relocking <= 1'b0;
             gain_count <= '0;
             slip_blank <= '0;
             clean <= '0;
@@ -507,9 +527,10 @@ module drisa_ctrl (
             // register writes
             if (we) begin
                 case (addr)
+                    // a start takes its mode, and leaves relock as it is
                     ADDR_CTRL: begin
-                        relock_mode <= wdata[1];
-                        manual_mode <= wdata[2];
+                        if (write_mode) relock_mode <= wdata[1];
+                        if (start) manual_mode <= wdata[2];
                     end
                     ADDR_NDIV: begin
                         if (wdata >= {3'b0, N_LEAST} && wdata <= {3'b0, N_MOST}) begin
@@ -534,8 +555,8 @@ module drisa_ctrl (
                     ADDR_NDIV:   rdata <= {3'b0, ndiv_shadow};
                     ADDR_BAND:   rdata <= {4'b0, band};
                     ADDR_TRIM:   rdata <= {3'b0, trim};
-                    ADDR_STATUS: rdata <= {2'b0, bad_n, trim_fail, band_fail, lost, locked,
-                                           step != IDLE && step != RUN};
+                    ADDR_STATUS: rdata <= {1'b0, lock_fail, bad_n, trim_fail, band_fail, lost,
+                                           locked, step != IDLE && step != RUN};
                     ADDR_GAIN:   rdata <= gain_count;
                     default:     rdata <= '0;
                 endcase
@@ -546,9 +567,11 @@ module drisa_ctrl (
                 locked <= 1'b0;
                 powered <= 1'b1;
                 applying <= 1'b1;
-                retried <= 1'b0;
                 band_fail <= 1'b0;
                 trim_fail <= 1'b0;
+                lock_fail <= 1'b0;
+                sample_failed <= 1'b0;
+                relocking <= 1'b0;
             end
             if (step == SETTLE && timer == 9'd0) begin
                 applying <= 1'b0;
@@ -576,7 +599,7 @@ module drisa_ctrl (
                     band <= band == 4'd15 ? band : band + 4'd1;
                 end
             end
-            if (step == GAIN && measure == 3'd0 && timer == 9'd0) begin
+            if (step == GAIN && measure == 3'd0 && timer == 9'd0 && !relocking) begin
                 band <= band_keep_other ? band : band_known;
                 if (band_distance > {7'b0, n}) band_fail <= 1'b1;
             end
@@ -611,7 +634,7 @@ module drisa_ctrl (
                     gain_bad <= !(count_low < count_middle && count_middle < count_high)
                                 || count_high > 12'(GAIN_MOST)
                                 || count_high - count_low < 12'(GAIN_SPAN_LEAST);
-                    if (outer_miss) band_fail <= 1'b1;
+                    if (outer_miss && !relocking) band_fail <= 1'b1;
                 end
                 if (timer == 9'd2) discriminant <= square + DISCRIMINANT_BITS'(product) * 8;
                 if (timer == 9'd3) begin
@@ -665,44 +688,50 @@ module drisa_ctrl (
             if (step_next == HELPER && step != HELPER) helper_retry <= step != TRIM;
             // past code 31 when the rest still holds the step to code 32
             if (search_end) begin
-                if (gain_bad || osc_bad || trim_below || search_fits) trim_fail <= 1'b1;
-                else trim <= trim_code;
+                if (!(gain_bad || osc_bad || trim_below || search_fits)) trim <= trim_code;
+                else if (!relocking) trim_fail <= 1'b1;
             end
 
             // sampling loop and lock
             if (step_next == SAMPLE && step != SAMPLE) begin
                 clean <= '0;
-            end else if (step == SAMPLE || step == RUN) begin
-                if (slip_blank != 0) begin
-                    slip_blank <= slip_blank - 2'd1;
-                end else if (slip_seen) begin
-                    clean <= '0;
-                end else if (clean != 7'(CLEAN_CYCLES)) begin
-                    clean <= clean + 7'd1;
-                end
+            end else if ((step == SAMPLE || step == RUN) && slip_blank == 0) begin
+                if (slip_seen) clean <= '0;
+                else if (clean != 7'(CLEAN_CYCLES)) clean <= clean + 7'd1;
             end
+            // a relock that fails runs the whole calibration, which may fail twice
             if (step == SAMPLE && last_cycle) begin
                 if (clean >= 7'(CLEAN_CYCLES)) begin
                     locked <= 1'b1;
-                    retried <= 1'b0;
+                    sample_failed <= 1'b0;
+                    relocking <= 1'b0;
+                end else if (relocking) begin
+                    relocking <= 1'b0;
+                end else if (sample_failed) begin
+                    lock_fail <= 1'b1;
                 end else begin
-                    retried <= ~retried;
+                    sample_failed <= 1'b1;
                 end
             end
             if (step == RUN && locked && slip_seen && slip_blank == 0) begin
                 locked <= 1'b0;
                 lost <= 1'b1;
-                if (relock_mode) retried <= 1'b1;
+                if (relock_mode) begin
+                    sample_failed <= 1'b0;
+                    relocking <= !manual_mode;
+                end
             end
             if (start) locked <= 1'b0;
+            // a start, or a relock's fall back, ends the relock
+            if (step_next == SETTLE) relocking <= 1'b0;
+
+            // slip clear, held SLIP_CLEAR_CYCLES, and the blank that outlasts it
+            if (slip_trigger) slip_blank <= BLANK_BITS'(SLIP_BLANK);
+            else if (slip_blank != 0) slip_blank <= slip_blank - 1'b1;
+            slip_clr <= slip_trigger || (slip_blank != 0
+                                         && BLANK_BITS'(slip_blank - 1'b1) > BLANK_BITS'(SLIP_STALE));
 
             // outputs
-            slip_clr <= (step_next == SAMPLE && step != SAMPLE)
-                        || ((step == SAMPLE || step == RUN) && slip_blank == 0 && slip_seen);
-            if ((step_next == SAMPLE && step != SAMPLE)
-                || ((step == SAMPLE || step == RUN) && slip_blank == 0 && slip_seen)) begin
-                slip_blank <= 2'(SLIP_BLANK);
-            end
             if (step == SETTLE && timer == 9'd0) begin
                 bias_en <= 1'b1;
             end
