@@ -2,8 +2,8 @@
 
 #include <stddef.h>
 
-#define STATUS_RESERVED 0xc0u
-#define STATUS_FAIL (DRISA_STATUS_BAND_FAIL | DRISA_STATUS_TRIM_FAIL)
+#define STATUS_RESERVED 0x80u
+#define STATUS_FAIL (DRISA_STATUS_BAND_FAIL | DRISA_STATUS_TRIM_FAIL | DRISA_STATUS_LOCK_FAIL)
 
 static const char *const error_names[] = {
     [DRISA_OK] = "ok",
@@ -18,6 +18,7 @@ static const char *const error_names[] = {
     [DRISA_ERR_LOST] = "lost",
     [DRISA_ERR_IDLE] = "idle",
     [DRISA_ERR_REGISTER] = "register",
+    [DRISA_ERR_LOCK_FAIL] = "lock_fail",
 };
 
 const char *drisa_error_name(int code)
@@ -57,16 +58,19 @@ static int read_field(const struct drisa_bus *bus, unsigned address, unsigned mo
     return DRISA_OK;
 }
 
-/* the logic never sets locked beside busy or a failure, nor busy beside a failure */
+/* the logic never sets locked beside busy or a failure, busy beside a failure, nor two
+   failures */
 static int status_valid(uint8_t status)
 {
+    unsigned fail = status & STATUS_FAIL;
+
     if (status & STATUS_RESERVED)
         return 0;
     if ((status & DRISA_STATUS_LOCKED) && (status & (DRISA_STATUS_BUSY | STATUS_FAIL)))
         return 0;
-    if ((status & DRISA_STATUS_BUSY) && (status & STATUS_FAIL))
+    if ((status & DRISA_STATUS_BUSY) && fail)
         return 0;
-    return (status & STATUS_FAIL) != STATUS_FAIL;
+    return (fail & (fail - 1u)) == 0;
 }
 
 int drisa_read_status(const struct drisa_bus *bus, uint8_t *status)
@@ -127,10 +131,14 @@ int drisa_set_n(const struct drisa_bus *bus, unsigned n)
     return kept == n ? DRISA_OK : DRISA_ERR_READBACK;
 }
 
+/* relock is stored by a CTRL write without start, and a start leaves it */
 static int start(const struct drisa_bus *bus, unsigned mode, int relock)
 {
-    return bus_write(bus, DRISA_CTRL,
-                     (uint8_t)(DRISA_CTRL_START | mode | (relock ? DRISA_CTRL_RELOCK : 0u)));
+    int error = bus_write(bus, DRISA_CTRL, (uint8_t)(relock ? DRISA_CTRL_RELOCK : 0u));
+
+    if (error)
+        return error;
+    return bus_write(bus, DRISA_CTRL, (uint8_t)(DRISA_CTRL_START | mode));
 }
 
 int drisa_start(const struct drisa_bus *bus, int relock)
@@ -172,6 +180,8 @@ int drisa_wait_lock(const struct drisa_bus *bus, unsigned reads, uint8_t *status
             return DRISA_ERR_BAND_FAIL;
         if (last & DRISA_STATUS_TRIM_FAIL)
             return DRISA_ERR_TRIM_FAIL;
+        if (last & DRISA_STATUS_LOCK_FAIL)
+            return DRISA_ERR_LOCK_FAIL;
         if (last & DRISA_STATUS_LOCKED)
             return DRISA_OK;
         if (!(last & DRISA_STATUS_BUSY))

@@ -19,7 +19,8 @@ enum drisa_error {
     DRISA_ERR_TIMEOUT,
     DRISA_ERR_LOST,
     DRISA_ERR_IDLE,
-    DRISA_ERR_REGISTER
+    DRISA_ERR_REGISTER,
+    DRISA_ERR_LOCK_FAIL
 };
 
 enum drisa_register {
@@ -41,6 +42,7 @@ enum drisa_register {
 #define DRISA_STATUS_BAND_FAIL 0x08u
 #define DRISA_STATUS_TRIM_FAIL 0x10u
 #define DRISA_STATUS_BAD_N 0x20u
+#define DRISA_STATUS_LOCK_FAIL 0x40u
 
 #define DRISA_N_LEAST 16u
 #define DRISA_N_MOST 24u

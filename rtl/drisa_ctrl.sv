@@ -359,7 +359,11 @@ module drisa_ctrl (
             timer_next = '0;
             measure_next = '0;
             case (step)
-                SETTLE:      if (manual_mode) step_next = HELPER; else step_next = BAND_SEARCH;
+                SETTLE: begin
+                    if (manual_mode) step_next = HELPER;
+                    else if (relocking) step_next = GAIN;
+                    else step_next = BAND_SEARCH;
+                end
                 BAND_SEARCH: step_next = GAIN;
                 GAIN:        step_next = DELAY;
                 DELAY:       step_next = TRIM;
@@ -371,8 +375,7 @@ module drisa_ctrl (
         end
         if (step == IDLE || step == RUN) timer_next = timer;
 
-        // failures end the sequence
-        // failures end the sequence, or in a relock run the whole calibration
+        // failures end the sequence, and in a relock run the whole calibration
         if (step == GAIN && measure == 3'd0 && timer == 9'd0 && !relocking
             && band_distance > {7'b0, n}) begin
             step_next = IDLE;
@@ -392,7 +395,7 @@ module drisa_ctrl (
             else step_next = HELPER;
         end
         if (step == RUN && locked && relock_mode && slip_seen && slip_blank == 0) begin
-            if (manual_mode) step_next = HELPER; else step_next = GAIN;
+            if (manual_mode) step_next = HELPER; else step_next = SETTLE;
             timer_next = '0;
             measure_next = '0;
         end
@@ -577,7 +580,7 @@ module drisa_ctrl (
                 applying <= 1'b0;
                 if (applying) n <= ndiv_shadow;
                 if (!manual_mode) begin
-                    band <= 4'd8;
+                    if (!relocking) band <= 4'd8;
                 end else if (applying) begin
                     band <= band_shadow;
                     trim <= trim_shadow;
@@ -716,14 +719,11 @@ module drisa_ctrl (
             if (step == RUN && locked && slip_seen && slip_blank == 0) begin
                 locked <= 1'b0;
                 lost <= 1'b1;
-                if (relock_mode) begin
-                    sample_failed <= 1'b0;
-                    relocking <= !manual_mode;
-                end
+                if (relock_mode) sample_failed <= 1'b0;
             end
             if (start) locked <= 1'b0;
-            // a start, or a relock's fall back, ends the relock
-            if (step_next == SETTLE) relocking <= 1'b0;
+            // a relock enters settle from run, a fall back or a start from any other step
+            if (step_next == SETTLE && (step != SETTLE || start)) relocking <= step == RUN && !start;
 
             // slip clear, held SLIP_CLEAR_CYCLES, and the blank that outlasts it
             if (slip_trigger) slip_blank <= BLANK_BITS'(SLIP_BLANK);
@@ -737,7 +737,7 @@ module drisa_ctrl (
             end
             if (start) begin
                 oe <= 1'b0;
-            end else if (!(step_next == SETTLE && timer_next == 9'd0)) begin
+            end else begin
                 preset <= preset_next;
                 cnt_gate <= cnt_gate_next;
                 cnt_clr <= cnt_clr_next;

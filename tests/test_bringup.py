@@ -5,9 +5,9 @@ import pytest
 from drisa import bringup
 
 CTRL, NDIV, BAND, TRIM, STATUS, GAIN = range(6)
-BUSY, LOCKED, LOST, BAND_FAIL, TRIM_FAIL, BAD_N = (1 << k for k in range(6))
+BUSY, LOCKED, LOST, BAND_FAIL, TRIM_FAIL, BAD_N, LOCK_FAIL = (1 << k for k in range(7))
 CODES = ("ok", "argument", "bus", "bad_n", "n_refused", "readback", "band_fail", "trim_fail",
-         "timeout", "lost", "idle", "register")
+         "timeout", "lost", "idle", "register", "lock_fail")
 
 
 class Registers:
@@ -22,6 +22,7 @@ class Registers:
         self.band_shadow, self.trim_shadow = 8, 16
         self.status = 0
         self.manual = False
+        self.relock = True
         self.left = None
         self.log = []
         self.override = {}
@@ -49,6 +50,8 @@ class Registers:
             self.status |= BAND_FAIL
         elif self.outcome == "trim_fail":
             self.status |= TRIM_FAIL
+        elif self.outcome == "lock_fail":
+            self.status |= LOCK_FAIL
         elif self.outcome == "lost":
             self.status |= LOST
         else:
@@ -68,6 +71,8 @@ class Registers:
             self.trim_shadow = value
         elif address == STATUS:
             self.status &= ~(value & (LOST | BAD_N))
+        elif address == CTRL and not value & 1:
+            self.relock = bool(value & 2)
         elif address == CTRL and value & 1:
             self.status = (self.status & (LOST | BAD_N)) | BUSY
             self.left = self.reads_to_end
@@ -97,7 +102,7 @@ def test_lock_writes_n_then_starts(library):
     assert dut.lock(16, 5) == ("ok", LOCKED)
     assert registers.ndiv == 16
     assert registers.log == [("write", NDIV, 16), ("read", STATUS), ("read", NDIV),
-                             ("write", CTRL, 1)] + [("read", STATUS)] * 5
+                             ("write", CTRL, 0), ("write", CTRL, 1)] + [("read", STATUS)] * 5
     assert dut.band_trim() == ("ok", 9, 6)
     assert dut.gain() == ("ok", 71)
 
@@ -105,7 +110,10 @@ def test_lock_writes_n_then_starts(library):
 def test_relock_bit(library):
     registers = Registers()
     assert device(library, registers).lock(20, 10, relock=True) == ("ok", LOCKED)
-    assert ("write", CTRL, 3) in registers.log
+    assert registers.log[3:5] == [("write", CTRL, 2), ("write", CTRL, 1)]
+    assert registers.relock
+    assert device(library, registers).start() == "ok"
+    assert not registers.relock
 
 
 def test_time_out_counts_reads(library):
@@ -178,7 +186,8 @@ def test_readback_reported(library):
     assert device(library, registers).set_n(20) == "readback"
 
 
-@pytest.mark.parametrize("outcome, flag", [("band_fail", BAND_FAIL), ("trim_fail", TRIM_FAIL)])
+@pytest.mark.parametrize("outcome, flag", [("band_fail", BAND_FAIL), ("trim_fail", TRIM_FAIL),
+                                           ("lock_fail", LOCK_FAIL)])
 def test_failure_is_an_error(library, outcome, flag):
     registers = Registers(outcome=outcome, reads=3)
     dut = device(library, registers)
@@ -208,13 +217,16 @@ def test_manual_start(library):
     assert dut.start_manual(5, 32) == "argument"
     assert registers.log == []
     assert dut.start_manual(13, 5, relock=True) == "ok"
-    assert registers.log == [("write", BAND, 13), ("write", TRIM, 5), ("write", CTRL, 7)]
+    assert registers.log == [("write", BAND, 13), ("write", TRIM, 5), ("write", CTRL, 2),
+                             ("write", CTRL, 5)]
     assert dut.wait_lock(5) == ("ok", LOCKED)
     assert dut.band_trim() == ("ok", 13, 5)
 
 
-@pytest.mark.parametrize("status", [0x40, 0x80, LOCKED | BUSY, LOCKED | BAND_FAIL,
-                                    BUSY | TRIM_FAIL, BAND_FAIL | TRIM_FAIL])
+@pytest.mark.parametrize("status", [0x80, LOCKED | BUSY, LOCKED | BAND_FAIL,
+                                    BUSY | TRIM_FAIL, BAND_FAIL | TRIM_FAIL, LOCKED | LOCK_FAIL,
+                                    BUSY | LOCK_FAIL, BAND_FAIL | LOCK_FAIL,
+                                    TRIM_FAIL | LOCK_FAIL])
 def test_impossible_status_refused(library, status):
     registers = Registers()
     registers.override[STATUS] = status
@@ -290,3 +302,9 @@ def test_build_stops_on_a_warning(tmp_path):
     with pytest.raises(bringup.BringupError, match="unused"):
         bringup.build(tmp_path / "libdrisa.so", source=source)
     assert list(tmp_path.glob("libdrisa.so*")) == []
+
+
+def test_lock_fail_beside_lost_is_an_error(library):
+    registers = Registers()
+    registers.override[STATUS] = LOST | LOCK_FAIL
+    assert device(library, registers).wait_lock(10) == ("lock_fail", LOST | LOCK_FAIL)
