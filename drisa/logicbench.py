@@ -283,6 +283,11 @@ def pulser_fail_scale(params, k):
 def cases(plant_path, rtl=RTL):
     params = plant.load(plant_path)
     k = trim.load(rtl)
+    steps = step_cycles(rtl)
+    relock_most = relock_cycles(rtl)[1]
+    fail_cycles, fail_manual_cycles = lock_fail_cycles(rtl)
+    # a relock whose sampling step fails runs the whole calibration
+    fail_back = sequence_cycles(rtl)[1]
     top = 0.50
     highest = float(params.curves[-1](top))
     table = [
@@ -301,8 +306,14 @@ def cases(plant_path, rtl=RTL):
         dict(name="band_fail", kind="band_fail", n=24, scale=0.8 * 24 * params.f_ref / highest),
         dict(name="trim_fail", kind="trim_fail", n=24, pulser_scale=pulser_fail_scale(params, k)),
         dict(name="bad_n", kind="bad_n", n=20),
-        dict(name="relock", kind="relock", n=24, kick_c=20e-15, cycles=1500),
-        dict(name="lost", kind="lost", n=24, kick_c=20e-15, cycles=400),
+        dict(name="relock", kind="relock", n=24, kick_c=20e-15, cycles=1500, mode=True),
+        dict(name="relock_default", kind="relock_default", n=24, kick_c=20e-15, cycles=1500),
+        dict(name="relock_slip", kind="relock_slip", n=24, kick_c=20e-15, cycles=2500,
+             force_relock_sample=True),
+        dict(name="lost", kind="lost", n=24, kick_c=20e-15, cycles=400, mode=False),
+        dict(name="lock_fail", kind="lock_fail", n=24, expect_cycles=fail_cycles),
+        dict(manual_case(params, "lock_fail_manual", 24, k), kind="lock_fail_manual",
+             expect_cycles=fail_manual_cycles),
         dict(name="ndiv_locked", kind="ndiv_locked", n=24, new_n=20, cycles=200),
         manual_case(params, "manual", 24, k),
         # the same starts through the C bring-up library
@@ -314,10 +325,16 @@ def cases(plant_path, rtl=RTL):
              scale=0.8 * 24 * params.f_ref / highest),
         dict(name="bringup_trim_fail", kind="bringup_fail", n=24, expect="trim_fail",
              pulser_scale=pulser_fail_scale(params, k)),
+        # two clks cycles a read
+        dict(name="bringup_lock_fail", kind="bringup_fail", n=24, expect="lock_fail",
+             reads=fail_cycles),
     ]
     for spec in table:
         spec["plant"] = str(Path(plant_path).resolve())
         spec["rtl"] = str(Path(rtl).resolve())
+        spec["windows"] = steps["windows"]
+        if spec["kind"] in ("relock", "relock_default", "relock_slip"):
+            spec.update(relock_most=relock_most, fail_back=fail_back)
         if spec["kind"].startswith("bringup"):
             spec["library"] = str(bringup.LIBRARY)
     return table
@@ -390,24 +407,29 @@ def reset_test(workdir, rtl=RTL):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb bench and reset test of drisa_ctrl")
-    parser.add_argument("--plant", type=Path, default=PLANT_TT)
+    parser.add_argument("--plants", nargs="+", choices=PLANTS, default=list(PLANTS),
+                        help="the committed plants to run, each a case set of its own")
     parser.add_argument("--case", action="append", help="run only the named cases")
     parser.add_argument("--workdir", type=Path, default=BUILD)
     parser.add_argument("--rtl", type=Path, default=RTL, help="the logic's source")
     args = parser.parse_args(argv)
 
     started = time.process_time()
+    tables = {}
     try:
-        table = cases(args.plant, args.rtl)
+        for corner in dict.fromkeys(args.plants):
+            tables[corner] = cases(plant.case_file(corner), args.rtl)
     except (plant.PlantError, trim.TrimError) as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 2
     if args.case:
-        unknown_names = set(args.case) - {c["name"] for c in table}
+        unknown_names = set(args.case) - {c["name"] for c in next(iter(tables.values()))}
         if unknown_names:
             print(f"logicbench: no case {', '.join(sorted(unknown_names))}", file=sys.stderr)
             return 2
-        table = [c for c in table if c["name"] in args.case]
+        tables = {corner: [c for c in table if c["name"] in args.case]
+                  for corner, table in tables.items()}
+    table = [spec for specs in tables.values() for spec in specs]
 
     try:
         if any(spec["kind"].startswith("bringup") for spec in table):
@@ -417,20 +439,25 @@ def main(argv=None):
         return 1
     try:
         runner = build(args.workdir, args.rtl)
-        results = []
-        for spec in table:
-            result = simulate(spec, runner, args.workdir / spec["name"])
-            results.append(result)
-            verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
-            print(f"case {spec['name']} = {verdict}", flush=True)
+        results = {}
+        for corner, specs in tables.items():
+            results[corner] = []
+            for spec in specs:
+                result = simulate(spec, runner, args.workdir / corner / spec["name"])
+                results[corner].append(result)
+                verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
+                print(f"case {corner} {spec['name']} = {verdict}", flush=True)
         unknown = reset_test(args.workdir / "reset", args.rtl)
     except LogicBenchError as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 1
 
-    failures = sum(not r["passed"] for r in results)
-    print(f"failures = {failures}")
-    print(f"cases_passed = {len(results) - failures}")
+    failures = {corner: sum(not r["passed"] for r in rs) for corner, rs in results.items()}
+    total = sum(len(rs) for rs in results.values())
+    print(f"failures = {sum(failures.values())}")
+    print(f"cases_passed = {total - sum(failures.values())}")
+    for corner, count in failures.items():
+        print(f"failures_{corner} = {count}")
     print(f"unknown_outputs = {unknown}")
     children = os.times()
     print(f"cpu_seconds = {time.process_time() - started + children.children_user + children.children_system:.1f}")

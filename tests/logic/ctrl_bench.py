@@ -14,7 +14,7 @@ from drisa.logicbench import ideal_trim, scaled_osc_hz
 
 CTRL, NDIV, BAND, TRIM, STATUS, GAIN = range(6)
 START, RELOCK, MANUAL = 1, 2, 4
-BUSY, LOCKED, LOST, BAND_FAIL, TRIM_FAIL, BAD_N = (1 << k for k in range(6))
+BUSY, LOCKED, LOST, BAND_FAIL, TRIM_FAIL, BAD_N, LOCK_FAIL = (1 << k for k in range(7))
 CLOCK_NS = 4
 COLD_CYCLES = 1000
 AFTER_LOCK = 100
@@ -68,6 +68,18 @@ class Harness:
         self.kicked = None
         self.oe_in_latency = 0
         self.n_values = set()
+        # counting windows by kind, sampling steps, and those that ended without a lock
+        self.windows = {}
+        self.gate_run = 0
+        self.gate_source = None
+        self.delay_codes = []
+        self.sampling = 0
+        self.sampling_failed = 0
+        self.locked_in_step = False
+        self.sspd = 0
+        self.trims = []
+        # a function of the outputs that forces slip high
+        self.force = None
 
     def outputs(self):
         values = {}
@@ -99,7 +111,10 @@ class Harness:
                 if not locked:
                     self.oe_before_lock += 1
             before = self.plant.phase
+            self.watch(out, locked)
             count_value, slip = self.plant.step(out)
+            if self.force is not None and self.force(out):
+                slip = True
             # mean ring frequency over the cycle against n f_ref
             if out["oe"] and abs((self.plant.phase - before) / self.plant.n - 1) > OFF_FREQUENCY:
                 if self.kicked is not None and self.cycles - self.kicked < KICK_LATENCY:
@@ -110,6 +125,31 @@ class Harness:
             self.dut.slip.value = int(slip)
             self.drive_bus()
             self.cycles += 1
+
+    def watch(self, out, locked):
+        if out["cnt_gate"]:
+            self.gate_run += 1
+            self.gate_source = out["cnt_sel"], out["trim"]
+        elif self.gate_run:
+            key = (self.gate_run, self.gate_source[0])
+            self.windows[key] = self.windows.get(key, 0) + 1
+            if self.gate_source[0]:
+                self.delay_codes.append(self.gate_source[1])
+            self.gate_run = 0
+        if out["sspd_en"] and not self.sspd:
+            self.sampling += 1
+            self.locked_in_step = False
+        if out["sspd_en"] and locked:
+            self.locked_in_step = True
+        if self.sspd and not out["sspd_en"] and not self.locked_in_step:
+            self.sampling_failed += 1
+        self.sspd = out["sspd_en"]
+        if not self.trims or self.trims[-1] != out["trim"]:
+            self.trims.append(out["trim"])
+
+    def window_count(self, spec, kind):
+        length = spec["windows"][kind]
+        return self.windows.get((length, 1 if kind == "delay" else 0), 0)
 
     def drive_bus(self):
         kind = None
@@ -162,9 +202,12 @@ def true_lock(loop):
     return flag, details
 
 
-async def cold(h, n, relock=False, most=COLD_CYCLES):
+async def cold(h, n, relock=None, most=COLD_CYCLES):
+    """a start, with relock written first unless relock is None"""
     await h.write(NDIV, n)
-    await h.write(CTRL, START | (RELOCK if relock else 0))
+    if relock is not None:
+        await h.write(CTRL, RELOCK if relock else 0)
+    await h.write(CTRL, START)
     return await h.run_until_lock(most)
 
 
@@ -319,7 +362,7 @@ async def case_fail(h, spec, reasons, figures):
     status = await h.read(STATUS)
     figures.update(status=status, band=int(h.dut.band.value), trim=int(h.dut.trim.value))
     want = BAND_FAIL if spec["kind"] == "band_fail" else TRIM_FAIL
-    other = TRIM_FAIL if want == BAND_FAIL else BAND_FAIL
+    other = (TRIM_FAIL if want == BAND_FAIL else BAND_FAIL) | LOCK_FAIL
     if not status & want:
         reasons.append(f"status {status:#04x} lacks the expected failure flag")
     if status & other:
@@ -357,33 +400,155 @@ async def case_bad_n(h, spec, reasons, figures):
     figures.update(n=int(h.dut.n.value))
 
 
+class SampleForce:
+    """slip forced high through the first sampling step that begins after the loop
+    leaves the one running when armed"""
+
+    def __init__(self):
+        self.armed = False
+        self.state = "waiting"
+
+    def __call__(self, out):
+        if self.armed and self.state == "waiting" and not out["sspd_en"]:
+            self.state = "ready"
+        if self.state == "ready" and out["sspd_en"]:
+            self.state = "forcing"
+        if self.state == "forcing" and not out["sspd_en"]:
+            self.state = "done"
+        return self.state == "forcing"
+
+
+def counted(h, spec):
+    return {kind: h.window_count(spec, kind) for kind in ("band", "gain", "delay")}
+
+
 async def case_relock(h, spec, reasons, figures):
-    relock = spec["kind"] == "relock"
-    lock = await cold(h, spec["n"], relock=relock)
+    relock = spec["kind"] != "lost"
+    # the default case writes no relock, the others write it after the opposite value
+    mode = spec.get("mode")
+    if mode is not None:
+        await h.write(CTRL, 0 if mode else RELOCK)
+    ctrl = await h.read(CTRL)
+    want_ctrl = RELOCK if mode is None else 0 if mode else RELOCK
+    if ctrl != want_ctrl:
+        reasons.append(f"CTRL reads {ctrl:#04x} before the mode write, expected {want_ctrl:#04x}")
+    lock = await cold(h, spec["n"], relock=mode)
     lock_checks(h, lock, reasons)
     if lock is None:
         return
     await h.cycle(AFTER_LOCK)
+    force = None
+    if spec.get("force_relock_sample"):
+        force = h.force = SampleForce()
+        force.armed = True
+    before = counted(h, spec)
+    band_before = int(h.dut.band.value)
+    trims_before = len(h.trims)
+    codes_before = len(h.delay_codes)
     kicked = h.kicked = h.cycles
     oe_before = h.oe_cycles
     h.plant.kick(spec["kick_c"])
-    await h.cycle(spec["cycles"])
+    relocked = None
+    for _ in range(spec["cycles"]):
+        await h.cycle()
+        if relocked is None and h.lost_seen is not None and h.status()[0]:
+            relocked = h.cycles - h.lost_seen
+    if relocked is not None:
+        await h.cycle(AFTER_LOCK)
     status = await h.read(STATUS)
+    runs = {kind: count - before[kind] for kind, count in counted(h, spec).items()}
     figures.update(status=status, lost_after_cycles=(h.lost_seen - kicked) if h.lost_seen else None,
-                   oe_off_inside_latency=h.oe_in_latency, oe_cycles_after_kick=h.oe_cycles - oe_before)
+                   oe_off_inside_latency=h.oe_in_latency, oe_cycles_after_kick=h.oe_cycles - oe_before,
+                   windows_after_kick=runs, relock_cycles=relocked, band=int(h.dut.band.value),
+                   trim_before=h.trims[trims_before - 1], trim=int(h.dut.trim.value),
+                   trims_after_kick=h.trims[trims_before:],
+                   sampling_failed=h.sampling_failed)
     if h.lost_seen is None or h.lost_seen < kicked:
         reasons.append("lost never set after the kick")
     if not status & LOST:
         reasons.append("lost not sticky")
     if relock:
-        if not status & LOCKED:
-            reasons.append("not locked again")
+        if not status & LOCKED or status & (LOCK_FAIL | BUSY):
+            reasons.append(f"status {status:#04x} after the relock")
         lock_checks(h, 0, reasons)
+        # a relock reruns gain, delay and trim; a fall back adds a whole calibration
+        calibrations = 1 if force else 0
+        want = dict(band=5 * calibrations, gain=3 * (1 + calibrations),
+                    delay=2 * (1 + calibrations))
+        if runs != want:
+            reasons.append(f"windows after the kick {runs}, expected {want}")
+        if h.sampling_failed != (1 if force else 0):
+            reasons.append(f"{h.sampling_failed} sampling steps failed")
+        if force is not None and force.state != "done":
+            reasons.append(f"the forced sampling step is {force.state}")
+        if not force and int(h.dut.band.value) != band_before:
+            reasons.append(f"band moved from {band_before} to {int(h.dut.band.value)} in the relock")
+        # the oscillator counted at the delay codes, then the new code
+        k = trim.load(spec["rtl"])
+        codes = h.delay_codes[codes_before:]
+        if codes != [k.code_low, k.code_high] * (1 + calibrations):
+            reasons.append(f"delay windows after the kick at codes {codes}")
+        own = logic_choice(h.dut, spec["n"], k)
+        if own.code != int(h.dut.trim.value):
+            reasons.append(f"trim {int(h.dut.trim.value)}, drisa.trim on the relock's counts {own.code}")
+        most = spec["relock_most"] + (spec["fail_back"] if force else 0)
+        if relocked is None or relocked > most:
+            reasons.append(f"relocked after {relocked} cycles, allowed {most}")
     else:
         if status & (LOCKED | BUSY):
             reasons.append(f"status {status:#04x} after a loss without relock")
         if h.oe_cycles - oe_before > KICK_LATENCY:
             reasons.append(f"oe high for {h.oe_cycles - oe_before} cycles after the kick")
+        if any(runs.values()):
+            reasons.append(f"windows after the kick {runs} without relock")
+
+
+async def run_until_fail(h, most):
+    start = h.cycles
+    while h.cycles - start < most:
+        await h.cycle()
+        if int(h.dut.lock_fail.value):
+            return h.cycles - start
+    return None
+
+
+async def case_lock_fail(h, spec, reasons, figures):
+    h.force = lambda out: bool(out["sspd_en"])
+    await h.write(NDIV, spec["n"])
+    if spec["kind"] == "lock_fail_manual":
+        await h.write(BAND, spec["band"])
+        await h.write(TRIM, spec["trim"])
+        await h.write(CTRL, START | MANUAL)
+    else:
+        await h.write(CTRL, START)
+    ended = await run_until_fail(h, 2 * spec["expect_cycles"])
+    # nothing more may start
+    await h.cycle(AFTER_LOCK)
+    sampling = h.sampling
+    windows = counted(h, spec)
+    status = await h.read(STATUS)
+    figures.update(status=status, lock_fail_cycles=ended, sampling_steps=sampling,
+                   sampling_failed=h.sampling_failed, windows=windows)
+    calibrations = 0 if spec["kind"] == "lock_fail_manual" else 1
+    if ended != spec["expect_cycles"]:
+        reasons.append(f"lock_fail after {ended} cycles, expected {spec['expect_cycles']}")
+    if status != LOCK_FAIL:
+        reasons.append(f"status {status:#04x}, expected lock_fail alone")
+    if (sampling, h.sampling_failed) != (2, 2):
+        reasons.append(f"{sampling} sampling steps, {h.sampling_failed} failed, expected 2 and 2")
+    want = dict(band=5 * calibrations, gain=3 * calibrations, delay=2 * calibrations)
+    if windows != want:
+        reasons.append(f"windows {windows}, expected {want}")
+    if h.first_lock is not None:
+        reasons.append(f"locked at cycle {h.first_lock}")
+    if h.oe_cycles:
+        reasons.append(f"oe high for {h.oe_cycles} cycles")
+    if any(int(getattr(h.dut, name).value) for name in ("fll_en", "sspd_en", "dz_en", "div_rstn")):
+        reasons.append("a loop control is on after lock_fail")
+    await h.write(CTRL, START)
+    await h.cycle()
+    if int(h.dut.lock_fail.value):
+        reasons.append("start left lock_fail set")
 
 
 async def case_ndiv_locked(h, spec, reasons, figures):
@@ -582,10 +747,12 @@ async def case_bringup_bad_n(h, spec, reasons, figures):
 
 async def case_bringup_fail(h, spec, reasons, figures):
     library = LibraryBus(h, spec["library"])
-    code, status = await library.call("lock", spec["n"], LOCK_READS)
+    if spec["expect"] == "lock_fail":
+        h.force = lambda out: bool(out["sspd_en"])
+    code, status = await library.call("lock", spec["n"], spec.get("reads", LOCK_READS))
     figures.update(code=code, status=status, reads=library.reads)
     expect(reasons, f"lock({spec['n']})", code, spec["expect"])
-    flag = BAND_FAIL if spec["expect"] == "band_fail" else TRIM_FAIL
+    flag = {"band_fail": BAND_FAIL, "trim_fail": TRIM_FAIL, "lock_fail": LOCK_FAIL}[spec["expect"]]
     if status != flag:
         reasons.append(f"status {status:#04x} with {code}")
     await h.cycle(AFTER_LOCK)
@@ -598,7 +765,9 @@ async def case_bringup_fail(h, spec, reasons, figures):
 
 
 KINDS = {"manual": case_manual, "cold": case_cold, "band_fail": case_fail, "trim_fail": case_fail,
-         "trim_grid": case_trim_grid, "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock, "ndiv_locked": case_ndiv_locked,
+         "trim_grid": case_trim_grid, "bad_n": case_bad_n, "relock": case_relock, "lost": case_relock,
+         "relock_default": case_relock, "relock_slip": case_relock, "lock_fail": case_lock_fail,
+         "lock_fail_manual": case_lock_fail, "ndiv_locked": case_ndiv_locked,
          "bringup_cold": case_bringup_cold, "bringup_manual": case_bringup_manual,
          "bringup_bad_n": case_bringup_bad_n, "bringup_fail": case_bringup_fail}
 
@@ -626,7 +795,9 @@ async def run_case(dut):
     except Exception as error:
         reasons.append(f"error: {type(error).__name__}: {error}")
         traceback.print_exc()
-    figures.update(cycles=h.cycles if h else 0, first_lock=h.first_lock if h else None)
+    figures.update(cycles=h.cycles if h else 0, first_lock=h.first_lock if h else None,
+                   windows_seen={f"{length} {sel}": count for (length, sel), count in
+                                 (h.windows.items() if h else ())})
     result = {"name": spec["name"], "passed": not reasons, "reasons": reasons,
               "figures": figures}
     result_path.write_text(json.dumps(result, indent=1, default=float) + "\n")
