@@ -72,9 +72,10 @@ def sequence_cycles(rtl=RTL):
 
 def relock_cycles(rtl=RTL):
     """clks cycles of a relock, from the slip seen to locked, shortest and longest
-    without a fall back"""
+    without a fall back; the relock settles at the preset, then reruns gain, delay and trim
+    on the kept band"""
     s = step_cycles(rtl)
-    steps = s["gain"] + s["delay"] + s["trim"] + s["helper"]
+    steps = s["settle"] + s["gain"] + s["delay"] + s["trim"] + s["helper"]
     return steps + s["sample"][0], steps + s["sample"][1]
 
 

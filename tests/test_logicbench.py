@@ -98,6 +98,15 @@ def test_sequence_length():
     shortest, longest = logicbench.sequence_cycles()
     assert (shortest, longest) == (804, 1000)
     assert longest * CYCLE_US <= 4.0
+    assert logicbench.relock_cycles() == (652, 848)
+    assert logicbench.lock_fail_cycles() == (1520, 1072)
+
+
+def test_sequence_length_follows_the_slip_clear(tmp_path):
+    rtl = planted(tmp_path, "localparam int SLIP_CLEAR_CYCLES = 1;",
+                  "localparam int SLIP_CLEAR_CYCLES = 4;")
+    assert logicbench.sequence_cycles(rtl) == (807, 1000)
+    assert logicbench.relock_cycles(rtl) == (655, 848)
 
 
 def test_sequence_length_refuses_a_garbled_rtl(tmp_path):
@@ -109,11 +118,11 @@ def test_sequence_length_refuses_a_garbled_rtl(tmp_path):
 def test_case_table(tt):
     table = logicbench.cases(PLANT)
     names = [c["name"] for c in table]
-    assert len(names) == len(set(names)) == 24
+    assert len(names) == len(set(names)) == 29
     band_fail = next(c for c in table if c["kind"] == "band_fail")
     assert float(tt.curves[-1](0.5)) * band_fail["scale"] == pytest.approx(0.8 * 6e9, rel=1e-9, abs=0)
     library = [c for c in table if c["name"].startswith("bringup")]
-    assert len(library) == 6 and all(c["library"] == str(bringup.LIBRARY) for c in library)
+    assert len(library) == 7 and all(c["library"] == str(bringup.LIBRARY) for c in library)
     assert next(c for c in library if c.get("expect") == "band_fail")["scale"] == band_fail["scale"]
     grid = next(c for c in table if c["kind"] == "trim_grid")
     assert grid["points"] == logicbench.trim_grid(trim.load())
@@ -183,10 +192,10 @@ def test_simulation_without_result_raises(tmp_path, monkeypatch):
 def test_planted_band_search_is_a_listed_miss(tmp_path, capsys):
     rtl = planted(tmp_path, FIFTH_STEP, "band <= count_known > band_target ? band : band_known;")
     code = logicbench.main(["--case", "band_high_0.7", "--workdir", str(tmp_path / "run"),
-                            "--rtl", str(rtl)])
+                            "--rtl", str(rtl), "--plants", "tt"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    assert "case band_high_0.7 = miss: kept band 14, expected 15" in lines
+    assert "case tt band_high_0.7 = miss: kept band 14, expected 15" in lines
     assert "failures = 1" in lines and "cases_passed = 0" in lines
     assert "unknown_outputs = 0" in lines
 
@@ -195,19 +204,20 @@ def test_planted_tie_break_is_a_listed_miss(tmp_path, capsys):
     # a target midway from C7 to C8 taken as nearer C7
     rtl = planted(tmp_path, CENTRED, "? centre_distance <= side_distance : centred;")
     code = logicbench.main(["--case", "trim_grid", "--workdir", str(tmp_path / "run"),
-                            "--rtl", str(rtl)])
+                            "--rtl", str(rtl), "--plants", "tt"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    miss = next(line for line in lines if line.startswith("case trim_grid = miss: "))
+    miss = next(line for line in lines if line.startswith("case tt trim_grid = miss: "))
     assert miss.count("drisa.trim") == 1 and "target count midway from C7 to C8" in miss
     assert "failures = 1" in lines and "cases_passed = 0" in lines
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    code = logicbench.main(["--case", "bad_n", "--workdir", str(tmp_path)])
+    code = logicbench.main(["--case", "bad_n", "--workdir", str(tmp_path), "--plants", "tt", "ff"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    assert lines[:4] == ["case bad_n = pass", "failures = 0", "cases_passed = 1",
+    assert lines[:7] == ["case tt bad_n = pass", "case ff bad_n = pass", "failures = 0",
+                         "cases_passed = 2", "failures_tt = 0", "failures_ff = 0",
                          "unknown_outputs = 0"]
 
 
@@ -228,10 +238,11 @@ def planted_library(tmp_path, monkeypatch, old, new):
 
 def test_library_reporting_band_fail_as_lock_is_a_listed_miss(tmp_path, monkeypatch, capsys):
     planted_library(tmp_path, monkeypatch, "return DRISA_ERR_BAND_FAIL;", "return DRISA_OK;")
-    code = logicbench.main(["--case", "bringup_band_fail", "--workdir", str(tmp_path / "run")])
+    code = logicbench.main(["--case", "bringup_band_fail", "--workdir", str(tmp_path / "run"),
+                            "--plants", "tt"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    miss = next(line for line in lines if line.startswith("case bringup_band_fail = miss: "))
+    miss = next(line for line in lines if line.startswith("case tt bringup_band_fail = miss: "))
     assert "lock(24) returned ok, expected band_fail" in miss
     assert "failures = 1" in lines and "cases_passed = 0" in lines
 
@@ -239,10 +250,11 @@ def test_library_reporting_band_fail_as_lock_is_a_listed_miss(tmp_path, monkeypa
 def test_library_passing_a_bad_n_is_a_listed_miss(tmp_path, monkeypatch, capsys):
     planted_library(tmp_path, monkeypatch, "if (n < DRISA_N_LEAST || n > DRISA_N_MOST)",
                     "if (n > 0xffu)")
-    code = logicbench.main(["--case", "bringup_bad_n", "--workdir", str(tmp_path / "run")])
+    code = logicbench.main(["--case", "bringup_bad_n", "--workdir", str(tmp_path / "run"),
+                            "--plants", "tt"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
-    miss = next(line for line in lines if line.startswith("case bringup_bad_n = miss: "))
+    miss = next(line for line in lines if line.startswith("case tt bringup_bad_n = miss: "))
     assert "set_n(25) returned n_refused" in miss and "set_n(15) returned n_refused" in miss
     assert "failures = 1" in lines
 
