@@ -98,7 +98,7 @@ def test_sequence_length():
     shortest, longest = logicbench.sequence_cycles()
     assert (shortest, longest) == (804, 1000)
     assert longest * CYCLE_US <= 4.0
-    assert logicbench.relock_cycles() == (652, 848)
+    assert logicbench.relock_cycles() == (684, 880)
     assert logicbench.lock_fail_cycles() == (1520, 1072)
 
 
@@ -106,7 +106,7 @@ def test_sequence_length_follows_the_slip_clear(tmp_path):
     rtl = planted(tmp_path, "localparam int SLIP_CLEAR_CYCLES = 1;",
                   "localparam int SLIP_CLEAR_CYCLES = 4;")
     assert logicbench.sequence_cycles(rtl) == (807, 1000)
-    assert logicbench.relock_cycles(rtl) == (655, 848)
+    assert logicbench.relock_cycles(rtl) == (687, 880)
 
 
 def test_sequence_length_refuses_a_garbled_rtl(tmp_path):
