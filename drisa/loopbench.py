@@ -865,13 +865,14 @@ def acquisition_flag(bench, w, clks, clear):
     return int(np.searchsorted(clks, rises[0])) if rises.size else None
 
 
-def preroll(b, kind, band, trim, start, kvco, title="preroll"):
+def preroll(b, kind, band, trim, start, kvco, title="preroll", move=True):
     """the top level from a start state with vctrl held until HOLD_RELEASE, no reference
     and the divider released at DIV_RELEASE: the ring's falling crossings until the helper
     could act, its period and the divider's first edge. A ring off its frequency by more
     than PREROLL_PPM starts again with vctrl and vc1 moved by the error over kvco, as the
     lean deck's lock voltage and the fitted ring's settled one miss the transistors' by
-    up to 800 ppm at ff; the start and hold that the runs after it take come with it"""
+    up to 800 ppm at ff; the start and hold that the runs after it take come with it. A
+    start that continues a run is never moved"""
     hold = hold_line("x1.vctrl", start["x1.vctrl"], HOLD_RELEASE)
     text = b.top_deck(title, kind=kind, band=band, trim=trim, stop=PREROLL, ref=None,
                       release=DIV_RELEASE, ic=start, save=list(TRACE), hold=hold)
@@ -888,15 +889,16 @@ def preroll(b, kind, band, trim, start, kvco, title="preroll"):
     period = float(np.polyfit(np.arange(ring.size), ring, 1)[0])
     error = 1 / (period * b.f_target) - 1
     if abs(error) > PREROLL_PPM * 1e-6:
-        if title != "preroll":
+        if title == "preroll2" or not move:
             raise BenchError(f"the ring runs {error * 1e6:.0f} ppm off {b.f_target / 1e9:g} GHz "
-                             "in the pre-roll after its start was moved")
+                             f"in the pre-roll {title}, which moves no start twice and "
+                             "none that continues a run")
         moved = dict(start)
         for node in ("x1.vctrl", "x1.vc1"):
             moved[node] = start[node] - error * b.f_target / kvco
         return preroll(b, kind, band, trim, moved, kvco, title="preroll2")
     return dict(ring=ring, period=period, div=float(div[0]), error=error, start=start, hold=hold,
-                moved=title != "preroll")
+                moved=title == "preroll2")
 
 
 def place(pre, phase):
@@ -944,17 +946,27 @@ def main(argv=None):
     runs = parser.add_mutually_exclusive_group()
     runs.add_argument("--full", action="store_true",
                       help="the whole closed loop in transistors, in place of the two runs")
-    runs.add_argument("--kick", type=float, metavar="FC",
-                      help="ten cycles in lock with this charge in fC pushed into vctrl, in place "
-                           "of the two runs")
+    runs.add_argument("--kick", nargs="+", metavar="FC",
+                      help="ten cycles in lock for each charge in fC pushed into vctrl, of "
+                           "either sign, in place of the two runs")
+    parser.add_argument("--segments", type=int, default=1,
+                        help="with --full, segments of the run, each from the last one's end")
+    parser.add_argument("--workers", type=int, default=2, help="runs side by side, 1 to 3")
     parser.add_argument("--steps", type=int, default=STEPS,
                         help=f"time steps a ring cycle in the runs in transistors (default {STEPS}); "
                              "a convergence study, the probes keep theirs")
     args = parser.parse_args(argv)
     if not STEPS <= args.steps <= 400:
         parser.exit(2, f"loopbench: {args.steps} steps a ring cycle is outside {STEPS} to 400\n")
-    if args.kick is not None and not 0 < args.kick <= 1000:
-        parser.exit(2, f"loopbench: a kick of {args.kick} fC is outside 0 to 1000 fC\n")
+    try:
+        kicks = None if args.kick is None else kick_charges(args.kick)
+    except BenchError as err:
+        parser.exit(2, f"loopbench: {err}\n")
+    if not 1 <= args.segments <= 4 or (args.segments > 1 and not args.full):
+        parser.exit(2, f"loopbench: {args.segments} segments are outside 1 to 4, or given "
+                       "without --full\n")
+    if not 1 <= args.workers <= 3:
+        parser.exit(2, f"loopbench: {args.workers} workers are outside 1 to 3\n")
     if not 16 <= args.n <= 24:
         parser.exit(2, f"loopbench: N = {args.n} is outside 16 to 24\n")
 
@@ -965,9 +977,9 @@ def main(argv=None):
         workdir = args.workdir or ROOT / "build" / "loop" / f"{args.corner}_n{args.n}{tag}"
         corner = Corner(args.corner, workdir=workdir, **CORNERS[args.corner])
     try:
-        bench = Bench(corner, args.n)
+        bench = Bench(corner, args.n, workers=args.workers)
         bench.steps = args.steps
-        result = run_loop(bench, args.full, None if args.kick is None else args.kick * 1e-15)
+        result = run_loop(bench, args.full, kicks, args.segments)
     except (SpiceError, BenchError, measure.MeasureError, model.ModelError) as err:
         print(f"loopbench: {err}", file=sys.stderr)
         return 1
@@ -982,13 +994,29 @@ def main(argv=None):
     return 0
 
 
-def run_loop(b, full=False, kick=None):
+def kick_charges(values):
+    """kick charges in coulombs from values in fC, of either sign, none zero or repeated"""
+    charges = []
+    for value in values:
+        try:
+            fc = float(value)
+        except (TypeError, ValueError):
+            raise BenchError(f"a kick of {value!r} fC is not a number") from None
+        if not (np.isfinite(fc) and 0 < abs(fc) <= 1000):
+            raise BenchError(f"a kick of {value} fC is outside 0 to 1000 fC either way")
+        charges.append(fc * 1e-15)
+    if not charges or len(set(charges)) != len(charges):
+        raise BenchError(f"kicks {values} are none or repeated")
+    return charges
+
+
+def run_loop(b, full=False, kicks=None, segments=1):
     out = probes(b)
     if full:
-        out["settle"] = full_run(b, out)
+        out["settle"] = full_run(b, out, segments)
         return out
-    if kick is not None:
-        out["kick"] = kick_run(b, out, kick)
+    if kicks is not None:
+        out["kicks"] = kick_runs(b, out, kicks)
         return out
     out["settle"] = settle(b, out)
     out.update(ten_cycles(b, out))
@@ -1116,35 +1144,56 @@ def lean_start(point):
     return start
 
 
-def from_lock(b, point, kind, title, phase, cycles, clear_after=0, extra=None):
-    """a run of the top level in transistors started in lock from the lean ring's warm
-    state: a pre-roll finds the ring's phase and the divider's first edge, then the first
-    sampling edge lands at phase after a ring crossing, with the divider released into
-    the dead zone, for cycles reference cycles; slip_clr falls before cycle clear_after,
-    and extra(first) gives more lines for the run"""
-    if kind == "lock":
-        b.lock_top()
-    pre = preroll(b, kind, point["band"], point["trim"], lean_start(point), point["kvco"])
-    start, hold = pre["start"], pre["hold"]
+def from_lock(b, point, kind, title, phase, cycles, clear_after=0, extra=None, start=None,
+              pre=None, workdir=None, save=TRACE):
+    """a run of the top level in transistors started in lock, from the lean ring's warm
+    state or a given start: a pre-roll finds the ring's phase and the divider's first edge,
+    then the first sampling edge lands at phase after a ring crossing, with the divider
+    released into the dead zone, for cycles reference cycles; slip_clr falls before cycle
+    clear_after, and extra(first) gives more lines for the run. A pre-roll already run may
+    be given, so that runs side by side share it"""
+    if pre is None:
+        if kind == "lock":
+            b.lock_top()
+        pre = preroll(b, kind, point["band"], point["trim"], start or lean_start(point),
+                      point["kvco"], title="preroll" if start is None else f"preroll_{title}",
+                      move=start is None)
     first, release, div = place(pre, phase)
     clear = first + clear_after * T_REF - CLEAR_LEAD
     text = b.top_deck(title, kind=kind, band=point["band"], trim=point["trim"],
                       stop=first + cycles * T_REF + 0.3e-9, ref=first - point["clks_delay"],
-                      release=release, ic=start, save=list(TRACE),
-                      hold="\n".join([hold, *(extra(first) if extra else [])]), clear=clear)
-    return dict(wave=b.simulate(title, text), first=first, release=release, clear=clear,
+                      release=release, ic=pre["start"], save=list(save),
+                      hold="\n".join([pre["hold"], *(extra(first) if extra else [])]), clear=clear)
+    return dict(wave=b.simulate(title, text, workdir), first=first, release=release, clear=clear,
                 div_lead=first - div, pre=pre)
 
 
-def full_run(b, r):
+def full_run(b, r, segments=1):
     """the whole closed loop in transistors from the lock state of the ten-cycle runs,
-    with the settling run's step placed on its first sampling edge"""
+    with the settling run's step placed on its first sampling edge; each later segment
+    starts from the last one's end state and phase, after a pre-roll of its own"""
     # the transistor ring's own start adds a slow tail that the model's count leaves out:
     # 34 cycles at tt drifted 1.02 ps over the last 20 on 430bb3b
     cycles = min(r["wanted"] + FULL_EXTRA, MOST_CYCLES)
-    run = from_lock(b, r, "full", "full", r["linear"].phase + r["step"], cycles,
-                    clear_after=max(cycles - WINDOW, 0))
-    w = run["wave"]
+    save = own_full_nodes(b, r) if segments > 1 else TRACE
+    start, phase, joints = None, r["linear"].phase + r["step"], []
+    for k in range(1, segments + 1):
+        title = "full" if k == 1 else f"full{k}"
+        run = from_lock(b, r, "full", title, phase, cycles, clear_after=max(cycles - WINDOW, 0),
+                        start=start, save=save if k < segments else TRACE)
+        w = run["wave"]
+        falls, clks, theta = loop_figures(b, w, run["first"])
+        if clks.size != cycles + 1:
+            raise BenchError(f"segment {k} of {cycles} cycles gave {clks.size} clks edges")
+        ok, details = measure.locked(falls, clks, b.n, window=WINDOW)
+        joints.append(dict(first=float(theta[0]), last=float(theta[-1]), drift=details["drift"],
+                           locked=ok, error=run["pre"]["error"], slips=ring_slips(
+                               measure.cycles_between(falls, clks), b.n)))
+        if k < segments:
+            start = end_state(w, b.period)
+            phase = float(theta[-1])
+            # every node's wave is large, and only its end is kept
+            (b.workdir / f"{title}.raw").unlink(missing_ok=True)
     result = step_response(b, r, w, run["first"], run["release"], run["clear"])
     clks, t = result["clks"], w["time"]
     t0, t1 = clks[-(WINDOW + 1)], clks[-1]
@@ -1153,27 +1202,77 @@ def full_run(b, r):
     result.update(spur=measure.spur_dbc(edges, F_REF), dj=measure.dj_pp(edges),
                   power=measure.mean_power(t, w["i(vdd)"], b.vdd, t0, t1),
                   first_div=run["first"] - run["div_lead"], first_clks=run["first"],
-                  first_ref=run["first"] - r["clks_delay"], end=t[-1])
+                  first_ref=run["first"] - r["clks_delay"], end=t[-1], segments=segments,
+                  joints=joints, cycles=cycles)
     return result
 
 
-def kick_run(b, r, charge):
-    """ten reference cycles in lock with a charge pushed into vctrl over 100 ps in the
-    middle of cycle KICK_CYCLE, for review row R9: the slip flag should be set"""
-    def kick(first):
-        at = first + (KICK_CYCLE + 0.5) * T_REF
-        level = charge / 100e-12
-        return [f"Ikick 0 x1.vctrl PWL(0 0 {at:.6g} 0 {at + 10e-12:.6g} {level:.6g} "
-                f"{at + 100e-12:.6g} {level:.6g} {at + 110e-12:.6g} 0)"]
-    run = from_lock(b, r, "lock", "kick", r["linear"].phase, TEN, extra=kick)
-    w, first = run["wave"], run["first"]
-    falls, clks, theta = loop_figures(b, w, first)
-    rises = measure.crossings(w["time"], w["v(slip)"], b.vdd / 2, "rise")
-    rises = rises[rises > run["clear"] + REF_EDGE]
-    return dict(wave=w, falls=falls, clks=clks, theta=theta, charge=charge,
-                counts=lock_counts(b, w, run["release"], run["clear"]),
-                cycles=measure.cycles_between(falls, clks), div_lead=run["div_lead"],
-                flagged=int(np.searchsorted(clks, rises[0])) if rises.size else None)
+def own_full_nodes(b, r):
+    """every node of the whole top level that .ic takes, with the trace"""
+    text = b.top_deck("names", kind="full", band=r["band"], trim=r["trim"],
+                      stop=2 * b.period / STEPS, ref=None, release=None, ic={}, save=["all"])
+    w = b.simulate("names", text)
+    own = [name for name in w if re.fullmatch(r"v\(x1\.[\w.]+\)", name)]
+    return sorted(set(own) | set(TRACE))
+
+
+def end_state(w, period):
+    """a run's node voltages at its end, by the names .ic takes, with vctrl averaged over
+    the last ring period so that the ring's ripple drops out"""
+    if "time" not in w or "v(x1.vctrl)" not in w or "v(x1.vc1)" not in w:
+        raise BenchError("the run saved no time, vctrl or vc1 for its end state")
+    state = {}
+    for name, values in w.items():
+        found = re.fullmatch(r"v\((x1\.[\w.]+)\)", name)
+        if found:
+            value = float(values[-1])
+            if not np.isfinite(value):
+                raise BenchError(f"{name} ends at {value}")
+            state[found.group(1)] = value
+    state["x1.vctrl"] = ripple_free(w["time"], w["v(x1.vctrl)"], w["time"][-1], period)
+    return state
+
+
+def kick_runs(b, r, charges):
+    """ten reference cycles in lock for each charge, pushed into vctrl over 100 ps in the
+    middle of cycle KICK_CYCLE (review row R9), side by side in folders of their own after
+    one shared pre-roll: a kick that slips a ring cycle should set the slip flag, and one
+    that does not should leave it clear"""
+    b.lock_top()
+    pre = preroll(b, "lock", r["band"], r["trim"], lean_start(r), r["kvco"])
+
+    def run(charge):
+        def kick(first):
+            at = first + (KICK_CYCLE + 0.5) * T_REF
+            level = charge / 100e-12
+            return [f"Ikick 0 x1.vctrl PWL(0 0 {at:.6g} 0 {at + 10e-12:.6g} {level:.6g} "
+                    f"{at + 100e-12:.6g} {level:.6g} {at + 110e-12:.6g} 0)"]
+        title = kick_title(charge)
+        run = from_lock(b, r, "lock", title, r["linear"].phase, TEN, extra=kick, pre=pre,
+                        workdir=b.workdir / title)
+        w, first = run["wave"], run["first"]
+        falls, clks, theta = loop_figures(b, w, first)
+        cycles = measure.cycles_between(falls, clks)
+        rises = measure.crossings(w["time"], w["v(slip)"], b.vdd / 2, "rise")
+        rises = rises[rises > run["clear"] + REF_EDGE]
+        return dict(theta=theta, charge=charge, title=title, cycles=cycles,
+                    counts=lock_counts(b, w, run["release"], run["clear"]),
+                    slips=ring_slips(cycles, b.n), div_lead=run["div_lead"],
+                    flagged=int(np.searchsorted(clks, rises[0])) if rises.size else None)
+
+    return list(b.pool.map(run, charges))
+
+
+def kick_title(charge):
+    return f"kick{'+' if charge > 0 else '-'}{abs(charge) * 1e15:g}"
+
+
+def ring_slips(cycles, n):
+    """ring cycles gained or lost against n a reference cycle, over a run"""
+    cycles = np.asarray(cycles)
+    if cycles.ndim != 1 or cycles.size == 0 or cycles.dtype.kind not in "iu":
+        raise BenchError(f"ring cycles a reference cycle {cycles!r} are not a list of counts")
+    return int(np.sum(np.abs(cycles - int(n))))
 
 
 def ten_cycles(b, r):
@@ -1263,18 +1362,24 @@ def report_probes(r):
 
 def report_kick(r):
     report_probes(r)
-    k, b = r["kick"], r["bench"]
-    print(f"# ten cycles in lock from the lean ring's state with the divider's first edge "
-          f"{edge_side(k['div_lead'])} the first sampling edge and {k['charge'] * 1e15:g} fC "
-          f"pushed into vctrl over 100 ps in the middle of cycle {KICK_CYCLE}")
-    print(f"# ring cycles a reference cycle {k['cycles'].tolist()}, phase (ps) "
-          + " ".join(f"{p * 1e12:.1f}" for p in k["theta"]))
-    flagged = "not set" if k["flagged"] is None else f"first set in cycle {k['flagged']}"
-    print(f"# slip flag {flagged}; {counted(k['counts'])}")
-    print(f"kick_fc = {k['charge'] * 1e15:g}")
-    print(f"kick_slip_flags = {k['counts']['slip']}")
-    print("# cpu_minutes of the kick run")
-    print(f"cpu_minutes = {b.cpu['kick'] / 60:.2f}")
+    b = r["bench"]
+    print(f"# ten cycles in lock from the lean ring's state, each with a charge pushed into "
+          f"vctrl over 100 ps in the middle of cycle {KICK_CYCLE}, after one pre-roll")
+    for k in r["kicks"]:
+        flagged = "not set" if k["flagged"] is None else f"first set in cycle {k['flagged']}"
+        slipped = k["slips"] > 0
+        flag = k["counts"]["slip"] > 0
+        verdict = ("as it should" if slipped == flag else
+                   "a slip with no flag" if slipped else "a flag with no slip")
+        print(f"# {k['charge'] * 1e15:+g} fC: ring cycles a reference cycle {k['cycles'].tolist()}, "
+              f"phase (ps) " + " ".join(f"{p * 1e12:.1f}" for p in k["theta"]))
+        print(f"# {k['charge'] * 1e15:+g} fC: divider's first edge {edge_side(k['div_lead'])} the "
+              f"first sampling edge, slip flag {flagged}, {counted(k['counts'])}; {verdict}")
+        print(f"kick_fc = {k['charge'] * 1e15:g}")
+        print(f"kick_ring_slips = {k['slips']}")
+        print(f"kick_slip_flags = {k['counts']['slip']}")
+        print(f"# cpu_minutes of the {k['title']} run")
+        print(f"cpu_minutes = {b.cpu[k['title']] / 60:.2f}")
 
 
 def report(r, full=False):
@@ -1295,13 +1400,20 @@ def report(r, full=False):
     print(f"# {run}: slip flag {flag} before the clear ahead of the last {WINDOW} cycles; "
           f"after it {counted(s['counts'])}")
     if full:
+        for k, joint in enumerate(s.get("joints", []), 1):
+            print(f"# segment {k} of {s['segments']}, {s['cycles']} cycles: phase {joint['first'] * 1e12:.2f} "
+                  f"to {joint['last'] * 1e12:.2f} ps, drift over its last {WINDOW} cycles "
+                  f"{joint['drift'] * 1e12:.3f} ps, ring slips {joint['slips']}, pre-roll ring "
+                  f"{joint['error'] * 1e6:+.0f} ppm off, {'locked' if joint['locked'] else 'not locked'}")
         print(f"locked = {int(s['locked'])}")
         print_counts([s["counts"]], "the full run")
         print(f"spur_dbc = {s['spur']:.2f}")
         print(f"dj_pp_ps = {s['dj'] * 1e12:.3f}")
         print(f"power_mw = {s['power'] * 1e3:.3f}")
         print(f"step_error_pct = {s['error']:.2f}")
-        print(f"cpu_minutes = {b.cpu['full'] / 60:.2f}")
+        for title in ["full", *(f"full{k}" for k in range(2, s.get("segments", 1) + 1))]:
+            print(f"# cpu_minutes of the {title} run")
+            print(f"cpu_minutes = {b.cpu[title] / 60:.2f}")
         return
     pre = r.get("pre")
     if pre:
