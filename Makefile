@@ -54,12 +54,17 @@ deadzone:
 blocks:
 	$(SIGNOFF) sim signoff/drisa.toml $(BLOCKS) --corner $(CORNER) -j $(JOBS)
 
+# two segments of the model's count and 12 cycles, the second from the first's end state,
+# as one run long enough for the filter zero's tail would pass 30 CPU minutes
+SEGMENTS ?= 2
 loop-full: $(VENV)
-	$(PYTHON) -m drisa.loopbench --full --corner tt
+	$(PYTHON) -m drisa.loopbench --full --segments $(SEGMENTS) --workers 1 --corner tt
 
-# review row R9: ten cycles in lock with 20 fC pushed into vctrl, which must set the slip flag
+# review row R9: ten cycles in lock for each kick into vctrl, side by side in folders of their own
+KICKS ?= -40 -10 10 40
+WORKERS ?= 3
 kick: $(VENV)
-	$(PYTHON) -m drisa.loopbench --kick 20 --corner tt
+	$(PYTHON) -m drisa.loopbench --kick $(KICKS) --corner $(CORNER) --workers $(WORKERS)
 
 # ten whole seeds at tt; CI runs the first four
 mismatch: $(VENV)

@@ -544,3 +544,86 @@ def test_preroll_fails_when_the_moved_start_is_still_off():
     # kvco given ten times too high moves vctrl a tenth of the way
     with pytest.raises(BenchError):
         lb.preroll(b, "lock", 9, 8, {"x1.vctrl": 0.45, "x1.vc1": 0.45}, 40e9)
+
+
+def test_kick_charges_take_either_sign():
+    assert lb.kick_charges(["-40", "10", "0.5"]) == pytest.approx([-40e-15, 10e-15, 0.5e-15])
+
+
+@pytest.mark.parametrize("values", [["0"], ["ten"], ["1e4"], ["nan"], ["10", "10"], []])
+def test_kick_charges_refuse_bad_values(values):
+    with pytest.raises(BenchError):
+        lb.kick_charges(values)
+
+
+@pytest.mark.parametrize("kick, reason", [("0", "a kick of 0 fC is outside 0 to 1000 fC"),
+                                          ("-2000", "a kick of -2000 fC is outside 0 to 1000 fC"),
+                                          ("x", "a kick of 'x' fC is not a number")])
+def test_bad_kick_is_refused_with_its_reason(kick, reason, capsys):
+    with pytest.raises(SystemExit) as stop:
+        lb.main(["--kick", "10", kick])
+    assert stop.value.code == 2
+    assert reason in capsys.readouterr().err
+
+
+def test_segments_need_the_full_run(capsys):
+    with pytest.raises(SystemExit) as stop:
+        lb.main(["--kick", "10", "--segments", "2"])
+    assert stop.value.code == 2
+
+
+def test_kick_titles_name_the_sign():
+    assert lb.kick_title(-40e-15) == "kick-40" and lb.kick_title(10e-15) == "kick+10"
+
+
+def test_ring_slips_count_gained_and_lost_cycles():
+    assert lb.ring_slips(np.array([24, 24, 24]), 24) == 0
+    assert lb.ring_slips(np.array([24, 25, 24]), 24) == 1
+    assert lb.ring_slips(np.array([23, 24, 25, 24]), 24) == 2
+    for garbled in (np.array([]), np.array([24.0, 24.5]), np.array([[24, 24]])):
+        with pytest.raises(BenchError):
+            lb.ring_slips(garbled, 24)
+
+
+def test_end_state_reads_the_last_values_and_drops_the_ripple():
+    t = np.linspace(0, 10 * T, 5001)
+    w = {"time": t, "v(x1.vctrl)": 0.4 + 0.5e-3 * np.sin(2 * np.pi * t / T) + 1e-3 * t / t[-1],
+         "v(x1.vc1)": np.full_like(t, 0.399), "v(x1.xslipdet.avg)": np.linspace(0.1, 0.2, t.size),
+         "v(out)": np.zeros_like(t), "i(vdd)": np.ones_like(t)}
+    state = lb.end_state(w, T)
+    assert set(state) == {"x1.vctrl", "x1.vc1", "x1.xslipdet.avg"}
+    # the ramp's mean over the last period, not the ripple's peak
+    assert state["x1.vctrl"] == pytest.approx(0.4 + 1e-3 * 9.5 / 10, abs=2e-6)
+    assert state["x1.vc1"] == 0.399 and state["x1.xslipdet.avg"] == pytest.approx(0.2)
+
+
+def test_end_state_refuses_a_garbled_run():
+    t = np.linspace(0, 10 * T, 501)
+    w = {"time": t, "v(x1.vctrl)": np.full_like(t, 0.4), "v(x1.vc1)": np.full_like(t, 0.4)}
+    with pytest.raises(BenchError):
+        lb.end_state({k: v for k, v in w.items() if k != "v(x1.vc1)"}, T)
+    w["v(x1.vc1)"] = np.r_[np.full(500, 0.4), np.nan]
+    with pytest.raises(BenchError):
+        lb.end_state(w, T)
+
+
+def kick(charge, cycles, slip):
+    return dict(charge=charge, title=lb.kick_title(charge), cycles=np.array(cycles),
+                slips=lb.ring_slips(np.array(cycles), 24), theta=np.array([10e-12, 60e-12]),
+                div_lead=90e-12, flagged=3 if slip else None, counts=dict(upz=0, dnz=0, slip=slip))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_kick_names_each_kick_and_its_verdict(order, capsys, monkeypatch):
+    monkeypatch.setattr(lb, "report_probes", lambda r: None)
+    kicks = [kick(-40e-15, [24, 24, 23, 24], 1), kick(10e-15, [24] * 4, 1)]
+    kicks = [kicks[k] for k in order]
+    bench = SimpleNamespace(cpu={"kick-40": 300.0, "kick+10": 240.0})
+    lb.report_kick(dict(bench=bench, kicks=kicks))
+    out = capsys.readouterr().out
+    figures = [line for line in out.splitlines() if not line.startswith("#")]
+    blocks = {-40: ["kick_fc = -40", "kick_ring_slips = 1", "kick_slip_flags = 1", "cpu_minutes = 5.00"],
+              10: ["kick_fc = 10", "kick_ring_slips = 0", "kick_slip_flags = 1", "cpu_minutes = 4.00"]}
+    assert figures == sum((blocks[round(k["charge"] * 1e15)] for k in kicks), [])
+    assert "# -40 fC: divider's first edge 90.0 ps before the first sampling edge, slip flag first set in cycle 3" in out
+    assert "; as it should" in out and "; a flag with no slip" in out
