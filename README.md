@@ -121,9 +121,22 @@ All figures in this table come from the CI run on commit 905533e. The whole top 
 
 The transistor runs take 50 time steps a ring cycle, fewer than the 200 that notes on jitter ask for. The loop bench with --steps 200 on the runs in transistors, by hand at tt, ss and ff on 30a4ccb, gave spur -66.0, -65.3 and -67.0 dBc and deterministic jitter 0.48, 0.73 and 0.39 ps, against -65.6, -66.1 and -67.8 dBc and 0.50, 0.73 and 0.64 ps at 50 steps in CI. At 50 steps the jitter is at or above the figure at 200 steps and the spur within 0.8 dB of it, so the rows are read at 50 steps, which the budget holds. The ten cycles took 11.4, 11.2 and 11.6 CPU minutes at 200 steps. The ring runs about 0.1% faster at 50 steps than at 200, which the pre-roll's move of vctrl takes up (3.7 mV at tt), so a run at more steps must repeat the pre-roll at its own step.
 
-`make loop-full` runs the whole closed loop in transistors at tt from the lock state of the ten-cycle runs (the pre-roll, the divider released into the dead zone and slip_clr falling before the lock window), with the settling run's 10 ps step on its first sampling edge. On 430bb3b it ran 34 cycles, and on 30a4ccb 46 (the model's count and 12 more), in 16.8 and 21.5 CPU minutes. Neither passed the lock test. Over the last 20 cycles the phase drifted 1.02 and 1.08 ps against the 1 ps bound, rising 0.05 to 0.08 ps a cycle on the slow tail of the filter's zero, with every reference cycle at 24 ring cycles, no helper pulse and no slip flag (spur -66.7 dBc, deterministic jitter 0.23 ps, 2.54 mW and step_error_pct 7.2 on the longer run). A run long enough for the tail would pass 30 CPU minutes, so loop_full stays on signoff/pending with these figures.
+`make loop-full` runs the whole closed loop in transistors at tt from the lock state of the ten-cycle runs (the pre-roll, the divider released into the dead zone and slip_clr falling before the lock window), with the settling run's 10 ps step on its first sampling edge. On 430bb3b it ran 34 cycles, and on 30a4ccb 46 (the model's count and 12 more), in 16.8 and 21.5 CPU minutes. Neither passed the lock test. Over the last 20 cycles the phase drifted 1.02 and 1.08 ps against the 1 ps bound, rising 0.05 to 0.08 ps a cycle on the slow tail of the filter's zero, with every reference cycle at 24 ring cycles, no helper pulse and no slip flag (spur -66.7 dBc, deterministic jitter 0.23 ps, 2.54 mW and step_error_pct 7.2 on the longer run). A run long enough for the tail would pass 30 CPU minutes, so `make loop-full` now chains two segments of 46 cycles, the second starting from the first's end state (every node that .ic takes, vctrl averaged over the last ring period) at the first's last phase, after a pre-roll of its own that may not move its start. On 7c2904e (`make loop-full`, by hand) the first segment repeated the earlier figures, 24 ring cycles in every reference cycle, phase from 22.31 ps down to 8.13 ps in cycle 17 and up to 10.00 ps at cycle 46, drift 1.133 ps over its last 20 cycles, not locked. Its rise slowed from 0.10 to 0.04 ps a cycle over cycles 30 to 46. That segment, which saves every node for the next, took about 31.5 CPU minutes, over the 30 allowed. The second segment had not ended when this was written.
 
-`make kick` runs ten cycles in lock at tt from the lean ring's state with 20 fC pushed into vctrl over 100 ps in the middle of the third cycle (review row R9). By hand on the working tree after 5d25eda it kept 24 ring cycles in every reference cycle, moved the phase from 10.7 to 33.3 and 60.6 ps over the next two cycles, and set the slip flag in the fourth cycle with no helper pulse (kick_slip_flags 1, 3.7 CPU minutes).
+`make kick` runs ten cycles in lock from the lean ring's state for each charge in KICKS (default -40, -10, 10 and 40 fC) at CORNER, pushed into vctrl over 100 ps in the middle of the third cycle (review row R9). The kicks share one pre-roll and then run side by side, WORKERS at a time (at most 3), each in a folder of its own. Each prints the ring cycles it gained or lost against 24 a reference cycle (kick_ring_slips) and the slip flags set after the clear (kick_slip_flags). A kick that slips a ring cycle must set the flag, and one that does not should leave it clear. The 10 fC kick moves the phase by 35 to 50 ps and the 40 fC kick slips one cycle, so the pair shows both sides of a slip. The runs below are by hand on 7c2904e with `make kick CORNER=... WORKERS=2`, all from the schematic.
+
+| Corner | Kick (fC) | Ring slips | Slip flag | Phase after the kick (ps) | CPU minutes |
+| --- | --- | --- | --- | --- | --- |
+| ss | -40 | 1 | set in cycle 4 | 15.8 to -47.1, then -74.8 at the end | 4.71 |
+| ss | -10 | 0 | set in cycle 4 | 15.8 to -36.5 | 4.67 |
+| ss | +10 | 0 | set in cycle 5 | 15.8 to 59.0 | 4.92 |
+| ss | +40 | 1 | set in cycle 4 | 15.8 to 63.5, then 67.8 at the end | 4.94 |
+| ff | -40 | 1 | set in cycle 5 | 8.6 to 80.3, then -2.1 at the end, one helper pulse up | 6.36 |
+| ff | -10 | 0 | set in cycle 4 | 8.6 to -52.4 | 6.34 |
+| ff | +10 | 0 | set in cycle 4 | 8.6 to 69.0 | 6.18 |
+| ff | +40 | 2 | set in cycle 4 | 8.6 to -53.7, a second slip in cycle 5, -69.7 at the end, one helper pulse down | 6.19 |
+
+At ss and ff every slip set the flag, and the 10 fC kicks of both signs set it with no slip, as the comparators sit at about half the held difference's peak, some 12 ps from the lock phase, and the kick's charge on the filter's integrating capacitor holds the phase 35 to 45 ps off for the rest of the run. No kick small enough to leave the flag clear was run. The ss process took 23.1 CPU minutes and 12.5 minutes of wall time with its probes, and the ff process 29.7 and 15.9, on the 8-core machine shared with other runs. tt was not run. An earlier run of 20 fC at tt, by hand on the working tree after 5d25eda, kept 24 ring cycles in every reference cycle, moved the phase from 10.7 to 33.3 and 60.6 ps over the next two cycles, and set the slip flag in the fourth cycle with no helper pulse (3.7 CPU minutes).
 
 ## Model and logic
 
@@ -277,7 +290,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make blocks | every block bench at CORNER |
 | make deadzone | dead-zone bench |
 | make loop-full | the whole transistor closed loop at tt from the lock state, outside CI |
-| make kick | ten cycles in lock at tt with a 20 fC kick into vctrl (review row R9), outside CI |
+| make kick | ten cycles in lock at CORNER for each kick in KICKS into vctrl (review row R9), outside CI |
 | make mismatch | mismatch bench, ten seeds at tt, four at a time |
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
