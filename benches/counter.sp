@@ -4,11 +4,11 @@ counter bench: counts in gated windows against the expected counts, gated-off po
 Vsup vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 
-* ring-like sources, sines 2% short of the rails with the high phase centred on whole periods
-Vring sr 0 sin({vdd/2} {0.48*vdd} {fring} 0 0 270)
-Nrn ring sr 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
-Nrp ring sr vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
+* the ring node as a stiff sine 2% short of the rails, as the ring's 80-fin stage drives it
+* high phases centred on whole periods
+Vring ring 0 sin({vdd/2} {0.48*vdd} {fring} 0 0 90)
 Cring ring 0 {1f*wscale}
+* pulser oscillator through a small inverter
 Vosc so 0 sin({vdd/2} {0.48*vdd} {fosc} 0 0 270)
 Non posc so 0 0 nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 Nop posc so vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
@@ -84,41 +84,56 @@ let p = -(charge[i2] - charge[i1])/(time[i2] - time[i1])*vd*1e3
 echo "power_counting_mw = $&p"
 destroy all
 
-* first stage speed, 2 ns windows from 7 GHz up
-alterparam tg1 = 0.99n
-alterparam tg2 = 2.99n
+* first stage speed, 2 ns windows opened and closed mid low phase, from 7 GHz until a count fails
 alterparam tg3 = 100n
 alterparam tg4 = 101n
 alterparam tsel = 100n
 set fmax = 0
 set alive = 1
-foreach f 7e9 8e9 9e9 9.5e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9
+set swing_fmax = 0
+set swing_fail = 0
+foreach f 7e9 8e9 9e9 10e9 11e9 12e9 13e9 14e9 15e9 16e9 17e9 18e9 19e9 20e9 21e9 22e9 23e9 24e9 25e9 26e9 27e9 28e9 29e9 30e9
   if $alive = 1
+    let t = (floor(0.6e-9*$f) + 1.5)/$f - 10e-12
+    set ta = "$&t"
+    let t = t + 2e-9
+    set tb = "$&t"
+    let t = t + 0.4e-9
+    set tread = "$&t"
+    let t = t + 0.02e-9
     alterparam fring = $f
+    alterparam tg1 = $ta
+    alterparam tg2 = $tb
     reset
-    tran 1.5e-12 3.6e-9 0 1.5e-12 uic
+    tran 1.5e-12 $&t 0 1.5e-12 uic
     let vd = vecmax(v(vdd))
     let c = 0
     let w = 1
     foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-      let vb = vecmax(v($b)*(time ge 3.5e-9)*(time le 3.505e-9))
+      let vb = vecmax(v($b)*(time ge $tread)*(time le $tread + 5e-12))
       if vb > vd/2
         let c = c + w
       end
       let w = 2*w
     end
+    let win = (time ge $ta)*(time le $tb)
+    let swing = (vecmax(v(ring)*win) - vecmin(v(ring)*win + vd*(1 - win)))/vd*100
     let miss = abs(c - 2e-9*$f)
     if miss < 0.5
       set fmax = $f
+      set swing_fmax = "$&swing"
     else
       set alive = 0
+      set swing_fail = "$&swing"
     end
     let fg = $f/1e9
-    echo "sweep $&fg GHz count $&c"
+    echo "sweep $&fg GHz count $&c source swing $&swing % of vdd"
     destroy all
   end
 end
 let fmax_ghz = $fmax/1e9
 echo "fmax_ghz = $&fmax_ghz"
+echo "source_swing_fmax_pct = $swing_fmax"
+echo "source_swing_fail_pct = $swing_fail"
 .endc
 .end
