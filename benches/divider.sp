@@ -79,12 +79,17 @@ foreach n 16 17 18 19 20 21 22 23 24
     echo "reset_cycles = $&reset_cycles"
   end
   if $n = 24
-    let charge = integ(i(vdut))
-    let index = vector(length(time))
-    let i1 = vecmax(index*(time le tfirst))
-    let i2 = vecmax(index*(time le tlast))
-    let p = -(charge[i2] - charge[i1])/(time[i2] - time[i1])*vd*1e3
-    echo "power_mw_6ghz = $&p"
+    * power over whole periods of div, none printed without two edges
+    if tlast > tfirst
+      let charge = integ(i(vdut))
+      let index = vector(length(time))
+      let i1 = vecmax(index*(time le tfirst))
+      let i2 = vecmax(index*(time le tlast))
+      let p = -(charge[i2] - charge[i1])/(time[i2] - time[i1])*vd*1e3
+      echo "power_mw_6ghz = $&p"
+    else
+      echo "power_mw_6ghz not measured, $&count edges of div"
+    end
   end
   destroy all
 end
