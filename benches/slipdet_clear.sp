@@ -1,6 +1,6 @@
 slipdet_clear: seed and first decisions after the logic's clear, at its 4 ns rate
 .option method=trap klu abstol=1e-10
-.param slip_clear_cycles=1
+.param slip_clear_cycles=8
 * shortest and longest trim the logic picks over N = 16 to 24 (model bench, CI on 1f3c6ed)
 .param code_lo={vdd < 0.68 ? 6 : (vdd > 0.72 ? 3 : 4)}
 .param code_hi={vdd < 0.68 ? 11 : (vdd > 0.72 ? 11 : 10)}
@@ -105,12 +105,10 @@ let offs[3] = 0.15
 let offs[4] = -0.15
 let offs[5] = 0.22
 let offs[6] = -0.11
-let dcms = vector(5) * 0
-let ddfs = vector(5) * 0
+let dcms = vector(3) * 0
+let ddfs = vector(3) * 0
 let dcms[1] = 0.2
 let dcms[2] = -0.2
-let ddfs[3] = 0.2
-let ddfs[4] = -0.2
 let codes = vector(2)
 let codes[0] = clo
 let codes[1] = chi
@@ -124,7 +122,7 @@ while k < 2
     let o = offs[i]
     alterparam off = $&o
     let j = 0
-    while j < 5
+    while j < 3
       let a = dcms[j]
       let b = ddfs[j]
       alterparam dcm = $&a

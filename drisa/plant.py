@@ -39,11 +39,10 @@ MOST_JITTER = 0.1
 SLIP_AVERAGE_CYCLES = 37
 # Each pulse under slip_clr seeds the average a share of the way to the held difference,
 # as (pulse width in s, share) points read linearly in the width and held beyond the ends.
-# Placeholder until the slipdet bench measures the share at the shortest and longest
-# trimmed pulse: the seed switch's sizing note in circuits/slipdet.sp (an average within
-# 1 mV of the preamplifier's output after four 80 ps pulses at tt, from 0 V against its
-# common mode of about 0.15 V) gives 1 - (1/150) ** (1/4) = 0.714, used at every corner.
-SEED_SHARE = {corner: ((80e-12, 0.714),) for corner in ("tt", "ss", "ff")}
+# The slipdet clear bench at tt measured 7% at code 4 (94.7 ps) and 16% at code 10
+# (178.4 ps), an average started 100 mV off ending 93.3 and 84.3 mV off; ss and ff are
+# not measured, and tt's shares stand in for them.
+SEED_SHARE = {corner: ((94.7e-12, 0.067), (178.4e-12, 0.157)) for corner in ("tt", "ss", "ff")}
 # the average before the first clear, with every averaging node at 0 V from power-up
 START_AVERAGE = 0.0
 # the plant's state between two clks cycles

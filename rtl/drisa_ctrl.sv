@@ -65,7 +65,7 @@ module drisa_ctrl (
     localparam int SAMPLE_MOST = 264;
     localparam int CLEAN_CYCLES = 64;
     // slip_clr length, then the synchroniser's two stale edges
-    localparam int SLIP_CLEAR_CYCLES = 1;
+    localparam int SLIP_CLEAR_CYCLES = 8;
     localparam int SLIP_STALE = 2;
     localparam int SLIP_BLANK = SLIP_CLEAR_CYCLES + SLIP_STALE;
     localparam int BLANK_BITS = $clog2(SLIP_BLANK + 1);
