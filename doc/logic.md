@@ -1,6 +1,6 @@
 # Control logic
 
-drisa_ctrl (rtl/drisa_ctrl.sv) brings DRISA from power-up to lock. It presets the loop filter, finds the ring's band by counting ring edges, measures the ring's gain at three of five preset taps and the pulser's delay as an oscillator, trims the pulse width, lets the helper acquire alone, then enables the sampling loop and opens the output once 64 reference cycles have passed without a slip. After lock it watches the slip flag, closes the output on the first slip and, if asked, relocks. It runs on clks, the sharpened 250 MHz reference. Reset is asserted asynchronously and released through two flip-flops on clks. Every output to the analog blocks comes straight from a flip-flop, so no decode glitch reaches them.
+drisa_ctrl (rtl/drisa_ctrl.sv) brings DRISA from power-up to lock. It presets the loop filter, finds the ring's band by counting ring edges, measures the ring's gain at three of five preset taps and the pulser's delay as an oscillator, trims the pulse width, lets the helper acquire alone, then enables the sampling loop and opens the output once 64 reference cycles have passed without a slip. After lock it watches the slip flag, closes the output on the first slip and, unless software turned relock off, relocks. It runs on clks, the sharpened 250 MHz reference. Reset is asserted asynchronously and released through two flip-flops on clks. Every output to the analog blocks comes straight from a flip-flop, so no decode glitch reaches them.
 
 ## Ports
 
@@ -30,7 +30,7 @@ drisa_ctrl (rtl/drisa_ctrl.sv) brings DRISA from power-up to lock. It presets th
 
 | address | register | bits | access | reset |
 | --- | --- | --- | --- | --- |
-| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, relock and manual are stored | 0 |
+| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, relock is stored by a write with start clear, manual by a write with start set | 0x02 |
 | 1 | NDIV | 4:0 N | read and write, a write outside 16 to 24 is refused | 24 |
 | 2 | BAND | 3:0 band | writes go to a shadow, reads give the band in use | 8 |
 | 3 | TRIM | 4:0 trim | writes go to a shadow, reads give the trim in use | 16 |
@@ -39,14 +39,15 @@ drisa_ctrl (rtl/drisa_ctrl.sv) brings DRISA from power-up to lock. It presets th
 
 | STATUS bit | name | set by | cleared by |
 | --- | --- | --- | --- |
-| 0 | busy | a running sequence or relock | lock, a failure |
+| 0 | busy | a running sequence or relock | lock, a failure, lock_fail |
 | 1 | locked | 64 slip-free cycles at the end of the sampling step | a slip, start |
 | 2 | lost | the first slip after lock | writing 1 |
 | 3 | band_fail | the kept band's count more than N off 16N, or the target count beyond the outer tap's count | start |
 | 4 | trim_fail | a count outside its range, or a trim code outside 0 to 31 | start |
 | 5 | bad_n | an NDIV write outside 16 to 24 | writing 1, or a good NDIV write |
+| 6 | lock_fail | the second failed sampling step after a calibration, or in manual mode | start |
 
-NDIV, BAND and TRIM are written into shadow registers, and a refused NDIV write keeps the old value. The value in use changes only when start is written. Start closes oe at once and holds every other output for one cycle, then applies the shadow N (and in manual mode the shadow band and trim) and runs the sequence. A write while locked therefore never disturbs the running clock. NDIV reads back the shadow, so software can check a write before it starts.
+Relock is on from reset, so a part that software only gives N and start relocks after a slip. A start write leaves relock as it is, and software turns relock off by writing CTRL with bit 1 and bit 0 clear. NDIV, BAND and TRIM are written into shadow registers, and a refused NDIV write keeps the old value. The value in use changes only when start is written. Start closes oe at once and holds every other output for one cycle, then applies the shadow N (and in manual mode the shadow band and trim) and runs the sequence. A write while locked therefore never disturbs the running clock. NDIV reads back the shadow, so software can check a write before it starts.
 
 ## Sequence
 
@@ -58,12 +59,25 @@ NDIV, BAND and TRIM are written into shadow registers, and a refused NDIV write 
 | delay | 80 | preset 7/14, osc and cnt_sel high, trim 8 then 24, 8 settling and 32 counting cycles each | pulser oscillator periods, and the gain slope's square root |
 | trim | 5 | preset 7/14 | products for the trim search |
 | helper | 256 | preset released, fll_en, divider released after the first cycle | the trim search ends in the first 6 cycles |
-| sampling loop | 68 to 264 | fll_en, dz_en, sspd_en | locked as soon as 64 consecutive cycles have seen no slip, failed after 264 |
+| sampling loop | 68 to 264 | fll_en, dz_en, sspd_en | locked as soon as 64 consecutive cycles have seen no slip after the slip clear's blank, failed after 264 |
 | total | 804 to 1000 | | 3.216 to 4.000 us from the start write to locked |
 
 Each count is read in the first cycle after its window, while the gate is low, and the counter is cleared in the settling cycles that follow. A gain window also chooses its tap in that first cycle, from the count just read, so its level moves one cycle after the window opens and still settles for 16 cycles before the gate. A band or trim failure ends the sequence with the preset at vmid and every loop control off. In manual mode the sequence skips the band search, gain, delay and trim steps and locks 356 cycles after start when no slip is seen.
 
-The longest path that the logic accepts as a lock is 32 + 120 + 243 + 80 + 5 + 256 + 264 = 1000 cycles, the specification's 4 us. tests/test_logicbench.py takes this sum and the shortest path, 804 cycles, from the RTL's step lengths. If 264 sampling cycles pass without 64 consecutive slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure reruns the whole calibration, except in manual mode. A lock after such a retry comes later than 1000 cycles and misses the specification's lock time.
+The longest path that the logic accepts as a lock is 32 + 120 + 243 + 80 + 5 + 256 + 264 = 1000 cycles, the specification's 4 us. The shortest is 804 cycles, whose sampling step is the slip clear's blank of SLIP_CLEAR_CYCLES + 2 cycles, 64 clean cycles and the cycle that sees the count full, 68 cycles with the clear at one cycle. A longer clear lengthens only the shortest path, to 807 cycles at a clear of four. tests/test_logicbench.py takes both sums from the RTL's step lengths.
+
+If 264 sampling cycles pass without 64 consecutive slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure ends the sequence in IDLE with lock_fail set, busy clear, the preset at vmid and every loop control off, and oe never opens. That comes 1520 cycles (6.08 us) after start when no sampling step locks, and 1072 cycles (4.29 us) in manual mode. A lock after the retry comes later than 1000 cycles and misses the specification's lock time.
+
+| path | cycles | time |
+| --- | --- | --- |
+| start to lock, shortest | 804 | 3.216 us |
+| start to lock, longest without a retry | 1000 | 4.000 us |
+| start to lock after one retry, longest | 1520 | 6.080 us |
+| start to lock_fail | 1520 | 6.080 us |
+| manual start to lock, shortest and longest | 356 to 552 | 1.424 to 2.208 us |
+| manual start to lock_fail | 1072 | 4.288 us |
+| slip seen to relocked, shortest and longest without a fall back | 684 to 880 | 2.736 to 3.520 us |
+| slip seen to lock_fail through a relock that falls back | 2400 | 9.600 us |
 
 ## Band search
 
@@ -100,9 +114,9 @@ The gain checks keep their counts from the 48-cycle windows. In 64 cycles H abov
 
 ## Lock and loss of lock
 
-The sampling step opens with a slip_clr pulse. The synchroniser shows the old flag for two more edges, so every slip_clr is followed by three cycles in which slip is ignored. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. The step ends in the cycle in which the count reaches 64, the loop is then locked, and oe opens in the next cycle. A step without a lock ends after 264 cycles. The step has no fixed length because a start far from the sampling lock point pulls in through the held waveform's peak and is flagged as slipping on the way, and a fixed 96-cycle step left such a start too few clean cycles.
+The sampling step opens with slip_clr held high for SLIP_CLEAR_CYCLES cycles, one in the RTL as committed. The synchroniser shows the old flag for two more edges, so each clear blanks slip for SLIP_BLANK = SLIP_CLEAR_CYCLES + 2 cycles. The slip detector may need a longer clear to seed its averages (design review, row N4), and the benches, their tests and the sums above follow the localparam. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. The step ends in the cycle in which the count reaches 64, the loop is then locked, and oe opens in the next cycle. A step without a lock ends after 264 cycles. The step has no fixed length because a start far from the sampling lock point pulls in through the held waveform's peak and is flagged as slipping on the way, and a fixed 96-cycle step left such a start too few clean cycles.
 
-A slip while locked clears locked and oe and sets lost. With relock set, the divider is reset for one cycle and the helper and sampling steps run again with the stored band and trim, and the whole calibration runs only if that fails. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
+A slip while locked clears locked and oe and sets lost. With relock set, the loop opens at once. The relock runs the settle step with the preset at 7/14 and the band kept, then the gain, delay and trim steps, which measure the ring's gain and the pulser afresh on the kept band and write a new trim, then the helper and sampling steps. The band search is skipped, and so is its band_fail check. If the relock's gain, delay or trim step would fail, or its sampling step ends without a lock, the whole calibration runs from the settle step, and the lock_fail rule applies from there. A slip during the relock's calibration steps is not watched, since the sampling step clears the flag when it opens. A slip in the relock's sampling step restarts the clean count as in a cold start. The relock therefore always ends in a lock, in a failure flag or in lock_fail, never in a wait. In manual mode the relock runs the helper and sampling steps on the written band and trim. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
 ## Bring-up library
 
