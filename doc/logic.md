@@ -149,9 +149,10 @@ The bring-up library (bringup/drisa.c and bringup/drisa.h, C11) programs N, band
 | 8 | timeout | the given count of STATUS reads passed with the sequence still busy |
 | 9 | lost | no sequence running, lock lost with relock clear |
 | 10 | idle | no sequence running and no flag set, so nothing was started |
-| 11 | register | a read that the logic cannot give: STATUS with bit 6 or 7 set, locked beside busy or a failure, busy beside a failure, both failures, or a field above its width |
+| 11 | register | a read that the logic cannot give: STATUS with bit 7 set, locked beside busy or a failure, busy beside a failure, two of band_fail, trim_fail and lock_fail, or a field above its width |
+| 12 | lock_fail | the sequence ended with lock_fail, two failed sampling steps |
 
-The wait takes a count of reads and never a time, so its length is the caller's bus time a read. The logic has no bit for a lock that will never come (design review, row N3): a part that keeps slipping retries with busy set, and only the count ends the wait, with timeout. A failure is returned as band_fail or trim_fail at the first read that shows it, never as a lock or a time-out. drisa.bringup loads the library through ctypes for the logic bench and the unit tests. Its Device class takes Python read and write functions, returns each code by name, and raises BusError when a callback raised, since an exception cannot cross the C frames. Before its cases the logic bench runs `make bringup`, so a missing gcc or a compile error stops the bench with the compiler's output and exit code 1.
+The wait takes a count of reads and never a time, so its length is the caller's bus time a read. A lock that will never come ends in lock_fail (design review, row N3). A failure is returned as band_fail, trim_fail or lock_fail at the first read that shows it, never as a lock or a time-out. drisa_start and drisa_start_manual write relock to CTRL without start, then start, since a start leaves relock as it is. drisa.bringup loads the library through ctypes for the logic bench and the unit tests. Its Device class takes Python read and write functions, returns each code by name, and raises BusError when a callback raised, since an exception cannot cross the C frames. Before its cases the logic bench runs `make bringup`, so a missing gcc or a compile error stops the bench with the compiler's output and exit code 1.
 
 tests/test_bringup.py builds the library and drives it against a Python model of the register block: the exact bus accesses of a lock, a time-out after exactly the count of reads and a lock on the next read, six bad N refused without a bus access, a register that refuses what the library accepts, both failures returned at the read that shows them, lost and idle, the manual start, every impossible STATUS, a failing callback, and a missing, garbled or foreign library and a failed build, each of which must raise. tests/test_logicbench.py builds two deliberately wrong copies of the library and runs the bench on them. A wait that returns ok on band_fail is a miss of bringup_band_fail, and a library that passes N = 15 and 25 to the register is a miss of bringup_bad_n.
 
@@ -194,11 +195,11 @@ The plant reads one JSON file a corner, with SI units, through drisa.plant.load,
 | dead_zone_s | dead zone less the PFD reset pulse |
 | slip_threshold_v | held difference above which the slip detector flags |
 
-The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files still hold the earlier band_poly field, which drisa.plant refuses, until `make plants` writes them again from a model bench that writes levels and band_table. Until then DRISA_PLANTS can name a folder of plant_tt.json, plant_ss.json and plant_ff.json that the logic bench and the unit tests read instead.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files hold levels and band_table, written by the model bench on ff2b0a8 as their generated_by says, and drisa.plant reads all three. DRISA_PLANTS can name a folder of plant_tt.json, plant_ss.json and plant_ff.json that the logic bench and the unit tests read instead.
 
 ## Bench
 
-`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around the plant of tests/cases/plant_tt.json (or of --plant, or of plant_tt.json in the folder that DRISA_PLANTS names), each in its own folder under build/logic, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case, then `failures`, `cases_passed` and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
+`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around each of the three committed plants, tt, ss and ff (--plants chooses among them, and DRISA_PLANTS may name another folder of them), each plant a case set of its own in build/logic/CORNER, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case with its plant, then `failures` and `cases_passed` summed over the plants, `failures_tt`, `failures_ss` and `failures_ff`, and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
 
 | case | N | plant | passes when |
 | --- | --- | --- | --- |
@@ -210,8 +211,12 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
 | band_fail | 24 | bank scaled so that band 15 at 0.5 V runs at 4.8 GHz | band_fail set, trim_fail clear, never locked, oe never high, not busy |
 | trim_fail | 24 | the code-dependent part of the pulse width and oscillator period scaled, in hundredths, until the oscillator counts at codes 8 and 24 differ by 4 or less | trim_fail set, band_fail clear, never locked, oe never high, not busy |
 | bad_n | 20 | typical | after lock, NDIV writes of 25, 15, 0 and 255 each set bad_n and read back 20, n stays 20, lock holds, a good write clears bad_n |
-| relock | 24 | typical, relock set | a 20 fC kick into vctrl 100 cycles after lock sets lost, the loop relocks, lost stays set |
-| lost | 24 | typical, relock clear | the same kick sets lost, clears locked, and oe stays low after the four-cycle latency |
+| relock | 24 | typical, relock written on after a write off | a 20 fC kick into vctrl 100 cycles after lock sets lost, the loop relocks with the band kept, the gain and delay windows counted again, the trim through codes 8 and 24 to drisa.trim's code on the new counts, lost stays set |
+| relock_default | 24 | typical, only NDIV and start written | CTRL reads relock set, then as relock |
+| relock_slip | 24 | typical, slip forced high through the relock's sampling step | as relock, after one failed sampling step and one whole calibration |
+| lost | 24 | typical, relock written off | the same kick sets lost, clears locked, no window counts again, and oe stays low after the four-cycle latency |
+| lock_fail | 24 | slip forced high in every sampling step | STATUS 0x40 alone 1520 cycles after start, two sampling steps both failed, one calibration, never locked, oe never high, every loop control off, start clears lock_fail |
+| lock_fail_manual | 24 | as lock_fail, manual start | as lock_fail at 1072 cycles, with no calibration |
 | ndiv_locked | 24, then 20 | typical | NDIV written to 20 while locked leaves n at 24 and the lock held for 200 cycles, and start then locks at N = 20 |
 | manual | 24 | typical | band and trim written by hand, start with manual set, locks and reads back the written band and trim |
 | bringup_n16 | 16 | typical | drisa_set_n and drisa_start, then a drisa_wait_lock of 100 reads returns timeout with busy set after exactly 100 reads, and one of 400 more returns ok; then as cold start, the trim as in the trim cases, and the band, trim and GAIN that the library reads are the logic's |
@@ -220,10 +225,16 @@ The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are w
 | bringup_bad_n | 20 | typical | after drisa_lock, drisa_set_n of every byte and of 272 and 2^32 - 1: each value outside 16 to 24 is refused with bad_n and no bus write, NDIV still reads 20, and each such byte written on the bus sets bad_n; each value inside returns ok; n stays 20 and the lock holds |
 | bringup_band_fail | 24 | as band_fail | drisa_lock returns band_fail with STATUS 0x08, a later drisa_wait_lock returns band_fail again, never locked, oe never high |
 | bringup_trim_fail | 24 | as trim_fail | drisa_lock returns trim_fail with STATUS 0x10, then as bringup_band_fail |
+| bringup_lock_fail | 24 | as lock_fail | drisa_lock returns lock_fail with STATUS 0x40, then as bringup_band_fail |
 
 The reset test (tests/logic/reset_tb.sv) asserts rst_n between clock edges with every input unknown for 16 cycles, drives the inputs from a seeded random sequence for 16 more, releases rst_n off the clock edge and keeps the inputs random for 400 cycles. It checks all 41 output bits every cycle, prints `unknown_outputs`, and exits non-zero if any bit is X or Z.
 
 ### Results
+
+`python -m drisa.logicbench --workdir build/logic_x` on 2106254 (RTL in Icarus against the three committed plants, a model) printed failures_tt = 0, failures_ss = 0, failures_ff = 0, failures = 0, cases_passed = 87 and unknown_outputs = 0. It took 160.1 s user and 11.4 s system CPU and 2 minutes 50 s of wall time on one core, with other runs on the machine, and printed cpu_seconds = 169.4. Every plant gave the lock times of the table above: 3.216 us for the cold starts, 1.424 us for the manual case, 685 cycles from lost to locked in relock and relock_default, 1685 in relock_slip, and lock_fail at 1520 and 1072 cycles. The same bench on a scratch copy of the RTL with SLIP_CLEAR_CYCLES = 4 also gave failures = 0 and cases_passed = 87 (166.4 CPU s), and on a copy with the NDIV fault patch it gave failures = 18, six on each plant.
+
+The results below are from an earlier tree.
+
 
 Run of `python -m drisa.logicbench --plant P` on 6d70f42, RTL in Icarus 13 against the plant (a model). No committed plant file has the new fields yet, so P was a plant file converted by hand for this run from tests/cases/plant_tt.json, plant_ss.json or plant_ff.json (written by `make plants` on 7557574), with levels and band_table taken from the saved model inputs of a CI signoff run and preset_v at the five taps. drisa.plant refuses the converted ff file, because every band's spline falls between 0.200 and 0.2025 V (failure note Ring curve at ff falls at the bottom of the band table). Its column therefore comes from a copy of the tree with that one check removed, a diagnostic and not a pass. Each corner took 128 to 133 CPU seconds. The table gives the lock time in us and the band and trim kept.
 
