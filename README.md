@@ -133,7 +133,7 @@ The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches
 
 ## Bring-up library
 
-The C library in bringup/ brings a part up from software. It programs N, band and trim through drisa_ctrl's registers and reads STATUS and GAIN, and it reaches the registers only through a read and a write function that the caller passes in a struct drisa_bus with a context pointer, each returning 0 when the access is done. `make bringup` builds it with gcc into build/bringup/libdrisa.so. Every call returns a code that drisa_error_name names, and a call refused for its arguments touches no register. The wait for lock takes a count of STATUS reads, never a time, and reports a failed band search or trim as band_fail or trim_fail, never as a lock. The logic bench loads the library through ctypes (drisa/bringup.py) and drives it against the plant, and the document Control logic gives its return codes and cases.
+The C library in bringup/ brings a part up from software. It programs N, band and trim through drisa_ctrl's registers and reads STATUS and GAIN, and it reaches the registers only through a read and a write function that the caller passes in a struct drisa_bus with a context pointer, each returning 0 when the access is done. `make bringup` builds it with gcc into build/bringup/libdrisa.so. Every call returns a code that drisa_error_name names, and a call refused for its arguments touches no register. The wait for lock takes a count of STATUS reads, never a time, and reports a failed band search, trim or sampling loop as band_fail, trim_fail or lock_fail, never as a lock. The logic bench loads the library through ctypes (drisa/bringup.py) and drives it against the plant, and the document Control logic gives its return codes and cases.
 
 | function | arguments | returns | what it does |
 | --- | --- | --- | --- |
