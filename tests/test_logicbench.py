@@ -96,14 +96,14 @@ def test_trim_grid_covers_the_rule(k):
 
 def test_sequence_length():
     shortest, longest = logicbench.sequence_cycles()
-    assert (shortest, longest) == (804, 1000)
+    assert (shortest, longest) == (811, 1000)
     assert longest * CYCLE_US <= 4.0
-    assert logicbench.relock_cycles() == (684, 880)
+    assert logicbench.relock_cycles() == (691, 880)
     assert logicbench.lock_fail_cycles() == (1520, 1072)
 
 
 def test_sequence_length_follows_the_slip_clear(tmp_path):
-    rtl = planted(tmp_path, "localparam int SLIP_CLEAR_CYCLES = 1;",
+    rtl = planted(tmp_path, "localparam int SLIP_CLEAR_CYCLES = 8;",
                   "localparam int SLIP_CLEAR_CYCLES = 4;")
     assert logicbench.sequence_cycles(rtl) == (807, 1000)
     assert logicbench.relock_cycles(rtl) == (687, 880)
@@ -160,7 +160,7 @@ def test_reset_test_needs_its_tools(tmp_path, monkeypatch):
 def test_cold_start(tt, k, tmp_path):
     result = logicbench.cold_start(PLANT, 20, workdir=tmp_path)
     assert result["locked"] is True
-    assert result["lock_time_us"] == pytest.approx(804 * CYCLE_US, rel=1e-9, abs=0)
+    assert result["lock_time_us"] == pytest.approx(811 * CYCLE_US, rel=1e-9, abs=0)
     assert not result["band_fail"] and not result["trim_fail"]
     f = middle(tt, 1.0)
     assert result["band"] == int(np.argmin(np.abs(f - 5e9)))
@@ -171,7 +171,7 @@ def test_cold_start(tt, k, tmp_path):
 def test_cold_start_from_half_a_period(tmp_path):
     result = logicbench.cold_start(PLANT, 16, offset=0.5, workdir=tmp_path)
     assert result["locked"] is True
-    assert 804 * CYCLE_US < result["lock_time_us"] <= 1000 * CYCLE_US
+    assert 811 * CYCLE_US < result["lock_time_us"] <= 1000 * CYCLE_US
 
 
 def test_fixed_sampling_step_misses_half_a_period(tmp_path):
