@@ -60,23 +60,23 @@ Relock is on from reset, so a part that software only gives N and start relocks 
 | trim | 5 | preset 7/14 | products for the trim search |
 | helper | 256 | preset released, fll_en, divider released after the first cycle | the trim search ends in the first 6 cycles |
 | sampling loop | 68 to 264 | fll_en, dz_en, sspd_en | locked as soon as 64 consecutive cycles have seen no slip after the slip clear's blank, failed after 264 |
-| total | 804 to 1000 | | 3.216 to 4.000 us from the start write to locked |
+| total | 811 to 1000 | | 3.244 to 4.000 us from the start write to locked |
 
 Each count is read in the first cycle after its window, while the gate is low, and the counter is cleared in the settling cycles that follow. A gain window also chooses its tap in that first cycle, from the count just read, so its level moves one cycle after the window opens and still settles for 16 cycles before the gate. A band or trim failure ends the sequence with the preset at vmid and every loop control off. In manual mode the sequence skips the band search, gain, delay and trim steps and locks 356 cycles after start when no slip is seen.
 
-The longest path that the logic accepts as a lock is 32 + 120 + 243 + 80 + 5 + 256 + 264 = 1000 cycles, the specification's 4 us. The shortest is 804 cycles, whose sampling step is the slip clear's blank of SLIP_CLEAR_CYCLES + 2 cycles, 64 clean cycles and the cycle that sees the count full, 68 cycles with the clear at one cycle. A longer clear lengthens only the shortest path, to 807 cycles at a clear of four. tests/test_logicbench.py takes both sums from the RTL's step lengths.
+The longest path that the logic accepts as a lock is 32 + 120 + 243 + 80 + 5 + 256 + 264 = 1000 cycles, the specification's 4 us. The shortest is 811 cycles, whose sampling step is the slip clear's blank of SLIP_CLEAR_CYCLES + 2 cycles, 64 clean cycles and the cycle that sees the count full, 75 cycles with the clear at eight cycles. The clear's length moves only the shortest path, which was 804 cycles with a one-cycle clear. tests/test_logicbench.py takes both sums from the RTL's step lengths.
 
 If 264 sampling cycles pass without 64 consecutive slip-free cycles, the helper and sampling steps run again with the same band and trim. A second failure ends the sequence in IDLE with lock_fail set, busy clear, the preset at vmid and every loop control off, and oe never opens. That comes 1520 cycles (6.08 us) after start when no sampling step locks, and 1072 cycles (4.29 us) in manual mode. A lock after the retry comes later than 1000 cycles and misses the specification's lock time.
 
 | path | cycles | time |
 | --- | --- | --- |
-| start to lock, shortest | 804 | 3.216 us |
+| start to lock, shortest | 811 | 3.244 us |
 | start to lock, longest without a retry | 1000 | 4.000 us |
 | start to lock after one retry, longest | 1520 | 6.080 us |
 | start to lock_fail | 1520 | 6.080 us |
-| manual start to lock, shortest and longest | 356 to 552 | 1.424 to 2.208 us |
+| manual start to lock, shortest and longest | 363 to 552 | 1.452 to 2.208 us |
 | manual start to lock_fail | 1072 | 4.288 us |
-| slip seen to relocked, shortest and longest without a fall back | 684 to 880 | 2.736 to 3.520 us |
+| slip seen to relocked, shortest and longest without a fall back | 691 to 880 | 2.764 to 3.520 us |
 | slip seen to lock_fail through a relock that falls back | 2400 | 9.600 us |
 
 ## Band search
@@ -114,7 +114,7 @@ The gain checks keep their counts from the 48-cycle windows. In 64 cycles H abov
 
 ## Lock and loss of lock
 
-The sampling step opens with slip_clr held high for SLIP_CLEAR_CYCLES cycles, one in the RTL as committed. The synchroniser shows the old flag for two more edges, so each clear blanks slip for SLIP_BLANK = SLIP_CLEAR_CYCLES + 2 cycles. The slip detector may need a longer clear to seed its averages (design review, row N4), and the benches, their tests and the sums above follow the localparam. A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. The step ends in the cycle in which the count reaches 64, the loop is then locked, and oe opens in the next cycle. A step without a lock ends after 264 cycles. The step has no fixed length because a start far from the sampling lock point pulls in through the held waveform's peak and is flagged as slipping on the way, and a fixed 96-cycle step left such a start too few clean cycles.
+The sampling step opens with slip_clr held high for SLIP_CLEAR_CYCLES cycles, eight in the RTL as committed. The slip detector seeds its averages only in pulses under clr, each taking an average 7% (code 4) to 16% (code 10) of the way at tt (slipdet clear bench), so one cycle left the averages where power-up put them (failure note Slip clear of one cycle does not seed). The synchroniser shows the old flag for two more edges, so each clear blanks slip for SLIP_BLANK = SLIP_CLEAR_CYCLES + 2 cycles. The benches, their tests and the sums above follow the localparam, and the slipdet clear bench's clear length must equal it (tests/test_slipdet_clear.py). A slip seen in the sampling step restarts the count of clean cycles and clears the flag again. The step ends in the cycle in which the count reaches 64, the loop is then locked, and oe opens in the next cycle. A step without a lock ends after 264 cycles. The step has no fixed length because a start far from the sampling lock point pulls in through the held waveform's peak and is flagged as slipping on the way, and a fixed 96-cycle step left such a start too few clean cycles.
 
 A slip while locked clears locked and oe and sets lost. With relock set, the loop opens at once. The relock runs the settle step with the preset at 7/14 and the band kept, then the gain, delay and trim steps, which measure the ring's gain and the pulser afresh on the kept band and write a new trim, then the helper and sampling steps. The band search is skipped, and so is its band_fail check. If the relock's gain, delay or trim step would fail, or its sampling step ends without a lock, the whole calibration runs from the settle step, and the lock_fail rule applies from there. A slip during the relock's calibration steps is not watched, since the sampling step clears the flag when it opens. A slip in the relock's sampling step restarts the clean count as in a cold start. The relock therefore always ends in a lock, in a failure flag or in lock_fail, never in a wait. In manual mode the relock runs the helper and sampling steps on the written band and trim. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
@@ -170,7 +170,7 @@ drisa/plant.py is the analog loop as the logic sees it, stepped once a clks cycl
 | dead zone | a PFD pulse longer than dead_zone_s passes whole, delayed by dead_zone_s, while dz_en is high, and every pulse passes at once while it is low |
 | helper pump | fll_current_a into vctrl while fll_en and a passed pulse are high |
 | sampling pump | with sspd_en, pump_gm x held + pump_offset_a for pulse_width_s[trim], starting pulse_delay_s after the clks edge, held read at the ring's phase at the edge |
-| slip | sticky, set when the held value's magnitude exceeds slip_threshold_v at the pulse's end (the detector has a comparator for each sign), or when a pulse passes the dead zone with dz_en high, and cleared by slip_clr, which wins over a set |
+| slip | sticky, set when the held value departs from its slow average by more than slip_threshold_v at the pulse's end (the detector has a comparator for each sign), or when a pulse passes the dead zone with dz_en high, and cleared by slip_clr, which wins over a set; the average moves by a 37th of the difference a hold, and each pulse under slip_clr moves it a share of the way (SEED_SHARE in drisa/plant.py, the clear bench's shares at tt) |
 | start | vctrl and vc1 at 0 V, phase 0 |
 
 offset places the divider's edge, at the sampling lock point, that many ring periods after the reference's, so the helper's zero and the sampling lock point are offset by that much. The plant's true-lock test asks for exactly N ring edges in each of the last 16 reference cycles, counted half a ring period from the lock point, and less than 1 ps between the mean sampling phase of the first and last five of them.
