@@ -327,3 +327,43 @@ Review row M7 found the slip flag at risk in lock under mismatch, and the pendin
      - medium
      - None is built, after the ruling above.
      - reviewer B's scratch DC points
+
+Review of the junctions, the calibration and the lock state as built
+--------------------------------------------------------------------
+
+The shared design review's section of this title found the loop's lock state sound and listed five faults in what the chip does when lock fails or is lost, and in CI's schedule. The table gives what the project built for each and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - no.
+     - finding
+     - severity
+     - decision
+     - test or run
+   * - N1
+     - CI on 7791d98 took 38.0 minutes and 256 CPU minutes on a second 8-core machine, and the model bench at nice 10 with one worker took up to 31 minutes of its 40-minute time-out.
+     - high
+     - The model bench runs its probes on three workers at full priority, so each corner takes about 3.4 minutes of wall time when the machine has room. Each bench's time-out is checked against its wall time in CI times 2.5, and the logic bench's is raised to 20 minutes for its three plants. The README gives CI's time with the machine. CI stays over its 30-minute aim (ci_time on signoff/pending), now with the slip clear bench's three long runs inside it.
+     - .ci/run on the final commit, its own CPU and wall time (README, section CI time)
+   * - N2
+     - The logic bench in CI closed its loops on the tt plant alone.
+     - medium
+     - The logic bench runs its 29 cases on each of the tt, ss and ff plants, each a case set of its own, and prints failures for each plant beside their sum.
+     - logic bench in CI, and python -m drisa.logicbench on 8faea77's RTL: failures 0 on each plant, 87 cases
+   * - N3
+     - A part that never reaches 64 clean sampling cycles retried for ever with busy high, and STATUS had no bit for it.
+     - medium
+     - After the second sampling failure that follows a full calibration, and the second in manual mode, the sequence stops in IDLE with lock_fail (STATUS bit 6), busy clear and oe closed. The bring-up library returns lock_fail (code 12), never a lock or a time-out.
+     - logic bench cases lock_fail, lock_fail_manual and bringup_lock_fail on each plant
+   * - N4
+     - slip_clr was one reference cycle long and the slip detector seeds its averages only in pulses under clr, so the chip gave its averages about one seed pulse.
+     - medium
+     - The slipdet clear bench drives clr and sspd_en as the logic does, through code buffers with the routed logic's delays, and the trimmed pulser at the shortest and longest code the logic picks. It measured 7 to 16% a seed pulse at tt, and the one-cycle clear set flags in the first two decisions at every corner (failure note Slip clear of one cycle does not seed). The clear is now eight cycles, SLIP_BLANK follows it, and the plant seeds its average by the measured share. With it the bench set no flag at tt and ss and set it in 3 of 42 cases at ff, all at code 3 with the averages started 0.2 V low, which stands on signoff/pending. The average's tracking through the sampling step on transistors is not built (slip_average_tracking).
+     - slipdet clear bench (row clear_slip_flags) and the slip model's offset sweep (row offset_sweep_slip_flags) at every corner
+   * - N5
+     - relock_mode reset to 0, so a single slip closed oe until software wrote start.
+     - medium
+     - Relock is on at reset. A slip in lock keeps the band and reruns the settle, gain, delay and trim steps before the helper and sampling steps, and runs the whole calibration only if that fails.
+     - logic bench cases relock_default, relock and relock_slip on each plant

@@ -139,7 +139,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
-def report(params, clear, found, rows, kicks):
+def report(params, clear, found, rows, kicks, suffix=""):
     corner = params.corner
     width = (float(params.pulse_width_s.min()), float(params.pulse_width_s.max()))
     shares = [plant.seed_share(corner, w) for w in width]
@@ -164,7 +164,7 @@ def report(params, clear, found, rows, kicks):
               f"with {row['cold_flags']} flags in its sampling step; after a clear from lock, "
               f"flags {row['flags'][0]} (average from power-up), {row['flags'][1]} and "
               f"{row['flags'][2]} (0.2 V below and above)")
-    print(f"offset_sweep_slip_flags = {total}")
+    print(f"offset_sweep_slip_flags{suffix} = {total}")
 
     unflagged = unslipped = open_runs = 0
     for n, (missed, false, results) in kicks.items():
@@ -184,36 +184,42 @@ def report(params, clear, found, rows, kicks):
     print(f"# kick grid {KICK_CHARGES[0] * 1e15:.0f} to {KICK_CHARGES[-1] * 1e15:.0f} fC of both "
           f"signs onto vctrl, at {KICK_TIMINGS} timings a reference period, N = "
           f"{', '.join(str(n) for n in kicks)}, each run {KICK_RUN} cycles from the logic's lock")
-    print(f"kick_slips_unflagged = {unflagged}")
-    print(f"kick_flags_unslipped = {unslipped}")
+    print(f"kick_slips_unflagged{suffix} = {unflagged}")
+    print(f"kick_flags_unslipped{suffix} = {unslipped}")
     # a kick whose loop had not settled is not judged, so it is counted as a failure
-    print(f"kick_unsettled = {open_runs}")
-    return total + unflagged + unslipped + open_runs
+    print(f"kick_unsettled{suffix} = {open_runs}")
+    return {"offset_sweep_slip_flags": total, "kick_slips_unflagged": unflagged,
+            "kick_flags_unslipped": unslipped, "kick_unsettled": open_runs}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m drisa.slipmodel",
                                      description="slip flags of the model around the lock")
-    parser.add_argument("--corner", default="tt", choices=plant.CORNERS,
-                        help="corner when run by hand")
+    parser.add_argument("--corners", nargs="+", default=list(plant.CORNERS), choices=plant.CORNERS,
+                        help="the committed plants to run, each a set of its own")
     parser.add_argument("--workdir", type=Path, help="run folder when run by hand")
     parser.add_argument("--rtl", type=Path, default=logicbench.RTL, help="the logic's source")
     args = parser.parse_args(argv)
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "slipmodel" / corner)
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "slipmodel")
+    totals = {}
     try:
-        if corner not in plant.CORNERS:
-            raise SlipModelError(f"no plant for corner {corner!r}")
-        params = plant.load(plant.case_file(corner))
         clear, found = plant.clear_cycles(args.rtl)
-        rows = offset_sweep(params, clear, workdir)
-        kicks = {}
-        for n in SLIP_N:
-            start, state = cold_lock(params, n, workdir / f"kick_n{n}")
-            if not start["locked"]:
-                raise SlipModelError(f"the cold start at N = {n} did not lock")
-            kicks[n] = kick_grid(params, state)
-        report(params, clear, found, rows, kicks)
+        for corner in args.corners:
+            print(f"# plant of {corner}")
+            params = plant.load(plant.case_file(corner))
+            rows = offset_sweep(params, clear, workdir / corner)
+            kicks = {}
+            for n in SLIP_N:
+                start, state = cold_lock(params, n, workdir / corner / f"kick_n{n}")
+                if not start["locked"]:
+                    raise SlipModelError(f"the cold start at N = {n} on the {corner} plant did not lock")
+                kicks[n] = kick_grid(params, state)
+            figures = report(params, clear, found, rows, kicks, suffix=f"_{corner}")
+            for name, value in figures.items():
+                totals[name] = totals.get(name, 0) + value
+        print(f"# sums over the plants of {', '.join(args.corners)}")
+        for name, value in totals.items():
+            print(f"{name} = {value}")
     except (plant.PlantError, model.ModelError, logicbench.LogicBenchError, SlipModelError, trim.TrimError,
             OSError, json.JSONDecodeError) as err:
         print(f"# stopped: {err}")

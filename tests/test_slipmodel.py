@@ -82,7 +82,7 @@ def test_garbled_plant_fails(tmp_path, capsys, monkeypatch):
     (folder / "plant_tt.json").write_text(json.dumps(data))
     monkeypatch.setenv("DRISA_PLANTS", str(folder))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    assert sm.main(["--corner", "tt", "--workdir", str(tmp_path / "run")]) == 1
+    assert sm.main(["--corners", "tt", "--workdir", str(tmp_path / "run")]) == 1
     assert "pump_gm" in capsys.readouterr().err
 
 

@@ -216,24 +216,22 @@ The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run
 
 ## CI time
 
-.ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. signoff runs the benches side by side, as many as the machine has cores, in the configuration's order, and then the four faults side by side, each rerunning its row's bench at every corner the row names. The table gives each part's share of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2 on the 8-core machine of this session, with nothing else running, which took 248.1 CPU minutes (GNU time) and 43.5 minutes of wall time. The benches print their own CPU time.
+.ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. signoff runs the benches side by side, one core token each, in the order of the rows that read them (the specification's rows first, then the project's), and then the four faults side by side with two tokens each, each rerunning its row's bench at every corner the row names.
 
-| part of the run on 263b2c2 | CPU minutes | ended after, minutes of wall time |
+.ci/run on a clean clone of 1f3c6ed, with an empty HOME on the 8-core machine of these sessions and nothing else running, took 37.6 minutes of wall time and 216.1 CPU minutes: the checks 21.4 minutes and the faults 15.9. signoff run --release on 263b2c2 took 43.5 minutes and 248.1 CPU minutes on the same machine. The table gives the parts of the run on 1f3c6ed that bear on the schedule, and the benches print their own CPU time.
+
+| part of the run on 1f3c6ed | CPU minutes | ended after, minutes of wall time |
 | --- | --- | --- |
-| loop bench at tt, ss, ff (probes, settling run, ten and five cycles) | 16.8, 17.4, 21.3 | 14.0, 14.6, 18.5 |
-| mismatch bench, four seeds | 45.6 | 16.0 |
-| model bench at tt, ss, ff | 8.1, 8.5, 8.4 | 20.4, 21.0, 23.5 |
-| ring bench at tt, ss, ff | 2.6, 2.5, 2.7 | 3.3 |
-| logic bench | 0.8 | 6.4 |
-| flow bench, every core at nice 10 | 33.8 | 24.8 |
-| the checks in all | | 24.4 |
-| layout fault, the flow again | 41.4 | |
-| gmpump fault, the model bench at three corners | 27.6 | |
-| dead-zone and logic faults | about 4 | |
-| the faults in all | | 18.7 |
-| the run in all, with the deadzone and pulser decks and signoff itself | 248.1 | 43.5 |
+| loop bench at tt, ss, ff | about 17 to 21 a corner | 12.3, 12.6, 15.9 |
+| mismatch bench, four seeds | 39.6 | 13.8 |
+| model bench at tt, ss, ff, one worker at nice 10 | 7.4, 7.8, 7.4 | 17.8, 18.2, 20.4 |
+| flow bench, every core at nice 10 | 29.2 | 21.4 |
+| logic bench, tt plant | 0.7 | 5.9 |
+| faults, of which the gmpump fault's model bench ran its three corners two at a time | | 15.9 |
 
-The run is over the 30 minutes that CI aims at (ci_time on signoff/pending). The flow bench is the last of the checks to end, as its single-threaded steps wait behind the loop and mismatch benches at nice 10, and on eight threads it took 33.8 CPU minutes against 24.4 on four. In the faults, the gmpump fault's three model bench corners ran two at a time after the other faults had started, so its last corner ended about 17 minutes into the faults, beside the layout fault's flow. With .ci/run's unit tests and venv the whole takes about 45 minutes here. Machines differ by over 2 times, so a machine 2.2 times slower would take about 100 minutes, inside CI's 120, and each bench's time-out (loop 50, mismatch 60, flow 60, model 40, ring 20 and logic 10 minutes) then needs the most of its margin in the model bench, whose corners took up to 23.5 minutes of wall time here while starved of cores. The CI run on 8972c91, before the flow and faults, took 116.1 CPU minutes and 17.9 minutes.
+Since that run, the model bench runs its probes on three workers at full priority, and a corner took 3.4 minutes of wall time and 6.6 CPU minutes on its own (signoff sim model at tt on ecf466d's configuration), so its corners end early in the checks and in the gmpump fault. Three parts were added. The logic bench runs on three plants (169 CPU seconds), the slip model runs at each corner (about 0.8 CPU minutes a corner), and the slip clear bench runs 42 transient cases a corner in one ngspice run each. The slip clear bench at eight clear cycles is the longest single-threaded run added, and its row comes first of the project's rows so that it starts soon after the flow. CI is over its 30-minute aim (ci_time on signoff/pending).
+
+Machines differ by over 2 times. Each bench's time-out holds its wall time in the run on 1f3c6ed, or its own run where it is new, times 2.5: loop 50 minutes (15.9 measured), mismatch 60 (10.8), flow 60 (15.4), model 40 (3.4 alone, up to 9 with benches beside it), ring 20 (3.0), logic 20 (2.9 for one plant, 3 for three on one core), slip model 10 and the slip clear bench 60 (21.0 minutes for its three corners side by side on 8faea77, 61.7 CPU minutes, with other runs on the machine).
 
 ## Devices
 

@@ -66,14 +66,14 @@ drisa_ctrl (rtl/drisa_ctrl.sv) drives every code input above from a flip-flop an
 
 | address | register | bits | access | reset |
 | --- | --- | --- | --- | --- |
-| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, relock and manual are stored | 0 |
+| 0 | CTRL | 0 start, 1 relock, 2 manual | start is a write strobe and reads 0, manual is stored at every write, relock only at a write without start | 0x02, relock on |
 | 1 | NDIV | 4:0 N | read and write, a write outside 16 to 24 is refused and keeps the old N | 24 |
 | 2 | BAND | 3:0 band | writes go to a shadow, reads give the band in use | 8 |
 | 3 | TRIM | 4:0 trim | writes go to a shadow, reads give the trim in use | 16 |
-| 4 | STATUS | 0 busy, 1 locked, 2 lost, 3 band_fail, 4 trim_fail, 5 bad_n | read, write 1 to clear lost and bad_n | 0 |
+| 4 | STATUS | 0 busy, 1 locked, 2 lost, 3 band_fail, 4 trim_fail, 5 bad_n, 6 lock_fail | read, write 1 to clear lost and bad_n | 0 |
 | 5 | GAIN | 7:0 | read only, the ring edges over 100 mV of preset in 64 reference cycles, held at 255 | 0 |
 
-A written N, band or trim takes effect only when start is written, so a write while locked never disturbs the running clock. Start closes oe at once and runs the sequence. The sequence locks 804 to 1000 reference cycles (3.2 to 4.0 us) after the start write, and in manual mode, which skips the band search, gain, delay and trim steps, 356 cycles after it. A band or trim failure ends the sequence with busy clear, the failure bit set, oe closed and every loop control off. A slip while locked closes oe and sets lost. With relock set, the helper and sampling steps run again on the stored band and trim. The document Control logic gives the sequence and its rules.
+A written N, band or trim takes effect only when start is written, so a write while locked never disturbs the running clock. Start closes oe at once and runs the sequence. The sequence locks 811 to 1000 reference cycles (3.24 to 4.0 us) after the start write, and in manual mode, which skips the band search, gain, delay and trim steps, 363 cycles after it. A band or trim failure ends the sequence with busy clear, the failure bit set, oe closed and every loop control off. A second failed sampling step after a calibration ends it the same way with lock_fail, 1520 cycles after start when no sampling step locks. A slip while locked closes oe and sets lost. Relock is on from reset: it keeps the band, measures the gain and the pulser again, sets a new trim and runs the helper and sampling steps, 691 to 880 cycles from the slip to the lock, and runs the whole calibration if that fails. The slip clear lasts eight cycles, so that the slip detector's averages are seeded. The document Control logic gives the sequence and its rules.
 
 The C bring-up library (bringup/) programs N, band and trim through these registers and reads STATUS and GAIN through a read and a write function that the caller provides. The README's section Bring-up library lists its calls.
 
@@ -81,7 +81,7 @@ The C bring-up library (bringup/) programs N, band and trim through these regist
 
 Each figure names its run, and its source is the schematic (transistors, no layout), the loop model fitted to block benches at the same corner, the RTL, or the routed logic. The specification's limits are in signoff/drisa.limits.toml.
 
-The table gives the figures of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, whose circuits and RTL are those of this datasheet. A range is over the values that a bench prints at that corner (nine N for the model's rows, both transistor runs for the model agreement, the cold starts and the offset sweep for the lock time, four seeds for mismatch, and the slow and fast Liberty for the logic's slack). The transistor runs are noiseless, so their jitter is deterministic jitter, and the random jitter is an estimate.
+The table gives the figures of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, whose circuits are those of this datasheet. The logic has changed since (lock_fail, relock on from reset, an eight-cycle slip clear), and the rows that it moves are given again in the last table of this section. A range is over the values that a bench prints at that corner (nine N for the model's rows, both transistor runs for the model agreement, the cold starts and the offset sweep for the lock time, four seeds for mismatch, and the slow and fast Liberty for the logic's slack). The transistor runs are noiseless, so their jitter is deterministic jitter, and the random jitter is an estimate.
 
 | row | limit | tt | ss | ff | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -116,6 +116,20 @@ The project adds rows of its own from the design reviews, each met in the same r
 | slip flags after the clear in lock | 0 | 0 | 0 | 0 | loop | schematic |
 | slip flags over four mismatch seeds in lock | 0 | 0 | | | mismatch | schematic |
 | slip flags in 50 us with 1.5 ps rms of reference jitter | 0 | 0 | 0 | 0 | model, jitter run | model |
+
+The rows below were added for the lock failure and relock review, or move with the changed logic. They come from runs by hand on 8faea77 (the slip model, the model bench and the logic bench, each at the named corners) and from the slipdet clear bench on the same tree.
+
+| row | limit | tt | ss | ff | bench | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 87 over the tt, ss and ff plants | | | logic | RTL and model |
+| shortest path from start to lock | at most 4 us | 811 cycles, 3.244 us | | | RTL step lengths | RTL |
+| cold-start lock with band search and trim | at most 4 us | 3.24 to 3.42 us | 3.24 to 3.45 us | 3.24 to 3.36 us | model, with the RTL | model |
+| slip flags in the first two decisions after the logic's clear | 0 | 0 | 0 | 2 (3 of 42 cases) | slipdet clear | schematic |
+| slip flags after the clear, held offsets -110 to +220 mV | 0 | 0 | 2 | 0 | slip model | model |
+| model kicks of 10 to 40 fC slipping without a flag | 0 | 0 | 0 | 0 | slip model | model |
+| model kicks of 10 to 40 fC flagging without a slip | 0 | 40 | 32 | 48 | slip model | model |
+| model kicks unsettled after 300 cycles | 0 | 0 | 0 | 27 | slip model | model |
+| flags in 50 us at 4 sigma of offset | 0 | 0 | 1 (no lock point) | 1 (no lock point) | model | model |
 
 The logic's slack is timed at the kit's own Liberty corners, SS at 0.63 V and 100 C and FF at 0.77 V and 25 C, as no Liberty view covers -40 C.
 
@@ -171,21 +185,21 @@ drisa_ctrl as routed by the stock flow, drawn by KLayout from the flow's 6_final
 
 ## Open items
 
-Every row of the specification is met at every corner it names (section Results). The items below are the project's own, from the design reviews, and stand open on signoff/pending with their figures. None of them gates a row of the specification.
+Every row of the specification is met at every corner it names (section Results). The items below are the project's own, from the design reviews and the project's rows, and stand open on signoff/pending with their figures. None of them gates a row of the specification.
 
 | item | figure | why it is open |
 | --- | --- | --- |
-| full transistor closed loop (loop_full) | phase drift over the last 20 cycles 1.02 ps (34 cycles, 430bb3b) and 1.08 ps (46 cycles, 30a4ccb) against the lock test's 1 ps, schematic | the filter zero's slow tail needs a longer run than 30 CPU minutes allow, so the two-run path stands in the specification's place |
+| full transistor closed loop (loop_full) | phase drift over the last 20 cycles 1.02 ps (34 cycles, 430bb3b), 1.08 ps (46 cycles, 30a4ccb) and 1.133 ps (first of two chained 46-cycle segments, 7c2904e) against the lock test's 1 ps, schematic | three attempts missed on the filter zero's slow tail, and the chained run's second segment did not end |
 | ring's local Kvco at the ends (ring_kvco_ends) | 0.33 (tt), 0.55 (ss) and 0.16 (ff) of the 0.25 to 0.45 V chord from 0.20 to 0.25 V, ring bench in CI on 9986146, schematic | the plan asks for 0.6 to 1.6, and the trim reads the slope at the lock voltage, so only a lock near an end sees it |
 | loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
 | pulse width origin (trim_width_origin) | fixed at 42 ps against 36 to 40 ps measured (49 to 53 ps at doubled wire loads), model bench's pulser runs on fdcc9fe and 4ff9583, schematic | the origin is not measured at the corner |
 | low trim codes at ff (trim_low_codes) | code 2 (61.7 ps) at N = 24, where half a code is 9% of the width, model bench at ff on 3a6e334, model | a finer step at low codes is not built |
-| trim on relock (relock_trim) | relock keeps the band and trim of the last calibration | a relock that reruns the gain step and trim is not built |
-| gmpump offset (gmpump_offset) | 122.5 aC a pulse at sp = sn, vctrl 0.20 V, ff, a held offset of 48 to 57 mV, gmpump bench on a1f64be, schematic | the slip threshold is referred to the held difference's slow average instead of a replica, and its tracking is not yet shown on transistors |
-| slip average tracking (slip_average_tracking) | thresholds of 134.8 and 200.4 mV at tt with a held offset of 60 mV against 167.0 mV at zero offset, slipdet bench on ff2b0a8, schematic | no run shows the average following a seed's offset through the sampling step |
-| kicks (R9_kicks) | a 20 fC kick at tt set the slip flag, make kick after 5d25eda, schematic | kicks of both signs and sizes at ss and ff, and the model's kicks, are not run |
-| loop gain under offset (mismatch_loop_gain) | not measured | the bandwidth with held offsets of 3 sigma either way is not built |
-| slip noise margin (slip_noise_margin) | 14 to 21 mV a sample, an estimate by hand | no bench estimates it on a part at 4 sigma of offset |
-| counter bench source (counter_bench_source) | the source swings 0.05 to 0.52 V at 11 GHz at ss | above about 10 GHz at ss the bench measures its source |
-| divider bench edges (divider_bench_edges) | an ngspice error where too few edges come | the bench does not yet print div_ok = 0 there |
+| gmpump offset (gmpump_offset) | a held offset of 48 to 57 mV systematic and about 55 mV sigma; at +220 mV the ss plant has no lock point, and at +275 mV neither ss nor ff, slip model and model bench on 8faea77, model | the pump's linear range ends inside 4 sigma of its offset |
+| loop gain under offset (mismatch_loop_gain) | bandwidth 6.70 to 7.93 MHz (tt) and 6.66 to 7.27 MHz (ff) at +220 mV held, none at ss, model bench on 31d511b, model | below the specification's 8 MHz on a part at 3 sigma, which no row of the specification names |
+| slip average tracking (slip_average_tracking) | thresholds of 134.8 and 200.4 mV at tt with a held offset of 60 mV against 167.0 mV at zero offset, slipdet bench on ff2b0a8, schematic | the bench that steps the held difference to a mismatch seed's offset through the sampling step is not built |
+| kicks without a slip (kick_flags_unslipped) | flags without a slip for 40 (tt), 32 (ss) and 48 (ff) of 128 model kicks, every 10 fC kick among them, slip model on 8faea77, model; the same at ss and ff on transistors, make kick on 7c2904e | the comparators sit about 12 ps from the lock phase, so a 10 fC kick starts a relock |
+| kicks unsettled (kick_unsettled) | 27 kicks at ff and N = 16 end in a limit cycle between the helper and the sampling loop, slip model on 8faea77, model | the dead zone at ff (246.7 ps) is shorter than the 250 ps ring cycle at N = 16 |
+| parts at 4 sigma of offset (offset_noise_slips) | no flag in 50 us at tt and at -165 mV, no lock point at +275 mV at ss and ff, model bench on 8faea77, model | as gmpump offset |
+| offset sweep after the clear (offset_sweep_slip_flags) | 0 at tt and ff, 2 at ss where +220 mV has no lock point, slip model on 8faea77, model | as gmpump offset |
+| CI time (ci_time) | 37.6 minutes and 216.1 CPU minutes for .ci/run on 1f3c6ed | over the 30 minutes that CI aims at |
 | passive crossings (crossings_passives) | every block worked at every crossing | signoff sim refuses the passive scales as --at for these decks, so the crossings run as corners of their own |
