@@ -64,7 +64,8 @@ Nlpp lp pulse vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7
 Xs vdd 0 sp sn pulse 0 0 vbn clr slip slipdet
 Cw5 slip 0 1f
 Cw6 vbn 0 1f
-Xl 0 vdd slip slipl INVx1_ASAP7_75t_L
+* the logic's synchroniser flop on slip; a kit inverter here stalled the step at ss
+Cl slip 0 0.6f
 
 * averages held at their seeded level plus dcm, and ddf apart, until 5 ns
 .param hold=5n
