@@ -80,12 +80,15 @@ wireload: $(VENV)
 crossings: $(VENV)
 	$(PYTHON) -m drisa.crossings --parallel 3
 
-# the logic bench's plant files, from the model bench's own probes at each corner
+# the logic bench's plant files, from the model bench's own probes at each corner and
+# crossing, one worker each so that the eight runs share the cores
+CROSSINGS := slow_cold ss_passives_low fast_hot fast_hot_low ff_passives_high
 plants: $(VENV)
 	@mkdir -p build/plants
-	@jobs=""; for corner in tt ss ff; do \
-	  $(PYTHON) -m drisa.modelbench --corner $$corner --workdir build/plants/$$corner \
-	    --write-plant tests/cases/plant_$$corner.json > build/plants/$$corner.log 2>&1 & \
+	@jobs=""; for corner in tt ss ff $(CROSSINGS); do \
+	  case " $(CROSSINGS) " in *" $$corner "*) only=--plant-only;; *) only=;; esac; \
+	  $(PYTHON) -m drisa.modelbench --corner $$corner --workdir build/plants/$$corner --workers 1 \
+	    --write-plant tests/cases/plant_$$corner.json $$only > build/plants/$$corner.log 2>&1 & \
 	  jobs="$$jobs $$!"; \
 	done; status=0; for job in $$jobs; do wait $$job || status=1; done; \
 	tail -n 3 build/plants/*.log; exit $$status

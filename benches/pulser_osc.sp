@@ -32,7 +32,7 @@ Cwr31 opulse31 0 {1f*wscale}
 .save v(posc0) v(posc16) v(posc31)
 .control
 * steps of 2 ps stall at ff once the oscillators start
-tran 1p 4.4n 0 1p uic
+tran 1p 6n 0 1p uic
 write pulser_osc.raw
 .endc
 .end

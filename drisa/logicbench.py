@@ -38,6 +38,8 @@ BAND_WINDOWS = 5
 GAIN_WINDOWS = 3
 DELAY_WINDOWS = 2
 PLANTS = ("tt", "ss", "ff")
+CROSSINGS = plant.CROSSINGS
+CROSSING_N = tuple(range(16, 25))
 
 
 class LogicBenchError(RuntimeError):
@@ -341,6 +343,17 @@ def cases(plant_path, rtl=RTL):
     return table
 
 
+def crossing_cases(plant_path, rtl=RTL):
+    """a cold start at every N on a crossing's plant, band search and trim included"""
+    plant.load(plant_path)
+    trim.load(rtl)
+    windows = step_cycles(rtl)["windows"]
+    return [dict(name=f"cold_n{n}", kind="cold", n=n, vctrl_range=[0.20, 0.50], check_trim=True,
+                 plant=str(Path(plant_path).resolve()), rtl=str(Path(rtl).resolve()),
+                 windows=windows)
+            for n in CROSSING_N]
+
+
 def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     """one cold start of drisa_ctrl against the plant in plant_path at division ratio n
 
@@ -410,6 +423,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb bench and reset test of drisa_ctrl")
     parser.add_argument("--plants", nargs="+", choices=PLANTS, default=list(PLANTS),
                         help="the committed plants to run, each a case set of its own")
+    parser.add_argument("--crossings", nargs="*", choices=CROSSINGS, default=list(CROSSINGS),
+                        help="the committed crossing plants whose cold starts feed the "
+                             "crossing calibration figure, apart from the case sets")
     parser.add_argument("--case", action="append", help="run only the named cases")
     parser.add_argument("--workdir", type=Path, default=BUILD)
     parser.add_argument("--rtl", type=Path, default=RTL, help="the logic's source")
@@ -420,16 +436,21 @@ def main(argv=None):
     try:
         for corner in dict.fromkeys(args.plants):
             tables[corner] = cases(plant.case_file(corner), args.rtl)
+        crossings = {name: crossing_cases(plant.case_file(name), args.rtl)
+                     for name in dict.fromkeys(args.crossings)}
     except (plant.PlantError, trim.TrimError) as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 2
     if args.case:
-        unknown_names = set(args.case) - {c["name"] for c in next(iter(tables.values()))}
+        known = {c["name"] for specs in [*tables.values(), *crossings.values()] for c in specs}
+        unknown_names = set(args.case) - known
         if unknown_names:
             print(f"logicbench: no case {', '.join(sorted(unknown_names))}", file=sys.stderr)
             return 2
         tables = {corner: [c for c in table if c["name"] in args.case]
                   for corner, table in tables.items()}
+        crossings = {name: [c for c in specs if c["name"] in args.case]
+                     for name, specs in crossings.items()}
     table = [spec for specs in tables.values() for spec in specs]
 
     try:
@@ -448,6 +469,15 @@ def main(argv=None):
                 results[corner].append(result)
                 verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
                 print(f"case {corner} {spec['name']} = {verdict}", flush=True)
+        # a crossing's misses are its own figure, not failures of the case sets
+        missed = {}
+        for name, specs in crossings.items():
+            missed[name] = 0
+            for spec in specs:
+                result = simulate(spec, runner, args.workdir / name / spec["name"])
+                missed[name] += not result["passed"]
+                verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
+                print(f"case {name} {spec['name']} = {verdict}", flush=True)
         unknown = reset_test(args.workdir / "reset", args.rtl)
     except LogicBenchError as error:
         print(f"logicbench: {error}", file=sys.stderr)
@@ -460,6 +490,12 @@ def main(argv=None):
     for corner, count in failures.items():
         print(f"failures_{corner} = {count}")
     print(f"unknown_outputs = {unknown}")
+    if any(crossings.values()):
+        print(f"crossing_misses = {sum(missed.values())}")
+        for name, count in missed.items():
+            print(f"crossing_misses_{name} = {count}")
+    else:
+        print("# crossing_misses is not printed: no crossing plant was run")
     children = os.times()
     print(f"cpu_seconds = {time.process_time() - started + children.children_user + children.children_system:.1f}")
     return 1 if unknown else 0

@@ -27,6 +27,15 @@ CORNERS = {
     "ss": dict(vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
     "ff": dict(vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
 }
+# the crossings that the specification's ranges allow beside the corners, and the fast
+# corner hot at its own supply; the model bench writes a plant at each for the logic bench
+CROSSINGS = {
+    "slow_cold": dict(process="ss", vdd=0.665, temp=-40, rscale=1.2, cscale=1.2),
+    "ss_passives_low": dict(process="ss", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),
+    "fast_hot": dict(process="ff", vdd=0.735, temp=125, rscale=0.8, cscale=0.8),
+    "fast_hot_low": dict(process="ff", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),
+    "ff_passives_high": dict(process="ff", vdd=0.735, temp=-40, rscale=1.2, cscale=1.2),
+}
 
 F_REF = 250e6
 T_REF = 1 / F_REF

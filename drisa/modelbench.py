@@ -79,7 +79,8 @@ PULSER_PERIOD = 1.5e-9
 # pump probes by 0.16% at most at tt
 PULSER_EDGES = 2
 OSC_SETTLE = 0.8e-9
-# two periods: code 31 at ss with doubled wire loads gives three edges in the run
+# two periods, which code 31 at ss, 0.665 V, -40 C with R and C x1.2 gave only in a run
+# longer than 4.4 ns
 OSC_EDGES = 3
 
 # decks of the blocks whose figures the plant takes: the dead zone bench as committed,
@@ -1133,10 +1134,12 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m drisa.modelbench",
                                      description="plant probes and loop figures of the model")
-    parser.add_argument("--corner", default="tt", choices=sorted(lb.CORNERS),
-                        help="corner when run by hand")
+    parser.add_argument("--corner", default="tt", choices=sorted(lb.CORNERS) + sorted(lb.CROSSINGS),
+                        help="corner, or crossing, when run by hand")
     parser.add_argument("--workdir", help="run folder when run by hand")
     parser.add_argument("--write-plant", metavar="PATH", help="write the plant parameters here too")
+    parser.add_argument("--plant-only", action="store_true",
+                        help="stop once the plant is written, with no loop figures")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--centre", nargs="+", metavar="INPUTS",
                         help="find the trim target from saved model inputs of several corners")
@@ -1162,7 +1165,8 @@ def main(argv=None):
         command = f"signoff sim signoff/drisa.toml model --corner {corner.name}"
     else:
         workdir = args.workdir or ROOT / "build" / "model" / args.corner
-        corner = Corner(args.corner, workdir=workdir, **lb.CORNERS[args.corner])
+        corner = Corner(args.corner, workdir=workdir,
+                        **(lb.CORNERS | lb.CROSSINGS)[args.corner])
         command = "python -m drisa.modelbench " + " ".join(argv)
     # taken before the run, as the plant files it writes change the tree
     label = rb.run_label()
@@ -1181,6 +1185,9 @@ def main(argv=None):
         write_json(Path(corner.workdir) / f"model_inputs_{corner.name}.json", inputs_data(r))
         if args.write_plant:
             write_json(args.write_plant, dict(r["data"], generated_by=f"{command} on the {label}"))
+        if args.plant_only:
+            print(f"# plant of {corner.name} written to {args.write_plant or plant_path}")
+            return 0
         rows = loop_figures(r, plant_path, corner.workdir,
                             cold_start=logic.cold_start if logic else None)
         known = {n: row["start"] for n, row in rows.items() if "start" in row}

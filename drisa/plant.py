@@ -16,6 +16,8 @@ BANDS = 16
 CODES = 32
 LEVELS = 7
 CORNERS = ("tt", "ss", "ff")
+# plants of the crossings, which only the logic bench's calibration at the crossings reads
+CROSSINGS = ("slow_cold", "ss_passives_low", "fast_hot", "fast_hot_low", "ff_passives_high")
 FIELDS = ("generated_by", "corner", "vdd", "f_ref", "levels", "band_table", "preset_v",
           "held_fraction", "held_v", "pump_gm", "pump_offset_a", "pulse_delay_s", "pulse_width_s",
           "osc_hz", "r", "c1", "c2", "fll_current_a", "dead_zone_s", "slip_threshold_v")
@@ -40,9 +42,9 @@ SLIP_AVERAGE_CYCLES = 37
 # Each pulse under slip_clr seeds the average a share of the way to the held difference,
 # as (pulse width in s, share) points read linearly in the width and held beyond the ends.
 # The slipdet clear bench at tt measured 7% at code 4 (94.7 ps) and 16% at code 10
-# (178.4 ps), an average started 100 mV off ending 93.3 and 84.3 mV off; ss and ff are
-# not measured, and tt's shares stand in for them.
-SEED_SHARE = {corner: ((94.7e-12, 0.067), (178.4e-12, 0.157)) for corner in ("tt", "ss", "ff")}
+# (178.4 ps), an average started 100 mV off ending 93.3 and 84.3 mV off; ss, ff and the
+# crossings are not measured, and tt's shares stand in for them.
+SEED_SHARE = {corner: ((94.7e-12, 0.067), (178.4e-12, 0.157)) for corner in CORNERS + CROSSINGS}
 # the average before the first clear, with every averaging node at 0 V from power-up
 START_AVERAGE = 0.0
 # the plant's state between two clks cycles
@@ -184,8 +186,9 @@ def parse(data):
 
     if not isinstance(data["generated_by"], str) or not data["generated_by"].strip():
         raise PlantError("generated_by: must name the command that wrote the file")
-    if data["corner"] not in CORNERS:
-        raise PlantError(f"corner: must be one of {', '.join(CORNERS)}, got {data['corner']!r}")
+    if data["corner"] not in CORNERS + CROSSINGS:
+        raise PlantError(f"corner: must be one of {', '.join(CORNERS + CROSSINGS)}, "
+                         f"got {data['corner']!r}")
 
     values = dict(generated_by=data["generated_by"], corner=data["corner"])
     for name in ("vdd", "f_ref", "pump_gm", "r", "c1", "c2", "fll_current_a", "dead_zone_s",

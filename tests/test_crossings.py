@@ -502,3 +502,19 @@ def test_findings_name_paths_from_the_project():
     assert finding("divider", SLOW_COLD, missed) == (
         "The divider bench missed at ss, 0.665 V, -40 C: the ratio is 19 for 20.")
     assert finding("divider", SLOW_COLD, Outcome("divider")) == ""
+
+
+
+def test_model_bench_crossings_are_these_crossings():
+    from drisa.loopbench import CROSSINGS as MODEL_CROSSINGS
+    corners = corners_of(CONFIG)
+    for crossing in CROSSINGS:
+        if crossing.name == crossing.corner:
+            continue
+        wanted = expected_conditions(crossing, corners)
+        del wanted["wscale"]
+        assert MODEL_CROSSINGS[crossing.name] == wanted, crossing.name
+    # the fast corner hot at its own supply, which the calibration row adds
+    ff = expected_conditions(next(c for c in CROSSINGS if c.name == "ff"), corners)
+    del ff["wscale"]
+    assert MODEL_CROSSINGS["fast_hot"] == dict(ff, temp=125.0)

@@ -221,6 +221,64 @@ def test_main_prints_figures(tmp_path, capsys):
                          "unknown_outputs = 0"]
 
 
+def test_crossing_cases_start_cold_at_every_n(tt):
+    specs = logicbench.crossing_cases(PLANT)
+    assert [spec["n"] for spec in specs] == list(range(16, 25))
+    assert len({spec["name"] for spec in specs}) == 9
+    for spec in specs:
+        assert spec["kind"] == "cold" and spec["check_trim"]
+        assert spec["vctrl_range"] == [0.20, 0.50]
+        assert spec["plant"] == str(PLANT.resolve())
+
+
+def test_crossing_cases_refuse_garbled_plant(tmp_path):
+    data = json.loads(PLANT.read_text())
+    data["corner"] = "nokit"
+    path = tmp_path / "plant_fast_hot.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(plant.PlantError, match="corner"):
+        logicbench.crossing_cases(path)
+
+
+def short_pulser(data, scale=0.2):
+    """the plant's pulser with the code-dependent part of its widths and oscillator periods
+    scaled, so that code 31 falls short of the trim target"""
+    width = np.array(data["pulse_width_s"])
+    period = 1 / np.array(data["osc_hz"])
+    return dict(data, pulse_width_s=(width[0] + scale * (width - width[0])).tolist(),
+                osc_hz=(1 / (period[0] + scale * (period - period[0]))).tolist())
+
+
+@pytest.mark.parametrize("short", ["fast_hot", "fast_hot_low"])
+def test_crossing_misses_count_each_plant(tmp_path, monkeypatch, capsys, short):
+    data = json.loads(PLANT.read_text())
+    (tmp_path / "plant_tt.json").write_text(json.dumps(data))
+    for name in ("fast_hot", "fast_hot_low"):
+        own = short_pulser(data) if name == short else data
+        (tmp_path / f"plant_{name}.json").write_text(json.dumps(dict(own, corner=name)))
+    monkeypatch.setenv("DRISA_PLANTS", str(tmp_path))
+    code = logicbench.main(["--case", "cold_n24", "--plants", "tt", "--crossings", "fast_hot",
+                            "fast_hot_low", "--workdir", str(tmp_path / "run")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert "failures = 0" in lines and "cases_passed = 1" in lines
+    miss = next(line for line in lines if line.startswith(f"case {short} cold_n24 = "))
+    assert "not locked" in miss and "drisa.trim on the ring None" in miss
+    other = "fast_hot_low" if short == "fast_hot" else "fast_hot"
+    assert f"case {other} cold_n24 = pass" in lines
+    assert "crossing_misses = 1" in lines
+    assert f"crossing_misses_{short} = 1" in lines and f"crossing_misses_{other} = 0" in lines
+
+
+def test_crossings_need_their_plants(tmp_path, monkeypatch, capsys):
+    (tmp_path / "plant_tt.json").write_text(PLANT.read_text())
+    monkeypatch.setenv("DRISA_PLANTS", str(tmp_path))
+    code = logicbench.main(["--case", "cold_n24", "--plants", "tt", "--crossings", "fast_hot",
+                            "--workdir", str(tmp_path / "run")])
+    assert code == 2
+    assert "plant_fast_hot.json" in capsys.readouterr().err
+
+
 def test_main_refuses_unknown_case(tmp_path):
     assert logicbench.main(["--case", "nokit", "--workdir", str(tmp_path)]) == 2
 

@@ -56,7 +56,7 @@ def from_generator(params):
     return params.generated_by.startswith(GENERATORS)
 
 
-@pytest.mark.parametrize("corner", plant.CORNERS)
+@pytest.mark.parametrize("corner", plant.CORNERS + plant.CROSSINGS)
 def test_case_files_load(corner):
     params = plant.load(plant.case_file(corner))
     assert params.corner == corner
