@@ -293,7 +293,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
 | make plots | the flow, then the committed plots, each from its own run |
-| make plants | model bench at tt, ss and ff, writing the logic bench's plant files |
+| make plants | model bench at tt, ss and ff, and its probes alone at the five crossings, writing the logic bench's plant files |
 | make junction-trial | ring bench at ss with the planar junction convention |
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, Icarus Verilog, gcc, the ASAP7 kit under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.
