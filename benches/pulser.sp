@@ -4,9 +4,11 @@ pulser bench: pulse width against trim code, linearity, oscillator period, enabl
 Vsup vdd 0 {vdd}
 Vdut vdut 0 {vdd}
 
-* vbn from the replica's constant-gm bias as in the top level, one replica a pulser, since
-* the kickback of several pulsers on one vbn widened the pulses by 13% at ss
+* vbn from the replica, as the top level wires it
 Vvc vctrl 0 {vdd/2}
+Xreplica vdd 0 vctrl vdd vbp vbn replica
+Cwbn vbn 0 {1f*wscale}
+Cwbp vbp 0 {1f*wscale}
 
 * clks from two inverters like the sampler's output stage, 20 ps input edges
 Vclk clk_src 0 pulse({vdd} 0 1n 20p 20p {0.5/fref - 20p} {1/fref})
@@ -17,32 +19,14 @@ Nck2p clks clk_mid vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 pse
 Cclks clks 0 {1f*wscale}
 
 * one pulser a code: 0, 8, 16, 24, 31; code 16 on its own supply for power
-Xr0 vdd 0 vctrl vdd vbp0 vbn0 replica
-Cwbn0 vbn0 0 {1f*wscale}
-Cwbp0 vbp0 0 {1f*wscale}
-Xc0 vdd 0 clks vbn0 vdd 0 0 0 0 0 0 w0 po0 pulser
-Xr8 vdd 0 vctrl vdd vbp8 vbn8 replica
-Cwbn8 vbn8 0 {1f*wscale}
-Cwbp8 vbp8 0 {1f*wscale}
-Xc8 vdd 0 clks vbn8 vdd 0 0 0 0 vdd 0 w8 po8 pulser
-Xr16 vdd 0 vctrl vdd vbp16 vbn16 replica
-Cwbn16 vbn16 0 {1f*wscale}
-Cwbp16 vbp16 0 {1f*wscale}
-Xc16 vdut 0 clks vbn16 vdd 0 0 0 0 0 vdd w16 po16 pulser
-Xr24 vdd 0 vctrl vdd vbp24 vbn24 replica
-Cwbn24 vbn24 0 {1f*wscale}
-Cwbp24 vbp24 0 {1f*wscale}
-Xc24 vdd 0 clks vbn24 vdd 0 0 0 0 vdd vdd w24 po24 pulser
-Xr31 vdd 0 vctrl vdd vbp31 vbn31 replica
-Cwbn31 vbn31 0 {1f*wscale}
-Cwbp31 vbp31 0 {1f*wscale}
-Xc31 vdd 0 clks vbn31 vdd 0 vdd vdd vdd vdd vdd w31 po31 pulser
+Xc0 vdd 0 clks vbn vdd 0 0 0 0 0 0 w0 po0 pulser
+Xc8 vdd 0 clks vbn vdd 0 0 0 0 vdd 0 w8 po8 pulser
+Xc16 vdut 0 clks vbn vdd 0 0 0 0 0 vdd w16 po16 pulser
+Xc24 vdd 0 clks vbn vdd 0 0 0 0 vdd vdd w24 po24 pulser
+Xc31 vdd 0 clks vbn vdd 0 vdd vdd vdd vdd vdd w31 po31 pulser
 
 * enable low
-Xroff vdd 0 vctrl vdd vbpoff vbnoff replica
-Cwbnoff vbnoff 0 {1f*wscale}
-Cwbpoff vbpoff 0 {1f*wscale}
-Xoff vdd 0 clks vbnoff 0 0 vdd vdd vdd vdd vdd woff pooff pulser
+Xoff vdd 0 clks vbn 0 0 vdd vdd vdd vdd vdd woff pooff pulser
 
 * oscillator at codes 8 and 24, osc raised at 0.5 ns through two inverters
 Vosc osc_src 0 pwl(0 0 0.5n 0 0.52n {vdd})
@@ -51,14 +35,8 @@ Nos1p osc_mid osc_src vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 
 Nos2n osc osc_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Nos2p osc osc_mid vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cosc osc 0 {1f*wscale}
-Xro8 vdd 0 vctrl vdd vbpo8 vbno8 replica
-Cwbno8 vbno8 0 {1f*wscale}
-Cwbpo8 vbpo8 0 {1f*wscale}
-Xo8 vdd 0 clks vbno8 vdd osc 0 0 0 vdd 0 wo8 posc8 pulser
-Xro24 vdd 0 vctrl vdd vbpo24 vbno24 replica
-Cwbno24 vbno24 0 {1f*wscale}
-Cwbpo24 vbpo24 0 {1f*wscale}
-Xo24 vdd 0 clks vbno24 vdd osc 0 0 0 vdd vdd wo24 posc24 pulser
+Xo8 vdd 0 clks vbn vdd osc 0 0 0 vdd 0 wo8 posc8 pulser
+Xo24 vdd 0 clks vbn vdd osc 0 0 0 vdd vdd wo24 posc24 pulser
 
 * loads: the gmpump's pulse inverter (1 fin each) on pulse, a 2-fin inverter
 * for the counter's input on posc

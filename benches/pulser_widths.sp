@@ -13,8 +13,7 @@ Xbref 0 vddl ref_src ref BUFx4_ASAP7_75t_L
 Xreplica vdd 0 vctrl hi vbp vbn replica
 Xsampler vdd 0 ref ring ring vbn clks hsp hsn sampler
 
-* one replica a pulser, since the kickback of several pulsers on one vbn widened the
-* pulses by 13% at ss; each pulse drives the gmpump's input inverter
+* each pulser on a replica of its own, and each pulse drives the gmpump's input inverter
 Xrw0 vdd 0 vctrl hi vbpw0 vbnw0 replica
 Cwbw0 vbnw0 0 {1f*wscale}
 Cwpw0 vbpw0 0 {1f*wscale}

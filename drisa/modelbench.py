@@ -79,8 +79,7 @@ PULSER_PERIOD = 1.5e-9
 # pump probes by 0.16% at most at tt
 PULSER_EDGES = 2
 OSC_SETTLE = 0.8e-9
-# two periods, which code 31 at ss, 0.665 V, -40 C with R and C x1.2 gave only in a run
-# longer than 4.4 ns
+# two periods, inside the oscillator run's 6 ns at every corner and crossing
 OSC_EDGES = 3
 
 # decks of the blocks whose figures the plant takes: the dead zone bench as committed,

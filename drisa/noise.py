@@ -659,7 +659,7 @@ class Estimate:
 
 def still_loads(lines):
     """a loop bench's loads less the pulser and the pfd's first stage, which hang on clks
-    and, behind the pulser's 50 kOhm, on vbn, and stay still with the reference low"""
+    and stay still with the reference low"""
     drop = ("Xpulser ", "Xpfd ", "Cw_pulse ", "Cw_posc ")
     kept = [line for line in lines if not line.startswith(drop)]
     if len(lines) - len(kept) != len(drop):
