@@ -1,9 +1,9 @@
 slipdet_clear: seed and first decisions after the logic's clear, at its 4 ns rate
 .option method=trap klu abstol=1e-10
 .param slip_clear_cycles=8
-* shortest and longest trim the logic picks over N = 16 to 24 (model bench, CI on 1f3c6ed)
-.param code_lo={vdd < 0.68 ? 6 : (vdd > 0.72 ? 3 : 4)}
-.param code_hi={vdd < 0.68 ? 11 : (vdd > 0.72 ? 11 : 10)}
+* shortest and longest trim the logic picks over N = 16 to 24 (model bench, make plants on 53d13b8)
+.param code_lo={vdd < 0.68 ? 6 : (vdd > 0.72 ? 1 : 4)}
+.param code_hi={vdd < 0.68 ? 12 : (vdd > 0.72 ? 7 : 9)}
 .param code={code_lo}
 .param off=0
 .param dcm=0

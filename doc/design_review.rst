@@ -367,3 +367,8 @@ The shared design review's section of this title found the loop's lock state sou
      - medium
      - Relock is on at reset. A slip in lock keeps the band and reruns the settle, gain, delay and trim steps before the helper and sampling steps, and runs the whole calibration only if that fails.
      - logic bench cases relock_default, relock and relock_slip on each plant
+   * - P1
+     - At ff and 125 C the constant-gm bias cut the longest pulse to 217 ps and trim failed at three N.
+     - high
+     - The delay cell ramps through Rd onto MOS gate capacitors.
+     - logic bench, row crossing_calibration

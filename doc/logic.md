@@ -118,6 +118,7 @@ The sampling step opens with slip_clr held high for SLIP_CLEAR_CYCLES cycles, ei
 
 A slip while locked clears locked and oe and sets lost. With relock set, the loop opens at once. The relock runs the settle step with the preset at 7/14 and the band kept, then the gain, delay and trim steps, which measure the ring's gain and the pulser afresh on the kept band and write a new trim, then the helper and sampling steps. The band search is skipped, and so is its band_fail check. If the relock's gain, delay or trim step would fail, or its sampling step ends without a lock, the whole calibration runs from the settle step, and the lock_fail rule applies from there. A slip during the relock's calibration steps is not watched, since the sampling step clears the flag when it opens. A slip in the relock's sampling step restarts the clean count as in a cold start. The relock therefore always ends in a lock, in a failure flag or in lock_fail, never in a wait. In manual mode the relock runs the helper and sampling steps on the written band and trim. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
+
 ## Bring-up library
 
 The bring-up library (bringup/drisa.c and bringup/drisa.h, C11) programs N, band and trim through the register block and reads STATUS and GAIN. `make bringup` builds it with gcc into build/bringup/libdrisa.so (-O2 -fPIC -Wall -Wextra -Werror). It reaches the registers only through a struct drisa_bus that the caller fills with two callbacks and a context pointer: read(context, address, &value) and write(context, address, value), each returning 0 when done and anything else as a bus error. A write must take effect before the next access returns. Every call returns one of the codes below. A call that is refused for its arguments touches no register.
@@ -195,11 +196,11 @@ The plant reads one JSON file a corner, with SI units, through drisa.plant.load,
 | dead_zone_s | dead zone less the PFD reset pulse |
 | slip_threshold_v | held difference above which the slip detector flags |
 
-The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files hold levels and band_table, written by the model bench on ff2b0a8 as their generated_by says, and drisa.plant reads all three. DRISA_PLANTS can name a folder of plant_tt.json, plant_ss.json and plant_ff.json that the logic bench and the unit tests read instead.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files hold levels and band_table, written by the model bench on ff2b0a8 as their generated_by says, and drisa.plant reads all three. make plants also writes a plant at each of five crossings, from the model bench's probes alone (`--plant-only`): ss at 0.665 V and -40 C with R and C x1.2 (slow_cold), ss at 125 C with R and C x0.8 (ss_passives_low), ff at 125 C at 0.735 V and at 0.665 V with R and C x0.8 (fast_hot, fast_hot_low), and ff at -40 C with R and C x1.2 (ff_passives_high). DRISA_PLANTS can name a folder of plant files that the logic bench and the unit tests read instead.
 
 ## Bench
 
-`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around each of the three committed plants, tt, ss and ff (--plants chooses among them, and DRISA_PLANTS may name another folder of them), each plant a case set of its own in build/logic/CORNER, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It prints one line a case with its plant, then `failures` and `cases_passed` summed over the plants, `failures_tt`, `failures_ss` and `failures_ff`, and `unknown_outputs`. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
+`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around each of the three committed plants, tt, ss and ff (--plants chooses among them, and DRISA_PLANTS may name another folder of them), each plant a case set of its own in build/logic/CORNER, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It then runs a cold start at every N from 16 to 24 on each crossing plant (--crossings chooses among them), a case of kind cold_nN that passes as cold_n16 does and also needs vctrl within 0.20 to 0.50 V and the trim as in the trim cases. It prints one line a case with its plant, then `failures` and `cases_passed` summed over the corner plants, `failures_tt`, `failures_ss` and `failures_ff`, and `unknown_outputs`, and last `crossing_misses`, the crossing cold starts that failed, with one `crossing_misses_NAME` a crossing. The crossing cold starts count in no case set, and the project's row crossing_calibration holds their sum at 0. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
 
 | case | N | plant | passes when |
 | --- | --- | --- | --- |
