@@ -19,46 +19,47 @@ Each figure names the run that made it, and every figure comes from the schemati
 
 | acceptance row | limit | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2 | schematic |
+| lowest band at 0.20 V | at most 4.0 GHz | 2.858 GHz | 2.352 GHz | 3.347 GHz | ring bench, .ci/run on a clean clone of f30617e | schematic |
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | same | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | same | schematic |
 | closed loop locks from a phase step | locked | 1 | 1 | 1 | loop bench (settling run and ten transistor cycles in the chip's lock state), same run | schematic |
 | helper pulses through the dead zone in lock (project row) | 0 | 0 | 0 | 0 | loop bench, settling, ten-cycle and five-cycle runs, same run | schematic |
 | slip flags after the clear in lock (project row) | 0 | 0 | 0 | 0 | same | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.48 ps | 0.69 ps | 0.50 ps | same | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -65.12 dBc | -65.98 dBc | -73.84 dBc | loop bench, ten transistor cycles from 3 ps above the lock phase, same run | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.49 ps | 0.71 ps | 0.25 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | 1.68 mW | 3.72 mW | same | schematic |
-| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 11.0%, 9.3% | 11.0%, 5.8% | 14.6%, 3.5% | loop bench against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 10.77 to 13.05 MHz | 9.27 to 11.16 MHz | 12.17 to 13.57 MHz | model bench, same run | model |
-| phase margin after trim, nine N | at least 55 deg | 68.08 to 68.62 deg | 67.45 to 68.47 deg | 67.21 to 67.51 deg | same | model |
-| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.22 to 3.37 us | 3.22 to 3.39 us | 3.22 to 3.31 us | model bench with the logic's RTL, same run | model |
-| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model bench, ISF and .noise estimate, same run | model estimate |
+| model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 9.4%, 10.6% | 8.9%, 3.0% | 6.0%, 15.8% | loop bench against drisa/model.py, same run | schematic and model |
+| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model bench, same run | model |
+| phase margin after trim, nine N | at least 55 deg | 67.74 to 68.47 deg | 66.99 to 67.99 deg | 65.92 to 67.53 deg | same | model |
+| cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.24 to 3.41 us | 3.24 to 3.47 us | 3.24 to 3.42 us | model bench with the logic's RTL, same run | model |
+| integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 0.99 ps | 1.34 ps | 1.16 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | slip flags in 50 us with 1.5 ps rms of reference jitter (project row) | 0 | 0 | 0 | 0 | model bench's jitter run, same run | model |
-| logic bench failures and cases passed | 0, at least 8 | 0 and 24 | | | logic bench, same run | RTL in Icarus |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 87 over the tt, ss and ff plants | | | logic bench, same run | RTL in Icarus |
+| cold starts that do not lock on the five crossing plants, N = 16 to 24 (project row) | 0 | 0 of 45 | | | logic bench, same run | RTL and model |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
-| least overlap over four mismatch seeds | at least 20% | 64.9% | | | mismatch bench, same run | schematic |
-| spur and jitter over four mismatch seeds, ten cycles in lock | as above | -62.3 dBc, 0.29 ps | | | same | schematic |
-| slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 0 in every seed | | | same | schematic |
-| logic setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.800 and 2.696 ns | | | flow bench, same run | routed logic |
-| logic hold slack, slow and fast Liberty, 5% derate | at least 0 | 72.7 and 35.4 ps | | | same | routed logic |
+| least overlap over four mismatch seeds | at least 20% | 65.1% | | | mismatch bench, same run | schematic |
+| spur and jitter over four mismatch seeds, ten cycles in lock | as above | -60.7 dBc, 0.33 ps | | | same | schematic |
+| slip flags after the clear over four mismatch seeds (project row) | 0 in every seed | 1 in seed 3, 0 in the others (not met, signoff/pending) | | | same | schematic |
+| logic setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.710 and 2.790 ns | | | flow bench, same run | routed logic |
+| logic hold slack, slow and fast Liberty, 5% derate | at least 0 | 75.0 and 36.9 ps | | | same | routed logic |
 | violations after detailed routing | 0 | 0 | | | same | routed logic |
 
-The rows above come from `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, the design with the logic's flow, the bring-up library and the four faults, which ended SIGNOFF PASS: every row of the specification and every project row met, the four faults caught, with the items of signoff/pending open as the project's own (they name no check of signoff's). Its analog figures equal those of the CI runs on 0b79312 and 8972c91 to the digits printed there, since no circuit has changed since.
+The rows above come from .ci/run on a clean clone of f30617e, the design with the pulser's delay cell on a resistor and MOS gate capacitors (failure note Pulser shortened by the constant-gm bias when hot). Its signoff run ended SIGNOFF FAIL on two items that signoff/pending did not yet carry: mismatch seed 3 set the slip flag once without a slip (now mismatch_slip_flags), and offset_sweep_slip_flags no longer failed, so its row is removed. Every row of the specification was met at every corner it names, and the four faults were caught.
 
-The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). The CI run on 905533e above still had the fixed-threshold comparator, which set the flag in seeds 2 and 4. In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
+The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). In the run above, seed 3 set the flag once in its eighth cycle with 24 ring cycles in every reference cycle (mismatch_slip_flags on signoff/pending). In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
-The bandwidth row is met with one trim target at every band, read on the local Kvco from the three preset taps nearest the lock (failure note Trim target that followed the band). Its least margin is at ss, N = 20 (9.36 MHz), and its highest figure at ff, N = 16 (13.72 MHz, above the 13.6 MHz that the calibration aimed at). The sampler's gain and the pump's gm x R are neither measured nor held (loop_gain_hold on signoff/pending), and they set most of the spread between the corners. The model bench's runs at loop gain x0.77 and x1.27 are printed beside the rows and judged by none.
+The bandwidth row is met with one trim target at every band, read on the local Kvco from the three preset taps nearest the lock (failure note Trim target that followed the band). Its least margin is at ff, N = 24 (9.75 MHz, on trim code 1), and its highest figure at tt, N = 17 (14.05 MHz). The sampler's gain and the pump's gm x R are neither measured nor held (loop_gain_hold on signoff/pending), and they set most of the spread between the corners. The model bench's runs at loop gain x0.77 and x1.27 are printed beside the rows and judged by none.
 
 | other figure | tt | ss | ff | run | source |
 | --- | --- | --- | --- | --- | --- |
 | band step at 0.35 V | 6.05 to 8.10% | 5.67 to 7.83% | 6.48 to 8.43% | ring bench, signoff run in CI on commit 9986146 | schematic |
 | ring and replica power, band nearest 6 GHz at vmid | 2.23 mW | 1.44 mW | 3.45 mW | same | schematic |
 | local Kvco against the 0.25 to 0.45 V chord, band nearest 6 GHz | 0.33 to 1.25 | 0.55 to 1.19 | 0.16 to 1.27 | same | schematic |
-| band, trim and pulse at N = 24 in the loop bench | 9, 6, 125 ps | 13, 10, 187 ps | 7, 3, 73 ps | loop bench, same CI run | schematic |
-| analog area estimate | 1885 um2 | 2210 um2 | 1571 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
-| dead zone less PFD reset, up / down | 287 / 286 ps | 347 / 347 ps | 247 / 247 ps | deadzone bench, same CI run | schematic |
-| longest trimmed pulse | 472 ps | 526 ps | 397 ps | pulser bench, same CI run | schematic |
-| trimmed pulse at codes 0, 8, 16, 24, 31 | 41, 152, 266, 379, 472 ps | 42, 164, 290, 418, 526 ps | 40, 133, 228, 321, 397 ps | pulser bench, same CI run | schematic |
+| band, trim and pulse at N = 24 in the loop bench | 9, 7, 155.1 ps | 13, 6, 139.2 ps | 7, 1, 51.9 ps | loop bench, .ci/run on a clean clone of f30617e | schematic |
+| analog area estimate | 1910 um2 | 2238 um2 | 1593 um2 | model bench, same run (fins at the kit inverter's density, capacitors as MOS gates at the corner) | model estimate |
+| dead zone less PFD reset, up / down | 287 / 286 ps | 347 / 347 ps | 247 / 247 ps | deadzone bench, same run | schematic |
+| longest trimmed pulse | 539 ps | 525 ps | 546 ps | pulser bench, .ci/run on a clean clone of f30617e | schematic |
+| trimmed pulse at codes 0, 8, 16, 24, 31 | 39, 172, 298, 424, 539 ps | 45, 172, 292, 413, 525 ps | 33, 169, 299, 428, 546 ps | same | schematic |
 | sampler gain and tracking bandwidth | 0.324 V/rad, 26.1 GHz | 0.274 V/rad, 19.7 GHz | 0.348 V/rad, 33.6 GHz | sampler bench: make blocks at tt on 4ff9583, and its command at ss and ff, each with its own --out, on the same tree | schematic |
 | gmpump transconductance at 0.20, 0.35, 0.50 V | 27.3, 26.0, 25.0 uS | 21.4, 20.4, 18.5 uS | 34.9, 33.5, 32.4 uS | gmpump bench, same runs | schematic |
 | helper pump up and down at 0.35 V | 48.4 and 48.4 uA | 49.4 and 49.6 uA | 47.4 and 47.3 uA | fllpump bench, same runs | schematic |
@@ -142,7 +143,7 @@ At ss and ff every slip set the flag, and the 10 fC kicks of both signs set it w
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. A jitter run for review row R7 takes the plant's state at the end of the sweep's cold start at N = 16 with the divider's edge half a ring period from the reference's, moves every clks edge by Gaussian jitter of 1.5 ps rms from a fixed seed, independent from cycle to cycle, for 12,500 reference cycles (50 us), and prints jitter_run_slips, the slip flags set after the clear, with the rms measured on the run's edges and the least margins against the slip threshold and the dead zone. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 18 cases, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff, each file naming its command and commit. make plants last wrote them on ff2b0a8, where the plant's slip strobe compares the held difference with a slow average as the slip detector does, and the logic bench then passed 18 cases of 18 with no unknown output (by hand on that tree). When DRISA_PLANTS names a folder, the logic bench and the unit tests read plant_tt.json, plant_ss.json and plant_ff.json from it instead.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 29 cases on each corner plant, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff and, from its probes alone, at the five crossings (ss at 0.665 V and -40 C, ss with R and C x0.8, ff at 125 C at 0.735 and 0.665 V, and ff with R and C x1.2), each file naming its command and commit. On each crossing plant the bench runs a cold start at every N from 16 to 24, and the project's row crossing_calibration holds the number that do not lock at 0. make plants last wrote every plant on 53d13b8, and in .ci/run on a clean clone of f30617e the logic bench passed 87 cases of 87 on the corner plants, locked all 45 crossing cold starts and gave no unknown output. When DRISA_PLANTS names a folder, the logic bench and the unit tests read the plant files from it instead.
 
 ## Bring-up library
 
@@ -218,7 +219,7 @@ The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run
 
 .ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. signoff runs the benches side by side, one core token each, in the order of the rows that read them (the specification's rows first, then the project's), and then the four faults side by side with two tokens each, each rerunning its row's bench at every corner the row names.
 
-.ci/run on a clean clone of 1f3c6ed, with an empty HOME on the 8-core machine of these sessions and nothing else running, took 37.6 minutes of wall time and 216.1 CPU minutes: the checks 21.4 minutes and the faults 15.9. signoff run --release on 263b2c2 took 43.5 minutes and 248.1 CPU minutes on the same machine. The table gives the parts of the run on 1f3c6ed that bear on the schedule, and the benches print their own CPU time.
+.ci/run on a clean clone of f30617e, with an empty HOME on the same 8-core machine, took 58.4 minutes of wall time and 347.1 CPU minutes, the checks 41.5 minutes and the faults 16.5, with make crossings running beside it at nice 19 on the same cores, so neither figure is a time of CI alone. .ci/run on a clean clone of 1f3c6ed, with an empty HOME on the 8-core machine of these sessions and nothing else running, took 37.6 minutes of wall time and 216.1 CPU minutes: the checks 21.4 minutes and the faults 15.9. signoff run --release on 263b2c2 took 43.5 minutes and 248.1 CPU minutes on the same machine. The table gives the parts of the run on 1f3c6ed that bear on the schedule, and the benches print their own CPU time.
 
 | part of the run on 1f3c6ed | CPU minutes | ended after, minutes of wall time |
 | --- | --- | --- |

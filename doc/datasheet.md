@@ -27,6 +27,7 @@ ref ─► sampler ─sp,sn─► gmpump ────────┐ vctrl      
 | logic clock | clks, the sharpened reference at 250 MHz |
 | process corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C x1.2), ff (0.735 V, -40 C, R and C x0.8) |
 
+
 ## Ports
 
 The analog top level is the subcircuit drisa (circuits/drisa.sp). Codes reach the blocks through buffers, and the reference enters through the kit BUFx4 on vddl.
@@ -81,7 +82,7 @@ The C bring-up library (bringup/) programs N, band and trim through these regist
 
 Each figure names its run, and its source is the schematic (transistors, no layout), the loop model fitted to block benches at the same corner, the RTL, or the routed logic. The specification's limits are in signoff/drisa.limits.toml.
 
-The table gives the figures of `signoff run signoff/drisa.toml --release` on a clean clone of 263b2c2, whose circuits are those of this datasheet. The logic has changed since (lock_fail, relock on from reset, an eight-cycle slip clear), and the rows that it moves are given again in the last table of this section. A range is over the values that a bench prints at that corner (nine N for the model's rows, both transistor runs for the model agreement, the cold starts and the offset sweep for the lock time, four seeds for mismatch, and the slow and fast Liberty for the logic's slack). The transistor runs are noiseless, so their jitter is deterministic jitter, and the random jitter is an estimate.
+The tables give the figures of .ci/run on a clean clone of f30617e, whose circuits and logic are those of this datasheet. A range is over the values that a bench prints at that corner (nine N for the model's rows, both transistor runs for the model agreement, the cold starts and the offset sweep for the lock time, four seeds for mismatch, and the slow and fast Liberty for the logic's slack). The transistor runs are noiseless, so their jitter is deterministic jitter, and the random jitter is an estimate.
 
 | row | limit | tt | ss | ff | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -89,47 +90,42 @@ The table gives the figures of `signoff run signoff/drisa.toml --release` on a c
 | highest band at 0.50 V | at least 6.0 GHz | 9.179 GHz | 7.151 GHz | 11.438 GHz | ring | schematic |
 | least overlap of adjacent bands | at least 20% of a step | 66.3% | 54.5% | 77.0% | ring | schematic |
 | closed loop locks from a phase step | locked | yes | yes | yes | loop, settling run and ten transistor cycles in lock | schematic |
-| reference spur at 6 GHz | at most -32 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | loop, ten transistor cycles | schematic |
-| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.48 ps | 0.69 ps | 0.50 ps | loop, ten transistor cycles | schematic |
+| reference spur at 6 GHz | at most -32 dBc | -65.12 dBc | -65.98 dBc | -73.84 dBc | loop, ten transistor cycles | schematic |
+| deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.49 ps | 0.71 ps | 0.25 ps | loop, ten transistor cycles | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | | | loop, ten transistor cycles | schematic |
-| model against transistors on a phase step | at most 20% of the step | 9.3 to 11.0% | 5.8 to 11.0% | 3.5 to 14.6% | loop against the model | schematic and model |
-| closed-loop bandwidth after trim, N = 16 to 24 | 8 to 15 MHz | 10.77 to 13.05 MHz | 9.27 to 11.16 MHz | 12.17 to 13.57 MHz | model | model |
-| phase margin after trim, N = 16 to 24 | at least 55 deg | 68.08 to 68.62 deg | 67.45 to 68.47 deg | 67.21 to 67.51 deg | model | model |
-| cold-start lock with band search and trim | at most 4 us | 3.22 to 3.37 us | 3.22 to 3.39 us | 3.22 to 3.31 us | model, with the RTL | model |
-| random jitter, 1 to 100 MHz | at most 5 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model, ISF and .noise | model estimate |
-| band overlap over four mismatch seeds | at least 20% | 64.9 to 68.1% | | | mismatch | schematic |
-| spur over four mismatch seeds | at most -32 dBc | -67.7 to -62.3 dBc | | | mismatch | schematic |
-| deterministic jitter over four mismatch seeds | at most 3 ps | 0.21 to 0.29 ps | | | mismatch | schematic |
-| logic bench failures and cases passed | 0, at least 8 | 0 and 24 | | | logic | RTL and model |
+| model against transistors on a phase step | at most 20% of the step | 9.4 to 10.6% | 3.0 to 8.9% | 6.0 to 15.8% | loop against the model | schematic and model |
+| closed-loop bandwidth after trim, N = 16 to 24 | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model | model |
+| phase margin after trim, N = 16 to 24 | at least 55 deg | 67.74 to 68.47 deg | 66.99 to 67.99 deg | 65.92 to 67.53 deg | model | model |
+| cold-start lock with band search and trim | at most 4 us | 3.24 to 3.41 us | 3.24 to 3.47 us | 3.24 to 3.42 us | model, with the RTL | model |
+| random jitter, 1 to 100 MHz | at most 5 ps rms | 0.99 ps | 1.34 ps | 1.16 ps | model, ISF and .noise | model estimate |
+| band overlap over four mismatch seeds | at least 20% | 65.1 to 67.6% | | | mismatch | schematic |
+| spur over four mismatch seeds | at most -32 dBc | -68.6 to -60.7 dBc | | | mismatch | schematic |
+| deterministic jitter over four mismatch seeds | at most 3 ps | 0.17 to 0.33 ps | | | mismatch | schematic |
+| logic bench failures and cases passed | 0, at least 8 | 0 and 87 over the tt, ss and ff plants | | | logic | RTL and model |
 | unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
-| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.800 and 2.696 ns | | | flow | routed logic |
-| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 72.7 and 35.4 ps | | | flow | routed logic |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 1.710 and 2.790 ns | | | flow | routed logic |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 75.0 and 36.9 ps | | | flow | routed logic |
 | violations after detailed routing | 0 | 0 | | | flow | routed logic |
 
-The project adds rows of its own from the design reviews, each met in the same run.
+The project adds rows of its own from the design reviews. The rows marked open are not met and stand on signoff/pending.
 
 | project row | limit | tt | ss | ff | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | dead zone less the PFD reset pulse, up and down | 200 to 400 ps | 286.7 and 286.3 ps | 347.4 and 347.1 ps | 247.0 and 246.7 ps | deadzone | schematic |
-| longest trimmed pulse | at least 330 ps | 472.4 ps | 525.8 ps | 397.1 ps | pulser | schematic |
+| longest trimmed pulse | at least 330 ps | 539.5 ps | 524.8 ps | 545.9 ps | pulser | schematic |
+| cold starts that do not lock on the five crossing plants, N = 16 to 24 | 0 | 0 of 45 | | | logic | RTL and model |
 | helper pulses through the dead zone in lock | 0 | 0 | 0 | 0 | loop | schematic |
 | slip flags after the clear in lock | 0 | 0 | 0 | 0 | loop | schematic |
-| slip flags over four mismatch seeds in lock | 0 | 0 | | | mismatch | schematic |
+| slip flags over four mismatch seeds in lock | 0 | 1, in seed 3 (open) | | | mismatch | schematic |
 | slip flags in 50 us with 1.5 ps rms of reference jitter | 0 | 0 | 0 | 0 | model, jitter run | model |
+| slip flags in the first two decisions after the logic's clear | 0 | 0 | 0 | 2, 7 of 42 cases (open) | slipdet clear | schematic |
+| slip flags after the clear, held offsets -110 to +220 mV | 0 | 0 over the tt, ss and ff plants | | | slip model | model |
+| model kicks of 10 to 40 fC slipping without a flag | 0 | 0 | | | slip model | model |
+| model kicks of 10 to 40 fC flagging without a slip | 0 | 120 (40 on tt's plant, 32 on ss's, 48 on ff's, open) | | | slip model | model |
+| model kicks unsettled after 300 cycles | 0 | 13, all on ff's plant (open) | | | slip model | model |
+| flags in 50 us at 4 sigma of offset | 0 | 0 | 1, no lock point (open) | 0 | model | model |
 
-The rows below were added for the lock failure and relock review, or move with the changed logic. They come from runs by hand on 8faea77 (the slip model, the model bench and the logic bench, each at the named corners) and from the slipdet clear bench on the same tree.
-
-| row | limit | tt | ss | ff | bench | source |
-| --- | --- | --- | --- | --- | --- | --- |
-| logic bench failures and cases passed | 0, at least 8 | 0 and 87 over the tt, ss and ff plants | | | logic | RTL and model |
-| shortest path from start to lock | at most 4 us | 811 cycles, 3.244 us | | | RTL step lengths | RTL |
-| cold-start lock with band search and trim | at most 4 us | 3.24 to 3.42 us | 3.24 to 3.45 us | 3.24 to 3.36 us | model, with the RTL | model |
-| slip flags in the first two decisions after the logic's clear | 0 | 0 | 0 | 2 (3 of 42 cases) | slipdet clear | schematic |
-| slip flags after the clear, held offsets -110 to +220 mV | 0 | 0 | 2 | 0 | slip model | model |
-| model kicks of 10 to 40 fC slipping without a flag | 0 | 0 | 0 | 0 | slip model | model |
-| model kicks of 10 to 40 fC flagging without a slip | 0 | 40 | 32 | 48 | slip model | model |
-| model kicks unsettled after 300 cycles | 0 | 0 | 0 | 27 | slip model | model |
-| flags in 50 us at 4 sigma of offset | 0 | 0 | 1 (no lock point) | 1 (no lock point) | model | model |
+The slip model runs once on the three plants, so its rows give one figure, the sum over the plants.
 
 The logic's slack is timed at the kit's own Liberty corners, SS at 0.63 V and 100 C and FF at 0.77 V and 25 C, as no Liberty view covers -40 C.
 
@@ -137,16 +133,16 @@ The logic's slack is timed at the kit's own Liberty corners, SS at 0.63 V and 10
 
 | stretch row | goal | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| reference spur at 6 GHz | at most -35 dBc | -65.57 dBc | -65.97 dBc | -67.35 dBc | schematic |
-| random jitter, 1 to 100 MHz | at most 4 ps rms | 1.02 ps | 1.38 ps | 1.03 ps | model estimate |
-| analog area, reported | | 1911 um2 | 2240 um2 | 1592 um2 | model estimate (fins at the kit inverter's density, capacitors as MOS gates at the corner) |
-| logic core area, reported | | 1581.7 um2 | | | routed logic |
+| reference spur at 6 GHz | at most -35 dBc | -65.12 dBc | -65.98 dBc | -73.84 dBc | schematic |
+| random jitter, 1 to 100 MHz | at most 4 ps rms | 0.99 ps | 1.34 ps | 1.16 ps | model estimate |
+| analog area, reported | | 1910 um2 | 2238 um2 | 1593 um2 | model estimate (fins at the kit inverter's density, capacitors as MOS gates at the corner) |
+| logic core area, reported | | 1588.2 um2 | | | routed logic |
 
 Both goals are met at every corner, in the run of the table above.
 
 ## Wire-load margins
 
-No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2. Its run on 883dfbc, against the CI run on 863b249, met every row with a figure at every corner (doc/wireload.md). They have the present trim rule and five-tap preset, but predate the transistor runs in the chip's lock state and the slip detector on the held average, so the table gives the margins of that design and has not been rerun on the design as it stands.
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2. Its run on 883dfbc, against the CI run on 863b249, met every row with a figure at every corner (doc/wireload.md). They have the present trim rule and five-tap preset, but predate the transistor runs in the chip's lock state, the slip detector on the held average and the pulser's present delay cell, so the table gives the margins of that design and has not been rerun on the design as it stands.
 
 | row | worst at wscale 1 | worst at wscale 2 | least margin at wscale 2 |
 | --- | --- | --- | --- |
@@ -192,14 +188,15 @@ Every row of the specification is met at every corner it names (section Results)
 | full transistor closed loop (loop_full) | phase drift over the last 20 cycles 1.02 ps (34 cycles, 430bb3b), 1.08 ps (46 cycles, 30a4ccb) and 1.133 ps (first of two chained 46-cycle segments, 7c2904e) against the lock test's 1 ps, schematic | three attempts missed on the filter zero's slow tail, and the chained run's second segment did not end |
 | ring's local Kvco at the ends (ring_kvco_ends) | 0.33 (tt), 0.55 (ss) and 0.16 (ff) of the 0.25 to 0.45 V chord from 0.20 to 0.25 V, ring bench in CI on 9986146, schematic | the plan asks for 0.6 to 1.6, and the trim reads the slope at the lock voltage, so only a lock near an end sees it |
 | loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
-| pulse width origin (trim_width_origin) | fixed at 42 ps against 36 to 40 ps measured (49 to 53 ps at doubled wire loads), model bench's pulser runs on fdcc9fe and 4ff9583, schematic | the origin is not measured at the corner |
-| low trim codes at ff (trim_low_codes) | code 2 (61.7 ps) at N = 24, where half a code is 9% of the width, model bench at ff on 3a6e334, model | a finer step at low codes is not built |
+| pulse width origin (trim_width_origin) | fixed at 42 ps against 32.7 to 44.7 ps at the corners and 31.0 to 47.6 ps at the crossings, plants of make plants on 53d13b8, schematic | the origin is not measured at the corner |
+| low trim codes at ff (trim_low_codes) | code 1 (50.1 ps) at N = 24, where half a code is 16% of the width and the bandwidth 9.75 MHz, model bench at ff, make plants on 53d13b8, model | a finer step at low codes is not built |
 | gmpump offset (gmpump_offset) | a held offset of 48 to 57 mV systematic and about 55 mV sigma; at +220 mV the ss plant has no lock point, and at +275 mV neither ss nor ff, slip model and model bench on 8faea77, model | the pump's linear range ends inside 4 sigma of its offset |
-| loop gain under offset (mismatch_loop_gain) | bandwidth 6.70 to 7.93 MHz (tt) and 6.66 to 7.27 MHz (ff) at +220 mV held, none at ss, model bench on 31d511b, model | below the specification's 8 MHz on a part at 3 sigma, which no row of the specification names |
+| loop gain under offset (mismatch_loop_gain) | bandwidth 7.34 to 8.68 MHz (tt), 2.09 to 2.30 MHz (ss) and 6.66 to 9.08 MHz (ff) at +220 mV held, model bench of make plants on 53d13b8, model | below the specification's 8 MHz on a part at 3 sigma, which no row of the specification names |
 | slip average tracking (slip_average_tracking) | thresholds of 134.8 and 200.4 mV at tt with a held offset of 60 mV against 167.0 mV at zero offset, slipdet bench on ff2b0a8, schematic | the bench that steps the held difference to a mismatch seed's offset through the sampling step is not built |
 | kicks without a slip (kick_flags_unslipped) | flags without a slip for 40 (tt), 32 (ss) and 48 (ff) of 128 model kicks, every 10 fC kick among them, slip model on 8faea77, model; the same at ss and ff on transistors, make kick on 7c2904e | the comparators sit about 12 ps from the lock phase, so a 10 fC kick starts a relock |
-| kicks unsettled (kick_unsettled) | 27 kicks at ff and N = 16 end in a limit cycle between the helper and the sampling loop, slip model on 8faea77, model | the dead zone at ff (246.7 ps) is shorter than the 250 ps ring cycle at N = 16 |
-| parts at 4 sigma of offset (offset_noise_slips) | no flag in 50 us at tt and at -165 mV, no lock point at +275 mV at ss and ff, model bench on 8faea77, model | as gmpump offset |
-| offset sweep after the clear (offset_sweep_slip_flags) | 0 at tt and ff, 2 at ss where +220 mV has no lock point, slip model on 8faea77, model | as gmpump offset |
-| CI time (ci_time) | 37.6 minutes and 216.1 CPU minutes for .ci/run on 1f3c6ed | over the 30 minutes that CI aims at |
-| passive crossings (crossings_passives) | every block worked at every crossing | signoff sim refuses the passive scales as --at for these decks, so the crossings run as corners of their own |
+| kicks unsettled (kick_unsettled) | 13 kicks at ff and N = 16 end in a limit cycle between the helper and the sampling loop, slip model in .ci/run on f30617e, model | the dead zone at ff (247.0 ps) is shorter than the 250 ps ring cycle at N = 16 |
+| parts at 4 sigma of offset (offset_noise_slips) | no flag in 50 us at tt and ff and at -165 mV, no lock point at +275 mV at ss, model bench in .ci/run on f30617e, model | as gmpump offset |
+| slip clear at ff's shortest code (clear_slip_flags) | 7 of 42 cases set the flag at code 1 (52.1 ps) with the averages started 0.2 V low, slipdet clear bench in .ci/run on f30617e, schematic | a longer clear or a wider seed switch is not built |
+| slip flag in a mismatch seed (mismatch_slip_flags) | seed 3 of 4 set the flag once in ten cycles in lock with no slip, vbn 252.9 mV, mismatch bench in .ci/run on f30617e, schematic | the seeds are new draws since the pulser's devices changed, and the flag without a slip is not mended |
+| CI time (ci_time) | 58.4 minutes and 347.1 CPU minutes for .ci/run on f30617e, with make crossings running beside it; 37.6 minutes and 216.1 CPU minutes on 1f3c6ed alone | over the 30 minutes that CI aims at |
+| passive crossings (crossings_passives) | the passive crossings run as corners of their own (section Crossings) | signoff sim refuses the passive scales as --at for these decks |
