@@ -193,7 +193,7 @@ A first dead-zone fault, one fin in place of two, made the dead zone longer than
 
 Nothing analog is drawn on ASAP7, so doubled wire loads stand in for layout. `make wireload` reruns the ring, model and loop benches at every corner with wscale = 2 and writes doc/wireload.md, which sets each binding row's worst figure and margin against the same benches at wscale = 1. Its run on 883dfbc, set against the CI run on 863b249 (the tree between them changed only in documents and the pending list), met every row with a figure at every corner at wscale 2. The bandwidth at wscale 2 was 12.98 to 14.45 MHz at tt, 8.48 to 9.28 MHz at ss and 12.90 to 14.49 MHz at ff (model), with 0.48 MHz of margin at ss and 0.51 MHz at ff. The loop locked at every corner with spur at most -56.19 dBc and deterministic jitter at most 1.23 ps, and the top band at ss was 6.93 GHz. An earlier run on 4ff9583, under the band-following trim, had printed 15.87 MHz at tt.
 
-`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on ff2b0a8, the landed design with the five-tap preset and the slip threshold on the held average, found every block working at every crossing, with every project row and ring row met, in 146.3 CPU minutes, the slip threshold at 142.4 to 177.5 mV. A run on ac78bfd before the new slip detector had found the same. It now also judges the preset's five levels and its gain-step settling within the 64 ns before each count. The first run of it, on cce1f3c, stopped the preset bench at slow and cold on its operating point, which a hold of the start levels mends (failure note Preset bench started its filters at the wrong level at slow and cold). The tightest figures there are the preset's gain-step settling, 58.6 ns at ss and 58.1 ns at ss, 0.665 V and -40 C against 64 ns, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against the project's 330 ps, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
+`make crossings` runs each block's shortest bench and the ring bench at the crossings that the specification's ranges allow (ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2) and at plain ss and ff, and writes doc/crossings.md. Its run on f30617e, the design with the pulser's present delay cell, found every block working at every crossing, with every project row and ring row met, in 183.6 CPU minutes. It judges the preset's five levels and its gain-step settling within the 64 ns before each count. The three ss runs ran a second time with `--only`, as their ring benches had passed the 20-minute time-out while .ci/run shared the cores, and the generator names that tree as having uncommitted changes, which were doc/crossings.md as the first run wrote it. The pulser bench takes vbn from the replica as the top level wires it. The pulser's longest pulse was 364.2 ps at ss with passives x0.8 and 472.8 ps at ff, 0.665 V and 125 C, against the project's 330 ps. The tightest figures otherwise are the preset's gain-step settling, 58.6 ns at ss and 58.1 ns at ss, 0.665 V and -40 C against 64 ns, and the ring's least local Kvco ratio, 0.121 at slow and cold, which stays on signoff/pending under ring_kvco_ends. signoff sim refuses rscale, cscale and wscale as --at for decks that use them only in their cells, so the passive crossings run as corners of their own (crossings_passives on signoff/pending).
 
 The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run folder. Each device gets a threshold offset (delvtrand) of 12 mV times the square root of 2 over its fins, drawn from a fixed seed. Each seed's overlap comes from the lean ring deck, its lock voltage, trim and lock phase from the loop bench's probes in its own run, and its spur, jitter and slip flags from ten reference cycles of the top level in transistors started in lock at N = 24, in the same lock state as the loop bench's ten cycles (divider released into the dead zone, pfd and helper running, slip_clr falling 0.5 ns before the first sampling edge) after the same pre-roll. A seed whose first cycle runs 1 MHz or more off fails. CI runs seeds 1 to 4 whole, four at once, in 8.8 to 9.2 CPU minutes a seed (ring 2.2, probes 2.2, pre-roll 0.4 to 0.8, ten cycles 3.8 to 3.9 on 905533e). `make mismatch` runs seeds 1 to 10 the same way.
 

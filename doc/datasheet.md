@@ -157,7 +157,7 @@ No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `m
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench and the ring bench once on ff2b0a8, the design as it stands, at the crossings that the specification's ranges allow: ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2, beside the plain ss and ff corners (doc/crossings.md, schematic). Every block worked at every crossing, with every project row and ring row met. The tightest figures were the preset's gain-step settling, 58.6 ns at ss against the 64 ns of a window, the pulser's longest pulse, 348.7 ps at ff, 0.665 V and 125 C against 330 ps, and the ring's least local Kvco ratio, 0.121 of the chord at slow and cold, which stays open (ring_kvco_ends).
+`make crossings` ran each block's shortest bench and the ring bench once on f30617e, the design as it stands, at the crossings that the specification's ranges allow: ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ss with passives x0.8 and ff with passives x1.2, beside the plain ss and ff corners (doc/crossings.md, schematic). The pulser bench takes vbn from the replica as the top level wires it, and the pulser's delay cell draws no current from it. Every block worked at every crossing, with every project row and ring row met. The pulser's longest pulse was 364.2 ps at ss with passives x0.8, the least of all, and 472.8 ps at ff, 0.665 V and 125 C, against the project's 330 ps. The tightest figures otherwise were the preset's gain-step settling, 58.6 ns at ss against the 64 ns of a window, and the ring's least local Kvco ratio, 0.121 of the chord at slow and cold, which stays open (ring_kvco_ends). On the plants of the five crossings, ff at 0.735 V and 125 C among them, the logic's cold start locked at every N from 16 to 24 (logic bench, row crossing_calibration, .ci/run on f30617e).
 
 ## Plots
 
