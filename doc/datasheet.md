@@ -27,6 +27,7 @@ ref ─► sampler ─sp,sn─► gmpump ────────┐ vctrl      
 | logic clock | clks, the sharpened reference at 250 MHz |
 | process corners signed off | tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C x1.2), ff (0.735 V, -40 C, R and C x0.8) |
 
+The calibration sets band and trim at the temperature and supply of its start. A later move of temperature or supply can take N x 250 MHz beyond the band's reach within the loop's control range of 0.20 to 0.50 V, for example a part calibrated at 25 C and heated to 125 C at some N, and the loop then loses lock, closes oe and relocks. No project run has measured the drift of temperature or supply that one calibration holds, so none is given.
 
 ## Ports
 

@@ -118,6 +118,7 @@ The sampling step opens with slip_clr held high for SLIP_CLEAR_CYCLES cycles, ei
 
 A slip while locked clears locked and oe and sets lost. With relock set, the loop opens at once. The relock runs the settle step with the preset at 7/14 and the band kept, then the gain, delay and trim steps, which measure the ring's gain and the pulser afresh on the kept band and write a new trim, then the helper and sampling steps. The band search is skipped, and so is its band_fail check. If the relock's gain, delay or trim step would fail, or its sampling step ends without a lock, the whole calibration runs from the settle step, and the lock_fail rule applies from there. A slip during the relock's calibration steps is not watched, since the sampling step clears the flag when it opens. A slip in the relock's sampling step restarts the clean count as in a cold start. The relock therefore always ends in a lock, in a failure flag or in lock_fail, never in a wait. In manual mode the relock runs the helper and sampling steps on the written band and trim. Without relock the loop keeps running with oe closed until start is written. A disturbance of the ring reaches oe in four cycles, through the next pulse's strobe, the flag's edge, two synchroniser flops and oe's own flip-flop.
 
+The calibration sets band and trim at the temperature and supply of its start. A later move of temperature or supply can take N x 250 MHz beyond the band's reach within the loop's control range of 0.20 to 0.50 V, for example a part calibrated at 25 C and heated to 125 C at some N, and the loop then loses lock, closes oe and relocks. A relock keeps the band, so when the kept band no longer reaches the target the relock fails and the whole calibration, band search included, runs from the settle step. No project run has measured the drift that one calibration holds.
 
 ## Bring-up library
 
