@@ -191,7 +191,7 @@ Every row of the specification is met at every corner it names (section Results)
 | loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
 | pulse width origin (trim_width_origin) | fixed at 42 ps against 32.7 to 44.7 ps at the corners and 31.0 to 47.6 ps at the crossings, plants of make plants on 53d13b8, schematic | the origin is not measured at the corner |
 | low trim codes at ff (trim_low_codes) | code 1 (50.1 ps) at N = 24, where half a code is 16% of the width and the bandwidth 9.75 MHz, model bench at ff, make plants on 53d13b8, model | a finer step at low codes is not built |
-| gmpump offset (gmpump_offset) | a held offset of 48 to 57 mV systematic and about 55 mV sigma; at +220 mV the ss plant has no lock point, and at +275 mV neither ss nor ff, slip model and model bench on 8faea77, model | the pump's linear range ends inside 4 sigma of its offset |
+| gmpump offset (gmpump_offset) | a held offset of 48 to 57 mV systematic and about 55 mV sigma; at +220 mV the ss plant's bandwidth is 2.09 to 2.30 MHz, and at +275 mV ss has no lock point, model bench in .ci/run on f30617e, model | the pump's linear range ends inside 4 sigma of its offset |
 | loop gain under offset (mismatch_loop_gain) | bandwidth 7.34 to 8.68 MHz (tt), 2.09 to 2.30 MHz (ss) and 6.66 to 9.08 MHz (ff) at +220 mV held, model bench of make plants on 53d13b8, model | below the specification's 8 MHz on a part at 3 sigma, which no row of the specification names |
 | slip average tracking (slip_average_tracking) | thresholds of 134.8 and 200.4 mV at tt with a held offset of 60 mV against 167.0 mV at zero offset, slipdet bench on ff2b0a8, schematic | the bench that steps the held difference to a mismatch seed's offset through the sampling step is not built |
 | kicks without a slip (kick_flags_unslipped) | flags without a slip for 40 (tt), 32 (ss) and 48 (ff) of 128 model kicks, every 10 fC kick among them, slip model on 8faea77, model; the same at ss and ff on transistors, make kick on 7c2904e | the comparators sit about 12 ps from the lock phase, so a 10 fC kick starts a relock |
