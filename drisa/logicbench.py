@@ -354,6 +354,14 @@ def crossing_cases(plant_path, rtl=RTL):
             for n in CROSSING_N]
 
 
+def run_case(spec, runner, workdir, plant_name):
+    """one case in workdir/plant_name, its line printed; returns its result"""
+    result = simulate(spec, runner, Path(workdir) / plant_name / spec["name"])
+    verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
+    print(f"case {plant_name} {spec['name']} = {verdict}", flush=True)
+    return result
+
+
 def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     """one cold start of drisa_ctrl against the plant in plant_path at division ratio n
 
@@ -465,19 +473,13 @@ def main(argv=None):
         for corner, specs in tables.items():
             results[corner] = []
             for spec in specs:
-                result = simulate(spec, runner, args.workdir / corner / spec["name"])
-                results[corner].append(result)
-                verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
-                print(f"case {corner} {spec['name']} = {verdict}", flush=True)
+                results[corner].append(run_case(spec, runner, args.workdir, corner))
         # a crossing's misses are its own figure, not failures of the case sets
         missed = {}
         for name, specs in crossings.items():
             missed[name] = 0
             for spec in specs:
-                result = simulate(spec, runner, args.workdir / name / spec["name"])
-                missed[name] += not result["passed"]
-                verdict = "pass" if result["passed"] else "miss: " + "; ".join(result["reasons"])
-                print(f"case {name} {spec['name']} = {verdict}", flush=True)
+                missed[name] += not run_case(spec, runner, args.workdir, name)["passed"]
         unknown = reset_test(args.workdir / "reset", args.rtl)
     except LogicBenchError as error:
         print(f"logicbench: {error}", file=sys.stderr)
