@@ -82,7 +82,7 @@ crossings: $(VENV)
 
 # the logic bench's plant files, from the model bench's own probes at each corner and
 # crossing, one worker each so that the eight runs share the cores
-CROSSINGS := slow_cold ss_passives_low fast_hot fast_hot_low ff_passives_high
+CROSSINGS := slow_cold slow_cold_high ss_passives_low fast_hot fast_hot_low ff_passives_high
 plants: $(VENV)
 	@mkdir -p build/plants
 	@jobs=""; for corner in tt ss ff $(CROSSINGS); do \

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from drisa import bringup, plant, trim
+from drisa import bringup, model, plant, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "drisa_ctrl.sv"
@@ -40,6 +40,8 @@ DELAY_WINDOWS = 2
 PLANTS = ("tt", "ss", "ff")
 CROSSINGS = plant.CROSSINGS
 CROSSING_N = tuple(range(16, 25))
+# the passives against the transistors; the others cross supply and temperature
+PASSIVE_CROSSINGS = ("ss_passives_low", "ff_passives_high")
 
 
 class LogicBenchError(RuntimeError):
@@ -354,6 +356,44 @@ def crossing_cases(plant_path, rtl=RTL):
             for n in CROSSING_N]
 
 
+def crossing_loop(plant_path, n, figures):
+    """bandwidth (Hz) and phase margin (deg) of the exact sampled loop at the band and trim
+    that a cold start on the plant kept, or None when it did not lock"""
+    if figures.get("lock_time_us") is None or not figures.get("true_lock"):
+        return None
+    band, code = figures.get("band"), figures.get("trim")
+    if not all(isinstance(x, int) and not isinstance(x, bool) for x in (band, code)):
+        raise LogicBenchError(f"cold start at N = {n} gave band {band!r} and trim {code!r}")
+    params = plant.load(plant_path)
+    try:
+        lin = model.linear(plant.model_params(params, n, band, code), sampled=True)
+    except (model.ModelError, IndexError) as error:
+        raise LogicBenchError(f"no loop at N = {n}, band {band}, trim {code}: {error}") from None
+    return lin.bandwidth, lin.phase_margin
+
+
+def print_crossing_loops(loops):
+    """the loop's figures at each crossing and N, the passive crossings under names of their
+    own; a start that did not lock prints 0"""
+    print("# sampling loop at the cold start's band and trim on each crossing's plant "
+          "(model, exact sampled loop)")
+    for group, names in (("crossing", [c for c in loops if c not in PASSIVE_CROSSINGS]),
+                         ("passives", [c for c in loops if c in PASSIVE_CROSSINGS])):
+        for field, unit, scale in (("bw", "mhz", 1e-6), ("pm", "deg", 1)):
+            for name in names:
+                for n, figures in loops[name].items():
+                    if figures is None:
+                        print(f"# FAIL {name} N = {n}: no lock, so no loop")
+                        print(f"{group}_{field}_{unit} = 0")
+                        continue
+                    value = figures[0] if field == "bw" else figures[1]
+                    print(f"{group}_{field}_{unit} = {value * scale:.3f}")
+    for name, rows in loops.items():
+        for n, figures in rows.items():
+            if figures is not None:
+                print(f"# {name} N = {n}: {figures[0] / 1e6:.2f} MHz, {figures[1]:.1f} deg")
+
+
 def run_case(spec, runner, workdir, plant_name):
     """one case in workdir/plant_name, its line printed; returns its result"""
     result = simulate(spec, runner, Path(workdir) / plant_name / spec["name"])
@@ -475,11 +515,14 @@ def main(argv=None):
             for spec in specs:
                 results[corner].append(run_case(spec, runner, args.workdir, corner))
         # a crossing's misses are its own figure, not failures of the case sets
-        missed = {}
+        missed, loops = {}, {}
         for name, specs in crossings.items():
-            missed[name] = 0
+            missed[name], loops[name] = 0, {}
             for spec in specs:
-                missed[name] += not run_case(spec, runner, args.workdir, name)["passed"]
+                result = run_case(spec, runner, args.workdir, name)
+                missed[name] += not result["passed"]
+                loops[name][spec["n"]] = crossing_loop(spec["plant"], spec["n"],
+                                                       result.get("figures", {}))
         unknown = reset_test(args.workdir / "reset", args.rtl)
     except LogicBenchError as error:
         print(f"logicbench: {error}", file=sys.stderr)
@@ -496,6 +539,7 @@ def main(argv=None):
         print(f"crossing_misses = {sum(missed.values())}")
         for name, count in missed.items():
             print(f"crossing_misses_{name} = {count}")
+        print_crossing_loops(loops)
     else:
         print("# crossing_misses is not printed: no crossing plant was run")
     children = os.times()

@@ -31,6 +31,7 @@ CORNERS = {
 # corner hot at its own supply; the model bench writes a plant at each for the logic bench
 CROSSINGS = {
     "slow_cold": dict(process="ss", vdd=0.665, temp=-40, rscale=1.2, cscale=1.2),
+    "slow_cold_high": dict(process="ss", vdd=0.735, temp=-40, rscale=1.2, cscale=1.2),
     "ss_passives_low": dict(process="ss", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),
     "fast_hot": dict(process="ff", vdd=0.735, temp=125, rscale=0.8, cscale=0.8),
     "fast_hot_low": dict(process="ff", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),

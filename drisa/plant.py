@@ -17,7 +17,7 @@ CODES = 32
 LEVELS = 7
 CORNERS = ("tt", "ss", "ff")
 # plants of the crossings, which only the logic bench's calibration at the crossings reads
-CROSSINGS = ("slow_cold", "ss_passives_low", "fast_hot", "fast_hot_low", "ff_passives_high")
+CROSSINGS = ("slow_cold", "slow_cold_high", "ss_passives_low", "fast_hot", "fast_hot_low", "ff_passives_high")
 FIELDS = ("generated_by", "corner", "vdd", "f_ref", "levels", "band_table", "preset_v",
           "held_fraction", "held_v", "pump_gm", "pump_offset_a", "pulse_delay_s", "pulse_width_s",
           "osc_hz", "r", "c1", "c2", "fll_current_a", "dead_zone_s", "slip_threshold_v")

@@ -325,3 +325,37 @@ def test_bench_needs_the_compiler(tmp_path, monkeypatch, capsys):
     assert code == 1
     assert "make bringup failed" in captured.err and "gcc-nokit" in captured.err
     assert "cases_passed" not in captured.out
+
+
+def test_crossing_loop_is_the_model_at_the_kept_band_and_trim(tt):
+    from drisa import model
+    figures = {"lock_time_us": 3.2, "true_lock": True, "band": 9, "trim": 7}
+    bandwidth, margin = logicbench.crossing_loop(PLANT, 24, figures)
+    expected = model.linear(plant.model_params(tt, 24, 9, 7), sampled=True)
+    assert bandwidth == expected.bandwidth and margin == expected.phase_margin
+    # a trim twice as long raises the loop gain, and with it the bandwidth
+    longer, _ = logicbench.crossing_loop(PLANT, 24, dict(figures, trim=15))
+    assert 1.5 < longer / bandwidth < 2.5
+
+
+def test_crossing_loop_needs_a_lock(tt):
+    figures = {"lock_time_us": None, "true_lock": False, "band": 9, "trim": 7}
+    assert logicbench.crossing_loop(PLANT, 24, figures) is None
+    assert logicbench.crossing_loop(PLANT, 24, dict(figures, lock_time_us=3.0)) is None
+
+
+@pytest.mark.parametrize("band, code", [(None, 7), (9, "7"), (9, True), (9, 40)])
+def test_crossing_loop_refuses_garbled_figures(tt, band, code):
+    figures = {"lock_time_us": 3.2, "true_lock": True, "band": band, "trim": code}
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.crossing_loop(PLANT, 24, figures)
+
+
+def test_crossing_loops_print_each_group(capsys):
+    loops = {"slow_cold": {16: (14e6, 65.0), 17: None},
+             "ff_passives_high": {16: (9e6, 66.5)}}
+    logicbench.print_crossing_loops(loops)
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert lines == ["crossing_bw_mhz = 14.000", "crossing_bw_mhz = 0",
+                     "crossing_pm_deg = 65.000", "crossing_pm_deg = 0",
+                     "passives_bw_mhz = 9.000", "passives_pm_deg = 66.500"]
