@@ -372,3 +372,8 @@ The shared design review's section of this title found the loop's lock state sou
      - high
      - The delay cell ramps through Rd onto MOS gate capacitors.
      - logic bench, row crossing_calibration
+   * - P2
+     - At ss and -40 C the trimmed loop reaches 16.47 MHz at 0.735 V.
+     - medium
+     - None yet. Three trim changes were left out (failure note Bandwidth above 15 MHz at ss and -40 C).
+     - logic bench, row crossing_bandwidth

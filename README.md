@@ -29,13 +29,15 @@ Each figure names the run that made it, and every figure comes from the schemati
 | deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.49 ps | 0.71 ps | 0.25 ps | same | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | 1.68 mW | 3.72 mW | same | schematic |
 | model against transistors on a phase step, settling run and ten-cycle gap | at most 20% of the step | 9.4%, 10.6% | 8.9%, 3.0% | 6.0%, 15.8% | loop bench against drisa/model.py, same run | schematic and model |
-| closed-loop bandwidth after trim, nine N | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model bench, same run | model |
+| closed-loop bandwidth after trim, nine N, missed at ss and -40 C (rows below) | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model bench, same run | model |
 | phase margin after trim, nine N | at least 55 deg | 67.74 to 68.47 deg | 66.99 to 67.99 deg | 65.92 to 67.53 deg | same | model |
 | cold-start lock time, N = 16, 20, 24 and the offset sweep | at most 4 us | 3.24 to 3.41 us | 3.24 to 3.47 us | 3.24 to 3.42 us | model bench with the logic's RTL, same run | model |
 | integrated random jitter, 1 to 100 MHz | at most 5 ps rms | 0.99 ps | 1.34 ps | 1.16 ps | model bench, ISF and .noise estimate, same run | model estimate |
 | slip flags in 50 us with 1.5 ps rms of reference jitter (project row) | 0 | 0 | 0 | 0 | model bench's jitter run, same run | model |
 | logic bench failures and cases passed | 0, at least 8 | 0 and 87 over the tt, ss and ff plants | | | logic bench, same run | RTL in Icarus |
-| cold starts that do not lock on the five crossing plants, N = 16 to 24 (project row) | 0 | 0 of 45 | | | logic bench, same run | RTL and model |
+| cold starts that do not lock on the six crossing plants, N = 16 to 24 (project row) | 0 | 0 of 54 | | | logic bench by hand on 130a50b | RTL and model |
+| bandwidth and phase margin after those cold starts at ss, -40 C (0.665 and 0.735 V) and ff, 125 C (0.735 and 0.665 V) (project rows) | 8 to 15 MHz, at least 55 deg | 9.44 to 16.47 MHz, 63.9 deg least (bandwidth not met, signoff/pending) | | | same | model |
+| the same at ss with R and C x0.8 and ff with R and C x1.2 (project rows) | 8 to 15 MHz, at least 55 deg | 7.43 to 14.63 MHz, 62.7 deg least (bandwidth not met, signoff/pending) | | | same | model |
 | unknown outputs after reset | 0 | 0 | | | logic bench's reset test, same run | RTL in Icarus |
 | least overlap over four mismatch seeds | at least 20% | 65.1% | | | mismatch bench, same run | schematic |
 | spur and jitter over four mismatch seeds, ten cycles in lock | as above | -60.7 dBc, 0.33 ps | | | same | schematic |
@@ -44,7 +46,7 @@ Each figure names the run that made it, and every figure comes from the schemati
 | logic hold slack, slow and fast Liberty, 5% derate | at least 0 | 75.0 and 36.9 ps | | | same | routed logic |
 | violations after detailed routing | 0 | 0 | | | same | routed logic |
 
-The rows above come from .ci/run on a clean clone of f30617e, the design with the pulser's delay cell on a resistor and MOS gate capacitors (failure note Pulser shortened by the constant-gm bias when hot). Its signoff run ended SIGNOFF FAIL on two items that signoff/pending did not yet carry: mismatch seed 3 set the slip flag once without a slip (now mismatch_slip_flags), and offset_sweep_slip_flags no longer failed, so its row is removed. Every row of the specification was met at every corner it names, and the four faults were caught.
+The rows above come from .ci/run on a clean clone of f30617e, the design with the pulser's delay cell on a resistor and MOS gate capacitors (failure note Pulser shortened by the constant-gm bias when hot). Its signoff run ended SIGNOFF FAIL on two items that signoff/pending did not yet carry: mismatch seed 3 set the slip flag once without a slip (now mismatch_slip_flags), and offset_sweep_slip_flags no longer failed, so its row is removed. Every row of the specification was met at the tt, ss and ff corners, and the four faults were caught. The crossing rows come from the logic bench run by hand on 130a50b, which first gave the bandwidth at the crossings. It misses 15 MHz at ss and -40 C, where Kpd x gm x R, which the trim does not hold, is highest, and 8 MHz at ss with R and C x0.8; three recorded attempts to mend the first were left out (failure note Bandwidth above 15 MHz at ss and -40 C).
 
 The slip detector compares the held difference with its own slow average, as the review of the slip threshold chose (doc/design_review.rst), so that the gmpump's input offset, which the loop holds at sp - sn in lock and whose random part is 51 to 56 mV sigma under the specification's mismatch, drops out once the average has settled. A static preamplifier with 8-fin inputs drives four switched-capacitor averages, each moving by about a 37th of the difference each hold and shifted up or down by a replica of the preamplifier on a ladder difference, and the strongarm comparators decide on each pulse's falling edge against them. The averages are seeded, and the comparators first decide, only inside a hold after slip_clr (failure note Slip flag set at the end of a clear, from a decision on the tracking sampler). It landed after two attempts that missed (recorded on branch m7-slipavg and on signoff/pending). In the run above, seed 3 set the flag once in its eighth cycle with 24 ring cycles in every reference cycle (mismatch_slip_flags on signoff/pending). In the ten-cycle runs the averages keep the state they start with, since ten cycles are a quarter of their time constant, so the seeds' clear flags there show the new threshold of 148 to 171 mV and not the average's tracking (slip_average_tracking on signoff/pending).
 
@@ -143,7 +145,7 @@ At ss and ff every slip set the flag, and the 10 fC kicks of both signs set it w
 
 The model bench (drisa/modelbench.py) runs once a corner under signoff. Its probes run on the same lean deck as the loop bench's: every band at vmid, seven levels from 0.20 to 0.50 V in the two bands nearest N = 16 and N = 24 (the other bands take that shape, scaled to their own vmid), the pulser alone at six width codes and three oscillator codes, the loop bench's lock wave, pump and held probes, and the fllpump, deadzone and slipdet decks. From these it writes the plant parameter set, the analog loop as the logic sees it. At each N from 16 to 24 a cold start of the logic's RTL against that plant, in Icarus through cocotb, gives the band and trim, and drisa/model.py gives bw_mhz and pm_deg from the exact discrete loop with the ring's local slope at the lock voltage. The same loop at loop gain x0.77 and x1.27 is printed under names no row judges. Cold starts at N = 16, 20 and 24, and at N = 16 and 24 with the lock point stepped over one ring period in eight steps, give lock_time_us. A jitter run for review row R7 takes the plant's state at the end of the sweep's cold start at N = 16 with the divider's edge half a ring period from the reference's, moves every clks edge by Gaussian jitter of 1.5 ps rms from a fixed seed, independent from cycle to cycle, for 12,500 reference cycles (50 us), and prints jitter_run_slips, the slip flags set after the clear, with the rms measured on the run's edges and the least margins against the slip threshold and the dead zone. analog_area_um2 counts fins at the kit inverter's density and the explicit capacitors as MOS gates. rj_rms_ps is an estimate (drisa/noise.py): the ring's sensitivity from 40 small charge kicks in one transient, device noise from .noise at 16 points of the cycle, the sampler's and gmpump's noise from .noise and the resistor's from 4kTR, each taken to the output through the model's loop gain and integrated from 1 to 100 MHz. The kit's model cards set no flicker parameters, so BSIM-CMG's default flicker stands in them.
 
-The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 29 cases on each corner plant, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff and, from its probes alone, at the five crossings (ss at 0.665 V and -40 C, ss with R and C x0.8, ff at 125 C at 0.735 and 0.665 V, and ff with R and C x1.2), each file naming its command and commit. On each crossing plant the bench runs a cold start at every N from 16 to 24, and the project's row crossing_calibration holds the number that do not lock at 0. make plants last wrote every plant on 53d13b8, and in .ci/run on a clean clone of f30617e the logic bench passed 87 cases of 87 on the corner plants, locked all 45 crossing cold starts and gave no unknown output. When DRISA_PLANTS names a folder, the logic bench and the unit tests read the plant files from it instead.
+The control logic drisa_ctrl (rtl/drisa_ctrl.sv) presets the filter and searches the band by counting ring edges. It then counts the ring at three of five preset taps (5/14 to 9/14 of vdd), the side and third taps chosen towards the target count, and the pulser's delay as an oscillator at two codes. From these it sets the trim so that the modelled pulse width times the local Kvco at the target count meets one target at every band, 420 ps GHz/V, set with modelbench.centre on the model bench's saved inputs at wscale 1 and 2 (failure note Trim target that followed the band). drisa/trim.py holds the same rule bit for bit, with its constants read from the RTL. The logic lets the helper acquire alone for 256 cycles, then enables the sampling loop and opens the output after 64 clean cycles, within 1000 cycles (4 us) of the start. The document Control logic gives its ports, registers, sequence and rules. The logic bench (drisa/logicbench.py) closes the logic's loops around the plant in cocotb on Icarus with 29 cases on each corner plant, one of which drives counts straight into the logic and compares its trim with drisa/trim.py's, and runs the reset test. It uses the committed plant files in tests/cases, which `make plants` writes from the model bench's own probes at tt, ss and ff and, from its probes alone, at the six crossings (ss at -40 C at 0.665 and at 0.735 V, ss with R and C x0.8, ff at 125 C at 0.735 and 0.665 V, and ff with R and C x1.2), each file naming its command and commit. On each crossing plant the bench runs a cold start at every N from 16 to 24, and the project's row crossing_calibration holds the number that do not lock at 0. At the band and trim that each of these starts keeps, it gives the bandwidth and phase margin of drisa/model.py's exact sampled loop, which the rows crossing_bandwidth and crossing_phase_margin hold at the supply and temperature crossings and passives_bandwidth and passives_phase_margin at the crossings of the passives. make plants last wrote the corner plants and five crossing plants on 53d13b8 and the plant of ss at 0.735 V and -40 C on 85e4ba1's circuits. In .ci/run on a clean clone of f30617e the logic bench passed 87 cases of 87 on the corner plants, locked all 45 crossing cold starts and gave no unknown output, and by hand on 130a50b it locked all 54. When DRISA_PLANTS names a folder, the logic bench and the unit tests read the plant files from it instead.
 
 ## Bring-up library
 
@@ -294,7 +296,7 @@ The top level circuits/drisa.sp is the subcircuit drisa. The reference enters th
 | make wireload | ring, model and loop at wscale = 2, doc/wireload.md |
 | make crossings | block benches at the crossings, doc/crossings.md |
 | make plots | the flow, then the committed plots, each from its own run |
-| make plants | model bench at tt, ss and ff, and its probes alone at the five crossings, writing the logic bench's plant files |
+| make plants | model bench at tt, ss and ff, and its probes alone at the six crossings, writing the logic bench's plant files |
 | make junction-trial | ring bench at ss with the planar junction convention |
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, Icarus Verilog, gcc, the ASAP7 kit under PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout. Only the last line SIGNOFF PASS of `signoff run` counts as signed off. SIGNOFF OPEN means every failure stands in signoff/pending, which lists every row that is not met and every part of the specification not built yet.

@@ -95,7 +95,7 @@ The tables give the figures of .ci/run on a clean clone of f30617e, whose circui
 | deterministic jitter at 6 GHz | at most 3 ps peak to peak | 0.49 ps | 0.71 ps | 0.25 ps | loop, ten transistor cycles | schematic |
 | power of the analog blocks at 6 GHz | at most 13 mW at tt | 2.57 mW | | | loop, ten transistor cycles | schematic |
 | model against transistors on a phase step | at most 20% of the step | 9.4 to 10.6% | 3.0 to 8.9% | 6.0 to 15.8% | loop against the model | schematic and model |
-| closed-loop bandwidth after trim, N = 16 to 24 | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model | model |
+| closed-loop bandwidth after trim, N = 16 to 24, missed at ss and -40 C (project rows below) | 8 to 15 MHz | 11.64 to 14.05 MHz | 10.25 to 11.86 MHz | 9.75 to 13.92 MHz | model | model |
 | phase margin after trim, N = 16 to 24 | at least 55 deg | 67.74 to 68.47 deg | 66.99 to 67.99 deg | 65.92 to 67.53 deg | model | model |
 | cold-start lock with band search and trim | at most 4 us | 3.24 to 3.41 us | 3.24 to 3.47 us | 3.24 to 3.42 us | model, with the RTL | model |
 | random jitter, 1 to 100 MHz | at most 5 ps rms | 0.99 ps | 1.34 ps | 1.16 ps | model, ISF and .noise | model estimate |
@@ -114,7 +114,11 @@ The project adds rows of its own from the design reviews. The rows marked open a
 | --- | --- | --- | --- | --- | --- | --- |
 | dead zone less the PFD reset pulse, up and down | 200 to 400 ps | 286.7 and 286.3 ps | 347.4 and 347.1 ps | 247.0 and 246.7 ps | deadzone | schematic |
 | longest trimmed pulse | at least 330 ps | 539.5 ps | 524.8 ps | 545.9 ps | pulser | schematic |
-| cold starts that do not lock on the five crossing plants, N = 16 to 24 | 0 | 0 of 45 | | | logic | RTL and model |
+| cold starts that do not lock on the six crossing plants, N = 16 to 24 | 0 | 0 of 54, by hand on 130a50b | | | logic | RTL and model |
+| bandwidth after the cold starts at ss, -40 C (0.665 and 0.735 V) and ff, 125 C (0.735 and 0.665 V) | 8 to 15 MHz | 9.44 to 16.47 MHz, 16.47 MHz at ss, 0.735 V, -40 C, N = 20, by hand on 130a50b (open) | | | logic | model |
+| phase margin at the same crossings | at least 55 deg | 63.9 to 66.8 deg, by hand on 130a50b | | | logic | model |
+| bandwidth after the cold starts at ss with R and C x0.8 and ff with R and C x1.2 | 8 to 15 MHz | 7.43 to 14.63 MHz, 7.43 MHz at ss with R and C x0.8, N = 19, by hand on 130a50b (open) | | | logic | model |
+| phase margin at the same crossings | at least 55 deg | 62.7 to 67.1 deg, by hand on 130a50b | | | logic | model |
 | helper pulses through the dead zone in lock | 0 | 0 | 0 | 0 | loop | schematic |
 | slip flags after the clear in lock | 0 | 0 | 0 | 0 | loop | schematic |
 | slip flags over four mismatch seeds in lock | 0 | 1, in seed 3 (open) | | | mismatch | schematic |
@@ -182,13 +186,15 @@ drisa_ctrl as routed by the stock flow, drawn by KLayout from the flow's 6_final
 
 ## Open items
 
-Every row of the specification is met at every corner it names (section Results). The items below are the project's own, from the design reviews and the project's rows, and stand open on signoff/pending with their figures. None of them gates a row of the specification.
+Every row of the specification is met at the tt, ss and ff corners (section Results). The bandwidth is missed at ss and -40 C, where Kpd x gm x R, which the trim does not hold, is highest, and at ss with R and C x0.8, and three recorded attempts to mend the first were left out (failure note Bandwidth above 15 MHz at ss and -40 C). The items below stand open on signoff/pending with their figures.
 
 | item | figure | why it is open |
 | --- | --- | --- |
+| bandwidth at ss and -40 C (crossing_bandwidth) | 16.47 MHz at 0.735 V and 15.72 MHz at 0.665 V, both at N = 20, logic bench by hand on 130a50b, model | the trim holds pulse width times Kvco, and Kpd x gm x R there is 1.00 to 1.16 times tt's; three recorded attempts were left out |
+| bandwidth with the passives against the transistors (passives_bandwidth) | 7.43 to 8.07 MHz at ss with R and C x0.8, logic bench by hand on 130a50b, model | Kpd x gm x R falls to 0.053 there against 0.072 at ss |
 | full transistor closed loop (loop_full) | phase drift over the last 20 cycles 1.02 ps (34 cycles, 430bb3b), 1.08 ps (46 cycles, 30a4ccb) and 1.133 ps (first of two chained 46-cycle segments, 7c2904e) against the lock test's 1 ps, schematic | three attempts missed on the filter zero's slow tail, and the chained run's second segment did not end |
 | ring's local Kvco at the ends (ring_kvco_ends) | 0.33 (tt), 0.55 (ss) and 0.16 (ff) of the 0.25 to 0.45 V chord from 0.20 to 0.25 V, ring bench in CI on 9986146, schematic | the plan asks for 0.6 to 1.6, and the trim reads the slope at the lock voltage, so only a lock near an end sees it |
-| loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
+| loop gain held (loop_gain_hold) | Kpd x gm x R of 0.087 (tt), 0.074 (ss) and 0.099 (ff), model bench on fdcc9fe, and 0.053 to 0.110 over the corner and crossing plants of 130a50b, model | the sampler's gain and the pump's gm x R are neither measured nor held, and they set most of the bandwidth's spread between corners |
 | pulse width origin (trim_width_origin) | fixed at 42 ps against 32.7 to 44.7 ps at the corners and 31.0 to 47.6 ps at the crossings, plants of make plants on 53d13b8, schematic | the origin is not measured at the corner |
 | low trim codes at ff (trim_low_codes) | code 1 (50.1 ps) at N = 24, where half a code is 16% of the width and the bandwidth 9.75 MHz, model bench at ff, make plants on 53d13b8, model | a finer step at low codes is not built |
 | gmpump offset (gmpump_offset) | a held offset of 48 to 57 mV systematic and about 55 mV sigma; at +220 mV the ss plant's bandwidth is 2.09 to 2.30 MHz, and at +275 mV ss has no lock point, model bench in .ci/run on f30617e, model | the pump's linear range ends inside 4 sigma of its offset |

@@ -197,11 +197,11 @@ The plant reads one JSON file a corner, with SI units, through drisa.plant.load,
 | dead_zone_s | dead zone less the PFD reset pulse |
 | slip_threshold_v | held difference above which the slip detector flags |
 
-The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files hold levels and band_table, written by the model bench on ff2b0a8 as their generated_by says, and drisa.plant reads all three. make plants also writes a plant at each of five crossings, from the model bench's probes alone (`--plant-only`): ss at 0.665 V and -40 C with R and C x1.2 (slow_cold), ss at 125 C with R and C x0.8 (ss_passives_low), ff at 125 C at 0.735 V and at 0.665 V with R and C x0.8 (fast_hot, fast_hot_low), and ff at -40 C with R and C x1.2 (ff_passives_high). DRISA_PLANTS can name a folder of plant files that the logic bench and the unit tests read instead.
+The plant files tests/cases/plant_tt.json, plant_ss.json and plant_ff.json are written by `make plants`, which runs the model bench at each corner on the committed design with `--write-plant`, and each names that command and its commit in generated_by. A file holds what that run's own probes gave at its corner: the band table, the held difference as the pump sees it and the pump's gain and offset from the pump probes, the pulse widths and the oscillator from the pulser alone, the pulse's delay after clks, and the helper pump, dead zone and slip threshold from those blocks' benches. The committed files hold levels and band_table, written by the model bench on ff2b0a8 as their generated_by says, and drisa.plant reads all three. make plants also writes a plant at each of six crossings, from the model bench's probes alone (`--plant-only`): ss at -40 C with R and C x1.2 at 0.665 V (slow_cold) and at 0.735 V (slow_cold_high), ss at 125 C with R and C x0.8 (ss_passives_low), ff at 125 C at 0.735 V and at 0.665 V with R and C x0.8 (fast_hot, fast_hot_low), and ff at -40 C with R and C x1.2 (ff_passives_high). DRISA_PLANTS can name a folder of plant files that the logic bench and the unit tests read instead.
 
 ## Bench
 
-`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around each of the three committed plants, tt, ss and ff (--plants chooses among them, and DRISA_PLANTS may name another folder of them), each plant a case set of its own in build/logic/CORNER, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It then runs a cold start at every N from 16 to 24 on each crossing plant (--crossings chooses among them), a case of kind cold_nN that passes as cold_n16 does and also needs vctrl within 0.20 to 0.50 V and the trim as in the trim cases. It prints one line a case with its plant, then `failures` and `cases_passed` summed over the corner plants, `failures_tt`, `failures_ss` and `failures_ff`, and `unknown_outputs`, and last `crossing_misses`, the crossing cold starts that failed, with one `crossing_misses_NAME` a crossing. The crossing cold starts count in no case set, and the project's row crossing_calibration holds their sum at 0. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
+`python -m drisa.logicbench` compiles drisa_ctrl in Icarus, runs every case below with cocotb around each of the three committed plants, tt, ss and ff (--plants chooses among them, and DRISA_PLANTS may name another folder of them), each plant a case set of its own in build/logic/CORNER, and then runs the reset test. The bring-up cases run each library call in a thread through cocotb.task.bridge, and the library's callbacks wait on the bench's bus coroutines through cocotb.task.resume, so the simulation moves only while the library waits for the bus. A read or a write takes two clks cycles, so their count of 500 STATUS reads is the specification's 4 us. The bench drives the bus, cnt and slip on the falling clks edge, and drives cnt to X while the counter's gate is high. It then runs a cold start at every N from 16 to 24 on each crossing plant (--crossings chooses among them), a case of kind cold_nN that passes as cold_n16 does and also needs vctrl within 0.20 to 0.50 V and the trim as in the trim cases. It prints one line a case with its plant, then `failures` and `cases_passed` summed over the corner plants, `failures_tt`, `failures_ss` and `failures_ff`, and `unknown_outputs`, and last `crossing_misses`, the crossing cold starts that failed, with one `crossing_misses_NAME` a crossing. The crossing cold starts count in no case set, and the project's row crossing_calibration holds their sum at 0. At the band and trim that each crossing start keeps, the bench gives the bandwidth and phase margin of drisa/model.py's exact sampled loop on that plant, as `crossing_bw_mhz` and `crossing_pm_deg` at the supply and temperature crossings and `passives_bw_mhz` and `passives_pm_deg` at ss with R and C x0.8 and ff with R and C x1.2, with 0 for a start that did not lock. A case that fails is a figure, and the command exits non-zero only when a build of the logic or the bring-up library or a simulation cannot run, or an output is unknown after reset. Every case also checks that oe is never high while locked is low, and that oe is never high in a reference cycle whose mean ring frequency is more than 1% from N f_ref, apart from the four cycles after a kick that the logic cannot yet see.
 
 | case | N | plant | passes when |
 | --- | --- | --- | --- |
