@@ -221,7 +221,7 @@ The mismatch bench (drisa/mismatchbench.py) runs at tt, each seed in its own run
 
 .ci/run prints its own CPU time at the end of its log, the user and system time of the shell and of everything it ran. signoff runs the benches side by side, one core token each, in the order of the rows that read them (the specification's rows first, then the project's), and then the four faults side by side with two tokens each, each rerunning its row's bench at every corner the row names.
 
-.ci/run on a clean clone of f30617e, with an empty HOME on the same 8-core machine, took 58.4 minutes of wall time and 347.1 CPU minutes, the checks 41.5 minutes and the faults 16.5, with make crossings running beside it at nice 19 on the same cores, so neither figure is a time of CI alone. .ci/run on a clean clone of 405ac8b, whose circuits are those of f30617e, took 50.0 minutes and 326.6 CPU minutes with nothing else running, the checks 37.6 minutes and the faults 12.0, and ended SIGNOFF OPEN with every failure on signoff/pending and 802 unit tests passed. .ci/run on a clean clone of 1f3c6ed, with an empty HOME on the 8-core machine of these sessions and nothing else running, took 37.6 minutes of wall time and 216.1 CPU minutes: the checks 21.4 minutes and the faults 15.9. signoff run --release on 263b2c2 took 43.5 minutes and 248.1 CPU minutes on the same machine. The table gives the parts of the run on 1f3c6ed that bear on the schedule, and the benches print their own CPU time.
+.ci/run on a clean clone of f30617e, with an empty HOME on the same 8-core machine, took 58.4 minutes of wall time and 347.1 CPU minutes, the checks 41.5 minutes and the faults 16.5, with make crossings running beside it at nice 19 on the same cores, so neither figure is a time of CI alone. .ci/run on a clean clone of c0d923f, with the same circuits and logic and the crossing bandwidth rows, took 45.1 minutes and 289.7 CPU minutes with nothing else running, the checks 33.6 minutes and the faults 11.2, and ended SIGNOFF OPEN with every failure on signoff/pending and 810 unit tests passed. .ci/run on a clean clone of 405ac8b, whose circuits are those of f30617e, took 50.0 minutes and 326.6 CPU minutes with nothing else running, the checks 37.6 minutes and the faults 12.0, and ended SIGNOFF OPEN with every failure on signoff/pending and 802 unit tests passed. .ci/run on a clean clone of 1f3c6ed, with an empty HOME on the 8-core machine of these sessions and nothing else running, took 37.6 minutes of wall time and 216.1 CPU minutes: the checks 21.4 minutes and the faults 15.9. signoff run --release on 263b2c2 took 43.5 minutes and 248.1 CPU minutes on the same machine. The table gives the parts of the run on 1f3c6ed that bear on the schedule, and the benches print their own CPU time.
 
 | part of the run on 1f3c6ed | CPU minutes | ended after, minutes of wall time |
 | --- | --- | --- |

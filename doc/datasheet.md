@@ -205,5 +205,5 @@ Every row of the specification is met at the tt, ss and ff corners (section Resu
 | parts at 4 sigma of offset (offset_noise_slips) | no flag in 50 us at tt and ff and at -165 mV, no lock point at +275 mV at ss, model bench in .ci/run on f30617e, model | as gmpump offset |
 | slip clear at ff's shortest code (clear_slip_flags) | 7 of 42 cases set the flag at code 1 (52.1 ps) with the averages started 0.2 V low, slipdet clear bench in .ci/run on f30617e, schematic | a longer clear or a wider seed switch is not built |
 | slip flag in a mismatch seed (mismatch_slip_flags) | seed 3 of 4 set the flag once in ten cycles in lock with no slip, vbn 252.9 mV, mismatch bench in .ci/run on f30617e, schematic | the seeds are new draws since the pulser's devices changed, and the flag without a slip is not mended |
-| CI time (ci_time) | 50.0 minutes and 326.6 CPU minutes for .ci/run on 405ac8b alone, 37.6 minutes and 216.1 CPU minutes on 1f3c6ed | over the 30 minutes that CI aims at |
+| CI time (ci_time) | 45.1 minutes and 289.7 CPU minutes for .ci/run on c0d923f alone, 50.0 minutes and 326.6 CPU minutes on 405ac8b, 37.6 minutes and 216.1 CPU minutes on 1f3c6ed | over the 30 minutes that CI aims at |
 | passive crossings (crossings_passives) | the passive crossings run as corners of their own (section Crossings) | signoff sim refuses the passive scales as --at for these decks |
