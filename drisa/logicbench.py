@@ -356,10 +356,15 @@ def crossing_cases(plant_path, rtl=RTL):
             for n in CROSSING_N]
 
 
+def locked(figures):
+    """a cold start's figures declare lock and the plant is truly locked"""
+    return bool(figures.get("lock_time_us") is not None and figures.get("true_lock"))
+
+
 def crossing_loop(plant_path, n, figures):
     """bandwidth (Hz) and phase margin (deg) of the exact sampled loop at the band and trim
     that a cold start on the plant kept, or None when it did not lock"""
-    if figures.get("lock_time_us") is None or not figures.get("true_lock"):
+    if not locked(figures):
         return None
     band, code = figures.get("band"), figures.get("trim")
     if not all(isinstance(x, int) and not isinstance(x, bool) for x in (band, code)):
@@ -430,7 +435,7 @@ def cold_start(plant_path, n, offset=0.0, workdir=None, rtl=RTL):
     if missing:
         raise LogicBenchError(f"cold start gave no {', '.join(missing)}: {result['reasons']}")
     status = figures["status"]
-    return {"locked": bool(figures["lock_time_us"] is not None and figures["true_lock"]),
+    return {"locked": locked(figures),
             "lock_time_us": figures["lock_time_us"], "band": int(figures["band"]),
             "trim": int(figures["trim"]), "trim_fail": bool(status & 16),
             "band_fail": bool(status & 8), "cycles": int(figures["cycles"]), "state": state}
